@@ -1,0 +1,16 @@
+* bias: start-up from a supply ramp
+vcc vcc 0 pwl 0 0 20n {vcc}
+vdd vdd 0 pwl 0 0 20n {vdd}
+xbias nbias vctl vcc vdd 0 bias
+vunit unit_d 0 0.6
+xunit unit_d nbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+
+.control
+tran 0.1n 400n
+meas tran nbias_end_v find v(nbias) at=400n
+meas tran vctl_end_v find v(vctl) at=400n
+meas tran unit_end_ua find i(vunit) at=400n
+let unit_end_ua = -1e6 * unit_end_ua
+meas tran nbias_max_v max v(nbias)
+print nbias_end_v vctl_end_v unit_end_ua nbias_max_v
+.endc

@@ -1,0 +1,134 @@
+Phase path: sampler, alexander_pd, pump
+=======================================
+
+The four samplers, the Alexander detector and the V-to-I pump form the phase
+path of the loop. The benches below use a bench reference for ``nbias`` (0.3 V
+over an rppd, mirrored into one unit) in place of the bias block, so tail
+currents follow the sheet resistance as they will on chip. Because the tails
+sit at a higher drain voltage than that diode, every tail runs about 6% above
+its nominal unit current at tt.
+
+Sampler
+-------
+
+A master-slave CML flip-flop. The master tracks while clkp is low, so data is
+taken on the rising edge of clkp - clkn and the slave shows it at once. Each
+latch has a 2 mA tail (19 units) and 128 ohm rppd loads for about 270 mV a side.
+The data and hold pairs take collector level and the clock pair takes follower
+level. Every pair is npn13G2 with Nx=2.
+
+=====================  =========  =========  ==========  ===========================
+Figure                 tt         slow_cold  fast        Deck
+=====================  =========  =========  ==========  ===========================
+errors (32 bits)       0          0          0           sampler_tran
+clk_to_q_ps            8.5        17.9       6.6         sampler_tran
+swing_mvppd            502        477        530         sampler_tran
+vce_max_v              1.15       1.15       1.15        sampler_op
+vbc_max_v              0.258      0.243      0.272       sampler_op
+mos_max_v              0.77       0.61       0.85        sampler_op
+vcc current (mA)       4.04       3.50       4.66        sampler_op
+=====================  =========  =========  ==========  ===========================
+
+sampler_tran drives 400 mVppd, 16 Gb/s data into the ctle at 2.0 V through
+50 ohm a side, samples it with all four samplers (clk_i, clk_ib, clk_q, clk_qb
+at follower level through 50 ohm, 20 ps edges) and loads them with the
+alexander_pd and a demux12 on each data sampler. Swing is twice the mean
+absolute differential output 50 ps after each sampling edge.
+Clock to output is measured between zero crossings of the differential clock
+and output.
+
+Alexander detector
+------------------
+
+Four CML XOR gates form up and dn for two windows. Window a is d0, e0 and d1
+(up = d0 xor e0, dn = d1 xor e0). Window b is d1, e1 and the next d0
+(up = d1 xor e1, dn = d0 xor e1). The edge samples are level-shifted by emitter
+followers with 6 kohm rppd tails and drive the lower pairs. Window a is latched
+while clkp is high and window b while clkp is low, and a clocked 2:1 multiplexer
+for each output shows window a during clkp high and window b during clkp low.
+Each UI is then evaluated once, about 2 UI after its d0 sample. The sampler's
+clock to output plus one XOR delay must stay under 1 UI, so the samplers must
+use the same clk_i that the detector gets. Gates, latches and multiplexers run
+at 0.6 mA (6 units) with 434 ohm loads.
+
+============================  =========  =========  ==========
+Figure (alexander_pd_tran)    tt         slow_cold  fast
+============================  =========  =========  ==========
+late_up_minus_dn              0.445      0.445      0.447
+early_up_minus_dn             -0.332     -0.331     -0.333
+none_up_minus_dn              0          0          0
+late_pump_ua                  24.0       20.3       27.8
+early_pump_ua                 -16.5      -14.0      -18.5
+none_pump_ua                  0.62       0.37       0.92
+============================  =========  =========  ==========
+
+The bench drives the four inputs with the sampler outputs computed for 24 UI of
+random data with the clock late (e takes the following bit, 11 transitions, so
+the expected duty is 0.458), then early (e takes the preceding bit, 8
+transitions, 0.333), then with no transitions. The load is a pump with vi held
+at 1.6 V, and its current is printed as well. alexander_pd_op gives
+vce_max_v 1.17, vbc_max_v 0.259 and mos_max_v 0.61 at slow_cold, 1.17, 0.292 and
+0.87 at fast, and 7.46 mA from vcc at tt.
+
+Pump
+----
+
+Each branch (vp and vi) has a pmos source of Icp into the node and two npn13G2
+switched sinks of Icp. Sink 1 is taken from the node unless up is asserted and
+sink 2 only when dn is asserted, so up gives +Icp, dn gives -Icp and neither or
+both give zero. Dumped sink current goes to vctl, so vctl carries the same
+current whatever the detector says. The switches take up and dn through
+emitter followers with a 750 ohm drop, which keeps an idle switch emitter
+(and so the tail drain) under 1.32 V at fast. The pmos reference cascode takes
+its base from a replica of a switch base, so reference and sinks see the same
+drain voltage. en gates the mirror gates (transmission gate, pulldown) and
+pulls the sink and cascode emitters to vdd, so no npn13G2 conducts when the
+pump is disabled. Rp (1 kohm rppd) and Cp (0.5 pF) go from vp to vctl, and Ci
+(30 pF) from vi to vctl.
+
+============================  =========  =========  ==========  =========
+Figure (pump_tran)            tt         slow_cold  fast        slow
+============================  =========  =========  ==========  =========
+icp_up_ua (vi held at 1.6 V)  53.5       45.4       60.9        47.4
+icp_dn_ua                     52.5       44.9       59.1        47.0
+idle_ua (neither)             0.46       0.22       0.86        0.21
+mismatch_pct (1.4 to 1.8 V)   2.7        2.2        3.8         1.9
+vp_step_mv                    52.6       48.8       53.5        52.3
+leak_na (disabled, held vi)   0.09       0.01       0.14        3.7
+============================  =========  =========  ==========  =========
+
+Mismatch is the worst of abs(up - dn) over their mean, with vi held at 1.4, 1.6
+and 1.8 V. pump_op gives vce_max_v 1.28 and mos_max_v 1.26 (the en inverter at
+vdd) at fast, and vbc_max_v 0 at slow_cold.
+
+Design failures
+---------------
+
+Pump tail drains floated near 1.27 V at fast when disabled. With the tails off,
+the switch emitters rose to a few hundred mV under the follower-level bases. A
+150 mV drop was added after each follower, and the disabled emitters are now
+held at vdd.
+
+Pump up and down differed by 7% at first. The sinks sat 0.15 V lower than the
+pmos reference's nmos, and channel-length modulation did the rest. The
+reference cascode now takes its base from a replica follower, and the pmos
+mirror uses l=2u. The result was 2.7% at tt.
+
+Disabled pump leaked 20 nA in the first bench. That was capacitive feedthrough
+of the up and down edges through the off switches, so leakage is now measured
+as the held-vi current in a quiet 10 ns window.
+
+Pump leakage is 3.7 nA at the slow corner (125 C), which is open. When disabled,
+the pmos mirror gate (pd) rests about 90 mV under vcc because the cascode's
+collector leaks from that node, and the 32u wide output pmos passes about 9 nA
+there. The cure is a pmos pull-up of pd to vcc, which needs a 2.5 V level
+shift of en whose npn13G2 stays within vce_max when off. That shift is not yet
+designed.
+
+After en falls, the mirror gate leaves strong inversion slowly. The vi current
+then decays roughly as C·n·Vt/t, about 0.3 uA at 10 ns. That is harmless in the
+planned sequence, because the pump is only enabled after frequency lock, but the
+lane must not expect vi to hold within 1 nA right after a disable.
+
+vi has no DC path when disabled, so a deck that starts from the operating point
+must set it, for example ``.ic v(vi)=`` the value of vctl.

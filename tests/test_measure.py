@@ -1,0 +1,226 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from waira.measure import (compare, crossings, energy_pj, eye, phase_drift_ui, read_wrdata,
+                           vco_coverage)
+from waira.prbs import prbs7
+
+CASES = Path(__file__).parent / "cases"
+UI = 62.5e-12
+
+
+# read_wrdata
+
+def test_wrdata_pairs():
+    data = read_wrdata(CASES / "wrdata_pairs.txt", ["a", "b"])
+    assert data["time"] == pytest.approx([0, 1e-12, 2e-12])
+    assert data["a"] == pytest.approx([1.0, 1.5, 2.0])
+    assert data["b"] == pytest.approx([-2.0, -2.5, -3.0])
+
+
+def test_wrdata_single_scale_with_header():
+    data = read_wrdata(CASES / "wrdata_single.txt", ["a", "b"])
+    assert data["a"] == pytest.approx([1.0, 1.5, 2.0])
+    assert data["b"] == pytest.approx([-2.0, -2.5, -3.0])
+
+
+@pytest.mark.parametrize("case, names", [
+    ("wrdata_empty.txt", ["a"]), ("wrdata_nan.txt", ["a", "b"]), ("wrdata_garbled.txt", ["a", "b"]),
+    ("wrdata_short_line.txt", ["a", "b"]), ("wrdata_bad_header.txt", ["a", "b"]),
+    ("wrdata_pairs.txt", ["a", "b", "c", "d", "e"]), ("wrdata_pairs.txt", []),
+])
+def test_wrdata_bad_input_raises(case, names):
+    with pytest.raises(ValueError):
+        read_wrdata(CASES / case, names)
+
+
+def test_wrdata_missing_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+# crossings
+
+def test_crossings_of_a_sine():
+    t = np.linspace(0, 1e-9, 2001)
+    v = np.sin(2 * np.pi * 2e9 * t + 0.3)
+    rising = crossings(t, v, direction=1)
+    falling = crossings(t, v, direction=-1)
+    first_rising = (2 * np.pi - 0.3) / (2 * np.pi * 2e9)
+    assert rising == pytest.approx(first_rising + np.arange(2) * 0.5e-9, abs=1e-14)
+    assert falling == pytest.approx(first_rising - 0.25e-9 + np.arange(2) * 0.5e-9, abs=1e-14)
+    assert len(crossings(t, v)) == 4
+
+
+def test_crossings_at_a_level():
+    assert crossings([0, 1, 2], [0.0, 2.0, 0.0], level=0.5) == pytest.approx([0.25, 1.75])
+    assert crossings([0, 1, 2], [0.0, 2.0, 0.0], level=0.5, direction=-1) == pytest.approx([1.75])
+
+
+# compare
+
+STRIDE = 8
+
+
+def streams_for(sent, offset, words):
+    return [[sent[j * STRIDE + k + offset] for j in range(words)] for k in range(STRIDE)]
+
+
+@pytest.mark.parametrize("offset", [0, 13, 40])
+def test_compare_finds_the_latency(offset):
+    sent = prbs7(800)
+    streams = streams_for(sent, offset, 90)
+    errors, compared, found = compare(sent, 256, streams, STRIDE, max_latency=40)
+    assert (errors, found) == (0, offset)
+    assert compared == 90 * STRIDE - (256 - offset)
+
+
+def test_compare_counts_bits_past_the_end_as_not_compared():
+    streams = streams_for(prbs7(900), 5, 100)
+    errors, compared, found = compare(prbs7(700), 256, streams, STRIDE, max_latency=20)
+    assert (errors, compared, found) == (0, 700 - 256, 5)
+
+
+def test_compare_slipped_bit_counts_errors():
+    sent = prbs7(800)
+    streams = streams_for(sent, 13, 90)
+    del streams[3][50]
+    errors, compared, found = compare(sent, 256, streams, STRIDE, max_latency=40)
+    assert found == 13
+    assert 10 < errors < 40
+
+
+def test_compare_swapped_outputs_count_errors():
+    sent = prbs7(800)
+    streams = streams_for(sent, 13, 90)
+    streams[2], streams[5] = streams[5], streams[2]
+    errors, compared, found = compare(sent, 256, streams, STRIDE, max_latency=40)
+    assert found == 13
+    assert errors > 0.3 * 2 * (compared / STRIDE)
+
+
+@pytest.mark.parametrize("streams", [[[0] * 90] * STRIDE, [[1] * 90] * STRIDE,
+                                     streams_for(prbs7(800), 0, 33), streams_for(prbs7(800), 0, 90)[:7]])
+def test_compare_dead_or_short_streams_raise(streams):
+    with pytest.raises(ValueError):
+        compare(prbs7(800), 256, streams, STRIDE, max_latency=40)
+
+
+# eye
+
+def nrz(bits, ui, rise, levels, jitter):
+    """Corners of a trapezoid NRZ wave; boundary i moves by jitter[i]."""
+    times, volts = [0.0], [levels[0]]
+    for index in range(1, len(bits)):
+        if levels[index] != levels[index - 1]:
+            edge = index * ui + jitter[index]
+            times += [edge - rise / 2, edge + rise / 2]
+            volts += [levels[index - 1], levels[index]]
+    times.append(len(bits) * ui)
+    volts.append(levels[-1])
+    return np.array(times), np.array(volts)
+
+
+def eye_case(levels=None, spread=0.1):
+    bits = prbs7(254)
+    levels = levels or [0.2 if bit else -0.2 for bit in bits]
+    jitter = [spread * UI / 2 * (1 if index % 2 else -1) for index in range(len(bits))]
+    t, v = nrz(bits, UI, 20e-12, levels, jitter)
+    sample_times = (np.arange(1, len(bits) - 1) + 0.5) * UI
+    return bits, t, v, sample_times
+
+
+def test_eye_known_opening():
+    _, t, v, sample_times = eye_case()
+    result = eye(t, v, sample_times, UI)
+    assert result["eye_height"] == pytest.approx(0.4, abs=1e-9)
+    assert result["eye_width"] == pytest.approx(0.9, abs=1e-9)
+    assert result["crossing_phase"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_eye_same_for_inverted_data():
+    _, t, v, sample_times = eye_case()
+    result = eye(t, -v, sample_times, UI)
+    assert result["eye_height"] == pytest.approx(0.4, abs=1e-9)
+    assert result["eye_width"] == pytest.approx(0.9, abs=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_eye_takes_the_worst_one_and_zero(reverse):
+    bits = prbs7(254)
+    levels = [0.2 if bit else -0.2 for bit in bits]
+    ones, zeros = [i for i, b in enumerate(bits) if b], [i for i, b in enumerate(bits) if not b]
+    levels[ones[5]], levels[ones[-5]] = 0.15, 0.18
+    levels[zeros[5]], levels[zeros[-5]] = -0.17, -0.12
+    if reverse:
+        bits, levels = bits[::-1], levels[::-1]
+    t, v = nrz(bits, UI, 20e-12, levels, [0.0] * len(bits))
+    sample_times = (np.arange(1, len(bits) - 1) + 0.5) * UI
+    assert eye(t, v, sample_times, UI)["eye_height"] == pytest.approx(0.15 - -0.12, abs=1e-9)
+
+
+def test_eye_with_wrong_bits_reads_closed():
+    bits, t, v, sample_times = eye_case()
+    wrong = [1 - bit for bit in bits[1:-1]]
+    assert eye(t, v, sample_times, UI, bits=wrong)["eye_height"] == pytest.approx(-0.4, abs=1e-9)
+
+
+def test_eye_sampling_outside_the_wave_raises():
+    _, t, v, sample_times = eye_case()
+    with pytest.raises(ValueError):
+        eye(t, v, sample_times + 10 * UI, UI)
+
+
+@pytest.mark.parametrize("shift, drift", [(0.1, -0.1), (-0.1, 0.1)])
+def test_phase_drift_follows_the_clock(shift, drift):
+    bits, t, v, sample_times = eye_case(spread=0.0)
+    edges = crossings(t, v)
+    assert phase_drift_ui(sample_times, edges, UI) == pytest.approx(0.0, abs=1e-9)
+    late = sample_times.copy()
+    late[len(late) // 2:] += shift * UI
+    assert phase_drift_ui(late, edges, UI) == pytest.approx(drift, abs=1e-9)
+
+
+# energy
+
+def test_energy_of_known_currents():
+    times = np.array([0.0, 1e-9, 2e-9])
+    amps = np.array([0.01, 0.03, 0.01])
+    groups = {"vcc": (2.5, 0.1), "vdd": (1.2, (times, amps))}
+    assert energy_pj(groups, (0.0, 2e-9), 16e9) == pytest.approx((0.25 + 1.2 * 0.02) / 16e9 * 1e12)
+    assert energy_pj(groups, (0.5e-9, 1e-9), 16e9) == pytest.approx((0.25 + 1.2 * 0.025) / 16e9 * 1e12)
+
+
+@pytest.mark.parametrize("groups, window", [
+    ({"vcc": (2.5, -0.1)}, (0, 1e-9)),
+    ({"vcc": (2.5, (np.array([0.0, 1e-9]), np.array([0.1, 0.1])))}, (0, 2e-9)),
+    ({"vcc": (2.5, float("nan"))}, (0, 1e-9)),
+    ({"vcc": (2.5, 0.1)}, (1e-9, 0)),
+    ({}, (0, 1e-9)),
+])
+def test_energy_bad_input_raises(groups, window):
+    with pytest.raises(ValueError):
+        energy_pj(groups, window, 16e9)
+
+
+# vco coverage
+
+def test_coverage_joins_overlapping_bands_in_any_order():
+    bands = [(0, 6.0e9, 6.9e9), (1, 6.7e9, 7.6e9), (2, 7.4e9, 8.3e9), (3, 8.2e9, 9.1e9)]
+    assert vco_coverage(bands) == (6.0e9, 9.1e9)
+    assert vco_coverage(bands[::-1]) == (6.0e9, 9.1e9)
+
+
+def test_coverage_stops_at_a_gap():
+    bands = [(3, 8.6e9, 9.5e9), (0, 6.0e9, 6.9e9), (2, 7.4e9, 8.3e9), (1, 6.7e9, 7.6e9)]
+    assert vco_coverage(bands) == (6.0e9, 8.3e9)
+    assert vco_coverage(bands, target=9e9) == (8.6e9, 9.5e9)
+
+
+@pytest.mark.parametrize("bands", [[(0, 6e9, 7.9e9), (1, 8.1e9, 9e9)], [(0, 8.5e9, 9e9)], [],
+                                   [(0, 9e9, 7e9)]])
+def test_coverage_failure_raises(bands):
+    with pytest.raises(ValueError):
+        vco_coverage(bands)

@@ -1,0 +1,195 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from waira import loop, model
+
+SPU = 16
+STEP_UI = 0.2e9 * 50e-6 * 1e3 / 8e9
+
+
+def cursor_pulse(cursors, lead=3, trail=3):
+    """Piecewise-constant pulse, one value a UI, zero UIs either side."""
+    values = [0.0] * lead + list(cursors) + [0.0] * trail
+    return np.repeat(values, SPU)
+
+
+def triangle(amplitude, half_width_ui, samples_per_ui, span_ui=8.0, peak_ui=4.0):
+    time_ui = np.arange(int(span_ui * samples_per_ui)) / samples_per_ui
+    return amplitude * np.clip(1 - np.abs(time_ui - peak_ui) / half_width_ui, 0, None)
+
+
+FIRST_ORDER = {"cp_f": 0.0, "ci_f": math.inf, "rj_ui_rms": 0.0, "pattern": "clock", "latency_ui": 0}
+
+
+# peak-distortion eye
+
+def test_known_cursors_give_known_height():
+    eye = model.pulse_response_eye(cursor_pulse([0.02, 0.5, 0.1, 0.05, 0.03]), SPU)
+    assert eye.height_v == pytest.approx(0.3, abs=1e-9)
+    assert eye.main_v == pytest.approx(0.5, abs=1e-9)
+
+
+def test_negative_post_cursor_counts_by_magnitude():
+    eye = model.pulse_response_eye(cursor_pulse([0.5, -0.1]), SPU)
+    assert eye.height_v == pytest.approx(0.4, abs=1e-9)
+
+
+def test_triangle_width_at_zero_and_offset_threshold():
+    pulse = triangle(0.4, 1.0, SPU)
+    assert model.pulse_response_eye(pulse, SPU).width_ui == pytest.approx(1.0, abs=0.01)
+    assert model.pulse_response_eye(pulse, SPU).height_v == pytest.approx(0.4, abs=1e-6)
+    assert model.pulse_response_eye(pulse, SPU, offset_mv=50).width_ui == pytest.approx(0.75, abs=0.01)
+    assert model.pulse_response_eye(pulse, SPU, offset_mv=-50).width_ui == pytest.approx(0.75, abs=0.01)
+
+
+def test_triangle_with_isi_and_fractional_sampling():
+    # 32/3 samples a UI puts the triangle's corners on samples
+    eye = model.pulse_response_eye(triangle(1.0, 1.5, 32 / 3, peak_ui=4.5), 32 / 3)
+    assert eye.height_v == pytest.approx(1 / 3, abs=2e-3)
+    assert eye.width_ui == pytest.approx(1.0, abs=0.01)
+
+
+def test_jitter_span_lowers_height_and_width():
+    eye = model.pulse_response_eye(triangle(0.4, 1.0, SPU), SPU, jitter_uipp=0.2)
+    assert eye.height_v == pytest.approx(0.32, abs=2e-3)
+    assert eye.width_ui == pytest.approx(0.8, abs=0.01)
+
+
+def test_shift_in_time_keeps_the_eye():
+    pulse = triangle(0.3, 1.3, SPU) + cursor_pulse([0.0, 0.0, 0.0, 0.0, -0.04, 0.02], lead=2, trail=0)[:8 * SPU]
+    shifted = np.concatenate([np.zeros(37), pulse])
+    first = model.pulse_response_eye(pulse, SPU)
+    second = model.pulse_response_eye(shifted, SPU)
+    assert second.height_v == pytest.approx(first.height_v, abs=1e-9)
+    assert second.width_ui == pytest.approx(first.width_ui, abs=1e-6)
+
+
+def test_closed_eye_is_negative_with_no_width():
+    eye = model.pulse_response_eye(cursor_pulse([0.3, 0.5, 0.3]), SPU)
+    assert eye.height_v == pytest.approx(-0.1, abs=1e-9)
+    assert eye.width_ui == 0.0
+
+
+@pytest.mark.parametrize("pulse, samples_per_ui", [
+    (np.where(np.arange(96) == 50, np.nan, triangle(0.4, 1.0, SPU)[:96]), SPU),
+    (np.where(np.arange(96) == 50, np.inf, triangle(0.4, 1.0, SPU)[:96]), SPU),
+    (triangle(0.4, 1.0, SPU)[56:88], SPU),
+    (triangle(0.4, 1.0, SPU), 1),
+    (triangle(0.4, 1.0, SPU), "sixteen"),
+    (np.stack([triangle(0.4, 1.0, SPU)] * 2), SPU),
+    (-triangle(0.4, 1.0, SPU), SPU),
+])
+def test_garbled_pulse_raises(pulse, samples_per_ui):
+    with pytest.raises(ValueError):
+        model.pulse_response_eye(pulse, samples_per_ui)
+
+
+def test_eye_figures_from_params():
+    params = {"pulse_v": triangle(0.4, 1.0, SPU), "samples_per_ui": SPU}
+    assert model.model_eye_height_mv(params) == pytest.approx(400, abs=0.01)
+    assert model.model_eye_width_ui(params) == pytest.approx(1.0, abs=0.01)
+    with pytest.raises(ValueError):
+        model.model_eye_height_mv({"samples_per_ui": SPU})
+
+
+def test_offset_timing_from_pulse_and_from_diamond():
+    width, offset_ui = model.timing_budget({"pulse_v": triangle(0.4, 1.0, SPU), "samples_per_ui": SPU,
+                                            "offset_mv": 50})
+    assert width == pytest.approx(1.0, abs=0.01)
+    assert offset_ui == pytest.approx(0.25, abs=0.01)
+    assert model.timing_budget({"eye_width_ui": 0.6, "eye_height_mv": 120, "offset_mv": 10}) == \
+        pytest.approx((0.6, 0.1))
+
+
+# loop
+
+def test_linear_first_order_bandwidth_and_icp():
+    frequencies = np.array([1, 2, 4, 6, 8, 12, 20, 30]) * 1e6
+    expected = STEP_UI / 0.5 * 16e9 / (2 * math.pi)
+    single = loop.bandwidth_hz(frequencies, loop.jitter_transfer(
+        FIRST_ORDER, frequencies, 0.1, 5000, 50000, detector="linear"))
+    double = loop.bandwidth_hz(frequencies, loop.jitter_transfer(
+        {**FIRST_ORDER, "icp_a": 100e-6}, frequencies, 0.1, 5000, 50000, detector="linear"))
+    assert single == pytest.approx(expected, rel=0.1)
+    assert double == pytest.approx(2 * expected, rel=0.1)
+
+
+def test_bang_bang_transfer_rises_with_icp():
+    frequencies = [60e6]
+    low = abs(loop.jitter_transfer({}, frequencies, 0.1, 30000, 100000)[0])
+    high = abs(loop.jitter_transfer({"icp_a": 100e-6}, frequencies, 0.1, 30000, 100000)[0])
+    assert high > 1.1 * low
+
+
+def test_loop_pulls_in_a_late_clock():
+    trace = loop.simulate({}, 60000, start_ui=0.3)
+    assert abs(trace.error_ui[-20000:].mean()) < 0.005
+    assert trace.error_ui[200] < 0.3
+
+
+def test_noiseless_first_order_dither():
+    params = {**FIRST_ORDER, "latency_ui": 3}
+    assert model.dither_uipp(params) == pytest.approx(7 * STEP_UI, rel=0.05)
+    assert model.dither_uipp({**params, "latency_ui": 0}) == pytest.approx(STEP_UI, rel=0.05)
+
+
+def test_largest_passing_finds_the_threshold():
+    assert loop.largest_passing(lambda value: value <= 0.42, 1.5) == pytest.approx(0.42, abs=0.002)
+    assert loop.largest_passing(lambda value: value <= 0.03, 1.5) == pytest.approx(0.03, abs=0.002)
+    assert loop.largest_passing(lambda value: True, 1.5) == 1.5
+    assert loop.largest_passing(lambda value: False, 1.5) is None
+
+
+def test_jtol_of_an_open_loop_is_the_eye_left():
+    # with no pump current the clock stands still, so the error equals the input jitter
+    params = {"icp_a": 0.0, "eye_width_ui": 0.8, "eye_height_mv": 200, "offset_mv": 10}
+    expected = 0.8 - 2 * 7.034 * 0.01 - 0.08
+    assert model.jtol_10mhz_uipp(params) == pytest.approx(expected, abs=0.004)
+    assert model.jtol_margin_ui(params, expected + 0.02) < 0 < model.jtol_margin_ui(params, expected - 0.02)
+
+
+def test_jtol_is_zero_when_the_eye_cannot_hold_the_random_jitter():
+    assert model.jtol_10mhz_uipp({"eye_width_ui": 0.12, "eye_height_mv": 100}) == 0.0
+
+
+@pytest.mark.parametrize("params", [
+    {"Icp": 50e-6},
+    {"icp_a": float("nan")},
+    {"icp_a": "50u"},
+    {"latency_ui": 2.5},
+    {"ci_f": 0.0},
+    {"pattern": "prbs9"},
+])
+def test_garbled_loop_parameters_raise(params):
+    with pytest.raises(ValueError):
+        model.dither_uipp(params)
+
+
+def test_jtol_needs_an_eye():
+    with pytest.raises(ValueError):
+        model.jtol_10mhz_uipp({})
+    with pytest.raises(ValueError):
+        model.jtol_10mhz_uipp({"eye_width_ui": float("nan"), "eye_height_mv": 120})
+
+
+# command line
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_command_line_reads_a_pulse(capsys):
+    model.main(["--pulse", str(CASES / "pulse_three_taps.txt"), "--samples-per-ui", "16"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["model_eye_height_mv"]) == pytest.approx(140, abs=0.01)
+    assert set(printed) == {"model_eye_height_mv", "model_eye_width_ui", "jtran_peaking_db", "dither_uipp",
+                            "jtol_10mhz_uipp"}
+
+
+def test_command_line_rejects_a_garbled_pulse():
+    with pytest.raises(ValueError):
+        model.main(["--pulse", str(CASES / "pulse_garbled.txt"), "--samples-per-ui", "1"])
+    with pytest.raises(ValueError):
+        model.main(["--pulse", str(CASES / "pulse_three_taps.txt")])

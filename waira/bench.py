@@ -1,0 +1,103 @@
+"""Command benches of signoff/waira.toml: `model` (block benches and the system model) and `lane`."""
+
+import argparse
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from waira import spice
+
+LEVELS = ["spice/channel.sp", "spice/cdr.sp", "spice/demux.sp", "spice/lane.sp"]
+
+
+class Context:
+    """Where a bench runs: signoff's header, cells and folder, or the same made here for one corner."""
+
+    def __init__(self, corner=None):
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.cells = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+        else:
+            self.corner = corner or "tt"
+            self.folder = spice.ROOT / "build/run" / f"bench.{self.corner}"
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(spice.header(self.corner))
+            self.cells = self.folder / "cells.spice"
+            netlists = sorted((spice.ROOT / "build/xschem").glob("*.spice"))
+            if not netlists:
+                raise spice.SimulationError("no leaf netlists in build/xschem: run make netlists")
+            self.cells.write_text("".join(path.read_text() for path in netlists))
+        self.params = spice.corners()[self.corner]
+        self.jobs = max(1, int(os.environ.get("WAIRA_JOBS", "2")))
+
+    @property
+    def vcc(self):
+        return float(self.params.get("params", {}).get("vcc", 2.5))
+
+    @property
+    def vdd(self):
+        return float(self.params["vdd"])
+
+    def netlist_files(self):
+        return [self.cells, *(spice.ROOT / level for level in LEVELS)]
+
+    def deck(self, body, title):
+        return spice.deck(body, self.header, self.netlist_files(), title=title)
+
+    def run(self, name, body, wanted=()):
+        """One deck in its own folder; returns (figures, folder)."""
+        folder = self.folder / name
+        log = spice.run(self.deck(body, name), folder, name=name)
+        return spice.values(log, wanted), folder
+
+    def run_many_calls(self, function, items):
+        """function(item) for every item on a few workers, each its own ngspice run; results in order."""
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            return list(pool.map(function, items))
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m waira.bench")
+    parser.add_argument("bench", choices=["model", "lane"])
+    parser.add_argument("--corner", help="corner for a run outside signoff (default tt)")
+    parser.add_argument("--tx-shift-ui", type=float, default=0.0, help="transmitter delay added to the computed start")
+    parser.add_argument("--vf-offset", type=float, default=0.0, help="volts added to the trimmed vf")
+    args = parser.parse_args(argv)
+
+    started = time.monotonic()
+    context = Context(args.corner)
+    try:
+        if args.bench == "model":
+            from waira import blocks
+            figures = blocks.model_bench(context)
+        else:
+            from waira import lane
+            figures = lane.lane_bench(context, tx_shift_ui=args.tx_shift_ui, vf_offset=args.vf_offset)
+    except spice.SimulationError as error:
+        print(f"bench {args.bench} failed: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_s"] = cpu_seconds()
+    figures["wall_s"] = time.monotonic() - started
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

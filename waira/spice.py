@@ -1,0 +1,91 @@
+"""ngspice decks for the kit: header, cells, run and the printed figures."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open input file|Undefined parameter|Too (few|many) parameters|"
+                   r"could not find a valid modelname|unknown subckt")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    limits = tomllib.loads((ROOT / "signoff/waira.limits.toml").read_text())
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def header(corner_name):
+    """The models and parameters of one corner, as signoff writes them, for runs outside signoff."""
+    corner = corners()[corner_name]
+    mos = corner["process"]
+    res, cap, hbt = (corner.get(part, "typ") for part in ("res", "cap", "hbt"))
+    dio = {"tt": "tt", "ss": "ss", "ff": "ff"}.get(mos, "tt")
+    lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{mos}", f".lib {MODELS}/cornerMOShv.lib mos_{mos}",
+             f".lib {MODELS}/cornerRES.lib res_{res}", f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+             f".lib {MODELS}/cornerHBT.lib hbt_{hbt}", f".lib {MODELS}/cornerDIO.lib dio_{dio}",
+             f".include {MODELS}/sg13g2_bondpad.lib", ".option seed=1", f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    folder = Path(folder)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted(OSDI.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def environment(folder):
+    """signoff's own start-up file where signoff runs us, else one written beside the deck."""
+    env = dict(os.environ, PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
+    if "SIGNOFF_HEADER" not in os.environ or "SPICE_USERINIT_DIR" not in os.environ:
+        spiceinit(folder)
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    return env
+
+
+def deck(body, header_path, netlist_paths, title="waira bench"):
+    includes = "".join(f".include {path}\n" for path in netlist_paths)
+    return f"* {title}\n.include {header_path}\n{includes}{body.rstrip()}\n.end\n"
+
+
+def run(text, folder, name="run", timeout=3600):
+    """Run one deck in batch mode and return its log. Any simulator error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path}: ngspice ran past {timeout} s") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if ERROR.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{path}: ngspice failed ({done.returncode}): {bad[:3]}")
+    return log
+
+
+def values(log, wanted=()):
+    """The figures a deck printed as 'name = number'; every wanted name must be there and finite."""
+    found = {}
+    for line in log.splitlines():
+        if match := VALUE.match(line):
+            found[match[1].lower()] = float(match[2])
+    missing = [name for name in wanted if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"the deck printed no value for {', '.join(missing)}")
+    return found
