@@ -6,8 +6,8 @@
 xrt d1p d1n clkip clkin r1p r1n nbias vcc vss sampler
 
 * clocks: each divider takes the opposite edge of its source, so it samples mid-bit
-xdiv4 clkin clkip c4p c4n nbias vcc vss div2
-xdiv2 c4n c4p c2p c2n nbias vcc vss div2
+xdiv4 clkin clkip c4p c4n k4p k4n nbias vcc vss div2
+xdiv2 c4n c4p c2p c2n k2p k2n nbias vcc vss div2
 
 * 8 Gb/s to 4 Gb/s
 xa d0p d0n c4p c4n a0p a0n a1p a1n nbias vcc vss demux12
@@ -19,7 +19,7 @@ xa1 a1p a1n c2p c2n s2p s2n s3p s3n nbias vcc vss demux12
 xb0 b0p b0n c2p c2n s4p s4n s5p s5n nbias vcc vss demux12
 xb1 b1p b1n c2p c2n s6p s6n s7p s7n nbias vcc vss demux12
 
-* to cmos; the word clock is inverted so it takes the 2 Gb/s bits mid-bit
+* to cmos; the clock is taken at collector level and inverted, so it samples mid-bit
 xc0 s0p s0n o0 nbias vcc vdd vss cml2cmos
 xc1 s1p s1n o1 nbias vcc vdd vss cml2cmos
 xc2 s2p s2n o2 nbias vcc vdd vss cml2cmos
@@ -28,5 +28,5 @@ xc4 s4p s4n o4 nbias vcc vdd vss cml2cmos
 xc5 s5p s5n o5 nbias vcc vdd vss cml2cmos
 xc6 s6p s6n o6 nbias vcc vdd vss cml2cmos
 xc7 s7p s7n o7 nbias vcc vdd vss cml2cmos
-xcc c2n c2p c2g nbias vcc vdd vss cml2cmos
+xcc k2n k2p c2g nbias vcc vdd vss cml2cmos
 .ends demux_cml

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from waira import channel, measure, model, prbs, spice, tx
+from waira import channel, measure, model, netlist, prbs, spice, tx
 
 UI = 62.5e-12
 TARGET_HZ = 8e9
@@ -19,7 +19,6 @@ RING_MEASURE_NS = 1.5
 def front_end(context, transmitter, stop_ns, name):
     """Transmitter, channel, pads, bias and ctle, with the data bus loaded by the real sampler and fd inputs."""
     clock = "\n".join(f"vck{index} ck{index} 0 {{vcc-1.0{sign}0.15}}" for index, sign in enumerate("+-"))
-    phases = "\n".join(f"vph{index} ph{index} 0 {{vcc-{0.3 * (index % 2):.1f}}}" for index in range(2))
     body = f"""
 .option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear
 vcc vcc 0 {{vcc}}
@@ -30,14 +29,15 @@ xbias nbias vctl vcc vdd 0 bias
 xrx rxp rxn vterm vcc 0 rx_input
 xctle rxp rxn datap datan nbias vcc 0 ctle
 {clock}
-{phases}
 xs0 datap datan ck0 ck1 s0p s0n nbias vcc 0 sampler
 xs1 datap datan ck1 ck0 s1p s1n nbias vcc 0 sampler
 xs2 datap datan ck0 ck1 s2p s2n nbias vcc 0 sampler
 xs3 datap datan ck1 ck0 s3p s3n nbias vcc 0 sampler
-xfd ph0 ph1 ph0 ph1 ph0 ph1 ph0 ph1 datap datan fup fun fdp fdn nbias vcc 0 fd
+* the frequency detector's data input is an npn13G2 pair like a sampler's, so a fifth sampler stands for it
+xs4 datap datan ck0 ck1 s4p s4n nbias vcc 0 sampler
 .control
-tran 0.5p {stop_ns:.4f}n 0 0.5p
+optran 0 0 0 200p 1u 0
+tran 1p {stop_ns:.4f}n
 wrdata front.txt v(datap)-v(datan)
 print v(vterm)[0] > vterm.txt
 .endc
@@ -86,7 +86,8 @@ def data_delay(pulse, start, bits=None):
     """Mean delay from the transmitter's bit boundaries to the data crossings at the sampler input.
 
     The wave of a PRBS7 run is built from the pulse by superposition, so it
-    holds the same crossings as the transistor front end where that is linear.
+    holds the crossings of the transistor front end where that is linear.
+    Sample start of the pulse is the transmitter boundary in front of its bit.
     """
     bits = bits or prbs.prbs7(254)
     length = len(bits) * SAMPLES_PER_UI + pulse.size
@@ -95,25 +96,22 @@ def data_delay(pulse, start, bits=None):
         if bit:
             wave[index * SAMPLES_PER_UI:index * SAMPLES_PER_UI + pulse.size] += pulse
     wave -= 0.5 * pulse.sum() / SAMPLES_PER_UI
-    times = np.arange(length) / SAMPLES_PER_UI
-    settled = times > 2 * PULSE_LEAD_UI + 20
-    found = measure.crossings(times[settled], wave[settled], 0.0, 0) - start / SAMPLES_PER_UI
-    phases = (found + 0.5) % 1.0 - 0.5
-    whole = np.round(np.median(found - phases))
-    return (whole + float(np.mean(phases))) * UI
+    times = (np.arange(length) - start) / SAMPLES_PER_UI
+    found = measure.crossings(times, wave, 0.0, 0)
+    rough = (np.argmax(pulse) - start) / SAMPLES_PER_UI - 0.5
+    boundaries = np.round(found - rough).astype(int)
+    real = [(time, boundary) for time, boundary in zip(found, boundaries)
+            if 8 <= boundary < len(bits) and bits[boundary] != bits[boundary - 1]]
+    if len(real) < 16:
+        raise spice.SimulationError(f"only {len(real)} data crossings in the superposed wave")
+    return float(np.mean([time - boundary for time, boundary in real])) * UI
 
 
-def ring_deck(code, vf, vctl, stop_ns):
-    """The VCO with its band DAC and its real loads: both clock buffers and the frequency detector."""
-    bits = [(code >> index) & 1 for index in range(3)]
-    bands = "\n".join(f"vb{index} b{index} 0 {bit}*{{vdd}}" for index, bit in enumerate(bits))
-    return f"""
-.option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear
+RING = """
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 xbias nbias vctl vcc vdd 0 bias
 {bands}
-vvf vf 0 {vf:.6f}
 vvp vp 0 {vctl:.6f}
 vvi vi 0 {vctl:.6f}
 vdp dp 0 {{vcc}}
@@ -123,17 +121,38 @@ xband b0 b1 b2 iband nbias vcc vdd 0 band_dac
 xbufi p0p p0n cip cin nbias vcc 0 clk_buf
 xbufq p2p p2n cqp cqn nbias vcc 0 clk_buf
 xfd p0p p0n p1p p1n p2p p2n p3p p3n dp dn fup fun fdp fdn nbias vcc 0 fd
-.ic v(p0p)={{vcc-0.3}} v(p0n)={{vcc}}
-.control
-tran 0.5p {stop_ns}n 0 0.5p
-wrdata ring.txt v(cip)-v(cin)
-.endc
 """
 
 
-def ring_frequency(context, code, vf, vctl):
+def ring_deck(code, vctl, extra, analysis):
+    """The VCO with its band DAC and its real loads: both clock buffers and the frequency detector.
+
+    vf sits on a bench capacitor so that the operating point can hold it and
+    each run can start it anywhere.
+    """
+    bands = "\n".join(f"vb{index} b{index} 0 {(code >> index) & 1}*{{vdd}}" for index in range(3))
+    return "\n".join([".option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear",
+                      RING.format(bands=bands, vctl=vctl), "cvf vf 0 1p", extra, analysis])
+
+
+def ring_state(context, vctl):
+    """Operating point of the ring deck with the ring kicked, by the transient operating point."""
+    extra = "\n".join([".model hold sw vt=0.5 vh=0.1 ron=10 roff=1e12", "vhold hold_on 0 1",
+                       f"vhold_vf hold_vf 0 {vctl:.6f}", "shold_vf vf hold_vf hold_on 0 hold",
+                       f"vhold_ring hold_ring 0 {{vcc-0.45}}", "shold_ring p0p hold_ring hold_on 0 hold"])
+    analysis = ".control\noptran 0 0 0 200p 1u 0\nop\nprint all > op_nodes.txt\n.endc"
+    _, folder = context.run("ring_op", ring_deck(4, vctl, extra, analysis))
+    return netlist.read_print_all(folder / "op_nodes.txt")
+
+
+def ring_frequency(context, state, code, vf, vctl):
     name = f"ring_c{code}_vf{vf:.4f}"
-    _, folder = context.run(name, ring_deck(code, vf, vctl, RING_NS))
+    values = dict(state)
+    values["vf"] = vf
+    pairs = [f"v({node})={volts:.6g}" for node, volts in values.items() if "#" not in node]
+    initial = ".ic " + "\n+ ".join(" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6))
+    analysis = f".control\ntran 1p {RING_NS}n\nwrdata ring.txt v(cip)-v(cin)\n.endc"
+    _, folder = context.run(name, ring_deck(code, vctl, initial, analysis))
     trace = measure.read_wrdata(folder / "ring.txt", ["clock"])
     rising = measure.crossings(trace["time"], trace["clock"], 0.0, +1)
     rising = rising[rising >= (RING_NS - RING_MEASURE_NS) * 1e-9]
@@ -142,11 +161,12 @@ def ring_frequency(context, code, vf, vctl):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
-def vco_bands(context, vctl):
-    """[(code, f at vctl - VF_SWING, f at vctl + VF_SWING)] for every band code."""
-    points = [(code, vctl + sign * VF_SWING) for code in CODES for sign in (-1, +1)]
-    with_pool = context.run_many_calls(lambda point: ring_frequency(context, point[0], point[1], vctl), points)
-    return [(code, with_pool[2 * code], with_pool[2 * code + 1]) for code in CODES]
+def vco_bands(context, vctl, codes=CODES):
+    """[(code, f at vctl - VF_SWING, f at vctl + VF_SWING)] for the band codes."""
+    state = ring_state(context, vctl)
+    points = [(code, vctl + sign * VF_SWING) for code in codes for sign in (-1, +1)]
+    found = context.run_many_calls(lambda point: ring_frequency(context, state, point[0], point[1], vctl), points)
+    return [(code, found[2 * index], found[2 * index + 1]) for index, code in enumerate(codes)]
 
 
 def start_state(context, target):
@@ -162,7 +182,7 @@ def start_state(context, target):
     vf = vctl - VF_SWING + (target - low) / kf
     pulse, start = pulse_response(context, vterm)
     return {"code": code, "vf": vf, "kf": kf, "vctl": vctl, "vterm": vterm,
-            "channel_delay": data_delay(pulse, start),
+            "data_delay": data_delay(pulse, start),
             "model_eye_height_mv": model.model_eye_height_mv({"pulse_v": pulse, "samples_per_ui": SAMPLES_PER_UI}),
             "bands": bands}
 
@@ -176,11 +196,12 @@ in 0 padn dc 0 ac 0
 .control
 ac lin 1 8e9 8e9
 let input_cap_p_ff = 1e15 * imag(1 / v(padp)) / (2 * pi * 8e9)
+print input_cap_p_ff
 alter ip ac = 0
 alter in ac = 1
 ac lin 1 8e9 8e9
 let input_cap_n_ff = 1e15 * imag(1 / v(padn)) / (2 * pi * 8e9)
-print input_cap_p_ff input_cap_n_ff
+print input_cap_n_ff
 .endc
 """
     values, _ = context.run("input_cap", body, ["input_cap_p_ff", "input_cap_n_ff"])

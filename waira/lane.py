@@ -14,9 +14,13 @@ TARGET_HZ = 8e9
 START_OFFSET_HZ = -3e6
 TRIM_TOLERANCE_HZ = 1e6
 TRIM_STEPS = 4
-TRIM_NS = 10.0
-START_NS = 2.0
+TRIM_NS = 5.0
+TRIM_MEASURE_NS = 2.5
+DATA_START_NS = 4.0
+# strobes start this far after the first bit, so every output's first sample holds a bit from 0 to 126
 SETTLE_UI = 130
+KICK_V = 0.15
+WORD_SETTLE_NS = 8.0
 GROUPS = {
     "vcc_in": "input and ctle",
     "vcc_clk": "vco, band dac and clock buffers",
@@ -32,9 +36,11 @@ OUTPUTS = [f"o{index}" for index in range(8)]
 WORD = [f"q{index}" for index in range(8)]
 PORTS = ("rxp rxn band0 band1 band2 pd_en fd_en trim_up trim_dn " + " ".join(OUTPUTS) + " " + " ".join(WORD)
          + " c2g clk_word clk_logic datap datan clkip clkin clkqp clkqn vterm vf vp vi " + " ".join(GROUPS) + " 0")
+RING_NODE = "xlane.xcdr.p0p"
+OPTRAN = "optran 0 0 0 200p 1u 0"
 
 
-def supplies(context):
+def supplies():
     lines = []
     for name in GROUPS:
         level = "vdd" if name.startswith("vdd") else "vcc"
@@ -53,15 +59,15 @@ def controls(context, code, pd_en=1, fd_en=0):
     return "\n".join(lines) + "\n"
 
 
-def lane_deck(context, code, transmitter, analysis, initial=""):
+def lane_deck(context, code, transmitter, analysis, extra=""):
     return "\n".join([
         ".option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear",
-        supplies(context),
+        supplies(),
         controls(context, code),
         transmitter,
         "xch tx_p tx_n rxp rxn channel",
         f"xlane {PORTS} lane",
-        initial,
+        extra,
         analysis,
     ])
 
@@ -71,30 +77,49 @@ def idle_transmitter(vcm):
     return tx.source_lines([0, 0], vcm, 0.0, "tx_p", "tx_n")
 
 
-def operating_point(context, code, vf, vi, vcm):
-    """DC operating point of the whole lane: node voltages and device stress."""
-    initial = f".ic v(vf)={vf:.6f} v(vi)={vi:.6f}"
-    analysis = ".control\nop\nprint all > op_nodes.txt\n.endc"
-    _, folder = context.run("lane_op", lane_deck(context, code, idle_transmitter(vcm), analysis, initial))
-    voltages = netlist.read_print_all(folder / "op_nodes.txt")
+def holds(vf, vi, ring_volts):
+    """Bench holds for the operating point only: vf and vi on their capacitors, and one ring node kicked low."""
+    return "\n".join([
+        ".model hold sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+        "vhold hold_on 0 1",
+        f"vhold_vf hold_vf 0 {vf:.6f}", "shold_vf vf hold_vf hold_on 0 hold",
+        f"vhold_vi hold_vi 0 {vi:.6f}", "shold_vi vi hold_vi hold_on 0 hold",
+        f"vhold_ring hold_ring 0 {ring_volts:.4f}", f"shold_ring {RING_NODE} hold_ring hold_on 0 hold",
+    ])
+
+
+def operating_point(context, code, vf, vi, vcm, ring_volts):
+    """DC operating point of the whole lane, found by ngspice's transient operating point.
+
+    Newton and source stepping fail on the whole lane because hundreds of
+    self-heated npn13G2 diverge together from a zero start; a pseudo-transient
+    of 1 us in 200 ps steps settles every node, the slow nbias net included.
+    """
+    analysis = f".control\n{OPTRAN}\nop\nprint all > op_nodes.txt\n.endc"
+    _, folder = context.run("lane_op", lane_deck(context, code, idle_transmitter(vcm), analysis, holds(vf, vi, ring_volts)))
+    return netlist.read_print_all(folder / "op_nodes.txt")
+
+
+def initial_conditions(voltages, vf, vi):
+    """Every node of the operating point as .ic, so each transient starts from it without a new search."""
+    values = dict(voltages)
+    values["vf"], values["vi"] = vf, vi
+    pairs = [f"v({node})={volts:.6g}" for node, volts in values.items() if "#" not in node]
+    rows = [" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
+    return ".ic " + "\n+ ".join(rows)
+
+
+def stress(context, voltages):
     text = "".join(path.read_text() for path in context.netlist_files()) + f"xlane {PORTS} lane\n"
-    devices = netlist.flatten(text, "xlane")
-    stress = netlist.stress(devices, voltages)
-    return voltages, stress
+    return netlist.stress(netlist.flatten(text, "xlane"), voltages)
 
 
-def kick(vcm):
-    return ".ic v(xlane.xcdr.p0p)={:.4f}".format(vcm)
-
-
-def free_run(context, name, code, vf, vi, vcm, ring_node_volts, stop_ns):
+def free_run(context, name, code, voltages, vf, vi, vcm):
     """The lane's own VCO and loads running free from the operating point, data idle."""
-    initial = f".ic v(vf)={vf:.6f} v(vi)={vi:.6f} v(xlane.xcdr.p0p)={ring_node_volts:.4f}"
-    analysis = (f".control\ntran 0.5p {stop_ns}n 0 0.5p\n"
-                "wrdata clocks.txt v(clkip)-v(clkin) v(clkqp)-v(clkqn)\n.endc")
-    _, folder = context.run(name, lane_deck(context, code, idle_transmitter(vcm), analysis, initial))
-    names = ["clock_i", "clock_q"]
-    trace = measure.read_wrdata(folder / "clocks.txt", names)
+    analysis = f".control\ntran 1p {TRIM_NS}n\nwrdata clocks.txt v(clkip)-v(clkin) v(clkqp)-v(clkqn)\n.endc"
+    _, folder = context.run(name, lane_deck(context, code, idle_transmitter(vcm), analysis,
+                                            initial_conditions(voltages, vf, vi)))
+    trace = measure.read_wrdata(folder / "clocks.txt", ["clock_i", "clock_q"])
     return trace["time"], trace["clock_i"], trace["clock_q"]
 
 
@@ -106,90 +131,89 @@ def frequency(time, clock, start):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
-def trim(context, code, vf, kf, vi, vcm, ring_node_volts, target):
+def trim(context, code, voltages, vf, kf, vi, vcm, target):
     """Step vf until the free-running lane is within TRIM_TOLERANCE_HZ of the target."""
     history = []
     for step in range(TRIM_STEPS):
-        time, clock_i, clock_q = free_run(context, f"trim{step}", code, vf, vi, vcm, ring_node_volts, TRIM_NS)
-        measured = frequency(time, clock_i, TRIM_NS * 1e-9 / 2)
+        time, clock_i, clock_q = free_run(context, f"trim{step}", code, voltages, vf, vi, vcm)
+        measured = frequency(time, clock_i, (TRIM_NS - TRIM_MEASURE_NS) * 1e-9)
         history.append((vf, measured))
         if abs(measured - target) < TRIM_TOLERANCE_HZ:
-            return vf, measured, (time, clock_i, clock_q), history
+            return vf, measured, (time, clock_q), history
         if len(history) >= 2 and history[-1][0] != history[-2][0]:
             slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
             if slope > 0:
                 kf = slope
         vf += (target - measured) / kf
-    raise spice.SimulationError(f"vf trim did not reach {target / 1e9:.4f} GHz within {TRIM_STEPS} runs: {history}")
+    raise spice.SimulationError(f"vf trim did not reach {target / 1e9:.4f} GHz in {TRIM_STEPS} runs: {history}")
 
 
-def transmitter_delay(clock_q_time, clock_q, channel_delay, start):
-    """Delay of the transmitter's bit boundaries so that they reach the sampler input at clk_q crossings."""
-    crossings = measure.crossings(clock_q_time, clock_q, 0.0, 0)
-    crossings = crossings[crossings >= clock_q_time[-1] / 2]
-    period = 2 * np.mean(np.diff(crossings))
-    first = crossings[-1]
-    ahead = start + channel_delay
-    # clk_q crossings go on every half period past the free run's end
-    count = math.ceil((ahead - first) / (period / 2))
-    aligned = first + count * period / 2
-    return aligned - channel_delay, period / 2
+def transmitter_delay(time, clock_q, data_delay, start):
+    """Transmitter delay that brings its bit boundaries to the sampler input at clk_q crossings.
+
+    The free run is the lane run itself until the first data edge arrives, so
+    its clk_q crossings, carried on at the measured period, hold for the lane.
+    """
+    crossings = measure.crossings(time, clock_q, 0.0, 0)
+    crossings = crossings[crossings >= (TRIM_NS - TRIM_MEASURE_NS) * 1e-9]
+    half_period = float(np.mean(np.diff(crossings)))
+    first_arrival = start + data_delay
+    count = math.ceil((first_arrival - crossings[-1]) / half_period)
+    return crossings[-1] + count * half_period - data_delay
 
 
 def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0):
     figures = {}
-    start = blocks.start_state(context, TARGET_HZ + START_OFFSET_HZ)
-    code, vf, kf, vctl = start["code"], start["vf"], start["kf"], start["vctl"]
+    target = TARGET_HZ + START_OFFSET_HZ
+    start = blocks.start_state(context, target)
+    code, vf, kf, vctl, vterm = start["code"], start["vf"], start["kf"], start["vctl"], start["vterm"]
     figures["band_code"] = code
+    figures["model_vf_v"] = vf
 
-    # operating point and device stress
-    voltages, stress = operating_point(context, code, vf, vctl, start["vterm"])
+    # operating point with the ring kicked and vf, vi held
+    ring_volts = context.vcc - 0.3 - KICK_V
+    voltages = operating_point(context, code, vf, vctl, vterm, ring_volts)
+    rules = stress(context, voltages)
+    for key in ("vce_max_v", "vbc_max_v", "mos_stress_v"):
+        figures[key] = rules[key]
     vterm = voltages["vterm"]
-    voltages, stress = operating_point(context, code, vf, vctl, vterm)
-    figures["vce_max_v"] = stress["vce_max_v"]
-    figures["vbc_max_v"] = stress["vbc_max_v"]
-    figures["mos_stress_v"] = stress["mos_stress_v"]
-    ring_kick = voltages["xlane.xcdr.p0p"] - 0.1
 
     # vf trim on the lane's own VCO
-    vf, trimmed, (time, clock_i, clock_q), history = trim(
-        context, code, vf, kf, vctl, vterm, ring_kick, TARGET_HZ + START_OFFSET_HZ)
+    vf, trimmed, (time, clock_q), history = trim(context, code, voltages, vf, kf, vctl, vterm, target)
     figures["trim_runs"] = len(history)
-    figures["vf_v"] = vf
     figures["free_run_ghz"] = trimmed / 1e9
     vf += vf_offset
+    figures["vf_v"] = vf
 
     # transmitter aligned to clk_q
-    channel_delay = start["channel_delay"]
-    delay, half_period = transmitter_delay(time, clock_q, channel_delay, START_NS * 1e-9)
-    delay += tx_shift_ui * UI
+    data_delay = start["data_delay"]
+    delay = transmitter_delay(time, clock_q, data_delay, DATA_START_NS * 1e-9) + tx_shift_ui * UI
     bits = prbs.prbs7(RUN_UI)
-    stop = delay + RUN_UI * UI + channel_delay
+    stop = delay + RUN_UI * UI + data_delay
     vectors = ["v(datap)-v(datan)", "v(clkip)-v(clkin)", *(f"v({name})" for name in OUTPUTS), "v(c2g)",
                *(f"v({name})" for name in WORD), "v(clk_word)", "v(vf)", "v(vp)", "v(vi)",
                *(f"i(v{name})" for name in GROUPS)]
-    initial = f".ic v(vf)={vf:.6f} v(vi)={vctl:.6f} v(xlane.xcdr.p0p)={ring_kick:.4f}"
-    analysis = (f".control\nsave {' '.join(vectors)}\ntran 0.5p {stop * 1e9:.4f}n 0 0.5p\n"
+    analysis = (f".control\nsave {' '.join(vectors)}\ntran 1p {stop * 1e9:.4f}n\n"
                 f"wrdata lane.txt {' '.join(vectors)}\n.endc")
     transmitter = tx.source_lines(bits, vterm, delay, "tx_p", "tx_n")
-    _, folder = context.run("lane_run", lane_deck(context, code, transmitter, analysis, initial))
+    _, folder = context.run("lane_run", lane_deck(context, code, transmitter, analysis,
+                                                  initial_conditions(voltages, vf, vctl)))
     trace = measure.read_wrdata(folder / "lane.txt", vectors)
-    time = trace["time"]
 
-    figures.update(measure_lane(context, time, trace, bits, delay, channel_delay))
+    figures.update(measure_lane(context, trace, bits, delay, data_delay))
     figures["model_eye_error_pct"] = 100 * abs(start["model_eye_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"]
     return figures
 
 
-def measure_lane(context, time, trace, bits, delay, channel_delay):
+def measure_lane(context, trace, bits, delay, data_delay):
     figures = {}
-    window_start = delay + FIRST_UI * UI + channel_delay
-    window = (time >= window_start)
+    time = trace["time"]
+    window_start = delay + FIRST_UI * UI + data_delay
+    window = time >= window_start
 
     # eye at the sampler input on the data sampler's own clock
     sampling = measure.crossings(time, trace["v(clkip)-v(clkin)"], 0.0, 0)
-    sampling = sampling[sampling >= window_start]
-    sampling = sampling[sampling <= time[-1] - UI]
+    sampling = sampling[(sampling >= window_start) & (sampling <= time[-1] - UI)]
     data = trace["v(datap)-v(datan)"]
     folded = measure.eye(time[window], data[window], sampling, UI)
     figures["eye_height_mv"] = folded["eye_height"] * 1e3
@@ -201,36 +225,33 @@ def measure_lane(context, time, trace, bits, delay, channel_delay):
 
     # bits at the cml 1:8 outputs, read mid-bit on the 2 GHz cmos clock
     half = context.vdd / 2
-    # strobes start SETTLE_UI after the first bit, so every output's first sample holds a bit
-    # from 0 to 126 and PRBS7 cannot alias
     strobes = measure.crossings(time, trace["v(c2g)"], half, +1)
     strobes = strobes[strobes >= delay + SETTLE_UI * UI]
     streams = [list((np.interp(strobes, time, trace[f"v({name})"]) > half).astype(int)) for name in OUTPUTS]
     errors, compared, offset = measure.compare(bits, FIRST_UI, streams, 8, 126)
-    figures["errors"] = errors
+    figures["errors_cml"] = errors
     figures["bits"] = compared
     for index, stream in enumerate(streams):
-        figures[f"bits_o{index}"] = len(stream)
+        figures[f"samples_o{index}"] = len(stream)
 
     # the transistor cmos word, read on the falling edge of clk_word
     words = measure.crossings(time, trace["v(clk_word)"], half, -1)
-    words = words[words >= delay + SETTLE_UI * UI]
+    # the word holds o0's bits of about 8 ns earlier, so its strobes start that much after o0's
+    words = words[words >= strobes[0] + WORD_SETTLE_NS * 1e-9]
     word_streams = [list((np.interp(words, time, trace[f"v({name})"]) > half).astype(int)) for name in WORD]
     first_word_bit = -(-(FIRST_UI - offset) // 8)
     word_errors, word_bits, _ = measure.compare(bits[offset::8], first_word_bit, word_streams, 8, 126, min_bits=32)
-    figures["word_errors"] = word_errors
+    figures["errors_word"] = word_errors
     figures["word_bits"] = word_bits
-    figures["errors"] += word_errors
+    figures["errors"] = errors + word_errors
 
-    # energy over the compared window: the seven other branches count as the transistor one
+    # energy over the compared window: the seven branches the lane does not simulate draw what the simulated one draws
+    span = (window_start, time[-1])
     groups = {}
     for name in GROUPS:
         volts = context.vdd if name.startswith("vdd") else context.vcc
         groups[name] = (volts, (time, -trace[f"i(v{name})"]))
-    span = (window_start, time[-1])
-    for name in GROUPS:
-        figures[f"i_{name}_ma"] = 1e3 * measure.energy_pj({name: (1.0, groups[name][1])}, span, 1.0) * 1e-12
-    # the seven cmos branches that the lane loads but does not simulate draw what the simulated one draws
+        figures[f"i_{name}_ma"] = 1e3 * measure.energy_pj({name: (1.0, groups[name][1])}, span, 1e12)
     volts, (times, current) = groups["vdd_word"]
     groups["vdd_word"] = (volts, (times, 8 * current))
     figures["energy_pj"] = measure.energy_pj(groups, span, 16e9)

@@ -8,6 +8,8 @@ C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=clkp}
 C {devices/ipin.sym} -400 -560 0 0 {name=p2 lab=clkn}
 C {devices/opin.sym} -400 -520 0 0 {name=p3 lab=outp}
 C {devices/opin.sym} -400 -480 0 0 {name=p4 lab=outn}
+C {devices/opin.sym} -300 -520 0 0 {name=p8 lab=ocp}
+C {devices/opin.sym} -300 -480 0 0 {name=p9 lab=ocn}
 C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=nbias}
 C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=vcc}
 C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=vss}
@@ -22,13 +24,13 @@ C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l4 sig_type=std_logic lab=mn}
 C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Qm1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l5 sig_type=std_logic lab=mn}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=ocn}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l7 sig_type=std_logic lab=m_ed}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {data pair} 40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Qm2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l9 sig_type=std_logic lab=mp}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l10 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l10 sig_type=std_logic lab=ocp}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l11 sig_type=std_logic lab=m_ed}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 400 200 0 0 {name=Qm3 model=npn13G2 spiceprefix=X Nx=1}
@@ -62,28 +64,28 @@ T {tail} 340 540 0 0 0.2 0.2 {}
 T {slave: transparent while clk high} 1000 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rs1 w=1e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l33 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l34 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l34 sig_type=std_logic lab=ocp}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=Rs2 w=1e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l35 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l36 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l36 sig_type=std_logic lab=ocn}
 C {sg13g2_pr/npn13G2.sym} 1000 200 0 0 {name=Qs1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l37 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l37 sig_type=std_logic lab=ocn}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l38 sig_type=std_logic lab=mp}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l39 sig_type=std_logic lab=s_ed}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1200 200 0 0 {name=Qs2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l41 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l41 sig_type=std_logic lab=ocp}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l42 sig_type=std_logic lab=mn}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l43 sig_type=std_logic lab=s_ed}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1400 200 0 0 {name=Qs3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l45 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l46 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l45 sig_type=std_logic lab=ocn}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l46 sig_type=std_logic lab=ocp}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l47 sig_type=std_logic lab=s_ex}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1600 200 0 0 {name=Qs4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1620 170 0 1 {name=l49 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 1580 200 0 0 {name=l50 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1620 170 0 1 {name=l49 sig_type=std_logic lab=ocp}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l50 sig_type=std_logic lab=ocn}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l51 sig_type=std_logic lab=s_ex}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1100 400 0 0 {name=Qs5 model=npn13G2 spiceprefix=X Nx=1}
@@ -104,7 +106,7 @@ C {devices/lab_pin.sym} 1320 600 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {followers 0.8 mA, rppd keeps the tail drain under 1 V} 2000 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2000 0 0 0 {name=Qf1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l65 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l66 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l66 sig_type=std_logic lab=ocp}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l67 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 2020 200 0 0 {name=Rf1 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -117,7 +119,7 @@ C {devices/lab_pin.sym} 2020 430 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 400 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2200 0 0 0 {name=Qf2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 2220 -30 0 1 {name=l75 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l76 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l76 sig_type=std_logic lab=ocn}
 C {devices/lab_pin.sym} 2220 30 0 1 {name=l77 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2220 0 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 2220 200 0 0 {name=Rf2 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

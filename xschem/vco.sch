@@ -72,24 +72,24 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l34 sig_type=std_logic lab=nslow}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {5x slow reference} 840 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MVP0A l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MVP0A l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -630 0 1 {name=l37 sig_type=std_logic lab=p0p}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l38 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 1220 -570 0 1 {name=l39 sig_type=std_logic lab=p0p}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l40 sig_type=std_logic lab=vcc}
 T {vp varactors} 1240 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=MVP0B l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=MVP0B l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -630 0 1 {name=l41 sig_type=std_logic lab=p0n}
 C {devices/lab_pin.sym} 1380 -600 0 0 {name=l42 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 1420 -570 0 1 {name=l43 sig_type=std_logic lab=p0n}
 C {devices/lab_pin.sym} 1420 -600 0 1 {name=l44 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MVI0A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MVI0A l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -430 0 1 {name=l45 sig_type=std_logic lab=p0p}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l46 sig_type=std_logic lab=vi}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l47 sig_type=std_logic lab=p0p}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l48 sig_type=std_logic lab=vcc}
 T {vi varactors} 1240 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=MVI0B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=MVI0B l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -430 0 1 {name=l49 sig_type=std_logic lab=p0n}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l50 sig_type=std_logic lab=vi}
 C {devices/lab_pin.sym} 1420 -370 0 1 {name=l51 sig_type=std_logic lab=p0n}
@@ -140,30 +140,30 @@ C {devices/lab_pin.sym} 2020 -30 0 1 {name=l85 sig_type=std_logic lab=al1}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l86 sig_type=std_logic lab=nslow}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=MVP1A l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=MVP1A l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -630 0 1 {name=l89 sig_type=std_logic lab=p1p}
 C {devices/lab_pin.sym} 2380 -600 0 0 {name=l90 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 2420 -570 0 1 {name=l91 sig_type=std_logic lab=p1p}
 C {devices/lab_pin.sym} 2420 -600 0 1 {name=l92 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=MVP1B l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=MVP1B l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -630 0 1 {name=l93 sig_type=std_logic lab=p1n}
 C {devices/lab_pin.sym} 2580 -600 0 0 {name=l94 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 2620 -570 0 1 {name=l95 sig_type=std_logic lab=p1n}
 C {devices/lab_pin.sym} 2620 -600 0 1 {name=l96 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MVI1A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MVI1A l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -430 0 1 {name=l97 sig_type=std_logic lab=p1p}
 C {devices/lab_pin.sym} 2380 -400 0 0 {name=l98 sig_type=std_logic lab=vi}
 C {devices/lab_pin.sym} 2420 -370 0 1 {name=l99 sig_type=std_logic lab=p1p}
 C {devices/lab_pin.sym} 2420 -400 0 1 {name=l100 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=MVI1B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=MVI1B l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -430 0 1 {name=l101 sig_type=std_logic lab=p1n}
 C {devices/lab_pin.sym} 2580 -400 0 0 {name=l102 sig_type=std_logic lab=vi}
 C {devices/lab_pin.sym} 2620 -370 0 1 {name=l103 sig_type=std_logic lab=p1n}
 C {devices/lab_pin.sym} 2620 -400 0 1 {name=l104 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/rppd.sym} 2400 -200 0 0 {name=RDP1 w=2e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 -200 0 0 {name=RDP1 w=2e-6 l=1.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 -230 0 0 {name=l105 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 2400 -170 0 0 {name=l106 sig_type=std_logic lab=dp1}
-C {sg13g2_pr/rppd.sym} 2600 -200 0 0 {name=RDN1 w=2e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 -200 0 0 {name=RDN1 w=2e-6 l=1.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2600 -230 0 0 {name=l107 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 2600 -170 0 0 {name=l108 sig_type=std_logic lab=dn1}
 C {sg13g2_pr/npn13G2.sym} 2400 0 0 0 {name=QD1A model=npn13G2 spiceprefix=X Nx=1}
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 2620 0 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=RDT1 w=2e-6 l=1.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 170 0 0 {name=l117 sig_type=std_logic lab=de1}
 C {devices/lab_pin.sym} 2400 230 0 0 {name=l118 sig_type=std_logic lab=dt1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=MD1 l=0.5u w=4u ng=2 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=MD1 l=0.5u w=4u ng=2 m=15 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 170 0 1 {name=l119 sig_type=std_logic lab=dt1}
 C {devices/lab_pin.sym} 2580 200 0 0 {name=l120 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2620 230 0 1 {name=l121 sig_type=std_logic lab=vss}
@@ -230,22 +230,22 @@ C {devices/lab_pin.sym} 3220 -30 0 1 {name=l155 sig_type=std_logic lab=al2}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l156 sig_type=std_logic lab=nslow}
 C {devices/lab_pin.sym} 3220 30 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3220 0 0 1 {name=l158 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -600 0 0 {name=MVP2A l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -600 0 0 {name=MVP2A l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -630 0 1 {name=l159 sig_type=std_logic lab=p2p}
 C {devices/lab_pin.sym} 3580 -600 0 0 {name=l160 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 3620 -570 0 1 {name=l161 sig_type=std_logic lab=p2p}
 C {devices/lab_pin.sym} 3620 -600 0 1 {name=l162 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -600 0 0 {name=MVP2B l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -600 0 0 {name=MVP2B l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3820 -630 0 1 {name=l163 sig_type=std_logic lab=p2n}
 C {devices/lab_pin.sym} 3780 -600 0 0 {name=l164 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 3820 -570 0 1 {name=l165 sig_type=std_logic lab=p2n}
 C {devices/lab_pin.sym} 3820 -600 0 1 {name=l166 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -400 0 0 {name=MVI2A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -400 0 0 {name=MVI2A l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -430 0 1 {name=l167 sig_type=std_logic lab=p2p}
 C {devices/lab_pin.sym} 3580 -400 0 0 {name=l168 sig_type=std_logic lab=vi}
 C {devices/lab_pin.sym} 3620 -370 0 1 {name=l169 sig_type=std_logic lab=p2p}
 C {devices/lab_pin.sym} 3620 -400 0 1 {name=l170 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -400 0 0 {name=MVI2B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -400 0 0 {name=MVI2B l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3820 -430 0 1 {name=l171 sig_type=std_logic lab=p2n}
 C {devices/lab_pin.sym} 3780 -400 0 0 {name=l172 sig_type=std_logic lab=vi}
 C {devices/lab_pin.sym} 3820 -370 0 1 {name=l173 sig_type=std_logic lab=p2n}
@@ -296,30 +296,30 @@ C {devices/lab_pin.sym} 4420 -30 0 1 {name=l207 sig_type=std_logic lab=al3}
 C {devices/lab_pin.sym} 4380 0 0 0 {name=l208 sig_type=std_logic lab=nslow}
 C {devices/lab_pin.sym} 4420 30 0 1 {name=l209 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4420 0 0 1 {name=l210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -600 0 0 {name=MVP3A l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -600 0 0 {name=MVP3A l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4820 -630 0 1 {name=l211 sig_type=std_logic lab=p3p}
 C {devices/lab_pin.sym} 4780 -600 0 0 {name=l212 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 4820 -570 0 1 {name=l213 sig_type=std_logic lab=p3p}
 C {devices/lab_pin.sym} 4820 -600 0 1 {name=l214 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -600 0 0 {name=MVP3B l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -600 0 0 {name=MVP3B l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5020 -630 0 1 {name=l215 sig_type=std_logic lab=p3n}
 C {devices/lab_pin.sym} 4980 -600 0 0 {name=l216 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 5020 -570 0 1 {name=l217 sig_type=std_logic lab=p3n}
 C {devices/lab_pin.sym} 5020 -600 0 1 {name=l218 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -400 0 0 {name=MVI3A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -400 0 0 {name=MVI3A l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4820 -430 0 1 {name=l219 sig_type=std_logic lab=p3p}
 C {devices/lab_pin.sym} 4780 -400 0 0 {name=l220 sig_type=std_logic lab=vi}
 C {devices/lab_pin.sym} 4820 -370 0 1 {name=l221 sig_type=std_logic lab=p3p}
 C {devices/lab_pin.sym} 4820 -400 0 1 {name=l222 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -400 0 0 {name=MVI3B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -400 0 0 {name=MVI3B l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5020 -430 0 1 {name=l223 sig_type=std_logic lab=p3n}
 C {devices/lab_pin.sym} 4980 -400 0 0 {name=l224 sig_type=std_logic lab=vi}
 C {devices/lab_pin.sym} 5020 -370 0 1 {name=l225 sig_type=std_logic lab=p3n}
 C {devices/lab_pin.sym} 5020 -400 0 1 {name=l226 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/rppd.sym} 4800 -200 0 0 {name=RDP3 w=2e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4800 -200 0 0 {name=RDP3 w=2e-6 l=1.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4800 -230 0 0 {name=l227 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 4800 -170 0 0 {name=l228 sig_type=std_logic lab=dp3}
-C {sg13g2_pr/rppd.sym} 5000 -200 0 0 {name=RDN3 w=2e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5000 -200 0 0 {name=RDN3 w=2e-6 l=1.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5000 -230 0 0 {name=l229 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 5000 -170 0 0 {name=l230 sig_type=std_logic lab=dn3}
 C {sg13g2_pr/npn13G2.sym} 4800 0 0 0 {name=QD3A model=npn13G2 spiceprefix=X Nx=1}
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} 5020 0 0 1 {name=l238 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 4800 200 0 0 {name=RDT3 w=2e-6 l=1.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4800 170 0 0 {name=l239 sig_type=std_logic lab=de3}
 C {devices/lab_pin.sym} 4800 230 0 0 {name=l240 sig_type=std_logic lab=dt3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 200 0 0 {name=MD3 l=0.5u w=4u ng=2 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 200 0 0 {name=MD3 l=0.5u w=4u ng=2 m=15 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5020 170 0 1 {name=l241 sig_type=std_logic lab=dt3}
 C {devices/lab_pin.sym} 4980 200 0 0 {name=l242 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 5020 230 0 1 {name=l243 sig_type=std_logic lab=vss}
@@ -376,82 +376,98 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l268 sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l269 sig_type=std_logic lab=sl}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l270 sig_type=std_logic lab=vcc}
 T {total into the slow node} 440 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MP4 l=0.25u w=1u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MP4 l=0.25u w=1u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l271 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l272 sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l273 sig_type=std_logic lab=yf}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l274 sig_type=std_logic lab=vcc}
 T {fast floor} 640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MP1 l=0.25u w=1u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MP1 l=0.25u w=1u ng=1 m=11 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l275 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l276 sig_type=std_logic lab=iband}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l277 sig_type=std_logic lab=iband}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l278 sig_type=std_logic lab=vcc}
-T {band and vf sink here} 840 540 0 0 0.2 0.2 {}
+T {band current sinks here} 840 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MP2 l=0.25u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l279 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l280 sig_type=std_logic lab=iband}
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l281 sig_type=std_logic lab=yf}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l282 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/npn13G2.sym} 1200 600 0 0 {name=QFA model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l283 sig_type=std_logic lab=iband}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l284 sig_type=std_logic lab=vf}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l285 sig_type=std_logic lab=efa}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l286 sig_type=std_logic lab=vss}
-T {vf transconductor} 1240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 600 0 0 {name=QFB model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1420 570 0 1 {name=l287 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 1380 600 0 0 {name=l288 sig_type=std_logic lab=vctl}
-C {devices/lab_pin.sym} 1420 630 0 1 {name=l289 sig_type=std_logic lab=efb}
-C {devices/lab_pin.sym} 1420 600 0 1 {name=l290 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1300 800 0 0 {name=RF w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1300 770 0 0 {name=l291 sig_type=std_logic lab=efa}
-C {devices/lab_pin.sym} 1300 830 0 0 {name=l292 sig_type=std_logic lab=efb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MFT1 l=0.25u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l283 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l284 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l285 sig_type=std_logic lab=sfa}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l286 sig_type=std_logic lab=vcc}
+T {vf transconductor, gates only so Cf sees no dc load} 1240 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MFT2 l=0.25u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 370 0 1 {name=l287 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=l288 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 1420 430 0 1 {name=l289 sig_type=std_logic lab=sfb}
+C {devices/lab_pin.sym} 1420 400 0 1 {name=l290 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MFA l=0.25u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l291 sig_type=std_logic lab=sfa}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l292 sig_type=std_logic lab=vf}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l293 sig_type=std_logic lab=fdump}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l294 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MFB l=0.25u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 570 0 1 {name=l295 sig_type=std_logic lab=sfb}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l296 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 1420 630 0 1 {name=l297 sig_type=std_logic lab=yf}
+C {devices/lab_pin.sym} 1420 600 0 1 {name=l298 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/rppd.sym} 1300 800 0 0 {name=RF w=0.5e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 770 0 0 {name=l299 sig_type=std_logic lab=sfa}
+C {devices/lab_pin.sym} 1300 830 0 0 {name=l300 sig_type=std_logic lab=sfb}
 T {sets kf} 1340 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MFA l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 970 0 1 {name=l293 sig_type=std_logic lab=efa}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l294 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=l295 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 1000 0 1 {name=l296 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=MFB l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 970 0 1 {name=l297 sig_type=std_logic lab=efb}
-C {devices/lab_pin.sym} 1380 1000 0 0 {name=l298 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1420 1030 0 1 {name=l299 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 1000 0 1 {name=l300 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MPD l=0.25u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 570 0 1 {name=l301 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l302 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 1620 630 0 1 {name=l303 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 1620 600 0 1 {name=l304 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/npn13G2.sym} 1600 800 0 0 {name=QFD model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1620 770 0 1 {name=l301 sig_type=std_logic lab=fdump}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l302 sig_type=std_logic lab=fdump}
+C {devices/lab_pin.sym} 1620 830 0 1 {name=l303 sig_type=std_logic lab=fdn}
+C {devices/lab_pin.sym} 1620 800 0 1 {name=l304 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MFD l=0.25u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 970 0 1 {name=l305 sig_type=std_logic lab=fdn}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l306 sig_type=std_logic lab=fdn}
+C {devices/lab_pin.sym} 1620 1030 0 1 {name=l307 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 1000 0 1 {name=l308 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1800 600 0 0 {name=QFL model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l309 sig_type=std_logic lab=iband}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l310 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 1820 630 0 1 {name=l311 sig_type=std_logic lab=afl}
+C {devices/lab_pin.sym} 1820 600 0 1 {name=l312 sig_type=std_logic lab=vss}
+T {floor keeps iband off the rails, base on pt for vce} 1840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MFL l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 770 0 1 {name=l313 sig_type=std_logic lab=afl}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l314 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1820 830 0 1 {name=l315 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 800 0 1 {name=l316 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2000 600 0 0 {name=QDF model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2020 570 0 1 {name=l305 sig_type=std_logic lab=yf}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l306 sig_type=std_logic lab=yf}
-C {devices/lab_pin.sym} 2020 630 0 1 {name=l307 sig_type=std_logic lab=nfast}
-C {devices/lab_pin.sym} 2020 600 0 1 {name=l308 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l317 sig_type=std_logic lab=yf}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l318 sig_type=std_logic lab=yf}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l319 sig_type=std_logic lab=nfast}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l320 sig_type=std_logic lab=vss}
 T {fast reference} 2040 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MNF l=0.25u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 770 0 1 {name=l309 sig_type=std_logic lab=nfast}
-C {devices/lab_pin.sym} 1980 800 0 0 {name=l310 sig_type=std_logic lab=nfast}
-C {devices/lab_pin.sym} 2020 830 0 1 {name=l311 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 800 0 1 {name=l312 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 770 0 1 {name=l321 sig_type=std_logic lab=nfast}
+C {devices/lab_pin.sym} 1980 800 0 0 {name=l322 sig_type=std_logic lab=nfast}
+C {devices/lab_pin.sym} 2020 830 0 1 {name=l323 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 800 0 1 {name=l324 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2400 600 0 0 {name=QC2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2420 570 0 1 {name=l313 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l314 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 2420 630 0 1 {name=l315 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 2420 600 0 1 {name=l316 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 570 0 1 {name=l325 sig_type=std_logic lab=sl}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l326 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l327 sig_type=std_logic lab=a2}
+C {devices/lab_pin.sym} 2420 600 0 1 {name=l328 sig_type=std_logic lab=vss}
 T {slow = total - fast} 2440 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MN2 l=0.25u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 770 0 1 {name=l317 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 2380 800 0 0 {name=l318 sig_type=std_logic lab=nfast}
-C {devices/lab_pin.sym} 2420 830 0 1 {name=l319 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2420 800 0 1 {name=l320 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 770 0 1 {name=l329 sig_type=std_logic lab=a2}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l330 sig_type=std_logic lab=nfast}
+C {devices/lab_pin.sym} 2420 830 0 1 {name=l331 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 800 0 1 {name=l332 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2800 600 0 0 {name=QDS model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2820 570 0 1 {name=l321 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 2780 600 0 0 {name=l322 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 2820 630 0 1 {name=l323 sig_type=std_logic lab=nslow}
-C {devices/lab_pin.sym} 2820 600 0 1 {name=l324 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 570 0 1 {name=l333 sig_type=std_logic lab=sl}
+C {devices/lab_pin.sym} 2780 600 0 0 {name=l334 sig_type=std_logic lab=sl}
+C {devices/lab_pin.sym} 2820 630 0 1 {name=l335 sig_type=std_logic lab=nslow}
+C {devices/lab_pin.sym} 2820 600 0 1 {name=l336 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 800 0 0 {name=MNS l=0.25u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 770 0 1 {name=l325 sig_type=std_logic lab=nslow}
-C {devices/lab_pin.sym} 2780 800 0 0 {name=l326 sig_type=std_logic lab=nslow}
-C {devices/lab_pin.sym} 2820 830 0 1 {name=l327 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2820 800 0 1 {name=l328 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 770 0 1 {name=l337 sig_type=std_logic lab=nslow}
+C {devices/lab_pin.sym} 2780 800 0 0 {name=l338 sig_type=std_logic lab=nslow}
+C {devices/lab_pin.sym} 2820 830 0 1 {name=l339 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 800 0 1 {name=l340 sig_type=std_logic lab=vss}

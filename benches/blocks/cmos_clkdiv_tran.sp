@@ -59,26 +59,26 @@ let nw2 = 0
 let nl2 = 0
 let nc = 0
 let i = 1
-while i < n
-  if tv[i] > settle
+while i lt n
+  if tv[i] gt settle
     let dt = tv[i] - tv[i-1]
-    if sw1[i-1] < h and sw1[i] >= h
+    if sw1[i-1] lt h and sw1[i] ge h
       let rw1[nw1] = tv[i-1] + (h - sw1[i-1])*dt/(sw1[i] - sw1[i-1])
       let nw1 = nw1 + 1
     end
-    if sl1[i-1] < h and sl1[i] >= h
+    if sl1[i-1] lt h and sl1[i] ge h
       let rl1[nl1] = tv[i-1] + (h - sl1[i-1])*dt/(sl1[i] - sl1[i-1])
       let nl1 = nl1 + 1
     end
-    if sw2[i-1] < h and sw2[i] >= h
+    if sw2[i-1] lt h and sw2[i] ge h
       let rw2[nw2] = tv[i-1] + (h - sw2[i-1])*dt/(sw2[i] - sw2[i-1])
       let nw2 = nw2 + 1
     end
-    if sl2[i-1] < h and sl2[i] >= h
+    if sl2[i-1] lt h and sl2[i] ge h
       let rl2[nl2] = tv[i-1] + (h - sl2[i-1])*dt/(sl2[i] - sl2[i-1])
       let nl2 = nl2 + 1
     end
-    if sc[i-1] < h and sc[i] >= h
+    if sc[i-1] lt h and sc[i] ge h
       let rc[nc] = tv[i-1] + (h - sc[i-1])*dt/(sc[i] - sc[i-1])
       let nc = nc + 1
     end
@@ -86,31 +86,31 @@ while i < n
   let i = i + 1
 end
 
-* periods in clk cycles; a period off by more than a quarter cycle is bad
+* periods in clk cycles, bad where off by more than a quarter cycle
 let word_ratio = 0
 let word_bad = 0
 let k = 1
-while k < nw1
+while k lt nw1
   let p = (rw1[k] - rw1[k-1])/tclk
-  if abs(p - 8) > 0.25
+  if abs(p - 8) gt 0.25
     let word_bad = word_bad + 1
   end
   let k = k + 1
 end
-if nw1 > 1
+if nw1 gt 1
   let word_ratio = (rw1[nw1-1] - rw1[0])/(nw1 - 1)/tclk
 end
 let logic_ratio = 0
 let logic_bad = 0
 let k = 1
-while k < nl1
+while k lt nl1
   let p = (rl1[k] - rl1[k-1])/tclk
-  if abs(p - 16) > 0.25
+  if abs(p - 16) gt 0.25
     let logic_bad = logic_bad + 1
   end
   let k = k + 1
 end
-if nl1 > 1
+if nl1 gt 1
   let logic_ratio = (rl1[nl1-1] - rl1[0])/(nl1 - 1)/tclk
 end
 
@@ -118,20 +118,20 @@ end
 let skew_ps = 0
 let misaligned = 0
 let k = 0
-while k < nl1
+while k lt nl1
   let best = 1
   let m = 0
-  while m < nw1
+  while m lt nw1
     let d = rl1[k] - rw1[m]
-    if abs(d) < abs(best)
+    if abs(d) lt abs(best)
       let best = d
     end
     let m = m + 1
   end
-  if abs(best) > tclk/4
+  if abs(best) gt tclk/4
     let misaligned = misaligned + 1
   end
-  if abs(best*1e12) > abs(skew_ps)
+  if abs(best*1e12) gt abs(skew_ps)
     let skew_ps = best*1e12
   end
   let k = k + 1
@@ -139,11 +139,11 @@ end
 
 * delay from the clk rise to the clk_word rise
 let delay_ps = 0
-if nw1 > 0
+if nw1 gt 0
   let m = 0
   let last = 0
-  while m < nc
-    if rc[m] < rw1[0]
+  while m lt nc
+    if rc[m] lt rw1[0]
       let last = rc[m]
     end
     let m = m + 1
@@ -154,30 +154,30 @@ end
 * the stray start
 let stray_bad = 0
 let k = 1
-while k < nw2
-  if abs((rw2[k] - rw2[k-1])/tclk - 8) > 0.25
+while k lt nw2
+  if abs((rw2[k] - rw2[k-1])/tclk - 8) gt 0.25
     let stray_bad = stray_bad + 1
   end
   let k = k + 1
 end
 let k = 1
-while k < nl2
-  if abs((rl2[k] - rl2[k-1])/tclk - 16) > 0.25
+while k lt nl2
+  if abs((rl2[k] - rl2[k-1])/tclk - 16) gt 0.25
     let stray_bad = stray_bad + 1
   end
   let k = k + 1
 end
 let k = 0
-while k < nl2
+while k lt nl2
   let best = 1
   let m = 0
-  while m < nw2
-    if abs(rl2[k] - rw2[m]) < abs(best)
+  while m lt nw2
+    if abs(rl2[k] - rw2[m]) lt abs(best)
       let best = rl2[k] - rw2[m]
     end
     let m = m + 1
   end
-  if abs(best) > tclk/4
+  if abs(best) gt tclk/4
     let stray_bad = stray_bad + 1
   end
   let k = k + 1

@@ -4,7 +4,8 @@
 .param fast = {vdd > 1.23 ? 1 : 0}
 .param fclk = {fast > 0.5 ? 3.5e9 : 2e9}
 .param tclk = {1/fclk}
-.option reltol=1e-3
+* the dynamic nodes float in the operating point, which fails at slow_cold without a shunt
+.option reltol=1e-3 rshunt=1e12
 
 vddd vddd 0 {vdd}
 vddc vddc 0 {vdd}
@@ -90,110 +91,58 @@ tran 1p 56n 0 5p
 rusage trantime
 let h = v(half)[0]
 let tclk = 1e-9/v(fref)[0]
-let settle = 14n
-compose prbs values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1
-
-* one pass over time: words read five clk cycles after each clk_word rise,
-* and the distance from each register clock edge to the shift register's changes
 let tv = time
 let n = length(tv)
 let tend = tv[n-1]
-let sw = v(word)
-let cw = v(x1.cw)
-let q0 = v(q0)
-let q1 = v(q1)
-let q2 = v(q2)
-let q3 = v(q3)
-let q4 = v(q4)
-let q5 = v(q5)
-let q6 = v(q6)
-let q7 = v(q7)
-let s1 = v(x1.s1)
-let s2 = v(x1.s2)
-let s3 = v(x1.s3)
-let s4 = v(x1.s4)
-let s5 = v(x1.s5)
-let s6 = v(x1.s6)
-let s7 = v(x1.s7)
-let s8 = v(x1.s8)
-let got = vector(256)*0
+compose prbs values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1
+
+* words read five clk cycles after each clk_word rise
+meas tran word_rise when v(word)=$&h rise=1 td=14n
 let nwords = 0
-let pending = 0
-let sample_at = 0
-let last_change = 0
-let edge = 0
-let waiting = 0
+let got = vector(256)*0
+let t_read = word_rise + 5*tclk
+while t_read lt tend and nwords lt 24
+  let base = 8*nwords
+  let k = 0
+  while k lt 8
+    meas tran level find v(q$&k) at=$&t_read
+    let got[base+k] = level gt h
+    let k = k + 1
+  end
+  let nwords = nwords + 1
+  let t_read = t_read + 8*tclk
+end
+
+* distance from each register clock edge to the shift register's changes,
+* looked for within a clk cycle either side
 let setup_ps = 1e6
 let hold_ps = 1e6
-let i = 1
-while i < n
-  if tv[i] > settle
-    let changed = 0
-    if (s1[i-1] - h)*(s1[i] - h) <= 0 and s1[i] <> s1[i-1]
-      let changed = 1
-    end
-    if (s2[i-1] - h)*(s2[i] - h) <= 0 and s2[i] <> s2[i-1]
-      let changed = 1
-    end
-    if (s3[i-1] - h)*(s3[i] - h) <= 0 and s3[i] <> s3[i-1]
-      let changed = 1
-    end
-    if (s4[i-1] - h)*(s4[i] - h) <= 0 and s4[i] <> s4[i-1]
-      let changed = 1
-    end
-    if (s5[i-1] - h)*(s5[i] - h) <= 0 and s5[i] <> s5[i-1]
-      let changed = 1
-    end
-    if (s6[i-1] - h)*(s6[i] - h) <= 0 and s6[i] <> s6[i-1]
-      let changed = 1
-    end
-    if (s7[i-1] - h)*(s7[i] - h) <= 0 and s7[i] <> s7[i-1]
-      let changed = 1
-    end
-    if (s8[i-1] - h)*(s8[i] - h) <= 0 and s8[i] <> s8[i-1]
-      let changed = 1
-    end
-    if changed > 0
-      if waiting > 0
-        let hold = (tv[i] - edge)*1e12
-        if hold < hold_ps
-          let hold_ps = hold
+let t_word = word_rise
+while t_word + 2*tclk lt tend
+  meas tran edge when v(x1.cw)=$&h rise=1 td=$&t_word
+  let lo = mean(tv lt edge - tclk)*n
+  let hi = mean(tv lt edge + tclk)*n
+  let tw = tv[lo,hi]
+  let m = length(tw)
+  let j = 1
+  while j le 8
+    let s = v(x1.s$&j)[lo,hi]
+    let i = 1
+    while i lt m
+      if (s[i-1] - h)*(s[i] - h) lt 0
+        let d = (tw[i] - edge)*1e12
+        if d lt 0 and -d lt setup_ps
+          let setup_ps = -d
         end
-        let waiting = 0
-      end
-      let last_change = tv[i]
-    end
-    if cw[i-1] < h and cw[i] >= h
-      let edge = tv[i]
-      let waiting = 1
-      if last_change > 0
-        let setup = (edge - last_change)*1e12
-        if setup < setup_ps
-          let setup_ps = setup
+        if d ge 0 and d lt hold_ps
+          let hold_ps = d
         end
       end
+      let i = i + 1
     end
-    if sw[i-1] < h and sw[i] >= h
-      let sample_at = tv[i] + 5*tclk
-      if sample_at < tend
-        let pending = 1
-      end
-    end
-    if pending > 0 and tv[i] >= sample_at
-      let base = 8*nwords
-      let got[base] = q0[i] > h
-      let got[base+1] = q1[i] > h
-      let got[base+2] = q2[i] > h
-      let got[base+3] = q3[i] > h
-      let got[base+4] = q4[i] > h
-      let got[base+5] = q5[i] > h
-      let got[base+6] = q6[i] > h
-      let got[base+7] = q7[i] > h
-      let nwords = nwords + 1
-      let pending = 0
-    end
+    let j = j + 1
   end
-  let i = i + 1
+  let t_word = t_word + 8*tclk
 end
 
 * align the words to the sequence at the offset with the fewest errors
@@ -201,20 +150,16 @@ let bits = 8*nwords
 let errors = bits
 let offset = -1
 let o = 0
-while o < 127
+while o lt 127
   let e = 0
   let k = 0
-  while k < bits
-    let j = o + k
-    while j >= 127
-      let j = j - 127
-    end
-    if got[k] <> prbs[j]
+  while k lt bits
+    if got[k] ne prbs[o+k]
       let e = e + 1
     end
     let k = k + 1
   end
-  if e < errors
+  if e lt errors
     let errors = e
     let offset = o
   end

@@ -29,8 +29,8 @@ xqc4p vcc c4b1 c4p 0 npn13G2 Nx=1
 xqc4n vcc c4b2 c4n 0 npn13G2 Nx=1
 ic4p c4p 0 dc 1m
 ic4n c4n 0 dc 1m
-vc2p c2bp 0 pulse({vcc-swing} {vcc} {90p+tph+2*tbit+25p} 20p 20p {2*tbit-20p} {4*tbit})
-vc2n c2bn 0 pulse({vcc} {vcc-swing} {90p+tph+2*tbit+25p} 20p 20p {2*tbit-20p} {4*tbit})
+vc2p c2bp 0 pulse({vcc-swing} {vcc} {90p+tph+tbit+25p} 20p 20p {2*tbit-20p} {4*tbit})
+vc2n c2bn 0 pulse({vcc} {vcc-swing} {90p+tph+tbit+25p} 20p 20p {2*tbit-20p} {4*tbit})
 rc2p c2bp c2b1 100
 rc2n c2bn c2b2 100
 xqc2p vcc c2b1 c2p 0 npn13G2 Nx=1
@@ -56,7 +56,7 @@ cr3n r3n 0 15f
 
 .control
 compose bits values 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0
-compose phases values 5p 15p 25p 35p 45p 55p 65p 75p 85p 95p 105p 115p
+compose phases values 2p 6p 10p 14p 18p 22p 62p 106p 110p 114p 118p 122p
 let window_min_ps = 1000
 let window_max_ps = -1000
 let n = 0
@@ -74,6 +74,7 @@ while n < length(phases)
   let errors = 0
   let errors_2g = 0
   let checked = 0
+  let checked_2g = 0
 
 * 4 GHz stage: after rising edge k, q0 holds bit 2k and q1 bit 2k-1
   let k = 1
@@ -98,7 +99,7 @@ while n < length(phases)
 * 2 GHz stage: after its rising edge j, r0 r2 r1 r3 hold bits 4j 4j-2 4j-1 4j-3
   let j = 1
   while j <= 5
-    let ts = 100p + ph + 250p + 25p + 500p*j + 300p
+    let ts = 100p + ph + 125p + 25p + 500p*j + 300p
     meas tran s0 find dr0 at=$&ts
     meas tran s1 find dr1 at=$&ts
     meas tran s2 find dr2 at=$&ts
@@ -113,11 +114,12 @@ while n < length(phases)
     let w3 = bits[$&i3]
     let errors_2g = errors_2g + ((s0 gt 0) ne (w0 gt 0.5)) + ((s1 gt 0) ne (w1 gt 0.5))
     let errors_2g = errors_2g + ((s2 gt 0) ne (w2 gt 0.5)) + ((s3 gt 0) ne (w3 gt 0.5))
+    let checked_2g = checked_2g + 4
     let j = j + 1
   end
 
   let phase_ps = ph*1e12
-  print phase_ps errors errors_2g checked
+  print phase_ps errors errors_2g checked checked_2g
   if errors = 0
     if phase_ps lt window_min_ps
       let window_min_ps = phase_ps
@@ -129,4 +131,240 @@ while n < length(phases)
   let n = n + 1
 end
 print window_min_ps window_max_ps
+
+* nominal phase: pin delays, current and device rules
+alterparam tph = 60p
+reset
+tran 0.5p 3.4n
+let dd = v(dp)-v(dn)
+let dc4 = v(c4p)-v(c4n)
+meas tran tdata when dd=0 cross=1
+meas tran tclock when dc4=0 rise=2
+let data_pin_delay_ps = (tdata - 350p)*1e12
+let clock_pin_delay_ps = (tclock - 410p)*1e12
+let window_pin_min_ps = window_min_ps + clock_pin_delay_ps - data_pin_delay_ps
+let window_pin_max_ps = window_max_ps + clock_pin_delay_ps - data_pin_delay_ps
+print data_pin_delay_ps clock_pin_delay_ps window_pin_min_ps window_pin_max_ps
+let i_demux12_ma = -1000*mean(i(vcc1))
+print i_demux12_ma
+let vce_max_v = -10
+let vce_peak_v = -10
+let t = v(q0n)-v(x1.b_ed)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(q0n)-v(x1.b_ex)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(q0p)-v(x1.b_ed)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(q0p)-v(x1.b_ex)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(q1n)-v(x1.e_ed)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(q1n)-v(x1.e_ex)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(q1p)-v(x1.e_ed)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(q1p)-v(x1.e_ex)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.a_ed)-v(x1.a_tail)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.a_ex)-v(x1.a_tail)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.an)-v(x1.a_ed)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.an)-v(x1.a_ex)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.ap)-v(x1.a_ed)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.ap)-v(x1.a_ex)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.b_ed)-v(x1.b_tail)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.b_ex)-v(x1.b_tail)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.c_ed)-v(x1.c_tail)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.c_ex)-v(x1.c_tail)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.cn)-v(x1.c_ed)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.cn)-v(x1.c_ex)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.cp)-v(x1.c_ed)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.cp)-v(x1.c_ex)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.d_ed)-v(x1.d_tail)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.d_ex)-v(x1.d_tail)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.dn2)-v(x1.d_ed)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.dn2)-v(x1.d_ex)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.dp2)-v(x1.d_ed)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.dp2)-v(x1.d_ex)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.e_ed)-v(x1.e_tail)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let t = v(x1.e_ex)-v(x1.e_tail)
+let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
+let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
+let vbc_max_v = -10
+let vbc_peak_v = -10
+let t = v(c4n)-v(x1.a_ed)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(c4n)-v(x1.b_ex)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(c4n)-v(x1.c_ex)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(c4n)-v(x1.d_ed)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(c4n)-v(x1.e_ex)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(c4p)-v(x1.a_ex)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(c4p)-v(x1.b_ed)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(c4p)-v(x1.c_ed)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(c4p)-v(x1.d_ex)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(c4p)-v(x1.e_ed)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(dn)-v(x1.ap)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(dn)-v(x1.cp)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(dp)-v(x1.an)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(dp)-v(x1.cn)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(q0n)-v(q0p)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(q0p)-v(q0n)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(q1n)-v(q1p)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(q1p)-v(q1n)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(x1.an)-v(q0p)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(x1.an)-v(x1.ap)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(x1.ap)-v(q0n)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(x1.ap)-v(x1.an)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(x1.cn)-v(x1.cp)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(x1.cn)-v(x1.dp2)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(x1.cp)-v(x1.cn)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(x1.cp)-v(x1.dn2)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(x1.dn2)-v(q1p)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(x1.dn2)-v(x1.dp2)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(x1.dp2)-v(q1n)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let t = v(x1.dp2)-v(x1.dn2)
+let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
+let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
+let mos_max_v = -10
+let mos_peak_v = -10
+let t = abs(v(nbias)-0)
+let mos_max_v = (mos_max_v + t[0] + abs(mos_max_v - t[0]))/2
+let mos_peak_v = (mos_peak_v + vecmax(t) + abs(mos_peak_v - vecmax(t)))/2
+let t = abs(v(x1.a_tail)-0)
+let mos_max_v = (mos_max_v + t[0] + abs(mos_max_v - t[0]))/2
+let mos_peak_v = (mos_peak_v + vecmax(t) + abs(mos_peak_v - vecmax(t)))/2
+let t = abs(v(x1.a_tail)-v(nbias))
+let mos_max_v = (mos_max_v + t[0] + abs(mos_max_v - t[0]))/2
+let mos_peak_v = (mos_peak_v + vecmax(t) + abs(mos_peak_v - vecmax(t)))/2
+let t = abs(v(x1.b_tail)-0)
+let mos_max_v = (mos_max_v + t[0] + abs(mos_max_v - t[0]))/2
+let mos_peak_v = (mos_peak_v + vecmax(t) + abs(mos_peak_v - vecmax(t)))/2
+let t = abs(v(x1.b_tail)-v(nbias))
+let mos_max_v = (mos_max_v + t[0] + abs(mos_max_v - t[0]))/2
+let mos_peak_v = (mos_peak_v + vecmax(t) + abs(mos_peak_v - vecmax(t)))/2
+let t = abs(v(x1.c_tail)-0)
+let mos_max_v = (mos_max_v + t[0] + abs(mos_max_v - t[0]))/2
+let mos_peak_v = (mos_peak_v + vecmax(t) + abs(mos_peak_v - vecmax(t)))/2
+let t = abs(v(x1.c_tail)-v(nbias))
+let mos_max_v = (mos_max_v + t[0] + abs(mos_max_v - t[0]))/2
+let mos_peak_v = (mos_peak_v + vecmax(t) + abs(mos_peak_v - vecmax(t)))/2
+let t = abs(v(x1.d_tail)-0)
+let mos_max_v = (mos_max_v + t[0] + abs(mos_max_v - t[0]))/2
+let mos_peak_v = (mos_peak_v + vecmax(t) + abs(mos_peak_v - vecmax(t)))/2
+let t = abs(v(x1.d_tail)-v(nbias))
+let mos_max_v = (mos_max_v + t[0] + abs(mos_max_v - t[0]))/2
+let mos_peak_v = (mos_peak_v + vecmax(t) + abs(mos_peak_v - vecmax(t)))/2
+let t = abs(v(x1.e_tail)-0)
+let mos_max_v = (mos_max_v + t[0] + abs(mos_max_v - t[0]))/2
+let mos_peak_v = (mos_peak_v + vecmax(t) + abs(mos_peak_v - vecmax(t)))/2
+let t = abs(v(x1.e_tail)-v(nbias))
+let mos_max_v = (mos_max_v + t[0] + abs(mos_max_v - t[0]))/2
+let mos_peak_v = (mos_peak_v + vecmax(t) + abs(mos_peak_v - vecmax(t)))/2
+print vce_max_v vbc_max_v mos_max_v vce_peak_v vbc_peak_v mos_peak_v
 .endc

@@ -25,8 +25,8 @@ ickn c8n 0 dc 1m
 
 vcc1 vcc1 0 {vcc}
 vcc2 vcc2 0 {vcc}
-x1 c8p c8n c4p c4n nbias vcc1 0 div2
-x2 c4p c4n c2p c2n nbias vcc2 0 div2
+x1 c8p c8n c4p c4n k4p k4n nbias vcc1 0 div2
+x2 c4p c4n c2p c2n k2p k2n nbias vcc2 0 div2
 
 * loads: two demux12 on 4 GHz, four on 2 GHz, wire 20 fF a side
 vdp dhi 0 dc {vcc}

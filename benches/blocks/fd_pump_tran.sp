@@ -7,14 +7,18 @@ ibias vcc nbias 100u
 xmbias nbias nbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 vctl vctl 0 1.6
 
-* vf held by a source, inputs set by alter
-vs_up vcc s_upp dc 0.3
-vs_un vcc s_upn dc 0
-vs_dp vcc s_dnp dc 0.3
-vs_dn vcc s_dnn dc 0
-vs_en s_en 0 {vdd}
-vs_vf s_vf 0 1.6
-xs s_upp s_upn s_dnp s_dnn s_en 0 0 s_vf vctl nbias vcc vdd 0 fd_pump
+* vf held at 1.4, 1.6 and 1.8 V: up to 3 ns, dn to 6 ns, idle to 20 ns, disabled to 40 ns
+vs_up vcc s_upp pwl(0 0 3n 0 3.02n 0.3)
+vs_un vcc s_upn pwl(0 0.3 3n 0.3 3.02n 0)
+vs_dp vcc s_dnp pwl(0 0.3 3n 0.3 3.02n 0 6n 0 6.02n 0.3)
+vs_dn vcc s_dnn pwl(0 0 3n 0 3.02n 0.3 6n 0.3 6.02n 0)
+vs_en s_en 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+vs_lo s_lo 0 1.4
+vs_mid s_mid 0 1.6
+vs_hi s_hi 0 1.8
+xlo s_upp s_upn s_dnp s_dnn s_en 0 0 s_lo vctl nbias vcc vdd 0 fd_pump
+xmid s_upp s_upn s_dnp s_dnn s_en 0 0 s_mid vctl nbias vcc vdd 0 fd_pump
+xhi s_upp s_upn s_dnp s_dnn s_en 0 0 s_hi vctl nbias vcc vdd 0 fd_pump
 
 * vf free: one 1 UI up pulse, one dn pulse, disable, then each trim
 vctl2 vctl2 0 1.6
@@ -30,48 +34,33 @@ vt_en t_en 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
 vt_tu t_tu 0 pwl(0 0 7n 0 7.05n {vdd})
 vt_td t_td 0 pwl(0 0 9n 0 9.05n {vdd})
 xt t_upp t_upn t_dnp t_dnn t_en t_tu t_td t_vf vctl2 nbias vcc vdd 0 fd_pump
-* dc path for the operating point only, 1e-16 A at 0.1 mV
-rt_vf t_vf vctl2 1e12
+* the pump's operating point needs these hints
+.nodeset v(xlo.up_src)=2.0 v(xlo.gate_off)=1.4 v(xlo.gate_on)=2.2 v(xlo.gate_top)=2.2
+.nodeset v(xmid.up_src)=2.0 v(xmid.gate_off)=1.4 v(xmid.gate_on)=2.2 v(xmid.gate_top)=2.2
+.nodeset v(xhi.up_src)=2.0 v(xhi.gate_off)=1.4 v(xhi.gate_on)=2.2 v(xhi.gate_top)=2.2
+.nodeset v(xt.up_src)=2.0 v(xt.gate_off)=1.4 v(xt.gate_on)=2.2 v(xt.gate_top)=2.2
 .ic v(t_vf)=1.6
 
 .control
 let cf = 10p
-foreach level 1.4 1.6 1.8
-  alter vs_vf dc=$level
-  alter vs_en dc=1.2
-  alter vs_up dc=0
-  alter vs_un dc=0.3
-  op
-  let i_up = -i(vs_vf)
-  alter vs_up dc=0.3
-  alter vs_un dc=0
-  alter vs_dp dc=0
-  alter vs_dn dc=0.3
-  op
-  let i_dn = i(vs_vf)
-  alter vs_dp dc=0.3
-  alter vs_dn dc=0
-  op
-  let i_idle = i(vs_vf)
-  alter vs_en dc=0
-  op
-  let i_hold = i(vs_vf)
-  let up_ua = 1e6 * i_up
-  let dn_ua = 1e6 * i_dn
-  let idle_pa = 1e12 * i_idle
-  let hold_pa = 1e12 * i_hold
-  echo "vf $level"
-  print up_ua dn_ua idle_pa hold_pa
+tran 1p 40n
+foreach node lo mid hi
+  meas tran i_up avg i(vs_$node) from=2.5n to=3n
+  meas tran i_dn avg i(vs_$node) from=5.5n to=6n
+  meas tran i_idle avg i(vs_$node) from=19n to=20n
+  meas tran i_hold avg i(vs_$node) from=39n to=40n
+  let up_ua_{$node} = 1e6 * i_up
+  let dn_ua_{$node} = -1e6 * i_dn
+  let idle_pa_{$node} = 1e12 * i_idle
+  let hold_pa_{$node} = 1e12 * i_hold
+  print up_ua_{$node} dn_ua_{$node} idle_pa_{$node} hold_pa_{$node}
 end
-
-alter vs_vf dc=1.6
-alter vs_en dc=1.2
-op
-let vcc_ma = -1e3 * i(vcc)
-let vdd_ua = -1e6 * i(vdd)
+meas tran i_vcc avg i(vcc) from=19n to=20n
+meas tran i_vdd avg i(vdd) from=19n to=20n
+let vcc_ma = -1e3 * i_vcc / 4
+let vdd_ua = -1e6 * i_vdd / 4
 print vcc_ma vdd_ua
 
-tran 1p 12n
 meas tran q_up integ i(vctl2) from=0.9n to=2.9n
 meas tran q_dn integ i(vctl2) from=2.9n to=4.9n
 meas tran q_en integ i(vctl2) from=4.9n to=6.9n

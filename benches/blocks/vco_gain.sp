@@ -6,20 +6,14 @@ vccd vccd 0 dc {vcc}
 vccb vccb 0 dc {vcc}
 vccl vccl 0 dc {vcc}
 vdd vdd 0 dc {vdd}
-* reference current that follows rppd, as the bias block makes it
-vref rref 0 dc 1.0
-xrref rref rsense 0 rppd w=0.5e-6 l=19.4e-6 m=1 b=0
-vsense rsense 0 dc 0
-fref vcc nbias vsense 1
-xmref nbias nbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
-vctl vctl 0 dc 1.6
+xbias nbias vctl vcc vdd 0 bias
 
 vb0 b0 0 dc {vdd}
 vb1 b1 0 dc {vdd}
 vb2 b2 0 dc 0
-vvf vf 0 dc {1.6+dvf}
-vvp vp 0 dc {1.6+dvp}
-vvi vi 0 dc {1.6+dvi}
+vvf vf vctl dc {dvf}
+vvp vp vctl dc {dvp}
+vvi vi vctl dc {dvi}
 xvco vf vp vi iband vctl p0p p0n p1p p1n p2p p2n p3p p3n nbias vccv 0 vco
 xdac b0 b1 b2 iband nbias vccd vdd 0 band_dac
 * frequency detector input pair on every stage
