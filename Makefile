@@ -1,9 +1,14 @@
 # WAIRA receiver lane
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
+RUNS := build/run
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.DEFAULT_GOAL := lane
 
 .PHONY: netlists
 netlists: $(NETLISTS)
@@ -37,3 +42,27 @@ check: deps netlists test signoff
 
 clean:
 	rm -rf build
+
+# main job: the transistor lane at typical, its figures and its eye
+lane: netlists
+	mkdir -p build
+	$(PYTHON) -m waira.bench lane --corner tt --out $(RUNS)/lane.tt --plot doc/img/eye_tt.png | tee build/lane_tt.txt
+
+model: netlists
+	$(PYTHON) -m waira.bench model --corner $(or $(CORNER),tt) --out $(RUNS)/model.$(or $(CORNER),tt)
+
+demux: netlists
+	$(PYTHON) -m waira.bench demux --corner $(or $(CORNER),tt) --out $(RUNS)/demux.$(or $(CORNER),tt)
+
+# design review R4: transmitter stepped from the computed start, and vf 5 mV high
+r4: netlists
+	mkdir -p build
+	for shift in 0 0.25 0.5; do \
+	  $(PYTHON) -m waira.bench lane --corner tt --tx-shift-ui $$shift --out $(RUNS)/r4.tx$$shift > build/r4_tx$$shift.txt & \
+	done; \
+	$(PYTHON) -m waira.bench lane --corner tt --vf-offset 0.005 --out $(RUNS)/r4.vf5mv > build/r4_vf5mv.txt; wait
+	grep -H -E "^(errors|first_clean_ui|eye_width_ui|eye_height_mv|phase_drift_ui) " build/r4_*.txt
+
+# design review R1: the frequency detector against VCO offsets and data patterns
+fd-r1: netlists
+	$(PYTHON) -m waira.sim benches/blocks/fd_r1_long.sp --corner tt --out $(RUNS)/fd_r1 | tee build/fd_r1.txt

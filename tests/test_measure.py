@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from waira.measure import (compare, crossings, energy_pj, eye, phase_drift_ui, read_wrdata,
+from waira.measure import (compare, crossings, error_indices, energy_pj, eye, phase_drift_ui, read_wrdata,
                            vco_coverage)
 from waira.prbs import prbs7
 
@@ -224,3 +224,13 @@ def test_coverage_stops_at_a_gap():
 def test_coverage_failure_raises(bands):
     with pytest.raises(ValueError):
         vco_coverage(bands)
+
+
+def test_error_indices_names_the_wrong_bits():
+    sent = prbs7(400)
+    streams = [[sent[j * 4 + k + 3] for j in range(90)] for k in range(4)]
+    streams[2][50] ^= 1
+    streams[0][10] ^= 1
+    assert error_indices(sent, 0, streams, 4, 3) == [43, 205]
+    # bits before first_index are not judged
+    assert error_indices(sent, 100, streams, 4, 3) == [205]

@@ -16,7 +16,7 @@ LEVELS = ["spice/channel.sp", "spice/cdr.sp", "spice/demux.sp", "spice/lane.sp"]
 class Context:
     """Where a bench runs: signoff's header, cells and folder, or the same made here for one corner."""
 
-    def __init__(self, corner=None):
+    def __init__(self, corner=None, folder=None):
         if os.environ.get("SIGNOFF_HEADER"):
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.header = Path(os.environ["SIGNOFF_HEADER"])
@@ -24,7 +24,7 @@ class Context:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
         else:
             self.corner = corner or "tt"
-            self.folder = spice.ROOT / "build/run" / f"bench.{self.corner}"
+            self.folder = Path(folder or spice.ROOT / "build/run" / f"bench.{self.corner}").resolve()
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
             self.header.write_text(spice.header(self.corner))
@@ -75,21 +75,26 @@ def cpu_seconds():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m waira.bench")
-    parser.add_argument("bench", choices=["model", "lane"])
+    parser.add_argument("bench", choices=["model", "lane", "demux"])
     parser.add_argument("--corner", help="corner for a run outside signoff (default tt)")
     parser.add_argument("--tx-shift-ui", type=float, default=0.0, help="transmitter delay added to the computed start")
     parser.add_argument("--vf-offset", type=float, default=0.0, help="volts added to the trimmed vf")
+    parser.add_argument("--plot", help="PNG of the lane's eye")
+    parser.add_argument("--out", help="run folder for a run outside signoff")
     args = parser.parse_args(argv)
 
     started = time.monotonic()
-    context = Context(args.corner)
+    context = Context(args.corner, args.out)
     try:
         if args.bench == "model":
             from waira import blocks
             figures = blocks.model_bench(context)
+        elif args.bench == "demux":
+            from waira import demux_bench
+            figures = demux_bench.demux_bench(context)
         else:
             from waira import lane
-            figures = lane.lane_bench(context, tx_shift_ui=args.tx_shift_ui, vf_offset=args.vf_offset)
+            figures = lane.lane_bench(context, tx_shift_ui=args.tx_shift_ui, vf_offset=args.vf_offset, plot=args.plot)
     except spice.SimulationError as error:
         print(f"bench {args.bench} failed: {error}", file=sys.stderr)
         return 1

@@ -24,7 +24,7 @@ def front_end(context, transmitter, stop_ns, name):
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 {transmitter}
-xch tx_p tx_n rxp rxn channel
+xch line_p line_n rxp rxn channel
 xbias nbias vctl vcc vdd 0 bias
 xrx rxp rxn vterm vcc 0 rx_input
 xctle rxp rxn datap datan nbias vcc 0 ctle
@@ -53,6 +53,7 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 xbias nbias vctl vcc vdd 0 bias
 xrx rxp rxn vterm vcc 0 rx_input
+xctle rxp rxn datap datan nbias vcc 0 ctle
 .control
 op
 let vterm_v = v(vterm)
@@ -74,7 +75,7 @@ def pulse_response(context, vterm):
     stop_ns = (delay + count * UI) * 1e9
     runs = []
     for name, bits in (("pulse_zero", zeros), ("pulse_one", single)):
-        runs.append(front_end(context, tx.source_lines(bits, vterm, delay, "tx_p", "tx_n"), stop_ns, name))
+        runs.append(front_end(context, tx.source_lines(bits, vterm, delay, "line_p", "line_n"), stop_ns, name))
     grid = delay + np.arange(0, count * SAMPLES_PER_UI) * UI / SAMPLES_PER_UI
     quiet = np.interp(grid, *runs[0])
     pulse = np.interp(grid, *runs[1]) - quiet
@@ -130,7 +131,7 @@ def ring_deck(code, vctl, extra, analysis):
     vf sits on a bench capacitor so that the operating point can hold it and
     each run can start it anywhere.
     """
-    bands = "\n".join(f"vb{index} b{index} 0 {(code >> index) & 1}*{{vdd}}" for index in range(3))
+    bands = "\n".join(f"vb{index} b{index} 0 {{{(code >> index) & 1}*vdd}}" for index in range(3))
     return "\n".join([".option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear",
                       RING.format(bands=bands, vctl=vctl), "cvf vf 0 1p", extra, analysis])
 

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from waira import blocks, measure, netlist, prbs, spice, tx
+from waira import blocks, measure, netlist, plots, prbs, spice, tx
 
 UI = 62.5e-12
 RUN_UI = 800
@@ -37,6 +37,7 @@ WORD = [f"q{index}" for index in range(8)]
 PORTS = ("rxp rxn band0 band1 band2 pd_en fd_en trim_up trim_dn " + " ".join(OUTPUTS) + " " + " ".join(WORD)
          + " c2g clk_word clk_logic datap datan clkip clkin clkqp clkqn vterm vf vp vi " + " ".join(GROUPS) + " 0")
 RING_NODE = "xlane.xcdr.p0p"
+DIVIDER_NODES = ("xdiv4.mp", "xdiv2.mp")
 OPTRAN = "optran 0 0 0 200p 1u 0"
 
 
@@ -65,7 +66,7 @@ def lane_deck(context, code, transmitter, analysis, extra=""):
         supplies(),
         controls(context, code),
         transmitter,
-        "xch tx_p tx_n rxp rxn channel",
+        "xch line_p line_n rxp rxn channel",
         f"xlane {PORTS} lane",
         extra,
         analysis,
@@ -74,7 +75,7 @@ def lane_deck(context, code, transmitter, analysis, extra=""):
 
 def idle_transmitter(vcm):
     """The transmitter held at a zero, so the lane sees no data edge."""
-    return tx.source_lines([0, 0], vcm, 0.0, "tx_p", "tx_n")
+    return tx.source_lines([0, 0], vcm, 0.0, "line_p", "line_n")
 
 
 def holds(vf, vi, ring_volts):
@@ -85,6 +86,9 @@ def holds(vf, vi, ring_volts):
         f"vhold_vf hold_vf 0 {vf:.6f}", "shold_vf vf hold_vf hold_on 0 hold",
         f"vhold_vi hold_vi 0 {vi:.6f}", "shold_vi vi hold_vi hold_on 0 hold",
         f"vhold_ring hold_ring 0 {ring_volts:.4f}", f"shold_ring {RING_NODE} hold_ring hold_on 0 hold",
+        # a divider with a static clock has an exactly balanced solution, which ngspice then cannot leave
+        "vhold_div hold_div 0 {vcc-0.3}",
+        *(f"shold_{index} xlane.xdmx.{name} hold_div hold_on 0 hold" for index, name in enumerate(DIVIDER_NODES)),
     ])
 
 
@@ -162,7 +166,7 @@ def transmitter_delay(time, clock_q, data_delay, start):
     return crossings[-1] + count * half_period - data_delay
 
 
-def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0):
+def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     figures = {}
     target = TARGET_HZ + START_OFFSET_HZ
     start = blocks.start_state(context, target)
@@ -195,12 +199,17 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0):
                *(f"i(v{name})" for name in GROUPS)]
     analysis = (f".control\nsave {' '.join(vectors)}\ntran 1p {stop * 1e9:.4f}n\n"
                 f"wrdata lane.txt {' '.join(vectors)}\n.endc")
-    transmitter = tx.source_lines(bits, vterm, delay, "tx_p", "tx_n")
+    transmitter = tx.source_lines(bits, vterm, delay, "line_p", "line_n")
     _, folder = context.run("lane_run", lane_deck(context, code, transmitter, analysis,
                                                   initial_conditions(voltages, vf, vctl)))
     trace = measure.read_wrdata(folder / "lane.txt", vectors)
 
     figures.update(measure_lane(context, trace, bits, delay, data_delay))
+    if plot:
+        window_start = delay + FIRST_UI * UI + data_delay
+        sampling = measure.crossings(trace["time"], trace["v(clkip)-v(clkin)"], 0.0, 0)
+        plots.eye_png(trace["time"], trace["v(datap)-v(datan)"], sampling[sampling >= window_start], UI, plot,
+                      f"lane at {context.corner}, schematic: sampler input, UI {FIRST_UI} to {RUN_UI}")
     figures["model_eye_error_pct"] = 100 * abs(start["model_eye_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"]
     return figures
 
@@ -231,6 +240,9 @@ def measure_lane(context, trace, bits, delay, data_delay):
     errors, compared, offset = measure.compare(bits, FIRST_UI, streams, 8, 126)
     figures["errors_cml"] = errors
     figures["bits"] = compared
+    # first UI from which every bit that reached the cml outputs was right, the earliest ones included
+    wrong = measure.error_indices(bits, 0, streams, 8, offset)
+    figures["first_clean_ui"] = wrong[-1] + 1 if wrong else offset
     for index, stream in enumerate(streams):
         figures[f"samples_o{index}"] = len(stream)
 

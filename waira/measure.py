@@ -122,6 +122,17 @@ def compare(sent, first_index, streams, stride, max_latency, min_bits=64):
     return best
 
 
+def error_indices(sent, first_index, streams, stride, offset):
+    """Indices of the sent bits read wrongly at the outputs, for the alignment compare() found."""
+    wrong = []
+    for k, stream in enumerate(streams):
+        for j, bit in enumerate(stream):
+            index = j * stride + k + offset
+            if first_index <= index < len(sent) and int(bit) != int(sent[index]):
+                wrong.append(index)
+    return sorted(wrong)
+
+
 def _fold(phases):
     """Phases in UI folded into one UI around their circular mean."""
     phases = np.asarray(phases, dtype=float)

@@ -87,14 +87,54 @@ T {dominant pole} 750 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 400 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 370 0 0 {name=l51 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 960 430 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R7 w=4e-6 l=13.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R7 w=1e-6 l=34.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l53 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1200 430 0 0 {name=l54 sig_type=std_logic lab=vctl}
-T {1 mA divider, 0.64 vcc} 1230 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 430 0 0 {name=l54 sig_type=std_logic lab=vref_ctl}
+T {0.64 vcc at 100 uA} 1230 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R8 w=4e-6 l=24.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l55 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 240 600 0 0 {name=C3 model=cap_cmim w=40e-6 l=40e-6 m=4 spiceprefix=X}
-C {devices/lab_pin.sym} 240 570 0 0 {name=l57 sig_type=std_logic lab=vctl}
+C {sg13g2_pr/cap_cmim.sym} 240 600 0 0 {name=C3 model=cap_cmim w=40e-6 l=40e-6 m=16 spiceprefix=X}
+C {devices/lab_pin.sym} 240 570 0 0 {name=l57 sig_type=std_logic lab=vctl_zero}
 C {devices/lab_pin.sym} 240 630 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {vctl decoupling} 270 530 0 0 0.2 0.2 {}
+T {output pole, 4 ohm zero} 270 530 0 0 0.2 0.2 {}
+T {1 mA standing load} 30 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 480 600 0 0 {name=R9 w=10e-6 l=4.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 480 570 0 0 {name=l59 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 480 630 0 0 {name=l60 sig_type=std_logic lab=vctl_zero}
+C {sg13g2_pr/rppd.sym} 720 600 0 0 {name=R10 w=1e-6 l=61.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 720 570 0 0 {name=l61 sig_type=std_logic lab=vref_ctl}
+C {devices/lab_pin.sym} 720 630 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 960 600 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 570 0 0 {name=l63 sig_type=std_logic lab=vref_ctl}
+C {devices/lab_pin.sym} 960 630 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l65 sig_type=std_logic lab=ctl_gate}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l66 sig_type=std_logic lab=vref_ctl}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l67 sig_type=std_logic lab=ctl_tail}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {vctl error pair} 30 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 240 800 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 260 770 0 1 {name=l69 sig_type=std_logic lab=ctl_sense}
+C {devices/lab_pin.sym} 220 800 0 0 {name=l70 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 260 830 0 1 {name=l71 sig_type=std_logic lab=ctl_tail}
+C {devices/lab_pin.sym} 260 800 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 480 800 0 0 {name=R11 w=1e-6 l=11.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 480 770 0 0 {name=l73 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 480 830 0 0 {name=l74 sig_type=std_logic lab=ctl_gate}
+T {drop equals the pass gate drive} 510 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 800 0 0 {name=R12 w=1e-6 l=11.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 720 770 0 0 {name=l75 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 720 830 0 0 {name=l76 sig_type=std_logic lab=ctl_sense}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=M10 l=0.5u w=4u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 770 0 1 {name=l77 sig_type=std_logic lab=ctl_tail}
+C {devices/lab_pin.sym} 940 800 0 0 {name=l78 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 980 830 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 800 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {four units} 990 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=M11 l=0.13u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l81 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l82 sig_type=std_logic lab=ctl_gate}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l83 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=l84 sig_type=std_logic lab=vcc}
+T {pass device, vds under 1 V} 1230 730 0 0 0.2 0.2 {}

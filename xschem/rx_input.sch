@@ -40,11 +40,11 @@ T {pad estimate, kit pad is empty} 30 130 0 0 0.2 0.2 {}
 C {devices/capa.sym} 240 200 0 0 {name=C2 value=145f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 240 170 0 0 {name=l19 sig_type=std_logic lab=padn}
 C {devices/lab_pin.sym} 240 230 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 480 200 0 0 {name=R3 w=1e-6 l=21.01e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 480 200 0 0 {name=R3 w=1e-6 l=5.77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 480 170 0 0 {name=l21 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 480 230 0 0 {name=l22 sig_type=std_logic lab=vterm}
-T {0.78 vcc at 100 uA} 510 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=R4 w=1e-6 l=75.18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.88 vcc at 200 uA} 510 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=R4 w=1e-6 l=42.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 170 0 0 {name=l23 sig_type=std_logic lab=vterm}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=C3 model=cap_cmim w=26e-6 l=26e-6 m=8 spiceprefix=X}

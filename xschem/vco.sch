@@ -343,7 +343,7 @@ C {devices/lab_pin.sym} 5020 200 0 1 {name=l244 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RCAS w=0.5e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l245 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l246 sig_type=std_logic lab=vcas}
-T {100 uA into the vcas stack} 40 340 0 0 0.2 0.2 {}
+T {about 50 uA into the vcas stack} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=QVC model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l247 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l248 sig_type=std_logic lab=vcas}
@@ -361,113 +361,125 @@ C {devices/lab_pin.sym} 20 830 0 1 {name=l257 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l258 sig_type=std_logic lab=vss}
 T {400 uA total reference} 40 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=QC0 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l259 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l259 sig_type=std_logic lab=c0}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l260 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l261 sig_type=std_logic lab=a0}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l262 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -200 600 0 0 {name=RC0 w=1e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -200 570 0 0 {name=l263 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} -200 630 0 0 {name=l264 sig_type=std_logic lab=c0}
+T {0.2 V off the cascode vce} -160 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MP0 l=0.25u w=1u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l263 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l264 sig_type=std_logic lab=pt}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l265 sig_type=std_logic lab=pt}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l266 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 220 570 0 1 {name=l265 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l266 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 220 630 0 1 {name=l267 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 220 600 0 1 {name=l268 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP3 l=0.25u w=1u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l267 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l268 sig_type=std_logic lab=pt}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l269 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 420 600 0 1 {name=l270 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l269 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l270 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l271 sig_type=std_logic lab=sl}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l272 sig_type=std_logic lab=vcc}
 T {total into the slow node} 440 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MP4 l=0.25u w=1u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 570 0 1 {name=l271 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l272 sig_type=std_logic lab=pt}
-C {devices/lab_pin.sym} 620 630 0 1 {name=l273 sig_type=std_logic lab=yf}
-C {devices/lab_pin.sym} 620 600 0 1 {name=l274 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 620 570 0 1 {name=l273 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l274 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 620 630 0 1 {name=l275 sig_type=std_logic lab=yf}
+C {devices/lab_pin.sym} 620 600 0 1 {name=l276 sig_type=std_logic lab=vcc}
 T {fast floor} 640 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MP1 l=0.25u w=1u ng=1 m=11 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l275 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l276 sig_type=std_logic lab=iband}
-C {devices/lab_pin.sym} 820 630 0 1 {name=l277 sig_type=std_logic lab=iband}
-C {devices/lab_pin.sym} 820 600 0 1 {name=l278 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l277 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l278 sig_type=std_logic lab=iband}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l279 sig_type=std_logic lab=iband}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l280 sig_type=std_logic lab=vcc}
 T {band current sinks here} 840 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MP2 l=0.25u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=l279 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l280 sig_type=std_logic lab=iband}
-C {devices/lab_pin.sym} 1020 630 0 1 {name=l281 sig_type=std_logic lab=yf}
-C {devices/lab_pin.sym} 1020 600 0 1 {name=l282 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1020 570 0 1 {name=l281 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l282 sig_type=std_logic lab=iband}
+C {devices/lab_pin.sym} 1020 630 0 1 {name=l283 sig_type=std_logic lab=yf}
+C {devices/lab_pin.sym} 1020 600 0 1 {name=l284 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MFT1 l=0.25u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=l283 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l284 sig_type=std_logic lab=pt}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=l285 sig_type=std_logic lab=sfa}
-C {devices/lab_pin.sym} 1220 400 0 1 {name=l286 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l285 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l286 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l287 sig_type=std_logic lab=sfa}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l288 sig_type=std_logic lab=vcc}
 T {vf transconductor, gates only so Cf sees no dc load} 1240 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MFT2 l=0.25u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 370 0 1 {name=l287 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1380 400 0 0 {name=l288 sig_type=std_logic lab=pt}
-C {devices/lab_pin.sym} 1420 430 0 1 {name=l289 sig_type=std_logic lab=sfb}
-C {devices/lab_pin.sym} 1420 400 0 1 {name=l290 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1420 370 0 1 {name=l289 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=l290 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 1420 430 0 1 {name=l291 sig_type=std_logic lab=sfb}
+C {devices/lab_pin.sym} 1420 400 0 1 {name=l292 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MFA l=0.25u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l291 sig_type=std_logic lab=sfa}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l292 sig_type=std_logic lab=vf}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l293 sig_type=std_logic lab=fdump}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l294 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l293 sig_type=std_logic lab=sfa}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l294 sig_type=std_logic lab=vf}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l295 sig_type=std_logic lab=fdump}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l296 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MFB l=0.25u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 570 0 1 {name=l295 sig_type=std_logic lab=sfb}
-C {devices/lab_pin.sym} 1380 600 0 0 {name=l296 sig_type=std_logic lab=vctl}
-C {devices/lab_pin.sym} 1420 630 0 1 {name=l297 sig_type=std_logic lab=yf}
-C {devices/lab_pin.sym} 1420 600 0 1 {name=l298 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1420 570 0 1 {name=l297 sig_type=std_logic lab=sfb}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l298 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 1420 630 0 1 {name=l299 sig_type=std_logic lab=yf}
+C {devices/lab_pin.sym} 1420 600 0 1 {name=l300 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/rppd.sym} 1300 800 0 0 {name=RF w=0.5e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1300 770 0 0 {name=l299 sig_type=std_logic lab=sfa}
-C {devices/lab_pin.sym} 1300 830 0 0 {name=l300 sig_type=std_logic lab=sfb}
+C {devices/lab_pin.sym} 1300 770 0 0 {name=l301 sig_type=std_logic lab=sfa}
+C {devices/lab_pin.sym} 1300 830 0 0 {name=l302 sig_type=std_logic lab=sfb}
 T {sets kf} 1340 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 800 0 0 {name=QFD model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1620 770 0 1 {name=l301 sig_type=std_logic lab=fdump}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l302 sig_type=std_logic lab=fdump}
-C {devices/lab_pin.sym} 1620 830 0 1 {name=l303 sig_type=std_logic lab=fdn}
-C {devices/lab_pin.sym} 1620 800 0 1 {name=l304 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MFD l=0.25u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 970 0 1 {name=l305 sig_type=std_logic lab=fdn}
-C {devices/lab_pin.sym} 1580 1000 0 0 {name=l306 sig_type=std_logic lab=fdn}
-C {devices/lab_pin.sym} 1620 1030 0 1 {name=l307 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 1000 0 1 {name=l308 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 770 0 1 {name=l303 sig_type=std_logic lab=fdump}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l304 sig_type=std_logic lab=fdump}
+C {devices/lab_pin.sym} 1620 830 0 1 {name=l305 sig_type=std_logic lab=fdn}
+C {devices/lab_pin.sym} 1620 800 0 1 {name=l306 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MFD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 970 0 1 {name=l307 sig_type=std_logic lab=fdn}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l308 sig_type=std_logic lab=fdn}
+C {devices/lab_pin.sym} 1620 1030 0 1 {name=l309 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 1000 0 1 {name=l310 sig_type=std_logic lab=vss}
+T {narrow, keeps fdump within 1.32 V of vcc} 1640 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 600 0 0 {name=QFL model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1820 570 0 1 {name=l309 sig_type=std_logic lab=iband}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l310 sig_type=std_logic lab=pt}
-C {devices/lab_pin.sym} 1820 630 0 1 {name=l311 sig_type=std_logic lab=afl}
-C {devices/lab_pin.sym} 1820 600 0 1 {name=l312 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l311 sig_type=std_logic lab=iband}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l312 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 1820 630 0 1 {name=l313 sig_type=std_logic lab=afl}
+C {devices/lab_pin.sym} 1820 600 0 1 {name=l314 sig_type=std_logic lab=vss}
 T {floor keeps iband off the rails, base on pt for vce} 1840 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MFL l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 770 0 1 {name=l313 sig_type=std_logic lab=afl}
-C {devices/lab_pin.sym} 1780 800 0 0 {name=l314 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1820 830 0 1 {name=l315 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 800 0 1 {name=l316 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 770 0 1 {name=l315 sig_type=std_logic lab=afl}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l316 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1820 830 0 1 {name=l317 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 800 0 1 {name=l318 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2000 600 0 0 {name=QDF model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2020 570 0 1 {name=l317 sig_type=std_logic lab=yf}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l318 sig_type=std_logic lab=yf}
-C {devices/lab_pin.sym} 2020 630 0 1 {name=l319 sig_type=std_logic lab=nfast}
-C {devices/lab_pin.sym} 2020 600 0 1 {name=l320 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l319 sig_type=std_logic lab=yf}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l320 sig_type=std_logic lab=yf}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l321 sig_type=std_logic lab=yfe}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l322 sig_type=std_logic lab=vss}
 T {fast reference} 2040 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 700 0 0 {name=RYF w=1e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2200 670 0 0 {name=l323 sig_type=std_logic lab=yfe}
+C {devices/lab_pin.sym} 2200 730 0 0 {name=l324 sig_type=std_logic lab=nfast}
+T {lifts yf off vcc - 1.32 V} 2240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MNF l=0.25u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 770 0 1 {name=l321 sig_type=std_logic lab=nfast}
-C {devices/lab_pin.sym} 1980 800 0 0 {name=l322 sig_type=std_logic lab=nfast}
-C {devices/lab_pin.sym} 2020 830 0 1 {name=l323 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 800 0 1 {name=l324 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 770 0 1 {name=l325 sig_type=std_logic lab=nfast}
+C {devices/lab_pin.sym} 1980 800 0 0 {name=l326 sig_type=std_logic lab=nfast}
+C {devices/lab_pin.sym} 2020 830 0 1 {name=l327 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 800 0 1 {name=l328 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2400 600 0 0 {name=QC2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2420 570 0 1 {name=l325 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l326 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 2420 630 0 1 {name=l327 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 2420 600 0 1 {name=l328 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 570 0 1 {name=l329 sig_type=std_logic lab=sl}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l330 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l331 sig_type=std_logic lab=a2}
+C {devices/lab_pin.sym} 2420 600 0 1 {name=l332 sig_type=std_logic lab=vss}
 T {slow = total - fast} 2440 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MN2 l=0.25u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 770 0 1 {name=l329 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 2380 800 0 0 {name=l330 sig_type=std_logic lab=nfast}
-C {devices/lab_pin.sym} 2420 830 0 1 {name=l331 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2420 800 0 1 {name=l332 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 770 0 1 {name=l333 sig_type=std_logic lab=a2}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l334 sig_type=std_logic lab=nfast}
+C {devices/lab_pin.sym} 2420 830 0 1 {name=l335 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 800 0 1 {name=l336 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2800 600 0 0 {name=QDS model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2820 570 0 1 {name=l333 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 2780 600 0 0 {name=l334 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 2820 630 0 1 {name=l335 sig_type=std_logic lab=nslow}
-C {devices/lab_pin.sym} 2820 600 0 1 {name=l336 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 570 0 1 {name=l337 sig_type=std_logic lab=sl}
+C {devices/lab_pin.sym} 2780 600 0 0 {name=l338 sig_type=std_logic lab=sl}
+C {devices/lab_pin.sym} 2820 630 0 1 {name=l339 sig_type=std_logic lab=sle}
+C {devices/lab_pin.sym} 2820 600 0 1 {name=l340 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 3000 700 0 0 {name=RSL w=1e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3000 670 0 0 {name=l341 sig_type=std_logic lab=sle}
+C {devices/lab_pin.sym} 3000 730 0 0 {name=l342 sig_type=std_logic lab=nslow}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 800 0 0 {name=MNS l=0.25u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 770 0 1 {name=l337 sig_type=std_logic lab=nslow}
-C {devices/lab_pin.sym} 2780 800 0 0 {name=l338 sig_type=std_logic lab=nslow}
-C {devices/lab_pin.sym} 2820 830 0 1 {name=l339 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2820 800 0 1 {name=l340 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 770 0 1 {name=l343 sig_type=std_logic lab=nslow}
+C {devices/lab_pin.sym} 2780 800 0 0 {name=l344 sig_type=std_logic lab=nslow}
+C {devices/lab_pin.sym} 2820 830 0 1 {name=l345 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 800 0 1 {name=l346 sig_type=std_logic lab=vss}

@@ -12,5 +12,9 @@ meas tran vctl_end_v find v(vctl) at=400n
 meas tran unit_end_ua find i(vunit) at=400n
 let unit_end_ua = -1e6 * unit_end_ua
 meas tran nbias_max_v max v(nbias)
-print nbias_end_v vctl_end_v unit_end_ua nbias_max_v
+meas tran vctl_max_v max v(vctl)
+* the pass pmos sees up to vcc across it until vctl is up
+meas tran vctl_up_s when v(vctl)=1.4 rise=1
+let vctl_up_ns = 1e9 * vctl_up_s
+print nbias_end_v vctl_end_v unit_end_ua nbias_max_v vctl_max_v vctl_up_ns
 .endc

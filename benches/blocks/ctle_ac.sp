@@ -64,13 +64,22 @@ cwb6 outn 0 10f
 op
 let vce_q1 = v(outn) - v(xctle.emp)
 let vce_q2 = v(outp) - v(xctle.emn)
+let vce_q3 = v(xctle.emp) - v(xctle.tailp)
+let vce_q4 = v(xctle.emn) - v(xctle.tailn)
 let vbc_q1 = v(padp) - v(outn)
 let vbc_q2 = v(padn) - v(outp)
-let vce_max_v = (vecmax(vce_q1) + vecmax(vce_q2) + abs(vecmax(vce_q1) - vecmax(vce_q2))) / 2
-let vbc_max_v = (vecmax(vbc_q1) + vecmax(vbc_q2) + abs(vecmax(vbc_q1) - vecmax(vbc_q2))) / 2
-let tail_vd_v = v(xctle.emp)
+let vbc_q3 = v(xctle.vcas) - v(xctle.emp)
+let vbc_q4 = v(xctle.vcas) - v(xctle.emn)
+let vce_in = (vce_q1 + vce_q2 + abs(vce_q1 - vce_q2)) / 2
+let vce_cas = (vce_q3 + vce_q4 + abs(vce_q3 - vce_q4)) / 2
+let vce_max_v = (vce_in + vce_cas + abs(vce_in - vce_cas)) / 2
+let vbc_in = (vbc_q1 + vbc_q2 + abs(vbc_q1 - vbc_q2)) / 2
+let vbc_cas = (vbc_q3 + vbc_q4 + abs(vbc_q3 - vbc_q4)) / 2
+let vbc_max_v = (vbc_in + vbc_cas + abs(vbc_in - vbc_cas)) / 2
+let tail_vd_v = (v(xctle.tailp) + v(xctle.tailn) + abs(v(xctle.tailp) - v(xctle.tailn))) / 2
+let vterm_v = v(vterm)
 let ctle_vcc_ma = -1e3 * i(vctle)
-print vce_max_v vbc_max_v tail_vd_v ctle_vcc_ma
+print vterm_v vce_max_v vbc_max_v tail_vd_v ctle_vcc_ma
 
 ac dec 50 10meg 40g
 let gain = db(v(outp) - v(outn))

@@ -73,8 +73,9 @@ itestn rpadn 0 dc 1m
 op
 let r_diff_ohm = (v(rpadp) - v(rpadn)) / 1m
 let vterm_v = v(vterm)
+let vterm_loaded_v = v(fvterm)
 let input_dc_offset_mv = 1e3 * (v(fpadp) - v(fvterm))
-print r_diff_ohm vterm_v input_dc_offset_mv
+print r_diff_ohm vterm_v vterm_loaded_v input_dc_offset_mv
 ac lin 1 8e9 8e9
 let input_cap_ff = 1e15 * imag(1 / v(padp)) / (2 * pi * 8e9)
 let input_cap_ctle_ff = 1e15 * imag(1 / v(fpadp)) / (2 * pi * 8e9)

@@ -931,11 +931,11 @@ foreach code 0 7
   if t > $mos_max
     set mos_max = $&t
   end
-  let t = v(xvco.pt) - v(xvco.a0)
+  let t = v(xvco.c0) - v(xvco.a0)
   if t > $vce_max
     set vce_max = $&t
   end
-  let t = v(xvco.vcas) - v(xvco.pt)
+  let t = v(xvco.vcas) - v(xvco.c0)
   if t > $vbc_max
     set vbc_max = $&t
   end
@@ -1031,59 +1031,115 @@ foreach code 0 7
   if t > $mos_max
     set mos_max = $&t
   end
-  let t = v(iband) - v(xvco.efa)
+  let t = abs(v(xvco.sfa) - v(xvco.pt))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.sfa) - v(vccv))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.sfa) - v(vccv))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.pt) - v(vccv))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.pt) - v(vccv))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.sfb) - v(xvco.pt))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.sfb) - v(vccv))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.sfb) - v(vccv))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.pt) - v(vccv))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.pt) - v(vccv))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.fdump) - v(vf))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.fdump) - v(xvco.sfa))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.fdump) - v(vccv))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(vf) - v(xvco.sfa))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(vf) - v(vccv))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.sfa) - v(vccv))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.yf) - v(vctl))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.yf) - v(xvco.sfb))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.yf) - v(vccv))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(vctl) - v(xvco.sfb))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(vctl) - v(vccv))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = abs(v(xvco.sfb) - v(vccv))
+  if t > $mos_max
+    set mos_max = $&t
+  end
+  let t = v(xvco.fdump) - v(xvco.fdn)
   if t > $vce_max
     set vce_max = $&t
   end
-  let t = v(vf) - v(iband)
+  let t = v(xvco.fdump) - v(xvco.fdump)
   if t > $vbc_max
     set vbc_max = $&t
   end
-  let t = v(xvco.dump) - v(xvco.efb)
-  if t > $vce_max
-    set vce_max = $&t
-  end
-  let t = v(vctl) - v(xvco.dump)
-  if t > $vbc_max
-    set vbc_max = $&t
-  end
-  let t = abs(v(xvco.efa) - v(nbias))
+  let t = abs(v(xvco.fdn) - 0)
   if t > $mos_max
     set mos_max = $&t
   end
-  let t = abs(v(xvco.efa) - 0)
+  let t = abs(v(xvco.fdn) - 0)
   if t > $mos_max
     set mos_max = $&t
   end
-  let t = abs(v(xvco.efa) - 0)
+  let t = abs(v(xvco.fdn) - 0)
   if t > $mos_max
     set mos_max = $&t
   end
-  let t = abs(v(nbias) - 0)
-  if t > $mos_max
-    set mos_max = $&t
-  end
-  let t = abs(v(nbias) - 0)
-  if t > $mos_max
-    set mos_max = $&t
-  end
-  let t = abs(v(xvco.efb) - v(nbias))
-  if t > $mos_max
-    set mos_max = $&t
-  end
-  let t = abs(v(xvco.efb) - 0)
-  if t > $mos_max
-    set mos_max = $&t
-  end
-  let t = abs(v(xvco.efb) - 0)
-  if t > $mos_max
-    set mos_max = $&t
-  end
-  let t = abs(v(nbias) - 0)
-  if t > $mos_max
-    set mos_max = $&t
-  end
-  let t = abs(v(nbias) - 0)
+  let t = abs(v(xvco.fdn) - 0)
   if t > $mos_max
     set mos_max = $&t
   end
@@ -1115,23 +1171,7 @@ foreach code 0 7
   if t > $mos_max
     set mos_max = $&t
   end
-  let t = abs(v(xvco.dump) - v(vccv))
-  if t > $mos_max
-    set mos_max = $&t
-  end
-  let t = abs(v(xvco.dump) - v(vccv))
-  if t > $mos_max
-    set mos_max = $&t
-  end
-  let t = abs(v(xvco.dump) - v(vccv))
-  if t > $mos_max
-    set mos_max = $&t
-  end
-  let t = abs(v(xvco.dump) - v(vccv))
-  if t > $mos_max
-    set mos_max = $&t
-  end
-  let t = v(xvco.yf) - v(xvco.nfast)
+  let t = v(xvco.yf) - v(xvco.yfe)
   if t > $vce_max
     set vce_max = $&t
   end
@@ -1183,7 +1223,7 @@ foreach code 0 7
   if t > $mos_max
     set mos_max = $&t
   end
-  let t = v(xvco.sl) - v(xvco.nslow)
+  let t = v(xvco.sl) - v(xvco.sle)
   if t > $vce_max
     set vce_max = $&t
   end

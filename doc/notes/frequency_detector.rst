@@ -41,8 +41,9 @@ Up source out of saturation
 
 The up current first measured 13 uA, because the switch gates swung only down
 to vcc - 0.7 V and the source pmos kept 0.09 V across it. The gate driver now
-swings 0.8 V from 0.3 V under vcc, so the pmos source keeps about 0.5 V and the
-off switch is reverse biased by about 0.25 V.
+swings 0.7 V from 0.3 V under vcc, so the pmos source keeps about 0.5 V and the
+off switch is reverse biased. A 0.8 V swing put the driver pair at Vbc 0.35 V
+at tt.
 
 Trim pulse too weak
 -------------------
