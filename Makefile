@@ -64,5 +64,7 @@ r4: netlists
 	grep -H -E "^(errors|first_clean_ui|eye_width_ui|eye_height_mv|phase_drift_ui) " build/r4_*.txt
 
 # design review R1: the frequency detector against VCO offsets and data patterns
+# the deck is 400 kB of PWL, so its generator writes it into the run folder
 fd-r1: netlists
-	$(PYTHON) -m waira.sim benches/blocks/fd_r1_long.sp --corner tt --out $(RUNS)/fd_r1 | tee build/fd_r1.txt
+	$(PYTHON) tools/schematics/frequency_detector.py
+	$(PYTHON) -m waira.sim build/run/fd_r1/fd_r1_long.sp --corner tt --out $(abspath build/run/fd_r1) --timeout 172800 | tee build/fd_r1.txt

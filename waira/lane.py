@@ -104,11 +104,24 @@ def operating_point(context, code, vf, vi, vcm, ring_volts):
     return netlist.read_print_all(folder / "op_nodes.txt")
 
 
+def design_nodes(context, voltages):
+    """The operating point's nodes less those inside kit devices, which Newton finds at once from their terminals.
+
+    ngspice spends time on each .ic node in every iteration of the operating
+    point, so the 7000 nodes of the whole lane took minutes where the design's
+    own nets take seconds.
+    """
+    text = "".join(path.read_text() for path in context.netlist_files()) + f"xlane {PORTS} lane\n"
+    inside = {path for path, _, _ in netlist.flatten(text, "xlane", every=True)}
+    return {node: volts for node, volts in voltages.items()
+            if "#" not in node and node.rsplit(".", 1)[0] not in inside}
+
+
 def initial_conditions(voltages, vf, vi):
-    """Every node of the operating point as .ic, so each transient starts from it without a new search."""
+    """The operating point's nodes as .ic, so each transient starts from it without a new search."""
     values = dict(voltages)
     values["vf"], values["vi"] = vf, vi
-    pairs = [f"v({node})={volts:.6g}" for node, volts in values.items() if "#" not in node]
+    pairs = [f"v({node})={volts:.6g}" for node, volts in values.items()]
     rows = [" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
     return ".ic " + "\n+ ".join(rows)
 
@@ -178,6 +191,7 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     ring_volts = context.vcc - 0.3 - KICK_V
     voltages = operating_point(context, code, vf, vctl, vterm, ring_volts)
     rules = stress(context, voltages)
+    voltages = design_nodes(context, voltages)
     for key in ("vce_max_v", "vbc_max_v", "mos_stress_v"):
         figures[key] = rules[key]
     vterm = voltages["vterm"]

@@ -43,8 +43,12 @@ def subcircuits(text):
     return found
 
 
-def flatten(text, instance_line):
-    """[(path, model, {terminal: node})] for every npn13G2 and sg13_lv device under one top-level instance line."""
+def flatten(text, instance_line, every=False):
+    """[(path, model, {terminal: node})] for every npn13G2 and sg13_lv device under one top-level instance line.
+
+    With every, each instance of a model that the text does not define (any kit
+    device) is listed too, with no terminals.
+    """
     circuits = subcircuits(text)
     devices = []
 
@@ -60,6 +64,8 @@ def flatten(text, instance_line):
             devices.append((path, model, dict(zip(terminals, mapped))))
             return
         if model not in circuits:
+            if every:
+                devices.append((path, model, {}))
             return
         ports, elements = circuits[model]
         if len(ports) != len(mapped):

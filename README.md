@@ -36,6 +36,7 @@ The project needs ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT`
 |---|---|
 | xschem/ | one leaf cell a schematic; doc/blocks.rst gives their ports and signal levels |
 | spice/ | the hand-written levels above the leaves (cdr, demux, lane) and the channel |
+| tools/schematics/ | the generators of the leaf schematics and block benches that are written by script, each named in the files it writes |
 | benches/blocks/ | block testbenches used while designing, each run with `python3 -m waira.sim DECK --corner tt` |
 | waira/ | the command benches (`python3 -m waira.bench model`, `lane`, `demux`), measurements, channel, model |
 | tests/ | tests of the project's own measurement and model code |
