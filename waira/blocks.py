@@ -13,7 +13,11 @@ CODES = range(8)
 # vf travel about vctl; the ends of each band are read there
 VF_SWING = 0.2
 RING_NS = 3.0
-RING_MEASURE_NS = 1.5
+# the ring settles from its kick in this time, and is measured after it
+RING_SETTLE_NS = 1.5
+# the port gains are small, so their runs are longer and their steps wide
+PORT_STEP = 0.2
+GAIN_NS = 5.0
 
 
 def front_end(context, transmitter, stop_ns, name):
@@ -113,8 +117,8 @@ vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 xbias nbias vctl vcc vdd 0 bias
 {bands}
-vvp vp 0 {vctl:.6f}
-vvi vi 0 {vctl:.6f}
+vvp vp 0 {vp:.6f}
+vvi vi 0 {vi:.6f}
 vdp dp 0 {{vcc}}
 vdn dn 0 {{vcc-0.3}}
 xvco vf vp vi iband vctl p0p p0n p1p p1n p2p p2n p3p p3n nbias vcc 0 vco
@@ -125,7 +129,7 @@ xfd p0p p0n p1p p1n p2p p2n p3p p3n dp dn fup fun fdp fdn nbias vcc 0 fd
 """
 
 
-def ring_deck(code, vctl, extra, analysis):
+def ring_deck(code, vctl, extra, analysis, vp=None, vi=None):
     """The VCO with its band DAC and its real loads: both clock buffers and the frequency detector.
 
     vf sits on a bench capacitor so that the operating point can hold it and
@@ -133,7 +137,8 @@ def ring_deck(code, vctl, extra, analysis):
     """
     bands = "\n".join(f"vb{index} b{index} 0 {{{(code >> index) & 1}*vdd}}" for index in range(3))
     return "\n".join([".option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear",
-                      RING.format(bands=bands, vctl=vctl), "cvf vf 0 1p", extra, analysis])
+                      RING.format(bands=bands, vp=vctl if vp is None else vp, vi=vctl if vi is None else vi),
+                      "cvf vf 0 1p", extra, analysis])
 
 
 def ring_state(context, vctl):
@@ -146,17 +151,17 @@ def ring_state(context, vctl):
     return netlist.read_print_all(folder / "op_nodes.txt")
 
 
-def ring_frequency(context, state, code, vf, vctl):
-    name = f"ring_c{code}_vf{vf:.4f}"
+def ring_frequency(context, state, code, vf, vctl, vp=None, vi=None, stop_ns=RING_NS):
+    name = f"ring_c{code}_vf{vf:.4f}" + (f"_vp{vp:.4f}" if vp is not None else "") + (f"_vi{vi:.4f}" if vi is not None else "")
     values = dict(state)
     values["vf"] = vf
     pairs = [f"v({node})={volts:.6g}" for node, volts in values.items() if "#" not in node]
     initial = ".ic " + "\n+ ".join(" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6))
-    analysis = f".control\ntran 1p {RING_NS}n\nwrdata ring.txt v(cip)-v(cin)\n.endc"
-    _, folder = context.run(name, ring_deck(code, vctl, initial, analysis))
+    analysis = f".control\ntran 1p {stop_ns}n\nwrdata ring.txt v(cip)-v(cin)\n.endc"
+    _, folder = context.run(name, ring_deck(code, vctl, initial, analysis, vp, vi))
     trace = measure.read_wrdata(folder / "ring.txt", ["clock"])
     rising = measure.crossings(trace["time"], trace["clock"], 0.0, +1)
-    rising = rising[rising >= (RING_NS - RING_MEASURE_NS) * 1e-9]
+    rising = rising[rising >= RING_SETTLE_NS * 1e-9]
     if len(rising) < 4:
         raise spice.SimulationError(f"{name}: the ring did not oscillate")
     return (len(rising) - 1) / (rising[-1] - rising[0])
@@ -168,6 +173,43 @@ def vco_bands(context, vctl, codes=CODES):
     points = [(code, vctl + sign * VF_SWING) for code in codes for sign in (-1, +1)]
     found = context.run_many_calls(lambda point: ring_frequency(context, state, point[0], point[1], vctl), points)
     return [(code, found[2 * index], found[2 * index + 1]) for index, code in enumerate(codes)]
+
+
+def port_gains(context, vctl, code, vf):
+    """Kp and Ki of the ring at the band and vf that hold 8 GHz, from vp and vi stepped about vctl."""
+    state = ring_state(context, vctl)
+    points = [(vctl + step, None) for step in (-PORT_STEP, PORT_STEP)] + [(None, vctl + step) for step in (-PORT_STEP, PORT_STEP)]
+    found = context.run_many_calls(
+        lambda point: ring_frequency(context, state, code, vf, vctl, point[0], point[1], GAIN_NS), points)
+    return {"kp_hz_per_v": (found[1] - found[0]) / (2 * PORT_STEP), "ki_hz_per_v": (found[3] - found[2]) / (2 * PORT_STEP)}
+
+
+def pump_current(context, vctl):
+    """Icp into vi held at vctl, with up asserted and with dn asserted; the loop takes their mean."""
+    body = f"""
+vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
+xbias nbias vctl vcc vdd 0 bias
+vup_p upp 0 {{vcc-0.3*(1-state)}}
+vup_n upn 0 {{vcc-0.3*state}}
+vdn_p dnp 0 {{vcc-0.3*state}}
+vdn_n dnn 0 {{vcc-0.3*(1-state)}}
+.param state=1
+xpump upp upn dnp dnn vdd vp vi vctl nbias vcc vdd 0 pump
+vhold vi 0 {vctl:.6f}
+.control
+op
+let icp_up_ua = 1e6 * i(vhold)
+print icp_up_ua
+alterparam state=0
+reset
+op
+let icp_dn_ua = -1e6 * i(vhold)
+print icp_dn_ua
+.endc
+"""
+    values, _ = context.run("pump_op", body, ["icp_up_ua", "icp_dn_ua"])
+    return values["icp_up_ua"] * 1e-6, values["icp_dn_ua"] * 1e-6
 
 
 def start_state(context, target):
@@ -232,7 +274,15 @@ def model_bench(context):
     figures["model_eye_height_mv"] = eye.height_v * 1e3
     figures["model_eye_width_ui"] = eye.width_ui
     figures["data_delay_ps"] = data_delay(pulse, start) * 1e12
-    params = {"pulse_v": pulse, "samples_per_ui": SAMPLES_PER_UI}
+    code, low, high = min(((code, a, b) for code, a, b in bands if a <= TARGET_HZ <= b),
+                          key=lambda band: abs((band[1] + band[2]) / 2 - TARGET_HZ))
+    vf = vctl - VF_SWING + (TARGET_HZ - low) / ((high - low) / (2 * VF_SWING))
+    gains = port_gains(context, vctl, code, vf)
+    up, down = pump_current(context, vctl)
+    figures["kp_ghz_per_v"] = gains["kp_hz_per_v"] / 1e9
+    figures["ki_mhz_per_v"] = gains["ki_hz_per_v"] / 1e6
+    figures["icp_up_ua"], figures["icp_dn_ua"] = up * 1e6, down * 1e6
+    params = {"pulse_v": pulse, "samples_per_ui": SAMPLES_PER_UI, "icp_a": (up + down) / 2, **gains}
     figures["jtran_peaking_db"] = model.jtran_peaking_db(params)
     figures["jtol_10mhz_uipp"] = model.jtol_10mhz_uipp(params)
     figures["dither_uipp"] = model.dither_uipp(params)

@@ -101,6 +101,69 @@ Mismatch is the worst of abs(up - dn) over their mean, with vi held at 1.4, 1.6
 and 1.8 V. pump_op gives vce_max_v 1.28 and mos_max_v 1.26 (the en inverter at
 vdd) at fast, and vbc_max_v 0 at slow_cold.
 
+Sampler offset
+--------------
+
+``benches/offset.sp`` is the deck of the sampler_offset row. It runs one
+sampler with the bias block on nbias, an 8 GHz clock at follower level
+(600 mVppd, 20 ps edges, 50 ohm) and a DC differential input at vcc - 0.15 V
+common mode through 50 ohm. Each output carries copies of the six input pairs
+it drives in the lane (four of alexander_pd, two of demux12), each pair over a
+held-on npn13G2 and a tail of 3 units (alexander_pd) or 2 units (demux12).
+
+The trip point depends on the previous bit, so the deck gives a prior bit of
+60 mV either way at the first clock edge (60 ps), moves the input to the test
+value before the master tracks again, and reads the slave's decision of the
+second edge (185 ps). An 11-step bisection from +/-32 mV (0.03 mV resolution)
+is run after a high and after a low prior bit. offset_mv is the centre of the
+two trip points and hysteresis_mv is half their distance. offset_mv is the
+value of v(dp) - v(dn) at which the decision flips, so a positive offset means
+that dp must sit higher. A run prints no offset_mv when the search does not
+bracket the trip point or a prior bit is not taken, and the row then fails.
+
+=====================================  ==========  ==========================================
+Figure                                 Value       Run
+=====================================  ==========  ==========================================
+offset_mv, no mismatch                 0           tt, ``python3 -m waira.sim``
+hysteresis_mv, no mismatch             7.64        tt, ``python3 -m waira.sim``
+offset_mv mean, 30 samples             -0.80       tt, ``signoff sim ... --samples 30``
+offset_mv sigma, 30 samples            7.10        same
+offset_mv mean - 3 sigma               -22.1       same (row limit -10)
+offset_mv mean + 3 sigma               +20.5       same (row limit +10)
+offset_mv range, 30 samples            -15.5 to    same
+                                       +12.7
+hysteresis_mv range, 30 samples        6.86 to     same
+                                       8.44
+CPU time, 30 samples                   7.4 min     same, ``-j 2``, 3.8 min wall
+=====================================  ==========  ==========================================
+
+The sign and scale were checked at tt with scratch copies of the sampler
+(renamed, not committed) and no mismatch:
+
+==============================================  ===============  ==========
+Scratch change                                  Expected         offset_mv
+==============================================  ===============  ==========
+5 mV source in series with QM1's base (dp)      +5.0             +5.33
+QM1 Nx=3, QM2 Nx=2                              about -10.5      -13.23
+5 mV source in series with QM3's base (hold)    -                +3.73
+5 mV source in series with QS1's base (slave)   -                -0.33
+RM1 1% longer (mp load)                         -                +0.70
+==============================================  ===============  ==========
+
+The area case is Vt ln 1.5 from the saturation currents alone. The larger
+device also carries 1.5 times the junction capacitance, which accounts for the
+rest. The master's hold pair is referred to the input with a weight of 0.75, so
+it matters almost as much as the track pair.
+
+The spread is the kit's npn13G2 mismatch. Twelve samples with only the HBT
+mismatch library gave a sigma of 6.0 mV, and twelve with only the resistor
+mismatch library 0.7 mV (hand runs of the signoff decks with the other
+libraries set to typical). The kit draws each npn13G2 instance's area with a
+10% sigma whatever its Nx, which is 2.6 mV of Vbe for each device, so a larger
+Nx does not help. Splitting the master's track and hold devices into several
+separate instances in parallel should average the draws, which has not been
+tried.
+
 Design failures
 ---------------
 
@@ -132,3 +195,22 @@ lane must not expect vi to hold within 1 nA right after a disable.
 
 vi has no DC path when disabled, so a deck that starts from the operating point
 must set it, for example ``.ic v(vi)=`` the value of vctl.
+
+The offset deck found no operating point in 7 of 30 mismatch samples ("Transient
+op failed, timestep too small" after gmin and source stepping). In sample 3 the
+operating point converged with an ideal nbias, and with the bias block when the
+output loads were removed, but not with both. A ``.nodeset`` on nbias and on the
+slave outputs is now the start guess, and all 30 samples converge.
+
+The first offset deck read the second sample from the operating point. It gave
+-2.36 mV or +2.36 mV at tt without mismatch, depending only on the slave's state
+at the start, because the slave kicks back into the master as it opens. A prior
+bit taken through both latches moves the trip point by 7.64 mV, so the deck now
+searches after each prior bit and reports the centre. In the lane this is a
+threshold that follows the previous bit that the same sampler took.
+
+The sampler misses the sampler_offset row (open). Over 30 samples at tt the
+mean is -0.80 mV and the sigma 7.10 mV, so mean - 3 sigma is -22.1 mV against
+-10 mV. The sigma must fall by about 2.2 times. By the square-root rule that is
+about five separate instances for each device of the master's track and hold
+pairs (not tried), or a different latch. That change belongs to the sampler.
