@@ -11,6 +11,7 @@ from pathlib import Path
 from waira import spice
 
 LEVELS = ["spice/channel.sp", "spice/cdr.sp", "spice/demux.sp", "spice/lane.sp"]
+OPERATING_POINT_WAYS = ("optran 0 0 0 200p 1u 0", "optran 1 1 1 200p 1u 0")
 
 
 class Context:
@@ -55,6 +56,22 @@ class Context:
         folder = self.folder / name
         log = spice.run(self.deck(body, name), folder, name=name)
         return spice.values(log, wanted), folder
+
+    def run_searching(self, name, body, wanted=(), newton_first=False):
+        """One deck whose operating point ngspice may fail to find one way: the ways are tried in turn.
+
+        body holds {optran}. The pure transient operating point suits the
+        whole lane, where Newton alone spends minutes before it fails; Newton
+        first suits the smaller decks at the slow corner, where the pure one
+        has failed.
+        """
+        failures = []
+        for way in (OPERATING_POINT_WAYS[::-1] if newton_first else OPERATING_POINT_WAYS):
+            try:
+                return self.run(name, body.replace("{optran}", way), wanted)
+            except spice.SimulationError as error:
+                failures.append(str(error))
+        raise spice.SimulationError(f"{name}: no operating point: " + " / ".join(failures))
 
     def run_many_calls(self, function, items):
         """function(item) for every item on a few workers, each its own ngspice run; results in order."""

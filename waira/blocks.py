@@ -40,13 +40,13 @@ xs3 datap datan ck1 ck0 s3p s3n nbias vcc 0 sampler
 * the frequency detector's data input is an npn13G2 pair like a sampler's, so a fifth sampler stands for it
 xs4 datap datan ck0 ck1 s4p s4n nbias vcc 0 sampler
 .control
-optran 0 0 0 200p 1u 0
+{{optran}}
 tran 1p {stop_ns:.4f}n
 wrdata front.txt v(datap)-v(datan)
 print v(vterm)[0] > vterm.txt
 .endc
 """
-    _, folder = context.run(name, body)
+    _, folder = context.run_searching(name, body, newton_first=True)
     trace = measure.read_wrdata(folder / "front.txt", ["data"])
     return trace["time"], trace["data"]
 
@@ -146,8 +146,8 @@ def ring_state(context, vctl):
     extra = "\n".join([".model hold sw vt=0.5 vh=0.1 ron=10 roff=1e12", "vhold hold_on 0 1",
                        f"vhold_vf hold_vf 0 {vctl:.6f}", "shold_vf vf hold_vf hold_on 0 hold",
                        f"vhold_ring hold_ring 0 {{vcc-0.45}}", "shold_ring p0p hold_ring hold_on 0 hold"])
-    analysis = ".control\noptran 0 0 0 200p 1u 0\nop\nprint all > op_nodes.txt\n.endc"
-    _, folder = context.run("ring_op", ring_deck(4, vctl, extra, analysis))
+    analysis = ".control\n{optran}\nop\nprint all > op_nodes.txt\n.endc"
+    _, folder = context.run_searching("ring_op", ring_deck(4, vctl, extra, analysis), newton_first=True)
     return netlist.read_print_all(folder / "op_nodes.txt")
 
 

@@ -10,7 +10,6 @@ RUN_UI = 1100
 DATA_START_NS = 2.0
 # the word strobes begin after the first bits can have crossed the whole tree
 WORD_SETTLE_NS = 12.0
-OPTRAN = "optran 0 0 0 200p 1u 0"
 WORD = [f"q{branch}_{bit}" for branch in range(8) for bit in range(8)]
 
 
@@ -56,7 +55,7 @@ def demux_deck(context, bits, delay, stop):
         ".model hold sw vt=0.5 vh=0.1 ron=10 roff=1e12", "vhold hold_on 0 pwl(0 1 1p 0)",
         "vhold_div hold_div 0 {vcc-0.3}",
         "shold_k4 xdmx.xdiv4.mp hold_div hold_on 0 hold", "shold_k2 xdmx.xdiv2.mp hold_div hold_on 0 hold",
-        ".control", OPTRAN, f"save {' '.join(vectors)}", f"tran 1p {stop * 1e9:.4f}n",
+        ".control", "{optran}", f"save {' '.join(vectors)}", f"tran 1p {stop * 1e9:.4f}n",
         f"wrdata demux.txt {' '.join(vectors)}", ".endc",
     ]), vectors
 
@@ -67,7 +66,7 @@ def demux_bench(context):
     delay = DATA_START_NS * 1e-9 + 0.5 * UI + 15e-12
     stop = delay + RUN_UI * UI
     text, vectors = demux_deck(context, bits, delay, stop)
-    _, folder = context.run("demux_run", text)
+    _, folder = context.run_searching("demux_run", text)
     trace = measure.read_wrdata(folder / "demux.txt", vectors)
     time = trace["time"]
     half = context.vdd / 2

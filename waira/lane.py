@@ -38,7 +38,6 @@ PORTS = ("rxp rxn band0 band1 band2 pd_en fd_en trim_up trim_dn " + " ".join(OUT
          + " c2g clk_word clk_logic datap datan clkip clkin clkqp clkqn vterm vf vp vi " + " ".join(GROUPS) + " 0")
 RING_NODE = "xlane.xcdr.p0p"
 DIVIDER_NODES = ("xdiv4.mp", "xdiv2.mp")
-OPTRAN = "optran 0 0 0 200p 1u 0"
 
 
 def supplies():
@@ -99,8 +98,8 @@ def operating_point(context, code, vf, vi, vcm, ring_volts):
     self-heated npn13G2 diverge together from a zero start; a pseudo-transient
     of 1 us in 200 ps steps settles every node, the slow nbias net included.
     """
-    analysis = f".control\n{OPTRAN}\nop\nprint all > op_nodes.txt\n.endc"
-    _, folder = context.run("lane_op", lane_deck(context, code, idle_transmitter(vcm), analysis, holds(vf, vi, ring_volts)))
+    analysis = ".control\n{optran}\nop\nprint all > op_nodes.txt\n.endc"
+    _, folder = context.run_searching("lane_op", lane_deck(context, code, idle_transmitter(vcm), analysis, holds(vf, vi, ring_volts)))
     return netlist.read_print_all(folder / "op_nodes.txt")
 
 
