@@ -210,7 +210,10 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     vectors = ["v(datap)-v(datan)", "v(clkip)-v(clkin)", *(f"v({name})" for name in OUTPUTS), "v(c2g)",
                *(f"v({name})" for name in WORD), "v(clk_word)", "v(vf)", "v(vp)", "v(vi)",
                *(f"i(v{name})" for name in GROUPS)]
-    analysis = (f".control\nsave {' '.join(vectors)}\ntran 1p {stop * 1e9:.4f}n\n"
+    # save takes node and branch names, not expressions
+    saved = ["datap", "datan", "clkip", "clkin", *OUTPUTS, "c2g", *WORD, "clk_word", "vf", "vp", "vi",
+             *(f"v{name}#branch" for name in GROUPS)]
+    analysis = (f".control\nsave {' '.join(saved)}\ntran 1p {stop * 1e9:.4f}n\n"
                 f"wrdata lane.txt {' '.join(vectors)}\n.endc")
     transmitter = tx.source_lines(bits, vterm, delay, "line_p", "line_n")
     _, folder = context.run("lane_run", lane_deck(context, code, transmitter, analysis,
