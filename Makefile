@@ -33,7 +33,10 @@ signoff: netlists
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config; \
+	  status=0; signoff run $$config || status=$$?; \
+	  echo "== CPU and wall seconds of each bench and corner"; \
+	  grep -H -E "^(cpu_s|wall_s) = " build/signoff/$$(basename $$config .toml)/spec/*/*/command.log || echo "no bench printed its times"; \
+	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
 check: deps netlists test signoff

@@ -28,9 +28,11 @@ Findings of the first review
      - The detector samples full-rate references X = clk0 xor clk90 and
        Y = clk45 xor clk135 at data edges. Changes of Y count events and X
        gives their direction. Every ring stage carries an equal load.
-     - ``make fd-r1``: the fd bench with the VCO phases 1, 10 and 100 MHz
-       above and below 8 GHz on PRBS31, 1010 and 1100 data, and the locked
-       case. Status: see the frequency detector notes.
+     - ``benches/blocks/fd_tran.sp`` at tt: 100 MHz above and below on 1010
+       and 1100 data gave net counts of -7 and +7 (7.2 expected), and the
+       locked case at +/-0.2 UI gave no event. ``make fd-r1`` holds the 1 and
+       10 MHz cases on PRBS31; it has not been run, because 20 ns of the fd
+       bench took 50 CPU-minutes and the long deck covers 1.1 us a case.
    * - R2
      - Samplers fed from emitter followers have no headroom at slow_cold,
        and the off-side data transistor exceeds vce_max at fast.
@@ -40,7 +42,8 @@ Findings of the first review
        1.32 V at the drain.
      - Rows npn_vce and mos_stress from the lane's operating point at every
        corner (``waira.netlist.stress``, tested in ``tests/test_netlist.py``),
-       and the sampler bench at slow_cold (``benches/blocks/sampler_tran.sp``).
+       and the sampler bench at slow_cold (``benches/blocks/sampler_tran.sp``:
+       32 bits error-free, worst Vbc 0.243 V at the operating point).
    * - R3
      - A ring that spans 6.4 to 9.8 GHz at typical tops out near 7.9 GHz at
        slow and bottoms near 8.0 GHz at fast.
@@ -48,7 +51,9 @@ Findings of the first review
      - Eight bands over about 6.0 to 11.0 GHz at typical, each reaching
        1.3 band steps with vf.
      - The model bench's sweep of every band code against vf at all four
-       corners (rows vco_low and vco_high).
+       corners (rows vco_low and vco_high). Schematic, model bench runs: the
+       covered range is 5.93 to 12.35 GHz at tt, 4.80 to 8.75 GHz at slow,
+       4.91 to 10.76 GHz at slow_cold and 7.00 to 16.38 GHz at fast.
    * - R4
      - Nothing sets the ring's phase against the data, so the loop is still
        settling in the compare window, and a start with uic warms the
@@ -60,6 +65,8 @@ Findings of the first review
        own clock and print the phase drift.
      - The lane bench's start state, and ``make r4``: the lane at tt with
        the transmitter stepped 0, 0.25 and 0.5 UI and with vf 5 mV high.
+       ``make r4`` has not been run yet: it is four lane runs of about an
+       hour of CPU each.
    * - R5
      - The sequencer declares lock with no data, at an alias band, or while
        the loop still slips.
@@ -94,7 +101,8 @@ Findings of the first review
      - The power table under-counted the detectors and the 1.2 V supply.
      - moderate
      - Recomputed budget, 250 mW or 15.6 pJ/bit.
-     - The lane prints each supply group's current beside the power table.
+     - The lane prints each supply group's current (figures i_vcc_in_ma and
+       so on, one for each group of the power table).
    * - R10
      - The CPU budget left out the demultiplexer bench and the fault runs.
      - moderate

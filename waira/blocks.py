@@ -143,9 +143,7 @@ def ring_deck(code, vctl, extra, analysis, vp=None, vi=None):
 
 def ring_state(context, vctl):
     """Operating point of the ring deck with the ring kicked, by the transient operating point."""
-    extra = "\n".join([".model hold sw vt=0.5 vh=0.1 ron=10 roff=1e12", "vhold hold_on 0 1",
-                       f"vhold_vf hold_vf 0 {vctl:.6f}", "shold_vf vf hold_vf hold_on 0 hold",
-                       f"vhold_ring hold_ring 0 {{vcc-0.45}}", "shold_ring p0p hold_ring hold_on 0 hold"])
+    extra = spice.holds([("vf", "vf", f"{vctl:.6f}"), ("ring", "p0p", "{vcc-0.45}")])
     analysis = ".control\n{optran}\nop\nprint all > op_nodes.txt\n.endc"
     _, folder = context.run_searching("ring_op", ring_deck(4, vctl, extra, analysis), newton_first=True)
     return netlist.read_print_all(folder / "op_nodes.txt")
@@ -153,10 +151,7 @@ def ring_state(context, vctl):
 
 def ring_frequency(context, state, code, vf, vctl, vp=None, vi=None, stop_ns=RING_NS):
     name = f"ring_c{code}_vf{vf:.4f}" + (f"_vp{vp:.4f}" if vp is not None else "") + (f"_vi{vi:.4f}" if vi is not None else "")
-    values = dict(state)
-    values["vf"] = vf
-    pairs = [f"v({node})={volts:.6g}" for node, volts in values.items() if "#" not in node]
-    initial = ".ic " + "\n+ ".join(" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6))
+    initial = spice.initial_conditions({node: volts for node, volts in {**state, "vf": vf}.items() if "#" not in node})
     analysis = f".control\ntran 1p {stop_ns}n\nwrdata ring.txt v(cip)-v(cin)\n.endc"
     _, folder = context.run(name, ring_deck(code, vctl, initial, analysis, vp, vi))
     trace = measure.read_wrdata(folder / "ring.txt", ["clock"])

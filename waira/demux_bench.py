@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from waira import measure, prbs
+from waira import measure, prbs, spice
 
 UI = 62.5e-12
 CLOCK_HZ = 8e9
@@ -52,9 +52,7 @@ def demux_deck(context, bits, delay, stop):
         "xdiv c2g clk_word clk_logic vdd 0 cmos_clkdiv",
         branches,
         # dividers are held for the operating point only, since a static clock leaves them exactly balanced
-        ".model hold sw vt=0.5 vh=0.1 ron=10 roff=1e12", "vhold hold_on 0 pwl(0 1 1p 0)",
-        "vhold_div hold_div 0 {vcc-0.3}",
-        "shold_k4 xdmx.xdiv4.mp hold_div hold_on 0 hold", "shold_k2 xdmx.xdiv2.mp hold_div hold_on 0 hold",
+        spice.holds([("div4", "xdmx.xdiv4.mp", "{vcc-0.3}"), ("div2", "xdmx.xdiv2.mp", "{vcc-0.3}")], release=1e-12),
         ".control", "{optran}", f"save {' '.join(vectors)}", f"tran 1p {stop * 1e9:.4f}n",
         f"wrdata demux.txt {' '.join(vectors)}", ".endc",
     ]), vectors

@@ -78,17 +78,12 @@ def idle_transmitter(vcm):
 
 
 def holds(vf, vi, ring_volts):
-    """Bench holds for the operating point only: vf and vi on their capacitors, and one ring node kicked low."""
-    return "\n".join([
-        ".model hold sw vt=0.5 vh=0.1 ron=10 roff=1e12",
-        "vhold hold_on 0 1",
-        f"vhold_vf hold_vf 0 {vf:.6f}", "shold_vf vf hold_vf hold_on 0 hold",
-        f"vhold_vi hold_vi 0 {vi:.6f}", "shold_vi vi hold_vi hold_on 0 hold",
-        f"vhold_ring hold_ring 0 {ring_volts:.4f}", f"shold_ring {RING_NODE} hold_ring hold_on 0 hold",
-        # a divider with a static clock has an exactly balanced solution, which ngspice then cannot leave
-        "vhold_div hold_div 0 {vcc-0.3}",
-        *(f"shold_{index} xlane.xdmx.{name} hold_div hold_on 0 hold" for index, name in enumerate(DIVIDER_NODES)),
-    ])
+    """Bench holds for the operating point only: vf and vi on their capacitors, one ring node kicked low,
+    and each divider's master latch low, since a divider with a static clock has an exactly balanced
+    solution that ngspice then cannot leave."""
+    pins = [("vf", "vf", f"{vf:.6f}"), ("vi", "vi", f"{vi:.6f}"), ("ring", RING_NODE, f"{ring_volts:.4f}")]
+    pins += [(f"div{index}", f"xlane.xdmx.{node}", "{vcc-0.3}") for index, node in enumerate(DIVIDER_NODES)]
+    return spice.holds(pins)
 
 
 def operating_point(context, code, vf, vi, vcm, ring_volts):
@@ -118,11 +113,7 @@ def design_nodes(context, voltages):
 
 def initial_conditions(voltages, vf, vi):
     """The operating point's nodes as .ic, so each transient starts from it without a new search."""
-    values = dict(voltages)
-    values["vf"], values["vi"] = vf, vi
-    pairs = [f"v({node})={volts:.6g}" for node, volts in values.items()]
-    rows = [" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
-    return ".ic " + "\n+ ".join(rows)
+    return spice.initial_conditions({**voltages, "vf": vf, "vi": vi})
 
 
 def stress(context, voltages):

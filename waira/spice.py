@@ -89,3 +89,23 @@ def values(log, wanted=()):
     if missing:
         raise SimulationError(f"the deck printed no value for {', '.join(missing)}")
     return found
+
+
+def initial_conditions(values):
+    """Node voltages as one .ic card, six to a line."""
+    pairs = [f"v({node})={volts:.6g}" for node, volts in values.items()]
+    return ".ic " + "\n+ ".join(" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6))
+
+
+def holds(pins, release=None):
+    """Bench switches that hold nodes for the operating point only: [(name, node, volts expression)].
+
+    With release (seconds) the switches open at that time in the transient
+    that follows; without it they stay closed, for a deck that only finds
+    the operating point.
+    """
+    control = f"pwl(0 1 {release:g} 0)" if release else "1"
+    lines = [".model hold sw vt=0.5 vh=0.1 ron=10 roff=1e12", f"vhold hold_on 0 {control}"]
+    for name, node, volts in pins:
+        lines += [f"vhold_{name} hold_{name} 0 {volts}", f"shold_{name} {node} hold_{name} hold_on 0 hold"]
+    return "\n".join(lines)
