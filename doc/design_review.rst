@@ -130,6 +130,8 @@ Cases of the second review
        hold the sampling phase's drift over the compared window within
        0.05 UI and require vi to rise.
      - Rows lane_phase_drift and lane_vi_direction of signoff/waira.toml.
+       Lane bench at tt: drift -0.0005 UI (met); vi rose 4.98 mV against
+       the row's 5 mV (not met, listed).
    * - C2
      - Edge spread at the slow corner lets the frequency detector fire in
        lock, so a lock rule of no event for 4 us times out.

@@ -41,19 +41,21 @@ def synthetic_lane(bits, flip=None, swap=False, clock_shift_ui=0.0):
     strobes = DELAY + (8 * np.arange(len(bits) // 8) + 8 + LATENCY_UI) * UI
     trace["v(c2g)"] = square(time, strobes[0], 8 * UI, Corner.vdd)
     held = np.clip(np.searchsorted(strobes - 4 * UI, time, side="right") - 1, 0, None)
+    # position p of each group of eight leaves on output lane.BIT_ORDER[p]
     order = [0, 2, 1, 3, 4, 5, 6, 7] if swap else list(range(8))
-    for output, source in enumerate(order):
+    for position, source in enumerate(order):
         values = np.array([bits[min(8 * j + source, len(bits) - 1)] for j in range(len(strobes))])
-        if flip is not None and flip[0] == output:
+        if flip is not None and flip[0] == position:
             values[flip[1]] ^= 1
-        trace[f"v(o{output})"] = Corner.vdd * values[np.clip(held, 0, len(values) - 1)]
+        trace[f"v({lane.BIT_ORDER[position]})"] = Corner.vdd * values[np.clip(held, 0, len(values) - 1)]
 
-    # the cmos word: word w holds output 0's samples 8w to 8w + 7
+    # the cmos word: word w holds the samples 8w to 8w + 7 of the output that feeds the branch
     loads = strobes[7::8] + 300e-12
     trace["v(clk_word)"] = square(time, loads[0], 64 * UI, Corner.vdd)
     word = np.clip(np.searchsorted(loads, time, side="right") - 1, 0, None)
     for position in range(8):
-        values = np.array([bits[min(8 * (8 * w + position), len(bits) - 1)] for w in range(len(loads))])
+        source = lane.BIT_ORDER.index(lane.WORD_SOURCE)
+        values = np.array([bits[min(8 * (8 * w + position) + source, len(bits) - 1)] for w in range(len(loads))])
         trace[f"v(q{position})"] = Corner.vdd * values[np.clip(word, 0, len(values) - 1)]
 
     trace["v(vf)"] = np.full(time.size, 1.5)

@@ -33,6 +33,10 @@ GROUPS = {
     "vdd_bias": "bias, cmos supply",
 }
 OUTPUTS = [f"o{index}" for index in range(8)]
+# the CML tree delivers its eight streams bit-reversed: o7 carries the earliest bit of each group of eight
+BIT_ORDER = ["o7", "o3", "o5", "o1", "o6", "o2", "o4", "o0"]
+# the transistor cmos_demux8 takes o0
+WORD_SOURCE = "o0"
 WORD = [f"q{index}" for index in range(8)]
 PORTS = ("rxp rxn band0 band1 band2 pd_en fd_en trim_up trim_dn " + " ".join(OUTPUTS) + " " + " ".join(WORD)
          + " c2g clk_word clk_logic datap datan clkip clkin clkqp clkqn vterm vf vp vi " + " ".join(GROUPS) + " 0")
@@ -82,8 +86,9 @@ def holds(vf, vi, ring_volts):
     and each divider's master latch low, since a divider with a static clock has an exactly balanced
     solution that ngspice then cannot leave."""
     pins = [("vf", "vf", f"{vf:.6f}"), ("vi", "vi", f"{vi:.6f}"), ("ring", RING_NODE, f"{ring_volts:.4f}")]
-    pins += [(f"div{index}", f"xlane.xdmx.{node}", "{vcc-0.3}") for index, node in enumerate(DIVIDER_NODES)]
-    return spice.holds(pins)
+    dividers = ["vhold_div hold_div 0 {vcc-0.3}"]
+    dividers += [f"shold_{index} xlane.xdmx.{node} hold_div hold_on 0 hold" for index, node in enumerate(DIVIDER_NODES)]
+    return "\n".join([spice.holds(pins), *dividers])
 
 
 def operating_point(context, code, vf, vi, vcm, ring_volts):
@@ -243,23 +248,24 @@ def measure_lane(context, trace, bits, delay, data_delay):
     half = context.vdd / 2
     strobes = measure.crossings(time, trace["v(c2g)"], half, +1)
     strobes = strobes[strobes >= delay + SETTLE_UI * UI]
-    streams = [list((np.interp(strobes, time, trace[f"v({name})"]) > half).astype(int)) for name in OUTPUTS]
+    streams = [list((np.interp(strobes, time, trace[f"v({name})"]) > half).astype(int)) for name in BIT_ORDER]
     errors, compared, offset = measure.compare(bits, FIRST_UI, streams, 8, 126)
     figures["errors_cml"] = errors
     figures["bits"] = compared
     # first UI from which every bit that reached the cml outputs was right, the earliest ones included
     wrong = measure.error_indices(bits, 0, streams, 8, offset)
     figures["first_clean_ui"] = wrong[-1] + 1 if wrong else offset
-    for index, stream in enumerate(streams):
-        figures[f"samples_o{index}"] = len(stream)
+    for name, stream in zip(BIT_ORDER, streams):
+        figures[f"samples_{name}"] = len(stream)
 
     # the transistor cmos word, read on the falling edge of clk_word
     words = measure.crossings(time, trace["v(clk_word)"], half, -1)
     # the word holds o0's bits of about 8 ns earlier, so its strobes start that much after o0's
     words = words[words >= strobes[0] + WORD_SETTLE_NS * 1e-9]
     word_streams = [list((np.interp(words, time, trace[f"v({name})"]) > half).astype(int)) for name in WORD]
-    first_word_bit = -(-(FIRST_UI - offset) // 8)
-    word_errors, word_bits, _ = measure.compare(bits[offset::8], first_word_bit, word_streams, 8, 126, min_bits=32)
+    source = offset + BIT_ORDER.index(WORD_SOURCE)
+    first_word_bit = -(-(FIRST_UI - source) // 8)
+    word_errors, word_bits, _ = measure.compare(bits[source::8], first_word_bit, word_streams, 8, 126, min_bits=32)
     figures["errors_word"] = word_errors
     figures["word_bits"] = word_bits
     figures["errors"] = errors + word_errors

@@ -60,3 +60,19 @@ Loaded vctl
     vctl, and the VCO's vp and vi ports are varactors whose frequency follows the
     absolute voltage. A divider of 575 ohm would have moved the ring by several
     MHz with the pump's activity, so bias now regulates vctl to about 11 ohm.
+
+Expressions in save
+    The first whole lane run finished its 54 ns and then wrote nothing,
+    because its ``save`` line listed expressions such as v(datap)-v(datan),
+    which ngspice does not save. The run now saves the nodes and the supply
+    branches by name and writes the expressions from them.
+
+Cost
+    The lane costs about 30 CPU seconds a nanosecond of simulation at tt once
+    its operating point is restored, so the 800 UI run with its start takes
+    about 35 CPU-minutes and the whole bench about 50, against a budget of 20.
+    Restoring all 7000 nodes of the operating point as ``.ic`` cost three
+    minutes a run, because ngspice spends time on every .ic node in every
+    iteration; the nodes inside kit devices are now left out, which takes
+    seconds. The full 1:64 bench (``make demux``) ran past 60 CPU-minutes at
+    tt without a result and is not in the signoff configuration yet.

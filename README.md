@@ -15,7 +15,29 @@ WAIRA is a referenceless 16 Gb/s NRZ receiver slice in IHP SG13G2, from the pads
 
 ## Results
 
-RESULTS
+Figures from ngspice on the schematic netlists (no block is drawn yet). The lane and model figures come from the lane and model benches of `signoff run signoff/waira.toml` on a clean clone (the lane's bit figures were re-read from that run's waveforms after the comparison was given the demultiplexer's bit order, without a new simulation). Block figures come from the named deck in benches/blocks run with `python3 -m waira.sim`.
+
+| Figure | Value | Limit | Run | From |
+|---|---|---|---|---|
+| PRBS7 errors at typical, CML 1:8 outputs and CMOS word | 0 | 0 | lane bench, tt | schematic |
+| bits compared at the CML 1:8 outputs (sent from UI 256 on) | 533 | 254 or more | lane bench, tt | schematic |
+| bits compared at the transistor CMOS 1:8 branch | 57 | 32 or more | lane bench, tt | schematic |
+| first UI from which every bit arrived right | 109 | | lane bench, tt | schematic |
+| eye at the sampler input, on the data sampler's clock | 480 mVppd, 0.91 UI | | lane bench, tt | schematic |
+| drift of the sampling phase over the compared window (VCO started 3 MHz low) | -0.0005 UI | within 0.05 UI | lane bench, tt | schematic |
+| analog lane energy | 15.98 pJ/bit | 20 (stretch 12) | lane bench, tt | schematic |
+| model peak-distortion eye against the lane's eye | 484 mV, 0.9% apart | 20% | model and lane benches, tt | model |
+| largest npn13G2 Vce, sg13_lv terminal difference at the lane's operating point | 1.40 V, 1.29 V | 1.6 V, 1.32 V | lane bench, tt | schematic |
+| VCO range holding 8 GHz (all band codes against vf) | 5.93 to 12.35 GHz at tt, 4.80 to 8.75 slow, 4.91 to 10.76 slow_cold, 6.99 to 16.38 fast | 7.7 to 8.3 GHz | model bench, four corners | schematic |
+| channel SDD21 loss at 8 GHz | 10.25 dB | 10.0 to 10.5 | model bench | model of the board |
+| pad and ESD capacitance per side at 8 GHz | 213 fF at tt, 207 to 217 over corners | 200 or more | model bench | schematic |
+| jitter transfer peaking at 0.1 UIpp | 0.066 dB at tt, 0.139 dB at slow_cold | 0.1 dB | model bench, loop gains from the block runs | model |
+| jitter tolerance at 10 MHz (estimate at 1e-12, 0.01 UI rms random jitter) | 0.86 UIpp at tt, 0.82 or more over corners | 0.35 UIpp | model bench | model |
+| sampler offset, 30 fixed-seed mismatch samples | mean -0.8 mV, 3 sigma 21 mV | 10 mV | offset bench, tt | schematic |
+
+Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 24.6 mA, samplers with phase detector and pumps 24.1 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.7 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 3.7 mA, one CMOS 1:8 branch 0.25 mA (counted eight times in the energy) and bias 0.26 mA at 1.2 V.
+
+Not met or not built yet, as `signoff/pending` lists: the lane at slow (its operating point is not found), slow_cold and fast, the full 1:64 bench (past 60 CPU-minutes at tt), the sampler offset, jitter peaking at slow_cold, the lane's vi-direction row, the logic, the monitor, the VCO layout and the four planted faults. Each bench's CPU time is printed in the CI log; the lane took 70 CPU-minutes at tt against a budget of 20, the model bench 14 to 18.
 
 ## Commands
 
