@@ -359,13 +359,10 @@ echo kp_over_ki = $&kp_over_ki
 """
 
 
-def vco_rules(ring, dac, buffer):
-    check = nested(rules("xvco", ring, "vf vp vi iband vctl p0p p0n p1p p1n p2p p2n p3p p3n nbias vccv 0".split())
-                   + rules("xdac", dac, "b0 b1 b2 iband nbias vccd vdd 0".split())
-                   + rules("xbufi", buffer, "p0p p0n clkip clkin nbias vccb 0".split())
-                   + rules("xbufq", buffer, "p2p p2n clkqp clkqn nbias vccb 0".split()))
-    return f"""* vco, band_dac and clk_buf device rules at the DC operating point, band codes 0 and 7, vf at both ends
-.param bit0=0 bit1=0 bit2=0 dvf=0
+
+def ring_setup():
+    """Supplies, bias, band code and vf sources, and the ring with its loads, shared by the ring benches."""
+    return f""".param bit0=0 bit1=0 bit2=0 dvf=0
 vcc vcc 0 dc {{vcc}}
 vccv vccv 0 dc {{vcc}}
 vccd vccd 0 dc {{vcc}}
@@ -382,7 +379,15 @@ vvi vi vctl dc 0
 xvco vf vp vi iband vctl p0p p0n p1p p1n p2p p2n p3p p3n nbias vccv 0 vco
 xdac b0 b1 b2 iband nbias vccd vdd 0 band_dac
 {loads()}
-.control
+"""
+
+def vco_rules(ring, dac, buffer):
+    check = nested(rules("xvco", ring, "vf vp vi iband vctl p0p p0n p1p p1n p2p p2n p3p p3n nbias vccv 0".split())
+                   + rules("xdac", dac, "b0 b1 b2 iband nbias vccd vdd 0".split())
+                   + rules("xbufi", buffer, "p0p p0n clkip clkin nbias vccb 0".split())
+                   + rules("xbufq", buffer, "p2p p2n clkqp clkqn nbias vccb 0".split()))
+    return f"""* vco, band_dac and clk_buf device rules at the DC operating point, band codes 0 and 7, vf at both ends
+{ring_setup()}.control
 set vce_max = 0
 set vbc_max = -1
 set mos_max = 0
@@ -510,24 +515,7 @@ def vco_sweep():
   destroy all
 """
     return f"""* vco band sweep: frequency of every band code at vf = vctl - 0.2, vctl, vctl + 0.2
-.param bit0=0 bit1=0 bit2=0 dvf=0
-vcc vcc 0 dc {{vcc}}
-vccv vccv 0 dc {{vcc}}
-vccd vccd 0 dc {{vcc}}
-vccb vccb 0 dc {{vcc}}
-vccl vccl 0 dc {{vcc}}
-vdd vdd 0 dc {{vdd}}
-{BIAS}
-vb0 b0 0 dc {{bit0*vdd}}
-vb1 b1 0 dc {{bit1*vdd}}
-vb2 b2 0 dc {{bit2*vdd}}
-vvf vf vctl dc {{dvf}}
-vvp vp vctl dc 0
-vvi vi vctl dc 0
-xvco vf vp vi iband vctl p0p p0n p1p p1n p2p p2n p3p p3n nbias vccv 0 vco
-xdac b0 b1 b2 iband nbias vccd vdd 0 band_dac
-{loads()}
-* start-up kick into one stage output
+{ring_setup()}* start-up kick into one stage output
 ikick 0 p0p pulse(0 1m 10p 5p 5p 20p 1)
 .option reltol=1e-3
 .control
