@@ -70,4 +70,4 @@ r4: netlists
 # the deck is 400 kB of PWL, so its generator writes it into the run folder
 fd-r1: netlists
 	$(PYTHON) tools/schematics/frequency_detector.py
-	$(PYTHON) -m waira.sim build/run/fd_r1/fd_r1_long.sp --corner tt --out $(abspath build/run/fd_r1/run) --timeout 172800 | tee build/fd_r1.txt
+	$(PYTHON) -m waira.sim build/run/fd_r1/fd_r1_long.sp --corner tt --out $(abspath build/run/fd_r1/run) | tee build/fd_r1.txt

@@ -12,7 +12,6 @@ def main(argv=None):
     parser.add_argument("deck", help="bench body: instances, sources, analyses, no models")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", help="run folder (default build/run/DECK.CORNER)")
-    parser.add_argument("--timeout", type=float, default=3600, help="seconds before the run is stopped as failed")
     args = parser.parse_args(argv)
 
     body = Path(args.deck).read_text()
@@ -23,7 +22,7 @@ def main(argv=None):
     netlists = sorted((spice.ROOT / "build/xschem").glob("*.spice")) + sorted((spice.ROOT / "spice").glob("*.sp"))
     text = spice.deck(body, header, netlists, title=Path(args.deck).stem)
     try:
-        log = spice.run(text, folder, name=Path(args.deck).stem, timeout=args.timeout)
+        log = spice.run(text, folder, name=Path(args.deck).stem)
     except spice.SimulationError as error:
         print(error, file=sys.stderr)
         return 1

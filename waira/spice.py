@@ -60,17 +60,14 @@ def deck(body, header_path, netlist_paths, title="waira bench"):
     return f"* {title}\n.include {header_path}\n{includes}{body.rstrip()}\n.end\n"
 
 
-def run(text, folder, name="run", timeout=3600):
+def run(text, folder, name="run"):
     """Run one deck in batch mode and return its log. Any simulator error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{path}: ngspice ran past {timeout} s") from error
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
+                          capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if ERROR.search(line)]
