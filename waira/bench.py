@@ -17,7 +17,7 @@ OPERATING_POINT_WAYS = ("optran 0 0 0 200p 1u 0", "optran 1 1 1 200p 1u 0")
 class Context:
     """Where a bench runs: signoff's header, cells and folder, or the same made here for one corner."""
 
-    def __init__(self, corner=None, folder=None):
+    def __init__(self, corner=None, folder=None, step_limit=None):
         if os.environ.get("SIGNOFF_HEADER"):
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.header = Path(os.environ["SIGNOFF_HEADER"])
@@ -35,7 +35,13 @@ class Context:
                 raise spice.SimulationError("no leaf netlists in build/xschem: run make netlists")
             self.cells.write_text("".join(path.read_text() for path in netlists))
         self.params = spice.corners()[self.corner]
+        self.step_override = step_limit
+        self.ring_states = {}
         self.jobs = max(1, int(os.environ.get("WAIRA_JOBS", "2")))
+
+    def step_limit(self, chosen):
+        """A transient's step limit: the one chosen for it, unless a comparison run sets another."""
+        return self.step_override or chosen
 
     @property
     def vcc(self):
@@ -96,12 +102,13 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner for a run outside signoff (default tt)")
     parser.add_argument("--tx-shift-ui", type=float, default=0.0, help="transmitter delay added to the computed start")
     parser.add_argument("--vf-offset", type=float, default=0.0, help="volts added to the trimmed vf")
+    parser.add_argument("--step-limit-ps", type=float, help="transient step limit, for step comparisons")
     parser.add_argument("--plot", help="PNG of the lane's eye")
     parser.add_argument("--out", help="run folder for a run outside signoff")
     args = parser.parse_args(argv)
 
     started = time.monotonic()
-    context = Context(args.corner, args.out)
+    context = Context(args.corner, args.out, args.step_limit_ps and args.step_limit_ps * 1e-12)
     try:
         if args.bench == "model":
             from waira import blocks

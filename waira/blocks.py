@@ -5,6 +5,8 @@ import numpy as np
 from waira import channel, measure, model, netlist, prbs, spice, tx
 
 UI = 62.5e-12
+FRONT_STEP_LIMIT = 1e-12
+RING_STEP_LIMIT = 2e-12
 TARGET_HZ = 8e9
 SAMPLES_PER_UI = 32
 PULSE_LEAD_UI = 12
@@ -12,12 +14,14 @@ PULSE_TAIL_UI = 24
 CODES = range(8)
 # vf travel about vctl; the ends of each band are read there
 VF_SWING = 0.2
-RING_NS = 3.0
-# the ring settles from its kick in this time, and is measured after it
-RING_SETTLE_NS = 1.5
-# the port gains are small, so their runs are longer and their steps wide
+# the vf port settles with a time constant of about 0.4 ns, so every segment waits 2 ns before it is measured
+RING_SETTLE_NS = 2.0
+SEGMENT_SETTLE_NS = 2.0
+STEP_NS = 0.02
+BAND_MEASURE_NS = 1.0
+# the port gains are small, so their steps are wide and their windows long
 PORT_STEP = 0.2
-GAIN_NS = 5.0
+GAIN_MEASURE_NS = 2.5
 
 
 def front_end(context, transmitter, stop_ns, name):
@@ -41,7 +45,7 @@ xs3 datap datan ck1 ck0 s3p s3n nbias vcc 0 sampler
 xs4 datap datan ck0 ck1 s4p s4n nbias vcc 0 sampler
 .control
 {{optran}}
-tran 1p {stop_ns:.4f}n
+{spice.tran(stop_ns * 1e-9, context.step_limit(FRONT_STEP_LIMIT))}
 wrdata front.txt v(datap)-v(datan)
 print v(vterm)[0] > vterm.txt
 .endc
@@ -117,8 +121,6 @@ vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 xbias nbias vctl vcc vdd 0 bias
 {bands}
-vvp vp 0 {vp:.6f}
-vvi vi 0 {vi:.6f}
 vdp dp 0 {{vcc}}
 vdn dn 0 {{vcc-0.3}}
 xvco vf vp vi iband vctl p0p p0n p1p p1n p2p p2n p3p p3n nbias vcc 0 vco
@@ -129,53 +131,125 @@ xfd p0p p0n p1p p1n p2p p2n p3p p3n dp dn fup fun fdp fdn nbias vcc 0 fd
 """
 
 
-def ring_deck(code, vctl, extra, analysis, vp=None, vi=None):
+def ring_deck(code, extra, analysis, ports):
     """The VCO with its band DAC and its real loads: both clock buffers and the frequency detector.
 
-    vf sits on a bench capacitor so that the operating point can hold it and
-    each run can start it anywhere.
+    ports gives the vf, vp and vi source cards.
     """
     bands = "\n".join(f"vb{index} b{index} 0 {{{(code >> index) & 1}*vdd}}" for index in range(3))
     return "\n".join([".option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear",
-                      RING.format(bands=bands, vp=vctl if vp is None else vp, vi=vctl if vi is None else vi),
-                      "cvf vf 0 1p", extra, analysis])
+                      RING.format(bands=bands), ports, extra, analysis])
 
 
 def ring_state(context, vctl):
-    """Operating point of the ring deck with the ring kicked, by the transient operating point."""
-    extra = spice.holds([("vf", "vf", f"{vctl:.6f}"), ("ring", "p0p", "{vcc-0.45}")])
-    analysis = ".control\n{optran}\nop\nprint all > op_nodes.txt\n.endc"
-    _, folder = context.run_searching("ring_op", ring_deck(4, vctl, extra, analysis), newton_first=True)
-    return netlist.read_print_all(folder / "op_nodes.txt")
+    """Operating point of the ring deck with the ring kicked, by the transient operating point.
+
+    Found once a bench, since every ring run starts from it.
+    """
+    if vctl not in context.ring_states:
+        extra = spice.holds([("ring", "p0p", "{vcc-0.45}")])
+        ports = "\n".join(f"v{port} {port} 0 {vctl:.6f}" for port in ("vf", "vp", "vi"))
+        analysis = ".control\n{optran}\nop\nprint all > op_nodes.txt\n.endc"
+        _, folder = context.run_searching("ring_op", ring_deck(4, extra, analysis, ports))
+        context.ring_states[vctl] = netlist.read_print_all(folder / "op_nodes.txt")
+    return context.ring_states[vctl]
 
 
-def ring_frequency(context, state, code, vf, vctl, vp=None, vi=None, stop_ns=RING_NS):
-    name = f"ring_c{code}_vf{vf:.4f}" + (f"_vp{vp:.4f}" if vp is not None else "") + (f"_vi{vi:.4f}" if vi is not None else "")
-    initial = spice.initial_conditions({node: volts for node, volts in {**state, "vf": vf}.items() if "#" not in node})
-    analysis = f".control\ntran 1p {stop_ns}n\nwrdata ring.txt v(cip)-v(cin)\n.endc"
-    _, folder = context.run(name, ring_deck(code, vctl, initial, analysis, vp, vi))
+def stepped(segments, first_ns):
+    """PWL cards for vf, vp and vi that step from segment to segment, and the measuring windows.
+
+    segments is [(vf, vp, vi, measure_ns)]. The first segment settles for
+    first_ns from the kicked start, every later one for SEGMENT_SETTLE_NS
+    after its step.
+    """
+    points = {port: [] for port in ("vf", "vp", "vi")}
+    windows = []
+    time = 0.0
+    for index, (*levels, measure_ns) in enumerate(segments):
+        settle = first_ns if index == 0 else SEGMENT_SETTLE_NS
+        for port, volts in zip(points, levels):
+            points[port].append((time + (STEP_NS if index else 0.0), volts))
+        windows.append((time + settle, time + settle + measure_ns))
+        time += settle + measure_ns
+        for port, volts in zip(points, levels):
+            points[port].append((time, volts))
+    cards = []
+    for port, pairs in points.items():
+        text = " ".join(f"{at:.4f}n {volts:.6f}" for at, volts in pairs)
+        cards.append(f"v{port} {port} 0 pwl({text})")
+    return "\n".join(cards), windows, time
+
+
+def ring_frequencies(context, state, code, segments, name):
+    """Ring frequency in each segment of one run whose port voltages step from segment to segment."""
+    ports, windows, stop_ns = stepped(segments, RING_SETTLE_NS)
+    initial = spice.initial_conditions({node: volts for node, volts in state.items()
+                                        if "#" not in node and node not in ("vf", "vp", "vi")})
+    analysis = f".control\n{spice.tran(stop_ns * 1e-9, context.step_limit(RING_STEP_LIMIT))}\nwrdata ring.txt v(cip)-v(cin)\n.endc"
+    _, folder = context.run(name, ring_deck(code, initial, analysis, ports))
     trace = measure.read_wrdata(folder / "ring.txt", ["clock"])
     rising = measure.crossings(trace["time"], trace["clock"], 0.0, +1)
-    rising = rising[rising >= RING_SETTLE_NS * 1e-9]
-    if len(rising) < 4:
-        raise spice.SimulationError(f"{name}: the ring did not oscillate")
-    return (len(rising) - 1) / (rising[-1] - rising[0])
+    found = []
+    for start, stop in windows:
+        inside = rising[(rising >= start * 1e-9) & (rising <= stop * 1e-9)]
+        if len(inside) < 4:
+            raise spice.SimulationError(f"{name}: the ring gave {len(inside)} edges from {start:.2f} to {stop:.2f} ns")
+        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return found
+
+
+def band_edges(context, state, code, vctl):
+    """(code, f at vctl - VF_SWING, f at vctl + VF_SWING), from one run with vf stepped."""
+    segments = [(vctl + sign * VF_SWING, vctl, vctl, BAND_MEASURE_NS) for sign in (-1, +1)]
+    low, high = ring_frequencies(context, state, code, segments, f"ring_c{code}")
+    return code, low, high
 
 
 def vco_bands(context, vctl, codes=CODES):
     """[(code, f at vctl - VF_SWING, f at vctl + VF_SWING)] for the band codes."""
     state = ring_state(context, vctl)
-    points = [(code, vctl + sign * VF_SWING) for code in codes for sign in (-1, +1)]
-    found = context.run_many_calls(lambda point: ring_frequency(context, state, point[0], point[1], vctl), points)
-    return [(code, found[2 * index], found[2 * index + 1]) for index, code in enumerate(codes)]
+    return context.run_many_calls(lambda code: band_edges(context, state, code, vctl), list(codes))
+
+
+def band_holding(context, vctl, target, first_code=len(CODES) // 2):
+    """The band whose vf reach is most nearly centred on the target, running only the codes on the way.
+
+    Steps from the middle code towards the target until a band reaches it,
+    then runs the neighbour on the side of the target, since overlapping
+    bands may centre it better.
+    """
+    state = ring_state(context, vctl)
+    measured = {}
+
+    def edges(code):
+        if code not in measured:
+            measured[code] = band_edges(context, state, code, vctl)
+        return measured[code]
+
+    code = first_code
+    for _ in CODES:
+        _, low, high = edges(code)
+        if low <= target <= high:
+            break
+        code += -1 if target < low else +1
+        if code not in CODES:
+            raise spice.SimulationError(f"no band reaches {target / 1e9:.3f} GHz: {sorted(measured.values())}")
+    else:
+        raise spice.SimulationError(f"no band reaches {target / 1e9:.3f} GHz: {sorted(measured.values())}")
+    _, low, high = edges(code)
+    neighbour = code + (1 if target > (low + high) / 2 else -1)
+    if neighbour in CODES:
+        edges(neighbour)
+    reaching = [band for band in measured.values() if band[1] <= target <= band[2]]
+    return min(reaching, key=lambda band: abs((band[1] + band[2]) / 2 - target)), sorted(measured.values())
 
 
 def port_gains(context, vctl, code, vf):
-    """Kp and Ki of the ring at the band and vf that hold 8 GHz, from vp and vi stepped about vctl."""
+    """Kp and Ki of the ring at the band and vf that hold 8 GHz, from vp and vi stepped about vctl in one run."""
     state = ring_state(context, vctl)
-    points = [(vctl + step, None) for step in (-PORT_STEP, PORT_STEP)] + [(None, vctl + step) for step in (-PORT_STEP, PORT_STEP)]
-    found = context.run_many_calls(
-        lambda point: ring_frequency(context, state, code, vf, vctl, point[0], point[1], GAIN_NS), points)
+    segments = [(vf, vctl - PORT_STEP, vctl, GAIN_MEASURE_NS), (vf, vctl + PORT_STEP, vctl, GAIN_MEASURE_NS),
+                (vf, vctl, vctl - PORT_STEP, GAIN_MEASURE_NS), (vf, vctl, vctl + PORT_STEP, GAIN_MEASURE_NS)]
+    found = ring_frequencies(context, state, code, segments, f"ring_gains_c{code}")
     return {"kp_hz_per_v": (found[1] - found[0]) / (2 * PORT_STEP), "ki_hz_per_v": (found[3] - found[2]) / (2 * PORT_STEP)}
 
 
@@ -210,12 +284,7 @@ print icp_dn_ua
 def start_state(context, target):
     """Band code, vf, Kf and the front end's figures that the lane starts from."""
     vterm, vctl = operating_vterm(context)
-    bands = vco_bands(context, vctl)
-    reaching = [(code, low, high) for code, low, high in bands if low <= target <= high]
-    if not reaching:
-        raise spice.SimulationError(f"no band reaches {target / 1e9:.3f} GHz: {bands}")
-    # the band whose reach is most nearly centred on the target
-    code, low, high = min(reaching, key=lambda band: abs((band[1] + band[2]) / 2 - target))
+    (code, low, high), bands = band_holding(context, vctl, target)
     kf = (high - low) / (2 * VF_SWING)
     vf = vctl - VF_SWING + (target - low) / kf
     pulse, start = pulse_response(context, vterm)

@@ -1,12 +1,14 @@
 """The transistor lane: start state, trim, the 800 UI PRBS7 run and its measurements."""
 
 import math
+import sys
 
 import numpy as np
 
 from waira import blocks, measure, netlist, plots, prbs, spice, tx
 
 UI = 62.5e-12
+STEP_LIMIT = 1e-12
 RUN_UI = 800
 FIRST_UI = 256
 TARGET_HZ = 8e9
@@ -14,9 +16,9 @@ TARGET_HZ = 8e9
 START_OFFSET_HZ = -3e6
 TRIM_TOLERANCE_HZ = 1e6
 TRIM_STEPS = 4
-TRIM_NS = 5.0
-TRIM_MEASURE_NS = 2.5
-DATA_START_NS = 4.0
+TRIM_NS = 3.0
+TRIM_MEASURE_NS = 1.5
+DATA_START_NS = 2.0
 # strobes start this far after the first bit, so every output's first sample holds a bit from 0 to 126
 SETTLE_UI = 130
 KICK_V = 0.15
@@ -42,6 +44,10 @@ PORTS = ("rxp rxn band0 band1 band2 pd_en fd_en trim_up trim_dn " + " ".join(OUT
          + " c2g clk_word clk_logic datap datan clkip clkin clkqp clkqn vterm vf vp vi " + " ".join(GROUPS) + " 0")
 RING_NODE = "xlane.xcdr.p0p"
 DIVIDER_NODES = ("xdiv4.mp", "xdiv2.mp")
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
 
 
 def supplies():
@@ -128,7 +134,7 @@ def stress(context, voltages):
 
 def free_run(context, name, code, voltages, vf, vi, vcm):
     """The lane's own VCO and loads running free from the operating point, data idle."""
-    analysis = f".control\ntran 1p {TRIM_NS}n\nwrdata clocks.txt v(clkip)-v(clkin) v(clkqp)-v(clkqn)\n.endc"
+    analysis = f".control\n{spice.tran(TRIM_NS * 1e-9, context.step_limit(STEP_LIMIT))}\nwrdata clocks.txt v(clkip)-v(clkin) v(clkqp)-v(clkqn)\n.endc"
     _, folder = context.run(name, lane_deck(context, code, idle_transmitter(vcm), analysis,
                                             initial_conditions(voltages, vf, vi)))
     trace = measure.read_wrdata(folder / "clocks.txt", ["clock_i", "clock_q"])
@@ -150,6 +156,7 @@ def trim(context, code, voltages, vf, kf, vi, vcm, target):
         time, clock_i, clock_q = free_run(context, f"trim{step}", code, voltages, vf, vi, vcm)
         measured = frequency(time, clock_i, (TRIM_NS - TRIM_MEASURE_NS) * 1e-9)
         history.append((vf, measured))
+        progress(f"trim {step}: vf {vf:.5f} V gives {measured / 1e9:.5f} GHz against {target / 1e9:.5f}")
         if abs(measured - target) < TRIM_TOLERANCE_HZ:
             return vf, measured, (time, clock_q), history
         if len(history) >= 2 and history[-1][0] != history[-2][0]:
@@ -181,6 +188,7 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     code, vf, kf, vctl, vterm = start["code"], start["vf"], start["kf"], start["vctl"], start["vterm"]
     figures["band_code"] = code
     figures["model_vf_v"] = vf
+    progress(f"start state: band {code}, vf {vf:.5f} V, Kf {kf / 1e9:.3f} GHz/V")
 
     # operating point with the ring kicked and vf, vi held
     ring_volts = context.vcc - 0.3 - KICK_V
@@ -190,6 +198,7 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     for key in ("vce_max_v", "vbc_max_v", "mos_stress_v"):
         figures[key] = rules[key]
     vterm = voltages["vterm"]
+    progress(f"operating point: vce_max {rules['vce_max_v']:.3f} V, mos_stress {rules['mos_stress_v']:.3f} V")
 
     # vf trim on the lane's own VCO
     vf, trimmed, (time, clock_q), history = trim(context, code, voltages, vf, kf, vctl, vterm, target)
@@ -209,12 +218,13 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     # save takes node and branch names, not expressions
     saved = ["datap", "datan", "clkip", "clkin", *OUTPUTS, "c2g", *WORD, "clk_word", "vf", "vp", "vi",
              *(f"v{name}#branch" for name in GROUPS)]
-    analysis = (f".control\nsave {' '.join(saved)}\ntran 1p {stop * 1e9:.4f}n\n"
+    analysis = (f".control\nsave {' '.join(saved)}\n{spice.tran(stop, context.step_limit(STEP_LIMIT))}\n"
                 f"wrdata lane.txt {' '.join(vectors)}\n.endc")
     transmitter = tx.source_lines(bits, vterm, delay, "line_p", "line_n")
     _, folder = context.run("lane_run", lane_deck(context, code, transmitter, analysis,
                                                   initial_conditions(voltages, vf, vctl)))
     trace = measure.read_wrdata(folder / "lane.txt", vectors)
+    progress(f"lane run: {RUN_UI} UI from {delay * 1e9:.4f} ns")
 
     figures.update(measure_lane(context, trace, bits, delay, data_delay))
     if plot:

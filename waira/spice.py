@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -61,18 +62,27 @@ def deck(body, header_path, netlist_paths, title="waira bench"):
 
 
 def run(text, folder, name="run"):
-    """Run one deck in batch mode and return its log. Any simulator error raises."""
+    """Run one deck in batch mode and return its log. Any simulator error raises.
+
+    The run's CPU time is printed on stderr as it ends, so a long bench shows
+    its progress.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
+                                   stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text(errors="replace")
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"{name}: {cpu:.0f} CPU-s", file=sys.stderr, flush=True)
     bad = [line for line in log.splitlines() if ERROR.search(line)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{path}: ngspice failed ({done.returncode}): {bad[:3]}")
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"{path}: ngspice failed ({process.returncode}): {bad[:3]}")
     return log
 
 
@@ -86,6 +96,11 @@ def values(log, wanted=()):
     if missing:
         raise SimulationError(f"the deck printed no value for {', '.join(missing)}")
     return found
+
+
+def tran(stop, step_limit, output_step=1e-12):
+    """A transient card whose step limit is given apart from its output step."""
+    return f"tran {output_step * 1e12:g}p {stop * 1e9:.4f}n 0 {step_limit * 1e12:g}p"
 
 
 def initial_conditions(values):
