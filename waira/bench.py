@@ -11,7 +11,8 @@ from pathlib import Path
 from waira import spice
 
 LEVELS = ["spice/channel.sp", "spice/cdr.sp", "spice/demux.sp", "spice/lane.sp"]
-OPERATING_POINT_WAYS = ("optran 0 0 0 200p 1u 0", "optran 1 1 1 200p 1u 0")
+# 300 ns in 1 ns steps left nbias and vctl of the lane within 3 uV of the 1 us search, at an eighth of its cost
+OPERATING_POINT_WAYS = ("optran 0 0 0 1n 300n 0", "optran 1 1 1 1n 300n 0", "optran 0 0 0 200p 1u 0", "optran 1 1 1 200p 1u 0")
 
 
 class Context:
@@ -72,7 +73,9 @@ class Context:
         has failed.
         """
         failures = []
-        for way in (OPERATING_POINT_WAYS[::-1] if newton_first else OPERATING_POINT_WAYS):
+        newton = [way for way in OPERATING_POINT_WAYS if way.startswith("optran 1")]
+        pure = [way for way in OPERATING_POINT_WAYS if way not in newton]
+        for way in (newton + pure if newton_first else pure + newton):
             try:
                 return self.run(name, body.replace("{optran}", way), wanted)
             except spice.SimulationError as error:
