@@ -64,9 +64,12 @@ Findings of the first review
        data edge meets the clk_q crossing. Fold the eye on the data sampler's
        own clock and print the phase drift.
      - The lane bench's start state, and ``make r4``: the lane at tt with
-       the transmitter stepped 0, 0.25 and 0.5 UI and with vf 5 mV high.
-       ``make r4`` has not been run yet: it is four lane runs of about an
-       hour of CPU each.
+       the transmitter stepped 0, 0.25 and 0.5 UI and with vf 5 mV high
+       (schematic, results in the lane note). Computed start and 0.25 UI:
+       error-free, eye 0.91 and 0.83 UI. 0.5 UI: error-free but the eye
+       is smeared to 56% of the model's (miss, kept). vf 5 mV high: 127
+       errors in 533 bits, the phase slips (miss, kept). The two misses
+       are the failing cases that the trim and the alignment remove.
    * - R5
      - The sequencer declares lock with no data, at an alias band, or while
        the loop still slips.

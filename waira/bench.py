@@ -122,7 +122,7 @@ def main(argv=None):
         else:
             from waira import lane
             figures = lane.lane_bench(context, tx_shift_ui=args.tx_shift_ui, vf_offset=args.vf_offset, plot=args.plot)
-    except spice.SimulationError as error:
+    except (spice.SimulationError, ValueError) as error:
         print(f"bench {args.bench} failed: {error}", file=sys.stderr)
         return 1
     figures["cpu_s"] = cpu_seconds()

@@ -118,4 +118,17 @@ tenth of the sampling margin, which is about 0.28 UI at the slow corner's
 permitted 0.55 UI eye. The free-running ring and the clk_i to clk_q skew
 (29.5 ps in every run) agree, so the difference comes from the edge
 samplers, which work at the data crossing in lock and resolve near-metastable
-inputs there. The lane therefore keeps 1 ps.
+inputs there.
+
+A shorter lane run at 0.5 ps (240 UI, same start) checked the 1 ps run
+against a finer one. Over its first 15 ns the crossing phase read 0.428,
+0.427 and 0.420 UI in successive 5 ns windows, against 0.437, 0.435 and
+0.431 UI at 1 ps and 0.476 to 0.486 UI at 2 ps, and vp sat within 10 mV of
+the 1 ps run. So 1 ps agrees with 0.5 ps within a tenth of the margin, and
+2 ps does not. The lane keeps 1 ps. Its 240 UI run cost 2183 CPU-s at
+0.5 ps, about 146 CPU-s a nanosecond under the same load.
+
+The trapezoidal method was tried on the lane at 1 and 2 ps, since it has no
+numerical damping of the latches' regeneration. Both runs stopped at the first
+time point with "timestep too small" on the bias block's npn
+(xlane.xbias.xq1), so the lane keeps Gear.
