@@ -54,8 +54,11 @@ lane: netlists
 model: netlists
 	$(PYTHON) -m waira.bench model --corner $(or $(CORNER),tt) --out $(RUNS)/model.$(or $(CORNER),tt)
 
+# the full 1:64 demultiplexer at one corner (CORNER=slow and so on), 20 to 25 CPU minutes
 demux: netlists
-	$(PYTHON) -m waira.bench demux --corner $(or $(CORNER),tt) --out $(RUNS)/demux.$(or $(CORNER),tt)
+	mkdir -p build
+	$(PYTHON) -m waira.bench demux --corner $(or $(CORNER),tt) --out $(RUNS)/demux.$(or $(CORNER),tt) \
+	  | tee build/demux_$(or $(CORNER),tt).txt
 
 # design review R4: transmitter stepped from the computed start, and vf 5 mV high
 r4: netlists
@@ -66,8 +69,21 @@ r4: netlists
 	$(PYTHON) -m waira.bench lane --corner tt --vf-offset 0.005 --out $(RUNS)/r4.vf5mv > build/r4_vf5mv.txt; wait
 	grep -H -E "^(errors|first_clean_ui|eye_width_ui|eye_height_mv|phase_drift_ui) " build/r4_*.txt
 
-# design review R1: the frequency detector against VCO offsets and data patterns
-# the deck is 400 kB of PWL, so its generator writes it into the run folder
-fd-r1: netlists
-	$(PYTHON) tools/schematics/frequency_detector.py
-	$(PYTHON) -m waira.sim build/run/fd_r1/fd_r1_long.sp --corner tt --out $(abspath build/run/fd_r1/run) | tee build/fd_r1.txt
+# design review R1: the frequency detector against VCO offsets and data patterns, one ngspice run a case,
+# run as make -j3 fd-r1. A failed run leaves its exit status for the table, so every other case still runs
+FD_R1 := $(RUNS)/fd_r1
+FD_R1_CASES := $(foreach offset,p1m m1m p10m m10m p100m m100m,$(addprefix $(offset)_,prbs31 1010 1100)) \
+	lock_m02_1010 lock_p02_1100
+FD_R1_DECKS := $(FD_R1_CASES:%=$(FD_R1)/decks/%.sp)
+
+.PHONY: fd-r1
+fd-r1: $(FD_R1_CASES:%=$(FD_R1)/%/exit)
+	@mkdir -p build
+	$(PYTHON) -m waira.fd_r1 $(FD_R1) > build/fd_r1.txt; status=$$?; cat build/fd_r1.txt; exit $$status
+
+$(FD_R1_DECKS) &: tools/schematics/frequency_detector.py tools/schematics/sheet.py
+	$(PYTHON) tools/schematics/frequency_detector.py --r1
+
+$(FD_R1)/%/exit: $(FD_R1)/decks/%.sp build/xschem/fd.spice
+	@mkdir -p $(@D)
+	$(PYTHON) -m waira.sim $< --corner tt --out $(abspath $(@D)) > $(@D)/figures.txt 2>&1; echo $$? > $@

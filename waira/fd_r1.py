@@ -16,7 +16,6 @@ CASES = [f"{offset}_{pattern}" for offset in OFFSETS_MHZ for pattern in PATTERNS
 MIN_NET = 2
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 EVENT = re.compile(rf"^\s*(up|dn)_at\s*=\s*{NUMBER}\s*$", re.MULTILINE)
-CPU = re.compile(rf"^\s*Total analysis time \(seconds\)\s*=\s*{NUMBER}\s*$", re.MULTILINE)
 EVENTS_LISTED = 12
 
 
@@ -78,7 +77,9 @@ def read_case(folder, case):
     times = {"up": [], "dn": []}
     for kind, value in EVENT.findall(log):
         times[kind].append(float(value))
-    cpu = CPU.search(log)
+    # waira.sim prints the ngspice process's CPU time as 'case: N CPU-s'
+    printed = run / "figures.txt"
+    cpu = re.search(rf"^{re.escape(case)}: (\d+) CPU-s$", printed.read_text(), re.MULTILINE) if printed.is_file() else None
     return {"up": up, "dn": dn, "net": net, "up_at": sorted(times["up"]), "dn_at": sorted(times["dn"]),
             "cpu_s": float(cpu[1]) if cpu else None}
 
@@ -111,7 +112,8 @@ def render(table):
         expected = {1: "+", -1: "-", 0: "none"}[row["expected"]]
         cpu = "-" if row["cpu_s"] is None else f"{row['cpu_s']:.0f}"
         result = "pass" if row["passed"] else "FAIL"
-        line = (f"{row['case']:<15}{row['offset_mhz']:>+11d}  {row['pattern']:<8}{_cell(row['up']):>6}"
+        offset = f"{row['offset_mhz']:+d}" if row["offset_mhz"] else "0"
+        line = (f"{row['case']:<15}{offset:>11}  {row['pattern']:<8}{_cell(row['up']):>6}"
                 f"{_cell(row['dn']):>6}{_cell(row['net']):>6}  {expected:<9}{result:<7}{cpu:>7}")
         lines.append(line + (f"  {row['reason']}" if row["reason"] else ""))
     failed = [row for row in table if not row["passed"]]

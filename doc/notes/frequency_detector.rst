@@ -1,10 +1,161 @@
 Frequency detector notes
 ========================
 
-Design failures met while building ``fd`` and ``fd_pump``, with cause and fix.
+``fd`` samples two full-rate references at both data edges, X = p0 xor p2 and
+Y = p1 xor p3 of the ring phases (clk0 xor clk90 and clk45 xor clk135). An
+event is a change of Y from one data edge to the next, and X at the later edge
+gives its direction on ``up`` or ``dn``. Y changes where the data phase passes a
+Y boundary, nominally 0.25 UI either side of the p2 (clk_q) crossing, so the
+boundaries are 0.5 UI apart. With the VCO off 8 GHz the data phase moves 2 UI
+per microsecond for every MHz of offset, and a VCO above 8 GHz must give more dn
+than up events, which pull vf down.
+
+Sign bench for R1
+-----------------
+
+The design review's finding R1 asks for the sign of up minus down with the VCO
+held 1, 10 and 100 MHz above and below 8 GHz on PRBS31, 1010 and 1100 data, and
+for no event at lock with the data edges 0.2 UI either side of the clk_q
+crossing. ``make -j3 fd-r1`` runs these 20 cases at tt, one ngspice run and one
+folder a case under build/run/fd_r1, three at a time, and writes the table to
+build/fd_r1.txt (``python3 -m waira.fd_r1``). The decks are written by
+``tools/schematics/frequency_detector.py --r1``. Each holds one ``fd`` loaded by
+copies of the pump's input followers, with ideal ring phases and data at
+collector level through 100 ohm, as in ``fd_tran``. Up and dn pulses are
+counted where they rise through half their swing, from 2 ns on.
+
+==============  =============  ========  ======================  =======
+Case            VCO            Data      Data phase at 2 ns      Length
+==============  =============  ========  ======================  =======
+p1m, m1m        8 GHz +-1 MHz  all 3     +0.2 UI, -0.2 UI        377 ns
+p10m, m10m      +-10 MHz       all 3     +0.2 UI, -0.2 UI        39.5 ns
+p100m, m100m    +-100 MHz      all 3     +0.2 UI, -0.2 UI        5.75 ns
+lock_m02_1010   8 GHz          1010      -0.2 UI                 20 ns
+lock_p02_1100   8 GHz          1100      +0.2 UI                 20 ns
+==============  =============  ========  ======================  =======
+
+An offset case starts 0.05 UI short of the nominal boundary its offset moves
+the phase towards, and runs until the phase has moved 0.75 UI, so it crosses
+two boundaries (nominally after 0.05 and 0.55 UI) and ends 0.2 UI past the
+second. Starting there is safe because the lock cases at the same phases give
+no event. The PRBS31 data (x^31 + x^28 + 1) start at bit 100000 after an
+all-ones seed, because the first 10000 bits after that seed hold runs of up to
+28 bits and only 0.40 transitions a bit.
+
+An offset case passes when up minus down has the sign opposite to the offset
+and a size of 2 or more, the two boundaries the case was built to cross. A
+lock case passes only with no up and no dn pulse. A failed run, a missing log
+or a count that is not a whole number is a failure. Each case leaves its exit
+status in its folder, so a failed case does not stop the others, and make does
+not repeat a case until its deck or the ``fd`` netlist changes (remove the
+folder to repeat it). The CPU seconds of a case are those of its ngspice
+process, as ``waira.sim`` prints them.
+
+Step limit
+~~~~~~~~~~
+
+The limit was chosen on one-case cuts of ``fd_tran`` (one detector a deck,
+20 ns, tt, schematic) run at 0.5 ps, the limit ``fd_tran`` had, and at 1, 2 and
+4 ps. The CPU seconds are those of the whole run (``waira.sim`` and ngspice).
+Every cut that ran gave the same counts at every limit, and every event
+came on the same data edge. The output pulse moved by at most 1.2 ps at 2 ps,
+2% of a UI. At 4 ps two cuts stopped with "Timestep too small" in the p0
+follower (``Qf0p``) at 0.54 ns and 3.04 ns. The 0.5 ps cuts repeat the counts
+recorded for the whole ``fd_tran`` deck (net -7 at +100 MHz, +7 at -100 MHz, no
+event at lock).
+
+=============  ========  ==============================  ==============================
+fd_tran cut    up, dn    CPU s at 0.5, 1, 2, 4 ps        event shift at 1, 2, 4 ps (ps)
+=============  ========  ==============================  ==============================
+p100m_1010     0, 7      359, 232, 158, 134              0.17, 0.53, 0.77
+p100m_1100     0, 7      344, 228, 161, 133              0.06, 0.13, 0.25
+m100m_1010     7, 0      370, 250, 182, failed           0.18, 0.94, -
+m100m_1100     7, 0      372, 243, 181, failed           0.20, 1.23, -
+lock_m02       0, 0      340, 217, 171, 148              no event
+lock_p02       0, 0      359, 227, 166, 147              no event
+=============  ========  ==============================  ==============================
+
+At 100 MHz a data edge moves the phase 0.0125 UI, too coarse to place a
+boundary. Three of the R1 decks at 10 MHz (39.5 ns) were therefore also run at
+0.5, 1 and 2 ps, where an edge moves the phase 0.00125 UI. The table gives the
+data phase at each event, from the p2 crossing.
+
+=============  ========  ==================  ==================  ==================  ===============
+R1 deck        up, dn    0.5 ps              1 ps                2 ps                CPU s
+=============  ========  ==================  ==================  ==================  ===============
+p10m_1010      0, 2      +0.2943, +0.7966    +0.2933, +0.7957    +0.2931, +0.7956    503, 332, 238
+p10m_prbs31    0, 2      +0.2881, +0.7981    +0.2881, +0.7981    +0.2881, +0.7981    485, 347, 251
+m10m_1010      2, 0      -0.2778, -0.7802    -0.2788, -0.7808    -0.2801, -0.7826    468, 282, 213
+=============  ========  ==================  ==================  ==================  ===============
+
+At 2 ps every event phase is within 0.0024 UI of the 0.5 ps run, against the
+0.08 UI that the lock cases keep from the nearest event phase, a tenth of which
+is 0.008 UI. So 2 ps is the limit for the R1 decks and for ``fd_tran``, at
+about half the CPU of 0.5 ps.
+
+The event phases also show where Y changes. With the phase rising the events
+came at +0.29 and +0.80 UI, with it falling at -0.28 and -0.78 UI, so each
+boundary fires 0.03 to 0.05 UI past its nominal place in the direction of
+travel, and the two directions differ by about 0.07 UI. From the lock phases of
++-0.2 UI the first event is 0.08 UI (falling) and 0.09 UI (rising) away at tt,
+more than the 0.05 UI asked for under Sampling skew below.
+
+Results
+~~~~~~~
+
+``make -j3 fd-r1`` at tt (schematic, 2 ps limit) passed all 20 cases. Every
+offset case gave exactly the two events of its phase travel, in the expected
+direction and with none of the other sign, on PRBS31 as on the periodic
+patterns, and both lock cases stayed silent. The 20 runs took 17250 CPU
+seconds (4.8 CPU-hours), 1 h 40 min with three at a time on a shared machine.
+The six 1 MHz cases take 87% of it. The table is build/fd_r1.txt as written by
+that run, with the CPU seconds of each ngspice process.
+
+===============  ========  ========  ====  ====  =====  =========  =======  ======
+Case             Offset    Data      up    dn    net    Expected   Result   CPU s
+===============  ========  ========  ====  ====  =====  =========  =======  ======
+p1m_prbs31       +1 MHz    PRBS31    0     2     -2     net < 0    pass     2357
+p1m_1010         +1 MHz    1010      0     2     -2     net < 0    pass     2465
+p1m_1100         +1 MHz    1100      0     2     -2     net < 0    pass     2346
+m1m_prbs31       -1 MHz    PRBS31    2     0     2      net > 0    pass     2599
+m1m_1010         -1 MHz    1010      2     0     2      net > 0    pass     2703
+m1m_1100         -1 MHz    1100      2     0     2      net > 0    pass     2574
+p10m_prbs31      +10 MHz   PRBS31    0     2     -2     net < 0    pass     261
+p10m_1010        +10 MHz   1010      0     2     -2     net < 0    pass     283
+p10m_1100        +10 MHz   1100      0     2     -2     net < 0    pass     270
+m10m_prbs31      -10 MHz   PRBS31    2     0     2      net > 0    pass     289
+m10m_1010        -10 MHz   1010      2     0     2      net > 0    pass     305
+m10m_1100        -10 MHz   1100      2     0     2      net > 0    pass     290
+p100m_prbs31     +100 MHz  PRBS31    0     2     -2     net < 0    pass     44
+p100m_1010       +100 MHz  1010      0     2     -2     net < 0    pass     48
+p100m_1100       +100 MHz  1100      0     2     -2     net < 0    pass     39
+m100m_prbs31     -100 MHz  PRBS31    2     0     2      net > 0    pass     37
+m100m_1010       -100 MHz  1010      2     0     2      net > 0    pass     42
+m100m_1100       -100 MHz  1100      2     0     2      net > 0    pass     39
+lock_m02_1010    0         1010      0     0     0      no event   pass     136
+lock_p02_1100    0         1100      0     0     0      no event   pass     121
+===============  ========  ========  ====  ====  =====  =========  =======  ======
+
+The event phases of the 1 and 10 MHz cases repeat those of the step runs on
+every pattern, +0.29 and +0.79 UI rising and -0.28 and -0.78 UI falling, within
+0.01 UI. At 100 MHz they come 0.01 to 0.03 UI later, because the event waits for
+the next data edge and the detector's delay, and the phase moves 0.0125 UI a
+UI.
+
+The whole ``fd_tran`` deck, regenerated with the 2 ps limit, gave the same
+counts at tt (net -7 at +100 MHz and +7 at -100 MHz on both patterns, no event
+at lock) in 3776 CPU seconds. Its six one-case cuts took 1019 CPU seconds
+together at the same limit, because in one deck the edges of every detector set
+the steps of all six.
+
+Design failures
+---------------
+
+The failures below were met while building ``fd`` and ``fd_pump``, each with
+its cause and fix.
 
 Floating Gilbert inputs
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 The first ``fd`` netlist stopped at the first time point with "Timestep too
 small" on a phase follower. The reference Gilbert cells named their upper-quad
@@ -13,7 +164,7 @@ generator now takes explicit port names, and every netlist is checked for nets
 with a single connection before it is simulated.
 
 Sampling skew of the references
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With a 1 mA data buffer, the events of a +100 MHz run (``fd`` alone, tt, 1010)
 fell at data edges 0.09 UI before and 0.40 UI after the p2 crossing, so the Y
@@ -27,7 +178,7 @@ boundaries for the +-0.2 UI lock cases, so this skew has to be checked again at
 every corner.
 
 Pump leakage through the dn pair
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the dn pair driven straight from the 300 mV collector-level input, the off
 transistor carried 150 pA into vf at tt while the pump was enabled and idle
@@ -37,7 +188,7 @@ below. The enabled idle leakage fell to a few pA at tt (``fd_pump_tran``). The
 disabled pump has no dn current at all.
 
 Up source out of saturation
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The up current first measured 13 uA, because the switch gates swung only down
 to vcc - 0.7 V and the source pmos kept 0.09 V across it. The gate driver now
@@ -46,7 +197,7 @@ off switch is reverse biased. A 0.8 V swing put the driver pair at Vbc 0.35 V
 at tt.
 
 Trim pulse too weak
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 The first trim_up one-shot reached only 0.83 V into a wide switch gate, and the
 emitter of the trim cascode floated 0.4 V above its on level while idle, so the
@@ -54,7 +205,7 @@ whole pulse was spent discharging it and vf did not move. The NOR pull-ups were
 widened, and a 10 uA keep-alive holds that emitter near its on level.
 
 Operating point of the pump
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The pump's operating point does not converge with the default solver while the
 up current is dumped (idle or disabled), and the cascode bias from a diode npn
@@ -64,7 +215,7 @@ bench gives ``.nodeset`` hints for ``up_src``, ``gate_on``, ``gate_off`` and
 not used, because the detector's own operating point fails under it.
 
 Floating tail drains while disabled
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The en switches sit under the tail mirrors, so with en low the dn pair's and the
 gate driver's emitter nodes floated up on leakage, and the mirror drains reached

@@ -1,10 +1,15 @@
-from sheet import Sheet, deck, out_root, save
+import argparse
+from pathlib import Path
+
+from sheet import ROOT, Sheet, deck, save
 
 UNIT = 0.1e-3
 SWING = 0.3
 TR = 20e-12
 UI = 62.5e-12
 START = 100e-12
+# coarsest limit whose event counts and times agreed with 0.5 ps
+STEP_LIMIT = 2e-12
 
 
 def rppd_l(ohms, w=1.0):
@@ -330,7 +335,7 @@ def fd_tran():
         lines.append(f"r{tag}_dn {tag}_sdn {tag}_dn 100")
         lines += detector(tag)
 
-    lines += ["", ".control", "tran 0.5p 20n", ""] + COUNTING
+    lines += ["", ".control", f"tran 0.5p 20n 0 {STEP_LIMIT * 1e12:g}p", ""] + COUNTING
     for tag, *_ in cases:
         lines += counts(tag)
     lines += ["", "* data edge against the p2 crossing at the pins, lock cases"]
@@ -358,13 +363,13 @@ def prbs31(count):
     return bits
 
 
-def pwl(bits, high, low):
+def pwl(bits, high, low, first=START, digits=1):
     points = [("0", low if bits[0] == 0 else high)]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
-            edge = START + index * UI
-            points.append((f"{(edge - TR / 2) * 1e12:.1f}p", high if bits[index - 1] else low))
-            points.append((f"{(edge + TR / 2) * 1e12:.1f}p", high if bits[index] else low))
+            edge = first + index * UI
+            points.append((f"{(edge - TR / 2) * 1e12:.{digits}f}p", high if bits[index - 1] else low))
+            points.append((f"{(edge + TR / 2) * 1e12:.{digits}f}p", high if bits[index] else low))
     words = " ".join(f"{t} {v}" for t, v in points).split()
     chunks = [" ".join(words[i:i + 20]) for i in range(0, len(words), 20)]
     return "pwl(\n+ " + "\n+ ".join(chunks) + ")"
@@ -397,10 +402,86 @@ def fd_r1_long():
     return "\n".join(lines) + "\n"
 
 
+R1_OFFSETS = [("p1m", 1e6), ("m1m", -1e6), ("p10m", 10e6), ("m10m", -10e6), ("p100m", 100e6), ("m100m", -100e6)]
+R1_PATTERNS = ["prbs31", "1010", "1100"]
+R1_COUNT_FROM = 2e-9
+R1_START_UI = 0.2
+R1_TRAVEL_UI = 0.75
+R1_LOCK_STOP = 20e-9
+R1_PRBS_SKIP = 100000
+R1_EVENTS_PRINTED = 200
+
+
+def r1_cases():
+    cases = [(f"{name}_{pattern}", delta, pattern, R1_START_UI if delta > 0 else -R1_START_UI)
+             for name, delta in R1_OFFSETS for pattern in R1_PATTERNS]
+    return cases + [("lock_m02_1010", 0.0, "1010", -0.2), ("lock_p02_1100", 0.0, "1100", 0.2)]
+
+
+def event_times(tag):
+    lines = ["* counted rises, latest first, interpolated to the 0.15 V crossing"]
+    for kind, rises in (("up", "ru"), ("dn", "rd")):
+        lines += [f"let swing = v({tag}_{kind}p) - v({tag}_{kind}n)",
+                  f"let slope = (swing[1,n-1] - swing[0,n-2]) * {rises} + 1 - {rises}",
+                  f"let at = (time[0,n-2] + (0.15 - swing[0,n-2]) * (time[1,n-1] - time[0,n-2]) / slope) * {rises}",
+                  f"let last = floor({kind}_{tag} + 0.5)",
+                  f"if last > {R1_EVENTS_PRINTED}", f"  let last = {R1_EVENTS_PRINTED}", "end",
+                  "let k = 0",
+                  "while k < last",
+                  f"  let {kind}_at = vecmax(at)",
+                  f"  print {kind}_at",
+                  f"  let at = at * (at lt {kind}_at)",
+                  "  let k = k + 1",
+                  "end"]
+    return lines
+
+
+def r1_case(tag, delta, pattern, start_ui, tmax=STEP_LIMIT):
+    period = 1 / (8e9 + delta)
+    drift = delta / 8e9
+    stop = R1_COUNT_FROM + (R1_TRAVEL_UI / abs(drift) * UI if delta else R1_LOCK_STOP - R1_COUNT_FROM)
+    # data crossings placed so that the phase to the p2 crossings is start_ui when counting starts
+    clock = START + period / 4 + TR / 2
+    first = clock + start_ui * UI - drift * (R1_COUNT_FROM - clock)
+    lines = [f"* fd_r1 {tag}: ring at {(8e9 + delta) / 1e9:.4f} GHz, {pattern} data, "
+             f"phase {start_ui:+.2f} UI from the p2 crossing at {R1_COUNT_FROM * 1e9:.0f} ns",
+             ".option reltol=1e-3", "",
+             "vcc vcc 0 {vcc}",
+             "ibias vcc nbias 100u", "xmbias nbias nbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1", ""]
+    if delta:
+        lines.append(f"* the phase moves {R1_TRAVEL_UI} UI by {stop * 1e9:.2f} ns, across two y boundaries")
+    lines += ring(tag, period, f"{period * 1e12:.6f}p")
+    if pattern == "prbs31":
+        bits = prbs31(R1_PRBS_SKIP + int(stop / UI) + 2)[R1_PRBS_SKIP:]
+        lines += [f"* PRBS31 (x^31 + x^28 + 1, all ones at start) from bit {R1_PRBS_SKIP}, past the seed's long runs",
+                  f"v{tag}_dp_dc {tag}_sdp_dc 0 {{vcc-0.3}}", f"v{tag}_dn_dc {tag}_sdn_dc 0 {{vcc-0.3}}",
+                  f"v{tag}_dp {tag}_sdp {tag}_sdp_dc " + pwl(bits, "0.3", "0", first, digits=3),
+                  f"v{tag}_dn {tag}_sdn {tag}_sdn_dc " + pwl(bits, "0", "0.3", first, digits=3)]
+    else:
+        bits = {"1010": 1, "1100": 2}[pattern]
+        delay = first + 4 * UI - TR / 2
+        lines.append(f"v{tag}_dp {tag}_sdp 0 pulse({{vcc-0.3}} {{vcc}} {fmt(delay)} {fmt(TR)} {fmt(TR)} {fmt(bits * UI - TR)} {fmt(2 * bits * UI)})")
+        lines.append(f"v{tag}_dn {tag}_sdn 0 pulse({{vcc}} {{vcc-0.3}} {fmt(delay)} {fmt(TR)} {fmt(TR)} {fmt(bits * UI - TR)} {fmt(2 * bits * UI)})")
+    lines += [f"r{tag}_dp {tag}_sdp {tag}_dp 100", f"r{tag}_dn {tag}_sdn {tag}_dn 100"]
+    lines += detector(tag)
+    outputs = " ".join(f"{tag}_{net}" for net in ("upp", "upn", "dnp", "dnn"))
+    lines += ["", ".control", f"save {outputs}", f"tran 0.5p {stop * 1e9:.4f}n 0 {tmax * 1e12:g}p",
+              "rusage time tranpoints", ""] + COUNTING + counts(tag) + event_times(tag) + [".endc"]
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
-    root = out_root()
-    fd().save(root, "xschem/fd.sch")
-    fd_pump().save(root, "xschem/fd_pump.sch")
-    save(root, "benches/blocks/fd_tran.sp", deck(__file__, fd_tran()))
-    # 400 kB of PWL, kept out of the repository
-    save(root, "build/run/fd_r1/fd_r1_long.sp", deck(__file__, fd_r1_long()))
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", type=Path, default=ROOT, help="repository root to write into")
+    parser.add_argument("--r1", action="store_true", help="write only the R1 case decks into build/run/fd_r1/decks")
+    parser.add_argument("--tmax", type=float, default=STEP_LIMIT, help="step limit of the R1 case decks, seconds")
+    args = parser.parse_args()
+    if args.r1:
+        for tag, delta, pattern, start_ui in r1_cases():
+            save(args.out, f"build/run/fd_r1/decks/{tag}.sp", deck(__file__, r1_case(tag, delta, pattern, start_ui, args.tmax)))
+    else:
+        fd().save(args.out, "xschem/fd.sch")
+        fd_pump().save(args.out, "xschem/fd_pump.sch")
+        save(args.out, "benches/blocks/fd_tran.sp", deck(__file__, fd_tran()))
+        # 400 kB of PWL, kept out of the repository
+        save(args.out, "build/run/fd_r1/fd_r1_long.sp", deck(__file__, fd_r1_long()))
