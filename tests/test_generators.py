@@ -15,8 +15,7 @@ OUTPUTS = {
     "vco": ["xschem/vco.sch", "xschem/band_dac.sch", "xschem/clk_buf.sch",
             "benches/blocks/clk_buf_drive.sp", "benches/blocks/band_dac_codes.sp", "benches/blocks/vco_gain.sp",
             "benches/blocks/vco_rules.sp", "benches/blocks/vco_skew.sp", "benches/blocks/vco_sweep.sp"],
-    "frequency_detector": ["xschem/fd.sch", "xschem/fd_pump.sch", "benches/blocks/fd_tran.sp",
-                           "build/run/fd_r1/fd_r1_long.sp"],
+    "frequency_detector": ["xschem/fd.sch", "xschem/fd_pump.sch", "benches/blocks/fd_tran.sp"],
     "demux_cml": ["xschem/div2.sch", "xschem/demux12.sch", "xschem/cml2cmos.sch"],
     "demux_cmos": ["xschem/cmos_clkdiv.sch", "xschem/cmos_demux8.sch", "benches/blocks/cmos_demux8_tran.sp"],
 }
@@ -58,11 +57,7 @@ def test_every_file_marked_generated_has_a_generator():
     assert marked == produced
 
 
-def test_long_deck_is_not_committed():
-    assert not (ROOT / "benches/blocks/fd_r1_long.sp").exists()
-
-
-def test_long_deck_bits_follow_waira_prbs31(tools):
+def test_r1_deck_bits_follow_waira_prbs31(tools):
     detector = tools("frequency_detector")
     assert detector.prbs31(3000) == prbs31(3031)[31:]
 

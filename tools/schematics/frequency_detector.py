@@ -375,33 +375,6 @@ def pwl(bits, high, low, first=START, digits=1):
     return "pwl(\n+ " + "\n+ ".join(chunks) + ")"
 
 
-def fd_r1_long():
-    stop = 1.1e-6
-    offsets = [("p1m", 1e6), ("m1m", -1e6), ("p10m", 10e6), ("m10m", -10e6), ("p100m", 100e6), ("m100m", -100e6)]
-    bits = prbs31(int(stop / UI) + 2)
-    lines = ["* fd_r1_long: R1 long cases, ring 1, 10 and 100 MHz above and below 8 GHz on PRBS31",
-             "* about 1 us of 16 Gb/s data, so this deck takes hours and runs apart from fd_tran",
-             ".option reltol=1e-3", "",
-             "vcc vcc 0 {vcc}",
-             "ibias vcc nbias 100u", "xmbias nbias nbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1", "",
-             "* PRBS31 (x^31 + x^28 + 1, all ones at start), one ideal pair shared through 100 ohm per fd",
-             "vdp_dc sdp_dc 0 {vcc-0.3}", "vdn_dc sdn_dc 0 {vcc-0.3}",
-             "vdp sdp sdp_dc " + pwl(bits, "0.3", "0"),
-             "vdn sdn sdn_dc " + pwl(bits, "0", "0.3"), ""]
-    for tag, delta in offsets:
-        period = 1 / (8e9 + delta)
-        lines.append(f"* {tag}: ring at {(8e9 + delta) / 1e9:.4f} GHz")
-        lines += ring(tag, period, f"{period * 1e12:.6f}p")
-        lines.append(f"r{tag}_dp sdp {tag}_dp 100")
-        lines.append(f"r{tag}_dn sdn {tag}_dn 100")
-        lines += detector(tag)
-    lines += ["", ".control", f"tran 0.5p {stop * 1e9:.0f}n", ""] + COUNTING
-    for tag, _ in offsets:
-        lines += counts(tag, "_prbs31")
-    lines.append(".endc")
-    return "\n".join(lines) + "\n"
-
-
 R1_OFFSETS = [("p1m", 1e6), ("m1m", -1e6), ("p10m", 10e6), ("m10m", -10e6), ("p100m", 100e6), ("m100m", -100e6)]
 R1_PATTERNS = ["prbs31", "1010", "1100"]
 R1_COUNT_FROM = 2e-9
@@ -483,5 +456,3 @@ if __name__ == "__main__":
         fd().save(args.out, "xschem/fd.sch")
         fd_pump().save(args.out, "xschem/fd_pump.sch")
         save(args.out, "benches/blocks/fd_tran.sp", deck(__file__, fd_tran()))
-        # 400 kB of PWL, kept out of the repository
-        save(args.out, "build/run/fd_r1/fd_r1_long.sp", deck(__file__, fd_r1_long()))
