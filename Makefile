@@ -54,7 +54,7 @@ lane: netlists
 model: netlists
 	$(PYTHON) -m waira.bench model --corner $(or $(CORNER),tt) --out $(RUNS)/model.$(or $(CORNER),tt)
 
-# the full 1:64 demultiplexer at one corner (CORNER=slow and so on), 20 to 25 CPU minutes
+# the full 1:64 demultiplexer at one corner (CORNER=slow and so on), 20 to 36 CPU minutes
 demux: netlists
 	mkdir -p build
 	$(PYTHON) -m waira.bench demux --corner $(or $(CORNER),tt) --out $(RUNS)/demux.$(or $(CORNER),tt) \

@@ -1,23 +1,36 @@
 """The full 1:64 demultiplexer in transistors: 16 Gb/s at the data samplers to the 64-bit word."""
 
+import math
+
 import numpy as np
 
 from waira import measure, prbs, spice
 
 UI = 62.5e-12
 CLOCK_HZ = 8e9
-RUN_UI = 1100
-DATA_START_NS = 2.0
-# the word strobes begin after the first bits can have crossed the whole tree
-WORD_SETTLE_NS = 12.0
+WORD_PERIOD = 64 * UI
+# compared with 1 ps in the CML demultiplexer note; 5 ps stops on a NaN in an npn13G2 thermal node
+STEP_LIMIT = "4p"
+DATA_START_NS = 0.5
+# the sine clock crosses half a UI after each multiple of the UI, and clk_buf delays it 5.8 ps more than
+# the data source delays the data at tt, so bit boundaries reach the sampler pins half a UI from clkip crossings
+DATA_SHIFT = 5.8e-12
+# a word is read at least this long after its first bit is sent (6.8 to 7.1 ns over the corners)
+LATENCY_NS = 9.0
+MIN_BITS = 512
+WORDS = MIN_BITS // 64
+# each group of eight bits leaves the CML tree on o7 o3 o5 o1 o6 o2 o4 o0, earliest first
+BIT_ORDER = [7, 3, 5, 1, 6, 2, 4, 0]
 WORD = [f"q{branch}_{bit}" for branch in range(8) for bit in range(8)]
+SUPPLIES = {"icc_ma": "i(vvcc)", "idd_ma": "i(vvdd)", "idd_word_ma": "i(vvdd_word)"}
+VECTORS = ["v(c2g)", "v(clk_word)", *(f"v({name})" for name in WORD), *SUPPLIES.values()]
 
 
 def data_source(bits, context, delay):
     """16 Gb/s at collector level, 20 ps edges, through 50 ohm per side."""
     high, low = context.vcc, context.vcc - 0.3
     ramp = 20e-12 / 0.6
-    points = {"p": [(0.0, low)], "n": [(0.0, high)]}
+    points = {"p": [(0.0, high if bits[0] else low)], "n": [(0.0, low if bits[0] else high)]}
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
             boundary = delay + index * UI
@@ -34,9 +47,9 @@ def data_source(bits, context, delay):
 
 def demux_deck(context, bits, delay, stop):
     branches = "\n".join(
-        f"xw{branch} o{branch} c2g clk_word " + " ".join(f"q{branch}_{bit}" for bit in range(8)) + f" vdd_word 0 cmos_demux8"
+        f"xw{branch} o{branch} c2g clk_word " + " ".join(f"q{branch}_{bit}" for bit in range(8)) + " vdd_word 0 cmos_demux8"
         for branch in range(8))
-    vectors = ["v(c2g)", "v(clk_word)", *(f"v({name})" for name in WORD), "i(vvdd_word)", "i(vvcc)"]
+    saved = ["c2g", "clk_word", *WORD, "vvcc#branch", "vvdd#branch", "vvdd_word#branch"]
     return "\n".join([
         ".option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear",
         "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vvdd_word vdd_word 0 {vdd}",
@@ -53,30 +66,54 @@ def demux_deck(context, bits, delay, stop):
         branches,
         # dividers are held for the operating point only, since a static clock leaves them exactly balanced
         spice.holds([("div4", "xdmx.xdiv4.mp", "{vcc-0.3}"), ("div2", "xdmx.xdiv2.mp", "{vcc-0.3}")], release=1e-12),
-        ".control", "{optran}", f"save {' '.join(vectors)}", f"tran 1p {stop * 1e9:.4f}n",
-        f"wrdata demux.txt {' '.join(vectors)}", ".endc",
-    ]), vectors
+        ".control", "{optran}", f"save {' '.join(saved)}", f"tran 1p {stop * 1e9:.4f}n 0 {STEP_LIMIT}",
+        f"wrdata demux.txt {' '.join(VECTORS)}", ".endc",
+    ])
+
+
+def run_length(delay):
+    """Bits to send and the stop time that hold WORDS word reads from LATENCY_NS after the first bit."""
+    stop = delay + LATENCY_NS * 1e-9 + (WORDS + 1 / 16) * WORD_PERIOD
+    return math.ceil((stop - delay) / UI), stop
 
 
 def demux_bench(context):
-    bits = prbs.prbs31(RUN_UI)
-    # data edges half a UI away from the clock source's crossings, plus the clock buffer's delay
-    delay = DATA_START_NS * 1e-9 + 0.5 * UI + 15e-12
-    stop = delay + RUN_UI * UI
-    text, vectors = demux_deck(context, bits, delay, stop)
-    _, folder = context.run_searching("demux_run", text)
-    trace = measure.read_wrdata(folder / "demux.txt", vectors)
+    delay = DATA_START_NS * 1e-9 + DATA_SHIFT
+    count, stop = run_length(delay)
+    bits = prbs.prbs31(count)
+    _, folder = context.run_searching("demux_run", demux_deck(context, bits, delay, stop))
+    try:
+        trace = measure.read_wrdata(folder / "demux.txt", VECTORS)
+        return measure_demux(trace, bits, delay, context.vdd)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"demux run: {error}") from None
+
+
+def measure_demux(trace, bits, delay, vdd):
+    """Errors at the 64-bit word, read on the clk_word falling edge, and the supply currents.
+
+    Bit k leaves the source at delay + k UI. Words are read from LATENCY_NS
+    after the first bit, so every word holds sent bits.
+    """
+    missing = [name for name in ["time", *VECTORS] if name not in trace]
+    if missing:
+        raise ValueError(f"no vector {', '.join(missing)} in the demux run")
     time = trace["time"]
-    half = context.vdd / 2
+    half = vdd / 2
 
     words = measure.crossings(time, trace["v(clk_word)"], half, -1)
-    words = words[words >= delay + WORD_SETTLE_NS * 1e-9]
-    # output 8 * bit + branch carries sent bit 64 * word + 8 * bit + branch + offset
-    order = [f"q{index % 8}_{index // 8}" for index in range(64)]
-    streams = [list((np.interp(words, time, trace[f"v({name})"]) > half).astype(int)) for name in order]
-    errors, compared, offset = measure.compare(bits, 0, streams, 64, len(bits) - 64, min_bits=512)
-    window = (time >= words[0]) & (time <= words[-1])
+    words = words[words >= delay + LATENCY_NS * 1e-9]
+    if len(words) == 0:
+        raise ValueError("no clk_word falling edge after the latency")
+
+    # q{b}_{j} of word w carries sent bit 64 w + 8 j + BIT_ORDER.index(b) + offset
+    order = [f"v(q{BIT_ORDER[index % 8]}_{index // 8})" for index in range(64)]
+    streams = [list((np.interp(words, time, trace[name]) > half).astype(int)) for name in order]
+    errors, compared, offset = measure.compare(bits, 0, streams, 64, len(bits) - 64, min_bits=MIN_BITS)
     figures = {"errors": errors, "bits": compared, "word_offset": offset, "words": len(words),
-               "idd_word_ma": 1e3 * float(-np.mean(trace["i(vvdd_word)"][window])),
-               "icc_ma": 1e3 * float(-np.mean(trace["i(vvcc)"][window]))}
+               "latency_ns": 1e9 * (words[0] - delay - offset * UI)}
+
+    window = (words[0], words[-1])
+    for name, vector in SUPPLIES.items():
+        figures[name] = 1e3 * measure.energy_pj({name: (1.0, (time, -trace[vector]))}, window, 1e12)
     return figures

@@ -64,7 +64,7 @@ while n < length(phases)
   let ph = phases[n]
   alterparam tph = $&ph
   reset
-  tran 0.5p 3.4n
+  tran 0.5p 3.4n 0 2p
   let dq0 = v(q0p)-v(q0n)
   let dq1 = v(q1p)-v(q1n)
   let dr0 = v(r0p)-v(r0n)
@@ -135,7 +135,7 @@ print window_min_ps window_max_ps
 * nominal phase: pin delays, current and device rules
 alterparam tph = 60p
 reset
-tran 0.5p 3.4n
+tran 0.5p 3.4n 0 2p
 let dd = v(dp)-v(dn)
 let dc4 = v(c4p)-v(c4n)
 meas tran tdata when dd=0 cross=1

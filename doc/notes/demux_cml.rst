@@ -64,7 +64,7 @@ div2 8 GHz in, outputs 4 and 2 GHz            yes        yes        yes        y
 div2 11 GHz in, output 5.5 GHz                yes        yes        yes        yes
 div2 clock-to-output delay, ps                17         23
 div2 output swing at 4 GHz, mVpp              361        329        335        396
-demux12 supply current, mA (demux12_tran)     2.66                  2.25       3.04
+demux12 supply current, mA (demux12_tran)     2.68                  2.27       3.08
 cml2cmos vcc / vdd current, mA                0.31/0.39  0.27/0.34  0.25/0.32  0.37/0.45
 cml2cmos clock duty cycle, %                  54.5       43.8       47.9       58.7
 cml2cmos data delay, ps                       226        264        257        197
@@ -87,7 +87,7 @@ Deck, corner                  vce_max_v            vbc_max_v            mos_max_
 div2_tran, slow_cold          1.22 (1.38)          0.280 (0.328)        0.72 (0.74)
 div2_tran, fast               1.19 (1.35)          0.310 (0.371)        0.93 (0.95)
 demux12_tran, slow_cold       1.22 (1.39)          0.271 (0.337)        0.61 (0.61)
-demux12_tran, fast            1.19 (1.36)          0.307 (0.382)        0.82 (0.84)
+demux12_tran, fast            1.19 (1.36)          0.307 (0.383)        0.82 (0.84)
 cml2cmos_tran, slow_cold      1.14                 0.000                1.14 (1.22)
 cml2cmos_tran, fast           1.14                 0.000                1.26 (1.29)
 ============================  ===================  ===================  ==================
@@ -132,6 +132,141 @@ GHz div2 must therefore take the 4 GHz clock inverted (clkp on the 4 GHz
 negative output), which places its edges about 125 ps plus the divider delay
 after each data change. The bench uses this relation (2 GHz rising 25 ps after
 the 4 GHz falling edge) and finds no errors at any tested phase.
+
+Full 1:64 bench
+---------------
+
+``python3 -m waira.bench demux`` (``make demux CORNER=...``) runs the whole
+demultiplexer in transistors at one corner: the lane's ``clk_buf`` on an 8 GHz
+sine at collector level behind 50 ohm, the two data samplers, ``demux_cml``
+from ``spice/demux.sp``, ``cmos_clkdiv`` and eight ``cmos_demux8``, with
+``bias`` making ``nbias``. PRBS31 at 16 Gb/s, at collector level with 20 ps
+edges behind 50 ohm, starts 0.5 ns into the run. Its bit boundaries reach the
+sampler pins half a UI from the clkip crossings (clk_buf delays clkip by
+6.5 to 7.1 ps and the source delays the data by 1.0 ps at tt). Both div2 are
+held for the operating point only.
+
+Every clk_word falling edge from 9 ns after the first bit reads the 64-bit
+word. The CML tree delivers each group of eight bits on o7, o3, o5, o1, o6,
+o2, o4, o0 (earliest first), and each cmos_demux8 puts eight of its stream's
+bits in time order on q0 to q7. Eight words (512 bits) are compared with the
+pattern at the alignment with the fewest errors, so the transient stops
+41.8 ns after its start. The latency is the time from the start of the first
+compared bit at the source to the read of its word. Supply currents are
+averaged from the first word read to the last (``idd`` feeds the nine
+converters and cmos_clkdiv, ``idd_word`` the eight cmos_demux8). The bench
+does not wait for the 24 clk cycles that cmos_clkdiv may need from an
+arbitrary start state, so a late start would show as errors in the first
+words.
+
+==========  ======  ====  ======  =======  ======  ======  ========  ======
+Corner      errors  bits  word    latency  icc     idd     idd_word  CPU s
+                          offset  (ns)     (mA)    (mA)    (mA)
+==========  ======  ====  ======  =======  ======  ======  ========  ======
+tt          0       512   88      6.90     44.10   3.98    2.09      1205
+slow        136     512   88      7.11     36.76   3.30    1.59      1416
+slow_cold   0       512   88      7.08     35.24   3.11    1.82      1529
+fast        0       512   88      6.77     53.56   4.83    2.30      2174
+==========  ======  ====  ======  =======  ======  ======  ========  ======
+
+At slow the CML outputs are right and the cmos_demux8 input stages miss their
+hold time, so about a quarter of the bits are wrong (see the CMOS
+demultiplexer note, design failures). In a 200 UI run of the deck at slow
+(4 ps, every internal stream saved), the samplers, both demux12 levels and o0
+to o7 read at the c2g rising edge were error-free over 160 bits.
+
+Run time
+~~~~~~~~
+
+Each Newton iteration of this deck (9503 equations, 1696 sg13_lv devices
+and 268 npn13G2) costs about 25 ms, four fifths of it in loading the device
+models, so the number of time points sets the cost. A 100 UI run at tt with a
+1 ps limit spent 268 CPU s in the operating point (``optran 0 0 0 200p 1u 0``,
+10583 iterations) and 671 CPU s in 8.3 ns of transient (8342 points, 3.2
+iterations each). The former 1100 UI run would have needed about 100 CPU
+minutes.
+
+The bench now runs 41.8 ns at a 4 ps limit (11100 points at tt, 12097 at
+fast) after the benches' shorter search (``optran 0 0 0 1n 300n 0``, about
+40 CPU s). It takes 20 CPU minutes at tt and 25 at slow_cold. At slow and
+fast the short search fails (after 44 and 52 CPU s, at fast with the NaN
+described below) and the 1 us search takes over, which brings slow to 24 and
+fast to 36 CPU minutes. All four are
+above the 15 minutes aimed for. The CPU times were taken with other
+simulations on the machine, and two runs at tt that differed only in the
+data phase took 1205 and 1426 CPU s. The 512 bits and the tree's 6.9 ns
+latency fix the run length, and 5 ps does not run (below), so a shorter bench
+needs fewer devices or fewer iterations a point.
+
+Step limit
+~~~~~~~~~~
+
+Runs of 400 UI (27 ns) of this bench at tt, schematic, from one operating
+point (``optran 0 0 0 200p 100n 0``), with only TMAX changed and every
+internal stream saved. Their data source then sent its first 31 bits (all
+ones) as a 2 ns ramp, so the figures are taken from 4.5 ns on. Setup is the
+time from a data crossing to the next sampling clock crossing at the stage's
+pins, hold the time from it to the next data crossing, and eye the smallest
+differential data at the clock crossings, each the worst over the run. The
+sampler data was then 9 ps from its next crossing at the clock edge, the
+tightest margin in the tree (the phase has since been centred). The crossing
+shift is the largest difference from the 1 ps run over every crossing of the
+data, clocks, CML streams, o0 to o7, c2g and clk_word.
+
+=====  ======  =====  ===========  ============  =============  ==============  =========  ========
+TMAX   points  CPU s  sampler      4 GHz stage   2 GHz stage    cmos din        word reg.  crossing
+                      hold, eye    setup, eye    hold, eye      setup, hold     setup      shift
+=====  ======  =====  ===========  ============  =============  ==============  =========  ========
+1 ps   27347   2087   8.94, 164.3  71.37, 304.4  115.88, 331.1  217.61, 250.37  121.12     0
+2 ps   13858   1162   8.86, 163.0  71.35, 304.3  115.80, 333.4  217.55, 250.42  121.11     0.23
+3 ps   9322    1029   8.84, 162.0  71.46, 298.6  115.72, 333.2  217.48, 250.39  121.08     0.57
+4 ps   7085    839    8.81, 161.5  71.57, 292.5  115.83, 328.3  217.53, 250.23  121.07     1.01
+=====  ======  =====  ===========  ============  =============  ==============  =========  ========
+
+Times are in ps and eyes in mV. Every bit decision of every stage, all five
+words read and the supply currents (within 0.03%) agree with the 1 ps run up
+to 4 ps. The largest shift at 4 ps (1.0 ps, at the 2 GHz stage inputs) is a
+hundredth of that stage's margin, and the sampler's data and clock crossings
+moved by 0.05 and 0.22 ps against its 8.9 ps. The 4 GHz eye fell by 4%. The
+bench therefore keeps 4 ps.
+
+The runs at 5 and 10 ps stopped at 42 and 52 ps. ngspice reports a NaN in
+the temperature limiting of an npn13G2 (the thermal node of the self-heating
+model) and stops with timestep too small, naming the clock converter's
+follower. With ``rshunt=1e12``, alone
+or with KLU or with ``abstol=1e-10``, 5 ps passes the start and stops the same
+way at 2.73 ns. This is a convergence failure, not a loss of accuracy.
+
+The block bench ``demux12_tran.sp`` was compared the same way at tt. It had
+no TMAX, so ``tran 0.5p`` capped every step at 0.5 ps.
+
+========  =====  ===============  ==========  ==========  =======  ========
+TMAX      CPU s  window at pins   data pin    clock pin   demux12  vce peak
+                 (ps)             delay (ps)  delay (ps)  (mA)     (V)
+========  =====  ===============  ==========  ==========  =======  ========
+0.5 ps    375    7.12 to 119.12   4.764       1.881       2.658    1.305
+1 ps      189    7.12 to 119.12   4.769       1.890       2.668    1.305
+2 ps      139    7.14 to 119.15   4.781       1.926       2.683    1.301
+5 ps      80     7.08 to 119.08   4.876       1.957       2.724    1.272
+========  =====  ===============  ==========  ==========  =======  ========
+
+Every clock phase gave the same errors at every limit, and 10 ps stopped at
+0.99 ns with timestep too small. At 5 ps the Vce peak
+falls by 34 mV, more than a tenth of its 0.3 V margin to the 1.6 V limit, so
+the bench keeps 2 ps, and the demux12 figures above come from it.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+The benches' 300 ns search in 1 ns steps (``optran 0 0 0 1n 300n 0``) costs
+40 CPU s on this deck at tt against 283 for ``optran 0 0 0 200p 1u 0``. From
+the same deck it lands within 6 nV of the long search on every CML, bias and
+output node (nbias within 0.1 nV) and within 0.05 uK on every thermal node,
+and every logic level and latch state agrees. The 544 nodes (device-internal
+ones included) that differ by more than 1 mV, by up to 0.11 V, all lie inside
+the TSPC gates of cmos_clkdiv and cmos_demux8. They float while the clock is
+static and are set by the first clock edges. A 100 ns search in 200 ps steps
+left nbias 0.48 mV low and the thermal nodes up to 0.16 K off.
 
 Failures and fixes
 ------------------

@@ -91,13 +91,37 @@ Corner      clk     bits    errors  setup (UI)  hold (UI)   cmos_demux8   cmos_c
 ==========  ======  ======  ======  ==========  ==========  ============  ============
 tt          2.0     80      0       0.33        0.61        258           184
 slow        2.0     80      0       0.46        0.46        228           169
-slow_cold   2.0     80      0       0.38        0.50        229           169
-fast        3.5     144     0       0.40        0.50        468           346
+slow_cold   2.0     80      0       0.36        0.51        229           169
+fast        3.5     144     0       0.40        0.51        468           347
 ==========  ======  ======  ======  ==========  ==========  ============  ============
 
-``cmos_demux8`` has 184 devices and ``cmos_clkdiv`` 85. The demux bench,
-with about 300 devices, takes 55 to 72 s of ngspice transient time for 56 ns,
-about 1.0 to 1.3 CPU seconds per ns of simulation.
+``cmos_demux8`` has 184 devices and ``cmos_clkdiv`` 85. The bench, with about
+300 devices, runs at a 10 ps step limit and takes 108 to 173 CPU s a corner
+for the whole ngspice run.
+
+Step limit
+----------
+
+``cmos_demux8_tran.sp`` at tt, schematic, with only TMAX changed. CPU seconds
+are those ngspice reported with other runs on the machine. The margins are
+the setup and hold themselves, so a tenth of them is 16 and 31 ps.
+
+========  ====  ======  ==========  ==========  ============  ============  =====
+TMAX      bits  errors  setup (ps)  hold (ps)   cmos_demux8   cmos_clkdiv   CPU s
+                                                vdd (uA)      vdd (uA)
+========  ====  ======  ==========  ==========  ============  ============  =====
+1 ps      80    0       164.62      306.61      258.31        183.77        849
+5 ps      80    0       164.72      306.94      258.35        183.81        241
+10 ps     80    0       162.65      305.68      258.44        183.90        173
+20 ps     80    0       163.65      307.69      258.62        184.17        128
+50 ps     80    0       162.77      309.87      259.05        184.79        84
+========  ====  ======  ==========  ==========  ============  ============  =====
+
+Every figure agrees with the 1 ps run within a tenth of its margin up to
+50 ps. The bench takes each shift register change at the first output point
+after it, so its setup and hold resolve no better than the step near an edge,
+and above 10 ps that step could exceed the 16 ps allowed. The bench keeps
+10 ps, where setup moved by 2.0 ps, and its results above were run at 10 ps.
 
 Design failures
 ---------------
@@ -128,3 +152,16 @@ apart. The stage 3 nmos of the shift register flip-flops went from 0.6 to
 
 The demux bench's operating point failed at slow_cold, because the TSPC
 dynamic nodes float with the clock low. The bench sets ``rshunt=1e12``.
+
+In the full 1:64 bench at slow, 136 of 512 bits were wrong, spread over every
+branch and word, while o0 to o7 were right. In a 200 UI run of that deck at
+slow with the internal nodes saved, ``din`` of each cmos_demux8 changed 58 to
+65 ps after the shift register's buffered clock ``ck`` rose (129 to 163 ps at
+tt), and a one-bit pulse on ``din`` that ended that soon after the edge was
+lost, so the input stage misses its hold time. The clock is late, not the
+data. One cml2cmos drives c2g into nine clock inputs, c2g is high for 39% of
+its period (55% at tt), and ``ck`` rises 179 ps after c2g crosses (120 ps at
+tt). The block bench cannot show this, because its ideal sources keep the
+``din`` changes near the clock's falling edge. A stronger c2g driver (for
+example an inverter chain after the clock converter) or a later ``din``
+change would restore the hold. Neither has been simulated.

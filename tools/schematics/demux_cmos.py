@@ -214,7 +214,7 @@ cq6 q6 0 5f
 cq7 q7 0 5f
 
 .control
-tran 1p 56n 0 5p
+tran 1p 56n 0 10p
 rusage trantime
 let h = v(half)[0]
 let tclk = 1e-9/v(fref)[0]
