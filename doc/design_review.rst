@@ -113,7 +113,10 @@ Findings of the first review
      - moderate
      - Faults aim at short benches, never at the lane.
      - Every bench prints cpu_s and wall_s, which the CI log carries for each
-       bench and corner.
+       bench and corner, and each ngspice run prints its own CPU seconds.
+       Measured on a clean-clone CI: model 642 to 908 CPU-s a corner (budget
+       240), demux 1229 to 2006 (budget 1800), lane about 3650 at tt (budget
+       1200); over budget, carried into the next milestone.
 
 Cases of the second review
 --------------------------

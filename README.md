@@ -15,29 +15,32 @@ WAIRA is a referenceless 16 Gb/s NRZ receiver slice in IHP SG13G2, from the pads
 
 ## Results
 
-Figures from ngspice on the schematic netlists (no block is drawn yet). The lane and model figures come from the lane and model benches of `signoff run signoff/waira.toml` on a clean clone (the lane's bit figures were re-read from that run's waveforms after the comparison was given the demultiplexer's bit order, without a new simulation). Block figures come from the named deck in benches/blocks run with `python3 -m waira.sim`.
+Figures from ngspice on the schematic netlists (no block is drawn yet). The lane's figures come from `make r4` at tt (the lane bench from its computed start, 1 ps step limit); the model and demux figures from the model and demux benches of `signoff run signoff/waira.toml` on a clean clone at each corner. Block figures come from the named deck in benches/blocks run with `python3 -m waira.sim`. The R4 cases (transmitter 0.25 and 0.5 UI late, vf 5 mV high) are in doc/notes/lane.rst.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| PRBS7 errors at typical, CML 1:8 outputs and CMOS word | 0 | 0 | lane bench, tt | schematic |
-| bits compared at the CML 1:8 outputs (sent from UI 256 on) | 533 | 254 or more | lane bench, tt | schematic |
-| bits compared at the transistor CMOS 1:8 branch | 57 | 32 or more | lane bench, tt | schematic |
-| first UI from which every bit arrived right | 109 | | lane bench, tt | schematic |
-| eye at the sampler input, on the data sampler's clock | 480 mVppd, 0.91 UI | | lane bench, tt | schematic |
-| drift of the sampling phase over the compared window (VCO started 3 MHz low) | -0.0005 UI | within 0.05 UI | lane bench, tt | schematic |
-| analog lane energy | 15.98 pJ/bit | 20 (stretch 12) | lane bench, tt | schematic |
-| model peak-distortion eye against the lane's eye | 484 mV, 0.9% apart | 20% | model and lane benches, tt | model |
+| PRBS7 errors at typical, CML 1:8 outputs and CMOS word | 0 | 0 | `make r4`, computed start, tt | schematic |
+| bits compared at the CML 1:8 outputs (sent from UI 256 on) | 533 | 254 or more | `make r4`, computed start, tt | schematic |
+| bits compared at the transistor CMOS 1:8 branch | 61 | 32 or more | `make r4`, computed start, tt | schematic |
+| first UI from which every bit arrived right | 109 (117 with the transmitter 0.25 UI late) | | `make r4`, tt | schematic |
+| eye at the sampler input, on the data sampler's clock | 480 mVppd, 0.91 UI | | `make r4`, computed start, tt | schematic |
+| drift of the sampling phase over the compared window (VCO started 3 MHz low) | -0.0001 UI | within 0.05 UI | `make r4`, computed start, tt | schematic |
+| analog lane energy | 15.98 pJ/bit | 20 (stretch 12) | `make r4`, computed start, tt | schematic |
+| full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors at tt, slow_cold and fast; 136 at slow | 0 | demux bench, four corners | schematic |
+| model peak-distortion eye against the lane's eye | 484 mV, 1.0% apart at tt; 405 slow, 475 slow_cold, 525 fast (model) | 20% | model and lane benches, tt | model |
 | largest npn13G2 Vce, sg13_lv terminal difference at the lane's operating point | 1.40 V, 1.29 V | 1.6 V, 1.32 V | lane bench, tt | schematic |
-| VCO range holding 8 GHz (all band codes against vf) | 5.93 to 12.35 GHz at tt, 4.80 to 8.75 slow, 4.91 to 10.76 slow_cold, 6.99 to 16.38 fast | 7.7 to 8.3 GHz | model bench, four corners | schematic |
+| VCO range holding 8 GHz (all band codes against vf) | 5.95 to 12.27 GHz at tt, 4.78 to 8.74 slow, 4.93 to 10.70 slow_cold, 7.08 to 16.14 fast | 7.7 to 8.3 GHz | model bench, four corners | schematic |
 | channel SDD21 loss at 8 GHz | 10.25 dB | 10.0 to 10.5 | model bench | model of the board |
-| pad and ESD capacitance per side at 8 GHz | 213 fF at tt, 207 to 217 over corners | 200 or more | model bench | schematic |
-| jitter transfer peaking at 0.1 UIpp | 0.066 dB at tt, 0.139 dB at slow_cold | 0.1 dB | model bench, loop gains from the block runs | model |
-| jitter tolerance at 10 MHz (estimate at 1e-12, 0.01 UI rms random jitter) | 0.86 UIpp at tt, 0.82 or more over corners | 0.35 UIpp | model bench | model |
+| pad and ESD capacitance per side at 8 GHz | 213 fF at tt, 212 slow, 207 slow_cold, 217 fast | 200 or more | model bench | schematic |
+| jitter transfer peaking at 0.1 UIpp | 0.054 dB at tt, 0.050 slow, 0.130 slow_cold, 0.044 fast | 0.1 dB | model bench, loop gains from the block runs | model |
+| jitter tolerance at 10 MHz (estimate at 1e-12, 0.01 UI rms random jitter) | 0.87 UIpp at tt, 0.83 slow, 0.97 slow_cold, 0.88 fast | 0.35 UIpp | model bench | model |
 | sampler offset, 30 fixed-seed mismatch samples | mean -0.8 mV, 3 sigma 21 mV | 10 mV | offset bench, tt | schematic |
 
 Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 24.6 mA, samplers with phase detector and pumps 24.1 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.7 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 3.7 mA, one CMOS 1:8 branch 0.25 mA (counted eight times in the energy) and bias 0.26 mA at 1.2 V.
 
-Not met or not built yet, as `signoff/pending` lists: the lane at slow (its operating point is not found), slow_cold and fast, the full 1:64 bench (past 60 CPU-minutes at tt), the sampler offset, jitter peaking at slow_cold, the lane's vi-direction row, the logic, the monitor, the VCO layout and the four planted faults. Each bench's CPU time is printed in the CI log; the lane took 70 CPU-minutes at tt against a budget of 20, the model bench 14 to 18.
+Not met or not built yet, as `signoff/pending` lists: the lane at slow (its operating point is not found), slow_cold and fast (not judged until the VCO is drawn), the 1:64 at slow (a hold failure at the CMOS demultiplexer's input), the sampler offset, jitter peaking at slow_cold, the lane's vi-direction row, the logic, the monitor, the VCO layout and the four planted faults.
+
+Cost. Each bench prints its CPU time in the CI log. On the clean-clone run the model bench took 642 to 908 CPU-s a corner against the 240 (4 minutes) of its budget, the demux bench 1229 to 2006 CPU-s against 1800, and the lane about 3650 CPU-s at tt against 1200; the whole of CI took 7112 s. Bringing these within budget is the first part of the next milestone.
 
 ## Commands
 
