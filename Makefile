@@ -19,7 +19,7 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(dir $@)) $< >/dev/null
 	@test -s $@
 
-.PHONY: deps test signoff check lane model clean
+.PHONY: deps test signoff check lane model clean lint logic
 # apt packages are installed by .ci/run before make runs; python packages here
 deps:
 	mkdir -p $(HOME)/.xschem
@@ -87,3 +87,19 @@ $(FD_R1_DECKS) &: tools/schematics/frequency_detector.py tools/schematics/sheet.
 $(FD_R1)/%/exit: $(FD_R1)/decks/%.sp build/xschem/fd.spice
 	@mkdir -p $(@D)
 	$(PYTHON) -m waira.sim $< --corner tt --out $(abspath $(@D)) > $(@D)/figures.txt 2>&1; echo $$? > $@
+
+# the logic RTL: Verilator lint and a Yosys read and synthesis, both clean
+RTL := $(sort $(wildcard rtl/*.sv))
+RTL_TOP := waira_logic
+
+lint:
+	@mkdir -p build/logic
+	verilator --lint-only -Wall --top-module $(RTL_TOP) $(RTL)
+	yosys -q -l build/logic/yosys.log -p "read_slang $(RTL) --top $(RTL_TOP); hierarchy -check -top $(RTL_TOP); \
+	  proc; check -assert; synth -top $(RTL_TOP); check -assert"
+	@! grep -E "^Warning:" build/logic/yosys.log
+
+# the logic bench: cocotb cases around the acquisition model and the reset test, in Icarus
+logic:
+	mkdir -p build
+	$(PYTHON) -m waira.logic_bench --out build/logic | tee build/logic.txt
