@@ -36,7 +36,7 @@ module sequencer (
     localparam int FREQUENCY_TIMEOUT = 1568;
     localparam int PHASE_WINDOW = 776;
     localparam int PHASE_TIMEOUT = 2328;
-    localparam int FINE_TOTAL_LIMIT = 512;
+    localparam int FINE_TOTAL_LIMIT = 256;
     localparam int COARSE_TOTAL_LIMIT = FINE_TOTAL_LIMIT / 32 + 2;
     localparam int TRIM_GAP = 4;
 
@@ -222,6 +222,9 @@ module sequencer (
                         coarse_total <= '0;
                         transition_total <= '0;
                         state <= PHASE;
+                        // the frequency pump is released here, because each jitter event holds it for a
+                        // run length and a cancelling pair still moves vf, which slips the phase at the slow eye
+                        fd_en <= 1'b0;
                         stage_cycles <= '0;
                     end
                     if (stage_cycles == 12'(FREQUENCY_TIMEOUT - 1)) begin
@@ -245,17 +248,15 @@ module sequencer (
                         coarse_total <= '0;
                         transition_total <= '0;
                     end
-                    // the trims step vf only while its pump is off, so fd_en drops at lock
                     if (phase_pass) begin
                         state <= LOCKED;
-                        fd_en <= 1'b0;
                     end else if (stage_cycles == 12'(PHASE_TIMEOUT - 1)) begin
                         state <= FAILED;
                         failure_cause <= CAUSE_NO_PHASE;
                     end
                 end
 
-                // vf stepped towards the middle of vi's span, and a slip watch on the fine net
+                // slip watch on the fine net
                 LOCKED: begin
                     if (counting) net <= fine_net_next;
                     if (counting && (fine_net_next > 14'sd2 || fine_net_next < -14'sd2)) begin
@@ -266,13 +267,6 @@ module sequencer (
                         timer <= '0;
                         net <= '0;
                     end
-                    if (trim_wait != 3'd0) begin
-                        trim_wait <= trim_wait - 3'd1;
-                    end else if (vi_high != vi_low) begin
-                        fd_trim_up <= vi_high;
-                        fd_trim_dn <= vi_low;
-                        trim_wait <= 3'(TRIM_GAP - 1);
-                    end
                 end
 
                 FAILED: begin
@@ -282,6 +276,17 @@ module sequencer (
 
                 default: state <= FAILED;
             endcase
+
+            // vi re-centred by vf trims, which act only while the frequency pump is off
+            if (state == PHASE || state == LOCKED) begin
+                if (trim_wait != 3'd0) begin
+                    trim_wait <= trim_wait - 3'd1;
+                end else if (vi_high != vi_low) begin
+                    fd_trim_up <= vi_high;
+                    fd_trim_dn <= vi_low;
+                    trim_wait <= 3'(TRIM_GAP - 1);
+                end
+            end
         end
     end
 

@@ -64,3 +64,8 @@ def test_missing_tools_fail(monkeypatch, tmp_path):
     with pytest.raises(logic_bench.BenchError, match="iverilog"):
         logic_bench.tools()
     assert logic_bench.main(["--out", str(tmp_path)]) == 1
+
+
+def test_unknown_case_fails(tmp_path):
+    assert logic_bench.main(["--out", str(tmp_path), "--case", "no_such_case"]) == 1
+    assert "prbs31_vf_low" in logic_bench.case_names()

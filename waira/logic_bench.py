@@ -91,12 +91,12 @@ def parse_results(path, names):
 
 def report(cases, reset):
     """The bench's printed lines: one a case, then the figures."""
-    lines = [f"{'case':22s} {'finding':7s} {'expected':20s} {'outcome':20s} {'result':6s} "
+    lines = [f"{'case':22s} {'finding':7s} {'expected':20s} {'outcome':26s} {'result':6s} "
              f"{'cycles':>7s} {'us':>7s}  detail"]
     for case in cases:
         cycles = case["lock_cycles"] if case["lock_cycles"] is not None else case["cycles"]
         micro = case["lock_us"] if case["lock_us"] is not None else case["us"]
-        lines.append(f"{case['case']:22s} {case['finding']:7s} {case['expected']:20s} {case['outcome']:20s} "
+        lines.append(f"{case['case']:22s} {case['finding']:7s} {case['expected']:20s} {case['outcome']:26s} "
                      f"{'pass' if case['passed'] else 'MISS':6s} {cycles:7d} {micro:7.2f}  {case['detail']}")
     misses = [case["case"] for case in cases if not case["passed"]]
     if misses:
@@ -119,6 +119,8 @@ def tools():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
+    parser.add_argument("--case", action="append", help="run only this case (repeatable), with the reset test")
+    parser.add_argument("--check", action="store_true", help="exit 1 when a case misses its expected outcome")
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -127,10 +129,16 @@ def main(argv=None):
     try:
         tools()
         names = case_names()
+        command = [sys.executable, str(RUNNER), "--results", str(results), "--build", str(out / "sim")]
+        if args.case:
+            unknown = [name for name in args.case if name not in names]
+            if unknown:
+                raise BenchError(f"no case named {unknown}")
+            names = [name for name in names if name in args.case]
+            command += [part for name in [*names, "reset_unknowns"] for part in ("--case", name)]
         results.unlink(missing_ok=True)
         with open(out / "cocotb.log", "w") as log:
-            status = subprocess.run([sys.executable, str(RUNNER), "--results", str(results), "--build",
-                                     str(out / "sim")], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+            status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
         if status:
             raise BenchError(f"the cocotb run exited with {status}; see {out / 'cocotb.log'}")
         cases, reset = parse_results(results, names)
@@ -142,6 +150,8 @@ def main(argv=None):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
+    if args.check and any(not case["passed"] for case in cases):
+        return 1
     return 0
 
 
