@@ -135,11 +135,11 @@ In FREQUENCY a window restarts as soon as the running coarse net leaves
 restarts as soon as the fine net leaves +-2 or a total passes its limit.
 
 The fine limit of 256 events a window is twice the model's jitter-event rate
-at the slow corner's 0.55 UI eye (94 to 178 events in each 776-cycle window
-on average about 130, from five windows in lock with only the phase pump on, band 6, seeds 1 to 3, model).
-It also keeps the fine count readable, because a reader cannot tell 8 events
-in one cycle from none. The coarse limit (256/32 + 2) catches a rate at which
-the fine count aliases.
+at the slow corner's 0.55 UI eye. In lock with only the phase pump on (band 6,
+seeds 1 to 3, five windows each, model), each 776-cycle window held 94 to 178
+events, about 130 on average. The limit also keeps the fine count readable,
+because a reader cannot tell 8 events in one cycle from none. The coarse limit
+(256/32 + 2) catches a rate at which the fine count aliases.
 
 In PHASE and LOCKED fd_en is low and vi is tracked by vf trims. While vi_high
 is set, fd_trim_up pulses every fourth cycle, and fd_trim_dn likewise while
