@@ -1,0 +1,189 @@
+Acquisition model
+=================
+
+``waira.acquisition`` is the plant that the sequencer's loops close around in
+the logic testbench. It follows the lane's clock phase against every bit the
+transmitter sends, and it is stepped once a clk_logic cycle: the testbench
+passes the sequencer's outputs in a ``Controls`` and gets back the port bits
+in a ``Ports``. Within a cycle the model steps one transmitted bit at a time,
+so every data edge, detector event and pump decision is its own, and each
+Johnson count is exact. The corner's figures come from a curve file written by
+``waira.curves`` from the model bench.
+
+.. code-block:: python
+
+   from waira.acquisition import Plant, Controls, load_curves
+
+   curves = load_curves("tt")
+   plant = Plant(curves, seed=1, pattern="prbs31", band=0)
+   ports = plant.cycle(Controls(band=3, fd_en=1, pd_en=1, vf_preset=0, fd_trim_up=0, fd_trim_dn=0))
+   plant.state()
+
+Interface
+---------
+
+===========================  ==========  ====================================================
+Plant argument               Default     Meaning
+===========================  ==========  ====================================================
+``curves``                               from ``load_curves(corner)`` or a curve file's path
+``seed``                     1           numpy Generator seed: PRBS start, edge offsets, start phase
+``pattern``                  prbs31      prbs31, prbs7 or clock (1010)
+``band``                     0           band code before the first cycle
+``vf``                       vctl        start vf in volts (``curves.vf_low_v`` to ``vf_high_v``)
+``vi``                       vctl        start vi in volts
+``tx_ppm``                   0           transmitter rate error from 16 Gb/s
+``rj_ui_rms``                0.01        random jitter of each data edge
+``eye_ui``                   measured    eye width that sets the edge spread (0.55 for the slow budget)
+``temperature_ramp_k_per_us`` 0          warming rate, also settable between cycles as an attribute
+``ramp_limit_k``             none        the ramp stops after this many kelvin
+``cf_leak_na``               0           current into Cf, positive charges vf up
+``hold_vf``                  False       vf never moves (no pump, preset, trim or leak)
+``clamp_vi``                 False       vi stays at its start value
+``no_data``                  False       the transmitter sends zeros
+``phase_start_ui``           random      start phase of the data edges against the clock (0 is lock)
+``count_start``              all 0       Johnson codes (c_up, c_dn, f_up, f_dn), any of the 16
+``prescaler_start``          (0, 0)      divide-by-32 states of up and dn
+``direction_rule``           beyond      ``returning`` takes X at the later edge, for comparison
+===========================  ==========  ====================================================
+
+``Controls`` holds band, fd_en, pd_en, vf_preset, fd_trim_up and fd_trim_dn
+as integers. ``Ports`` holds the four Johnson codes (fd_up_c, fd_dn_c,
+fd_up_f, fd_dn_f as integers 0 to 15, bit 0 the first to set, so the cycle is
+0000, 0001, 0011, 0111, 1111, 1110, 1100, 1000), vi_low and vi_high, the two
+64-bit words of the cycle (first bit received in bit 0 of the first word) and
+clk_logic_ns, the period of that cycle. ``state()`` returns vco_ghz, vf, vi,
+vp (volts), phase_ui (wrapped to +-0.5), events_up and events_dn (totals),
+slips (whole UI the clock has moved against the data since the start),
+temperature_k, time_us and band.
+
+Equations
+---------
+
+Phases are in clock UI, half a VCO period. The clock phase theta advances by
+2·f·T over each transmitted bit of length T, and the phase of bit k is
+psi = theta - k, so psi = 0 puts the data edge on a clk_q crossing (lock).
+
+The VCO frequency is
+
+.. math::
+
+   f = \left[f_{low}(b) + (v_f - v_{ctl} + 0.2\,\mathrm{V})\,
+       \frac{f_{high}(b) - f_{low}(b)}{0.4\,\mathrm{V}}\right](1 + \alpha_b \Delta T)
+       + K_p (v_p - v_{ctl}) + K_i (v_i - v_{ctl})
+
+with vf held within vctl +- 0.2 V, where the band's ends were measured.
+
+Each data edge lies at psi + d, where d is uniform over +-(1 - eye)/2 (the
+channel's edge spread) plus Gaussian random jitter. At each edge the detector
+takes X = 1 for frac(psi + d) in [0, 0.5) and Y = 1 in [0.25, 0.75). An event
+is a change of Y from one edge to the next. Its X sample comes from the edge
+beyond the Y boundary, the one with Y = 1, for the event out and the event back
+alike. The event is dn (VCO fast) when the new Y equals that X sample and up
+otherwise. The event holds the frequency pump from its edge to the next, as the
+detector's output does.
+
+The Alexander decision at each transition is dn where the wrapped phase is 0 or
+more and up below it. It drives the phase pump 6 UI later for one bit. The
+proportional node (Rp with Cp to vctl) takes the exact step response over the
+bit, and vi ramps by Icp·T/Ci within vctl +- 0.4 V. Up and dn use the measured
+up and dn currents. vi_low and vi_high are set below vctl - 0.2 V and above
+vctl + 0.2 V, a quarter of the span from each end.
+
+vf moves by If·T/Cf in each bit while fd_en is on and an event holds the pump.
+vf_preset slews vf towards the search level at the same rate with the
+frequency pump off. A rising fd_trim_up or fd_trim_dn moves vf by
+0.25 MHz / 2.3 GHz/V (0.109 mV), only while fd_en is low, because the trim
+one-shots in fd_pump are gated by en. The leak adds I·T/Cf each bit.
+
+Each direction's fine count advances its Johnson code once an event. The
+coarse count advances once every 32 events through its own prescaler. The
+codes use the self-correcting feedback of the project's CMOS divider (bit 1
+takes b0 & (b2 | not b3)), which returns every stray code to the cycle within
+five events and leaves the cycle unchanged.
+
+The data samplers sample where theta is a whole number plus 0.5. A cycle holds
+128 samples (64 VCO periods), so clk_logic is the VCO over 64, and a sample
+reads the bit whose edges, offsets included, bracket it.
+
+Measured and assumed
+--------------------
+
+``python3 -m waira.curves --logs LOGS`` writes ``waira/data/curves_CORNER.json``
+for the four corners from ``LOGS/CORNER/command.log`` of the model bench
+(``signoff sim signoff/waira.toml model``). The committed files were written
+from the command logs of a clean-clone CI. Each file keeps its figures in three
+groups: measured (printed by the model bench, schematic), derived (computed
+from measured figures) and typed (from a document or the bench code, each with
+its source in the file).
+
+==============================  ==========  ====================================================
+Quantity                        Group       Source
+==============================  ==========  ====================================================
+band ends at vctl -+ 0.2 V      measured    model bench, each corner
+Kp, Ki, Icp up and dn           measured    model bench, at the band holding 8 GHz
+eye width                       measured    model bench, peak-distortion eye
+Kf of each band                 derived     band ends over 0.4 V
+drift of each band              derived     slow against slow_cold, used at every corner
+vctl                            derived     0.64 vcc (Front end note, bias)
+search level                    derived     see below
+vf travel 0.4 V                 typed       model bench code (VF_SWING)
+If, Cf, Rp, Cp, Ci              typed       WAIRA architecture, Blocks
+vi span +-0.4 V                 typed       WAIRA architecture, Loop budget (+-5 MHz)
+trim 0.25 MHz, Kf 2.3 GHz/V     typed       WAIRA architecture, Acquisition and Loop budget
+latency 6 UI                    typed       WAIRA architecture, Loop budget
+==============================  ==========  ====================================================
+
+The following are assumptions of the model, not measurements: the frequency
+is linear in vf between the band's two measured ends and vf cannot leave
+them, vi cannot leave +-0.4 V, the edge spread is uniform and independent
+from edge to edge, the drift of a band code is the same fraction of its
+frequency at every corner, the preset slews at If/Cf (the preset is not built
+yet), the detector and the pumps add no delay beyond the 6 UI of the phase
+path, and ports change at the cycle boundary.
+
+Results
+-------
+
+``tests/test_acquisition.py`` holds the checks. Every figure below is from
+the model with the committed curves.
+
+=============================================  =========================================  ===================
+Case (seed 1 unless given)                     Figure                                     Expected
+=============================================  =========================================  ===================
+tt, band 2, VCO 8.010 GHz, pumps off, 2 us     dn 220, up 140, net dn 80                  4 a us a MHz, 80
+tt, band 2, VCO 7.990 GHz, pumps off, 2 us     up 232, dn 152, net up 80                  80
+slow curves, eye 0.55 UI, phase loop on,       297 up, 297 dn over 24 us, net 0 in        within +-2
+psi started at 0, R12 rule                     each 4 us window (seed 2: 232 and 232)
+same with X from the returning edge            nets -12, -22, 0, 2, 0, -10 (seed 2:       the R12 failure
+                                               -20, -8, -20, -18, -14, 12)
+tt, band 2 at 8 GHz, PRBS31, 100 cycles        0.506 transitions a bit, 8.000 ns          0.5
+fast, band 7 at 16 GHz, PRBS31, 100 cycles     0.254 transitions a bit, 4.000 ns          0.25
+=============================================  =========================================  ===================
+
+25 us of lane time (3125 cycles at 8 GHz) took 2.6 to 3.7 CPU seconds in one
+Python process on a machine with a load of 13, over five cases (tt locked, slow
+at the 0.55 UI eye, tt from 7.9 GHz, fast near 16 GHz, slow_cold band 0).
+
+Design failures
+---------------
+
+Search level beyond the vf travel
+    The architecture puts the search level at the bottom of the vf travel
+    plus the full-range drift. With the measured drift (about -1100 ppm/K in
+    the 8 GHz band at slow, 8.9 MHz/K) 165 K needs 1.09 V of vf at slow against
+    0.4 V of travel. A level above the top would leave the frequency loop no
+    room to rise, so the curve files hold the level one band step under the
+    top of the travel wherever the drift does not fit, which is at every
+    corner. The ring's temperature coefficient must fall, or the travel grow,
+    before a 165 K ramp after lock can pass on the model.
+
+Stray Johnson codes
+    Correcting one stage of the ring with an AND or OR of one or two literals
+    never brings every stray 4-bit code back in fewer than five events (all
+    such corrections were enumerated). The model uses the feedback of the CMOS
+    divider, which needs five from 0010 and 0110.
+
+Model and circuit differ
+    The fd schematic takes X at the latest data edge, which is the rule that
+    R12 rejects. The model uses the R12 rule, and ``direction_rule="returning"``
+    gives the circuit's present behaviour.
