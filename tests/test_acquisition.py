@@ -171,6 +171,16 @@ def test_offset_vco_gives_net_events_at_the_hand_rate(offset_hz):
     assert 0.5 < net_dn / expected < 2
 
 
+def test_detector_sign_turns_over_beyond_half_the_rate_error():
+    # e = 2 f / 16 GHz - 1; the sign holds for |e| < 0.5 only
+    _, near = locked_plant("fast", 2, 9.9e9, seed=8)
+    _, alias = locked_plant("fast", 5, 13.2e9, seed=8)
+    run(near, Controls(band=2), 200)
+    run(alias, Controls(band=5), 200)
+    assert near.events_dn > 1.5 * near.events_up
+    assert alias.events_up > 1.1 * alias.events_dn
+
+
 @pytest.mark.parametrize("seed", [1, 2])
 def test_jitter_events_in_lock_cancel(seed):
     _, plant = locked_plant("slow", 6, eye_ui=0.55, phase_start_ui=0.0, seed=seed)
@@ -199,6 +209,16 @@ def test_frequency_loop_pulls_in_from_both_sides():
         _, plant = locked_plant("tt", 2, start_hz, seed=4)
         run(plant, Controls(band=2, fd_en=1, pd_en=1), 3 * CYCLES_PER_US)
         assert plant.state()["vco_ghz"] == pytest.approx(8.0, abs=0.006)
+
+
+def test_phase_loop_locks_after_a_time_with_pd_en_low():
+    _, plant = locked_plant("tt", 2, 8.002e9, seed=7)
+    run(plant, Controls(band=2), CYCLES_PER_US)
+    run(plant, Controls(band=2, pd_en=1), CYCLES_PER_US)
+    slips = plant.state()["slips"]
+    run(plant, Controls(band=2, pd_en=1), 2 * CYCLES_PER_US)
+    assert plant.state()["slips"] == slips
+    assert abs(plant.state()["phase_ui"]) < 0.05
 
 
 def test_held_vf_and_clamped_vi_keep_an_8mhz_residual():

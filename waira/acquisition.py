@@ -369,7 +369,9 @@ class Plant:
                 decision = -1 if wrapped >= 0 else 1
             previous_bit = bit
             decisions.append(decision)
-            drive = decisions.pop(0) if pd_on else 0
+            drive = decisions.pop(0)
+            if not pd_on:
+                drive = 0
 
             # pumps over this UI
             if drive > 0:

@@ -156,6 +156,10 @@ slow curves, eye 0.55 UI, phase loop on,       297 up, 297 dn over 24 us, net 0 
 psi started at 0, R12 rule                     each 4 us window (seed 2: 232 and 232)
 same with X from the returning edge            nets -12, -22, 0, 2, 0, -10 (seed 2:       the R12 failure
                                                -20, -8, -20, -18, -14, 12)
+fast, band 2 at 9.9 GHz (e = 0.24), seed 8,    dn 4091, up 1993                           dn ahead
+200 cycles, pumps off
+fast, band 5 at 13.2 GHz (e = 0.65), seed 8,   up 2561, dn 2040                           up ahead (alias)
+200 cycles, pumps off
 tt, band 2 at 8 GHz, PRBS31, 100 cycles        0.506 transitions a bit, 8.000 ns          0.5
 fast, band 7 at 16 GHz, PRBS31, 100 cycles     0.254 transitions a bit, 4.000 ns          0.25
 =============================================  =========================================  ===================
@@ -163,6 +167,12 @@ fast, band 7 at 16 GHz, PRBS31, 100 cycles     0.254 transitions a bit, 4.000 ns
 25 us of lane time (3125 cycles at 8 GHz) took 2.6 to 3.7 CPU seconds in one
 Python process on a machine with a load of 13, over five cases (tt locked, slow
 at the 0.55 UI eye, tt from 7.9 GHz, fast near 16 GHz, slow_cold band 0).
+
+With both pumps on from a start 135 MHz below 8 GHz (tt, band 2, vf at the
+search level, seed 1), the model locked within about 2 us with vi at the top
+of its span (2.0 V, vi_high set) and the proportional path carrying about
+5 MHz, because the frequency detector falls silent once the phase loop holds.
+vi is then re-centred by trims, which act only while fd_en is low.
 
 Design failures
 ---------------
@@ -176,6 +186,15 @@ Search level beyond the vf travel
     top of the travel wherever the drift does not fit, which is at every
     corner. The ring's temperature coefficient must fall, or the travel grow,
     before a 165 K ramp after lock can pass on the model.
+
+Band search climbs to the alias at fast
+    With the fast curves and vf at the search level, band 4 runs at
+    12.15 GHz (e = 0.52), past the detector's sign limit, and reads slow
+    (4275 up and 4125 dn events in 300 cycles with vf_preset, seed 1). A
+    signed bisection from code 4 then climbs to code 7, where the phase loop
+    holds 16 GHz and the word shows 0.25 transitions a bit, so lock is
+    refused although code 0 holds 8 GHz. The search must start at or below
+    the code where e stays under 0.5 at the fast corner.
 
 Stray Johnson codes
     Correcting one stage of the ring with an AND or OR of one or two literals
