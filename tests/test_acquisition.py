@@ -248,8 +248,8 @@ def test_twice_rate_halves_transitions_on_prbs31():
 def test_clk_logic_follows_the_vco():
     _, right = locked_plant("tt", 2)
     _, twice = locked_plant("fast", 7, 16e9)
-    assert right.cycle(Controls(band=2)).clk_logic_ns == pytest.approx(8.0, rel=1e-3)
-    assert twice.cycle(Controls(band=7)).clk_logic_ns == pytest.approx(4.0, rel=1e-3)
+    assert right.cycle(Controls(band=2)).clk_logic_ns == pytest.approx(8.0, rel=1e-4)
+    assert twice.cycle(Controls(band=7)).clk_logic_ns == pytest.approx(4.0, rel=1e-4)
 
 
 def test_first_bit_received_in_bit_0():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from waira.curves import BANDS, DATA, MEASURED_KEYS, TYPED
+from waira.curves import BANDS, DATA, MEASURED_KEYS, TYPED, CurveError
 from waira.prbs import prbs7, prbs31
 
 BIT_RATE_HZ = 16e9
@@ -20,10 +20,6 @@ DIRECTION_RULES = ("beyond", "returning")
 # johnson counting cycle, bit 0 sets first
 JOHNSON_CYCLE = (0b0000, 0b0001, 0b0011, 0b0111, 0b1111, 0b1110, 0b1100, 0b1000)
 PRESCALE = 32
-
-
-class CurveError(ValueError):
-    pass
 
 
 def johnson_next(code):
@@ -463,10 +459,13 @@ class Plant:
         words = tuple(int(np.sum(values[start:start + WORD_BITS] * weights, dtype=np.uint64))
                       for start in (0, WORD_BITS))
 
-        # the cycle ends where theta reaches end, inside its last bit
+        # the cycle ends where theta reaches end, inside its last bit; the first cycle starts before bit 0
         start_theta = end - CLOCK_UI_PER_CYCLE
-        ends = [np.interp(level, thetas, indices) for level in (start_theta, end)]
-        return words, (ends[1] - ends[0]) * self.data_ui_s
+        if start_theta < thetas[0]:
+            start = indices[0] - (thetas[0] - start_theta) / (thetas[1] - thetas[0])
+        else:
+            start = np.interp(start_theta, thetas, indices)
+        return words, float(np.interp(end, thetas, indices) - start) * self.data_ui_s
 
     def state(self):
         psi = self.theta - self.bit_index
