@@ -196,6 +196,20 @@ Band search climbs to the alias at fast
     refused although code 0 holds 8 GHz. The search must start at or below
     the code where e stays under 0.5 at the fast corner.
 
+Frequency pump on in lock at the slow eye
+    With the slow curves, a 0.55 UI eye, the phase started at lock and both
+    pumps on for 3000 cycles (24 us), the model slipped 35 UI (seed 1) and
+    73 UI (seed 2) with about 500 events a us in each direction, while the
+    same runs with fd_en low slipped none. Jitter events come in pairs whose
+    counts cancel, but each event holds the pump until the next data edge, so
+    a pair leaves vf moved by the difference of two run lengths (about
+    0.17 MHz a UI at this corner). vf then wanders until vi cannot hold the
+    phase, and more edges cross Y. At 0.6 and 0.7 UI no edge reached Y and
+    nothing moved. The edge spread here is uniform, which puts more edges at
+    the extremes than a real channel does, so the figure is pessimistic. The
+    sequencer should hold fd_en low once the phase is locked, which is also
+    the state in which the trims work.
+
 Stray Johnson codes
     Correcting one stage of the ring with an AND or OR of one or two literals
     never brings every stray 4-bit code back in fewer than five events (all
