@@ -22,29 +22,29 @@ Johnson count is exact. The corner's figures come from a curve file written by
 Interface
 ---------
 
-===========================  ==========  ====================================================
-Plant argument               Default     Meaning
-===========================  ==========  ====================================================
-``curves``                               from ``load_curves(corner)`` or a curve file's path
-``seed``                     1           numpy Generator seed: PRBS start, edge offsets, start phase
-``pattern``                  prbs31      prbs31, prbs7 or clock (1010)
-``band``                     0           band code before the first cycle
-``vf``                       vctl        start vf in volts (``curves.vf_low_v`` to ``vf_high_v``)
-``vi``                       vctl        start vi in volts
-``tx_ppm``                   0           transmitter rate error from 16 Gb/s
-``rj_ui_rms``                0.01        random jitter of each data edge
-``eye_ui``                   measured    eye width that sets the edge spread (0.55 for the slow budget)
-``temperature_ramp_k_per_us`` 0          warming rate, also settable between cycles as an attribute
-``ramp_limit_k``             none        the ramp stops after this many kelvin
-``cf_leak_na``               0           current into Cf, positive charges vf up
-``hold_vf``                  False       vf never moves (no pump, preset, trim or leak)
-``clamp_vi``                 False       vi stays at its start value
-``no_data``                  False       the transmitter sends zeros
-``phase_start_ui``           random      start phase of the data edges against the clock (0 is lock)
-``count_start``              all 0       Johnson codes (c_up, c_dn, f_up, f_dn), any of the 16
-``prescaler_start``          (0, 0)      divide-by-32 states of up and dn
-``direction_rule``           beyond      ``returning`` takes X at the later edge, for comparison
-===========================  ==========  ====================================================
+===============================  ==========  ====================================================
+Plant argument                   Default     Meaning
+===============================  ==========  ====================================================
+``curves``                       required    from ``load_curves(corner)`` or a curve file's path
+``seed``                         1           numpy Generator seed: PRBS start, edge offsets, start phase
+``pattern``                      prbs31      prbs31, prbs7 or clock (1010)
+``band``                         0           band code before the first cycle
+``vf``                           vctl        start vf in volts (``curves.vf_low_v`` to ``vf_high_v``)
+``vi``                           vctl        start vi in volts
+``tx_ppm``                       0           transmitter rate error from 16 Gb/s
+``rj_ui_rms``                    0.01        random jitter of each data edge
+``eye_ui``                       measured    eye width that sets the edge spread (0.55 for the slow budget)
+``temperature_ramp_k_per_us``    0           warming rate, also settable between cycles as an attribute
+``ramp_limit_k``                 none        the ramp stops after this many kelvin
+``cf_leak_na``                   0           current into Cf, positive charges vf up
+``hold_vf``                      False       vf never moves (no pump, preset, trim or leak)
+``clamp_vi``                     False       vi stays at its start value
+``no_data``                      False       the transmitter sends zeros
+``phase_start_ui``               random      start phase of the data edges against the clock (0 is lock)
+``count_start``                  all 0       Johnson codes (c_up, c_dn, f_up, f_dn), any of the 16
+``prescaler_start``              (0, 0)      divide-by-32 states of up and dn
+``direction_rule``               beyond      ``returning`` takes X at the later edge, for comparison
+===============================  ==========  ====================================================
 
 ``Controls`` holds band, fd_en, pd_en, vf_preset, fd_trim_up and fd_trim_dn
 as integers. ``Ports`` holds the four Johnson codes (fd_up_c, fd_dn_c,
@@ -116,22 +116,22 @@ groups: measured (printed by the model bench, schematic), derived (computed
 from measured figures) and typed (from a document or the bench code, each with
 its source in the file).
 
-==============================  ==========  ====================================================
+==============================  ==========  ======================================================
 Quantity                        Group       Source
-==============================  ==========  ====================================================
+==============================  ==========  ======================================================
 band ends at vctl -+ 0.2 V      measured    model bench, each corner
 Kp, Ki, Icp up and dn           measured    model bench, at the band holding 8 GHz
 eye width                       measured    model bench, peak-distortion eye
 Kf of each band                 derived     band ends over 0.4 V
 drift of each band              derived     slow against slow_cold, used at every corner
 vctl                            derived     0.64 vcc (Front end note, bias)
-search level                    derived     see below
+search level                    derived     bottom of the travel plus drift, see Design failures
 vf travel 0.4 V                 typed       model bench code (VF_SWING)
 If, Cf, Rp, Cp, Ci              typed       WAIRA architecture, Blocks
 vi span +-0.4 V                 typed       WAIRA architecture, Loop budget (+-5 MHz)
 trim 0.25 MHz, Kf 2.3 GHz/V     typed       WAIRA architecture, Acquisition and Loop budget
 latency 6 UI                    typed       WAIRA architecture, Loop budget
-==============================  ==========  ====================================================
+==============================  ==========  ======================================================
 
 The following are assumptions of the model, not measurements: the frequency
 is linear in vf between the band's two measured ends and vf cannot leave
@@ -164,8 +164,8 @@ tt, band 2 at 8 GHz, PRBS31, 100 cycles        0.506 transitions a bit, 8.000 ns
 fast, band 7 at 16 GHz, PRBS31, 100 cycles     0.254 transitions a bit, 4.000 ns          0.25
 =============================================  =========================================  ===================
 
-25 us of lane time (3125 cycles at 8 GHz) took 2.6 to 3.7 CPU seconds in one
-Python process on a machine with a load of 13, over five cases (tt locked, slow
+25 us of lane time (3125 cycles at 8 GHz) took 1.7 to 2.5 CPU seconds in one
+Python process on a machine with a load of 10, over five cases (tt locked, slow
 at the 0.55 UI eye, tt from 7.9 GHz, fast near 16 GHz, slow_cold band 0).
 
 With both pumps on from a start 135 MHz below 8 GHz (tt, band 2, vf at the
