@@ -171,16 +171,17 @@ runs every case and the reset test, prints one row a case and then
 case that misses its own expected outcome is printed as MISS and counted in
 ``failures``. The command exits non-zero when iverilog or cocotb is missing,
 when a case crashes, or when its results file is missing or garbled.
+``--case NAME`` (repeatable) runs only the named cases with the reset test,
+and ``--check`` makes a miss exit 1 as well.
 
 Cases
 -----
 
-The table holds one run of ``python3 -m waira.logic_bench`` on the RTL of
-this note, with the acquisition model and curve files of the plant branch at
-commit 7fa52fd (model, schematic curves). Cycles and microseconds run to lock
-for a locked case and to the end of the run otherwise, from reset release or
-from the override write. The run took 114 CPU seconds (162 s wall with a
-second bench beside it). Each case is judged by its own expected outcome, and
+The table holds one run of ``make logic`` on the RTL of this note, with the
+acquisition model and curve files of commit 7fa52fd (model, schematic
+curves). Cycles and microseconds run to lock for a locked case and to the end
+of the run otherwise, from reset release or from the override write. The run
+took 98.5 CPU seconds. Each case is judged by its own expected outcome, and
 a lock case must also lock within 25 us and read the PRBS31 word with no error
 in the 384 cycles after lock.
 
@@ -243,7 +244,13 @@ Planted fault
 
 ``tests/faults/logic_lock_rule.patch`` drops the transition density from the
 phase lock test, a slip that keeps every count rule. A VCO at twice the rate
-is then declared locked, and the twice_rate case misses (see Cases).
+is then declared locked, and the twice_rate case misses (see Cases). The
+fault is checked with ``python3 -m waira.logic_bench --case twice_rate
+--check``, which runs that case and the reset test and exits 1 when a case
+misses. It exited 0 on the clean RTL and 1 with ``missed: twice_rate`` on the
+patched copy, in 16 s for both under ``signoff run --only faults``. The row
+logic_failures cannot serve as the fault's check while ramp_165k misses,
+because it fails without the fault too.
 
 Design failures
 ---------------
