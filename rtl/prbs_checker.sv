@@ -15,27 +15,18 @@ module prbs_checker (
     localparam int LOSS_BITS = 32;
     localparam int LOSS_WORDS = 4;
 
-    // history[j] is sequence bit n - 31 + j, so history[30] is the newest
+    // history[j] is sequence bit n - 31 + j, so history[30] is the newest. Each predicted bit is
+    // the parity of a constant set of history bits, which keeps the PRBS7 recurrence from chaining
     function automatic logic [127:0] extend(input logic [30:0] history, input logic prbs31);
-        logic [158:0] bits;
-        bits = {128'b0, history};
+        logic [30:0]  taps [159];
+        logic [127:0] bits;
+        for (int j = 0; j < 31; j++) taps[j] = 31'(1) << j;
         for (int i = 0; i < 128; i++) begin
-            if (prbs31) bits[31 + i] = bits[i] ^ bits[i + 3];
-            else bits[31 + i] = bits[24 + i] ^ bits[25 + i];
+            if (prbs31) taps[31 + i] = taps[i] ^ taps[i + 3];
+            else taps[31 + i] = taps[24 + i] ^ taps[25 + i];
         end
-        return bits[158:31];
-    endfunction
-
-    function automatic logic [7:0] popcount(input logic [127:0] bits);
-        logic [3:0] group [16];
-        logic [7:0] total;
-        for (int g = 0; g < 16; g++) begin
-            group[g] = '0;
-            for (int b = 0; b < 8; b++) group[g] = group[g] + {3'b0, bits[8 * g + b]};
-        end
-        total = '0;
-        for (int g = 0; g < 16; g++) total = total + {4'b0, group[g]};
-        return total;
+        for (int i = 0; i < 128; i++) bits[i] = ^(history & taps[31 + i]);
+        return bits;
     endfunction
 
     logic         active;
@@ -45,16 +36,19 @@ module prbs_checker (
     logic [127:0] mismatch;
     logic         seeded;
     logic         checking;
+    logic [7:0]   mismatch_count;
     logic [7:0]   word_errors;
+    logic         counted;
     logic [2:0]   bad_words;
     logic [1:0]   mode_seen;
     logic [32:0]  sum;
 
     assign active = (mode == MODE_PRBS7) || (mode == MODE_PRBS31);
     assign prbs31 = (mode == MODE_PRBS31);
-    assign expected = extend(history, prbs31);
-    assign word_errors = popcount(mismatch);
+    assign expected = prbs31 ? extend(history, 1'b1) : extend(history, 1'b0);
     assign sum = {1'b0, errors} + {25'b0, word_errors};
+
+    ones_count mismatches (.bits(mismatch), .count(mismatch_count));
 
     // an all-zero seed would match a dead line, so it never counts as seeded
     always_ff @(posedge clk or negedge rst_n) begin
@@ -63,12 +57,16 @@ module prbs_checker (
             mismatch <= '0;
             seeded <= 1'b0;
             checking <= 1'b0;
+            word_errors <= '0;
+            counted <= 1'b0;
             synced <= 1'b0;
             bad_words <= '0;
             mode_seen <= '0;
         end else begin
             mode_seen <= mode;
             checking <= 1'b0;
+            word_errors <= mismatch_count;
+            counted <= checking;
             if (!active || mode != mode_seen) begin
                 seeded <= 1'b0;
                 synced <= 1'b0;
@@ -89,7 +87,7 @@ module prbs_checker (
             end
 
             // sync is dropped after LOSS_WORDS words in a row with more than LOSS_BITS errors
-            if (checking && synced) begin
+            if (counted && synced) begin
                 if (word_errors > 8'(LOSS_BITS)) begin
                     bad_words <= bad_words + 3'd1;
                     if (bad_words == 3'(LOSS_WORDS - 1)) begin
@@ -107,7 +105,7 @@ module prbs_checker (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) errors <= '0;
         else if (clear) errors <= '0;
-        else if (checking) errors <= sum[32] ? '1 : sum[31:0];
+        else if (counted) errors <= sum[32] ? '1 : sum[31:0];
     end
 
 endmodule

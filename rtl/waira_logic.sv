@@ -35,6 +35,7 @@ module waira_logic (
     logic [1:0]  vi_low_meta;
     logic [1:0]  vi_high_meta;
     logic        last_bit;
+    logic [7:0]  edge_count;
     logic [7:0]  transitions;
     logic        restart;
     logic        clear_errors;
@@ -74,27 +75,17 @@ module waira_logic (
     end
 
     // transitions in the word, the one across the word boundary included
+    ones_count edges (.bits(word ^ {word[126:0], last_bit}), .count(edge_count));
+
     always_ff @(posedge clk_logic or negedge rst_logic_n) begin
         if (!rst_logic_n) begin
             last_bit <= 1'b0;
             transitions <= '0;
         end else begin
             last_bit <= word[127];
-            transitions <= ones(word ^ {word[126:0], last_bit});
+            transitions <= edge_count;
         end
     end
-
-    function automatic logic [7:0] ones(input logic [127:0] bits);
-        logic [3:0] group [16];
-        logic [7:0] total;
-        for (int g = 0; g < 16; g++) begin
-            group[g] = '0;
-            for (int b = 0; b < 8; b++) group[g] = group[g] + {3'b0, bits[8 * g + b]};
-        end
-        total = '0;
-        for (int g = 0; g < 16; g++) total = total + {4'b0, group[g]};
-        return total;
-    endfunction
 
     prbs_checker prbs (
         .clk(clk_logic), .rst_n(rst_logic_n), .mode(checker_mode), .clear(clear_errors || restart),

@@ -25,6 +25,7 @@ johnson_reader  clk_logic              two-flop synchroniser, Johnson decode, ev
 prbs_checker    clk_logic              self-seeding PRBS7 and PRBS31 checker, saturating count
 sequencer       clk_logic              acquisition sequencer and vi tracking
 registers       clk_logic              control, status and counts on the parallel bus
+ones_count      none                   balanced adder tree counting the ones of 128 bits
 ==============  =====================  =======================================================
 
 Ports
@@ -93,12 +94,15 @@ Checker
 
 The checker holds the 31 newest bits of the sequence and predicts the next
 128 (b[n] = b[n-31] xor b[n-28] for PRBS31, b[n] = b[n-7] xor b[n-6] for
-PRBS7, as ``waira.prbs``). Out of sync it loads the newest 31 bits of the
-word and is synchronised when the next word matches the prediction from a
-non-zero seed, so a dead line never synchronises. In sync it runs from its own
-state, and each mismatched bit adds one error. Four words in a row with more
-than 32 mismatches each drop sync. The error count and the transition count
-are pipelined by one cycle.
+PRBS7, as ``waira.prbs``). Each predicted bit is computed as the parity of a
+constant set of held bits, so the PRBS7 recurrence does not chain through the
+word. Out of sync the checker loads the newest 31 bits of the word and is
+synchronised when the next word matches the prediction from a non-zero seed,
+so a dead line never synchronises. In sync it runs from its own state, and
+each mismatched bit adds exactly one error. Four words in a row with more
+than 32 mismatches each drop sync. The mismatches are registered, counted in
+the next cycle and added to the error count in the one after, and a change of
+mode drops sync.
 
 Sequencer
 ---------
@@ -181,31 +185,36 @@ The table holds one run of ``make logic`` on the RTL of this note, with the
 acquisition model and curve files of commit 7fa52fd (model, schematic
 curves). Cycles and microseconds run to lock for a locked case and to the end
 of the run otherwise, from reset release or from the override write. The run
-took 98.5 CPU seconds. Each case is judged by its own expected outcome, and
+took 208 CPU seconds at a machine load of 11. An earlier run, before the
+checker took its adder tree and parity form and without the checker case,
+gave the same figures for the other 13 cases in 98.5 CPU seconds on a quiet
+machine. Each case is judged by its own expected outcome, and
 a lock case must also lock within 25 us and read the PRBS31 word with no error
 in the 384 cycles after lock.
 
-===================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
-Case                 Finding  Corner  Set-up                                            Expected             Outcome                     Cycles  us     Result
-===================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
-prbs31_bottom_codes  R5       fast    start at code 0, only code 0 holds 8 GHz          lock                 lock at code 0              2330    16.67  pass
-prbs31_top_codes     R5       slow    start at code 7, 8 GHz in code 6                  lock                 lock at code 6              2478    20.40  pass
-prbs31_vf_low        R5       tt      start at code 0, vf at the bottom of its travel   lock                 lock at code 2              2347    18.05  pass
-prbs31_vf_high       R5       tt      start at code 7, vf at the top of its travel      lock                 lock at code 2              2364    18.18  pass
-no_transitions       R5       tt      transmitter sends zeros                           failure              failure, no data            1981    13.50  pass
-alias_band           R5       fast    code 4 forced, vf held at 12.0 GHz (e = 0.5)      no lock              failure, no phase lock      2926    15.60  pass
-twice_rate           R16      fast    code 7 forced, the frequency loop reaches 16 GHz  no lock              failure, no phase lock      3303    13.27  pass
-residual_8mhz        R15      tt      code 2 forced, vf held 8 MHz high, vi clamped     no lock              failure, no phase lock      2926    23.39  pass
-slow_eye_jitter      R12      slow    0.55 UI eye, 0.01 UI rms random jitter            lock                 lock at code 6              2655    21.82  pass
-slow_eye_y_boundary  R11      slow    0.55 UI eye, phase started on a Y boundary        frequency lock       frequency lock, then lock   3693    30.13  pass
-johnson_stray_start  R13      tt      counts start on 1101, 1011, 1011, 1011            counts               lock, coarse totals within  2355    18.12  pass
-                                      (bit 3 first), prescalers at 2 and 25                                  3 of the model's ticks
-ramp_165k            R14      slow    after lock, -0.5 K/us to -165 K, 1 nA into Cf     no slip              slip at -28 K, vf at the    2404    19.80  MISS
-                                                                                                             bottom of its travel
-band_below_8ghz      R5       slow    code 0 forced (4.78 to 5.40 GHz)                  failure with status  failure, no frequency lock  1774    21.46  pass
-===================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
+====================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
+Case                  Finding  Corner  Set-up                                            Expected             Outcome                     Cycles  us     Result
+====================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
+prbs31_bottom_codes   R5       fast    start at code 0, only code 0 holds 8 GHz          lock                 lock at code 0              2330    16.67  pass
+prbs31_top_codes      R5       slow    start at code 7, 8 GHz in code 6                  lock                 lock at code 6              2478    20.40  pass
+prbs31_vf_low         R5       tt      start at code 0, vf at the bottom of its travel   lock                 lock at code 2              2347    18.05  pass
+prbs31_vf_high        R5       tt      start at code 7, vf at the top of its travel      lock                 lock at code 2              2364    18.18  pass
+no_transitions        R5       tt      transmitter sends zeros                           failure              failure, no data            1981    13.50  pass
+alias_band            R5       fast    code 4 forced, vf held at 12.0 GHz (e = 0.5)      no lock              failure, no phase lock      2926    15.60  pass
+twice_rate            R16      fast    code 7 forced, the frequency loop reaches 16 GHz  no lock              failure, no phase lock      3303    13.27  pass
+residual_8mhz         R15      tt      code 2 forced, vf held 8 MHz high, vi clamped     no lock              failure, no phase lock      2926    23.39  pass
+slow_eye_jitter       R12      slow    0.55 UI eye, 0.01 UI rms random jitter            lock                 lock at code 6              2655    21.82  pass
+slow_eye_y_boundary   R11      slow    0.55 UI eye, phase started on a Y boundary        frequency lock       frequency lock, then lock   3693    30.13  pass
+johnson_stray_start   R13      tt      counts start on 1101, 1011, 1011, 1011            counts               lock, coarse totals within  2355    18.12  pass
+                                       (bit 3 first), prescalers at 2 and 25                                  3 of the model's ticks
+ramp_165k             R14      slow    after lock, -0.5 K/us to -165 K, 1 nA into Cf     no slip              slip at -28 K, vf at the    2404    19.80  MISS
+                                                                                                              bottom of its travel
+band_below_8ghz       R5       slow    code 0 forced (4.78 to 5.40 GHz)                  failure with status  failure, no frequency lock  1774    21.46  pass
+checker_known_errors  none     none    PRBS7 and PRBS31 words with 4 and 5 flipped       errors counted       4 and 5 errors counted      286     0.86   pass
+                                       bits, the wrong mode, the checker off
+====================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
 
-The bench printed ``failures = 1``, ``cases = 13`` and ``reset_unknowns = 0``.
+The bench printed ``failures = 1``, ``cases = 14`` and ``reset_unknowns = 0``.
 With the planted fault applied to a copy, twice_rate locked at 16 GHz after
 1739 cycles (7.02 us) and the bench printed ``failures = 2``. Run alone with
 ``--case twice_rate --check``, the clean copy exited 0 and the faulted copy
@@ -236,7 +245,8 @@ Lint
 ``hierarchy -check``, ``proc``, ``check -assert``, ``synth``,
 ``check -assert``) on ``rtl/*.sv``, and fails on any Verilator warning or
 Yosys warning. Both were clean on Verilator 5.046 and Yosys 0.69. Synthesis
-to Yosys's internal gates gave 4816 cells, 738 of them flip-flops. Timing is
+to Yosys's internal gates gave 4909 cells, 747 of them flip-flops, and the
+longest path ran through the 32-bit saturating error adder (40 gate levels). Timing is
 left to the flow.
 
 Planted fault

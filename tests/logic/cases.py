@@ -29,5 +29,6 @@ CASES = [
      "counts", "R13"),
     ("ramp_165k", "slow", {"cf_leak_na": 1.0}, {"ramp": True}, "no slip", "R14"),
     ("band_below_8ghz", "slow", {"band": 0}, {"band": 0}, "failure with status", "R5"),
+    ("checker_known_errors", "none", {}, {"checker": True}, "errors counted", "none"),
 ]
 

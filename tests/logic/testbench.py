@@ -9,7 +9,8 @@ from cocotb.triggers import Timer
 from cocotb.types import LogicArray
 
 from cases import CASES, PRESCALER_START
-from waira.acquisition import Controls, Plant, load_curves
+from waira.acquisition import Controls, Plant, Ports, load_curves
+from waira.prbs import prbs7, prbs31
 
 # register map
 CONTROL, STATUS, ERRORS_LOW, ERRORS_HIGH = 0x0, 0x1, 0x2, 0x3
@@ -127,6 +128,83 @@ class Bench:
         value = int(self.dut.read_data.value) if value is None else value
         return {"state": value & 7, "lock": value >> 3 & 1, "failure": value >> 4 & 1, "cause": value >> 5 & 3,
                 "band": value >> 7 & 7, "synced": value >> 10 & 1, "slip": value >> 11 & 1}
+
+
+class WordSource:
+    """Stands in for the model in the checker case: no events, a known word stream, 8 ns cycles."""
+
+    def __init__(self):
+        self.words = []
+        self.position = 0
+
+    def feed(self, bits):
+        self.words = [sum(bit << index for index, bit in enumerate(bits[start:start + 64]))
+                      for start in range(0, len(bits) - 63, 64)]
+        self.position = 0
+
+    def cycle(self, controls):
+        pair = tuple(self.words[self.position + index] if self.position + index < len(self.words) else 0
+                     for index in range(2))
+        self.position += 2
+        return Ports(fd_up_c=0, fd_dn_c=0, fd_up_f=0, fd_dn_f=0, vi_low=0, vi_high=0, words=pair,
+                     clk_logic_ns=8.0)
+
+    def state(self):
+        return {"time_us": 0.008 * self.position / 2}
+
+
+async def checker(bench, name, expected, finding):
+    """Known streams with a known number of flipped bits, in both modes, the wrong mode and with the checker off."""
+    dut, source = bench.dut, bench.plant
+    bench.start()
+    for _ in range(RESET_CYCLES):
+        await bench.step()
+    dut.rst_n.value = 1
+    for _ in range(RESET_CYCLES):
+        await bench.step()
+    findings = []
+
+    async def errors():
+        return await bench.read(ERRORS_LOW) | await bench.read(ERRORS_HIGH) << 16
+
+    for mode, generate, flips in ((1, prbs7, (0b1011, 1 << 63)), (2, prbs31, (0b11, 0b111 << 40))):
+        source.feed(generate(64 * 600, 0x5A if mode == 1 else 0x2468ACE1))
+        await bench.write(CONTROL, mode << 2)
+        for _ in range(24):
+            await bench.step()
+        synced = bench.status(await bench.read(STATUS))["synced"]
+        await bench.write(CONTROL, mode << 2 | 2)
+        await bench.step()
+        clean = await errors()
+        source.words[source.position + 20] ^= flips[0]
+        source.words[source.position + 61] ^= flips[1]
+        for _ in range(48):
+            await bench.step()
+        counted = await errors()
+        wanted = sum(bin(flip).count("1") for flip in flips)
+        findings.append((f"PRBS{7 if mode == 1 else 31}", synced, clean, counted, wanted))
+
+    # PRBS31 data with the PRBS7 mode never synchronises, and an idle checker counts nothing
+    source.feed(prbs31(64 * 600, 0x1357))
+    await bench.write(CONTROL, 1 << 2)
+    for _ in range(48):
+        await bench.step()
+    wrong_mode = bench.status(await bench.read(STATUS))["synced"]
+    before = await errors()
+    await bench.write(CONTROL, 0)
+    for _ in range(48):
+        await bench.step()
+    idle = await errors() - before
+
+    passed = all(synced and clean == 0 and counted == wanted for _, synced, clean, counted, wanted in findings)
+    passed = passed and not wrong_mode and idle == 0
+    detail = ", ".join(f"{label} {'synced' if synced else 'not synced'} with {clean} errors, then {counted} "
+                       f"for {wanted} flipped bits" for label, synced, clean, counted, wanted in findings)
+    detail += f", PRBS31 in PRBS7 mode {'synced' if wrong_mode else 'not synced'}, {idle} counted while off"
+    record({"case": name, "corner": "none", "finding": finding, "expected": expected,
+            "outcome": "errors counted" if passed else "errors miscounted", "passed": bool(passed),
+            "lock_cycles": None, "lock_us": None, "rtl_cycles": None, "cycles": bench.cycles,
+            "us": source.state()["time_us"], "detail": detail})
 
 
 def plant_options(curves, options):
@@ -261,6 +339,9 @@ async def acquire(bench, name, corner, settings, expected, finding):
 
 def make_case(name, corner, options, settings, expected, finding):
     async def case(dut):
+        if settings.get("checker"):
+            await checker(Bench(dut, WordSource()), name, expected, finding)
+            return
         curves = load_curves(corner)
         plant = Plant(curves, seed=SEED, pattern="prbs31", **plant_options(curves, options))
         await acquire(Bench(dut, plant), name, corner, settings, expected, finding)
