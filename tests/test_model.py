@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from waira import loop, model
+from waira import blocks, loop, model
 
 SPU = 16
 STEP_UI = 0.2e9 * 50e-6 * 1e3 / 8e9
@@ -193,3 +193,90 @@ def test_command_line_rejects_a_garbled_pulse():
         model.main(["--pulse", str(CASES / "pulse_garbled.txt"), "--samples-per-ui", "1"])
     with pytest.raises(ValueError):
         model.main(["--pulse", str(CASES / "pulse_three_taps.txt")])
+
+
+# pulse from the front end's single-one run
+
+def front_response(level, arrival_ui, amplitude=0.4, half_width_ui=1.0, stop_ui=None):
+    stop_ui = stop_ui or blocks.PULSE_LEAD_UI + 1 + blocks.PULSE_TAIL_UI + 1
+    time = blocks.PULSE_DELAY + np.arange(0, stop_ui * 64 + 1) * blocks.UI / 64
+    edge = blocks.PULSE_DELAY + blocks.PULSE_LEAD_UI * blocks.UI
+    distance = np.abs(time - edge - arrival_ui * blocks.UI) / blocks.UI
+    return time, level + amplitude * np.clip(1 - distance / half_width_ui, 0, None)
+
+
+def test_single_pulse_removes_the_quiet_level_and_keeps_the_edge():
+    for level in (-0.29, 0.12):
+        pulse, start = blocks.single_pulse(*front_response(level, 3.0))
+        assert start == blocks.PULSE_LEAD_UI * blocks.SAMPLES_PER_UI
+        assert pulse.max() == pytest.approx(0.4, abs=1e-9)
+        assert pulse[:start].max() == pytest.approx(0.0, abs=1e-12)
+        assert (np.argmax(pulse) - start) / blocks.SAMPLES_PER_UI == pytest.approx(3.0)
+
+
+def test_single_pulse_sign_and_late_arrival():
+    pulse, start = blocks.single_pulse(*front_response(0.0, 5.5, amplitude=-0.2))
+    assert pulse.min() == pytest.approx(-0.2, abs=1e-9)
+    assert (np.argmin(pulse) - start) / blocks.SAMPLES_PER_UI == pytest.approx(5.5)
+
+
+def test_single_pulse_rejects_bad_responses():
+    time, data = front_response(-0.29, 3.0)
+    garbled = data.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        blocks.single_pulse(time, garbled)
+    with pytest.raises(ValueError):
+        blocks.single_pulse(time[::-1], data)
+    with pytest.raises(ValueError):
+        blocks.single_pulse(*front_response(-0.29, 3.0, stop_ui=10))
+    with pytest.raises(ValueError):
+        blocks.single_pulse(time, data[:-1])
+    with pytest.raises(ValueError):
+        blocks.single_pulse([], [])
+
+
+# operating-point way of the ring decks
+
+class WayContext:
+    def __init__(self, corner, working):
+        self.corner = corner
+        self.working = working
+        self.tried = []
+
+    def run(self, name, body):
+        way = body.split("\n")[0]
+        self.tried.append(way)
+        if way not in self.working:
+            raise blocks.spice.SimulationError(f"{name}: {way} failed")
+        return {}, way
+
+
+def test_ring_run_puts_ways_that_worked_first(monkeypatch):
+    monkeypatch.setattr(blocks, "ring_ways_found", {})
+    newton, pure = blocks.RING_WAYS[0], blocks.RING_WAYS[1]
+    context = WayContext("tt", {pure})
+    assert blocks.ring_run(context, "first", "{optran}\nbody")[1] == pure
+    assert context.tried == [newton, pure]
+    context.tried = []
+    assert blocks.ring_run(context, "second", "{optran}\nbody")[1] == pure
+    assert context.tried == [pure]
+
+
+def test_ring_run_keeps_the_cheaper_way_ahead_of_a_costly_fallback(monkeypatch):
+    newton, costly = blocks.RING_WAYS[0], blocks.RING_WAYS[-1]
+    monkeypatch.setattr(blocks, "ring_ways_found", {"tt": {newton, costly}})
+    context = WayContext("tt", {costly})
+    assert blocks.ring_run(context, "fallback", "{optran}\nbody")[1] == costly
+    assert context.tried == [newton, costly]
+    context = WayContext("tt", {newton, costly})
+    assert blocks.ring_run(context, "cheap", "{optran}\nbody")[1] == newton
+    assert context.tried == [newton]
+
+
+def test_ring_run_fails_when_no_way_works(monkeypatch):
+    monkeypatch.setattr(blocks, "ring_ways_found", {})
+    context = WayContext("tt", set())
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.ring_run(context, "none", "{optran}\nbody")
+    assert context.tried == list(blocks.RING_WAYS)

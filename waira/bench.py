@@ -37,7 +37,6 @@ class Context:
             self.cells.write_text("".join(path.read_text() for path in netlists))
         self.params = spice.corners()[self.corner]
         self.step_override = step_limit
-        self.ring_states = {}
         self.jobs = max(1, int(os.environ.get("WAIRA_JOBS", "2")))
 
     def step_limit(self, chosen):

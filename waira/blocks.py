@@ -2,26 +2,43 @@
 
 import numpy as np
 
-from waira import channel, measure, model, netlist, prbs, spice, tx
+from waira import channel, measure, model, prbs, spice, tx
+from waira.bench import OPERATING_POINT_WAYS
 
 UI = 62.5e-12
 FRONT_STEP_LIMIT = 1e-12
-RING_STEP_LIMIT = 2e-12
+# band edges run trapezoidal, since gear's damping slowed the 12 GHz band by 1% at a 2 ps limit
+BAND_METHOD, BAND_STEP_LIMIT = "trap", 3e-12
+# the two ends that bound the covered range are rows, and need the finer limit at fast
+RANGE_STEP_LIMIT = 2e-12
+# the gains are differences of a few MHz, where gear's smoother cycle-to-cycle frequency counts for more
+GAIN_METHOD, GAIN_STEP_LIMIT = "gear", 2e-12
 TARGET_HZ = 8e9
 SAMPLES_PER_UI = 32
-PULSE_LEAD_UI = 12
+PULSE_LEAD_UI = 4
 PULSE_TAIL_UI = 24
+PULSE_DELAY = 0.25e-9
 CODES = range(8)
 # vf travel about vctl; the ends of each band are read there
 VF_SWING = 0.2
-# the vf port settles with a time constant of about 0.4 ns, so every segment waits 2 ns before it is measured
-RING_SETTLE_NS = 2.0
-SEGMENT_SETTLE_NS = 2.0
+# every ring run starts from its own operating point with p0p held off balance until the kick is released
+KICK_RELEASE = 20e-12
+BAND_SETTLE_NS = 0.5
+# four periods of the slowest band end at slow fit in the window
+BAND_MEASURE_NS = 0.9
+GAIN_SETTLE_NS = 1.0
+# vp and vi act on varactors, so the ring follows their steps within a few periods
+SEGMENT_SETTLE_NS = 0.5
 STEP_NS = 0.02
-BAND_MEASURE_NS = 1.0
-# the port gains are small, so their steps are wide and their windows long
+# the port gains are small, so their steps are wide
 PORT_STEP = 0.2
-GAIN_MEASURE_NS = 2.5
+GAIN_MEASURE_NS = 1.5
+# a failed ring operating point costs up to minutes, so the ways that found one at this corner go first
+NEWTON_WAY = next(way for way in OPERATING_POINT_WAYS if way.startswith("optran 1"))
+# the ring's biases settle well within 100 ns of the pure transient operating point
+RING_PURE_WAY = "optran 0 0 0 1n 100n 0"
+RING_WAYS = (NEWTON_WAY, RING_PURE_WAY, *(way for way in OPERATING_POINT_WAYS if way != NEWTON_WAY))
+ring_ways_found = {}
 
 
 def front_end(context, transmitter, stop_ns, name):
@@ -50,7 +67,9 @@ wrdata front.txt v(datap)-v(datan)
 print v(vterm)[0] > vterm.txt
 .endc
 """
-    _, folder = context.run_searching(name, body, newton_first=True)
+    # the way that found the ring's operating point at this corner suits the front end too
+    newton_first = NEWTON_WAY in ring_ways_found.get(context.corner, {NEWTON_WAY})
+    _, folder = context.run_searching(name, body, newton_first=newton_first)
     trace = measure.read_wrdata(folder / "front.txt", ["data"])
     return trace["time"], trace["data"]
 
@@ -74,21 +93,34 @@ print vterm_v vctl_v
 
 
 def pulse_response(context, vterm):
-    """One-UI pulse at the sampler input: the response to a single one minus the response to zeros."""
+    """One-UI pulse at the sampler input, from one run of the front end with a single one."""
     count = PULSE_LEAD_UI + 1 + PULSE_TAIL_UI
-    zeros = [0] * count
-    single = list(zeros)
-    single[PULSE_LEAD_UI] = 1
-    delay = 0.5e-9
-    stop_ns = (delay + count * UI) * 1e9
-    runs = []
-    for name, bits in (("pulse_zero", zeros), ("pulse_one", single)):
-        runs.append(front_end(context, tx.source_lines(bits, vterm, delay, "line_p", "line_n"), stop_ns, name))
-    grid = delay + np.arange(0, count * SAMPLES_PER_UI) * UI / SAMPLES_PER_UI
-    quiet = np.interp(grid, *runs[0])
-    pulse = np.interp(grid, *runs[1]) - quiet
-    start = PULSE_LEAD_UI * SAMPLES_PER_UI
-    return pulse, start
+    bits = [0] * count
+    bits[PULSE_LEAD_UI] = 1
+    stop_ns = (PULSE_DELAY + count * UI) * 1e9
+    time, data = front_end(context, tx.source_lines(bits, vterm, PULSE_DELAY, "line_p", "line_n"), stop_ns, "pulse")
+    return single_pulse(time, data)
+
+
+def single_pulse(time, data):
+    """The response to the single one less the response to zeros, on the model's grid, and the sample of its edge.
+
+    Nothing reaches the sampler before the transmitter's edge, so the level
+    there stands for the response to zeros.
+    """
+    time = np.asarray(time, dtype=float)
+    data = np.asarray(data, dtype=float)
+    count = PULSE_LEAD_UI + 1 + PULSE_TAIL_UI
+    grid = PULSE_DELAY + np.arange(0, count * SAMPLES_PER_UI) * UI / SAMPLES_PER_UI
+    if time.ndim != 1 or time.shape != data.shape or time.size < 2:
+        raise ValueError("the front end's response needs one time and one value a sample")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(data)) and np.all(np.diff(time) > 0)):
+        raise ValueError("the front end's response holds unordered or non-finite samples")
+    if time[0] > grid[0] or time[-1] < grid[-1]:
+        raise ValueError(f"the front end's response spans {time[0]:.4g} to {time[-1]:.4g} s, short of the pulse")
+    edge = PULSE_DELAY + PULSE_LEAD_UI * UI
+    pulse = np.interp(grid, time, data) - np.interp(edge, time, data)
+    return pulse, PULSE_LEAD_UI * SAMPLES_PER_UI
 
 
 def data_delay(pulse, start, bits=None):
@@ -131,28 +163,30 @@ xfd p0p p0n p1p p1n p2p p2n p3p p3n dp dn fup fun fdp fdn nbias vcc 0 fd
 """
 
 
-def ring_deck(code, extra, analysis, ports):
+def ring_deck(code, extra, analysis, ports, method):
     """The VCO with its band DAC and its real loads: both clock buffers and the frequency detector.
 
     ports gives the vf, vp and vi source cards.
     """
     bands = "\n".join(f"vb{index} b{index} 0 {{{(code >> index) & 1}*vdd}}" for index in range(3))
-    return "\n".join([".option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear",
+    return "\n".join([f".option reltol=1e-3 abstol=1e-12 vntol=1e-6 method={method}",
                       RING.format(bands=bands), ports, extra, analysis])
 
 
-def ring_state(context, vctl):
-    """Operating point of the ring deck with the ring kicked, by the transient operating point.
-
-    Found once a bench, since every ring run starts from it.
-    """
-    if vctl not in context.ring_states:
-        extra = spice.holds([("ring", "p0p", "{vcc-0.45}")])
-        ports = "\n".join(f"v{port} {port} 0 {vctl:.6f}" for port in ("vf", "vp", "vi"))
-        analysis = ".control\n{optran}\nop\nprint all > op_nodes.txt\n.endc"
-        _, folder = context.run_searching("ring_op", ring_deck(4, extra, analysis, ports))
-        context.ring_states[vctl] = netlist.read_print_all(folder / "op_nodes.txt")
-    return context.ring_states[vctl]
+def ring_run(context, name, body):
+    """A ring deck run, trying first the operating-point ways that have found one at this corner, cheapest first."""
+    found = ring_ways_found.setdefault(context.corner, set())
+    ways = sorted(RING_WAYS, key=lambda way: way not in found)
+    failures = []
+    for way in ways:
+        try:
+            result = context.run(name, body.replace("{optran}", way))
+        except spice.SimulationError as error:
+            failures.append(str(error))
+            continue
+        found.add(way)
+        return result
+    raise spice.SimulationError(f"{name}: no operating point: " + " / ".join(failures))
 
 
 def stepped(segments, first_ns):
@@ -180,13 +214,17 @@ def stepped(segments, first_ns):
     return "\n".join(cards), windows, time
 
 
-def ring_frequencies(context, state, code, segments, name):
-    """Ring frequency in each segment of one run whose port voltages step from segment to segment."""
-    ports, windows, stop_ns = stepped(segments, RING_SETTLE_NS)
-    initial = spice.initial_conditions({node: volts for node, volts in state.items()
-                                        if "#" not in node and node not in ("vf", "vp", "vi")})
-    analysis = f".control\n{spice.tran(stop_ns * 1e-9, context.step_limit(RING_STEP_LIMIT))}\nwrdata ring.txt v(cip)-v(cin)\n.endc"
-    _, folder = context.run(name, ring_deck(code, initial, analysis, ports))
+def ring_frequencies(context, code, segments, name, method, step_limit, first_ns):
+    """Ring frequency in each segment of one run whose port voltages step from segment to segment.
+
+    The run starts from its own operating point at the first segment's
+    port voltages, so only the kick has to die away before the first window.
+    """
+    ports, windows, stop_ns = stepped(segments, first_ns)
+    kick = spice.holds([("ring", "p0p", "{vcc-0.45}")], release=KICK_RELEASE)
+    analysis = (f".control\n{{optran}}\n{spice.tran(stop_ns * 1e-9, context.step_limit(step_limit))}\n"
+                f"wrdata ring.txt v(cip)-v(cin)\n.endc")
+    _, folder = ring_run(context, name, ring_deck(code, kick, analysis, ports, method))
     trace = measure.read_wrdata(folder / "ring.txt", ["clock"])
     rising = measure.crossings(trace["time"], trace["clock"], 0.0, +1)
     found = []
@@ -198,17 +236,31 @@ def ring_frequencies(context, state, code, segments, name):
     return found
 
 
-def band_edges(context, state, code, vctl):
-    """(code, f at vctl - VF_SWING, f at vctl + VF_SWING), from one run with vf stepped."""
-    segments = [(vctl + sign * VF_SWING, vctl, vctl, BAND_MEASURE_NS) for sign in (-1, +1)]
-    low, high = ring_frequencies(context, state, code, segments, f"ring_c{code}")
-    return code, low, high
+def band_end(context, code, vctl, sign, step_limit=BAND_STEP_LIMIT):
+    """Ring frequency at one end of the vf travel, from a run of its own."""
+    segments = [(vctl + sign * VF_SWING, vctl, vctl, BAND_MEASURE_NS)]
+    name = f"ring_c{code}_{'high' if sign > 0 else 'low'}"
+    return ring_frequencies(context, code, segments, name, BAND_METHOD, step_limit, BAND_SETTLE_NS)[0]
+
+
+def band_edges(context, code, vctl):
+    """(code, f at vctl - VF_SWING, f at vctl + VF_SWING)."""
+    return code, band_end(context, code, vctl, -1), band_end(context, code, vctl, +1)
 
 
 def vco_bands(context, vctl, codes=CODES):
     """[(code, f at vctl - VF_SWING, f at vctl + VF_SWING)] for the band codes."""
-    state = ring_state(context, vctl)
-    return context.run_many_calls(lambda code: band_edges(context, state, code, vctl), list(codes))
+    codes = list(codes)
+    ends = [(code, sign) for code in codes for sign in (-1, +1)]
+
+    def run(end):
+        code, sign = end
+        bounding = end in ((codes[0], -1), (codes[-1], +1))
+        return band_end(context, code, vctl, sign, RANGE_STEP_LIMIT if bounding else BAND_STEP_LIMIT)
+
+    # the first run alone finds the operating-point way for the others
+    found = [run(ends[0])] + context.run_many_calls(run, ends[1:])
+    return [(code, found[2 * index], found[2 * index + 1]) for index, code in enumerate(codes)]
 
 
 def band_holding(context, vctl, target, first_code=len(CODES) // 2):
@@ -218,12 +270,11 @@ def band_holding(context, vctl, target, first_code=len(CODES) // 2):
     then runs the neighbour on the side of the target, since overlapping
     bands may centre it better.
     """
-    state = ring_state(context, vctl)
     measured = {}
 
     def edges(code):
         if code not in measured:
-            measured[code] = band_edges(context, state, code, vctl)
+            measured[code] = band_edges(context, code, vctl)
         return measured[code]
 
     code = first_code
@@ -246,10 +297,10 @@ def band_holding(context, vctl, target, first_code=len(CODES) // 2):
 
 def port_gains(context, vctl, code, vf):
     """Kp and Ki of the ring at the band and vf that hold 8 GHz, from vp and vi stepped about vctl in one run."""
-    state = ring_state(context, vctl)
     segments = [(vf, vctl - PORT_STEP, vctl, GAIN_MEASURE_NS), (vf, vctl + PORT_STEP, vctl, GAIN_MEASURE_NS),
                 (vf, vctl, vctl - PORT_STEP, GAIN_MEASURE_NS), (vf, vctl, vctl + PORT_STEP, GAIN_MEASURE_NS)]
-    found = ring_frequencies(context, state, code, segments, f"ring_gains_c{code}")
+    found = ring_frequencies(context, code, segments, f"ring_gains_c{code}", GAIN_METHOD, GAIN_STEP_LIMIT,
+                             GAIN_SETTLE_NS)
     return {"kp_hz_per_v": (found[1] - found[0]) / (2 * PORT_STEP), "ki_hz_per_v": (found[3] - found[2]) / (2 * PORT_STEP)}
 
 

@@ -140,6 +140,91 @@ Kp 0.25 GHz/V                     0.095 dB    0.029     0.59
 Peaking rises with the loop latency and with Kp·Icp·Rp, so a VCO with a
 vp gain 25% above its target leaves almost no margin.
 
+Model bench
+-----------
+
+``python3 -m waira.bench model`` (``waira.blocks.model_bench``) measures the
+blocks in ngspice and feeds the model. Every band end of the VCO is a short
+run from its own operating point (see the note on step limits), the port
+gains are one run at the band and vf that hold 8 GHz, and the pulse is one
+run of the front end with a single one.
+
+CPU-s by step at tt, before and after, each from one whole bench run with
+two ngspice runs at a time on a loaded machine (ngspice's own time plus
+Python's):
+
+===============================  ==========  ==========
+Step                             before      after
+===============================  ==========  ==========
+ring operating point             5           none
+band ends (8 runs, then 16)      516         205
+front-end pulse (2 runs, then 1) 61          13
+port gains                       174         79
+pump, input capacitance, bias    1           1
+Python (loop, eye, channel)      14          13
+whole bench                      771         311
+===============================  ==========  ==========
+
+The band ends include one failed Newton operating point (16 CPU-s) before the
+pure way took over, and the pulse before included four failed ones (30
+CPU-s). At slow a failed pure operating point costs 123 CPU-s, and the gmin
+stepping that finds it instead takes about 1800 iterations, so a band end
+there costs about 20 CPU-s against 11 at tt.
+
+The Python part was kept. The transfer with 50,000 UI of settling instead of
+100,000 moved the peaking by 0.0002 dB and saved 0.9 s, and 200,000 UI of
+measurement instead of 400,000 moved it by 0.0019 dB and saved 3 s (Kp
+0.3701 GHz/V, Ki 23 MHz/V, Icp 52 uA). Both together moved it by 0.0043 dB,
+more than the tenth of the margin at slow_cold.
+
+The whole bench at each corner (``python3 -m waira.bench model --corner
+CORNER``, schematic blocks, one ngspice run at a time, two corners at once on
+a loaded machine). The figures in parentheses are those of the clean-clone
+CI run before, to the digits it was recorded with.
+
+====================  =====================  ================  =====================  ================
+Figure                tt                     slow              slow_cold              fast
+====================  =====================  ================  =====================  ================
+vco_low_ghz           5.92161 (5.94855)      4.76684 (4.78)    4.90214 (4.93088)      6.97676 (7.08)
+vco_high_ghz          12.3722 (12.2657)      8.77239 (8.74)    10.7686 (10.6999)      16.4208 (16.14)
+input_cap_ff          213.431 (213.431)      211.508 (212)     207.321 (207)          216.969 (217)
+model_eye_height_mv   484.523 (484.342)      405.397 (405)     475.231 (475.253)      525.723 (525)
+model_eye_width_ui    0.989964 (0.98978)     0.989123          0.999114               0.983385
+data_delay_ps         202.375 (202.375)      206.715           204.891                198.162
+kp_ghz_per_v          0.208227 (0.203618)    0.18233           0.373866 (0.3701)      0.18825
+ki_mhz_per_v          14.1845 (12.8303)      12.6614           29.7267                13.6271
+jtran_peaking_db      0.0640067 (0.054415)   0.0474332 (0.050) 0.13971 (0.130402)     0.0853169 (0.044)
+jtol_10mhz_uipp       0.861328 (0.867188)    0.820312 (0.83)   0.974121 (0.97)        0.887695 (0.88)
+dither_uipp           0.0284437 (0.0278324)  0.0248079         0.0332041              0.0288416
+band ends, CPU-s      205                    332               315                    464
+port gains, CPU-s     79                     95                126                    105
+pulse, CPU-s          13                     18                14                     16
+whole bench, CPU-s    311 (675)              457 (908)         470 (642)              599 (717)
+====================  =====================  ================  =====================  ================
+
+The band code that holds 8 GHz, and the lane's start band for 7.997 GHz, is
+2 at tt, 6 at slow, 3 at slow_cold and 0 at fast. At fast the low and high
+ends of code 2 found no operating point with Newton or with the pure way over
+100 and 300 ns, so each cost about 100 CPU-s with the pure way over 1 us.
+
+The eye height, the input capacitance and the tolerance agree with the runs
+before within a tenth of their margins at every corner, and so do the eye
+width and the data delay at tt, the only corner where they were recorded.
+The covered range moved by up to 103 MHz at its low end and 280 MHz at its
+high end. Both ends now agree with the finer runs in the note on step
+limits. With gear at 2 ps the low end at fast lay 107 MHz above the
+trapezoidal run at 1 ps, more than the 62 MHz that a tenth of its margin
+allows.
+
+The peaking moved by more than a tenth of its margin at tt, slow_cold and
+fast, because the gains run before was biased (see the note on step limits).
+Against a gains run with 2 ns of settling and 2.5 ns windows from its own
+operating point, the bench's setting gave at slow_cold Kp 0.373866 against
+0.373372 GHz/V, Ki 29.7267 against 29.2369 MHz/V and a peaking of 0.13971
+against 0.136898 dB (0.0028 dB apart, 272 CPU-s for the long run). Near
+slow_cold's gains the peaking moves by about 0.008 dB for 1% of Kp: with
+Kp 0.3701 GHz/V and the other figures of this run it reads 0.131634 dB.
+
 Design notes
 ------------
 

@@ -15,7 +15,7 @@ transmitter's alignment to clk_q (0.3 ps). CPU seconds are ngspice's own
 (user and system) and were measured with other runs on the machine, so they
 compare runs made side by side and not runs made at different times.
 
-All runs are schematic, at tt.
+All runs are schematic, at tt unless a table names another corner.
 
 Sampler
 -------
@@ -55,36 +55,116 @@ TMAX      model eye    width       data delay
 ========  ===========  ==========  ==============
 
 The data delay moves by 0.5 ps at 2 ps and 2.1 ps at 4 ps, more than the
-0.3 ps allowed for the alignment, so the pulse keeps 1 ps. Its two runs cost
-about 25 CPU-s each, so nothing is gained by more.
+0.3 ps allowed for the alignment, so the pulse keeps 1 ps.
+
+The pulse was the difference of two runs, one with a single one and one with
+zeros only, each with 12 UI of zeros and 0.5 ns of delay ahead of the one.
+The run with zeros is flat apart from a drift of about 10 uV/ns, and it
+matches the other run to 1 uV until the pulse arrives. The pulse is now one
+run with 4 UI and 0.25 ns ahead of the one, less the level at the
+transmitter's edge (model bench, tt, schematic):
+
+==========================  ===========  ==========  ==========  ======
+Pulse                       model eye    width       data delay  CPU-s
+==========================  ===========  ==========  ==========  ======
+two runs, 2.81 ns each      484.342 mV   0.98978 UI  202.375 ps  31
+one run, 1.81 ns            484.523 mV   0.98996 UI  202.375 ps  9
+==========================  ===========  ==========  ==========  ======
+
+The CPU-s leave out the failed operating-point attempts, which cost another
+30 and 14 CPU-s at tt.
 
 VCO
 ---
 
 The ring with its band DAC, both clock buffers and the frequency detector
-(``waira.blocks.ring_deck``), every band code at both ends of the vf travel.
+(``waira.blocks.ring_deck``). Every band end is a run of its own. It starts
+from its own transient operating point at that band code and vf with p0p held
+0.45 V below vcc, releases the hold after 20 ps and is measured from 0.5 to
+1.4 ns. The port gains are one run at the band and vf that hold 8 GHz, from
+its own operating point at the first of its four steps.
 
-==========================  =========  =========  =========
-Band, vf                    1 ps       2 ps       4 ps
-==========================  =========  =========  =========
-code 0, vctl - 0.2 V        5.935 GHz  5.952 GHz  5.983 GHz
-code 2, vctl + 0.2 V        8.678 GHz  8.671 GHz  8.603 GHz
-code 4, vctl - 0.2 V        9.254 GHz  9.238 GHz  9.138 GHz
-code 6, vctl + 0.2 V        n/a        11.596 GHz 11.331 GHz
-==========================  =========  =========  =========
+Band ends from such runs, 1 to 3 ns long, schematic (GHz; the window is the
+time after the start over which the frequency is read):
 
-At 4 ps the ring runs up to 2.3% slow, 75 MHz near 8.6 GHz, which is more
-than the 45 MHz allowed. At 2 ps the band edges near 8 GHz move by 7 to
-16 MHz, so the ring keeps 2 ps. A band costs about 30 CPU-s a run at 2 ps
-and 47 at 1 ps.
+==========================  ==========  =======  =======  =======  =======  =======  =======
+Band end, corner            window      gear     gear     trap     trap     trap     trap
+                                        1 ps     2 ps     1 ps     2 ps     3 ps     4 ps
+==========================  ==========  =======  =======  =======  =======  =======  =======
+code 7, vctl + 0.2 V, tt    0.5-1.0 ns  12.366   12.269   12.389   12.372   12.342   12.294
+code 0, vctl - 0.2 V, tt    0.5-1.5 ns  5.920             5.915
+code 0, vctl - 0.2 V, tt    1.0-2.0 ns           5.938             5.921    5.933
+code 7, vctl + 0.2 V, slow  0.5-1.5 ns           8.743    8.779             8.761
+code 0, vctl - 0.2 V, fast  0.5-1.5 ns  6.971    7.051    6.945    6.977    7.033
+==========================  ==========  =======  =======  =======  =======  =======  =======
 
-The same runs showed that the vf port settles with a time constant of about
-0.4 ns: after a step of 0.4 V on vf the frequency was 6 MHz short of its
-final value 1.5 ns later and within 1 MHz after 2 ns. The earlier band runs
-measured from 1.5 ns after their start and so read the upper band edges
-about 5 MHz low. Each band is now one run in which vf steps from the bottom
-of its travel to the top, every level held 2 ns before it is measured for
-1 ns, and the port gains are one run with vp and then vi stepped.
+One run of 1 ns with its operating point cost 22 CPU-s with gear at 1 ps, 23
+with trap at 1 ps, 14 at 2 ps, 10 at 3 ps and 9 at 4 ps (code 7 at tt). Gear
+damps the ring: at code 7 and tt it runs 97 MHz slower at 2 ps than at 1 ps,
+and the trapezoidal runs, extrapolated as the square of the step, put the
+band end at 12.395 GHz, which gear at 2 ps misses by 126 MHz and trap at 3 ps
+by 53 MHz. The tenth of the margin is 175 MHz for vco_low and 397 MHz for
+vco_high at tt, 44 MHz for vco_high at slow (8.74 GHz against 8.3) and
+62 MHz for vco_low at fast (7.08 GHz against 7.7). At slow, trap at 3 ps lies
+18 MHz from trap at 1 ps. At fast, code 0 at its low end lies 88 MHz above
+trap at 1 ps with trap at 3 ps and 107 MHz above with gear at 2 ps, while trap
+at 2 ps lies 32 MHz above trap and 6 MHz above gear at 1 ps. So the two band
+ends that bound the covered range, the low end of code 0 and the high end of
+code 7, run trapezoidal at 2 ps, and the other fourteen, which only show that
+neighbouring bands overlap and choose the lane's band, run trapezoidal at
+3 ps.
+
+From its own operating point the ring at code 7 and tt is within 1 MHz of its
+final frequency 0.15 ns after the hold opens, and code 0 within 5 MHz after
+0.5 ns. At slow_cold the low ends of codes 0 and 1 still rose by 5 to 10 MHz
+between 0.5 and 1.4 ns, well inside every margin. Before, each band was one
+6 ns run from the operating point of code 4 with vf stepped halfway, and
+after its 2 ns settling the low end of code 0 still read 10 MHz high and the
+high end of code 7 4 MHz low (tt, gear at 2 ps). A window of 0.75 ns held
+only three rising edges at the low end of code 0 at slow_cold (4.9 GHz), which
+stopped the bench. The window of 0.9 ns holds four periods down to 4.44 GHz,
+below the lowest band end at any corner.
+
+A failed operating point of the ring deck costs from 12 CPU-s (Newton at tt,
+code 0) to 155 (Newton at tt with the hold kept closed) and 123 (the pure
+transient way at slow). Newton finds it at slow, slow_cold and fast, and the
+pure way at tt, so every ring run first tries the ways that have already found
+one at the same corner, cheapest first, and starts with Newton. At fast the
+low end of code 2 failed with Newton and with the pure way at 100 and 300 ns,
+and only the pure way over 1 us found it, at 70 CPU-s. Trying only the way
+that found the previous run first had then run every later band end that
+way, so a way that once worked never displaces a cheaper one. The pure way runs for 100 ns,
+which gave the same band end within 0.1 MHz as 300 ns at tt (code 0) and
+costs 2 CPU-s less. The front end's pulse first tries the way that the ring
+found.
+
+The port gains stay with gear at 2 ps, because they are differences of a
+few MHz: trap's frequency wanders by about 2 MHz from period to period at
+3 ps, gear's by about 0.5 MHz at 2 ps. At tt (code 2, vf 1.53688 V, run
+from its own operating point; settle of the first step, settle of the later
+steps and window in ns):
+
+=====================  ===========  ===========  ===========  ======
+Gains run              Kp GHz/V     Ki MHz/V     jtran dB     CPU-s
+=====================  ===========  ===========  ===========  ======
+before (code-4 start)  0.203618     12.8303      0.054415     174
+2, 2, 2.5              0.208317     13.9201      0.062759     151
+1, 0.5, 1.5            0.208336     14.2440      0.063575     63
+1, 0.4, 1.0            0.207367     14.7787      0.065902     46
+0.7, 0.4, 1.0          0.206528     14.3427      0.061410     52
+=====================  ===========  ===========  ===========  ======
+
+The run before started from the operating point of code 4 at vf = vctl,
+measured its first step 2 ns later while the ring was still slowing (by
+3 MHz over the window), and read vf for 8 GHz from the earlier band ends (1.53941 V,
+10 MHz above 8 GHz). Against the run with long settling from its own
+operating point it gave Kp 2.3% and Ki 8% low and a peaking 0.0083 dB low,
+more than the tenth of the margin (0.0037 dB at tt). The gains keep 1, 0.5
+and 1.5 ns, which agree with the long run within 0.01% in Kp, 2.3% in Ki and
+0.0008 dB in peaking. With fixed seeds the loop's peaking still moves by
+about 0.002 dB for a change of 0.2% in Kp or Icp, so no shorter setting
+can be shown to agree at slow_cold, where the tenth of the margin is a few
+thousandths of a dB.
 
 Lane
 ----
