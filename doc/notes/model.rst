@@ -218,12 +218,31 @@ allows.
 
 The peaking moved by more than a tenth of its margin at tt, slow_cold and
 fast, because the gains run before was biased (see the note on step limits).
-Against a gains run with 2 ns of settling and 2.5 ns windows from its own
-operating point, the bench's setting gave at slow_cold Kp 0.373866 against
-0.373372 GHz/V, Ki 29.7267 against 29.2369 MHz/V and a peaking of 0.13971
-against 0.136898 dB (0.0028 dB apart, 272 CPU-s for the long run). Near
-slow_cold's gains the peaking moves by about 0.008 dB for 1% of Kp: with
-Kp 0.3701 GHz/V and the other figures of this run it reads 0.131634 dB.
+Each corner's gains were run again with 2 ns of settling and 2.5 ns windows
+from their own operating point at the bench's band and vf, and at fast also
+as the bench ran them before (bands 0 and 1 from the operating point of
+code 4, then the stepped run):
+
+=========  ==================  ========  ========  =========  ======
+Corner     Gains run           Kp GHz/V  Ki MHz/V  jtran dB   CPU-s
+=========  ==================  ========  ========  =========  ======
+tt         long                0.208317  13.9201   0.062759   151
+tt         bench               0.208227  14.1845   0.064007   79
+slow_cold  long                0.373372  29.2369   0.136898   272
+slow_cold  bench               0.373866  29.7267   0.13971    126
+fast       before              0.165498  6.92504   0.0439793  214
+fast       long                0.188997  12.3109   0.0834909  211
+fast       bench               0.18825   13.6271   0.0853169  105
+=========  ==================  ========  ========  =========  ======
+
+The run as before reproduces the peaking recorded at fast (0.044 dB). Its
+first step at code 0 started from the operating point of code 4, about
+5 GHz away at fast, so Kp read 12% and Ki 44% low. The bench's setting lies
+0.0013 dB from the long run at tt, 0.0028 at slow_cold and 0.0018 at fast,
+against tenths of the margin of 0.0037, 0.0037 and 0.0017 dB, so at fast it
+is just outside. Near slow_cold's gains the peaking moves by about 0.008 dB
+for 1% of Kp: with Kp 0.3701 GHz/V and the other figures of the bench run it
+reads 0.131634 dB.
 
 Design notes
 ------------

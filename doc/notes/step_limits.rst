@@ -72,7 +72,9 @@ one run, 1.81 ns            484.523 mV   0.98996 UI  202.375 ps  9
 ==========================  ===========  ==========  ==========  ======
 
 The CPU-s leave out the failed operating-point attempts, which cost another
-30 and 14 CPU-s at tt.
+30 CPU-s before. The pulse now first tries the way that found the ring's
+operating point, and took 13 CPU-s at tt with no failure in the whole
+bench run.
 
 VCO
 ---
@@ -133,10 +135,10 @@ one at the same corner, cheapest first, and starts with Newton. At fast the
 low end of code 2 failed with Newton and with the pure way at 100 and 300 ns,
 and only the pure way over 1 us found it, at 70 CPU-s. Trying only the way
 that found the previous run first had then run every later band end that
-way, so a way that once worked never displaces a cheaper one. The pure way runs for 100 ns,
-which gave the same band end within 0.1 MHz as 300 ns at tt (code 0) and
-costs 2 CPU-s less. The front end's pulse first tries the way that the ring
-found.
+way, so a way that once worked never displaces a cheaper one. The pure way
+runs for 100 ns, which gave the same band end within 0.1 MHz as 300 ns at tt
+(code 0) and costs 2 CPU-s less. The front end's pulse first tries the way
+that the ring found.
 
 The port gains stay with gear at 2 ps, because they are differences of a
 few MHz: trap's frequency wanders by about 2 MHz from period to period at
@@ -156,8 +158,8 @@ before (code-4 start)  0.203618     12.8303      0.054415     174
 
 The run before started from the operating point of code 4 at vf = vctl,
 measured its first step 2 ns later while the ring was still slowing (by
-3 MHz over the window), and read vf for 8 GHz from the earlier band ends (1.53941 V,
-10 MHz above 8 GHz). Against the run with long settling from its own
+3 MHz over the window), and read vf for 8 GHz from the earlier band ends
+(1.53941 V, 10 MHz above 8 GHz). Against the run with long settling from its own
 operating point it gave Kp 2.3% and Ki 8% low and a peaking 0.0083 dB low,
 more than the tenth of the margin (0.0037 dB at tt). The gains keep 1, 0.5
 and 1.5 ns, which agree with the long run within 0.01% in Kp, 2.3% in Ki and
