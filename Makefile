@@ -39,7 +39,7 @@ signoff: netlists
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-check: deps netlists test signoff
+check: deps netlists lint test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
