@@ -15,20 +15,20 @@ C {devices/iopin.sym} -600 -320 0 0 {name=p8 lab=vss}
 T {tail reference} -40 -460 0 0 0.3 0.3 {}
 T {vi against vctl, 18 kohm between the sources} 280 -460 0 0 0.3 0.3 {}
 T {branch currents into vdd, compared 1.5 to 1} 1080 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1 l=1u w=2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l1 sig_type=std_logic lab=ref_g}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l2 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 20 -380 0 1 {name=l3 sig_type=std_logic lab=vcc}
 N 20 -330 20 -380 {lab=vcc}
 N 20 -270 20 -190 {lab=ref_g}
-T {diode, 10 uA} 40 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 -160 0 0 {name=R1 w=1e-6 l=311e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {80 kohm keeps ref_c under 1.32 V} 40 -190 0 0 0.2 0.2 {}
+T {diode, 50 uA, five tail units} 40 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -160 0 0 {name=R1 w=1e-6 l=62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {16 kohm keeps ref_c under 1.32 V} 40 -190 0 0 0.2 0.2 {}
 N 20 -130 20 -30 {lab=ref_c}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.5u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l4 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l5 sig_type=std_logic lab=vss}
-T {a tenth of a tail unit} 40 -40 0 0 0.2 0.2 {}
+T {one finger of the bias unit, so it tracks nbias} 40 -40 0 0 0.2 0.2 {}
 N 20 30 20 80 {lab=vss}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 280 -300 0 0 {name=l7 sig_type=std_logic lab=ref_g}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l8 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 320 -380 0 1 {name=l9 sig_type=std_logic lab=vcc}
 N 320 -330 320 -380 {lab=vcc}
-T {10 uA tail} 340 -360 0 0 0.2 0.2 {}
+T {10 uA, a fifth of M1} 340 -360 0 0 0.2 0.2 {}
 N 320 -270 320 -200 {lab=s1}
 N 320 -200 320 -130 {lab=s1}
 N 320 -200 500 -200 {lab=s1}

@@ -18,7 +18,7 @@ xll_p low_in vi_low vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xll_n low_in vi_low 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 .control
-tran 10n 46u 0 50n
+tran 10n 46u 0 5n
 rusage time tranpoints
 
 * thresholds as vi - vctl where a flag crosses vdd/2

@@ -148,6 +148,75 @@ at lock) in 3776 CPU seconds. Its six one-case cuts took 1019 CPU seconds
 together at the same limit, because in one deck the edges of every detector set
 the steps of all six.
 
+Frequency pump
+--------------
+
+``fd_pump_tran`` holds three pumps at vf = 1.4, 1.6 and 1.8 V (vctl 1.6 V)
+for the up and dn currents and the idle and disabled currents, and lets a
+fourth pump drive its own Cf for a 1 UI up pulse, a 1 UI dn pulse, the disable
+step and each trim. The figures below are the schematic at tt with the deck's
+1 ps step, 456 CPU seconds (``python3 -m waira.sim
+benches/blocks/fd_pump_tran.sp --corner tt``). Currents into vf are positive.
+
+==========================  ==========  ==========  ==========
+Figure                      vf 1.4 V    vf 1.6 V    vf 1.8 V
+==========================  ==========  ==========  ==========
+up (uA)                     19.21       19.17       19.12
+dn (uA)                     20.97       20.97       20.97
+enabled, idle (pA)          -4.7        -6.0        -7.0
+disabled (pA)               -12.9       -14.8       -16.5
+==========================  ==========  ==========  ==========
+
+The free pump moved vf by +68.4 uV for the up pulse and -62.3 uV for the dn
+pulse (125 uV for 20 uA over one UI into 10 pF), +5.6 uV at the disable,
++741 uV for a trim up and -303 uV for a trim dn. Each pump takes 1.15 mA from
+vcc.
+
+vf preset
+~~~~~~~~~
+
+Review case C4 needs an input vf_preset that pulls vf to the search level
+while it is asserted and leaves vf alone otherwise. The search level is the
+bottom of vf's travel, vctl - 0.2 V (Signal levels in Blocks and ports), plus
+the full-range drift. The only drift figure recorded so far is the one behind
+case C3 of the design review table, one band step plus twice the drift over
+1.16 GHz, which with the 0.7 GHz band step of the loop budget (WAIRA
+architecture, Loop budget) leaves 0.23 GHz, rppd's 1.4 MHz/K over 165 K. At Kf = 2.57 GHz/V (``vco_gain``, tt) that is 0.09 V, so
+the level is vctl - 0.11 V until the ring's own drift (review finding R14) is
+measured. A divider of rppd from vctl (11 kohm over 149 kohm) gives it within
+0.1 mV at tt and follows vctl.
+
+The preset is not in ``fd_pump`` yet. Three followers were tried on scratch
+copies of ``fd_pump`` (not committed) in a preset test deck at tt and slow,
+and each failed as follows.
+
+npn pair with its vf device diode-connected
+    It settled from the top of the travel in 91 ns at tt. Once released, the
+    pair's emitters were charged from vf through the diode, which drew 390 pA
+    at vf = 1.8 V 0.5 us after release and still 43 pA 9 us after it at tt.
+    With 200 kohm from the emitters to vcas, so that they settle at once, it
+    drew 6.4 nA at slow with vf held at 1.8 V.
+
+npn pair with only the base on vf, npn sink and pmos source
+    It settled within 10 mV in 159 ns from the bottom and 394 ns from the top
+    at tt (225 ns and 474 ns at slow), landed within 1 mV of the level, and
+    stepped vf by 0.6 mV or less at release. The tail npn, with its base on
+    the CMOS enable and its collector one Vbe under the 1.49 V level, sits
+    about 0.5 V into saturation during the preset. The test deck's operating
+    point needed pure transient stepping at tt and Newton first at slow, and
+    that of the whole pump bench did not converge.
+
+pmos pair as in vi_mon, with switched nmos output mirrors
+    The operating point converged, but the off-current of the output switches
+    reached vf through the sink npn (-0.2 to -3.4 nA at tt, depending on how
+    the mirrors were switched), and vf landed up to 21 mV off the level, by a
+    different amount from each end. The pair drains, held near vdd plus a Vsg
+    by the cascodes, left the pair about 0.2 V, which is the likely cause.
+
+A preset that meets C4 needs an output stage whose off state steers its
+current into a dump, as the dn pair does, from a CMOS enable and within the
+1.32 V and 1.6 V limits. The lane's ``fd_pump`` is unchanged.
+
 Design failures
 ---------------
 

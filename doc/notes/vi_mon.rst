@@ -1,0 +1,134 @@
+Integral node monitor: vi_mon
+=============================
+
+``vi_mon`` flags the integral node vi when it leaves the middle half of its
+span, so that the sequencer can step vf with the trims before vi runs out
+(design review R6). vi travels vctl +/- 0.2 V (Signal levels in Blocks and
+ports), so the flags are set at vctl - 0.1 V and vctl + 0.1 V. vi carries Ci
+(30 pF) and the integral path's whole charge, so only a MOS gate touches it.
+
+The input is a pmos pair, M5 with its gate on vi and M6 with its gate on vctl,
+each on its own 10 uA tail (M3, M4) with 18 kohm of rppd (R2) between the two
+sources. The branch currents i1 (vi side) and i2 (vctl side) move apart as vi
+leaves vctl, and their ratio reaches 1.5 at about 0.1 V, set mostly by the
+tail current times R2 and partly by the pair's own n Vt ln 1.5. Because nbias is
+a voltage over rppd, the tail current times R2 holds over the resistor
+corners. Each pair drain runs through a pmos cascode with its gate on vdd (M7,
+M8) and an npn diode (Q1, Q2) into an nmos diode (M9, M10). The cascodes keep
+the pair's drain-source voltage and their own under 1.32 V even where one side
+of the pair is nearly off.
+
+The comparison is done in the vdd domain on copies of i1 and i2. At node ah a
+pmos mirror sources i2 and M24 sinks 1.5 i1, so vi_high is set when
+i2 > 1.5 i1. At node al the roles swap and vi_low is set when i1 > 1.5 i2. Two
+inverters follow each node. While a flag is clear, one more unit (M16, M26)
+adds 1/24 to its sink, and the flag's own inverted output opens it once set
+(M15, M25), which gives about 5 mV of hysteresis.
+
+M2 is one 2 um finger of the bias unit and sinks 50 uA from the pmos diode M1
+(five tail units) through 16 kohm (R1), which keeps M2's drain under 1.32 V at
+every corner. The two npn devices are diodes, so no npn13G2 sees more than a
+Vbe.
+
+Ports
+-----
+
+=========  =========  ==========================================================
+Port       Direction  Use
+=========  =========  ==========================================================
+vi         in         integral node, gate of M5 only
+vctl       in         control reference, gate of M6 only
+vi_low     out        cmos, high while vi is under vctl - 0.1 V
+vi_high    out        cmos, high while vi is over vctl + 0.1 V
+nbias      in         tail reference
+vcc        supply     2.5 V, pair, tails and cascodes
+vdd        supply     1.2 V, comparison, hysteresis and inverters
+vss        supply     0 V
+=========  =========  ==========================================================
+
+vi_mon is not placed in ``spice/cdr.sp`` or ``spice/lane.sp`` yet, and the
+model and the logic do not read it yet.
+
+Bench
+-----
+
+``benches/blocks/vi_mon_sweep.sp`` takes nbias and vctl from the bias block.
+vi is a source in series with vctl, held 0.25 V under vctl for 2 us, swept to
+0.25 V over vctl at 25 mV/us, held 2 us, swept back and held again, so the
+source's current is the leakage of vi. Each flag drives one inverter. A
+threshold is vi - vctl where a flag crosses vdd/2, and the hysteresis is the
+setting point minus the clearing point. Current is the vcc and vdd current
+of the block in the hold at either end, the larger of the two. Leakage is the
+larger of the vi currents in the two end holds. mos_max_v is the largest
+terminal difference of the 2.5 V domain devices (tails, pair, cascodes,
+reference) over the whole sweep. The flags are also read in each end hold, and
+every ``meas`` that finds no crossing stops the run.
+
+Results (schematic, ``python3 -m waira.sim benches/blocks/vi_mon_sweep.sp``,
+5 ns step limit):
+
+==========================  ==========  ==========  ==========  ==========
+Figure                      tt          slow        slow_cold   fast
+==========================  ==========  ==========  ==========  ==========
+vctl from bias (V)          1.605       1.518       1.508       1.690
+vi_high set (mV)            +100.9      +105.6      +87.5       +99.5
+vi_high clear (mV)          +95.6       +100.0      +82.3       +94.4
+vi_low set (mV)             -106.1      -120.6      -91.7       -102.5
+vi_low clear (mV)           -100.1      -113.1      -86.0       -97.1
+hysteresis high, low (mV)   5.3, 5.9    5.7, 7.5    5.2, 5.6    5.1, 5.3
+vcc current (uA)            75.3        61.5        62.8        92.7
+vdd current (uA)            40.5        34.0        29.9        50.5
+vi leakage (pA)             39          19          13          59
+mos_max_v (V)               0.93        0.87        0.87        1.00
+CPU seconds                 16          18          16          18
+==========================  ==========  ==========  ==========  ==========
+
+Thresholds are vi - vctl. Every end hold showed vi_low alone at the bottom and
+vi_high alone at the top. The setting points sit 8 to 13% inside their nominal
+at slow_cold and up to 21% outside (vi_low) at slow, which still leaves 79 mV
+or more between each setting point and the end of vi's span. The whole block
+takes 93 to 143 uA, under its 0.2 mA budget (WAIRA architecture, Blocks), and
+loads vi with 13 to 59 pA of gate leakage, well under the 1 nA on Cf that the
+acquisition cases allow (WAIRA architecture, Logic). The mismatch
+of the pair and of the copies, and the crossing corners, have not been run.
+
+Step limit
+~~~~~~~~~~
+
+The sweep moves vi 0.1 mV in 4 ns, and the flags switch within a few ns. The
+deck was run at tt at four limits. The smallest hysteresis at any corner is
+5.1 mV, so a tenth of it, 0.5 mV, is the agreement asked for.
+
+=======  ============  ============  ============  ============  =====
+Limit    vi_high set   vi_high clr   vi_low set    vi_low clr    CPU s
+=======  ============  ============  ============  ============  =====
+2 ns     100.854       95.473        -106.058      -100.112      32
+5 ns     100.856       95.586        -106.054      -100.137      15
+20 ns    100.848       95.620        -106.092      -100.620      5
+50 ns    100.388       95.644        -106.142      -100.320      3
+=======  ============  ============  ============  ============  =====
+
+5 ns agrees with 2 ns within 0.12 mV on every threshold and hysteresis. 20 ns
+moves the vi_low clearing point by 0.51 mV, at the edge of the allowance, and
+50 ns moves the vi_high hysteresis by 0.64 mV, so 5 ns is kept.
+
+Design failures
+---------------
+
+Pair drain-source voltage over 1.32 V
+    With each pair drain straight on an npn diode over an nmos diode, the pair
+    device on the far side of a 0.25 V input carried almost nothing, its load
+    stack fell, and the device saw 1.34 V (sweep at tt). A pmos cascode with
+    its gate on vdd now holds each pair drain near vdd plus a Vsg.
+
+Cascode over 1.32 V
+    The cascode alone over the nmos diode had 1.54 V across it at tt. The npn
+    diode under each cascode lifts its drain, and the cascode sees 0.80 V.
+
+Reference at slow_cold
+    The first tail reference was an nmos a tenth of a unit wide (w=0.4u)
+    under an npn cascode with its base on vdd. At slow_cold the cascode left
+    0.2 V for the nmos, and after the cascode was replaced by a resistor drop
+    the narrow nmos still ran the tails 28% under their tt current while the
+    bias unit did not, so the flags were set at +/- 75 mV there. One finger of
+    the bias unit into a five-unit pmos diode gave +/- 87 mV.
