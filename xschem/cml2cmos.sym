@@ -1,0 +1,32 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=primitive
+format="@name @pinlist cml2cmos"
+template="name=x1"}
+V {}
+S {}
+E {}
+L 4 -40 -50 40 -50 {}
+L 4 40 -50 40 50 {}
+L 4 40 50 -40 50 {}
+L 4 -40 50 -40 -50 {}
+L 4 -60 -30 -40 -30 {}
+L 4 -60 -10 -40 -10 {}
+L 4 -60 10 -40 10 {}
+L 4 40 0 60 0 {}
+L 4 -20 -70 -20 -50 {}
+L 4 20 -70 20 -50 {}
+L 4 0 50 0 70 {}
+B 5 -62.5 -32.5 -57.5 -27.5 {name=inp dir=in}
+B 5 -62.5 -12.5 -57.5 -7.5 {name=inn dir=in}
+B 5 57.5 -2.5 62.5 2.5 {name=out dir=out}
+B 5 -62.5 7.5 -57.5 12.5 {name=nbias dir=in}
+B 5 -22.5 -72.5 -17.5 -67.5 {name=vcc dir=inout}
+B 5 17.5 -72.5 22.5 -67.5 {name=vdd dir=inout}
+B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
+T {@name} 45 -65 0 0 0.2 0.2 {}
+T {cml2cmos} -35 -45 0 0 0.15 0.15 {}
+T {inp} -35 -36 0 0 0.12 0.12 {}
+T {inn} -35 -16 0 0 0.12 0.12 {}
+T {nbias} -35 4 0 0 0.12 0.12 {}
+T {out} 18 -6 0 0 0.12 0.12 {}
