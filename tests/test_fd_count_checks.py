@@ -67,7 +67,7 @@ def good_fine(latency=150e-12, events=131):
 
 
 def test_correct_counts_pass(tmp_path):
-    found = run(tmp_path, tran_deck(good_fine(), good_fine(120e-12), coarse(20), coarse(5)), FIGURES)
+    found = run(tmp_path, tran_deck(good_fine(), good_fine(182.5e-12), coarse(20), coarse(5, latency=312.5e-12)), FIGURES)
     assert found["fine_bad"] == 0
     assert found["coarse_bad"] == 0
     assert found["coarse_steps"] == 6
@@ -116,29 +116,36 @@ def test_missing_output_fails(tmp_path):
 
 
 def test_stray_return_counted(tmp_path):
-    lines = ["* synthetic stray starts", "vcc vcc 0 2.5", "vdd vdd 0 1.2"]
-    paths = {"0101": ["0101", "1011", "0110", "1101", "1010", "0000"], "0010": ["0010", "0001"]}
-    for copy in range(1, 5):
+    lines = ["* synthetic stray starts", "vcc vcc 0 2.5", "vdd vdd 0 1.2",
+             "vupp s1_upp 0 pwl(0 2.2 1.01n 2.2 1.02n 2.5)", "vdnp s1_dnp 0 pwl(0 2.2 1.0725n 2.2 1.0825n 2.5)"]
+    paths = {("1", "u"): ["0010", "0001"], ("1", "d"): ["0100", "1001", "0010", "0001"],
+             ("2", "u"): ["0101", "1011", "0110", "1101", "1010", "0000"]}
+    for copy in "1234":
         for side in "ud":
-            path = paths["0101"] if (copy, side) == (1, "u") else paths["0010"]
+            path = paths.get((copy, side), ["1010", "0000"])
             moves = [(event, path[event + 1] if event + 1 < len(path) else
                       CYCLE[(CYCLE.index(path[-1]) + event + 2 - len(path)) % 8]) for event in range(10)]
+            offset = UI if side == "d" else 0
             lines += bit_sources(f"s{copy}_{side}f", [(0.0, path[0])] + [
-                (T0 + 3 * event * UI + 150e-12, code) for event, code in moves])
+                (T0 + 8 * event * UI + offset + 150e-12, code) for event, code in moves])
     found = run(tmp_path, "\n".join(lines) + "\n" + control("fd_count_stray.sp") + ".end\n",
-                ["stray_bad", "stray_worst_events", "s1_uf_events_to_cycle", "s1_uf_start_bits", "s1_df_events_to_cycle"])
+                ["stray_bad", "stray_worst_events", "s1_uf_events_to_cycle", "s2_uf_start_bits", "s2_uf_events_to_cycle",
+                 "s1_df_events_to_cycle", "latency_up_ps"])
     assert found["stray_bad"] == 0
-    assert found["s1_uf_start_bits"] == 5
-    assert found["s1_uf_events_to_cycle"] == 5
-    assert found["s1_df_events_to_cycle"] == 1
+    assert found["s2_uf_start_bits"] == 5
+    assert found["s2_uf_events_to_cycle"] == 5
+    assert found["s1_uf_events_to_cycle"] == 1
+    assert found["s1_df_events_to_cycle"] == 3
     assert found["stray_worst_events"] == 5
+    assert found["latency_up_ps"] == pytest.approx(137.5, abs=1)
 
 
 def test_stray_that_never_returns_fails(tmp_path):
-    lines = ["* synthetic stray starts", "vcc vcc 0 2.5", "vdd vdd 0 1.2"]
+    lines = ["* synthetic stray starts", "vcc vcc 0 2.5", "vdd vdd 0 1.2",
+             "vupp s1_upp 0 pwl(0 2.2 1.01n 2.2 1.02n 2.5)", "vdnp s1_dnp 0 pwl(0 2.2 1.0725n 2.2 1.0825n 2.5)"]
     for copy in range(1, 5):
         for side in "ud":
-            lines += bit_sources(f"s{copy}_{side}f", [(0.0, "0101"), (T0 + 150e-12, "1010"), (T0 + 3 * UI + 150e-12, "0101")])
+            lines += bit_sources(f"s{copy}_{side}f", [(0.0, "0101"), (T0 + 150e-12, "1010"), (T0 + 8 * UI + 150e-12, "0101")])
     found = run(tmp_path, "\n".join(lines) + "\n" + control("fd_count_stray.sp") + ".end\n",
                 ["stray_bad", "stray_worst_events"])
     assert found["stray_bad"] == 8

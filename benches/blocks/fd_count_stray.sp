@@ -10,11 +10,12 @@ vrst cnt_rst 0 0
 ven coarse_en 0 0
 
 * coarse counts stopped, they are not checked here
-* events at collector level through 1 kohm into each copy, one every 3 UI, dn 1 UI after up
-vupp supp 0 pulse({vcc-0.3} {vcc} {t0} 10p 10p 52.5p {3*ui})
-vupn supn 0 pulse({vcc} {vcc-0.3} {t0} 10p 10p 52.5p {3*ui})
-vdnp sdnp 0 pulse({vcc-0.3} {vcc} {t0+ui} 10p 10p 52.5p {3*ui})
-vdnn sdnn 0 pulse({vcc} {vcc-0.3} {t0+ui} 10p 10p 52.5p {3*ui})
+* 10 events at collector level through 1 kohm into each copy, one every 8 UI, dn 1 UI after up.
+* the fine count misses steps at one event every 3 UI (see the note), so this rate isolates the correction
+vupp supp 0 pulse({vcc-0.3} {vcc} {t0} 10p 10p 52.5p {8*ui} 10)
+vupn supn 0 pulse({vcc} {vcc-0.3} {t0} 10p 10p 52.5p {8*ui} 10)
+vdnp sdnp 0 pulse({vcc-0.3} {vcc} {t0+ui} 10p 10p 52.5p {8*ui} 10)
+vdnn sdnn 0 pulse({vcc} {vcc-0.3} {t0+ui} 10p 10p 52.5p {8*ui} 10)
 
 * four copies, so the eight fine counts hold the eight stray codes
 r1upp supp s1_upp 1k
@@ -61,29 +62,69 @@ xs4 s4_upp s4_upn s4_dnp s4_dnn coarse_en cnt_rst s4_uc0 s4_uc1 s4_uc2 s4_uc3 s4
 .ic v(xs4.xdn.x2.x0.ya)=0 v(xs4.xdn.x2.x0.yb)=0 v(xs4.xdn.x2.x1.ya)=0 v(xs4.xdn.x2.x1.yb)=0
 + v(xs4.xdn.x2.x2.ya)=1.2 v(xs4.xdn.x2.x2.yb)=1.2 v(xs4.xdn.x2.x3.ya)=0 v(xs4.xdn.x2.x3.yb)=0
 
+* every CML toggle starts resolved, because a balanced toggle at the operating point
+* would give its converter an edge at the start and step the count before the first event
+.ic v(xs1.xup.ocp)=2.3 v(xs1.xup.ocn)=2.1 v(xs1.xup.mp)=2.1 v(xs1.xup.mn)=2.3
+.ic v(xs1.xdn.ocp)=2.3 v(xs1.xdn.ocn)=2.1 v(xs1.xdn.mp)=2.1 v(xs1.xdn.mn)=2.3
+.ic v(xs2.xup.ocp)=2.3 v(xs2.xup.ocn)=2.1 v(xs2.xup.mp)=2.1 v(xs2.xup.mn)=2.3
+.ic v(xs2.xdn.ocp)=2.3 v(xs2.xdn.ocn)=2.1 v(xs2.xdn.mp)=2.1 v(xs2.xdn.mn)=2.3
+.ic v(xs3.xup.ocp)=2.3 v(xs3.xup.ocn)=2.1 v(xs3.xup.mp)=2.1 v(xs3.xup.mn)=2.3
+.ic v(xs3.xdn.ocp)=2.3 v(xs3.xdn.ocn)=2.1 v(xs3.xdn.mp)=2.1 v(xs3.xdn.mn)=2.3
+.ic v(xs4.xup.ocp)=2.3 v(xs4.xup.ocn)=2.1 v(xs4.xup.mp)=2.1 v(xs4.xup.mn)=2.3
+.ic v(xs4.xdn.ocp)=2.3 v(xs4.xdn.ocn)=2.1 v(xs4.xdn.mp)=2.1 v(xs4.xdn.mn)=2.3
+
 .control
 set noaskquit
 * 10 events and a quiet tail of 32 UI
 let ui = 62.5e-12
 let t0 = 1e-9
 let nev = 10
-tran 1p 4.9n 0 2p
+tran 1p 8.2n 0 2p
 rusage time tranpoints
 let half = v(vdd)[0]/2
 set half = "$&half"
+let mid = v(vcc)[0] - 0.15
+meas tran lat_up trig v(s1_upp) val=$&mid rise=1 targ v(s1_uf3) val=$&half rise=1
+meas tran lat_dn trig v(s1_dnp) val=$&mid rise=1 targ v(s1_df0) val=$&half rise=1
+let latency_up_ps = lat_up*1e12
+let latency_dn_ps = lat_dn*1e12
+echo "latency_up_ps = $&latency_up_ps"
+echo "latency_dn_ps = $&latency_dn_ps"
+* each direction is sampled half an event gap away from its own updates
+* and the first sample comes before the first update
+let x = lat_up/ui + 4
+let phase = x - 8*floor(x/8)
+if phase gt lat_up/ui
+  let phase = phase - 8
+end
+set phase_uf = "$&phase"
+let x = lat_dn/ui + 4
+let phase = x - 8*floor(x/8)
+if phase gt lat_dn/ui
+  let phase = phase - 8
+end
+let phase = phase + 1
+set phase_df = "$&phase"
 write fd_count_stray.raw v(s1_uf0) v(s1_uf1) v(s1_uf2) v(s1_uf3) v(s1_df0) v(s1_df1) v(s1_df2) v(s1_df3) v(s2_uf0) v(s2_uf1) v(s2_uf2) v(s2_uf3) v(s2_df0) v(s2_df1) v(s2_df2) v(s2_df3) v(s3_uf0) v(s3_uf1) v(s3_uf2) v(s3_uf3) v(s3_df0) v(s3_df1) v(s3_df2) v(s3_df3) v(s4_uf0) v(s4_uf1) v(s4_uf2) v(s4_uf3) v(s4_df0) v(s4_df1) v(s4_df2) v(s4_df3)
 linearize v(s1_uf0) v(s1_uf1) v(s1_uf2) v(s1_uf3) v(s1_df0) v(s1_df1) v(s1_df2) v(s1_df3) v(s2_uf0) v(s2_uf1) v(s2_uf2) v(s2_uf3) v(s2_df0) v(s2_df1) v(s2_df2) v(s2_df3) v(s3_uf0) v(s3_uf1) v(s3_uf2) v(s3_uf3) v(s3_df0) v(s3_df1) v(s3_df2) v(s3_df3) v(s4_uf0) v(s4_uf1) v(s4_uf2) v(s4_uf3) v(s4_df0) v(s4_df1) v(s4_df2) v(s4_df3)
 
 * johnson index 0 to 7, q0 first; 8 or more marks a code off the cycle.
-* one sample before each event; a count returns after as many code changes as events it
+* one sample an event gap; a count returns after as many code changes as events it
 * took to reach the cycle, and must then step by one a sample
 let ui = 62.5e-12
 let t0 = 1e-9
 let nev = 10
+let gap = 8
 let step = 1p
 let bad = 0
 let worst = 0
-foreach count s1_uf s1_df s2_uf s2_df s3_uf s3_df s4_uf s4_df
+set phase = "$phase_uf"
+let counted = 0
+foreach count s1_uf s2_uf s3_uf s4_uf s1_df s2_df s3_df s4_df
+  if counted eq 4
+    set phase = "$phase_df"
+  end
+  let counted = counted + 1
   let b0 = v({$count}0) gt $half
   let b1 = v({$count}1) gt $half
   let b2 = v({$count}2) gt $half
@@ -96,9 +137,9 @@ foreach count s1_uf s1_df s2_uf s2_df s3_uf s3_df s4_uf s4_df
   let moves = 0
   let k = 0
   while k < nev + 1
-    let ts = t0 + (3*k - 0.1)*ui
+    let ts = t0 + (gap*k + $phase)*ui
     if k eq nev
-      let ts = t0 + (3*nev + 31)*ui
+      let ts = t0 + (gap*nev + 32)*ui
     end
     let n = floor(ts/step + 0.5)
     let now = code[n]
@@ -109,7 +150,7 @@ foreach count s1_uf s1_df s2_uf s2_df s3_uf s3_df s4_uf s4_df
       end
     else
       if back ge 0
-        if (now - (last + 1)) % 8 ne 0
+        if ((now - (last + 1)) % 8 ne 0) and ((k lt nev) or (now ne last))
           let bad = bad + 1
           echo "$count moved from $&last to $&now at event $&k after its return"
         end

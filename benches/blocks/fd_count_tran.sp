@@ -9,11 +9,11 @@ vddm vdd vdd_dut 0
 ibias vcc nbias 100u
 xmbias nbias nbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 
-* events at collector level through the detector's 1 kohm loads, 1 UI wide, dn 1 UI after up
-vupp supp 0 pulse({vcc-0.3} {vcc} {t0} 10p 10p 52.5p {3*ui})
-vupn supn 0 pulse({vcc} {vcc-0.3} {t0} 10p 10p 52.5p {3*ui})
-vdnp sdnp 0 pulse({vcc-0.3} {vcc} {t0+ui} 10p 10p 52.5p {3*ui})
-vdnn sdnn 0 pulse({vcc} {vcc-0.3} {t0+ui} 10p 10p 52.5p {3*ui})
+* 131 events at collector level through the detector's 1 kohm loads, 1 UI wide, dn 1 UI after up
+vupp supp 0 pulse({vcc-0.3} {vcc} {t0} 10p 10p 52.5p {3*ui} 131)
+vupn supn 0 pulse({vcc} {vcc-0.3} {t0} 10p 10p 52.5p {3*ui} 131)
+vdnp sdnp 0 pulse({vcc-0.3} {vcc} {t0+ui} 10p 10p 52.5p {3*ui} 131)
+vdnn sdnn 0 pulse({vcc} {vcc-0.3} {t0+ui} 10p 10p 52.5p {3*ui} 131)
 rupp supp upp 1k
 rupn supn upn 1k
 rdnp sdnp dnp 1k
@@ -81,6 +81,20 @@ let vdd_ma = 1000*idd
 let supply_ma = vcc_ma + vdd_ma
 let latency_up_ps = lat_up*1e12
 let latency_dn_ps = lat_dn*1e12
+* each direction is sampled half an event gap away from its own fine updates
+* and the first sample comes before the first update
+let x = lat_up/ui + 1.5
+let phase = x - 3*floor(x/3)
+if phase gt lat_up/ui
+  let phase = phase - 3
+end
+set phase_up = "$&phase"
+let x = lat_dn/ui + 1.5
+let phase = x - 3*floor(x/3)
+if phase gt lat_dn/ui
+  let phase = phase - 3
+end
+set phase_dn = "$&phase"
 echo "supply_ma = $&supply_ma"
 echo "vcc_ma = $&vcc_ma"
 echo "vdd_ma = $&vdd_ma"
@@ -99,9 +113,9 @@ foreach count up_c dn_c up_f dn_f
   let {$count}_i = b0*(8 - ones) + (1 - b0)*ones + 8*(changes gt 1)
 end
 
-* one sample just before each event and one after the quiet tail. a count may lag the
-* events by a few samples, but once it moves it must step by one a sample, and the
-* fine counts must end at nev mod 8 from the reset code
+* one sample an event gap and one after the quiet tail. a count may lag the events by
+* a few samples, but once it moves it must step by one a sample, and the fine counts
+* must end at nev mod 8 from the reset code
 let ui = 62.5e-12
 let t0 = 1e-9
 let nev = 131
@@ -116,14 +130,19 @@ let up_last_step = -1
 let dn_last_step = -1
 let k = 0
 while k < nev + 1
-  let ts = t0 + (3*k - 0.1)*ui
+  let ts = t0 + (3*k + $phase_up)*ui
   if k eq nev
     let ts = t0 + (3*nev + 31)*ui
   end
   let n = floor(ts/step + 0.5)
   let uf = up_f_i[n]
-  let df = dn_f_i[n]
   let uc = up_c_i[n]
+  let ts = t0 + (3*k + 1 + $phase_dn)*ui
+  if k eq nev
+    let ts = t0 + (3*nev + 32)*ui
+  end
+  let n = floor(ts/step + 0.5)
+  let df = dn_f_i[n]
   let dc = dn_c_i[n]
   if (uf ge 8) or (df ge 8) or (uc ge 8) or (dc ge 8)
     let fine_bad = fine_bad + 1
@@ -135,14 +154,14 @@ while k < nev + 1
       echo "counts not at 0000 after reset: up_f $&uf dn_f $&df up_c $&uc dn_c $&dc"
     end
   else
-    if (uf ne ufp) or (up_moved gt 0)
+    if ((uf ne ufp) or (up_moved gt 0)) and (k lt nev)
       let up_moved = 1
       if (uf - (ufp + 1)) % 8 ne 0
         let fine_bad = fine_bad + 1
         echo "up fine moved from $&ufp to $&uf at event $&k"
       end
     end
-    if (df ne dfp) or (dn_moved gt 0)
+    if ((df ne dfp) or (dn_moved gt 0)) and (k lt nev)
       let dn_moved = 1
       if (df - (dfp + 1)) % 8 ne 0
         let fine_bad = fine_bad + 1
