@@ -170,7 +170,10 @@ fd_count_stray           tt      every stray code returned after the events of t
                                  1, 0100 3, 0101 5, 0110 3, 1001 2, 1010 1, 1011 4, 1101 2), and
                                  every count then stepped once an event (one every 8 UI); fine
                                  latency 429 ps (up), 421 ps (dn)
-RUNS
+fd_count_tran            tt      every count 0000 after reset; coarse steps 32 events apart on up     619
+                                 and dn, none after coarse_en fell; fine counts end at 2 (66 of 131
+                                 events, expected 3), no code off the cycle (fine_bad 129,
+                                 coarse_bad 0); 4.82 mA; fine latency 476 ps (up), 479 ps (dn)
 =======================  ======  ===================================================================  ======
 
 fd_count_tran has not run at fast, and fd_count_stray has run at tt only.
