@@ -79,14 +79,18 @@ Findings of the first review
      - Data-presence test, signed bisection, single-event count resolution
        and lock only after 4 us with no event, data present and both pumps
        on.
-     - Logic bench cases around the model. Not built yet (pending).
+     - Logic bench cases around the acquisition model (model, RTL in
+       Icarus): PRBS31 from both band edges and from vf at both ends lock in
+       16.7 to 21.8 us; no transitions, the alias band and a band below
+       8 GHz end in failure. Pass.
    * - R6
      - Drift after lock runs vi out of its span and errors come in bursts.
      - moderate
      - vi_mon flags vi near either end and the sequencer steps vf with the
        trims.
-     - Model run with a temperature ramp and leakage on Cf. Not built yet
-       (pending).
+     - Logic bench case ramp_165k (1 nA on Cf): slips at -28 K, a listed
+       miss (see R14). vi_mon is drawn and measured at four corners
+       (vi_mon note) but not placed in the lane. Open.
    * - R7
      - A fixed compare window ignores the demultiplexer's latency.
      - moderate
@@ -146,7 +150,9 @@ Cases of the second review
      - serious
      - Declare lock on a near-zero net count with total events under a
        limit, and put the channel's edge spread into the acquisition model.
-     - Sequencer and acquisition model. Not built yet (pending).
+     - The acquisition model holds the channel's edge spread, and the
+       sequencer locks on a fine net within +/-2 with a total under 256 a
+       window; the logic bench's slow eye cases lock. Pass on the model.
    * - C3
      - With 0.92 GHz of vf travel, a lock at -40 C in a band overlap runs
        out of vf at about 39 C.
@@ -161,12 +167,117 @@ Cases of the second review
      - serious
      - A preset holds vf near its low end during the search, and the
        search picks the highest code that still reads slow.
-     - Acquisition cases from both extremes of stored vf. Not built yet
-       (pending).
+     - Logic bench cases prbs31_vf_low and prbs31_vf_high lock. The
+       preset in fd_pump is drawn but leaks 0.1 to 0.26 nA with the preset
+       low, so it is not in the lane yet. Open.
    * - C5
      - A 4-bit Johnson count wraps at about 3% frequency error, so the
        logic reads the wrong sign.
      - serious
      - Divide the events by 32 ahead of the Johnson counter, so one count
        covers every edge of the slowest clk_logic period.
-     - Event counter in fd and the logic bench. Not built yet (pending).
+     - fd_count_tran at tt (schematic): the coarse count steps exactly 32
+       events apart in both directions; at slow it does not step. Open.
+
+Findings of the second review
+-----------------------------
+
+The acquisition, the event counts, the logic and the simulation cost were
+planned after the first lane. Working cases through that plan gave the
+findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, status
+   * - R11
+     - With the phase loop off during frequency lock, the phase rests where
+       the edges straddle a Y boundary (about 90% of resting phases at the
+       slow corner's 0.55 UI eye), cancelling events tick each coarse count
+       about 45 times in 2 us, and a net count held at zero never occurs,
+       so the sequencer times out.
+     - serious
+     - pd_en comes on with fd_en, and frequency lock is accepted on a net
+       coarse count within +/-1 over 2 us.
+     - Logic bench case at the slow corner's eye with the phase started on
+       a Y boundary. The case slow_eye_y_boundary of the logic bench
+       (model, RTL in Icarus) reaches frequency lock within its time-out and
+       then locks. Passes.
+   * - R12
+     - In lock the ordinary edges sit on X boundaries, so a direction taken
+       from the returning edge of a jitter excursion is random and half the
+       pairs leave a net of +/-2; lock is refused at slow and vf is pushed
+       while locked.
+     - serious
+     - Both events of a pair take their direction from the X sample of the
+       edge beyond the Y boundary, in the detector and in the model.
+     - fd transistor bench with edges dithered across a Y boundary at the
+       lock phase, and the logic bench's lock case at the slow eye.
+       The acquisition model
+       takes the new rule, and its tests show a net of zero in every 4 us
+       window at the slow eye against up to -22 with the old rule; the
+       logic bench's slow_eye_jitter case locks. The fd schematic still
+       takes X at the latest edge, and its dithered-edge bench is not
+       built. Open.
+   * - R13
+     - Half of a 4-bit Johnson counter's sixteen states lie on a second
+       cycle, where an event flips three bits, so a counter that powers up
+       there gives differences that mean nothing.
+     - serious
+     - Every Johnson counter has a reset and the self-correcting feedback.
+     - fd_count bench from each stray state, and the logic bench reading
+       counts from a random start state. fd_count_stray at tt
+       (schematic): all eight stray codes return within 1 to 5 events and
+       then step once an event; the logic bench's johnson_stray_start case
+       passes. fd_count at slow has not yet stepped (see the fd_count
+       note). Open at slow.
+   * - R14
+     - The ring's top of range moves about 12 MHz/K between slow_cold and
+       slow, against the 1.4 MHz/K that sized vf's travel, so a lane locked
+       hot and then cooled runs vf to its rail and slips.
+     - serious
+     - Measure a fixed band's drift between slow and slow_cold, size vf's
+       travel and the search level from it, and cut the ring's temperature
+       coefficient in its bias where vf cannot cover it.
+     - VCO bench drift figure at each process corner, and the logic bench's
+       165 K ramp after lock. The acquisition model's
+       curves give 8.9 MHz/K for the 8 GHz band at slow (model bench bands
+       at slow and slow_cold); the logic bench's ramp_165k case slips at
+       -28 K with vf at the bottom of its travel, a listed miss. The ring's
+       temperature coefficient is not cut yet. Open.
+   * - R15
+     - With fd_en on after lock, an 8 MHz residual is pulled out by the
+       frequency loop within nanoseconds, so the case meant to refuse lock
+       passes or the model is bent.
+     - moderate
+     - The model holds vf for that case, so the residual stays and lock
+       must be refused.
+     - Logic bench case with vi clamped and vf held. The logic bench's residual_8mhz case is refused
+       (no phase lock). The sequencer also releases fd_en from phase lock
+       on, because the acquisition model slipped at the slow eye with the
+       frequency pump left on. Passes.
+   * - R16
+     - At 16 GHz the detector is as quiet as at 8 GHz and each bit is
+       sampled twice, so PRBS31 shows 0.25 transitions a bit, exactly the
+       presence threshold, and lock is declared at twice the rate.
+     - serious
+     - Lock requires 0.4 transitions a bit or more.
+     - Logic bench case with the VCO near 16 GHz on the fast corner's
+       curves. The logic bench's twice_rate case is refused;
+       the planted fault that drops the transition test makes it lock at
+       16 GHz. Passes.
+   * - R17
+     - At the first lane's cost the lane bench alone exceeds its budget
+       and a whole run is about 670 CPU-minutes.
+     - moderate
+     - Step limits and solver settings chosen by measurement against finer
+       ones, and each bench's allotment set from a measured run.
+     - CPU seconds of each bench and corner in the CI log, and the note on
+       step limits. The model bench took 311 to 599
+       CPU-s a corner after its rework (model note), against 240; the lane
+       and demux benches are over their budgets (lane note). Open.
