@@ -15,7 +15,7 @@ WAIRA is a referenceless 16 Gb/s NRZ receiver slice in IHP SG13G2, from the pads
 
 ## Results
 
-Figures from ngspice on the schematic netlists (no block is drawn yet). The lane's figures come from `make r4` at tt (the lane bench from its computed start, 1 ps step limit); the model and demux figures from the model and demux benches of `signoff run signoff/waira.toml` on a clean clone at each corner. Block figures come from the named deck in benches/blocks run with `python3 -m waira.sim`. The R4 cases (transmitter 0.25 and 0.5 UI late, vf 5 mV high) are in doc/notes/lane.rst.
+Figures from ngspice on the schematic netlists (no block is drawn yet). The lane's figures come from `make r4` at tt (the lane bench from its computed start, 1 ps step limit); the demux figures from the demux bench of `signoff run signoff/waira.toml` on a clean clone at each corner, and the model figures from `python3 -m waira.bench model` at each corner after the model bench's rework (model note). The logic figures come from `make logic` (RTL in Icarus around the acquisition model). Block figures come from the named deck in benches/blocks run with `python3 -m waira.sim`. The R4 cases (transmitter 0.25 and 0.5 UI late, vf 5 mV high) are in doc/notes/lane.rst.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
@@ -27,20 +27,22 @@ Figures from ngspice on the schematic netlists (no block is drawn yet). The lane
 | drift of the sampling phase over the compared window (VCO started 3 MHz low) | -0.0001 UI | within 0.05 UI | `make r4`, computed start, tt | schematic |
 | analog lane energy | 15.98 pJ/bit | 20 (stretch 12) | `make r4`, computed start, tt | schematic |
 | full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors at tt, slow_cold and fast; 136 at slow | 0 | demux bench, four corners | schematic |
-| model peak-distortion eye against the lane's eye | 484 mV, 1.0% apart at tt; 405 slow, 475 slow_cold, 525 fast (model) | 20% | model and lane benches, tt | model |
+| model peak-distortion eye against the lane's eye | 485 mV, 1.0% apart at tt; 405 slow, 475 slow_cold, 526 fast (model) | 20% | model and lane benches, tt | model |
 | largest npn13G2 Vce, sg13_lv terminal difference at the lane's operating point | 1.40 V, 1.29 V | 1.6 V, 1.32 V | lane bench, tt | schematic |
-| VCO range holding 8 GHz (all band codes against vf) | 5.95 to 12.27 GHz at tt, 4.78 to 8.74 slow, 4.93 to 10.70 slow_cold, 7.08 to 16.14 fast | 7.7 to 8.3 GHz | model bench, four corners | schematic |
+| VCO range holding 8 GHz (all band codes against vf) | 5.92 to 12.37 GHz at tt, 4.77 to 8.77 slow, 4.90 to 10.77 slow_cold, 6.98 to 16.42 fast | 7.7 to 8.3 GHz | model bench, four corners | schematic |
 | channel SDD21 loss at 8 GHz | 10.25 dB | 10.0 to 10.5 | model bench | model of the board |
 | pad and ESD capacitance per side at 8 GHz | 213 fF at tt, 212 slow, 207 slow_cold, 217 fast | 200 or more | model bench | schematic |
-| jitter transfer peaking at 0.1 UIpp | 0.054 dB at tt, 0.050 slow, 0.130 slow_cold, 0.044 fast | 0.1 dB | model bench, loop gains from the block runs | model |
-| jitter tolerance at 10 MHz (estimate at 1e-12, 0.01 UI rms random jitter) | 0.87 UIpp at tt, 0.83 slow, 0.97 slow_cold, 0.88 fast | 0.35 UIpp | model bench | model |
+| jitter transfer peaking at 0.1 UIpp | 0.064 dB at tt, 0.047 slow, 0.140 slow_cold, 0.085 fast | 0.1 dB | model bench, loop gains from the block runs | model |
+| jitter tolerance at 10 MHz (estimate at 1e-12, 0.01 UI rms random jitter) | 0.86 UIpp at tt, 0.82 slow, 0.97 slow_cold, 0.89 fast | 0.35 UIpp | model bench | model |
+| acquisition from either band edge on PRBS31 (RTL closed around the acquisition model) | 16.7 to 21.8 us | 25 us | logic bench | model |
+| logic bench cases, failures, unknown output bits after reset | 14 cases, 1 miss (ramp_165k), 0 unknowns | 8 or more, 0, 0 | logic bench | model |
 | sampler offset, 30 fixed-seed mismatch samples | mean -0.8 mV, 3 sigma 21 mV | 10 mV | offset bench, tt | schematic |
 
 Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 24.6 mA, samplers with phase detector and pumps 24.1 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.7 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 3.7 mA, one CMOS 1:8 branch 0.25 mA (counted eight times in the energy) and bias 0.26 mA at 1.2 V.
 
-Not met or not built yet, as `signoff/pending` lists: the lane at slow (its operating point is not found), slow_cold and fast (not judged until the VCO is drawn), the 1:64 at slow (a hold failure at the CMOS demultiplexer's input), the sampler offset, jitter peaking at slow_cold, the lane's vi-direction row, the logic, the monitor, the VCO layout and the four planted faults.
+Not met or not built yet, as `signoff/pending` lists: the lane at slow, slow_cold and fast (not judged until the VCO is drawn), the 1:64 at slow (a hold failure at the CMOS demultiplexer's input), the sampler offset, jitter peaking at slow_cold, the lane's vi-direction row, the logic bench's 165 K ramp case (vf's travel against the ring's drift), the acquisition figure of the model bench, the logic's flow, fd_count at slow, the vf preset, the monitor, the VCO layout and the planted faults (the logic's is written, and waits for the ramp case).
 
-Cost. Each bench prints its CPU time in the CI log. On the clean-clone run the model bench took 642 to 908 CPU-s a corner against the 240 (4 minutes) of its budget, the demux bench 1229 to 2006 CPU-s against 1800, and the lane about 3650 CPU-s at tt against 1200; the whole of CI took 7112 s. Bringing these within budget is the first part of the next milestone.
+Cost. Each bench prints its CPU time in the CI log. On the clean-clone run of the first lane the model bench took 642 to 908 CPU-s a corner against the 240 (4 minutes) of its budget, the demux bench 1229 to 2006 CPU-s against 900, and the lane about 3650 CPU-s at tt against 1200. With every band end run from its own operating point the model bench took 311 (tt), 457 (slow), 470 (slow_cold) and 599 (fast) CPU-s on a loaded machine. The logic bench takes 100 to 210 CPU-s. Bringing the lane and the demux bench within budget is still open.
 
 ## Commands
 
@@ -51,7 +53,7 @@ Two commands set up and run everything on a fresh machine with the tools below:
 | `make` | the main job: the transistor lane at typical, its table of figures (build/lane_tt.txt) and its eye (doc/img/eye_tt.png) |
 | `bash .ci/run` | installs the packages the project uses, builds the netlists from the xschem sources, runs the project's tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-Other targets: `make model`, `make demux` (with `CORNER=slow` and so on), `make r4` (the lane with the transmitter stepped and vf offset) and `make -j3 fd-r1` (the frequency detector against VCO offsets and data patterns).
+Other targets: `make lint` (Verilator and Yosys on the RTL), `make logic` (the logic bench), `make model`, `make demux` (with `CORNER=slow` and so on), `make r4` (the lane with the transmitter stepped and vf offset) and `make -j3 fd-r1` (the frequency detector against VCO offsets and data patterns).
 
 The project needs ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off command of this design flow. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. Every row of the specification that is not met yet, and every cell and fault not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -63,6 +65,7 @@ The project needs ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT`
 | spice/ | the hand-written levels above the leaves (cdr, demux, lane) and the channel |
 | tools/schematics/ | the generators of the leaf schematics and block benches that are written by script, each named in the files it writes |
 | benches/blocks/ | block testbenches used while designing, each run with `python3 -m waira.sim DECK --corner tt` |
-| waira/ | the command benches (`python3 -m waira.bench model`, `lane`, `demux`), measurements, channel, model |
-| tests/ | tests of the project's own measurement and model code |
+| rtl/ | the logic in SystemVerilog: word widening, PRBS checker, count readers, acquisition sequencer, register block |
+| waira/ | the command benches (`python3 -m waira.bench model`, `lane`, `demux`, `python3 -m waira.logic_bench`), measurements, channel, model, acquisition model |
+| tests/ | tests of the project's own measurement and model code; tests/logic holds the cocotb logic bench and tests/faults the planted faults |
 | doc/ | the design review table, block notes with their design failures, and plots |
