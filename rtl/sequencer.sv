@@ -102,49 +102,35 @@ module sequencer (
         endcase
     end
 
+    // reset and restart start the same way; restart may take the band override
+    task automatic clear(input logic [2:0] start_band);
+        state <= PRESET;
+        band <= start_band;
+        fd_en <= 1'b0;
+        pd_en <= 1'b0;
+        vf_preset <= 1'b1;
+        fd_trim_up <= 1'b0;
+        fd_trim_dn <= 1'b0;
+        failure_cause <= '0;
+        slip <= 1'b0;
+        acquisition_cycles <= '0;
+        timer <= '0;
+        stage_cycles <= '0;
+        windows <= '0;
+        search_step <= 2'd2;
+        candidate <= '0;
+        net <= '0;
+        fine_total <= '0;
+        transition_total <= '0;
+        coarse_total <= '0;
+        trim_wait <= '0;
+    endtask
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state <= PRESET;
-            band <= 3'd4;
-            fd_en <= 1'b0;
-            pd_en <= 1'b0;
-            vf_preset <= 1'b1;
-            fd_trim_up <= 1'b0;
-            fd_trim_dn <= 1'b0;
-            failure_cause <= '0;
-            slip <= 1'b0;
-            acquisition_cycles <= '0;
-            timer <= '0;
-            stage_cycles <= '0;
-            windows <= '0;
-            search_step <= 2'd2;
-            candidate <= '0;
-            net <= '0;
-            fine_total <= '0;
-            transition_total <= '0;
-            coarse_total <= '0;
-            trim_wait <= '0;
+            clear(3'd4);
         end else if (restart) begin
-            state <= PRESET;
-            band <= band_override_enable ? band_override : 3'd4;
-            fd_en <= 1'b0;
-            pd_en <= 1'b0;
-            vf_preset <= 1'b1;
-            fd_trim_up <= 1'b0;
-            fd_trim_dn <= 1'b0;
-            failure_cause <= '0;
-            slip <= 1'b0;
-            acquisition_cycles <= '0;
-            timer <= '0;
-            stage_cycles <= '0;
-            windows <= '0;
-            search_step <= 2'd2;
-            candidate <= '0;
-            net <= '0;
-            fine_total <= '0;
-            transition_total <= '0;
-            coarse_total <= '0;
-            trim_wait <= '0;
+            clear(band_override_enable ? band_override : 3'd4);
         end else begin
             fd_trim_up <= 1'b0;
             fd_trim_dn <= 1'b0;

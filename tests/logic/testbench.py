@@ -388,6 +388,10 @@ async def reset_unknowns(dut):
             dut.address.value = address
         await Timer(2, unit="ns")
 
+    async def random_reads(count):
+        for index in range(count):
+            await cycle(check=True, data=int(generator.integers(0, 1 << 63)), address=index % 16)
+
     # reset asserted at time zero, every other input unknown
     dut.clk_logic.value = 0
     dut.clk_word.value = 0
@@ -404,8 +408,7 @@ async def reset_unknowns(dut):
     dut.write_enable.value = 0
     dut.rst_n.value = 1
     generator = np.random.default_rng(SEED)
-    for index in range(64):
-        await cycle(check=True, data=int(generator.integers(0, 1 << 63)), address=index % 16)
+    await random_reads(64)
 
     # valid Johnson codes and flags, then reset asserted between edges
     for name in ("fd_up_c", "fd_dn_c", "fd_up_f", "fd_dn_f"):
@@ -413,8 +416,7 @@ async def reset_unknowns(dut):
     dut.vi_low.value = 0
     dut.vi_high.value = 0
     dut.write_data.value = 0
-    for index in range(64):
-        await cycle(check=True, data=int(generator.integers(0, 1 << 63)), address=index % 16)
+    await random_reads(64)
     await Timer(1, unit="ns")
     dut.rst_n.value = 0
     unknown_inputs(False)
@@ -423,8 +425,7 @@ async def reset_unknowns(dut):
     for _ in range(8):
         await cycle(check=True)
     dut.rst_n.value = 1
-    for index in range(64):
-        await cycle(check=True, data=int(generator.integers(0, 1 << 63)), address=index % 16)
+    await random_reads(64)
 
     bits = sum(len(getattr(dut, name)) for name in OUTPUTS)
     count = sum(len(indices) for indices in unknown.values())
