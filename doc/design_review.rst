@@ -278,6 +278,7 @@ findings below.
      - Step limits and solver settings chosen by measurement against finer
        ones, and each bench's allotment set from a measured run.
      - CPU seconds of each bench and corner in the CI log, and the note on
-       step limits. The model bench took 311 to 599
-       CPU-s a corner after its rework (model note), against 240; the lane
-       and demux benches are over their budgets (lane note). Open.
+       step limits. On the last clean-clone CI the
+       lane took 4384 to 6572 CPU-s a corner (budget 1200), the demux bench
+       1374 to 2331 (900), the model bench 295 to 498 (240) and the logic
+       bench 209 (180). Open.

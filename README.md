@@ -26,6 +26,7 @@ Figures from ngspice on the schematic netlists (no block is drawn yet). The lane
 | eye at the sampler input, on the data sampler's clock | 480 mVppd, 0.91 UI | | `make r4`, computed start, tt | schematic |
 | drift of the sampling phase over the compared window (VCO started 3 MHz low) | -0.0001 UI | within 0.05 UI | `make r4`, computed start, tt | schematic |
 | analog lane energy | 15.98 pJ/bit | 20 (stretch 12) | `make r4`, computed start, tt | schematic |
+| PRBS7 at slow_cold and fast (slow has no operating point yet) | 0 errors in 525 and 533 CML bits, 56 and 61 word bits; eye 461 mV 0.88 UI and 509 mV 0.90 UI | 0 | lane bench, clean-clone CI | schematic |
 | full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors at tt, slow_cold and fast; 136 at slow | 0 | demux bench, four corners | schematic |
 | model peak-distortion eye against the lane's eye | 485 mV, 1.0% apart at tt; 405 slow, 475 slow_cold, 526 fast (model) | 20% | model and lane benches, tt | model |
 | largest npn13G2 Vce, sg13_lv terminal difference at the lane's operating point | 1.40 V, 1.29 V | 1.6 V, 1.32 V | lane bench, tt | schematic |
@@ -42,7 +43,7 @@ Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and 
 
 Not met or not built yet, as `signoff/pending` lists: the lane at slow, slow_cold and fast (not judged until the VCO is drawn), the 1:64 at slow (a hold failure at the CMOS demultiplexer's input), the sampler offset, jitter peaking at slow_cold, the lane's vi-direction row, the logic bench's 165 K ramp case (vf's travel against the ring's drift), the acquisition figure of the model bench, the logic's flow, fd_count at slow, the vf preset, the monitor, the VCO layout and the planted faults (the logic's is written, and waits for the ramp case).
 
-Cost. Each bench prints its CPU time in the CI log. On the clean-clone run of the first lane the model bench took 642 to 908 CPU-s a corner against the 240 (4 minutes) of its budget, the demux bench 1229 to 2006 CPU-s against 900, and the lane about 3650 CPU-s at tt against 1200. With every band end run from its own operating point the model bench took 311 (tt), 457 (slow), 470 (slow_cold) and 599 (fast) CPU-s on a loaded machine. The logic bench takes 100 to 210 CPU-s. Bringing the lane and the demux bench within budget is still open.
+Cost. Each bench prints its CPU time in the CI log. On the last clean-clone CI (117 minutes on 8 cores, against 40) the lane took 4384 CPU-s at tt, 5499 at slow_cold and 6572 at fast against 1200 a corner, the demux bench 1374 to 2331 CPU-s against 900, the model bench 295 to 498 CPU-s against 240 (642 to 908 before its rework), and the logic bench 209 CPU-s against 180. Bringing them within budget is still open.
 
 ## Commands
 
