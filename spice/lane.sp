@@ -3,7 +3,7 @@
 .subckt lane rxp rxn band0 band1 band2 pd_en fd_en trim_up trim_dn
 + o0 o1 o2 o3 o4 o5 o6 o7 q0 q1 q2 q3 q4 q5 q6 q7 c2g clk_word clk_logic
 + datap datan clkip clkin clkqp clkqn vterm vf vp vi
-+ vcc_in vcc_clk vcc_pd vcc_fd vcc_dmx vcc_bias vdd_dmx vdd_word vdd_bias vss
++ vcc_in vcc_clk vcc_pd vcc_fd vcc_dmx vcc_bias vdd_dmx vdd_word vdd_branch vdd_bias vss
 
 xbias nbias vctl vcc_bias vdd_bias vss bias
 
@@ -17,7 +17,40 @@ xcdr datap datan band0 band1 band2 pd_en fd_en trim_up trim_dn
 
 xdmx d0p d0n d1p d1n clkip clkin o0 o1 o2 o3 o4 o5 o6 o7 c2g nbias vcc_dmx vdd_dmx vss demux_cml
 
-* cmos side: one branch in transistors, the other seven as the load of a branch input
+* cmos side: one branch in transistors
 xdiv c2g clk_word clk_logic vdd_dmx vss cmos_clkdiv
 xw0 o0 c2g clk_word q0 q1 q2 q3 q4 q5 q6 q7 vdd_word vss cmos_demux8
+
+* the other seven branches as their first stages, on their own supply
+xw1 o1 c2g clk_word vdd_branch vss demux8_input
+xw2 o2 c2g clk_word vdd_branch vss demux8_input
+xw3 o3 c2g clk_word vdd_branch vss demux8_input
+xw4 o4 c2g clk_word vdd_branch vss demux8_input
+xw5 o5 c2g clk_word vdd_branch vss demux8_input
+xw6 o6 c2g clk_word vdd_branch vss demux8_input
+xw7 o7 c2g clk_word vdd_branch vss demux8_input
 .ends lane
+
+* first stage of cmos_demux8: its devices M1 to M19, same models and sizes
+* (both clock buffers and shift register stage 1), with s1 left open
+.subckt demux8_input din clk clk_word vdd vss
+xm1 ck_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xm2 ck_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xm3 ck ck_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xm4 ck ck_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xm5 cw_n clk_word vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xm6 cw_n clk_word vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xm7 cw cw_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+xm8 cw cw_n vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+xm9 sr1_x ck sr1_a vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xm10 sr1_a din vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xm11 sr1_x din vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xm12 sr1_y ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xm13 sr1_y sr1_x sr1_b vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+xm14 sr1_b ck vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+xm15 s1_n sr1_y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xm16 s1_n ck sr1_c vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+xm17 sr1_c sr1_y vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+xm18 s1 s1_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xm19 s1 s1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends demux8_input

@@ -80,8 +80,9 @@ def test_clean_lane(bits):
     assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.02)
     assert abs(figures["phase_drift_ui"]) < 0.01
     assert figures["vi_rise_mv"] > 5
-    # six 2.5 V groups and three 1.2 V groups at 10 mA, the word branch counted eight times
+    # six 2.5 V groups and three 1.2 V groups at 10 mA, the word branch counted eight times, the seven first stages not at all
     assert figures["energy_pj"] == pytest.approx((6 * 2.5 * 10e-3 + 1.2 * 10e-3 * 10) / 16e9 * 1e12, rel=1e-3)
+    assert figures["i_vdd_branch_ma"] == pytest.approx(10.0)
     assert figures["i_vcc_in_ma"] == pytest.approx(10.0)
 
 

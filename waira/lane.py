@@ -32,6 +32,7 @@ GROUPS = {
     "vcc_bias": "bias",
     "vdd_dmx": "converters and clock divider",
     "vdd_word": "one cmos 1:8 branch",
+    "vdd_branch": "first stages of the other seven branches",
     "vdd_bias": "bias, cmos supply",
 }
 OUTPUTS = [f"o{index}" for index in range(8)]
@@ -134,7 +135,8 @@ def stress(context, voltages):
 
 def free_run(context, name, code, voltages, vf, vi, vcm):
     """The lane's own VCO and loads running free from the operating point, data idle."""
-    analysis = f".control\n{spice.tran(TRIM_NS * 1e-9, context.step_limit(STEP_LIMIT))}\nwrdata clocks.txt v(clkip)-v(clkin) v(clkqp)-v(clkqn)\n.endc"
+    analysis = (f".control\nsave clkip clkin clkqp clkqn\n{spice.tran(TRIM_NS * 1e-9, context.step_limit(STEP_LIMIT))}\n"
+                "wrdata clocks.txt v(clkip)-v(clkin) v(clkqp)-v(clkqn)\n.endc")
     _, folder = context.run(name, lane_deck(context, code, idle_transmitter(vcm), analysis,
                                             initial_conditions(voltages, vf, vi)))
     trace = measure.read_wrdata(folder / "clocks.txt", ["clock_i", "clock_q"])
@@ -287,6 +289,8 @@ def measure_lane(context, trace, bits, delay, data_delay):
         volts = context.vdd if name.startswith("vdd") else context.vcc
         groups[name] = (volts, (time, -trace[f"i(v{name})"]))
         figures[f"i_{name}_ma"] = 1e3 * measure.energy_pj({name: (1.0, groups[name][1])}, span, 1e12)
+    # the seven first stages are already inside the eight word branches
+    del groups["vdd_branch"]
     volts, (times, current) = groups["vdd_word"]
     groups["vdd_word"] = (volts, (times, 8 * current))
     figures["energy_pj"] = measure.energy_pj(groups, span, 16e9)
