@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from waira import lane
+from waira import bench, lane, spice
 from waira.prbs import prbs7
 
 UI = lane.UI
@@ -100,3 +100,39 @@ def test_shifted_clock_reads_a_drift_free_smaller_eye(bits):
     figures = lane.measure_lane(Corner, synthetic_lane(bits, clock_shift_ui=0.52), bits, DELAY, DATA_DELAY)
     assert figures["eye_height_mv"] < 300
     assert abs(figures["phase_drift_ui"]) < 0.01
+
+
+class Tried(bench.Context):
+    def __init__(self, temp, failures):
+        self.params = {"temp": temp}
+        self.failures = failures
+        self.ways = []
+
+    def run(self, name, body, wanted=()):
+        self.ways.append(body)
+        if len(self.ways) <= self.failures:
+            raise spice.SimulationError("stub failure")
+        return {}, None
+
+
+def test_hot_corner_starts_with_the_fine_way():
+    context = Tried(125, 0)
+    context.run_searching("lane_op", "{optran}", hot_first=True)
+    assert context.ways == [bench.HOT_WAYS[0]]
+
+
+def test_other_corners_keep_their_order():
+    for temp in (27, -40):
+        context = Tried(temp, 0)
+        context.run_searching("lane_op", "{optran}", hot_first=True)
+        assert context.ways == [bench.OPERATING_POINT_WAYS[0]]
+    context = Tried(125, 0)
+    context.run_searching("ring_op", "{optran}")
+    assert context.ways == [bench.OPERATING_POINT_WAYS[0]]
+
+
+def test_every_way_failing_fails():
+    context = Tried(125, 99)
+    with pytest.raises(spice.SimulationError, match="no operating point"):
+        context.run_searching("lane_op", "{optran}", hot_first=True)
+    assert len(context.ways) == len(bench.OPERATING_POINT_WAYS) + len(bench.HOT_WAYS)

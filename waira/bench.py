@@ -13,6 +13,9 @@ from waira import spice
 LEVELS = ["spice/channel.sp", "spice/cdr.sp", "spice/demux.sp", "spice/lane.sp"]
 # 300 ns in 1 ns steps left nbias and vctl of the lane within 3 uV of the 1 us search, at an eighth of its cost
 OPERATING_POINT_WAYS = ("optran 0 0 0 1n 300n 0", "optran 1 1 1 1n 300n 0", "optran 0 0 0 200p 1u 0", "optran 1 1 1 200p 1u 0")
+# at 125 C the 1 ns pseudo-transient of any bias-fed CML deck sends npn13G2 self-heating to NaN; 50 ps steps pass
+HOT_WAYS = ("optran 0 0 0 50p 300n 0",)
+HOT_C = 100.0
 
 
 class Context:
@@ -64,18 +67,23 @@ class Context:
         log = spice.run(self.deck(body, name), folder, name=name)
         return spice.values(log, wanted), folder
 
-    def run_searching(self, name, body, wanted=(), newton_first=False):
+    def run_searching(self, name, body, wanted=(), newton_first=False, hot_first=False):
         """One deck whose operating point ngspice may fail to find one way: the ways are tried in turn.
 
         body holds {optran}. The pure transient operating point suits the
         whole lane, where Newton alone spends minutes before it fails; Newton
         first suits the smaller decks at the slow corner, where the pure one
-        has failed.
+        has failed. With hot_first, a corner above HOT_C starts with the fine
+        pseudo-transient, because the coarse one spends many minutes there
+        before it fails.
         """
         failures = []
         newton = [way for way in OPERATING_POINT_WAYS if way.startswith("optran 1")]
         pure = [way for way in OPERATING_POINT_WAYS if way not in newton]
-        for way in (newton + pure if newton_first else pure + newton):
+        ways = newton + pure if newton_first else pure + newton
+        if hot_first and float(self.params["temp"]) > HOT_C:
+            ways = [*HOT_WAYS, *ways]
+        for way in ways:
             try:
                 return self.run(name, body.replace("{optran}", way), wanted)
             except spice.SimulationError as error:
