@@ -3,10 +3,15 @@ Lane integration
 
 The lane is the hand-written level ``spice/lane.sp``: bias, rx_input and the
 CTLE, the CDR (``spice/cdr.sp``), the CML demultiplexer (``spice/demux.sp``),
-cmos_clkdiv and one transistor cmos_demux8. The other seven 2 Gb/s streams end
-in their cml2cmos converters, which is where the lane stops simulating them. The
-bench ``python3 -m waira.bench lane`` drives it through the channel from the
-bench transmitter.
+cmos_clkdiv and one transistor cmos_demux8 on o0. Each of the other seven
+2 Gb/s streams drives the first stage of a cmos_demux8, the subcircuit
+demux8_input in the same file. It holds the leaf's devices M1 to M19 with the
+same models and sizes (both clock buffers and shift-register stage 1), so every
+converter output and both clock nets, c2g and clk_word, carry the load of all
+eight branches. The first stages draw from their own supply, vdd_branch. The
+energy figure leaves that supply out, because it counts the transistor branch
+on vdd_word eight times. The bench ``python3 -m waira.bench lane`` drives the
+lane through the channel from the bench transmitter.
 
 Start state
 -----------
@@ -62,6 +67,36 @@ finding R4, and they are why the lane trims vf on its own VCO to 1 MHz and
 aligns the transmitter to clk_q. Each case cost about 80 CPU-minutes with
 eight runs on the machine.
 
+Branch loads
+------------
+
+The first stages were compared with the lane without them on the same
+operating point, vf (1.52861 V, the trimmed value at tt) and transmitter,
+over the first 10 ns of the lane run at tt (schematic, 1 ps step limit), with
+the eye folded from 3 ns on:
+
+=============================  ===============  ===============
+Figure                         no branch loads  seven loads
+=============================  ===============  ===============
+eye height                     482.39 mV        482.39 mV
+eye width                      0.931 UI         0.931 UI
+crossing phase                 0.441 UI         0.441 UI
+data crossings, largest shift  reference        0.001 ps
+sampler and output decisions   111 and 112      all equal
+c2g edges                      reference        16.0 ps later
+clk_word edges                 reference        46.6 ps later
+o1 edges                       reference        3.2 ps later
+vdd_dmx current                3.655 mA         3.719 mA
+vdd_branch current             none             0.354 mA
+time points, iterations        10377, 36788     10377, 36797
+CPU-s                          726              760
+=============================  ===============  ===============
+
+The loads slow both cmos clocks but leave the CML data path untouched. The
+CPU figures are single runs made side by side with other runs on the
+machine. Repeated 3 ns trim runs of the same lane under the same load took
+236 to 289 CPU-s, so the 5% between the two columns is within that spread.
+
 Design failures
 ---------------
 
@@ -73,6 +108,47 @@ Newton fails on the whole lane
     the slow nbias net (tens of pF of tail gates fed by 100 uA). The first
     short pseudo-transients left nbias 30% low; 300 ns in 1 ns steps settles
     it (see Cost).
+
+Operating point at 125 C
+    At the slow corner the 1 ns pseudo-transient sends the self-heating node
+    of an npn13G2 to NaN ("the temperature limiting function received NaN").
+    Earlier lane runs then ended with "timestep too small" at
+    xlane.xdmx.xcc.xq2, and the run repeated here had spent 519 CPU-s without
+    ending when it was stopped.
+    The design has one state there. The bias block alone reaches the same
+    point by Newton and by both pseudo-transients (nbias 0.58914 V, vctl
+    1.51830 V), and the bias block with any one of sampler, alexander_pd,
+    pump, fd_pump, fd, vco, band_dac or clk_buf on static inputs converges
+    by Newton after gmin stepping. Newton's first iteration gives the same
+    NaN at every corner (the bias block with one sampler fails Newton at tt
+    too, at xbias.xq1), which is why the lane does not start with Newton.
+
+    The failure of the pseudo-transient depends on its step. On the bias
+    block with one more block at slow, the 1 ns step failed at xbias.xq1 with
+    the sampler, alexander_pd, fd_pump, fd, vco and clk_buf and passed with
+    the pump and band_dac. It passed with the sampler and clk_buf at tt and
+    slow_cold. A supply ramp of 20 or 100 ns did not help,
+    100 ps failed on the sampler and 10 ps on the vco, and 50 ps passed
+    every block. On the whole lane at slow, 300 ns in 50 ps steps found the
+    operating point in 358 CPU-s (nbias 0.58900 V, vctl 1.51669 V, vce_max
+    1.297 V, vbc_max 0.302 V, mos_stress 1.198 V). At tt the same way gives
+    nbias and vctl within 0.05 uV of the 1 ns way on the same deck, at 357
+    against 35 CPU-s. Only the inner nodes of clocked cmos stages, which have
+    no DC path, differ (by up to 63 mV). Above 100 C the lane's
+    operating point therefore starts with that way, and every other corner
+    keeps its 1 ns way and its operating point unchanged. The lane has not
+    yet run to the end at slow.
+
+Static clock stress in cmos_clkdiv
+    With c2g static, node fb_x of cmos_clkdiv lies between xm24 and xm26,
+    which are both off, so it has no DC path. The operating point leaves it
+    wherever the pseudo-transient ends, -37 mV without the branch loads and
+    -121 mV with them (-98 mV from a 50 ps pseudo-transient on the same
+    deck), so the lane's mos_stress figure at tt moved from
+    1.292 V to 1.321 V (xlane.xdiv.xm24) against the limit of 1.32 V. The
+    figure reads a leakage-defined DC level of a dynamic node, not a voltage
+    the divider sees while it runs. The fix belongs in the leaf (a DC path or
+    keeper on the clocked stages' inner nodes); the limit and the check stay.
 
 Balanced dividers
     With a static clock, each div2 has an exactly balanced solution. From it the

@@ -132,3 +132,45 @@ The trapezoidal method was tried on the lane at 1 and 2 ps, since it has no
 numerical damping of the latches' regeneration. Both runs stopped at the first
 time point with "timestep too small" on the bias block's npn
 (xlane.xbias.xq1), so the lane keeps Gear.
+
+Lane solver settings
+--------------------
+
+The lane bench at tt with the branch loads (``python3 -m waira.bench lane
+--corner tt``, one ngspice run at a time, about ten other runs on the
+machine) spent its CPU as follows:
+
+======================================  =====  ======
+Runs                                    count  CPU-s
+======================================  =====  ======
+bias and ring operating points          2      6
+ring bands on the way to 8 GHz          4      248
+front-end pulses                        6      52
+lane operating point                    1      31
+vf trims, 3 ns each                     3      826
+lane run, 800 UI (52 ns)                1      see below
+======================================  =====  ======
+
+The four lane runs of ``make r4`` took 3627 to 3691 CPU-s each without the
+branch loads. Against the bench's allotment of 1200 CPU-s, the trims alone
+take 826 and the 800 UI run about three times the allotment, so a solver
+setting would have to make every run about four times cheaper to meet it.
+
+A run of the first 10 ns of the lane at tt (schematic, 1 ps step limit,
+Gear, from the committed operating point, eight branch loads) took 10377
+time points, 4 of them rejected, and 36797 Newton iterations (3.5 a point).
+Of its 821 s of transient analysis, 553 s went to loading the matrix
+(device evaluation), 155 s to factoring it and 68 s to solving it. The step
+limit, not the truncation error, sets the number of points (10000 at the
+limit), so trtol and chgtol cannot make the lane cheaper at 1 ps, and no run
+was made with them changed. Saving only the four clock nodes in the trim
+runs, instead of every vector, made no measurable difference (three trims
+at 255 to 289 CPU-s against 236 to 266 for the same decks saving every
+vector, under the same load).
+
+KLU stops the lane run before its first point with "The needed element
+doesn't exist in the matrix, but KLU mode cannot create a new element.
+Please specify an existing element for .ic", because the run restores its
+operating point as ``.ic``. Sparse stays. Looser reltol, abstol and vntol,
+which would cut the 3.5 iterations a point, have not been compared yet.
+
