@@ -173,22 +173,23 @@ doesn't exist in the matrix, but KLU mode cannot create a new element.
 Please specify an existing element for .ic", because the run restores its
 operating point as ``.ic``. Sparse stays.
 
-Looser Newton tolerances were run on the same deck for its first 7 ns and
-compared with the 10 ns run at the committed tolerances over 3 to 7 ns:
+Looser Newton tolerances (reltol 2e-3, abstol 1e-10, vntol 1e-5 against
+the committed 1e-3, 1e-12 and 1e-6) were run on the same deck for its first
+7 ns and compared with the 10 ns run at the committed tolerances over 3 to
+7 ns:
 
-=============================  ========================  ========================
-Figure                         reltol 1e-3, abstol       reltol 2e-3, abstol
-                               1e-12, vntol 1e-6         1e-10, vntol 1e-5
-=============================  ========================  ========================
-eye height                     483.40 mV                 483.46 mV
-eye width                      0.9309 UI                 0.9309 UI
-crossing phase                 0.4436 UI                 0.4441 UI
-data crossings, largest shift  reference                 0.001 ps
-clk_i crossings, largest shift reference                 0.035 ps
-sampler and output decisions   63 and 64                 all equal
-Newton iterations a ns         3680                      3440
-transient analysis s a ns      82.1                      78.2
-=============================  ========================  ========================
+===============================  ===========  ===========
+Figure                           committed    looser
+===============================  ===========  ===========
+eye height                       483.40 mV    483.46 mV
+eye width                        0.9309 UI    0.9309 UI
+crossing phase                   0.4436 UI    0.4441 UI
+data crossings, largest shift    reference    0.001 ps
+clk_i crossings, largest shift   reference    0.035 ps
+sampler and output decisions     63 and 64    all equal
+Newton iterations a ns           3680         3440
+transient analysis s a ns        82.1         78.2
+===============================  ===========  ===========
 
 Every figure agrees far within a tenth of its margin, but the looser
 tolerances save about 6% of the iterations and of the time, which is
