@@ -20,13 +20,29 @@ xb0 b0p b0n c2p c2n s4p s4n s5p s5n nbias vcc vss demux12
 xb1 b1p b1n c2p c2n s6p s6n s7p s7n nbias vcc vss demux12
 
 * to cmos; the clock is taken at collector level and inverted, so it samples mid-bit
-xc0 s0p s0n o0 nbias vcc vdd vss cml2cmos
-xc1 s1p s1n o1 nbias vcc vdd vss cml2cmos
-xc2 s2p s2n o2 nbias vcc vdd vss cml2cmos
-xc3 s3p s3n o3 nbias vcc vdd vss cml2cmos
-xc4 s4p s4n o4 nbias vcc vdd vss cml2cmos
-xc5 s5p s5n o5 nbias vcc vdd vss cml2cmos
-xc6 s6p s6n o6 nbias vcc vdd vss cml2cmos
-xc7 s7p s7n o7 nbias vcc vdd vss cml2cmos
-xcc k2n k2p c2g nbias vcc vdd vss cml2cmos
+xc0 s0p s0n conv0 nbias vcc vdd vss cml2cmos
+xc1 s1p s1n conv1 nbias vcc vdd vss cml2cmos
+xc2 s2p s2n conv2 nbias vcc vdd vss cml2cmos
+xc3 s3p s3n conv3 nbias vcc vdd vss cml2cmos
+xc4 s4p s4n conv4 nbias vcc vdd vss cml2cmos
+xc5 s5p s5n conv5 nbias vcc vdd vss cml2cmos
+xc6 s6p s6n conv6 nbias vcc vdd vss cml2cmos
+xc7 s7p s7n conv7 nbias vcc vdd vss cml2cmos
+
+* each cmos_demux8 clocks its input stage through a two-inverter buffer, so every data bit is
+* delayed by a replica of that buffer and reaches the stage as late as the clock does
+xd0 conv0 o0 vdd vss din_delay
+xd1 conv1 o1 vdd vss din_delay
+xd2 conv2 o2 vdd vss din_delay
+xd3 conv3 o3 vdd vss din_delay
+xd4 conv4 o4 vdd vss din_delay
+xd5 conv5 o5 vdd vss din_delay
+xd6 conv6 o6 vdd vss din_delay
+xd7 conv7 o7 vdd vss din_delay
+
+* the converter rises more slowly than it falls (39% high at slow), so a second converter takes the
+* other phase and clk_drv sets each c2g edge midway between a rising and a falling converter edge
+xcc k2n k2p c2a nbias vcc vdd vss cml2cmos
+xcb k2p k2n c2b nbias vcc vdd vss cml2cmos
+xdrv c2a c2b c2g vdd vss clk_drv
 .ends demux_cml

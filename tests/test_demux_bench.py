@@ -23,8 +23,35 @@ def square(time, rising, period):
     return np.where((time >= rising) & (phase < 0.5), VDD, 0.0)
 
 
-def synthetic_run(bits, flip=None, swap=None, slip=None, stop=None):
-    """An ideal 1:64 tree in the CML tree's output order, words latched on the clk_word rise."""
+def ramps(time, edges, first=0.0):
+    """A 0 to VDD signal toggling at each of edges, with 20 ps linear edges centred on them."""
+    points = [(-1.0, first)]
+    for edge in edges:
+        before = points[-1][1]
+        points += [(edge - 10e-12, before), (edge + 10e-12, VDD - before)]
+    times, volts = zip(*points)
+    return np.interp(time, times, volts)
+
+
+def branch_input(time, change_at=100e-12, rise_at=280e-12, shifts=None):
+    """din toggling every 2 GHz period and the branch's shift register clock, phases from the period start.
+
+    shifts moves single din changes: {change index: seconds}.
+    """
+    period = 8 * demux_bench.UI
+    starts = 0.5e-9 + period * np.arange(int(time[-1] / period) + 1)
+    changes = starts + change_at
+    for index, shift in (shifts or {}).items():
+        changes[index] += shift
+    clock = np.sort(np.concatenate([starts + rise_at, starts + rise_at + period / 2]))
+    return ramps(time, changes), ramps(time, clock)
+
+
+def synthetic_run(bits, flip=None, swap=None, slip=None, stop=None, inputs=None):
+    """An ideal 1:64 tree in the CML tree's output order, words latched on the clk_word rise.
+
+    inputs gives branch_input arguments for single branches.
+    """
     stop = stop or demux_bench.run_length(DELAY)[1]
     time = np.arange(0.0, stop, STEP)
     trace = {"time": time, "v(c2g)": square(time, 0.64e-9, 8 * demux_bench.UI),
@@ -44,6 +71,8 @@ def synthetic_run(bits, flip=None, swap=None, slip=None, stop=None):
             if flip is not None and flip[:2] == (branch, bit):
                 values[first_word() + flip[2]] ^= 1
             trace[f"v(q{branch}_{bit})"] = VDD * np.where(held >= 0, values[np.clip(held, 0, None)], 0)
+    for branch in range(8):
+        trace[f"v(o{branch})"], trace[f"v(xw{branch}.ck)"] = branch_input(time, **(inputs or {}).get(branch, {}))
     trace["i(vvcc)"] = np.full(time.size, -45e-3)
     trace["i(vvdd)"] = -3.5e-3 * (1 + 0.2 * np.sin(2 * np.pi * time / (8 * demux_bench.UI)))
     trace["i(vvdd_word)"] = np.where(time < 10e-9, -1e-3, -2e-3)
@@ -72,6 +101,52 @@ def test_known_answer(bits):
     assert figures["idd_ma"] == pytest.approx(3.5, rel=1e-3)
     # the words are read after 10 ns, where the branches draw 2 mA
     assert figures["idd_word_ma"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["din_setup_ps"] == pytest.approx(180, abs=1)
+    assert figures["din_hold_ps"] == pytest.approx(320, abs=1)
+
+
+def test_first_stage_known_answer():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    din, clock = branch_input(time, change_at=90e-12, rise_at=150e-12)
+    setup, hold = demux_bench.first_stage_margins(time, din, clock, VDD / 2, 1e-9)
+    assert 1e12 * setup == pytest.approx(60, abs=0.5)
+    assert 1e12 * hold == pytest.approx(440, abs=0.5)
+
+
+@pytest.mark.parametrize("early, late", [(8, 12), (12, 8)])
+def test_first_stage_worst_edges(early, late):
+    # a din change 60 ps late cuts the setup of its clock rise, one 50 ps early the hold of the rise before it
+    time = np.arange(0.0, 10e-9, 1e-12)
+    din, clock = branch_input(time, shifts={early: 60e-12, late: -50e-12})
+    setup, hold = demux_bench.first_stage_margins(time, din, clock, VDD / 2, 1e-9)
+    assert 1e12 * setup == pytest.approx(120, abs=0.5)
+    assert 1e12 * hold == pytest.approx(270, abs=0.5)
+
+
+def test_first_stage_ignores_rises_before_start():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    din, clock = branch_input(time, shifts={2: 150e-12})
+    setup, _ = demux_bench.first_stage_margins(time, din, clock, VDD / 2, 2e-9)
+    assert 1e12 * setup == pytest.approx(180, abs=0.5)
+    setup, _ = demux_bench.first_stage_margins(time, din, clock, VDD / 2, 0.0)
+    assert 1e12 * setup == pytest.approx(30, abs=0.5)
+
+
+def test_first_stage_without_changes_or_clock_fails():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    din, clock = branch_input(time)
+    with pytest.raises(ValueError, match="din"):
+        demux_bench.first_stage_margins(time, np.zeros(time.size), clock, VDD / 2, 1e-9)
+    with pytest.raises(ValueError, match="clock"):
+        demux_bench.first_stage_margins(time, din, np.zeros(time.size), VDD / 2, 1e-9)
+
+
+@pytest.mark.parametrize("tight, loose", [(0, 7), (7, 0)])
+def test_worst_branch_margins(bits, tight, loose):
+    inputs = {tight: {"rise_at": 230e-12}, loose: {"rise_at": 330e-12}}
+    figures = demux_bench.measure_demux(synthetic_run(bits, inputs=inputs), bits, DELAY, VDD)
+    assert figures["din_setup_ps"] == pytest.approx(130, abs=1)
+    assert figures["din_hold_ps"] == pytest.approx(270, abs=1)
 
 
 @pytest.mark.parametrize("flip", [(0, 0, 0), (7, 7, 7), (3, 4, 2)])
@@ -92,10 +167,11 @@ def test_wrong_output_order_fails(bits, swap):
     assert figures["errors"] > 0
 
 
-def test_missing_vector_fails(bits):
+@pytest.mark.parametrize("name", ["v(q3_6)", "v(o5)", "v(xw2.ck)"])
+def test_missing_vector_fails(bits, name):
     trace = synthetic_run(bits)
-    del trace["v(q3_6)"]
-    with pytest.raises(ValueError, match="q3_6"):
+    del trace[name]
+    with pytest.raises(ValueError, match=name.replace("(", r"\(").replace(")", r"\)")):
         demux_bench.measure_demux(trace, bits, DELAY, VDD)
 
 

@@ -17,13 +17,18 @@ DATA_START_NS = 0.5
 DATA_SHIFT = 5.8e-12
 # a word is read at least this long after its first bit is sent (6.8 to 7.1 ns over the corners)
 LATENCY_NS = 9.0
+# the first compared bits reach the cmos_demux8 inputs about 4.5 ns after the first bit is sent
+MARGINS_FROM_NS = 4.0
 MIN_BITS = 512
 WORDS = MIN_BITS // 64
 # each group of eight bits leaves the CML tree on o7 o3 o5 o1 o6 o2 o4 o0, earliest first
 BIT_ORDER = [7, 3, 5, 1, 6, 2, 4, 0]
 WORD = [f"q{branch}_{bit}" for branch in range(8) for bit in range(8)]
 SUPPLIES = {"icc_ma": "i(vvcc)", "idd_ma": "i(vvdd)", "idd_word_ma": "i(vvdd_word)"}
-VECTORS = ["v(c2g)", "v(clk_word)", *(f"v({name})" for name in WORD), *SUPPLIES.values()]
+# each branch's din and the shift register clock inside it, for the first stage's margins
+FIRST_STAGE = [(f"v(o{branch})", f"v(xw{branch}.ck)") for branch in range(8)]
+VECTORS = ["v(c2g)", "v(clk_word)", *(f"v({name})" for name in WORD), *SUPPLIES.values(),
+           *(name for pair in FIRST_STAGE for name in pair)]
 
 
 def data_source(bits, context, delay):
@@ -49,7 +54,8 @@ def demux_deck(context, bits, delay, stop):
     branches = "\n".join(
         f"xw{branch} o{branch} c2g clk_word " + " ".join(f"q{branch}_{bit}" for bit in range(8)) + " vdd_word 0 cmos_demux8"
         for branch in range(8))
-    saved = ["c2g", "clk_word", *WORD, "vvcc#branch", "vvdd#branch", "vvdd_word#branch"]
+    saved = ["c2g", "clk_word", *WORD, "vvcc#branch", "vvdd#branch", "vvdd_word#branch",
+             *(f"o{branch}" for branch in range(8)), *(f"xw{branch}.ck" for branch in range(8))]
     return "\n".join([
         ".option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear",
         "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vvdd_word vdd_word 0 {vdd}",
@@ -64,8 +70,10 @@ def demux_deck(context, bits, delay, stop):
         "xdmx d0p d0n d1p d1n clkip clkin o0 o1 o2 o3 o4 o5 o6 o7 c2g nbias vcc vdd 0 demux_cml",
         "xdiv c2g clk_word clk_logic vdd 0 cmos_clkdiv",
         branches,
-        # dividers are held for the operating point only, since a static clock leaves them exactly balanced
-        spice.holds([("div4", "xdmx.xdiv4.mp", "{vcc-0.3}"), ("div2", "xdmx.xdiv2.mp", "{vcc-0.3}")], release=1e-12),
+        # dividers and the clock driver's cross pair are held for the operating point only, since a static
+        # clock leaves them exactly balanced
+        spice.holds([("div4", "xdmx.xdiv4.mp", "{vcc-0.3}"), ("div2", "xdmx.xdiv2.mp", "{vcc-0.3}"),
+                     ("drv", "xdmx.xdrv.n1", "{vdd}")], release=1e-12),
         ".control", "{optran}", f"save {' '.join(saved)}", f"tran 1p {stop * 1e9:.4f}n 0 {STEP_LIMIT}",
         f"wrdata demux.txt {' '.join(VECTORS)}", ".endc",
     ])
@@ -113,7 +121,30 @@ def measure_demux(trace, bits, delay, vdd):
     figures = {"errors": errors, "bits": compared, "word_offset": offset, "words": len(words),
                "latency_ns": 1e9 * (words[0] - delay - offset * UI)}
 
+    start = delay + MARGINS_FROM_NS * 1e-9
+    setup, hold = zip(*(first_stage_margins(time, trace[din], trace[clock], half, start)
+                        for din, clock in FIRST_STAGE))
+    figures["din_setup_ps"] = 1e12 * min(setup)
+    figures["din_hold_ps"] = 1e12 * min(hold)
+
     window = (words[0], words[-1])
     for name, vector in SUPPLIES.items():
         figures[name] = 1e3 * measure.energy_pj({name: (1.0, (time, -trace[vector]))}, window, 1e12)
     return figures
+
+
+def first_stage_margins(time, din, clock, threshold, start):
+    """Worst setup and hold of a branch's input stage: din crossings before and after each clock rise.
+
+    Only clock rises after start with a din crossing on each side count.
+    """
+    rises = measure.crossings(time, clock, threshold, 1)
+    rises = rises[rises >= start]
+    changes = measure.crossings(time, din, threshold, 0)
+    if len(changes) < 2:
+        raise ValueError("din does not change")
+    rises = rises[(rises > changes[0]) & (rises < changes[-1])]
+    if len(rises) == 0:
+        raise ValueError("no clock rise between din changes")
+    after = np.searchsorted(changes, rises)
+    return float(np.min(rises - changes[after - 1])), float(np.min(changes[after] - rises))
