@@ -71,8 +71,13 @@ cml2cmos data delay, ps                       226        264        257        1
 ============================================  =========  =========  =========  =========
 
 The div2 delay is taken from the clock crossing at the follower output of the
-bench driver to the 4 GHz crossing. The cml2cmos figures come from
-``cml2cmos_tran`` with one cmos_demux8 input (10 fF) on each output. The data
+bench driver to the 4 GHz crossing. The cml2cmos figures come from an
+earlier version of ``cml2cmos_tran``, with ideal collector-level sources and
+one cmos_demux8 input (10 fF) on each output. The current deck drives the
+converters from the real 2 GHz stage and loads them as ``demux_cml`` does
+(see the CMOS demultiplexer note, input stage timing). At tt it gives 0.31 mA
+of vcc and 0.39 mA of vdd current, 54.5% clock duty cycle and 179 ps of data
+delay, and it has not been run at the other corners yet. The data
 converter is error-free over 12 bits of a 2 Gb/s pattern at every corner.
 
 Device rules
@@ -143,8 +148,8 @@ from ``spice/demux.sp``, ``cmos_clkdiv`` and eight ``cmos_demux8``, with
 ``bias`` making ``nbias``. PRBS31 at 16 Gb/s, at collector level with 20 ps
 edges behind 50 ohm, starts 0.5 ns into the run. Its bit boundaries reach the
 sampler pins half a UI from the clkip crossings (clk_buf delays clkip by
-6.5 to 7.1 ps and the source delays the data by 1.0 ps at tt). Both div2 are
-held for the operating point only.
+6.5 to 7.1 ps and the source delays the data by 1.0 ps at tt). Both div2 and
+the cross pair of ``clk_drv`` are held for the operating point only.
 
 Every clk_word falling edge from 9 ns after the first bit reads the 64-bit
 word. The CML tree delivers each group of eight bits on o7, o3, o5, o1, o6,
@@ -153,27 +158,31 @@ bits in time order on q0 to q7. Eight words (512 bits) are compared with the
 pattern at the alignment with the fewest errors, so the transient stops
 41.8 ns after its start. The latency is the time from the start of the first
 compared bit at the source to the read of its word. Supply currents are
-averaged from the first word read to the last (``idd`` feeds the nine
-converters and cmos_clkdiv, ``idd_word`` the eight cmos_demux8). The bench
+averaged from the first word read to the last (``idd`` feeds the ten
+converters, ``clk_drv``, the eight ``din_delay`` and cmos_clkdiv, ``idd_word``
+the eight cmos_demux8). The input stage setup and hold are the worst over the
+eight branches, from 4 ns after the first bit on, of the time from a ``din``
+crossing to the next ``ck`` rise inside its cmos_demux8 and from that rise to
+the next ``din`` crossing. The bench
 does not wait for the 24 clk cycles that cmos_clkdiv may need from an
 arbitrary start state, so a late start would show as errors in the first
 words.
 
-==========  ======  ====  ======  =======  ======  ======  ========  ======
-Corner      errors  bits  word    latency  icc     idd     idd_word  CPU s
-                          offset  (ns)     (mA)    (mA)    (mA)
-==========  ======  ====  ======  =======  ======  ======  ========  ======
-tt          0       512   88      6.90     44.10   3.98    2.09      1205
-slow        136     512   88      7.11     36.76   3.30    1.59      1416
-slow_cold   0       512   88      7.08     35.24   3.11    1.82      1529
-fast        0       512   88      6.77     53.56   4.83    2.30      2174
-==========  ======  ====  ======  =======  ======  ======  ========  ======
+==========  ======  ====  ======  =======  =====  =====  ======  ======  ========  ======
+Corner      errors  bits  word    latency  setup  hold   icc     idd     idd_word  CPU s
+                          offset  (ns)     (ps)   (ps)   (mA)    (mA)    (mA)
+==========  ======  ====  ======  =======  =====  =====  ======  ======  ========  ======
+slow        0       512   48      7.20     347    146    37.03   4.08    1.85      1727
+tt          0       512   48      6.98     299    163    44.40   4.86    2.11      1889
+==========  ======  ====  ======  =======  =====  =====  ======  ======  ========  ======
 
-At slow the CML outputs are right and the cmos_demux8 input stages miss their
-hold time, so about a quarter of the bits are wrong (see the CMOS
-demultiplexer note, design failures). In a 200 UI run of the deck at slow
-(4 ps, every internal stream saved), the samplers, both demux12 levels and o0
-to o7 read at the c2g rising edge were error-free over 160 bits.
+slow_cold and fast have not been run with ``clk_drv`` and ``din_delay``.
+Before them, with one clock converter on c2g, the bench found 0 errors at tt
+(1205 CPU s), slow_cold (1529) and fast (2174), and 136 at slow (1416), where
+the cmos_demux8 lost bits (see the CMOS demultiplexer note, design failures).
+In a 200 UI run of that deck at slow (4 ps, every internal stream saved), the
+samplers, both demux12 levels and o0 to o7 read at the c2g rising edge were
+error-free over 160 bits.
 
 Run time
 ~~~~~~~~
@@ -197,6 +206,12 @@ simulations on the machine, and two runs at tt that differed only in the
 data phase took 1205 and 1426 CPU s. The 512 bits and the tree's 6.9 ns
 latency fix the run length, and 5 ps does not run (below), so a shorter bench
 needs fewer devices or fewer iterations a point.
+
+With ``clk_drv`` and ``din_delay`` the bench took 1727 CPU s at slow, of which
+93 went to the two transient searches that failed before Newton found the
+operating point, and 1889 at tt, of which 59 went to the failed 300 ns
+search. No cheaper step limit was measured for it. ``idd`` rose from 3.98 to
+4.86 mA at tt, mostly for the gate load of the eight ``din_delay``.
 
 Step limit
 ~~~~~~~~~~

@@ -4,8 +4,11 @@ CMOS demultiplexer and word clocks
 The CMOS half of the demultiplexer takes each 2 Gb/s stream from its
 ``cml2cmos`` and widens it to eight bits at 250 MHz. ``cmos_clkdiv`` divides
 the 2 GHz CMOS clock by 8 (``clk_word``) and by 16 (``clk_logic``), and eight
-``cmos_demux8`` share ``clk`` and ``clk_word``. Both leaves are sg13_lv
-true single-phase clock (TSPC) logic on vdd, with no reset.
+``cmos_demux8`` share ``clk`` and ``clk_word``. ``clk_drv`` makes ``clk``
+(net c2g) from two clock converters, and each stream reaches its
+``cmos_demux8`` through a ``din_delay``. The leaves are sg13_lv logic on vdd
+(``cmos_clkdiv`` and ``cmos_demux8`` true single-phase clock, TSPC), with no
+reset.
 
 Every figure below comes from ngspice on the schematic netlists, run with
 ``python3 -m waira.sim`` on the named deck in ``benches/blocks``. Clock and
@@ -26,6 +29,10 @@ cmos_demux8  din         2 Gb/s in, one TSPC input stage (1.3 um of gate)
 cmos_demux8  clk         2 GHz in, two inverters (1.5 um of gate)
 cmos_demux8  clk_word    word clock in, two inverters (0.9 um of gate)
 cmos_demux8  q0 to q7    static outputs, q0 the earliest bit of the word
+clk_drv      a, b        clock converter outputs in opposite phases (3 um of gate each)
+clk_drv      out         2 GHz clock to nine clock inputs, in phase with ``a``
+din_delay    in          data converter output, two inverters (1.5 um of gate)
+din_delay    out         delayed data to a ``cmos_demux8`` ``din``
 ===========  ==========  ===========================================================
 
 Design
@@ -55,9 +62,29 @@ integrator should keep the ``clk_word`` load near the bench's (eight
 ``cmos_demux8`` inputs plus 20 fF of logic clock tree), because this timing
 depends on it.
 
-``din`` is sampled two inverter delays after the ``clk`` rise at the pin, so
-``din`` must change near the ``clk`` falling edge, as the inverted word clock
-in ``spice/demux.sp`` arranges.
+The clock converter's output rises more slowly than it falls, the more so at
+slow, where it is high for 39% of the period. The ``ck`` buffer inside
+``cmos_demux8`` also rises more slowly than it falls, so with one converter
+on c2g the shift register clock was high for only 135 ps of 500 at slow.
+``clk_drv`` restores the duty cycle. A second converter takes the divider's
+collector outputs in the opposite phase, and each converter drives an input
+inverter (2 um pmos, 1 um nmos). A cross-coupled pair at half that strength
+ties the two inverter outputs, so both cross between the rising edge of one
+converter and the falling edge of the other, and every c2g edge is made from
+one edge of each kind. The output inverter (6 um pmos, 3 um nmos) drives the
+nine clock inputs, and an equal inverter on the other phase keeps the two
+phases' loads equal.
+
+``din`` is sampled on the rise of the internal ``ck``, two inverters after
+the ``clk`` pin. The second inverter drives the clock gates of all eight shift
+register stages, so ``ck`` rises 118 ps after ``clk`` at tt and about 180 ps
+at slow. In ``demux_cml`` the clock converter rises half a 2 GHz period after
+the data converters change, and the data must arrive just as late as ``ck``
+to be sampled mid-bit. ``din_delay`` is a copy of that clock buffer: the same
+two inverters, the second loaded with MOS gates of the area of the eight
+stages' clock gates (12.8 um pmos, 9.6 um nmos). The data and the clock then
+cross equal CMOS delays, which track each other over process, supply and
+temperature.
 
 Results
 -------
@@ -98,6 +125,39 @@ fast        3.5     144     0       0.40        0.51        468           347
 ``cmos_demux8`` has 184 devices and ``cmos_clkdiv`` 85. The bench, with about
 300 devices, runs at a 10 ps step limit and takes 108 to 173 CPU s a corner
 for the whole ngspice run.
+
+Input stage timing
+~~~~~~~~~~~~~~~~~~
+
+``cml2cmos_tran.sp`` drives the 2 GHz stage as ``demux_cml`` builds it: a
+4 GHz clock at follower level into the 4 to 2 GHz ``div2``, a 4 Gb/s PRBS5
+at collector level into one ``demux12`` (with three more ``demux12`` on the
+divider as load), both of its outputs through a data converter and a
+``din_delay`` into a ``cmos_demux8``, and the two clock converters through
+``clk_drv`` into c2g. c2g also carries ``cmos_clkdiv`` and the clock inputs
+of six more branches. The bench runs 20 ns at a 4 ps step limit from a 1 us
+transient operating point search. From 3 ns on it measures, for each branch
+and each ``ck`` rise, the time back to the last ``din`` crossing (setup) and
+on to the next (hold), and reads the bit that the input stage took half a
+period later against the pattern, 32 bits a branch.
+
+==========  ======  ======  ==========  ==========  ===========  ==========  =====
+Corner      bits    errors  setup (ps)  hold (ps)   c2g duty     ck high     CPU s
+                                                    (%)          (ps)
+==========  ======  ======  ==========  ==========  ===========  ==========  =====
+tt          64      0       302         164         51.9         258         789
+==========  ======  ======  ==========  ==========  ===========  ==========  =====
+
+The 4 ps limit is the one the demux bench keeps after its comparison (see the
+CML demultiplexer note, step limit), on the same cells and edges. This deck
+has not been compared against a finer limit itself. At slow, on the deck as
+it was before ``clk_drv`` was added, neither the 1 us transient search nor
+Newton with gmin and source stepping found the operating point. The deck has
+not been run at slow since, so slow is covered by the demux bench only.
+
+A version of this deck with one converter on c2g and no ``din_delay`` (the
+design before the fix) gave 337 ps of setup and 130 ps of hold at tt, c2g high for
+54.8% of the period and ``ck`` 118 ps after c2g.
 
 Step limit
 ----------
@@ -154,14 +214,39 @@ The demux bench's operating point failed at slow_cold, because the TSPC
 dynamic nodes float with the clock low. The bench sets ``rshunt=1e12``.
 
 In the full 1:64 bench at slow, 136 of 512 bits were wrong, spread over every
-branch and word, while o0 to o7 were right. In a 200 UI run of that deck at
-slow with the internal nodes saved, ``din`` of each cmos_demux8 changed 58 to
-65 ps after the shift register's buffered clock ``ck`` rose (129 to 163 ps at
-tt), and a one-bit pulse on ``din`` that ended that soon after the edge was
-lost, so the input stage misses its hold time. The clock is late, not the
-data. One cml2cmos drives c2g into nine clock inputs, c2g is high for 39% of
-its period (55% at tt), and ``ck`` rises 179 ps after c2g crosses (120 ps at
-tt). The block bench cannot show this, because its ideal sources keep the
-``din`` changes near the clock's falling edge. A stronger c2g driver (for
-example an inverter chain after the clock converter) or a later ``din``
-change would restore the hold. Neither has been simulated.
+branch and word, while o0 to o7 were right. Two causes were found, in this
+order.
+
+The input stage sampled late in the bit. In a 200 UI run of that deck at slow
+with the internal nodes saved, ``din`` of each cmos_demux8 changed 58 to 65 ps
+after ``ck`` rose (129 to 163 ps at tt), and a one-bit pulse on ``din`` that
+ended that soon after the edge was lost. ``ck`` comes 179 ps after c2g at slow
+(120 ps at tt), and the data had no matching delay. The block bench cannot
+show this, because its ideal sources place the ``din`` changes near the
+clock's falling edge. ``din_delay`` was added. In the demux bench at slow
+(4 ps step limit, 1647 CPU s) the input stages then had 258 ps of setup and
+234 ps of hold (worst of the eight branches), and sampled at each ``ck`` rise
+the 616 bits on o0 to o7 were right, yet 165 of the 512 word bits were wrong,
+again at every branch and word position.
+
+The shift register clock was too short. One converter held c2g high for 198
+ps of the 500 ps period at slow, and the ``ck`` buffer, which also rises more
+slowly than it falls, left ``ck`` high for 132 to 139 ps in that run. The
+TSPC stages after the input stage evaluate while ``ck`` is high, and this was
+the one difference from the block bench, which runs at slow without errors on
+a clock with 50% duty cycle. ``clk_drv`` restores the duty cycle.
+With ``clk_drv`` and ``din_delay`` the demux bench at slow (4 ps step limit)
+found 0 errors in 512 bits. c2g was high for 228 ps on average and ``ck``
+for 199 to 208 ps, and the input stages had 347 ps of setup and 146 ps of
+hold (worst of the eight branches), more than the 25% of the period (125 ps)
+that each retiming stage must keep. At tt it found 0 errors in 512 bits with
+299 ps of setup and 163 ps of hold.
+
+With ``clk_drv`` in place, neither transient search found the demux bench's
+operating point at slow, nor did Newton with gmin or source stepping,
+because the cross pair has a balanced solution that ngspice cannot leave.
+The bench now holds the pair's ``n1`` at vdd for the operating point only,
+as it holds the dividers. At slow the two transient searches still fail
+(after 48 and 45 CPU s), and Newton with dynamic gmin stepping then finds
+it. At tt the 1 us transient search finds it after the 300 ns one fails
+(59 CPU s).
