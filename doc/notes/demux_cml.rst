@@ -211,7 +211,8 @@ With ``clk_drv`` and ``din_delay`` the bench took 1727 CPU s at slow, of which
 93 went to the two transient searches that failed before Newton found the
 operating point, and 1889 at tt, of which 59 went to the failed 300 ns
 search. No cheaper step limit was measured for it. ``idd`` rose from 3.98 to
-4.86 mA at tt, mostly for the gate load of the eight ``din_delay``.
+4.86 mA at tt, for the second clock converter, ``clk_drv`` and the eight
+``din_delay`` together.
 
 Step limit
 ~~~~~~~~~~
