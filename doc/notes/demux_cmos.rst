@@ -136,7 +136,7 @@ divider as load), both of its outputs through a data converter and a
 ``din_delay`` into a ``cmos_demux8``, and the two clock converters through
 ``clk_drv`` into c2g. c2g also carries ``cmos_clkdiv`` and the clock inputs
 of six more branches. The bench runs 20 ns at a 4 ps step limit from a 1 us
-transient operating point search. From 3 ns on it measures, for each branch
+transient operating point search, at 2 GHz at every corner. From 3 ns on it measures, for each branch
 and each ``ck`` rise, the time back to the last ``din`` crossing (setup) and
 on to the next (hold), and reads the bit that the input stage took half a
 period later against the pattern, 32 bits a branch.
@@ -146,6 +146,7 @@ Corner      bits    errors  setup (ps)  hold (ps)   c2g duty     ck high     CPU
                                                     (%)          (ps)
 ==========  ======  ======  ==========  ==========  ===========  ==========  =====
 tt          64      0       302         164         51.9         258         789
+fast        64      0       276         175         53.3         266         771
 ==========  ======  ======  ==========  ==========  ===========  ==========  =====
 
 The 4 ps limit is the one the demux bench keeps after its comparison (see the
