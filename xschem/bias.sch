@@ -87,10 +87,10 @@ T {dominant pole} 750 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 400 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 370 0 0 {name=l51 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 960 430 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R7 w=1e-6 l=34.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 370 0 0 {name=l53 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R7 w=1e-6 l=20.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 370 0 0 {name=l53 sig_type=std_logic lab=vtop}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l54 sig_type=std_logic lab=vref_ctl}
-T {0.64 vcc at 100 uA} 1230 330 0 0 0.2 0.2 {}
+T {with R10, 0.79 of vcc - Vsg(MDV)} 1230 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R8 w=4e-6 l=24.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l55 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l56 sig_type=std_logic lab=vss}
@@ -102,7 +102,7 @@ T {1 mA standing load} 30 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 480 600 0 0 {name=R9 w=10e-6 l=4.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 480 570 0 0 {name=l59 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 480 630 0 0 {name=l60 sig_type=std_logic lab=vctl_zero}
-C {sg13g2_pr/rppd.sym} 720 600 0 0 {name=R10 w=1e-6 l=61.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 600 0 0 {name=R10 w=1e-6 l=75.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 570 0 0 {name=l61 sig_type=std_logic lab=vref_ctl}
 C {devices/lab_pin.sym} 720 630 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 960 600 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -138,3 +138,9 @@ C {devices/lab_pin.sym} 1180 800 0 0 {name=l82 sig_type=std_logic lab=ctl_gate}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l83 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l84 sig_type=std_logic lab=vcc}
 T {pass device, vds under 1 V} 1230 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 400 0 0 {name=MDV l=1u w=160u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 370 0 1 {name=l85 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1420 400 0 0 {name=l86 sig_type=std_logic lab=vtop}
+C {devices/lab_pin.sym} 1460 430 0 1 {name=l87 sig_type=std_logic lab=vtop}
+C {devices/lab_pin.sym} 1460 400 0 1 {name=l88 sig_type=std_logic lab=vcc}
+T {weak inversion at 80 uA, so vctl follows the pmos threshold of the varactors} 1480 330 0 0 0.2 0.2 {}

@@ -32,8 +32,9 @@ vp and vi act on pmos varactors (gate on the port, source and drain on each
 ring output, nwell at vcc), eight of each. A higher port voltage takes the
 channel towards depletion, which lowers the load and raises the frequency. The
 varactors add no delay to the proportional path and load vp and vi with gates
-only. Their gain is set by area (vp w=0.7u l=0.5u, vi w=0.15u l=0.15u) and
-follows the pmos threshold over the corners.
+only. Their gain is set by area (vp w=0.7u l=0.5u, vi w=0.15u l=0.15u) and by
+the distance of vctl from their threshold, which the bias block holds over the
+corners (see Port gains over the corners).
 
 Every stage output carries the same devices inside the vco except the clock
 buffer input: stages 1 and 3 hold a copy of the clk_buf input stage (Nx=1 pair,
@@ -127,6 +128,202 @@ ki_ghz_per_v        0.0153
 kp_over_ki          14.6
 ==================  =======
 
+Port gains over the corners
+---------------------------
+
+The proportional step of the loop is Kp·Icp·Rp. The first set of figures
+below is from the model bench of the clean-clone CI (schematic, band and vf
+holding 8 GHz, ports stepped by 0.2 V about vctl). Rp is the rppd of the pump
+alone with 50 mV across it at vctl (scratch op run, not committed).
+
+==========================  =======  =======  =========  =======
+Figure                      tt       slow     slow_cold  fast
+==========================  =======  =======  =========  =======
+kp_ghz_per_v                0.2036   0.1866   0.3701     0.1655
+icp (uA, mean of up, dn)    52.1     43.6     41.0       63.1
+Rp (kohm)                   0.994    1.108    1.082      0.892
+Kp·Icp·Rp against tt        1        0.86     1.56       0.88
+jtran_peaking_db            0.054    0.050    0.130      0.044
+==========================  =======  =======  =========  =======
+
+Cause
+~~~~~
+
+The vp and vi varactors work in inversion, on the flat tail of their C-V
+curve. A scratch deck (not committed) swept the gate of one vp varactor
+(w=0.7u l=0.5u) with source and drain at vcc - 0.14 V, the mean level of a
+ring output, and took the gate capacitance from a 1 GHz AC run. The
+capacitance falls from about 4.4 fF to 1.3 fF across the threshold.
+
+=====================================  =======  =======  =========  =======
+Varactor C-V (scratch deck)            tt       slow     slow_cold  fast
+=====================================  =======  =======  =========  =======
+Vgs at the middle of the fall (V)      -0.401   -0.392   -0.476     -0.383
+Vgs of the port at vctl (V)            -0.755   -0.717   -0.727     -0.795
+port below the middle (mV)             354      325      251        412
+=====================================  =======  =======  =========  =======
+
+At slow_cold the pmos threshold is about 75 mV higher than at tt, and the port
+sits 28 mV closer to the ring, because vctl was 0.64 vcc while the ring hangs
+from vcc. The port is then 103 mV closer to the fall, and on that tail the
+gain about doubles for every 100 mV. A scratch run of the model bench's ring
+deck shows the tail (tt, band 2, vf = vctl - 0.065 V, 2 ps step limit, vp
+stepped with vi and vf held, 515 CPU-s with the band search):
+
+==================  =====  =====  =====  =====  =====  =====  =====  =====
+vp - vctl (V)       -0.3   -0.2   -0.1   0      +0.1   +0.2   +0.3   +0.4
+f (GHz)             8.004  8.006  8.011  8.021  8.042  8.087  8.199  8.381
+==================  =====  =====  =====  =====  =====  =====  =====  =====
+
+The vi varactors sit on the same tail, so Ki rises with Kp, and at slow_cold
+the integral path adds to the peaking as well (see the mixed vp below).
+
+Design
+~~~~~~
+
+vctl, the reference of both ports, now follows the pmos threshold. The top of
+the vref_ctl divider in the bias block runs through a pmos diode (``MDV``,
+w=160u l=1u ng=8) at about 80 uA, weakly inverted, so its Vsg carries the
+threshold's rise at ss and at cold. ``R7`` is now 20.4 um long (from vtop to
+vref_ctl) and ``R10`` 75.5 um, which makes vref_ctl 0.79 of vcc - Vsg and
+leaves vctl at tt where it was. A passive divider cannot give a threshold
+weight lower than its vcc weight, so vctl rises with vcc a little faster than
+before. The leaf is ``xschem/bias.sch``, and the devices changed are
+``MDV`` (new), ``R7`` and ``R10``. The vco leaf is unchanged.
+
+vctl from the bias operating point of the model bench (``bias_op``), and the
+ring's gains from scratch runs of its ring deck (port steps of 0.2 V, 1.5 ns
+windows after 2 ns of settling, 2 ps step limit, 160 to 190 CPU-s a run):
+
+================================  =======  =======  =========  =======
+Figure                            tt       slow     slow_cold  fast
+================================  =======  =======  =========  =======
+vctl before (V)                   1.6048   1.5183   1.5078     1.6897
+vctl after (V)                    1.6047   1.5159   1.4425     1.7186
+band in the ring runs             2        6        4          0
+f before (GHz)                    8.02     not run  8.41       7.94
+Kp before (GHz/V)                 0.203    not run  0.387      0.166
+Ki before (GHz/V)                 0.0128   not run  0.0303     0.0059
+f after (GHz)                     8.02     not run  8.40       7.91
+Kp after (GHz/V)                  0.203    not run  0.201      0.218
+Ki after (GHz/V)                  0.0128   not run  0.0203     0.0088
+================================  =======  =======  =========  =======
+
+tt and slow were not rerun, because vctl moved by less than 3 mV there. The
+slow_cold row after the change is a run of the old bias with vp and vi 65 mV
+under vctl, which is where the new vctl puts them (vf stayed at the old
+vctl). The fast row is a run with the new bias.
+
+The model bench was run once with the new bias, at slow_cold
+(``python3 -m waira.bench model --corner slow_cold``, schematic, 800 CPU-s).
+It picked band 3 for 8 GHz.
+
+=======================  ==========  ==========
+Figure (slow_cold)       before      after
+=======================  ==========  ==========
+kp_ghz_per_v             0.3701      0.1914
+ki_mhz_per_v             not given   19.3
+icp (uA, mean)           41.0        41.0
+jtran_peaking_db         0.130       0.064
+jtol_10mhz_uipp          0.97        0.83
+dither_uipp              not given   0.024
+vco_low_ghz              4.93        4.97
+vco_high_ghz             10.70       10.80
+=======================  ==========  ==========
+
+Kp·Icp·Rp at slow_cold is now 0.81 of tt (Kp 0.94, Icp 0.79, Rp 1.09 of
+their tt values). The model bench was not rerun at tt, where vctl moved by
+0.1 mV, nor at slow and fast.
+
+The blocks around vctl were checked at the new vctl. bias_ref.sp and
+bias_startup.sp were run with the new bias at every corner, and scratch
+copies of pump_tran.sp and pump_op.sp (not committed) with vctl and the held
+vi moved by the same amount as vctl (vctl 1.44 V at slow_cold, 1.72 V at fast,
+vi 0.2 V either side):
+
+=====================  =========  =========  =========  =========
+Figure                 slow_cold  slow_cold  fast       fast
+                       before     after      before     after
+=====================  =========  =========  =========  =========
+vctl_v (bias_ref)      1.508      1.4425     1.690      1.7186
+pass_vds_v             0.87       0.93       0.94       0.91
+vctl_step_mv           1.36       1.40       0.90       0.89
+vctl_up_ns             42.0       42.4       27.4       27.3
+icp_up_ua (pump_tran)  45.4       45.6       60.9       60.7
+mismatch_pct           2.2        3.0        3.8        3.3
+vp_step_mv             48.8       48.8       53.5       53.4
+vce_max_v (pump_op)    not given  1.20       1.28       1.29
+vbc_max_v (pump_op)    0          0          not given  0
+mos_max_v (pump_op)    not given  1.14       1.26       1.26
+=====================  =========  =========  =========  =========
+
+At tt and slow, bias_ref gives vctl 1.6048 and 1.5159 V with the other figures
+within 2% of their earlier values (vcc_ma falls by about 0.02 mA, because the
+divider now carries about 85 uA). fd_pump, the lane and the vco benches were
+not rerun with the new bias.
+
+Estimates
+~~~~~~~~~
+
+``waira.model.jtran_peaking_db`` with the default parameters (eye of the
+budget, latency 6 UI) and the Kp, Ki and Icp of each corner scaled from tt as
+above. The model bench holds Rp at 1 kohm at every corner, so the table also
+gives the estimate with Rp at its corner value.
+
+=================================  ==========  ==========
+Estimate (model, default eye)      slow_cold   fast
+=================================  ==========  ==========
+before, Rp 1 kohm                  0.130 dB    0.046 dB
+before, Rp at its corner           0.153 dB    0.036 dB
+after, Rp 1 kohm                   0.063 dB    0.107 dB
+after, Rp at its corner            0.065 dB    0.074 dB
+=================================  ==========  ==========
+
+With Rp at its corner, Kp·Icp·Rp against tt becomes about 0.84 at slow
+(estimated from the small move of vctl), 0.81 at slow_cold (model bench) and
+1.17 at fast (ring run). With Rp held at 1 kohm the fast corner reads
+Kp·Icp 30% above tt and its estimate exceeds 0.1 dB, because Icp is 21% high
+there while Rp is 10% low. The fast row therefore needs the model bench to
+take Rp at its corner.
+
+Accumulation varactors (not used)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pmos with its gate on the ring output and its source, drain and nwell on the
+port (gate about 0.75 V above the nwell, between depletion and accumulation)
+has a steep C-V slope that follows the threshold much less. Scratch copies of
+the vco netlist (not committed) were run through the ring deck at a fixed band
+with vf at vctl. The first one carried one such device (w=0.7u l=0.5u) on
+every output in place of the vi varactors, so one run gave both gains:
+
+======================================  =======  =======  =========  =======
+Scratch run                             tt       slow     slow_cold  fast
+======================================  =======  =======  =========  =======
+band                                    2        6        4          0
+f (GHz)                                 7.78     7.85     8.20       7.65
+inversion, w=0.7u (GHz/V)               0.191    0.181    0.368      0.153
+accumulation, w=0.7u (GHz/V)            0.475    0.354    0.436      0.594
+accumulation against tt                 1        0.75     0.92       1.25
+======================================  =======  =======  =========  =======
+
+The second copy shared vp between both kinds (inversion w=0.22u and
+accumulation w=0.21u, l=0.5u each, vi varactors unchanged):
+
+================  =======  =======  =========  =======
+Mixed vp          tt       slow     slow_cold  fast
+================  =======  =======  =========  =======
+band              2        6        4          0
+f (GHz)           8.41     8.35     8.79       8.44
+Kp (GHz/V)        0.245    0.197    0.318      0.284
+Ki (GHz/V)        0.0143   0.0139   0.0330     0.0076
+Kp against tt     1        0.80     1.30       1.16
+================  =======  =======  =========  =======
+
+The mixture moved the excess from slow_cold to fast, left slow 20% low and
+did nothing for Ki, which grew 2.3 times at slow_cold. Its estimates were
+0.085 dB at slow_cold and 0.119 dB at fast with Rp at 1 kohm, and 0.112 and
+0.084 dB with Rp at its corner.
+
 Phases and current
 ------------------
 
@@ -197,6 +394,12 @@ that corner; the limit applies at slow_cold.
 
 Design failures
 ---------------
+
+vp and vi gain at slow_cold
+    Kp reached 0.370 GHz/V at slow_cold against 0.204 at tt, and the jitter
+    transfer peaked at 0.130 dB. The inversion varactors sat 103 mV closer to
+    their threshold there. vctl now follows the pmos threshold (see Port gains
+    over the corners).
 
 Control pairs at ring level saturate
     Steering pairs under the ring pairs, with bases on vf, would sit with
