@@ -193,7 +193,7 @@ before. The leaf is ``xschem/bias.sch``, and the devices changed are
 
 vctl from the bias operating point of the model bench (``bias_op``), and the
 ring's gains from scratch runs of its ring deck (port steps of 0.2 V, 1.5 ns
-windows after 2 ns of settling, 2 ps step limit, 160 to 190 CPU-s a run):
+windows after 2 ns of settling, 2 ps step limit, 160 to 340 CPU-s a run):
 
 ================================  =======  =======  =========  =======
 Figure                            tt       slow     slow_cold  fast
@@ -204,15 +204,16 @@ band in the ring runs             2        6        4          0
 f before (GHz)                    8.02     not run  8.41       7.94
 Kp before (GHz/V)                 0.203    not run  0.387      0.166
 Ki before (GHz/V)                 0.0128   not run  0.0303     0.0059
-f after (GHz)                     8.02     not run  8.40       7.91
-Kp after (GHz/V)                  0.203    not run  0.201      0.218
-Ki after (GHz/V)                  0.0128   not run  0.0203     0.0088
+f after (GHz)                     8.02     8.06     8.40       7.91
+Kp after (GHz/V)                  0.203    0.189    0.201      0.218
+Ki after (GHz/V)                  0.0128   0.0129   0.0203     0.0088
 ================================  =======  =======  =========  =======
 
-tt and slow were not rerun, because vctl moved by less than 3 mV there. The
-slow_cold row after the change is a run of the old bias with vp and vi 65 mV
-under vctl, which is where the new vctl puts them (vf stayed at the old
-vctl). The fast row is a run with the new bias.
+tt was not rerun, because vctl moved by 0.1 mV there, and slow was not run
+with the old bias. The slow_cold column after the change is a run of the old
+bias with vp and vi 65 mV under vctl, which is where the new vctl puts them
+(vf stayed at the old vctl). The slow and fast columns after the change are
+runs with the new bias.
 
 The model bench was run once with the new bias, at slow_cold
 (``python3 -m waira.bench model --corner slow_cold``, schematic, 800 CPU-s).
@@ -232,11 +233,14 @@ vco_high_ghz             10.70       10.80
 =======================  ==========  ==========
 
 Kp·Icp·Rp at slow_cold is now 0.81 of tt (Kp 0.94, Icp 0.79, Rp 1.09 of
-their tt values). The model bench was not rerun at tt, where vctl moved by
-0.1 mV, nor at slow and fast.
+their tt values), and Ki is 1.5 times its tt value. At tt the model bench with
+the new bias (746 CPU-s) gave kp_ghz_per_v 0.2035, ki_mhz_per_v 12.8,
+jtran_peaking_db 0.055, jtol_10mhz_uipp 0.87 and a range of 5.95 to 12.27 GHz,
+as before. The model bench was not rerun at slow and fast.
 
-The blocks around vctl were checked at the new vctl. bias_ref.sp and
-bias_startup.sp were run with the new bias at every corner, and scratch
+The blocks around vctl were checked at the new vctl. bias_ref.sp was run with
+the new bias at every corner and bias_startup.sp at slow_cold and fast, and
+scratch
 copies of pump_tran.sp and pump_op.sp (not committed) with vctl and the held
 vi moved by the same amount as vctl (vctl 1.44 V at slow_cold, 1.72 V at fast,
 vi 0.2 V either side):
@@ -279,9 +283,8 @@ after, Rp 1 kohm                   0.063 dB    0.107 dB
 after, Rp at its corner            0.065 dB    0.074 dB
 =================================  ==========  ==========
 
-With Rp at its corner, Kp·Icp·Rp against tt becomes about 0.84 at slow
-(estimated from the small move of vctl), 0.81 at slow_cold (model bench) and
-1.17 at fast (ring run). With Rp held at 1 kohm the fast corner reads
+With Rp at its corner, Kp·Icp·Rp against tt becomes 0.87 at slow (ring run),
+0.81 at slow_cold (model bench) and 1.17 at fast (ring run). With Rp held at 1 kohm the fast corner reads
 Kp·Icp 30% above tt and its estimate exceeds 0.1 dB, because Icp is 21% high
 there while Rp is 10% low. The fast row therefore needs the model bench to
 take Rp at its corner.
