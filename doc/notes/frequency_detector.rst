@@ -151,26 +151,40 @@ the steps of all six.
 Frequency pump
 --------------
 
-``fd_pump_tran`` holds three pumps at vf = 1.4, 1.6 and 1.8 V (vctl 1.6 V)
-for the up and dn currents and the idle and disabled currents, and lets a
-fourth pump drive its own Cf for a 1 UI up pulse, a 1 UI dn pulse, the disable
-step and each trim. The figures below are the schematic at tt with the deck's
-1 ps step, 456 CPU seconds (``python3 -m waira.sim
-benches/blocks/fd_pump_tran.sp --corner tt``). Currents into vf are positive.
+``fd_pump_tran`` runs twice. The first run (40 ns at the deck's 1 ps step)
+holds three pumps at vf = 1.4, 1.6 and 1.8 V (vctl 1.6 V) for the up and dn
+currents and the idle and disabled currents, and lets a fourth pump drive its
+own Cf for a 1 UI up pulse, a 1 UI dn pulse, the disable step and each trim,
+with vf_preset low throughout. The second run (10.2 us, 50 ns step limit)
+asserts vf_preset from 100 to 700 ns on the three held pumps and on two free
+pumps whose vf is held at 1.4 V and 1.8 V by bench switches until 90 ns.
+vctl is a fixed 1.6 V at every corner. Currents into vf are positive.
 
-==========================  ==========  ==========  ==========
-Figure                      vf 1.4 V    vf 1.6 V    vf 1.8 V
-==========================  ==========  ==========  ==========
-up (uA)                     19.21       19.17       19.12
-dn (uA)                     20.97       20.97       20.97
-enabled, idle (pA)          -4.7        -6.0        -7.0
-disabled (pA)               -12.9       -14.8       -16.5
-==========================  ==========  ==========  ==========
+The table compares the first run before the preset was added (generated
+schematic, 456 CPU seconds) with the drawn schematic that holds it (1188 CPU
+seconds for both runs), both at tt.
 
-The free pump moved vf by +68.4 uV for the up pulse and -62.3 uV for the dn
-pulse (125 uV for 20 uA over one UI into 10 pF), +5.6 uV at the disable,
-+741 uV for a trim up and -303 uV for a trim dn. Each pump takes 1.15 mA from
-vcc.
+==========================  ======================  ======================
+Figure (vf 1.4, 1.6, 1.8)   without preset          with preset, low
+==========================  ======================  ======================
+up (uA)                     19.21, 19.17, 19.12     19.21, 19.17, 19.12
+dn (uA)                     20.97, 20.97, 20.97     20.63, 20.63, 20.62
+enabled, idle (pA)          -4.7, -6.0, -7.0        +264, +173, +117
+disabled (pA)               -12.9, -14.8, -16.5     -138, -139, -106
+up pulse, 1 UI (uV)         +68.4                   +53.5
+dn pulse, 1 UI (uV)         -62.3                   -61.3
+disable step (uV)           +5.6                    +5.9
+trim up, trim dn (uV)       +741, -303              +731, -302
+vcc, vdd a pump             1.146 mA, 0 uA          1.177 mA, 41.6 uA
+==========================  ======================  ======================
+
+The up current is unchanged. The dn current is 1.65% lower, more than the 1%
+that the preset may cost, and the idle and disabled currents are ten to
+twenty times those of the pump without it. Neither cause has been found. The
+pulse figures now take the divider's steady current off the vctl2 charge,
+estimated between 0.2 and 0.9 ns, so part of the 15 uV change of the up pulse
+may be that estimate. The always-on front end and the steered copies add
+31 uA on vcc and 42 uA on vdd to every pump.
 
 vf preset
 ~~~~~~~~~
@@ -181,41 +195,72 @@ bottom of vf's travel, vctl - 0.2 V (Signal levels in Blocks and ports), plus
 the full-range drift. The only drift figure recorded so far is the one behind
 case C3 of the design review table, one band step plus twice the drift over
 1.16 GHz, which with the 0.7 GHz band step of the loop budget (WAIRA
-architecture, Loop budget) leaves 0.23 GHz, rppd's 1.4 MHz/K over 165 K. At Kf = 2.57 GHz/V (``vco_gain``, tt) that is 0.09 V, so
-the level is vctl - 0.11 V until the ring's own drift (review finding R14) is
-measured. A divider of rppd from vctl (11 kohm over 149 kohm) gives it within
-0.1 mV at tt and follows vctl.
+architecture, Loop budget) leaves 0.23 GHz, rppd's 1.4 MHz/K over 165 K. At Kf
+= 2.57 GHz/V (``vco_gain``, tt) that is 0.09 V, so the level is vctl - 0.11 V
+until the ring's own drift (review finding R14) is measured. A divider of rppd
+from vctl (11 kohm over 149 kohm) gives it within 0.1 mV at tt and follows
+vctl.
 
-The preset is not in ``fd_pump`` yet. Three followers were tried on scratch
-copies of ``fd_pump`` (not committed) in a preset test deck at tt and slow,
-and each failed as follows.
+The preset is a follower built on the same front end as ``vi_mon``. A pmos
+pair, Mpra with its gate on the search level and Mprb with its gate on vf,
+shares a 20 uA tail (Mprt), so vf sees only a gate. Cascodes Mrca and Mrcb,
+with their gates at 0.72 vdd (vcg, from Rcg1 and Rcg2), keep the pair's and
+their own drain-source voltages under 1.32 V, and the pair currents land in
+the nmos diodes Mrna and Mrnb. A copy of the search-level side (Mrsk) sinks
+from vf through the npn cascode Qrk, and a copy of the vf side (Mrso) runs
+through Qrc and Rrc into the pmos mirror Mrpd and Mrpo, which sources into vf.
+With vf under the level the vf side carries more, so the source wins, and the
+loop settles where the two copies are equal.
 
-npn pair with its vf device diode-connected
-    It settled from the top of the travel in 91 ns at tt. Once released, the
-    pair's emitters were charged from vf through the diode, which drew 390 pA
-    at vf = 1.8 V 0.5 us after release and still 43 pA 9 us after it at tt.
-    With 200 kohm from the emitters to vcas, so that they settle at once, it
-    drew 6.4 nA at slow with vf held at 1.8 V.
+The front end runs whether or not the preset is asserted, so its nodes never
+float. vf_preset only steers the two copies: while it is low, Mrk2 and Mrs2
+take both copies from vdd, and Mrk1 and Mrs1 are off with about 0.3 V across
+them, so Qrk and Qrc carry nothing but leakage.
 
-npn pair with only the base on vf, npn sink and pmos source
-    It settled within 10 mV in 159 ns from the bottom and 394 ns from the top
-    at tt (225 ns and 474 ns at slow), landed within 1 mV of the level, and
-    stepped vf by 0.6 mV or less at release. The tail npn, with its base on
-    the CMOS enable and its collector one Vbe under the 1.49 V level, sits
-    about 0.5 V into saturation during the preset. The test deck's operating
-    point needed pure transient stepping at tt and Newton first at slow, and
-    that of the whole pump bench did not converge.
+Results of the second run (schematic, 50 ns step limit). The tt column is
+the whole deck (``python3 -m waira.sim benches/blocks/fd_pump_tran.sp``), and
+the slow and slow_cold columns a scratch copy of the deck that holds only the
+second run. Levels are vf - vctl, and held currents are at vf = 1.4, 1.6 and
+1.8 V. At fast that copy found no operating point ("Timestep too small" in
+the up follower ``Qfup``), and the whole deck has not been run at any corner
+but tt.
 
-pmos pair as in vi_mon, with switched nmos output mirrors
-    The operating point converged, but the off-current of the output switches
-    reached vf through the sink npn (-0.2 to -3.4 nA at tt, depending on how
-    the mirrors were switched), and vf landed up to 21 mV off the level, by a
-    different amount from each end. The pair drains, held near vdd plus a Vsg
-    by the cascodes, left the pair about 0.2 V, which is the likely cause.
+================================  =====================  =====================  =====================
+Figure                            tt                     slow                   slow_cold
+================================  =====================  =====================  =====================
+search level (mV)                 -110.0                 -109.9                 -110.0
+vf from the bottom (mV)           -113.7                 -113.5                 -115.6
+vf from the top (mV)              -111.6                 -102.6                 -111.1
+within 10 mV, bottom, top (ns)    237, 379               318, 471               261, 428
+release step, bottom, top (uV)    +1949, +1736           +2083, +1286           +1390, +980
+drive while asserted (uA)         +7.7, -9.9, -20.0      +6.1, -7.4, -15.8      +7.3, -9.5, -15.7
+held, 40 to 75 ns before (pA)     -101, -113, -122       +41, -46, -123         -56, -54, -51
+held, 0.4 to 0.5 us after (pA)    +1780, +1766, +1744    +2521, +2427, +2330    +1356, +1348, +1299
+held, 9 to 9.5 us after (pA)      +73, +60, +48          +196, +103, +19        +55, +48, +42
+vcc while asserted (uA)           21.3                   18.6                   16.0
+CPU seconds                       1188 (both runs)       171                    190
+================================  =====================  =====================  =====================
 
-A preset that meets C4 needs an output stage whose off state steers its
-current into a dump, as the dn pair does, from a CMOS enable and within the
-1.32 V and 1.6 V limits. The lane's ``fd_pump`` is unchanged.
+The preset takes vf from either end of its travel to within 10 mV in under
+0.5 us at every corner run, inside the 1 us that acquisition allows it, and
+leaves it within 6 mV of the level at tt and slow_cold and 7.4 mV over it
+from the top at slow. Its release step is 1.0 to 2.1 mV, 2.5 to 5.4 MHz
+at tt's Kf, which the frequency loop removes in the next step of acquisition.
+After release the source mirror's gate relaxes slowly, so the held vf sees
+1.3 to 2.5 nA half a microsecond later, falling to 19 to 196 pA after 9 us.
+The long tail and the held current before the preset, 0.05 to 0.12 nA, are
+both larger than the 15 pA of the pump without the preset and must come down
+before the preset joins the lane.
+
+Step limit
+''''''''''
+
+The second run at tt was run at 5, 20 and 50 ns (1.2 us long) and at 20 and
+50 ns (10.2 us long). Every level, settling time and release step agreed
+within 0.3 ns and 13 uV, and the held currents within 3% (51 pA of 1.7 nA in
+the window after release, 0.03 pA at 9 us), so 50 ns is kept. The second run
+costs about 170 to 200 CPU seconds alone. The first run keeps the deck's 1 ps
+step, so its figures compare with those taken before the preset.
 
 Design failures
 ---------------
@@ -295,3 +340,35 @@ the sum at If, and a dn pulse that arrives while the pump is disabled still
 moves 5 uA for its length. The cascode bias vcas was lowered to 0.6 vcc for the
 same reason, so that the trim sink's floating emitter stays under 1.32 V at
 slow_cold.
+
+Preset with an npn pair
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A first preset had an npn pair with its vf device diode-connected. Once
+released, the pair's emitters were charged from vf through that diode, which
+drew 390 pA at vf = 1.8 V 0.5 us after release and 43 pA 9 us after it at tt,
+and with 200 kohm from the emitters to vcas 6.4 nA at slow (scratch copies of
+``fd_pump`` in a preset test deck). With only the base on vf the leakage fell
+to 26 to 187 pA at slow, but the tail npn, its base on the CMOS enable and its
+collector one Vbe under the 1.49 V level, sat about 0.5 V into saturation, and
+the whole pump bench found no operating point. The pair is now pmos, with its
+gate on vf, as in ``vi_mon``.
+
+Switched output mirrors
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the output copies switched off at their sources or gates, the held vf drew
+0.2 to 3.4 nA at tt while the preset was off, and vf landed up to 21 mV off the
+level. The copies are now steered into vdd while the preset is off, which
+brought the held current to about 0.1 nA and the landing error to 4 mV at tt,
+with the pair widened from 4 um to 6 um. The held current is still about ten
+times that of the pump without the preset.
+
+Operating point of the pump bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the npn-pair presets the operating point of ``fd_pump_tran`` stopped with
+"Timestep too small" in the up-source bias npn (``Qpb``), with and without
+``rshunt``. The present preset's steered-off cascode emitters (k1, c1) have no
+DC path but leakage, and the deck sets ``rshunt=1e12``, which adds vf/1e12, 1.4
+to 1.8 pA, to every held-vf current. The deck has not been tried without it.

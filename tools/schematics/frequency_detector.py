@@ -46,14 +46,8 @@ class RowSheet(Sheet):
     def nmos(self, name, d, g, s, w="4u", l="0.5u", ng=2, m=1, note=None):
         self.place("nmos", name, dict(d=d, g=g, s=s, b="vss"), note, w=w, l=l, ng=ng, m=m)
 
-    def pmos(self, name, s, g, d, w="1u", l="0.13u", b="vdd", note=None):
-        self.place("pmos", name, dict(s=s, g=g, d=d, b=b), note, w=w, l=l)
-
     def rppd(self, name, p, m, ohms, w=1.0, note=None):
         self.place("rppd", name, dict(p=p, m=m), note, w=f"{w}e-6", l=f"{rppd_l(ohms, w)}e-6")
-
-    def cmim(self, name, top, bottom, w, l, m, note=None):
-        self.place("cmim", name, dict(p=top, m=bottom), note, w=f"{w}e-6", l=f"{l}e-6", m=m)
 
 
 def pair(net):
@@ -177,98 +171,6 @@ def fd():
     tail("Mdn", "dn_t", 3)
     load("Rdn1", "dnp", 1000)
     load("Rdn2", "dnn", 1000)
-    return s
-
-
-def fd_pump():
-    s = RowSheet()
-    s.ports_of([("ipin", n) for n in "upp upn dnp dnn en trim_up trim_dn".split()]
-               + [("iopin", "vf"), ("ipin", "vctl"), ("ipin", "nbias"), ("iopin", "vcc"), ("iopin", "vdd"),
-                  ("iopin", "vss")])
-
-    def follower(name, inp, out, tap=None, note=None):
-        s.npn(f"Q{name}", "vcc", inp, out, note=note)
-        if tap:
-            s.rppd(f"R{name}t", out, tap, ohms=1000, note="0.1 V lower")
-            s.rppd(f"R{name}", tap, f"{out}_r", ohms=4000)
-        else:
-            s.rppd(f"R{name}", out, f"{out}_r", ohms=5000)
-        s.nmos(f"M{name}", f"{out}_r", "nbias", "vss", m=1)
-
-    def inverter(name, a, y, l="0.13u", wn="0.3u", wp="0.6u"):
-        s.pmos(f"M{name}p", "vdd", a, y, w=wp, l=l)
-        s.nmos(f"M{name}n", y, a, "vss", w=wn, l=l, ng=1)
-
-    def nor(name, inputs, y):
-        chain = ["vdd"] + [f"{name}_s{i}" for i in range(1, len(inputs))] + [y]
-        for i, a in enumerate(inputs):
-            s.pmos(f"M{name}p{i + 1}", chain[i], a, chain[i + 1], w="2u")
-        for i, a in enumerate(inputs):
-            s.nmos(f"M{name}n{i + 1}", y, a, "vss", w="0.3u", l="0.13u", ng=1)
-
-    s.row("cascode bias and dump node, vcas = 0.6 vcc, vclamp 0.3 V lower")
-    s.rppd("Rvc1", "vcc", "vcas", ohms=2520, w=2.0, note="1.5 kohm source for the dumped currents")
-    s.rppd("Rvc2", "vcas", "vclamp", ohms=800, w=2.0)
-    s.rppd("Rvc3", "vclamp", "vss", ohms=2980, w=2.0)
-
-    s.row("up source, always on, steered to vf or to vcas")
-    s.pmos("Mpb", "vcc", "pbias", "pbias", w="5u", l="0.5u", b="vcc", note="mirror input")
-    s.npn("Qpb", "pbias", "vcas", "pbias_e")
-    s.nmos("Mpbn", "pbias_e", "nbias", "vss", w="0.8u", l="0.5u", ng=1, note="20 uA")
-    s.pmos("Mps", "vcc", "pbias", "up_src", w="5u", l="0.5u", b="vcc", note="If")
-    s.pmos("Mpu1", "up_src", "gate_on", "vf", w="2u", l="0.13u", b="vcc", note="to vf")
-    s.pmos("Mpu2", "up_src", "gate_off", "vcas", w="2u", l="0.13u", b="vcc", note="to dump")
-
-    s.row("up gate driver: 0.7 V swing, 0.3 V under vcc so the off switch is reverse biased")
-    follower("fup", "upp", "up_f_p", note="0.1 mA")
-    follower("fun", "upn", "up_f_n")
-    s.npn("Qgd1", "gate_on", "up_f_p", "gd_t")
-    s.npn("Qgd2", "gate_off", "up_f_n", "gd_t")
-    s.nmos("Mgd", "gd_t", "nbias", "gd_s", m=3, note="0.3 mA")
-    s.nmos("Mgde", "gd_s", "en", "vss", w="4u", l="0.13u", ng=2)
-    s.nmos("Mgdk", "gd_t", "nbias", "vss", w="0.2u", l="0.5u", ng=1, note="5 uA keeps gd_t down while disabled")
-    s.rppd("Rgc", "vcc", "gate_top", ohms=1300)
-    s.rppd("Rgon", "gate_top", "gate_on", ohms=3000)
-    s.rppd("Rgoff", "gate_top", "gate_off", ohms=3000)
-
-    s.row("gate pulls while disabled: dump, or vf for a trim pulse")
-    s.npn("Qgo", "gate_off", "vcas", "go_e")
-    s.nmos("Mgo", "go_e", "nbias", "go_s", m=3)
-    s.nmos("Mgoe", "go_s", "hold_sel", "vss", w="4u", l="0.13u", ng=2)
-    s.npn("Qgt", "gate_on", "vcas", "gt_e")
-    s.nmos("Mgt", "gt_e", "nbias", "gt_s", m=3)
-    s.nmos("Mgte", "gt_s", "trim_up_pulse", "vss", w="4u", l="0.13u", ng=2)
-    s.nmos("Mgk", "gt_e", "nbias", "vss", w="0.4u", l="0.5u", ng=1, note="10 uA keeps gt_e near its on level")
-
-    s.row("down sink, steered from vf or from vcas")
-    follower("fdp", "dnp", "dn_f_p", tap="dn_f_low", note="tap keeps the off side 0.4 V down")
-    follower("fdn", "dnn", "dn_f_n")
-    s.npn("Qdd1", "vf", "dn_f_low", "dd_t")
-    s.npn("Qdd2", "vcas", "dn_f_n", "dd_t")
-    s.nmos("Mdd", "dd_t", "nbias", "dd_s", w="0.69u", l="0.5u", ng=1, note="If with the keep-alive")
-    s.nmos("Mdde", "dd_s", "en", "vss", w="1u", l="0.13u", ng=1)
-    s.nmos("Mddk", "dd_t", "nbias", "vss", w="0.2u", l="0.5u", ng=1, note="5 uA keeps dd_t down while disabled")
-    s.npn("Qtd", "vf", "vcas", "td_e", note="trim sink")
-    s.npn("Qtk", "vcc", "vclamp", "td_e", note="holds td_e up while the trim is off")
-    s.nmos("Mtd", "td_e", "nbias", "td_s", w="0.92u", l="0.5u", ng=1)
-    s.nmos("Mtde", "td_s", "trim_dn_pulse", "vss", w="1u", l="0.13u", ng=1)
-
-    s.row("trim one-shots, active while en is low")
-    inverter("iu1", "trim_up", "tu1")
-    inverter("iu2", "tu1", "tu2", l="0.5u")
-    inverter("iu3", "tu2", "tu3", l="0.5u")
-    inverter("iu4", "tu3", "tu4", l="0.5u")
-    nor("nu", ["tu1", "tu4", "en"], "trim_up_pulse")
-    nor("nh", ["en", "trim_up_pulse"], "hold_sel")
-    s.row("")
-    inverter("id1", "trim_dn", "td1")
-    inverter("id2", "td1", "td2", l="0.2u")
-    inverter("id3", "td2", "td3", l="0.2u")
-    inverter("id4", "td3", "td4", l="0.2u")
-    nor("nd", ["td1", "td4", "en"], "trim_dn_pulse")
-
-    s.row("filter capacitor")
-    s.cmim("Cf", "vf", "vctl", w=26.0, l=26.0, m=10, note="10 pF")
     return s
 
 
@@ -454,5 +356,4 @@ if __name__ == "__main__":
             save(args.out, f"build/run/fd_r1/decks/{tag}.sp", deck(__file__, r1_case(tag, delta, pattern, start_ui, args.tmax)))
     else:
         fd().save(args.out, "xschem/fd.sch")
-        fd_pump().save(args.out, "xschem/fd_pump.sch")
         save(args.out, "benches/blocks/fd_tran.sp", deck(__file__, fd_tran()))
