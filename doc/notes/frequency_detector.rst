@@ -160,31 +160,34 @@ asserts vf_preset from 100 to 700 ns on the three held pumps and on two free
 pumps whose vf is held at 1.4 V and 1.8 V by bench switches until 90 ns.
 vctl is a fixed 1.6 V at every corner. Currents into vf are positive.
 
-The table compares the first run before the preset was added (generated
-schematic, 456 CPU seconds) with the drawn schematic that holds it (1188 CPU
-seconds for both runs), both at tt.
+The table gives the first run at tt for the generated pump without the preset
+in the deck as it was before (456 CPU seconds), the same pump in the present
+deck (697 CPU seconds), and the drawn pump with the preset held low (1188 CPU
+seconds for both runs).
 
-==========================  ======================  ======================
-Figure (vf 1.4, 1.6, 1.8)   without preset          with preset, low
-==========================  ======================  ======================
-up (uA)                     19.21, 19.17, 19.12     19.21, 19.17, 19.12
-dn (uA)                     20.97, 20.97, 20.97     20.63, 20.63, 20.62
-enabled, idle (pA)          -4.7, -6.0, -7.0        +264, +173, +117
-disabled (pA)               -12.9, -14.8, -16.5     -138, -139, -106
-up pulse, 1 UI (uV)         +68.4                   +53.5
-dn pulse, 1 UI (uV)         -62.3                   -61.3
-disable step (uV)           +5.6                    +5.9
-trim up, trim dn (uV)       +741, -303              +731, -302
-vcc, vdd a pump             1.146 mA, 0 uA          1.177 mA, 41.6 uA
-==========================  ======================  ======================
+==========================  ====================  ====================  ====================
+Figure (vf 1.4, 1.6, 1.8)   without, old deck     without               with preset, low
+==========================  ====================  ====================  ====================
+up (uA)                     19.21, 19.17, 19.12   19.21, 19.17, 19.12   19.21, 19.17, 19.12
+dn (uA)                     20.97, 20.97, 20.97   20.60, 20.61, 20.61   20.63, 20.63, 20.62
+enabled, idle (pA)          -4.7, -6.0, -7.0      -8.2, -11.0, -13.4    +264, +173, +117
+disabled (pA)               -12.9, -14.8, -16.5   -27.9, -31.4, -34.6   -138, -139, -106
+up pulse, 1 UI (uV)         +68.4                 +68.5                 +53.5
+dn pulse, 1 UI (uV)         -62.3                 -62.5                 -61.3
+disable step (uV)           +5.6                  +6.0                  +5.9
+trim up, trim dn (uV)       +741, -303            +737, -307            +731, -302
+vcc, vdd a pump             1.146 mA, 0 uA        1.146 mA, 0 uA        1.177 mA, 41.6 uA
+==========================  ====================  ====================  ====================
 
-The up current is unchanged. The dn current is 1.65% lower, more than the 1%
-that the preset may cost, and the idle and disabled currents are ten to
-twenty times those of the pump without it. Neither cause has been found. The
-pulse figures now take the divider's steady current off the vctl2 charge,
-estimated between 0.2 and 0.9 ns, so part of the 15 uV change of the up pulse
-may be that estimate. The always-on front end and the steered copies add
-31 uA on vcc and 42 uA on vdd to every pump.
+In the same deck the preset moves the up and dn currents by 0.1% or less. The
+dn figure itself depends on the deck, because its window (2.5 to 3 ns after
+the dn edge) is not settled: the operating point gives 21.22 uA for both pumps.
+The idle and disabled currents are three to thirty times those of the pump
+without the preset, and the up pulse is 15 uV smaller. The drawn schematic
+also carries estimated wire loads (2 fF on gate_on and gate_off, 5 fF on vf),
+which may account for the pulse, but the two have not been separated. The
+always-on front end and the steered copies add 31 uA on vcc and 42 uA on vdd
+to every pump.
 
 vf preset
 ~~~~~~~~~
@@ -249,8 +252,8 @@ at tt's Kf, which the frequency loop removes in the next step of acquisition.
 After release the source mirror's gate relaxes slowly, so the held vf sees
 1.3 to 2.5 nA half a microsecond later, falling to 19 to 196 pA after 9 us.
 The long tail and the held current before the preset, 0.05 to 0.12 nA, are
-both larger than the 15 pA of the pump without the preset and must come down
-before the preset joins the lane.
+both larger than the 8 to 35 pA that the pump without the preset draws in the
+same deck, and must come down before the preset joins the lane.
 
 Step limit
 ''''''''''
@@ -361,8 +364,8 @@ With the output copies switched off at their sources or gates, the held vf drew
 0.2 to 3.4 nA at tt while the preset was off, and vf landed up to 21 mV off the
 level. The copies are now steered into vdd while the preset is off, which
 brought the held current to about 0.1 nA and the landing error to 4 mV at tt,
-with the pair widened from 4 um to 6 um. The held current is still about ten
-times that of the pump without the preset.
+with the pair widened from 4 um to 6 um. The held current is still three to
+thirty times that of the pump without the preset.
 
 Operating point of the pump bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
