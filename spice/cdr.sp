@@ -22,5 +22,6 @@ xbufq p2p p2n clkqp clkqn nbias vcc_clk vss clk_buf
 
 * frequency path
 xfd p0p p0n p1p p1n p2p p2n p3p p3n dp dn fupp fupn fdnp fdnn nbias vcc_fd vss fd
-xfdp fupp fupn fdnp fdnn fd_en trim_up trim_dn vf vctl nbias vcc_fd vdd vss fd_pump
+* preset off in the lane until the sequencer drives it
+xfdp fupp fupn fdnp fdnn fd_en trim_up trim_dn vf vctl nbias vcc_fd vdd vss vss fd_pump
 .ends cdr

@@ -45,6 +45,7 @@ PORTS = ("rxp rxn band0 band1 band2 pd_en fd_en trim_up trim_dn " + " ".join(OUT
          + " c2g clk_word clk_logic datap datan clkip clkin clkqp clkqn vterm vf vp vi " + " ".join(GROUPS) + " 0")
 RING_NODE = "xlane.xcdr.p0p"
 DIVIDER_NODES = ("xdiv4.mp", "xdiv2.mp")
+DRIVER_NODE = "xlane.xdmx.xdrv.n1"
 
 
 def progress(text):
@@ -90,9 +91,10 @@ def idle_transmitter(vcm):
 
 def holds(vf, vi, ring_volts):
     """Bench holds for the operating point only: vf and vi on their capacitors, one ring node kicked low,
-    and each divider's master latch low, since a divider with a static clock has an exactly balanced
-    solution that ngspice then cannot leave."""
-    pins = [("vf", "vf", f"{vf:.6f}"), ("vi", "vi", f"{vi:.6f}"), ("ring", RING_NODE, f"{ring_volts:.4f}")]
+    each divider's master latch low and the clock driver's cross pair to one side, since a divider with a
+    static clock and the cross pair each have an exactly balanced solution that ngspice then cannot leave."""
+    pins = [("vf", "vf", f"{vf:.6f}"), ("vi", "vi", f"{vi:.6f}"), ("ring", RING_NODE, f"{ring_volts:.4f}"),
+            ("drv", DRIVER_NODE, "{vdd}")]
     dividers = ["vhold_div hold_div 0 {vcc-0.3}"]
     dividers += [f"shold_{index} xlane.xdmx.{node} hold_div hold_on 0 hold" for index, node in enumerate(DIVIDER_NODES)]
     return "\n".join([spice.holds(pins), *dividers])
