@@ -1,10 +1,11 @@
+import json
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from waira import blocks, loop, model
+from waira import blocks, loop, model, model_acquisition
 
 SPU = 16
 STEP_UI = 0.2e9 * 50e-6 * 1e3 / 8e9
@@ -280,3 +281,118 @@ def test_ring_run_fails_when_no_way_works(monkeypatch):
     with pytest.raises(blocks.spice.SimulationError):
         blocks.ring_run(context, "none", "{optran}\nbody")
     assert context.tried == list(blocks.RING_WAYS)
+
+
+# loop filter of the pump leaf
+
+STAND_INS = """
+.subckt bias nbias vctl vcc vdd vss
+rn nbias vss 10k
+rc vctl vss 10k
+.ends
+.subckt pump upp upn dnp dnn en vp vi vctl nbias vcc vdd vss
+rp vp vctl 1.2k
+cp vp vctl 0.7p
+ci vi vctl 20p
+rleak vi vss 1meg
+.ends
+.param vcc=2.5 vdd=1.2
+"""
+
+
+def test_loop_filter_reads_known_parts(tmp_path):
+    body = "* loop filter stand-ins\n" + STAND_INS + blocks.loop_filter_deck(1.6) + ".end\n"
+    found = blocks.filter_values(blocks.spice.values(blocks.spice.run(body, tmp_path, name="filter")))
+    assert found["rp_ohm"] == pytest.approx(1200, rel=1e-3)
+    assert found["cp_f"] == pytest.approx(0.7e-12, rel=1e-3)
+    assert found["ci_f"] == pytest.approx(20e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("values", [{"rp_ohm": -1000.0, "cp_pf": 0.5, "ci_pf": 30.0},
+                                    {"rp_ohm": 1000.0, "cp_pf": 0.0, "ci_pf": 30.0},
+                                    {"rp_ohm": 1000.0, "cp_pf": 0.5, "ci_pf": float("nan")}])
+def test_loop_filter_rejects_impossible_parts(values):
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.filter_values(values)
+
+
+def test_loop_filter_needs_every_part():
+    with pytest.raises(KeyError):
+        blocks.filter_values({"rp_ohm": 1000.0, "cp_pf": 0.5})
+
+
+# acquisition from both band edges
+
+def results(tmp_path, lines):
+    path = tmp_path / "results.jsonl"
+    path.write_text("".join(line + "\n" for line in lines))
+    return path
+
+
+def test_acquisition_takes_the_worse_edge_and_its_end_state():
+    found = model_acquisition.parse(CASES / "model_acquisition.jsonl")
+    figures = model_acquisition.figures(found)
+    assert figures["acquisition_us"] == pytest.approx(17.87)
+    assert figures["acquisition_from_bottom_us"] == pytest.approx(17.65)
+    assert (figures["start_band"], figures["start_vf_v"], figures["start_vi_v"]) == (3, 1.4102, 1.6731)
+
+
+def test_acquisition_worse_edge_in_either_order():
+    found = model_acquisition.parse(CASES / "model_acquisition.jsonl")
+    found["from_bottom"]["lock_us"], found["from_top"]["lock_us"] = 21.8, 16.7
+    figures = model_acquisition.figures(found)
+    assert figures["acquisition_us"] == pytest.approx(21.8)
+    assert (figures["start_band"], figures["start_vf_v"]) == (2, 1.5349)
+
+
+def test_acquisition_without_lock_prints_no_time(tmp_path):
+    lines = (CASES / "model_acquisition.jsonl").read_text().splitlines()
+    lines[2] = lines[2].replace('"lock_us": 17.87', '"lock_us": null').replace('"passed": true', '"passed": false')
+    figures = model_acquisition.figures(model_acquisition.parse(results(tmp_path, lines)))
+    assert "acquisition_us" not in figures and "start_band" not in figures
+    assert figures["acquisition_from_top_locked"] == 0 and figures["acquisition_from_bottom_locked"] == 1
+
+
+@pytest.mark.parametrize("change", ["drop end", "drop case", "garble", "repeat", "nan vf", "text us", "missing"])
+def test_acquisition_rejects_garbled_results(tmp_path, change):
+    lines = (CASES / "model_acquisition.jsonl").read_text().splitlines()
+    if change == "drop end":
+        del lines[3]
+    elif change == "drop case":
+        del lines[0]
+    elif change == "garble":
+        lines[1] = lines[1][:20]
+    elif change == "repeat":
+        lines.append(lines[0])
+    elif change == "nan vf":
+        lines[1] = lines[1].replace('"vf": 1.5349', '"vf": NaN')
+    elif change == "text us":
+        lines[0] = lines[0].replace('"lock_us": 17.65', '"lock_us": "17.65"')
+    path = tmp_path / "absent.jsonl" if change == "missing" else results(tmp_path, lines)
+    with pytest.raises(model_acquisition.AcquisitionError):
+        model_acquisition.parse(path)
+
+
+class CurveContext:
+    corner = "slow_cold"
+    vcc = 2.375
+    params = {"temp": -40}
+
+
+def test_acquisition_curves_carry_the_runs_own_figures(tmp_path):
+    from waira.acquisition import load_curves
+
+    measured = json.loads((blocks.curves.DATA / "curves_slow_cold.json").read_text())["measured"]
+    figures = dict(measured, band3_high_ghz=9.5)
+    parts = {"rp_ohm": 1077.0, "cp_f": 0.577e-12, "ci_f": 33.05e-12}
+    table = blocks.acquisition_curves(CurveContext(), figures, 1.4425, parts)
+    path = tmp_path / "curves.json"
+    path.write_text(json.dumps(table))
+    curves = load_curves(path)
+    assert (curves.rp_ohm, curves.cp_f, curves.ci_f) == (1077.0, 0.577e-12, 33.05e-12)
+    assert (curves.vctl_v, curves.vf_low_v, curves.vf_high_v) == (1.4425, 1.4425 - 0.2, 1.4425 + 0.2)
+    assert curves.high_hz[3] == 9.5e9 and curves.kp_hz_per_v == pytest.approx(measured["kp_ghz_per_v"] * 1e9)
+    assert curves.vf_low_v <= curves.search_level_v <= curves.vf_high_v
+    del figures["ki_mhz_per_v"]
+    with pytest.raises(KeyError):
+        blocks.acquisition_curves(CurveContext(), figures, 1.4425, parts)

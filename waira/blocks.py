@@ -1,8 +1,10 @@
 """Block benches through signoff's header and cells, and the model built from them."""
 
+import json
+
 import numpy as np
 
-from waira import channel, measure, model, prbs, spice, tx
+from waira import channel, curves, measure, model, model_acquisition, prbs, spice, tx
 from waira.bench import OPERATING_POINT_WAYS
 
 UI = 62.5e-12
@@ -14,6 +16,8 @@ RANGE_STEP_LIMIT = 2e-12
 # the gains are differences of a few MHz, where gear's smoother cycle-to-cycle frequency counts for more
 GAIN_METHOD, GAIN_STEP_LIMIT = "gear", 2e-12
 TARGET_HZ = 8e9
+# Cp's admittance is a third of Rp's here, and Ci's series resistance still negligible
+FILTER_HZ = 100e6
 SAMPLES_PER_UI = 32
 PULSE_LEAD_UI = 4
 PULSE_TAIL_UI = 24
@@ -332,6 +336,47 @@ print icp_dn_ua
     return values["icp_up_ua"] * 1e-6, values["icp_dn_ua"] * 1e-6
 
 
+def loop_filter_deck(vctl, frequency_hz=FILTER_HZ):
+    """The pump leaf with up asserted, vctl, vp and vi held, and 1 V of AC on vp and then on vi."""
+    return f"""
+vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
+xbias nbias vctl_bias vcc vdd 0 bias
+vctl vctl 0 {vctl:.6f}
+vup_p upp 0 {{vcc}}
+vup_n upn 0 {{vcc-0.3}}
+vdn_p dnp 0 {{vcc-0.3}}
+vdn_n dnn 0 {{vcc}}
+xpump upp upn dnp dnn vdd vp vi vctl nbias vcc vdd 0 pump
+vhp vp 0 dc {vctl:.6f} ac 1
+vhi vi 0 dc {vctl:.6f} ac 0
+.control
+ac lin 1 {frequency_hz:g} {frequency_hz:g}
+let rp_ohm = 1 / real(-i(vhp))
+let cp_pf = 1e12 * imag(-i(vhp)) / (2 * pi * {frequency_hz:g})
+print rp_ohm cp_pf
+alter vhp ac = 0
+alter vhi ac = 1
+ac lin 1 {frequency_hz:g} {frequency_hz:g}
+let ci_pf = 1e12 * imag(-i(vhi)) / (2 * pi * {frequency_hz:g})
+print ci_pf
+.endc
+"""
+
+
+def loop_filter(context, vctl):
+    """Rp, Cp and Ci of the pump leaf at the corner, as the admittance of vp and of vi to vctl."""
+    values, _ = context.run("loop_filter", loop_filter_deck(vctl), ["rp_ohm", "cp_pf", "ci_pf"])
+    return filter_values(values)
+
+
+def filter_values(values):
+    rp, cp, ci = (values[key] for key in ("rp_ohm", "cp_pf", "ci_pf"))
+    if not (rp > 0 and cp > 0 and ci > 0):
+        raise spice.SimulationError(f"the loop filter reads Rp {rp} ohm, Cp {cp} pF, Ci {ci} pF")
+    return {"rp_ohm": rp, "cp_f": cp * 1e-12, "ci_f": ci * 1e-12}
+
+
 def start_state(context, target):
     """Band code, vf, Kf and the front end's figures that the lane starts from."""
     vterm, vctl = operating_vterm(context)
@@ -366,6 +411,39 @@ print input_cap_n_ff
     return min(values["input_cap_p_ff"], values["input_cap_n_ff"])
 
 
+def acquisition_curves(context, figures, vctl, filter_parts):
+    """A curve file of this run's band ends, gains, pump, loop filter, eye and vctl for the acquisition model.
+
+    The drift per kelvin needs the hot and cold corners together, so it is
+    taken from the committed curve file of the corner.
+    """
+    committed = json.loads((curves.DATA / f"curves_{context.corner}.json").read_text())
+    drift = committed["derived"]["drift_ppm_per_k"]
+    lows = [figures[f"band{code}_low_ghz"] for code in range(curves.BANDS)]
+    highs = [figures[f"band{code}_high_ghz"] for code in range(curves.BANDS)]
+    kf = [(high - low) / (2 * VF_SWING) for low, high in zip(lows, highs)]
+    typed = {key: value for key, (value, _) in curves.TYPED.items()}
+    typed.update(vf_swing_v=VF_SWING, rp_ohm=filter_parts["rp_ohm"], cp_pf=filter_parts["cp_f"] * 1e12,
+                 ci_pf=filter_parts["ci_f"] * 1e12)
+    derived = {"kf_ghz_per_v": kf, "drift_ppm_per_k": drift, "vctl_v": vctl,
+               **curves.search_level(lows, highs, kf, drift, vctl, VF_SWING, typed["full_range_k"])}
+    return {"generated": f"written by the model bench at {context.corner} from its own figures",
+            "corner": context.corner, "vcc_v": context.vcc, "temperature_c": float(context.params["temp"]),
+            "measured": {key: figures[key] for key in curves.MEASURED_KEYS}, "derived": derived, "typed": typed,
+            "sources": {"drift_ppm_per_k": f"waira/data/curves_{context.corner}.json",
+                        "vctl_v": "bias operating point of this run",
+                        "rp_ohm, cp_pf, ci_pf": "loop filter run of this bench"}}
+
+
+def acquisition(context, figures, vctl, filter_parts):
+    """Acquisition from both band edges on PRBS31, the RTL in Icarus around the model at this run's curves."""
+    path = context.folder / "acquisition" / "curves.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(acquisition_curves(context, figures, vctl, filter_parts), indent=1) + "\n")
+    found = model_acquisition.run(path, context.folder / "acquisition")
+    return model_acquisition.figures(found)
+
+
 def model_bench(context):
     figures = {}
     vterm, vctl = operating_vterm(context)
@@ -394,11 +472,16 @@ def model_bench(context):
     vf = vctl - VF_SWING + (TARGET_HZ - low) / ((high - low) / (2 * VF_SWING))
     gains = port_gains(context, vctl, code, vf)
     up, down = pump_current(context, vctl)
+    filter_parts = loop_filter(context, vctl)
     figures["kp_ghz_per_v"] = gains["kp_hz_per_v"] / 1e9
     figures["ki_mhz_per_v"] = gains["ki_hz_per_v"] / 1e6
     figures["icp_up_ua"], figures["icp_dn_ua"] = up * 1e6, down * 1e6
-    params = {"pulse_v": pulse, "samples_per_ui": SAMPLES_PER_UI, "icp_a": (up + down) / 2, **gains}
+    figures["rp_ohm"] = filter_parts["rp_ohm"]
+    figures["cp_pf"] = filter_parts["cp_f"] * 1e12
+    figures["ci_pf"] = filter_parts["ci_f"] * 1e12
+    params = {"pulse_v": pulse, "samples_per_ui": SAMPLES_PER_UI, "icp_a": (up + down) / 2, **gains, **filter_parts}
     figures["jtran_peaking_db"] = model.jtran_peaking_db(params)
     figures["jtol_10mhz_uipp"] = model.jtol_10mhz_uipp(params)
     figures["dither_uipp"] = model.dither_uipp(params)
+    figures.update(acquisition(context, figures, vctl, filter_parts))
     return figures

@@ -1,0 +1,151 @@
+"""Acquisition from both band edges with the RTL sequencer in Icarus, closed around the model at one curve file."""
+
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import cocotb
+
+ROOT = Path(__file__).resolve().parents[1]
+LOGIC_TESTS = ROOT / "tests" / "logic"
+# each edge starts in its end band with vf at that end of its travel
+EDGES = {"from_bottom": (0, "vf_low_v"), "from_top": (7, "vf_high_v")}
+
+
+class AcquisitionError(RuntimeError):
+    pass
+
+
+async def from_edge(dut, name):
+    # the logic bench's own testbench, loaded only inside the simulator
+    from testbench import SEED, Bench, acquire, record
+
+    from waira.acquisition import Plant, load_curves
+
+    curves = load_curves(os.environ["MODEL_CURVES"])
+    band, end = EDGES[name]
+    plant = Plant(curves, seed=SEED, pattern="prbs31", band=band, vf=getattr(curves, end))
+    await acquire(Bench(dut, plant), name, curves.corner, {}, "lock", "none")
+    state = plant.state()
+    record({"end": name, "band": state["band"], "vf": state["vf"], "vi": state["vi"], "vp": state["vp"],
+            "vco_ghz": state["vco_ghz"]})
+
+
+@cocotb.test()
+async def from_bottom(dut):
+    await from_edge(dut, "from_bottom")
+
+
+@cocotb.test()
+async def from_top(dut):
+    await from_edge(dut, "from_top")
+
+
+def parse(path):
+    """{edge: {"lock_us", "band", "vf", "vi", ...}} from the results; a missing or garbled record raises."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise AcquisitionError(f"no acquisition results: {error}") from None
+    runs, ends = {}, {}
+    for number, line in enumerate(lines, 1):
+        try:
+            entry = json.loads(line)
+        except json.JSONDecodeError:
+            raise AcquisitionError(f"{path}:{number}: not JSON") from None
+        if not isinstance(entry, dict):
+            raise AcquisitionError(f"{path}:{number}: not a record")
+        key, table = ("end", ends) if "end" in entry else ("case", runs)
+        name = entry.get(key)
+        if name not in EDGES or name in table:
+            raise AcquisitionError(f"{path}:{number}: unknown or repeated {key} {name!r}")
+        table[name] = entry
+    found = {}
+    for name in EDGES:
+        if name not in runs or name not in ends:
+            raise AcquisitionError(f"{path}: no complete record of {name}")
+        run, end = runs[name], ends[name]
+        lock_us = run.get("lock_us")
+        if lock_us is not None and (isinstance(lock_us, bool) or not isinstance(lock_us, (int, float))
+                                    or not math.isfinite(lock_us) or lock_us < 0):
+            raise AcquisitionError(f"{path}: {name} lock_us = {lock_us!r}")
+        for key in ("band", "vf", "vi"):
+            value = end.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise AcquisitionError(f"{path}: {name} {key} = {value!r}")
+        found[name] = {"lock_us": lock_us, "passed": bool(run.get("passed")), "outcome": run.get("outcome"),
+                       "band": int(end["band"]), "vf": float(end["vf"]), "vi": float(end["vi"]),
+                       "detail": run.get("detail", "")}
+    return found
+
+
+def figures(found):
+    """Each edge's time and the worse one, with the band, vf and vi that the worse run ends with.
+
+    An edge that does not lock leaves acquisition_us unprinted, so its row
+    has no figure and fails.
+    """
+    result = {f"acquisition_{name}_locked": float(entry["lock_us"] is not None) for name, entry in found.items()}
+    locked = {name: entry for name, entry in found.items() if entry["lock_us"] is not None}
+    for name, entry in locked.items():
+        result[f"acquisition_{name}_us"] = entry["lock_us"]
+    if len(locked) == len(EDGES):
+        worse = max(locked, key=lambda name: locked[name]["lock_us"])
+        result["acquisition_us"] = locked[worse]["lock_us"]
+        result["start_band"] = float(locked[worse]["band"])
+        result["start_vf_v"] = locked[worse]["vf"]
+        result["start_vi_v"] = locked[worse]["vi"]
+    return result
+
+
+def run(curves_path, folder):
+    """Both edges in one Icarus run in folder; returns parse()'s table."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "results.jsonl"
+    results.unlink(missing_ok=True)
+    command = [sys.executable, "-m", "waira.model_acquisition", "--curves", str(Path(curves_path).resolve()),
+               "--results", str(results), "--build", str(folder / "sim")]
+    with open(folder / "cocotb.log", "w") as log:
+        status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, PYTHONPATH=os.pathsep.join([str(ROOT), str(LOGIC_TESTS)]))
+                                ).returncode
+    if status:
+        raise AcquisitionError(f"the acquisition run exited with {status}; see {folder / 'cocotb.log'}")
+    return parse(results)
+
+
+def main(argv=None):
+    from cocotb_tools.check_results import get_results
+    from cocotb_tools.runner import get_runner
+
+    parser = argparse.ArgumentParser(prog="python3 -m waira.model_acquisition")
+    parser.add_argument("--curves", required=True)
+    parser.add_argument("--results", required=True)
+    parser.add_argument("--build", required=True)
+    args = parser.parse_args(argv)
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        print(f"no SystemVerilog under {ROOT / 'rtl'}", file=sys.stderr)
+        return 1
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel="waira_logic", build_dir=args.build, timescale=("1ns", "1ps"),
+                 always=True)
+    report = runner.test(hdl_toplevel="waira_logic", test_module="waira.model_acquisition", build_dir=args.build,
+                         test_dir=args.build, seed=1, results_xml=str(Path(args.build).resolve() / "results.xml"),
+                         extra_env={"LOGIC_RESULTS": args.results, "MODEL_CURVES": args.curves,
+                                    "PYTHONPATH": os.environ.get("PYTHONPATH", "")})
+    tests, crashed = get_results(report)
+    if crashed:
+        print(f"{crashed} of {tests} acquisition runs crashed", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
