@@ -147,23 +147,114 @@ Model bench
 blocks in ngspice and feeds the model. Every band end of the VCO is a short
 run from its own operating point (see the note on step limits), the port
 gains are one run at the band and vf that hold 8 GHz, and the pulse is one
-run of the front end with a single one.
+run of the front end with a single one. The pump's currents come from an
+operating point of the pump leaf with vi held at vctl, and Rp, Cp and Ci from
+an AC run of the same leaf (see Loop filter below). The bench then runs the
+RTL sequencer in Icarus around the acquisition model at the corner's own
+curves (see Acquisition below).
+
+Printed figures beyond the rows:
+
+======================================  ====================================================
+Figure                                  Meaning
+======================================  ====================================================
+``bandN_low_ghz``, ``bandN_high_ghz``   ring at code N with vf at vctl - 0.2 V and + 0.2 V
+``kp_ghz_per_v``, ``ki_mhz_per_v``      port gains at the band and vf that hold 8 GHz
+``icp_up_ua``, ``icp_dn_ua``            pump current into vi at vctl, up and dn asserted
+``rp_ohm``, ``cp_pf``, ``ci_pf``        loop filter of the pump leaf at 100 MHz
+``acquisition_from_bottom_us``          lock time from code 0 with vf at the bottom of its travel
+``acquisition_from_top_us``             lock time from code 7 with vf at the top of its travel
+``acquisition_EDGE_locked``             1 where that edge locked, else 0
+``start_band``, ``start_vf_v``,         band code, vf and vi at the end of the slower run
+``start_vi_v``
+======================================  ====================================================
+
+Loop filter
+~~~~~~~~~~~
+
+The model takes Rp, Cp and Ci at the corner, because the proportional step
+is Kp·Icp·Rp and rppd moves by about 10% and cap_cmim by 10% across the
+corners. ``waira.blocks.loop_filter`` runs the pump leaf with up asserted,
+its bias from the bias leaf, and vctl, vp and vi held by sources at the
+measured vctl. An AC run at 100 MHz puts 1 V on vp and then on vi. Rp is the
+inverse of the real part of vp's admittance, Cp its imaginary part over
+2·pi·f, and Ci the same of vi. The figures hold the drain and collector loads
+of the pump on each node (Cp reads about 5% above the drawn 0.5 pF) and the
+output conductance of its sources in parallel with Rp.
+
+Loop filter from ``python3 -m waira.bench model`` and the same deck at 10 MHz
+and 1 GHz (schematic):
+
+=========  ==========  ========  ========  ============================
+Corner     Rp (ohm)    Cp (pF)   Ci (pF)   Rp at 10 MHz, 1 GHz (ohm)
+=========  ==========  ========  ========  ============================
+tt         989.6       0.526     30.06     992.4, 988.4
+slow       1103.9      0.577     33.07     1106.6, 1102.3
+slow_cold  1077.0      0.577     33.05     1080.3, 1075.3
+fast       887.8       0.476     27.05     890.4, 886.7
+=========  ==========  ========  ========  ============================
+
+Rp lies within 0.5% of the rppd values in the VCO note (994, 1108, 1082 and
+892 ohm), and the three frequencies agree within 0.4%.
+
+The jitter transfer peaking of the bench's own Kp, Ki and Icp, with the
+loop filter held at its drawn values (Rp 1 kohm, Cp 0.5 pF, Ci 30 pF), with
+Rp alone at the corner, and with all three at the corner (model, schematic
+block figures from ``python3 -m waira.bench model --corner CORNER``, before
+the change of band settling below):
+
+=========  ========  ========  ========  =========  =========  ==========
+Corner     Kp        Ki        Icp       drawn      Rp at      all at
+           GHz/V     MHz/V     uA        filter     corner     corner
+=========  ========  ========  ========  =========  =========  ==========
+slow_cold  0.1941    19.77     40.98     0.0649 dB  0.0582 dB  0.0628 dB
+fast       0.2441    17.62     63.11     0.1349 dB  0.1005 dB  0.0935 dB
+=========  ========  ========  ========  =========  =========  ==========
+
+The VCO note estimated 0.064 dB at slow_cold and 0.107 dB at fast with the
+filter held. slow_cold agrees. At fast the bench reads Kp 12% above the ring
+run of that note (0.218 GHz/V), so the held filter gives 0.135 dB, and the
+corner's filter brings the figure to 0.094 dB. A larger Rp lowers the peaking
+here, because it moves the zero at 1/(2·pi·N·Rp·Ci) down. At fast the
+figure lies 0.006 dB under the limit, which is less than the seed-to-seed
+spread of a transfer point (about 0.01 dB), so the row is met there without
+margin.
+
+Acquisition
+~~~~~~~~~~~
+
+``waira.blocks.acquisition`` writes a curve file of the run (band ends,
+gains, pump currents, loop filter, eye and the measured vctl) and runs
+``waira.model_acquisition`` in a subprocess. That module builds the RTL for
+Icarus and runs two cocotb cases with the logic bench's own testbench
+(``Bench`` and ``acquire``, seed 7, PRBS31): one from code 0 with vf at the
+bottom of its travel and one from code 7 with vf at the top, each bounded by
+6400 clk_logic cycles and followed by 384 cycles in lock. ``acquisition_us``
+is the slower of the two lock times. Where either edge does not lock, the
+bench prints no ``acquisition_us`` and the row has no figure.
+
+The drift per kelvin of each band needs a hot and a cold run of the same
+process, which one corner's bench does not have, so it is read from the
+committed curve file of the corner (``waira/data``). It only sets the search
+level, which every corner holds one band step under the top of the travel.
+vctl is the bias operating point of the run, not 0.64 vcc as in the
+committed curve files, because vctl now follows the pmos threshold.
 
 CPU-s by step at tt, before and after, each from one whole bench run with
 two ngspice runs at a time on a loaded machine (ngspice's own time plus
 Python's):
 
-===============================  ==========  ==========
-Step                             before      after
-===============================  ==========  ==========
-ring operating point             5           none
-band ends (8 runs, then 16)      516         205
-front-end pulse (2 runs, then 1) 61          13
-port gains                       174         79
-pump, input capacitance, bias    1           1
-Python (loop, eye, channel)      14          13
-whole bench                      771         311
-===============================  ==========  ==========
+================================  ==========  ==========
+Step                              before      after
+================================  ==========  ==========
+ring operating point              5           none
+band ends (8 runs, then 16)       516         205
+front-end pulse (2 runs, then 1)  61          13
+port gains                        174         79
+pump, input capacitance, bias     1           1
+Python (loop, eye, channel)       14          13
+whole bench                       771         311
+================================  ==========  ==========
 
 The band ends include one failed Newton operating point (16 CPU-s) before the
 pure way took over, and the pulse before included four failed ones (30
@@ -182,25 +273,25 @@ CORNER``, schematic blocks, one ngspice run at a time, two corners at once on
 a loaded machine). The figures in parentheses are those of the clean-clone
 CI run before, to the digits it was recorded with.
 
-====================  =====================  ================  =====================  ================
-Figure                tt                     slow              slow_cold              fast
-====================  =====================  ================  =====================  ================
-vco_low_ghz           5.92161 (5.94855)      4.76684 (4.78)    4.90214 (4.93088)      6.97676 (7.08)
-vco_high_ghz          12.3722 (12.2657)      8.77239 (8.74)    10.7686 (10.6999)      16.4208 (16.14)
-input_cap_ff          213.431 (213.431)      211.508 (212)     207.321 (207)          216.969 (217)
-model_eye_height_mv   484.523 (484.342)      405.397 (405)     475.231 (475.253)      525.723 (525)
-model_eye_width_ui    0.989964 (0.98978)     0.989123          0.999114               0.983385
-data_delay_ps         202.375 (202.375)      206.715           204.891                198.162
-kp_ghz_per_v          0.208227 (0.203618)    0.18233           0.373866 (0.3701)      0.18825
-ki_mhz_per_v          14.1845 (12.8303)      12.6614           29.7267                13.6271
-jtran_peaking_db      0.0640067 (0.054415)   0.0474332 (0.050) 0.13971 (0.130402)     0.0853169 (0.044)
-jtol_10mhz_uipp       0.861328 (0.867188)    0.820312 (0.83)   0.974121 (0.97)        0.887695 (0.88)
-dither_uipp           0.0284437 (0.0278324)  0.0248079         0.0332041              0.0288416
-band ends, CPU-s      205                    332               315                    464
-port gains, CPU-s     79                     95                126                    105
-pulse, CPU-s          13                     18                14                     16
-whole bench, CPU-s    311 (675)              457 (908)         470 (642)              599 (717)
-====================  =====================  ================  =====================  ================
+====================  =====================  ==================  =====================  ================
+Figure                tt                     slow                slow_cold              fast
+====================  =====================  ==================  =====================  ================
+vco_low_ghz           5.92161 (5.94855)      4.76684 (4.78)      4.90214 (4.93088)      6.97676 (7.08)
+vco_high_ghz          12.3722 (12.2657)      8.77239 (8.74)      10.7686 (10.6999)      16.4208 (16.14)
+input_cap_ff          213.431 (213.431)      211.508 (212)       207.321 (207)          216.969 (217)
+model_eye_height_mv   484.523 (484.342)      405.397 (405)       475.231 (475.253)      525.723 (525)
+model_eye_width_ui    0.989964 (0.98978)     0.989123            0.999114               0.983385
+data_delay_ps         202.375 (202.375)      206.715             204.891                198.162
+kp_ghz_per_v          0.208227 (0.203618)    0.18233             0.373866 (0.3701)      0.18825
+ki_mhz_per_v          14.1845 (12.8303)      12.6614             29.7267                13.6271
+jtran_peaking_db      0.0640067 (0.054415)   0.0474332 (0.050)   0.13971 (0.130402)     0.0853169 (0.044)
+jtol_10mhz_uipp       0.861328 (0.867188)    0.820312 (0.83)     0.974121 (0.97)        0.887695 (0.88)
+dither_uipp           0.0284437 (0.0278324)  0.0248079           0.0332041              0.0288416
+band ends, CPU-s      205                    332                 315                    464
+port gains, CPU-s     79                     95                  126                    105
+pulse, CPU-s          13                     18                  14                     16
+whole bench, CPU-s    311 (675)              457 (908)           470 (642)              599 (717)
+====================  =====================  ==================  =====================  ================
 
 The band code that holds 8 GHz, and the lane's start band for 7.997 GHz, is
 2 at tt, 6 at slow, 3 at slow_cold and 0 at fast. At fast the low and high
