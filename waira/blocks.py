@@ -27,7 +27,7 @@ CODES = range(8)
 VF_SWING = 0.2
 # every ring run starts from its own operating point with p0p held off balance until the kick is released
 KICK_RELEASE = 20e-12
-BAND_SETTLE_NS = 0.25
+BAND_SETTLE_NS = 0.5
 # four periods of the slowest band end at slow fit in the window
 BAND_MEASURE_NS = 0.9
 GAIN_SETTLE_NS = 1.0

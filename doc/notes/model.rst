@@ -200,8 +200,7 @@ Rp lies within 0.5% of the rppd values in the VCO note (994, 1108, 1082 and
 The jitter transfer peaking of the bench's own Kp, Ki and Icp, with the
 loop filter held at its drawn values (Rp 1 kohm, Cp 0.5 pF, Ci 30 pF), with
 Rp alone at the corner, and with all three at the corner (model, schematic
-block figures from ``python3 -m waira.bench model --corner CORNER``, before
-the change of band settling below):
+block figures from ``python3 -m waira.bench model --corner CORNER``):
 
 =========  ========  ========  ========  =========  =========  ==========
 Corner     Kp        Ki        Icp       drawn      Rp at      all at
@@ -239,6 +238,11 @@ committed curve file of the corner (``waira/data``). It only sets the search
 level, which every corner holds one band step under the top of the travel.
 vctl is the bias operating point of the run, not 0.64 vcc as in the
 committed curve files, because vctl now follows the pmos threshold.
+
+Each edge is one seeded trajectory, so the lock time moves by more than
+small changes of its inputs would suggest: a change of Ki by 1% at
+slow_cold moved it from 19.39 to 20.52 us (note on step limits). The Icarus
+run costs about 18 CPU-s a corner.
 
 CPU-s by step at tt, before and after, each from one whole bench run with
 two ngspice runs at a time on a loaded machine (ngspice's own time plus

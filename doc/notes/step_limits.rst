@@ -82,8 +82,8 @@ VCO
 The ring with its band DAC, both clock buffers and the frequency detector
 (``waira.blocks.ring_deck``). Every band end is a run of its own. It starts
 from its own transient operating point at that band code and vf with p0p held
-0.45 V below vcc, releases the hold after 20 ps and is measured from 0.25 to
-1.15 ns. The port gains are one run at the band and vf that hold 8 GHz, from
+0.45 V below vcc, releases the hold after 20 ps and is measured from 0.5 to
+1.4 ns. The port gains are one run at the band and vf that hold 8 GHz, from
 its own operating point at the first of its four steps.
 
 Band ends from such runs, 1 to 3 ns long, schematic (GHz; the window is the
@@ -127,11 +127,10 @@ only three rising edges at the low end of code 0 at slow_cold (4.9 GHz), which
 stopped the bench. The window of 0.9 ns holds four periods down to 4.44 GHz,
 below the lowest band end at any corner.
 
-The band ends were measured from 0.5 ns until the settling was cut to
-0.25 ns. Both settings were run side by side at slow_cold, where the ring
-settles slowest, through ``waira.blocks.vco_bands`` (trapezoidal, 2 ps for
-the two bounding ends and 3 ps for the others, one ngspice run at a time,
-schematic):
+A settling of 0.25 ns in place of 0.5 ns was run side by side with it at
+slow_cold, where the ring settles slowest, through ``waira.blocks.vco_bands``
+(trapezoidal, 2 ps for the two bounding ends and 3 ps for the others, one
+ngspice run at a time, schematic):
 
 ===========================  ==========  ==========
 Band ends, slow_cold (GHz)   0.5 ns      0.25 ns
@@ -139,17 +138,41 @@ Band ends, slow_cold (GHz)   0.5 ns      0.25 ns
 code 0, low end (vco_low)    4.94390     4.94181
 code 7, high end (vco_high)  10.86929    10.86806
 code 4, low end              7.92463     7.92192
+time points, 16 runs         8144        6732
 CPU-s, 16 runs               254         202
 ===========================  ==========  ==========
 
-Code 4's low end moved most. Every end moved by less than 3 MHz, against tenths of the margin of 44 MHz
-for vco_high at slow and 62 MHz for vco_low at fast. The acquisition at
-slow_cold with the other figures of one bench run and either set of ends gave
-19.39 and 19.36 us with band 3 and vf 0.7 mV apart, against a tenth of the
-margin of 0.56 us. Merging the two ends of a band into one run, with vf
-stepped after the low end and 0.5 ns of settling, cost more (210 CPU-s
-against 189 for the separate runs of an earlier bench) and read every high
-end 90 to 130 MHz low, because vf had not settled, so it was not taken.
+Code 4's low end moved most, and every end moved by less than 3 MHz, against
+tenths of the margin of 44 MHz for vco_high at slow and 62 MHz for vco_low at
+fast. The figures downstream of the ends did not hold. The gains run takes
+its vf from the ends, and whole bench runs with either setting gave at fast
+(schematic, model):
+
+=====================  ==========  ==========  =====================
+Figure (fast)          0.5 ns      0.25 ns     tenth of the margin
+=====================  ==========  ==========  =====================
+kp_ghz_per_v           0.244124    0.24397
+ki_mhz_per_v           17.6208     17.8155
+jtran_peaking_db       0.0935312   0.092441    0.00065
+acquisition_us         16.8758     17.2407     0.81
+=====================  ==========  ==========  =====================
+
+At slow_cold the peaking moved by 0.00007 dB, but the acquisition went from
+19.39 to 20.52 us against a tenth of the margin of 0.56 us (the 0.5 ns figure
+is a run of the acquisition with the other figures of the earlier bench run).
+With the ends alone changed and the gains held, the acquisition at slow_cold
+gave 19.39 and 19.36 us, so the move comes from Ki, which moved by about 1% at
+both corners. The peaking at fast has a tenth of its margin of less than a
+thousandth of a dB, which no change to the bench can be shown to meet, so
+the band ends keep 0.5 ns.
+
+The number of time points does not depend on the load of the machine, while
+CPU-s do: the pulse and the gains of two whole bench runs at slow_cold half
+an hour apart cost 9 and 67 CPU-s in the first and 11 and 76 in the second.
+Merging the two ends of a band into one run, with vf stepped after the low
+end and 0.5 ns of settling, cost more (210 CPU-s against 189 for the
+separate runs of a bench run) and read every high end 90 to 130 MHz low,
+because vf had not settled, so it was not taken either.
 
 A failed operating point of the ring deck costs from 12 CPU-s (Newton at tt,
 code 0) to 155 (Newton at tt with the hold kept closed) and 123 (the pure
