@@ -235,7 +235,9 @@ bench prints no ``acquisition_us`` and the row has no figure.
 The drift per kelvin of each band needs a hot and a cold run of the same
 process, which one corner's bench does not have, so it is read from the
 committed curve file of the corner (``waira/data``). It only sets the search
-level, which every corner holds one band step under the top of the travel.
+level, which the drift held one band step under the top of the travel at all
+four corners (the drift needs 0.14 to 1.08 V of vf against 0.07 to 0.14 V of
+room).
 vctl is the bias operating point of the run, not 0.64 vcc as in the
 committed curve files, because vctl now follows the pmos threshold.
 
@@ -338,6 +340,52 @@ against tenths of the margin of 0.0037, 0.0037 and 0.0017 dB, so at fast it
 is just outside. Near slow_cold's gains the peaking moves by about 0.008 dB
 for 1% of Kp: with Kp 0.3701 GHz/V and the other figures of the bench run it
 reads 0.131634 dB.
+
+Figures at every corner
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole bench with the loop filter and the acquisition
+(``python3 -m waira.bench model --corner CORNER`` with ``WAIRA_JOBS=1``,
+schematic blocks, one ngspice run at a time on a machine with a load of about
+7 on 8 cores):
+
+=============================  ========  ========  =========  ========
+Figure                         tt        slow      slow_cold  fast
+=============================  ========  ========  =========  ========
+vco_low_ghz                    5.92165   4.76768   4.9439     6.95644
+vco_high_ghz                   12.3723   8.77483   10.8693    16.3846
+input_cap_ff                   213.431   211.508   207.321    216.969
+model_eye_height_mv            484.523   405.397   475.233    525.722
+kp_ghz_per_v                   0.208116  0.179502  0.194135   0.244124
+ki_mhz_per_v                   14.1845   12.4426   19.7715    17.6208
+icp_up_ua                      52.5764   43.9036   41.3992    63.7942
+icp_dn_ua                      51.6806   43.3162   40.5567    62.4302
+rp_ohm                         989.63    1103.89   1077.04    887.801
+cp_pf                          0.526366  0.576964  0.576651   0.476226
+ci_pf                          30.0591   33.0709   33.0509    27.0536
+jtran_peaking_db               0.0652    0.0520    0.0628     0.0935
+jtol_10mhz_uipp                0.854     0.841     0.845      0.916
+dither_uipp                    0.0280    0.0271    0.0258     0.0303
+acquisition_from_bottom_us     18.14     19.94     19.39      16.88
+acquisition_from_top_us        17.99     21.00     19.30      16.84
+acquisition_us                 18.14     21.00     19.39      16.88
+start_band                     2         6         3          0
+start_vf_v                     1.53693   1.47539   1.52889    1.76281
+start_vi_v                     1.59521   1.54179   1.50962    1.69693
+band ends, CPU-s               179       330       277        216
+port gains, CPU-s              69        100       90         79
+pulse, CPU-s                   15        22        11         12
+Python and Icarus, CPU-s       45        41        35         27
+whole bench, CPU-s             311       496       417        337
+=============================  ========  ========  =========  ========
+
+Every row of the model bench is met at the four corners. The peaking at fast
+lies 0.0065 dB under its limit. The whole bench costs more than its
+allotment of 240 CPU-s at every corner. The same decks cost up to 47% more
+CPU-s on a loaded machine (band ends at slow_cold: 189 CPU-s in one run and
+277 in another with identical figures), so the figures above are upper
+bounds. No cut of the band ends or gains was found that leaves the peaking
+at fast within a tenth of its margin (note on step limits).
 
 Design notes
 ------------
