@@ -43,7 +43,7 @@ cw2p c2p 0 20f
 cw2n c2n 0 20f
 
 .option reltol=1e-3
-.ic v(x1.sp)={vcc} v(x1.sn)={vcc-swing} v(x2.sp)={vcc} v(x2.sn)={vcc-swing}
+.ic v(k4p)={vcc} v(k4n)={vcc-swing} v(k2p)={vcc} v(k2n)={vcc-swing}
 
 .control
 tran 0.5p 4n
@@ -109,16 +109,16 @@ let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
 let t = v(x1.s_ex)-v(x1.s_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.sn)-v(x1.s_ed)
+let t = v(k4n)-v(x1.s_ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.sn)-v(x1.s_ex)
+let t = v(k4n)-v(x1.s_ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.sp)-v(x1.s_ed)
+let t = v(k4p)-v(x1.s_ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.sp)-v(x1.s_ex)
+let t = v(k4p)-v(x1.s_ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
 let t = v(x2.m_ed)-v(x2.m_tail)
@@ -145,16 +145,16 @@ let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
 let t = v(x2.s_ex)-v(x2.s_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x2.sn)-v(x2.s_ed)
+let t = v(k2n)-v(x2.s_ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x2.sn)-v(x2.s_ex)
+let t = v(k2n)-v(x2.s_ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x2.sp)-v(x2.s_ed)
+let t = v(k2p)-v(x2.s_ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x2.sp)-v(x2.s_ex)
+let t = v(k2p)-v(x2.s_ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
 let vbc_max_v = -10
@@ -186,61 +186,61 @@ let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
 let t = v(x1.mn)-v(x1.mp)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x1.mn)-v(x1.sp)
+let t = v(x1.mn)-v(k4p)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
 let t = v(x1.mp)-v(x1.mn)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x1.mp)-v(x1.sn)
+let t = v(x1.mp)-v(k4n)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x1.sn)-v(vcc1)
+let t = v(k4n)-v(vcc1)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x1.sn)-v(x1.mn)
+let t = v(k4n)-v(x1.mn)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x1.sn)-v(x1.sp)
+let t = v(k4n)-v(k4p)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x1.sp)-v(vcc1)
+let t = v(k4p)-v(vcc1)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x1.sp)-v(x1.mp)
+let t = v(k4p)-v(x1.mp)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x1.sp)-v(x1.sn)
+let t = v(k4p)-v(k4n)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
 let t = v(x2.mn)-v(x2.mp)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x2.mn)-v(x2.sp)
+let t = v(x2.mn)-v(k2p)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
 let t = v(x2.mp)-v(x2.mn)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x2.mp)-v(x2.sn)
+let t = v(x2.mp)-v(k2n)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x2.sn)-v(vcc2)
+let t = v(k2n)-v(vcc2)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x2.sn)-v(x2.mn)
+let t = v(k2n)-v(x2.mn)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x2.sn)-v(x2.sp)
+let t = v(k2n)-v(k2p)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x2.sp)-v(vcc2)
+let t = v(k2p)-v(vcc2)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x2.sp)-v(x2.mp)
+let t = v(k2p)-v(x2.mp)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(x2.sp)-v(x2.sn)
+let t = v(k2p)-v(k2n)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
 let mos_max_v = -10
