@@ -20,14 +20,31 @@ class SimulationError(RuntimeError):
     pass
 
 
+CROSSED = ROOT / "benches/crossed_corners.toml"
+
+
 def corners():
     limits = tomllib.loads((ROOT / "signoff/waira.limits.toml").read_text())
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
-def header(corner_name):
-    """The models and parameters of one corner, as signoff writes them, for runs outside signoff."""
-    corner = corners()[corner_name]
+def crossed_corners(path=CROSSED):
+    """Corners run outside CI only. A name that a locked corner already has is refused."""
+    table = {corner["name"]: corner for corner in tomllib.loads(Path(path).read_text())["corner"]}
+    taken = sorted(set(table) & set(corners()))
+    if taken:
+        raise ValueError(f"{path}: {', '.join(taken)} is a locked corner")
+    return table
+
+
+def header(corner_name, crossed=CROSSED):
+    """The models and parameters of one corner, as signoff writes them, for runs outside signoff.
+
+    A locked corner is taken from the limits file; any other name must be
+    one of the crossed corners.
+    """
+    locked = corners()
+    corner = locked[corner_name] if corner_name in locked else crossed_corners(crossed)[corner_name]
     mos = corner["process"]
     res, cap, hbt = (corner.get(part, "typ") for part in ("res", "cap", "hbt"))
     dio = {"tt": "tt", "ss": "ss", "ff": "ff"}.get(mos, "tt")
