@@ -20,8 +20,8 @@ slow_rc_best   ss        wcs       bcs         1.14 V, 2.375 V  125 C
 fast_rc_worst  ff        bcs       wcs         1.26 V, 2.625 V  -40 C
 =============  ========  ========  ==========  ===============  ===========
 
-Slow process and cold at low supply is the locked corner slow_cold exactly
-(ss, wcs passives and npn, 1.14 V and 2.375 V, -40 C), so it has no crossed
+The slow process at -40 C and low supply is the locked corner slow_cold
+itself (ss, wcs passives and npn, 1.14 V and 2.375 V), so it has no crossed
 corner. Its block figures are those in the block notes, and it was not rerun
 here.
 
@@ -29,9 +29,9 @@ fast_hot_low takes the fast process and passives to 125 C on the low
 supplies, where the fast devices leak most and have the least headroom.
 slow_rc_best and fast_rc_worst are the locked slow and fast corners with the
 passives turned to the other extreme, each at the temperature of its locked
-corner, which is the one that hurts that process most. Every CML tail is
-vdd/(4 R) of rppd, so a passive corner moves the tail currents while the
-swing stays near 300 mV, and the RC delays fall at slow_rc_best and rise at
+corner, which is the one that hurts that process most. The CML tails follow
+vdd over the rppd sheet, so a passive corner moves the tail currents while
+the swing stays near 300 mV, and the RC delays fall at slow_rc_best and rise at
 fast_rc_worst. Where a bench picks its clock from vdd (``cmos_clkdiv_tran``,
 ``cmos_demux8_tran``), fast_rc_worst runs at 3.5 GHz like fast and the other
 two at 2 GHz.
@@ -130,6 +130,10 @@ demux12        demux12_tran       fast_rc_worst  error-free from 7.1 to 119.1 ps
                                                  122 ps), 2.57 mA, Vce 1.192 V, Vbc 0.305 V (0.382 peak),
                                                  MOS 0.82 V (165 CPU-s)
 cml2cmos       cml2cmos_tran      slow_rc_best   no operating point, no figure (stopped at 598 CPU-s)         fail
+cml2cmos       cml2cmos_tran      fast_hot_low   0 errors in 64 bits, setup 287 ps, hold 157 ps, c2g duty     fail
+                                                 52.9%, ck high 265 ps, data delay 149 ps, 0.34 mA vcc,
+                                                 0.45 mA vdd, Vce 0.995 V, MOS 1.140 V (1.162 peak), no
+                                                 operating point with vdd off or bias off (995 CPU-s)
 cml2cmos       cml2cmos_tran      fast_rc_worst  0 errors in 64 bits, setup 265 ps, hold 172 ps, c2g duty     pass
                                                  54.5%, ck high 272 ps, data delay 149 ps, 0.30 mA vcc,
                                                  0.38 mA vdd, Vce 1.160 V, MOS 1.260 V (1.294 peak),
@@ -235,6 +239,16 @@ No operating point for cml2cmos_tran at slow_rc_best
     deck holds neither div2 nor the cross pair of ``clk_drv`` during the
     operating point, which the full demultiplexer bench needs at slow. The
     failure is the bench's, and the converters' figures at this crossing are
+    unknown.
+
+No power-up figures for cml2cmos_tran at fast_hot_low
+    The transient passed (0 errors in 64 bits, 157 ps of hold against the
+    125 ps that a retiming stage must keep), but the two power-up operating
+    points that follow it, with vdd off and with the bias off, did not
+    converge ("Timestep too small" in the bench's clock follower ``xqc4p``),
+    so the deck printed no stress figure for them and exited with an error.
+    As at slow_rc_best the failure is in the deck's operating point at
+    125 C, and the converters' stress during power-up at this crossing is
     unknown.
 
 Committed div2 bench
