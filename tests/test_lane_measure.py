@@ -87,7 +87,7 @@ def test_clean_lane(bits):
 
 
 def test_one_wrong_bit_is_counted(bits):
-    figures = lane.measure_lane(Corner, synthetic_lane(bits, flip=(3, 60)), bits, DELAY, DATA_DELAY)
+    figures = lane.measure_lane(Corner, synthetic_lane(bits, flip=(3, 30)), bits, DELAY, DATA_DELAY)
     assert figures["errors_cml"] == 1
 
 

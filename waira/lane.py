@@ -1,4 +1,4 @@
-"""The transistor lane: start state, trim, the 800 UI PRBS7 run and its measurements."""
+"""The transistor lane: start state, trim, the PRBS7 run and its measurements."""
 
 import math
 import sys
@@ -6,21 +6,23 @@ import sys
 import numpy as np
 
 from waira import blocks, measure, netlist, plots, prbs, spice, tx
+from waira.bench import cpu_seconds
 
 UI = 62.5e-12
 STEP_LIMIT = 1e-12
-RUN_UI = 800
-FIRST_UI = 256
+RUN_UI = 496
+FIRST_UI = 128
 TARGET_HZ = 8e9
 # the loop has to prove itself: the VCO starts this far below half the bit rate
 START_OFFSET_HZ = -3e6
 TRIM_TOLERANCE_HZ = 1e6
 TRIM_STEPS = 4
-TRIM_NS = 3.0
-TRIM_MEASURE_NS = 1.5
+# the last 0.5 ns of a 2 ns free run reads within 0.5 MHz of the ring over the next nanosecond
+TRIM_NS = 2.0
+TRIM_MEASURE_NS = 0.5
 DATA_START_NS = 2.0
 # strobes start this far after the first bit, so every output's first sample holds a bit from 0 to 126
-SETTLE_UI = 130
+SETTLE_UI = 48
 KICK_V = 0.15
 WORD_SETTLE_NS = 8.0
 GROUPS = {
@@ -50,6 +52,18 @@ DRIVER_NODE = "xlane.xdmx.xdrv.n1"
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
+
+
+class Steps:
+    """Progress lines, each with the CPU seconds spent since the one before."""
+
+    def __init__(self):
+        self.mark = cpu_seconds()
+
+    def done(self, text):
+        now = cpu_seconds()
+        progress(f"{text} ({now - self.mark:.0f} CPU-s)")
+        self.mark = now
 
 
 def supplies():
@@ -155,14 +169,14 @@ def frequency(time, clock, start):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
-def trim(context, code, voltages, vf, kf, vi, vcm, target):
+def trim(context, code, voltages, vf, kf, vi, vcm, target, steps):
     """Step vf until the free-running lane is within TRIM_TOLERANCE_HZ of the target."""
     history = []
     for step in range(TRIM_STEPS):
         time, clock_i, clock_q = free_run(context, f"trim{step}", code, voltages, vf, vi, vcm)
         measured = frequency(time, clock_i, (TRIM_NS - TRIM_MEASURE_NS) * 1e-9)
         history.append((vf, measured))
-        progress(f"trim {step}: vf {vf:.5f} V gives {measured / 1e9:.5f} GHz against {target / 1e9:.5f}")
+        steps.done(f"trim {step}: vf {vf:.5f} V gives {measured / 1e9:.5f} GHz against {target / 1e9:.5f}")
         if abs(measured - target) < TRIM_TOLERANCE_HZ:
             return vf, measured, (time, clock_q), history
         if len(history) >= 2 and history[-1][0] != history[-2][0]:
@@ -189,12 +203,13 @@ def transmitter_delay(time, clock_q, data_delay, start):
 
 def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     figures = {}
+    steps = Steps()
     target = TARGET_HZ + START_OFFSET_HZ
     start = blocks.start_state(context, target)
     code, vf, kf, vctl, vterm = start["code"], start["vf"], start["kf"], start["vctl"], start["vterm"]
     figures["band_code"] = code
     figures["model_vf_v"] = vf
-    progress(f"start state: band {code}, vf {vf:.5f} V, Kf {kf / 1e9:.3f} GHz/V")
+    steps.done(f"start state: band {code}, vf {vf:.5f} V, Kf {kf / 1e9:.3f} GHz/V")
 
     # operating point with the ring kicked and vf, vi held
     ring_volts = context.vcc - 0.3 - KICK_V
@@ -204,10 +219,10 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     for key in ("vce_max_v", "vbc_max_v", "mos_stress_v"):
         figures[key] = rules[key]
     vterm = voltages["vterm"]
-    progress(f"operating point: vce_max {rules['vce_max_v']:.3f} V, mos_stress {rules['mos_stress_v']:.3f} V")
+    steps.done(f"operating point: vce_max {rules['vce_max_v']:.3f} V, mos_stress {rules['mos_stress_v']:.3f} V")
 
     # vf trim on the lane's own VCO
-    vf, trimmed, (time, clock_q), history = trim(context, code, voltages, vf, kf, vctl, vterm, target)
+    vf, trimmed, (time, clock_q), history = trim(context, code, voltages, vf, kf, vctl, vterm, target, steps)
     figures["trim_runs"] = len(history)
     figures["free_run_ghz"] = trimmed / 1e9
     vf += vf_offset
@@ -230,7 +245,7 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     _, folder = context.run("lane_run", lane_deck(context, code, transmitter, analysis,
                                                   initial_conditions(voltages, vf, vctl)))
     trace = measure.read_wrdata(folder / "lane.txt", vectors)
-    progress(f"lane run: {RUN_UI} UI from {delay * 1e9:.4f} ns")
+    steps.done(f"lane run: {RUN_UI} UI from {delay * 1e9:.4f} ns, {len(trace['time'])} time points")
 
     figures.update(measure_lane(context, trace, bits, delay, data_delay))
     if plot:
@@ -239,6 +254,9 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
         plots.eye_png(trace["time"], trace["v(datap)-v(datan)"], sampling[sampling >= window_start], UI, plot,
                       f"lane at {context.corner}, schematic: sampler input, UI {FIRST_UI} to {RUN_UI}")
     figures["model_eye_error_pct"] = 100 * abs(start["model_eye_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"]
+    steps.done(f"figures: {figures['errors']} errors in {figures['bits']} bits, eye {figures['eye_height_mv']:.1f} mV "
+               f"{figures['eye_width_ui']:.3f} UI, drift {figures['phase_drift_ui']:+.4f} UI, "
+               f"energy {figures['energy_pj']:.2f} pJ/bit")
     return figures
 
 

@@ -28,11 +28,37 @@ loads (both clock buffers and the frequency detector) at the corner, from
 the middle band code towards 8 GHz, with one neighbour of the first band
 that reaches it. A free run
 of the whole lane with the transmitter idle then measures the ring, and vf is
-stepped until the ring is within 1 MHz of 8 GHz less 3 MHz. The last free run is
+stepped until the ring is within 1 MHz of 8 GHz less 3 MHz. Each free run lasts
+2 ns and is read over its last 0.5 ns. The first step uses the ring's Kf, and
+the later steps the secant through the last two runs. The last free run is
 the lane run itself up to the first data edge, so its clk_q crossings, carried
 on at the measured period, place the transmitter's bit boundaries on clk_q
 crossings at the sampler input. The delay from a transmitter boundary to the
 data crossing there comes from the front end's pulse response.
+
+The free runs lasted 3 ns and were read over their last 1.5 ns until the
+2 ns runs replaced them. Reading the earlier trim runs again over 1.5 to
+2.0 ns gave the following differences (lane bench, schematic, 1 ps step
+limit), against the 3 ns reading and against 2.0 to 3.0 ns, the nanosecond
+in which the data starts:
+
+===========================  ====  ==================  ==================
+Trim runs                    runs  against 1.5-3.0 ns  against 2.0-3.0 ns
+===========================  ====  ==================  ==================
+tt, present lane             3     -0.16 to -0.22 MHz  -0.08 to -0.16 MHz
+tt, clean-clone CI           3     -0.15 to -0.21 MHz  -0.07 to -0.15 MHz
+slow_cold, clean-clone CI    3     +0.26 to +0.28 MHz  +0.24 to +0.45 MHz
+fast, clean-clone CI         2     -0.39 to -0.45 MHz  -0.53 MHz
+===========================  ====  ==================  ==================
+
+The 3 ns reading itself lay up to 0.17 MHz from the 2.0 to 3.0 ns one. The
+lane holds about 10 MHz on its proportional path, 7 MHz beyond the start
+offset, so half a MHz of reading error is within a tenth of that margin,
+and each run costs two thirds of a 3 ns run. The number of runs is
+unchanged. The first step on the ring's Kf missed by -1.4 MHz at tt,
++4.2 MHz at slow_cold and +0.1 MHz at fast, because the lane's own slope
+differs from the ring's chord Kf by -10 to +7%, so wherever the first run
+lies more than about 10 MHz off, the secant step is needed as well.
 
 The VCO starts 3 MHz below 8 GHz on purpose, so that the lane's own loop must
 pull it in. The project's rows lane_phase_drift and lane_vi_direction hold the
@@ -66,6 +92,41 @@ from that run's waveforms). Both are the failing cases of the review's
 finding R4, and they are why the lane trims vf on its own VCO to 1 MHz and
 aligns the transmitter to clk_q. Each case cost about 80 CPU-minutes with
 eight runs on the machine.
+
+Run length
+----------
+
+The lane run sends 496 UI of PRBS7. Bits sent from UI 128 on are compared,
+which gives about 350 bits at the CML outputs and 37 to 40 at the word. The
+c2g strobes are read from 48 UI after the first bit, so the first clean UI is
+the first bit that reaches the outputs unless an error follows it.
+
+Until this change the run sent 800 UI, compared from UI 256 and read the
+strobes from UI 130. The first clean UI of 109 that it printed was the first
+bit read, not a settling time. The window was chosen by measuring the 800 UI
+lane runs of the clean-clone CI again as if each run had stopped at the end
+of the shorter window (lane bench, schematic, 1 ps step limit, before the
+clock driver's hold and the bias change):
+
+=========  ==========  ===========  =========  ==========  =========  ==========  ========  ===========
+Corner     UI window   errors,      word bits  eye height  eye width  phase       vi rise   energy
+                       bits                                           drift
+=========  ==========  ===========  =========  ==========  =========  ==========  ========  ===========
+tt         256 to 800  0, 533       61         479.8 mV    0.909 UI   +0.0001 UI  3.33 mV   15.98 pJ/bit
+tt         128 to 496  0, 357       37         479.8 mV    0.902 UI   -0.0072 UI  1.49 mV   15.97 pJ/bit
+slow_cold  256 to 800  0, 525       56         461.2 mV    0.881 UI   -0.0243 UI  19.72 mV  12.25 pJ/bit
+slow_cold  128 to 496  0, 349       40         468.4 mV    0.888 UI   -0.0203 UI  11.91 mV  12.24 pJ/bit
+fast       256 to 800  0, 533       61         509.5 mV    0.896 UI   -0.0058 UI  22.80 mV  20.40 pJ/bit
+fast       128 to 496  0, 357       37         510.6 mV    0.896 UI   -0.0082 UI  14.36 mV  20.39 pJ/bit
+=========  ==========  ===========  =========  ==========  =========  ==========  ========  ===========
+
+With the strobes read from UI 24, every bit from UI 5 on was right at all
+three corners, so the computed start leaves no errors to wait out. The word
+sets the window's length: a word holds 64 UI of o0, and at tt every window
+from UI 64 or 96 that ended by UI 464 gave exactly the 32 word bits that the
+row asks for. vi rises less over the shorter run, because it is still ramping
+when the run ends. The lane_vi_direction row (5 mV at tt) was not met with
+the longer window either.
 
 Branch loads
 ------------

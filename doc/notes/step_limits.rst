@@ -215,6 +215,43 @@ numerical damping of the latches' regeneration. Both runs stopped at the first
 time point with "timestep too small" on the bias block's npn
 (xlane.xbias.xq1), so the lane keeps Gear.
 
+On the present lane (clock driver held for the operating point, branch
+loads), 1.5 ps was compared with 1 ps on a short window. Both runs are the
+lane run deck of the lane bench at tt (schematic), with its operating point
+as ``.ic``, its trimmed vf of 1.52841 V and its transmitter, stopped at
+12.5 ns, with only TMAX changed. The eye is folded from 3.5 ns on, the
+crossing phase is also given for 3.5 to 6.5 ns and 6.5 to 9.5 ns, and the
+decisions are the data sampler's (data at each clk_i crossing), the CML
+outputs' at c2g and the word's at clk_word:
+
+==============================  ===========  ===========
+Figure                          1 ps         1.5 ps
+==============================  ===========  ===========
+eye height                      481.3 mV     484.9 mV
+eye width                       0.912 UI     0.906 UI
+crossing phase                  0.441 UI     0.476 UI
+crossing phase by window        0.444 0.438  0.473 0.476
+phase drift                     +0.0001 UI   +0.0105 UI
+mean vp                         1600.2 mV    1580.5 mV
+mean vi                         1603.8 mV    1600.6 mV
+data crossings, largest shift   reference    0.22 ps
+clk_i crossings, largest shift  reference    2.45 ps
+sampler decisions (163)         reference    all equal
+CML output decisions (200)      reference    all equal
+word decisions (24)             reference    all equal
+time points                     12948        8773
+CPU-s                           856          693
+==============================  ===========  ===========
+
+Bits and eye agree, but the loop again holds the phase elsewhere: the clock
+crossings move by 2.45 ps and the crossing phase by 0.035 UI, more than a
+tenth of the 0.28 UI sampling margin (0.028 UI, 1.75 ps), and vp settles
+20 mV apart. So 1.5 ps is rejected as 2 and 3 ps were, and the lane keeps
+1 ps. The coarser limit would have saved only 19% of the CPU with 32% fewer
+time points. 2 and 3 ps were not run again on the short
+window, because the whole-lane runs above moved the crossing phase further
+at both.
+
 Lane solver settings
 --------------------
 
