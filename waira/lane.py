@@ -17,9 +17,8 @@ TARGET_HZ = 8e9
 START_OFFSET_HZ = -3e6
 TRIM_TOLERANCE_HZ = 1e6
 TRIM_STEPS = 4
-# the last 0.5 ns of a 2 ns free run reads within 0.5 MHz of the ring over the next nanosecond
-TRIM_NS = 2.0
-TRIM_MEASURE_NS = 0.5
+TRIM_NS = 2.5
+TRIM_MEASURE_NS = 1.0
 DATA_START_NS = 2.0
 # strobes start this far after the first bit, so every output's first sample holds a bit from 0 to 126
 SETTLE_UI = 48
