@@ -29,7 +29,7 @@ the middle band code towards 8 GHz, with one neighbour of the first band
 that reaches it. A free run
 of the whole lane with the transmitter idle then measures the ring, and vf is
 stepped until the ring is within 1 MHz of 8 GHz less 3 MHz. Each free run lasts
-2 ns and is read over its last 0.5 ns. The first step uses the ring's Kf, and
+2.5 ns and is read over its last nanosecond. The first step uses the ring's Kf, and
 the later steps the secant through the last two runs. The last free run is
 the lane run itself up to the first data edge, so its clk_q crossings, carried
 on at the measured period, place the transmitter's bit boundaries on clk_q
@@ -37,24 +37,26 @@ crossings at the sampler input. The delay from a transmitter boundary to the
 data crossing there comes from the front end's pulse response.
 
 The free runs lasted 3 ns and were read over their last 1.5 ns until the
-2 ns runs replaced them. Reading the earlier trim runs again over 1.5 to
-2.0 ns gave the following differences (lane bench, schematic, 1 ps step
+2.5 ns runs replaced them. Reading the earlier trim runs again over 1.5 to
+2.5 ns gave the following differences (lane bench, schematic, 1 ps step
 limit), against the 3 ns reading and against 2.0 to 3.0 ns, the nanosecond
 in which the data starts:
 
 ===========================  ====  ==================  ==================
 Trim runs                    runs  against 1.5-3.0 ns  against 2.0-3.0 ns
 ===========================  ====  ==================  ==================
-tt, present lane             3     -0.16 to -0.22 MHz  -0.08 to -0.16 MHz
-tt, clean-clone CI           3     -0.15 to -0.21 MHz  -0.07 to -0.15 MHz
-slow_cold, clean-clone CI    3     +0.26 to +0.28 MHz  +0.24 to +0.45 MHz
-fast, clean-clone CI         2     -0.39 to -0.45 MHz  -0.53 MHz
+tt, present lane             3     -0.07 to -0.10 MHz  -0.04 to +0.02 MHz
+tt, clean-clone CI           3     -0.07 to -0.09 MHz  -0.03 to +0.02 MHz
+slow_cold, clean-clone CI    3     -0.09 to +0.12 MHz  -0.10 to +0.29 MHz
+fast, clean-clone CI         2     -0.13 to -0.20 MHz  -0.21 to -0.34 MHz
 ===========================  ====  ==================  ==================
 
 The 3 ns reading itself lay up to 0.17 MHz from the 2.0 to 3.0 ns one. The
 lane holds about 10 MHz on its proportional path, 7 MHz beyond the start
-offset, so half a MHz of reading error is within a tenth of that margin,
-and each run costs two thirds of a 3 ns run. The number of runs is
+offset, so a reading error of 0.34 MHz is within a tenth of that margin,
+and each run costs five sixths of a 3 ns run. A 2 ns run read over 1.5 to
+2.0 ns was within 0.53 MHz as well, but its window holds only four rising
+clk_i edges, and the bench stopped on its own check, which asks for eight. The number of runs is
 unchanged. The first step on the ring's Kf missed by -1.4 MHz at tt,
 +4.2 MHz at slow_cold and +0.1 MHz at fast, because the lane's own slope
 differs from the ring's chord Kf by -10 to +7%, so wherever the first run
@@ -101,7 +103,7 @@ which gives about 350 bits at the CML outputs and 37 to 40 at the word. The
 c2g strobes are read from 48 UI after the first bit, so the first clean UI is
 the first bit that reaches the outputs unless an error follows it.
 
-Until this change the run sent 800 UI, compared from UI 256 and read the
+Before, the run sent 800 UI, compared from UI 256 and read the
 strobes from UI 130. The first clean UI of 109 that it printed was the first
 bit read, not a settling time. The window was chosen by measuring the 800 UI
 lane runs of the clean-clone CI again as if each run had stopped at the end
@@ -120,6 +122,13 @@ fast       256 to 800  0, 533       61         509.5 mV    0.896 UI   -0.0058 UI
 fast       128 to 496  0, 357       37         510.6 mV    0.896 UI   -0.0082 UI  14.36 mV  20.39 pJ/bit
 =========  ==========  ===========  =========  ==========  =========  ==========  ========  ===========
 
+The lane bench at tt on the present lane (clock driver held for the
+operating point, branch loads, 800 UI, 1 ps step limit) measured again the
+same way gave 0 errors in 525 bits and 59 word bits, eye 479.7 mV and
+0.909 UI, drift -0.0003 UI, vi rise 3.12 mV and 16.11 pJ/bit over UI 256 to
+800, and 0 errors in 349 bits and 35 word bits, eye 479.7 mV and 0.902 UI,
+drift -0.0071 UI, vi rise 1.48 mV and 16.10 pJ/bit over UI 128 to 496.
+
 With the strobes read from UI 24, every bit from UI 5 on was right at all
 three corners, so the computed start leaves no errors to wait out. The word
 sets the window's length: a word holds 64 UI of o0, and at tt every window
@@ -127,6 +136,35 @@ from UI 64 or 96 that ended by UI 464 gave exactly the 32 word bits that the
 row asks for. vi rises less over the shorter run, because it is still ramping
 when the run ends. The lane_vi_direction row (5 mV at tt) was not met with
 the longer window either.
+
+Bench cost
+----------
+
+The lane bench simulates the whole lane for 40.7 ns at tt (three trim runs
+of 2.5 ns and the 33.2 ns lane run), against 61.2 ns before (three of 3 ns
+and 52.2 ns). The CPU a nanosecond depends on the load on the machine, from
+about 30 CPU-s on an idle one to 100 with eight runs on eight cores, so the
+table gives the simulated time with each step (lane bench at tt, schematic,
+1 ps step limit):
+
+=====================  ====================  =========================
+Step                   800 UI, 3 ns trims    496 UI, 2.5 ns trims
+=====================  ====================  =========================
+start state            63 CPU-s              121 CPU-s
+operating point        25 CPU-s              44 CPU-s
+trim runs              179, 182, 177 CPU-s   248, 238, 258 CPU-s
+lane run               4203 CPU-s, 52.24 ns  over 2800 CPU-s, 33.24 ns
+whole bench            4833 CPU-s            over 3700 CPU-s
+=====================  ====================  =========================
+
+The two columns ran an hour apart under different loads: the trim runs
+took 60 CPU-s a nanosecond in the first and 99 in the second. At 30 CPU-s
+a nanosecond the present bench would take about 1400 CPU-s, and at 60
+about 2600, so the budget of 1200 CPU-s a corner is not met at a 1 ps step
+limit. The compared window of 368 UI, which the word's 32 bits need, is
+23 ns of the run and the settle of 128 UI another 8 ns, and the 1.5 ps limit that would have cut
+a fifth of the run's CPU moves the lane's phase lock (see the note on step
+limits).
 
 Branch loads
 ------------
@@ -238,7 +276,7 @@ Expressions in save
 Cost
     The lane costs about 60 CPU seconds a nanosecond of simulation at tt at
     its 1 ps step limit with seven other runs on the machine (30 on an idle
-    one), so the 800 UI run alone takes an hour of CPU under load, against a
+    one), so the 800 UI run alone took an hour of CPU under load, against a
     budget of 20 minutes for the whole bench. Device evaluation takes 70% of
     each step (a 1 ns run: 35 of 48 s in loading the matrix, 7 s in
     factoring it), and each step takes about 4.3 Newton iterations, so a
@@ -249,8 +287,8 @@ Cost
     npn. The bench was cut where it measured the same figures for less: the
     operating point takes 300 ns of pseudo-transient in 1 ns steps (26 CPU-s
     against 205 for 1 us in 200 ps steps, with nbias and vctl within 3 uV),
-    each trim runs 3 ns and measures the last 1.5 ns (the ring is settled
-    within 0.5 MHz after 1 ns), the data starts at 2 ns, and the start state
+    each trim runs 2.5 ns and measures the last nanosecond (see Start
+    state), the data starts at 2 ns, the run is 496 UI (see Run length), and the start state
     runs only the band codes on the way from the middle code to the target
     and one neighbour. Restoring all 7000 nodes of the operating point as
     ``.ic`` cost three minutes a run, because ngspice spends time on every
