@@ -30,12 +30,12 @@ Figures from ngspice on the schematic netlists (no block is drawn yet). The lane
 | full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors at tt, slow_cold and fast; 136 at slow | 0 | demux bench, four corners | schematic |
 | model peak-distortion eye against the lane's eye | 485 mV, 1.0% apart at tt; 405 slow, 475 slow_cold, 526 fast (model) | 20% | model and lane benches, tt | model |
 | largest npn13G2 Vce, sg13_lv terminal difference at the lane's operating point | 1.40 V, 1.29 V | 1.6 V, 1.32 V | lane bench, tt | schematic |
-| VCO range holding 8 GHz (all band codes against vf) | 5.92 to 12.37 GHz at tt, 4.77 to 8.77 slow, 4.90 to 10.77 slow_cold, 6.98 to 16.42 fast | 7.7 to 8.3 GHz | model bench, four corners | schematic |
+| VCO range holding 8 GHz (all band codes against vf) | 5.92 to 12.37 GHz at tt, 4.77 to 8.77 slow, 4.94 to 10.87 slow_cold, 6.96 to 16.38 fast | 7.7 to 8.3 GHz | model bench, four corners | schematic |
 | channel SDD21 loss at 8 GHz | 10.25 dB | 10.0 to 10.5 | model bench | model of the board |
 | pad and ESD capacitance per side at 8 GHz | 213 fF at tt, 212 slow, 207 slow_cold, 217 fast | 200 or more | model bench | schematic |
-| jitter transfer peaking at 0.1 UIpp | 0.064 dB at tt, 0.047 slow, 0.140 slow_cold, 0.085 fast | 0.1 dB | model bench, loop gains from the block runs | model |
-| jitter tolerance at 10 MHz (estimate at 1e-12, 0.01 UI rms random jitter) | 0.86 UIpp at tt, 0.82 slow, 0.97 slow_cold, 0.89 fast | 0.35 UIpp | model bench | model |
-| acquisition from either band edge on PRBS31 (RTL closed around the acquisition model) | 16.7 to 21.8 us | 25 us | logic bench | model |
+| jitter transfer peaking at 0.1 UIpp | 0.065 dB at tt, 0.052 slow, 0.063 slow_cold, 0.094 fast | 0.1 dB | model bench, loop gains, pump current and loop filter from the block runs at each corner | model |
+| jitter tolerance at 10 MHz (estimate at 1e-12, 0.01 UI rms random jitter) | 0.85 UIpp at tt, 0.84 slow, 0.85 slow_cold, 0.92 fast | 0.35 UIpp | model bench | model |
+| acquisition from either band edge on PRBS31 (RTL closed around the acquisition model, worse edge) | 18.1 us at tt, 21.0 slow, 19.4 slow_cold, 16.9 fast | 25 us | model bench, RTL in Icarus on the corner's own band ends, gains and loop filter | model |
 | logic bench cases, failures, unknown output bits after reset | 14 cases, 1 miss (ramp_165k), 0 unknowns | 8 or more, 0, 0 | logic bench | model |
 | sampler offset, 30 fixed-seed mismatch samples | mean -0.8 mV, 3 sigma 21 mV | 10 mV | offset bench, tt | schematic |
 
