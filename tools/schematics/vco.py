@@ -1,4 +1,4 @@
-from sheet import Sheet, deck, out_root, save
+from sheet import ROOT, Sheet, deck, out_root, save
 
 BIAS = "xbias nbias vctl vcc vdd 0 bias\n"
 
@@ -100,26 +100,27 @@ def vco():
     return s
 
 
-def band_dac():
-    s = VcoSheet(__file__)
-    for kind, name in [("ipin", "b0"), ("ipin", "b1"), ("ipin", "b2"), ("iopin", "iband"), ("ipin", "nbias"),
-                       ("iopin", "vcc"), ("iopin", "vdd"), ("iopin", "vss")]:
-        s.port(kind, name)
-    s.add("rppd", "RB", 0, -400, dict(p="vcc", m="vcas"), "about 50 uA into the cascode bias", w="0.5e-6", l="22e-6", b=1)
-    s.add("npn", "QB", 0, -200, dict(c="vcas", b="vcas", e="vg"), nx=1)
-    s.add("nmos", "MB", 0, 0, dict(d="vg", g="vg", s="vss"), "narrow, lifts the cascode emitters for vce", w="1u", l="0.5u")
-    for k in range(3):
-        x = 400 + 400 * k
-        first = k == 0
-        s.add("npn", f"QC{k}", x, -200, dict(c="iband", b="vcas", e=f"a{k}"),
-              "cascode, iband sits near 1.8 V" if first else None, nx=1)
-        s.add("nmos", f"MS{k}", x, 0, dict(d=f"a{k}", g=f"b{k}", s=f"s{k}"), "switch" if first else None,
-              w="2u", l="0.13u", m=2 ** k)
-        s.add("nmos", f"MK{k}", x + 200, 0, dict(d=f"a{k}", g="nbias", s="vss"),
-              "1 uA bleed holds an off cascode's emitter near 1 V" if first else None, w="0.15u", l="2u")
-        s.add("nmos", f"MI{k}", x, 200, dict(d=f"s{k}", g="nbias", s="vss"), f"{50 * 2 ** k} uA",
-              w="2u", l="0.5u", m=2 ** k)
-    return s
+class Drawn:
+    """Ports and devices of a hand-drawn leaf, read from its xschem netlist, for the rule checks."""
+
+    PINS = {"npn13G2": ("npn", "cbes"), "sg13_lv_nmos": ("nmos", "dgsb"), "sg13_lv_pmos": ("pmos", "dgsb"),
+            "rppd": ("rppd", "pm")}
+
+    def __init__(self, name):
+        path = ROOT / "build/xschem" / f"{name}.spice"
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing: run make netlists first")
+        self.ports, self.devices = [], []
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words[:1] == [".subckt"]:
+                self.ports = [("iopin", port, None) for port in words[2:]]
+            elif words and words[0].startswith("X"):
+                model = next(word for word in words[1:] if word in self.PINS)
+                kind, pins = self.PINS[model]
+                self.devices.append((kind, words[0][1:], dict(zip(pins, words[1:]))))
+        if not self.ports or not self.devices:
+            raise SystemExit(f"{path} holds no subcircuit")
 
 
 def clk_buf():
@@ -534,9 +535,8 @@ foreach code 0 1 2 3 4 5 6 7
 
 if __name__ == "__main__":
     root = out_root()
-    ring, dac, buffer = vco(), band_dac(), clk_buf()
+    ring, dac, buffer = vco(), Drawn("band_dac"), clk_buf()
     ring.save(root, "xschem/vco.sch")
-    dac.save(root, "xschem/band_dac.sch")
     buffer.save(root, "xschem/clk_buf.sch")
     for name, body in [("clk_buf_drive", clk_buf_drive(buffer)), ("band_dac_codes", band_dac_codes(dac)),
                        ("vco_gain", vco_gain()), ("vco_rules", vco_rules(ring, dac, buffer)),
