@@ -41,12 +41,26 @@ buffer input: stages 1 and 3 hold a copy of the clk_buf input stage (Nx=1 pair,
 175 ohm loads, 1.5 mA tail through 250 ohm) as a dummy. Stages 0 and 2 must
 drive exactly one clk_buf each.
 
-band_dac sinks 50, 100 and 200 uA (units of nbias at w=2u l=0.5u) for b0, b1
-and b2 through series nmos switches under npn13G2 cascodes. Its own cascode
-bias sits on a narrow nmos diode, which lifts the cascode emitters and
-which keeps Vce under 1.6 V at fast with iband near 2.1 V. A 1 uA bleed on
-each cascode emitter holds an off branch near 1 V. vdd is a port for the
-interface only and carries no current.
+band_dac sinks one, two and four units for b0, b1 and b2 through series nmos
+switches under npn13G2 cascodes, and an offset that is never switched
+(``QC3``, ``MO``). The unit is a PTAT current. ``Q1`` and ``Q2`` (Nx=8) share a
+base, ``RE`` (rppd, w=1u l=5.94u) carries the difference of their Vbe, and the
+pmos mirror ``MPA``/``MPB`` forces equal collector currents, so the unit is
+VT·ln 8 over ``RE``, about 36 uA at tt. ``MPC`` copies it into the nmos diode
+``MDP``, whose gate ``np`` drives the switched sinks ``MI0`` to ``MI2``. The
+offset is 1.4 times the PTAT current (``MPO``) less a fixed part taken by an
+nbias mirror (``MCO``), so it grows faster with temperature than the unit.
+Both are sized to cancel the ring's own drift (see Drift over temperature).
+
+``MST`` pulls the core out of its zero-current state from nbias and carries
+about 1 uA into ``RE`` once it runs. The diodes ``QX``, ``QDP`` and ``QDO`` and
+the cascode ``QY`` (base on the cascode bias) drop enough voltage that no pmos
+sees more than 1.32 V at fast, and keep ``Q2`` out of saturation. The cascode
+bias sits on a narrow nmos diode, which lifts the cascode emitters and keeps
+Vce under 1.6 V at fast with iband near 2.1 V. A 1 uA bleed on each switched
+cascode emitter holds an off branch near 1 V. vdd is a port for the interface
+only and carries no current. The leaf is drawn by hand, and the generator of
+the vco benches reads its devices from the netlist for the rule checks.
 
 clk_buf is an Nx=1 pair (1.5 mA, 175 ohm loads) followed by two Nx=2 emitter
 followers at 2 mA each. Each MOS tail sits under 250 ohm (pair) or 180 ohm
@@ -72,7 +86,7 @@ nbias       bias       tail reference
 Port            Level      Use
 ==============  =========  ==================================================
 band_dac b0-b2  cmos       band code, b0 the least significant bit
-band_dac iband  analog     sink into the vco's iband, about 48 uA a code
+band_dac iband  analog     sink into the vco's iband, 36 uA a code at tt
 clk_buf inp/n   collector  from ring stage 0 (clk_i) or 2 (clk_q)
 clk_buf outp/n  follower   to the clock pairs, about vcc - 1.0 V
 ==============  =========  ==================================================
@@ -327,6 +341,163 @@ did nothing for Ki, which grew 2.3 times at slow_cold. Its estimates were
 0.085 dB at slow_cold and 0.119 dB at fast with Rp at 1 kohm, and 0.112 and
 0.084 dB with Rp at its corner.
 
+Drift over temperature
+----------------------
+
+vf must cover one band step plus twice the drift of a fixed band over -40 to
+125 C at every corner (WAIRA architecture, Loop budget). With the first
+band_dac the 8 GHz band at slow drifted about 8.9 MHz/K (band 6, 1.47 GHz over
+165 K, model bench bands at slow and slow_cold, schematic) against 0.54 GHz of
+vf travel, and the logic bench's ramp_165k case slipped at -28 K with vf at
+the bottom of its travel.
+
+Cause
+~~~~~
+
+Every current in the ring derives from nbias: both tails, the 400 uA total,
+the fixed part of the fast reference (``MP4``), the floor (``QFL``) and the
+first band_dac's units. The share of the main pair therefore does not move
+with temperature, and band_dac_codes gave a flat unit (39.7 uA at slow and
+39.1 uA at slow_cold). The drift is the ring's own at a fixed share, from the
+npn13G2 delay and the latch pair's gain against VT, and it grows with the
+share: -445 ppm/K at code 0 to -1162 ppm/K at code 7 (model bench, slow
+against slow_cold).
+
+A scratch ring deck (not committed) finds the band current that holds a
+frequency at the other temperature. It is vco_gain.sp's circuit and loads with
+vf, vp and vi at vctl, an ideal current source in place of band_dac where
+given, a 2.8 ns run (4 ns for the first row) with a 0.25 ps step limit, and
+the frequency over eight periods after 1.5 ns. The fast process at 125 C is
+not a corner and was run with a header of its own (the fast corner's with
+``.temp 125``).
+
+==========================================  ===========  ========  ======
+Scratch run (schematic)                     Band current  f (GHz)  CPU-s
+==========================================  ===========  ========  ======
+slow, code 6, first band_dac                241.4 uA     7.930     78
+slow_cold, ideal source                     110 uA       7.469     124
+                                            140 uA       8.000
+                                            170 uA       8.520
+fast, code 0, first band_dac                6.8 uA       7.780     45
+fast process at 125 C, ideal source         5 uA         7.413     135
+                                            40 uA        7.941
+                                            75 uA        8.454
+==========================================  ===========  ========  ======
+
+At the slow process 7.93 GHz needs 241 uA at 125 C and 136 uA at -40 C
+(17.7 MHz/uA at -40 C), a ratio of 1.77. A PTAT current rises by 398/233 =
+1.71 over the range, 1.66 with the rppd's own coefficient, so a PTAT unit
+cancels most of the drift in the 8 GHz band at slow. At the fast process the
+8 GHz band is code 0, which carries only the bleed, and it fell from 7.78 GHz
+to about 7.44 GHz (2.1 MHz/K). Holding it needs about 22 uA more at 125 C than at -40 C, which
+the offset supplies.
+
+Design
+~~~~~~
+
+The unit and the offset of band_dac (see the description above) replace the
+nbias units. The leaf is ``xschem/band_dac.sch``. Its devices ``MI0`` to
+``MI2`` now take their gate from ``np``, and ``RE``, ``Q1``, ``Q2``, ``QX``,
+``QY``, ``MPA``, ``MPB``, ``MST``, ``MPC``, ``QDP``, ``RDP``, ``MDP``, ``MPO``,
+``QDO``, ``RDO``, ``MCO``, ``MDO``, ``QC3`` and ``MO`` are new. ``RB``, ``QB``,
+``MB``, the cascodes ``QC0`` to ``QC2``, the switches and the bleeds are
+unchanged, and so are the vco, bias and clk_buf leaves.
+
+The first version (a scratch subcircuit, not committed) had rppd drops where
+``QX``, ``QY``, ``QDP`` and ``QDO`` now sit, and ``MST`` from ``pb`` to vss. Its
+currents were within 6 uA of the leaf's. Through the scratch ring deck:
+
+=================================  ===========  ========  ======
+First version (schematic)          Band current  f (GHz)  CPU-s
+=================================  ===========  ========  ======
+slow, code 5                       248.1 uA     7.992     72
+slow_cold, code 5                  144.5 uA     8.077     62
+fast, code 0                       21.7 uA      8.102     67
+fast process at 125 C, code 0      49.5 uA      8.079     74
+=================================  ===========  ========  ======
+
+That is -0.52 MHz/K in the 8 GHz band at the slow process and -0.14 MHz/K at
+the fast process, against 8.9 and 2.1 MHz/K before. It broke the device rules
+(see Design failures), and the drawn leaf was not run through the ring deck.
+
+band_dac_codes.sp and vco_rules.sp were rerun with the new leaf at their
+corners (see Device rules and clk_buf and band_dac). The unit rises from
+24.3 uA at slow_cold to 40.7 uA at slow, a ratio of 1.67, and the code 0
+current (the offset and the bleeds) from 17.3 to 39.5 uA.
+
+The model bench was run at each corner with the new leaf
+(``python3 -m waira.bench model --corner C`` with ``WAIRA_JOBS=1``,
+schematic). Drift is the log ratio of each band's middle at slow and
+slow_cold over 165 K, as ``waira.curves`` derives it:
+
+====  ===============  ===============
+Code  before (ppm/K)   after (ppm/K)
+====  ===============  ===============
+0     -445             -263
+1     -637             -191
+2     -780             -132
+3     -890             -78
+4     -980             -41
+5     -1052            -18
+6     -1112            +12
+7     -1162            +31
+====  ===============  ===============
+
+The 8 GHz band at slow is now code 5, which drifts -0.14 MHz/K (23 MHz over
+165 K) against 8.9 MHz/K in code 6 before. vf travel is the band's high end
+less its low end (vctl -+ 0.2 V), the band step is the next code's low end
+less this one's, and the drift over 165 K is the code's drift at 8 GHz:
+
+==========================  =======  =======  =========  =======
+Figure (model bench)        tt       slow     slow_cold  fast
+==========================  =======  =======  =========  =======
+band nearest 8 GHz          2        5        5          0
+vf travel (GHz)             1.016    0.545    1.069      1.693
+band step (GHz)             0.607    0.461    0.422      0.812
+drift over 165 K (GHz)      0.174    0.023    0.023      0.347
+step plus twice the drift   0.955    0.507    0.468      1.506
+vco_low_ghz                 6.36     5.27     5.23       7.26
+vco_high_ghz                11.45    9.22     9.43       13.43
+kp_ghz_per_v                0.2125   0.1816   0.1978     0.2390
+ki_mhz_per_v                16.2     15.0     22.7       15.7
+icp_up_ua, icp_dn_ua        52.6,    43.9,    41.4,      63.8,
+                            51.7     43.3     40.6       62.4
+jtran_peaking_db            0.066    0.055    0.069      0.130
+jtol_10mhz_uipp             0.86     0.81     0.83       0.96
+dither_uipp                 0.027    0.025    0.025      0.033
+CPU-s                       450      449      512        1291
+==========================  =======  =======  =========  =======
+
+The travel covers one band step plus twice the drift at every corner. At tt
+and fast the drift is the slow process's drift of the same code, as the curve
+files take it, because those corners have no partner at another temperature.
+The scratch runs of the first version put the fast process's code 0 at
+-0.14 MHz/K, below the 2.1 MHz/K (263 ppm/K) that the curve files assume.
+Before the change the same benches gave 5.95 to 12.27 GHz at tt, 4.78 to
+8.74 GHz at slow, 4.97 to 10.80 GHz at slow_cold and 7.08 to 16.14 GHz at
+fast, Kp 0.2036, 0.1866, 0.1914 and 0.1655 GHz/V and Ki 12.8, 12.8, 19.3 and
+6.9 MHz/V (slow and fast with the bias before vctl followed the pmos
+threshold). 7.7 to 8.3 GHz stays covered at every corner.
+
+Jitter peaking at fast is 0.130 dB, over the 0.1 dB row. Kp is 0.239 GHz/V
+there and Ki 15.7 MHz/V. The bias change alone had raised them at fast to
+0.218 GHz/V and 8.8 MHz/V in a ring run, with an estimate of 0.107 dB at
+1 kohm, and the model bench had not been run at fast with that bias. At the
+other corners Kp moved by 5% or less and Ki rose by 17 to 27%, which brings
+Kp/Ki to about 13 at tt against the planned 16.
+
+The acquisition model's curve files were written from these logs
+(``python3 -m waira.curves --logs LOGS``). The logic bench's ramp_165k case
+alone (``python3 -m waira.logic_bench --case ramp_165k``, model, 207 CPU-s)
+locked at slow on band 5 at 8.0002 GHz and held through the whole 165 K
+cooling ramp with no slip, vf ending at 1.457 V in its travel of 1.32 to
+1.72 V.
+
+The frequency, port gain and phase tables above were measured with the first
+band_dac and were not rerun. At tt the band currents are 18% lower at code 7
+and 23 uA higher at code 0, so those tables overstate the top of range and
+understate the bottom.
+
 Phases and current
 ------------------
 
@@ -359,11 +530,14 @@ clk_buf_drive.sp and band_dac_codes.sp check their own leaf.
 Figure (vco_rules)   fast     slow_cold
 ===================  =======  =========
 vce_max_v            1.346    1.067
-vbc_max_v            0.233    0.188
-mos_max_v            1.270    1.140
-icc_min_ma           14.99    10.04
-icc_max_ma           15.91    10.66
+vbc_max_v            0.172    0.150
+mos_max_v            1.271    1.140
+icc_min_ma           15.01    10.08
+icc_max_ma           15.56    10.49
 ===================  =======  =========
+
+These figures are with the PTAT band_dac (9 and 7 CPU-s). band_dac now draws
+0.15 to 0.20 mA from its own vcc at code 7, against 40 to 55 uA before.
 
 clk_buf and band_dac
 --------------------
@@ -384,19 +558,43 @@ icc_ma                 6.14     5.11     5.09       7.45     clk_buf_drive
 vce_max_v (op)         1.173    1.067    1.198      1.254    clk_buf_drive
 vbc_max_v (op)         0.294    0.260    0.265      0.333    clk_buf_drive
 mos_max_v (op)         1.207    1.197    1.068      1.237    clk_buf_drive
-lsb_ua                 48.5     39.7     39.1       59.2     band_dac_codes
-i_code7_ua             344.0    281.1    277.0      421.4    band_dac_codes
-dnl_max_lsb            0.005    0.005    0.002      0.010    band_dac_codes
-vce_max_v (op)         1.369    1.213    1.237      1.519    band_dac_codes
-mos_max_v (op)         1.20     1.14     1.14       1.26     band_dac_codes
+i_code0_ua             28.4     39.5     17.3       19.4     band_dac_codes
+lsb_ua                 36.0     40.7     24.3       33.0     band_dac_codes
+i_code7_ua             280.6    324.4    187.5      250.4    band_dac_codes
+dnl_max_lsb            0.005    0.005    0.002      0.012    band_dac_codes
+vce_max_v (op)         1.359    1.216    1.225      1.505    band_dac_codes
+vbc_max_v (op)         0.081    0        0.150      0.172    band_dac_codes
+mos_max_v (op)         1.20     1.14     1.14       1.27     band_dac_codes
 =====================  =======  =======  =========  =======  ===================
 
-The band_dac current at code 0 is the bleed, 3 to 7 uA. The clk_buf Vbc of
+The band_dac rows are with the PTAT band_dac (13, 19, 12 and 30 CPU-s). Its
+current at code 0 is the offset with the three bleeds. The clk_buf Vbc of
 0.333 V at fast is its own load swing, which follows the bias current up at
 that corner; the limit applies at slow_cold.
 
 Design failures
 ---------------
+
+Ring drift against vf travel
+    The 8 GHz band drifted 8.9 MHz/K at slow, because every ring current
+    followed nbias and the ring slows at a fixed share when hot. band_dac's
+    unit is now a PTAT current with a PTAT offset (see Drift over
+    temperature).
+
+PTAT core start-up and operating point
+    With ``MST`` from ``pb`` to vss the operating point failed at tt at
+    -40 C (gmin and source stepping both failed), and with its source on
+    ``q1`` it failed at fast. With its source on ``e2`` the first version
+    converged at -40, 27 and 125 C of the tt, ss and ff processes (scratch
+    op runs). The drawn leaf has the drain on ``c2`` as well, for the MOS
+    limit, and converges at the four corners.
+
+Drops under the PTAT mirrors
+    rppd drops under the pmos mirrors either left ``MPO`` and ``MST`` at
+    1.34 to 1.91 V at fast or, made longer, pushed ``MPC`` towards triode at
+    slow and ``Q2`` into saturation (Vbc 0.43 V at slow), which cut the unit
+    at 125 C by 10%. npn diodes drop less when hot, where the headroom is
+    short, and ``QY`` holds ``Q2``'s collector one Vbe under the cascode bias.
 
 vp and vi gain at slow_cold
     Kp reached 0.370 GHz/V at slow_cold against 0.204 at tt, and the jitter
