@@ -479,19 +479,33 @@ fast, Kp 0.2036, 0.1866, 0.1914 and 0.1655 GHz/V and Ki 12.8, 12.8, 19.3 and
 6.9 MHz/V (slow and fast with the bias before vctl followed the pmos
 threshold). 7.7 to 8.3 GHz stays covered at every corner.
 
-Jitter peaking at fast is 0.130 dB, over the 0.1 dB row. Kp is 0.239 GHz/V
-there and Ki 15.7 MHz/V. The bias change alone had raised them at fast to
-0.218 GHz/V and 8.8 MHz/V in a ring run, with an estimate of 0.107 dB at
-1 kohm, and the model bench had not been run at fast with that bias. At the
-other corners Kp moved by 5% or less and Ki rose by 17 to 27%, which brings
-Kp/Ki to about 13 at tt against the planned 16.
+Jitter peaking at fast is 0.130 dB, over the 0.1 dB row, with Kp
+0.239 GHz/V and Ki 15.7 MHz/V. The same bench at fast with the first band_dac
+and the present bias (438 CPU-s, scratch swap of the band_dac netlist) gave
+0.135 dB, Kp 0.244 GHz/V, Ki 17.6 MHz/V and 6.96 to 16.38 GHz, so the excess
+comes from the bias change that made vctl follow the pmos threshold, and the
+new band_dac leaves it slightly lower. At the other corners Kp moved by 5% or
+less and Ki rose by 17 to 27%, which brings Kp/Ki to about 13 at tt against
+the planned 16.
+
+The ring runs of the model bench at fast took 54 to 79 CPU-s each with the new
+leaf, against 15 to 22 CPU-s with the first band_dac and at the other
+corners, so the model bench at fast costs 1291 CPU-s against 438. band_dac
+alone at fast (iband at vcc - 0.7 V, code 4, 5 uA into ``pb`` for 50 ps at
+1 ns, 2 ps step limit, scratch deck) settles with no sustained oscillation: iband moved 0.51 uA between 3 and 12 ns and
+0.1 nA between 30 and 40 ns (6 and 20 CPU-s). A PTAT core still settling
+during a 1.4 ns ring run would shift the port gains, so the fast figures need
+a check with a longer settling time before they are taken as the leaf's.
 
 The acquisition model's curve files were written from these logs
 (``python3 -m waira.curves --logs LOGS``). The logic bench's ramp_165k case
 alone (``python3 -m waira.logic_bench --case ramp_165k``, model, 207 CPU-s)
 locked at slow on band 5 at 8.0002 GHz and held through the whole 165 K
 cooling ramp with no slip, vf ending at 1.457 V in its travel of 1.32 to
-1.72 V.
+1.72 V. The whole logic bench with the new curve files (316 CPU-s)
+passed its 14 cases with no unknown bit after reset. Its twice_rate case now
+ends at band 7 at 13.44 GHz, because the fast corner no longer reaches
+16 GHz.
 
 The frequency, port gain and phase tables above were measured with the first
 band_dac and were not rerun. At tt the band currents are 18% lower at code 7
