@@ -447,6 +447,7 @@ def acquisition(context, figures, vctl, filter_parts):
 def model_bench(context):
     figures = {}
     vterm, vctl = operating_vterm(context)
+    figures["vctl_v"] = vctl
     bands = vco_bands(context, vctl)
     for code, low, high in bands:
         figures[f"band{code}_low_ghz"] = low / 1e9
