@@ -26,8 +26,13 @@ def transitions_per_bit(ports):
     return sum(a != b for a, b in zip(bits, bits[1:])) / (len(bits) - 1)
 
 
+def frozen(corner):
+    # mechanics run on frozen curves, so that their figures stay put when the product's curves change
+    return load_curves(CASES / f"curves_frozen_{corner}.json")
+
+
 def locked_plant(corner, band, frequency_hz=8e9, **options):
-    curves = load_curves(corner)
+    curves = frozen(corner)
     return curves, Plant(curves, band=band, vf=curves.vf_for(band, frequency_hz), **options)
 
 
@@ -42,6 +47,34 @@ def test_committed_curves_load(corner):
     assert all(low < high for low, high in zip(curves.low_hz, curves.high_hz))
     assert curves.vf_low_v < curves.search_level_v < curves.vf_high_v
     assert any(low <= 8e9 <= high for low, high in zip(curves.low_hz, curves.high_hz))
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_frozen_curves_say_so(corner):
+    table = json.loads((CASES / f"curves_frozen_{corner}.json").read_text())
+    assert table["generated"].startswith("frozen test input")
+    assert table["corner"] == corner
+
+
+def test_frozen_fast_curves_reach_twice_the_rate():
+    # the twice_rate logic case needs a VCO that the frequency loop can pull to 16 GHz
+    curves = frozen("fast")
+    assert curves.low_hz[7] < 16e9 < curves.high_hz[7]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("ramp_k", [165.0, -165.0])
+def test_search_band_holds_8ghz_over_the_full_range(corner, ramp_k):
+    # the product's search band, at 8 GHz, drifts over -40 to 125 C and vf must still reach 8 GHz
+    band = json.loads((curve_tables.DATA / f"curves_{corner}.json").read_text())["derived"]["search_band"]
+    curves = load_curves(corner)
+    plant = Plant(curves, band=band, vf=curves.vf_for(band, 8e9), no_data=True,
+                  temperature_ramp_k_per_us=ramp_k / 4, ramp_limit_k=abs(ramp_k))
+    run(plant, Controls(band=band), 5 * CYCLES_PER_US)
+    state = plant.state()
+    assert state["temperature_k"] == pytest.approx(ramp_k)
+    needed = curves.vf_for(band, 8e9 * 8e9 / (state["vco_ghz"] * 1e9))
+    assert curves.vf_low_v < needed < curves.vf_high_v
 
 
 def test_missing_curve_file_fails(tmp_path):
@@ -150,7 +183,7 @@ def test_coarse_count_moves_once_every_32_events():
 
 
 def test_start_codes_reach_the_ports():
-    curves = load_curves("tt")
+    curves = frozen("tt")
     plant = Plant(curves, band=2, no_data=True, count_start=(2, 5, 9, 0b1000))
     ports = plant.cycle(Controls(band=2))
     assert (ports.fd_up_c, ports.fd_dn_c, ports.fd_up_f, ports.fd_dn_f) == (2, 5, 9, 0b1000)
@@ -272,7 +305,7 @@ def test_no_data_gives_no_events_and_no_transitions():
 # pumps, flags and drift
 
 def test_preset_slews_vf_to_the_search_level():
-    curves = load_curves("tt")
+    curves = frozen("tt")
     plant = Plant(curves, band=2, vf=curves.vf_high_v)
     ports = plant.cycle(Controls(band=2, vf_preset=1))
     slew = curves.if_a / curves.cf_f * ports.clk_logic_ns * 1e-9
@@ -282,7 +315,7 @@ def test_preset_slews_vf_to_the_search_level():
 
 
 def test_trim_steps_vf_once_a_rising_edge_while_fd_en_is_low():
-    curves = load_curves("tt")
+    curves = frozen("tt")
     plant = Plant(curves, band=2, no_data=True)
     start = plant.state()["vf"]
     plant.cycle(Controls(band=2, fd_trim_up=1))
@@ -300,7 +333,7 @@ def test_trim_steps_vf_once_a_rising_edge_while_fd_en_is_low():
 
 
 def test_vi_flags_at_a_quarter_and_three_quarters_of_the_span():
-    curves = load_curves("tt")
+    curves = frozen("tt")
     quarter = curves.vi_swing_v / 2
     for vi, flags in ((curves.vctl_v + quarter + 0.01, (0, 1)), (curves.vctl_v - quarter - 0.01, (1, 0)),
                       (curves.vctl_v + quarter - 0.01, (0, 0)), (curves.vctl_v - quarter + 0.01, (0, 0))):
@@ -309,7 +342,7 @@ def test_vi_flags_at_a_quarter_and_three_quarters_of_the_span():
 
 
 def test_temperature_ramp_moves_the_band_at_its_drift():
-    curves = load_curves("slow")
+    curves = frozen("slow")
     plant = Plant(curves, band=6, vf=curves.vf_for(6, 8e9), no_data=True, temperature_ramp_k_per_us=10.0,
                   ramp_limit_k=20.0)
     run(plant, Controls(band=6), 4 * CYCLES_PER_US)
@@ -320,7 +353,7 @@ def test_temperature_ramp_moves_the_band_at_its_drift():
 
 
 def test_leak_charges_cf():
-    curves = load_curves("tt")
+    curves = frozen("tt")
     plant = Plant(curves, band=2, no_data=True, cf_leak_na=1.0)
     start = plant.state()["vf"]
     run(plant, Controls(band=2), 2 * CYCLES_PER_US)
