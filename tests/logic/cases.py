@@ -13,6 +13,10 @@ def stray_codes(seed):
 
 COUNT_START, PRESCALER_START = stray_codes(13)
 
+# the product's fast corner tops out near 13.4 GHz, so twice_rate runs on frozen fast curves of the first
+# band_dac, whose band 7 reaches 16.14 GHz; they stand in for a wider extracted or mis-set oscillator
+WIDE_VCO = "tests/cases/curves_frozen_fast.json"
+
 CASES = [
     ("prbs31_bottom_codes", "fast", {"band": 0}, {}, "lock", "R5"),
     ("prbs31_top_codes", "slow", {"band": 7}, {}, "lock", "R5"),
@@ -20,7 +24,7 @@ CASES = [
     ("prbs31_vf_high", "tt", {"band": 7, "vf": "high"}, {}, "lock", "R5"),
     ("no_transitions", "tt", {"no_data": True}, {}, "failure", "R5"),
     ("alias_band", "fast", {"band": 4, "vf": (4, 12.0e9), "hold_vf": True}, {"band": 4}, "no lock", "R5"),
-    ("twice_rate", "fast", {"band": 7}, {"band": 7}, "no lock", "R16"),
+    ("twice_rate", "fast", {"band": 7}, {"band": 7, "curves": WIDE_VCO}, "no lock", "R16"),
     ("residual_8mhz", "tt", {"band": 2, "vf": (2, 8.008e9), "hold_vf": True, "clamp_vi": True}, {"band": 2},
      "no lock", "R15"),
     ("slow_eye_jitter", "slow", {"eye_ui": 0.55}, {}, "lock", "R12"),

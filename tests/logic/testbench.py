@@ -2,6 +2,7 @@
 
 import json
 import os
+from pathlib import Path
 
 import cocotb
 import numpy as np
@@ -31,6 +32,7 @@ RAMP_K = 165.0
 RAMP_K_PER_US = -0.5
 RAMP_CYCLES = 48000
 
+ROOT = Path(__file__).resolve().parents[2]
 OUTPUTS = ("read_data", "word", "band", "fd_en", "pd_en", "vf_preset", "fd_trim_up", "fd_trim_dn", "lock", "failure")
 SEED = 7
 
@@ -342,7 +344,9 @@ def make_case(name, corner, options, settings, expected, finding):
         if settings.get("checker"):
             await checker(Bench(dut, WordSource()), name, expected, finding)
             return
-        curves = load_curves(corner)
+        curves = load_curves(ROOT / settings["curves"] if "curves" in settings else corner)
+        if curves.corner != corner:
+            raise ValueError(f"{name}: curve file of corner {curves.corner}, case at {corner}")
         plant = Plant(curves, seed=SEED, pattern="prbs31", **plant_options(curves, options))
         await acquire(Bench(dut, plant), name, corner, settings, expected, finding)
     case.__name__ = case.__qualname__ = name
