@@ -100,9 +100,16 @@ def test_curve_file_without_generated_key_fails(tmp_path):
 
 
 def test_log_figures_are_read():
-    figures = curve_tables.read_log(CASES / "model_log.log")
+    figures = curve_tables.read_log(CASES / "model_log_vctl.log")
     assert figures["band3_low_ghz"] == pytest.approx(8.1)
     assert figures["icp_dn_ua"] == 48
+    assert figures["vctl_v"] == pytest.approx(1.4425)
+
+
+def test_log_without_vctl_fails():
+    # a log from before the model bench printed vctl
+    with pytest.raises(curve_tables.CurveError, match="vctl_v"):
+        curve_tables.read_log(CASES / "model_log.log")
 
 
 @pytest.mark.parametrize("name", ["model_log_no_kp.log", "model_log_garbled.log", "model_log_absent.log"])
@@ -112,7 +119,7 @@ def test_broken_log_fails(name):
 
 
 def test_drift_from_two_temperatures():
-    cold = curve_tables.read_log(CASES / "model_log.log")
+    cold = curve_tables.read_log(CASES / "model_log_vctl.log")
     hot = {key: value / 2 if key.startswith("band") else value for key, value in cold.items()}
     drift = curve_tables.drift_ppm_per_k(hot, cold, 125.0, 25.0)
     assert drift == pytest.approx([1e6 * math.log(0.5) / 100] * 8)
@@ -136,11 +143,21 @@ def test_generator_writes_loadable_files(tmp_path):
     logs = tmp_path / "logs"
     for corner in CORNERS:
         (logs / corner).mkdir(parents=True)
-        shutil.copy(CASES / "model_log.log", logs / corner / "command.log")
+        shutil.copy(CASES / "model_log_vctl.log", logs / corner / "command.log")
     assert curve_tables.main(["--logs", str(logs), "--out", str(tmp_path / "out")]) == 0
     curves = load_curves(tmp_path / "out/curves_slow.json")
     assert curves.low_hz[3] == pytest.approx(8.1e9)
     assert curves.drift_per_k == pytest.approx((0.0,) * 8)
+    # vctl is the logged 1.4425 V, not 0.64 vcc (1.52 V at slow)
+    assert curves.vctl_v == pytest.approx(1.4425)
+    assert (curves.vf_low_v, curves.vf_high_v) == pytest.approx((1.2425, 1.6425))
+    assert curves.search_level_v == pytest.approx(1.2425)
+    table = json.loads((tmp_path / "out/curves_slow.json").read_text())
+    assert table["measured"]["vctl_v"] == table["derived"]["vctl_v"] == pytest.approx(1.4425)
+    assert "vctl_per_vcc" not in table["typed"]
+    tt_log = logs / "tt/command.log"
+    tt_log.write_text(tt_log.read_text().replace("vctl_v = 1.4425", "vctl_v = 3.2"))
+    assert curve_tables.main(["--logs", str(logs), "--out", str(tmp_path / "high"), "--corner", "tt"]) == 1
     (logs / "slow_cold/command.log").unlink()
     assert curve_tables.main(["--logs", str(logs), "--out", str(tmp_path / "again")]) == 1
 

@@ -18,6 +18,7 @@ COMMAND = "python3 -m waira.curves"
 BAND_KEYS = [f"band{code}_{end}_ghz" for code in range(BANDS) for end in ("low", "high")]
 MEASURED_KEYS = BAND_KEYS + ["kp_ghz_per_v", "ki_mhz_per_v", "icp_up_ua", "icp_dn_ua",
                              "model_eye_width_ui", "model_eye_height_mv"]
+LOG_KEYS = MEASURED_KEYS + ["vctl_v"]
 
 # the ring's drift comes from the two corners that differ only in temperature
 HOT, COLD = "slow", "slow_cold"
@@ -25,7 +26,6 @@ HOT, COLD = "slow", "slow_cold"
 TYPED = {
     "vf_swing_v": (0.2, "model bench code (waira.blocks VF_SWING): each band's low and high ends are read at "
                         "vf = vctl - 0.2 V and vctl + 0.2 V, which the model takes as the travel of vf"),
-    "vctl_per_vcc": (0.64, "Front end note, bias: vctl is regulated at 0.64 vcc"),
     "if_ua": (20.0, "WAIRA architecture, Blocks: fd_pump If 20 uA"),
     "cf_pf": (10.0, "WAIRA architecture, Blocks: fd_pump Cf 10 pF"),
     "rp_ohm": (1000.0, "WAIRA architecture, Blocks: pump Rp 1 kohm"),
@@ -62,7 +62,7 @@ def read_log(path):
         if not math.isfinite(value):
             raise CurveError(f"{path}: {match[1]} = {value}")
         figures[match[1]] = value
-    missing = [key for key in MEASURED_KEYS if key not in figures]
+    missing = [key for key in LOG_KEYS if key not in figures]
     if missing:
         raise CurveError(f"{path}: the model bench printed no {', '.join(missing)}")
     return figures
@@ -109,7 +109,9 @@ def curves(corner, logs):
     vcc = float(table[corner].get("params", {}).get("vcc", 2.5))
     typed = {key: value for key, (value, _) in TYPED.items()}
     swing = typed["vf_swing_v"]
-    vctl = typed["vctl_per_vcc"] * vcc
+    vctl = figures["vctl_v"]
+    if not 0 < vctl < vcc:
+        raise CurveError(f"{corner}: vctl_v = {vctl} V lies outside 0 to vcc ({vcc} V)")
 
     lows = [figures[f"band{code}_low_ghz"] for code in range(BANDS)]
     highs = [figures[f"band{code}_high_ghz"] for code in range(BANDS)]
@@ -126,7 +128,7 @@ def curves(corner, logs):
         "corner": corner,
         "vcc_v": vcc,
         "temperature_c": float(table[corner]["temp"]),
-        "measured": {key: figures[key] for key in MEASURED_KEYS},
+        "measured": {key: figures[key] for key in LOG_KEYS},
         "derived": derived,
         "typed": typed,
         "sources": {
@@ -137,7 +139,8 @@ def curves(corner, logs):
             "drift_ppm_per_k": f"log of each band's middle frequency at {HOT} over {COLD}, over their temperature "
                                "difference (model bench, schematic); applied to every corner's band of the same "
                                "code, because tt and fast have no partner at another temperature",
-            "vctl_v": "vctl_per_vcc times vcc",
+            "vctl_v": "the measured vctl_v, the bias operating point that the model bench reads the band "
+                      "ends about",
             "search_level_v": "bottom of the vf travel plus the full-range drift of the search band "
                               "(search_drift_v), held one band step (band_step_v) under the top of the travel "
                               "where the drift does not fit",
