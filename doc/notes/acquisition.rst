@@ -110,11 +110,14 @@ Measured and assumed
 
 ``python3 -m waira.curves --logs LOGS`` writes ``waira/data/curves_CORNER.json``
 for the four corners from ``LOGS/CORNER/command.log`` of the model bench
-(``signoff sim signoff/waira.toml model``). The committed files were written
-from the command logs of a clean-clone CI. Each file keeps its figures in three
-groups: measured (printed by the model bench, schematic), derived (computed
-from measured figures) and typed (from a document or the bench code, each with
-its source in the file).
+(``signoff sim signoff/waira.toml model``), and fails when a log lacks a
+figure, vctl_v included. The committed files were written from four runs of
+``python3 -m waira.bench model --corner CORNER`` with ``WAIRA_JOBS=1`` on the
+PTAT band_dac (schematic), whose outputs were placed as
+``LOGS/CORNER/command.log``. Each file keeps its figures in three groups:
+measured (printed by the model bench, schematic), derived (computed from
+measured figures) and typed (from a document or the bench code, each with its
+source in the file).
 
 ==============================  ==========  ======================================================
 Quantity                        Group       Source
@@ -124,7 +127,7 @@ Kp, Ki, Icp up and dn           measured    model bench, at the band holding 8 G
 eye width                       measured    model bench, peak-distortion eye
 Kf of each band                 derived     band ends over 0.4 V
 drift of each band              derived     slow against slow_cold, used at every corner
-vctl                            derived     0.64 vcc (Front end note, bias)
+vctl                            measured    model bench, bias operating point (vctl_v)
 search level                    derived     bottom of the travel plus drift, see Design failures
 vf travel 0.4 V                 typed       model bench code (VF_SWING)
 If, Cf, Rp, Cp, Ci              typed       WAIRA architecture, Blocks
@@ -144,8 +147,14 @@ path, and ports change at the cycle boundary.
 Results
 -------
 
-``tests/test_acquisition.py`` holds the checks. Every figure below is from
-the model with the committed curves.
+``tests/test_acquisition.py`` holds the checks. The model's own mechanics
+are checked on frozen curve files in ``tests/cases`` (``curves_frozen_tt``,
+``_slow`` and ``_fast``). They are copies of the tt, slow and fast curve files
+that ``waira.curves`` wrote with the first band_dac (nbias units, vctl typed
+as 0.64 vcc, commit b22016a), and their ``generated`` field says so. A change
+of the product's curves therefore leaves these checks and figures in place.
+Every figure in the table below is from the model with the frozen files, and
+each was reproduced with them after the product's curves changed.
 
 =============================================  =========================================  ===================
 Case (seed 1 unless given)                     Figure                                     Expected

@@ -159,8 +159,9 @@ Testbench
 ---------
 
 The testbench is cocotb on Icarus (``tests/logic/``), closed around the
-acquisition model (``waira.acquisition``) with the curves of the case's
-corner. Each clk_logic cycle the model is stepped on the sequencer's outputs,
+acquisition model (``waira.acquisition``) with the product's curves of the
+case's corner (``waira/data``), unless the case names a curve file of its own.
+Each clk_logic cycle the model is stepped on the sequencer's outputs,
 and its Johnson codes, vi flags and two words are driven into the RTL with the
 clock period that the model returns. The model's seed is 7 and cocotb's is 1.
 Every case starts from reset, writes the band override where it has one, and
@@ -168,6 +169,14 @@ runs until lock or failure, at most 6400 cycles (the slowest failure path
 takes 5864). A locked case then clears the checker and runs 384 more cycles.
 Acquisition time is counted from the release of reset, or from the restart
 that an override write makes.
+
+The product's fast corner tops out at about 13.4 GHz with the PTAT band_dac,
+so no product curve puts a VCO at twice the rate in front of the logic. The
+twice_rate case therefore runs on the frozen fast curve file of the
+acquisition model's tests (``tests/cases/curves_frozen_fast.json``, the first
+band_dac, whose band 7 spans 14.93 to 16.14 GHz). It stands in for a wider
+extracted or mis-set oscillator, and a test of the acquisition model checks
+that its band 7 still holds 16 GHz.
 
 ``make logic`` runs ``python3 -m waira.logic_bench``, which builds the RTL,
 runs every case and the reset test, prints one row a case and then
