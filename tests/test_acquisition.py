@@ -199,6 +199,18 @@ def test_coarse_count_moves_once_every_32_events():
     assert counter.fine == JOHNSON_CYCLE[3]
 
 
+def test_start_outside_the_travel_fails():
+    # a frequency that the band cannot reach would otherwise run at the end of the band
+    curves = frozen("tt")
+    with pytest.raises(ValueError, match="travel"):
+        Plant(curves, band=2, vf=curves.vf_for(2, 9e9))
+    with pytest.raises(ValueError, match="travel"):
+        Plant(curves, band=2, vf=curves.vf_low_v - 0.001)
+    with pytest.raises(ValueError, match="vi"):
+        Plant(curves, band=2, vi=curves.vctl_v + curves.vi_swing_v + 0.001)
+    Plant(curves, band=2, vf=curves.vf_high_v, vi=curves.vctl_v - curves.vi_swing_v)
+
+
 def test_start_codes_reach_the_ports():
     curves = frozen("tt")
     plant = Plant(curves, band=2, no_data=True, count_start=(2, 5, 9, 0b1000))

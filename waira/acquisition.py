@@ -202,6 +202,11 @@ class Plant:
             raise ValueError(f"eye_ui must lie in (0, 1], not {eye}")
         if rj_ui_rms < 0:
             raise ValueError("rj_ui_rms must not be negative")
+        if vf is not None and not curves.vf_low_v <= vf <= curves.vf_high_v:
+            raise ValueError(f"vf = {vf:.4f} V lies outside the travel {curves.vf_low_v:.4f} to "
+                             f"{curves.vf_high_v:.4f} V")
+        if vi is not None and not abs(vi - curves.vctl_v) <= curves.vi_swing_v:
+            raise ValueError(f"vi = {vi:.4f} V lies outside vctl +- {curves.vi_swing_v} V")
 
         self.curves = curves
         self.rng = np.random.default_rng(seed)

@@ -23,7 +23,7 @@ CASES = [
     ("prbs31_vf_low", "tt", {"band": 0, "vf": "low"}, {}, "lock", "R5"),
     ("prbs31_vf_high", "tt", {"band": 7, "vf": "high"}, {}, "lock", "R5"),
     ("no_transitions", "tt", {"no_data": True}, {}, "failure", "R5"),
-    ("alias_band", "fast", {"band": 4, "vf": (4, 12.0e9), "hold_vf": True}, {"band": 4}, "no lock", "R5"),
+    ("alias_band", "fast", {"band": 6, "vf": (6, 12.0e9), "hold_vf": True}, {"band": 6}, "no lock", "R5"),
     ("twice_rate", "fast", {"band": 7}, {"band": 7, "curves": WIDE_VCO}, "no lock", "R16"),
     ("residual_8mhz", "tt", {"band": 2, "vf": (2, 8.008e9), "hold_vf": True, "clamp_vi": True}, {"band": 2},
      "no lock", "R15"),
