@@ -155,6 +155,7 @@ def test_generator_writes_loadable_files(tmp_path):
     table = json.loads((tmp_path / "out/curves_slow.json").read_text())
     assert table["measured"]["vctl_v"] == table["derived"]["vctl_v"] == pytest.approx(1.4425)
     assert "vctl_per_vcc" not in table["typed"]
+    assert f"--logs {logs}'" in table["generated"]
     tt_log = logs / "tt/command.log"
     tt_log.write_text(tt_log.read_text().replace("vctl_v = 1.4425", "vctl_v = 3.2"))
     assert curve_tables.main(["--logs", str(logs), "--out", str(tmp_path / "high"), "--corner", "tt"]) == 1
