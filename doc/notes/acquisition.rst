@@ -29,8 +29,8 @@ Plant argument                   Default     Meaning
 ``seed``                         1           numpy Generator seed: PRBS start, edge offsets, start phase
 ``pattern``                      prbs31      prbs31, prbs7 or clock (1010)
 ``band``                         0           band code before the first cycle
-``vf``                           vctl        start vf in volts (``curves.vf_low_v`` to ``vf_high_v``)
-``vi``                           vctl        start vi in volts
+``vf``                           vctl        start vf in volts, ``curves.vf_low_v`` to ``vf_high_v`` or ValueError
+``vi``                           vctl        start vi in volts, within vctl +- 0.4 V or ValueError
 ``tx_ppm``                       0           transmitter rate error from 16 Gb/s
 ``rj_ui_rms``                    0.01        random jitter of each data edge
 ``eye_ui``                       measured    eye width that sets the edge spread (0.55 for the slow budget)
@@ -173,6 +173,37 @@ tt, band 2 at 8 GHz, PRBS31, 100 cycles        0.506 transitions a bit, 8.000 ns
 fast, band 7 at 16 GHz, PRBS31, 100 cycles     0.254 transitions a bit, 4.000 ns          0.25
 =============================================  =========================================  ===================
 
+The checks of the product's curves read ``waira/data``. Each file must load,
+hold 8 GHz in some band and keep its search level inside the vf travel. In
+each corner's search band (the band holding 8 GHz nearest its middle), a
+model started at 8 GHz is ramped by +165 K and by -165 K, and the vf that
+brings it back to 8 GHz must lie inside the travel. With the committed files:
+
+=========  ====  ===============  ==========  ===============  ===============  ============
+Corner     Band  vf travel (V)    vf, 8 GHz   vf after +165 K  vf after -165 K  Search level
+=========  ====  ===============  ==========  ===============  ===============  ============
+tt         2     1.405 to 1.805   1.548       1.618            1.481            1.473
+slow       5     1.316 to 1.716   1.468       1.485            1.451            1.333
+slow_cold  5     1.242 to 1.642   1.409       1.418            1.401            1.251
+fast       0     1.519 to 1.919   1.695       1.780            1.616            1.601
+=========  ====  ===============  ==========  ===============  ===============  ============
+
+The committed files come from these model bench runs (schematic, PTAT
+band_dac, ``WAIRA_JOBS=1``):
+
+==========================  ========  ========  =========  ========
+Figure                      tt        slow      slow_cold  fast
+==========================  ========  ========  =========  ========
+vctl_v                      1.6048    1.5159    1.4425     1.7186
+vco_low_ghz                 6.355     5.266     5.228      7.256
+vco_high_ghz                11.453    9.222     9.431      13.433
+kp_ghz_per_v                0.2125    0.1816    0.1978     0.2390
+ki_mhz_per_v                16.23     15.01     22.72      15.73
+jtran_peaking_db            0.068     0.059     0.071      0.091
+acquisition_us              18.10     21.58     19.68      17.31
+cpu_s                       452       482       549        1275
+==========================  ========  ========  =========  ========
+
 25 us of lane time (3125 cycles at 8 GHz) took 1.7 to 2.5 CPU seconds in one
 Python process on a machine with a load of 10, over five cases (tt locked, slow
 at the 0.55 UI eye, tt from 7.9 GHz, fast near 16 GHz, slow_cold band 0).
@@ -188,16 +219,18 @@ Design failures
 
 Search level beyond the vf travel
     The architecture puts the search level at the bottom of the vf travel
-    plus the full-range drift. With the measured drift (about -1100 ppm/K in
-    the 8 GHz band at slow, 8.9 MHz/K) 165 K needs 1.09 V of vf at slow against
-    0.4 V of travel. A level above the top would leave the frequency loop no
-    room to rise, so the curve files hold the level one band step under the
-    top of the travel wherever the drift does not fit, which is at every
-    corner. The ring's temperature coefficient must fall, or the travel grow,
-    before a 165 K ramp after lock can pass on the model.
+    plus the full-range drift. With the first band_dac's drift (about
+    -1100 ppm/K in the 8 GHz band at slow, 8.9 MHz/K) 165 K needed 1.09 V of
+    vf at slow against 0.4 V of travel, so the curve files held the level one
+    band step under the top of the travel at every corner. With the PTAT
+    band_dac (Oscillator note, Drift over temperature) the drift fits at every
+    corner, and the level is the bottom of the travel plus 0.069 V (tt),
+    0.017 V (slow), 0.009 V (slow_cold) and 0.082 V (fast). The rule that
+    holds the level one band step under the top is kept for a drift that does
+    not fit.
 
 Band search climbs to the alias at fast
-    With the fast curves and vf at the search level, band 4 runs at
+    With the first band_dac's fast curves and vf at the search level, band 4 runs at
     12.15 GHz (e = 0.52), past the detector's sign limit, and reads slow
     (4275 up and 4125 dn events in 300 cycles with vf_preset, seed 1). A
     signed bisection from code 4 then climbs to code 7, where the phase loop
@@ -218,6 +251,21 @@ Frequency pump on in lock at the slow eye
     the extremes than a real channel does, so the figure is pessimistic. The
     sequencer should hold fd_en low once the phase is locked, which is also
     the state in which the trims work.
+
+Tests tied to the product's curves
+    When the curve files were regenerated with the PTAT band_dac, eight
+    checks of the model failed, because they took their bands and
+    frequencies (fast band 5 near 13.2 GHz, band 7 at 16 GHz, slow band 6 at
+    8 GHz) from the product's files. Fix: the checks of the model's own
+    mechanics read the frozen files described under Results, and only the
+    checks of the product's curves read ``waira/data``.
+
+Start outside the travel
+    A start vf beyond the travel was accepted, and the band then ran at its
+    end. The logic bench's alias_band case asked for 12.0 GHz in code 4 of the
+    new fast curves, which ends at 11.63 GHz, and ran at 11.62 GHz with no
+    alias. Fix: ``Plant`` refuses a start vf outside the travel and a start vi
+    outside its span.
 
 Stray Johnson codes
     Correcting one stage of the ring with an AND or OR of one or two literals

@@ -152,8 +152,8 @@ a fine net that leaves +-2 within a 776-cycle window sets the slip bit.
 
 The time to lock from a band edge is the preset, three search windows at the
 clocks of the codes visited, one frequency window and one phase window after
-the loops have settled, about 18 us at 125 MHz. Every lock case below locked
-within 16.7 to 21.8 us.
+the loops have settled, about 18 us at 125 MHz. Every case below that expects lock
+locked within 17.3 to 21.8 us.
 
 Testbench
 ---------
@@ -190,48 +190,51 @@ and ``--check`` makes a miss exit 1 as well.
 Cases
 -----
 
-The table holds one run of ``make logic`` on the RTL of this note, with the
-acquisition model and curve files of commit 7fa52fd (model, schematic
-curves). Cycles and microseconds run to lock for a locked case and to the end
-of the run otherwise, from reset release or from the override write. The run
-took 208 CPU seconds at a machine load of 11. An earlier run, before the
-checker took its adder tree and parity form and without the checker case,
-gave the same figures for the other 13 cases in 98.5 CPU seconds on a quiet
-machine. Each case is judged by its own expected outcome, and
-a lock case must also lock within 25 us and read the PRBS31 word with no error
-in the 384 cycles after lock.
+The table holds one run of ``python3 -m waira.logic_bench`` (as ``make
+logic``) on the RTL of this note, with the curve files generated from the
+model bench with the PTAT band_dac and vctl measured (model, schematic
+curves), and the frozen wide-range fast curves for twice_rate. Cycles and
+microseconds run to lock for a locked case and to the end of the run
+otherwise, from reset release or from the override write. The run took 373
+CPU seconds at a machine load of about 8. Each case is judged by its own
+expected outcome, and a lock case must also lock within 25 us and read the
+PRBS31 word with no error in the 384 cycles after lock.
 
 ====================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
 Case                  Finding  Corner  Set-up                                            Expected             Outcome                     Cycles  us     Result
 ====================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
-prbs31_bottom_codes   R5       fast    start at code 0, only code 0 holds 8 GHz          lock                 lock at code 0              2330    16.67  pass
-prbs31_top_codes      R5       slow    start at code 7, 8 GHz in code 6                  lock                 lock at code 6              2478    20.40  pass
-prbs31_vf_low         R5       tt      start at code 0, vf at the bottom of its travel   lock                 lock at code 2              2347    18.05  pass
-prbs31_vf_high        R5       tt      start at code 7, vf at the top of its travel      lock                 lock at code 2              2364    18.18  pass
-no_transitions        R5       tt      transmitter sends zeros                           failure              failure, no data            1981    13.50  pass
-alias_band            R5       fast    code 4 forced, vf held at 12.0 GHz (e = 0.5)      no lock              failure, no phase lock      2926    15.60  pass
-twice_rate            R16      fast    code 7 forced, the frequency loop reaches 16 GHz  no lock              failure, no phase lock      3303    13.27  pass
-residual_8mhz         R15      tt      code 2 forced, vf held 8 MHz high, vi clamped     no lock              failure, no phase lock      2926    23.39  pass
-slow_eye_jitter       R12      slow    0.55 UI eye, 0.01 UI rms random jitter            lock                 lock at code 6              2655    21.82  pass
-slow_eye_y_boundary   R11      slow    0.55 UI eye, phase started on a Y boundary        frequency lock       frequency lock, then lock   3693    30.13  pass
-johnson_stray_start   R13      tt      counts start on 1101, 1011, 1011, 1011            counts               lock, coarse totals within  2355    18.12  pass
+prbs31_bottom_codes   R5       fast    start at code 0, only code 0 holds 8 GHz          lock                 lock at code 0              2327    17.31  pass
+prbs31_top_codes      R5       slow    start at code 7, 8 GHz in code 5                  lock                 lock at code 5              2443    19.89  pass
+prbs31_vf_low         R5       tt      start at code 0, vf at the bottom of its travel   lock                 lock at code 2              2326    18.12  pass
+prbs31_vf_high        R5       tt      start at code 7, vf at the top of its travel      lock                 lock at code 2              2356    18.36  pass
+no_transitions        R5       tt      transmitter sends zeros                           failure              failure, no data            1981    14.12  pass
+alias_band            R5       fast    code 6 forced, vf held at 12.0 GHz (e = 0.5)      no lock              failure, no phase lock      2926    15.60  pass
+twice_rate            R16      fast    code 7 forced on the frozen wide-range curves,    no lock              failure, no phase lock      3303    13.27  pass
+                                       the frequency loop reaches 16 GHz
+residual_8mhz         R15      tt      code 2 forced, vf held 8 MHz high, vi clamped     no lock              failure, no phase lock      3965    31.70  pass
+slow_eye_jitter       R12      slow    0.55 UI eye, 0.01 UI rms random jitter            lock                 lock at code 5              2682    21.81  pass
+slow_eye_y_boundary   R11      slow    0.55 UI eye, phase started on a Y boundary        frequency lock       frequency lock, then lock   2891    23.49  pass
+johnson_stray_start   R13      tt      counts start on 1101, 1011, 1011, 1011            counts               lock, coarse totals within  2333    18.18  pass
                                        (bit 3 first), prescalers at 2 and 25                                  3 of the model's ticks
-ramp_165k             R14      slow    after lock, -0.5 K/us to -165 K, 1 nA into Cf     no slip              slip at -28 K, vf at the    2404    19.80  MISS
-                                                                                                              bottom of its travel
-band_below_8ghz       R5       slow    code 0 forced (4.78 to 5.40 GHz)                  failure with status  failure, no frequency lock  1774    21.46  pass
+ramp_165k             R14      slow    after lock, -0.5 K/us to -165 K, 1 nA into Cf     no slip              no slip, vf at 1.453 V in   2499    20.34  pass
+                                                                                                              its travel of 1.32 to 1.72
+band_below_8ghz       R5       slow    code 0 forced (5.27 to 5.88 GHz)                  failure with status  failure, no frequency lock  1774    19.61  pass
 checker_known_errors  none     none    PRBS7 and PRBS31 words with 4 and 5 flipped       errors counted       4 and 5 errors counted      286     0.86   pass
                                        bits, the wrong mode, the checker off
 ====================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
 
-The bench printed ``failures = 1``, ``cases = 14`` and ``reset_unknowns = 0``.
-With the planted fault applied to a copy, twice_rate locked at 16 GHz after
-1739 cycles (7.02 us) and the bench printed ``failures = 2``. Run alone with
-``--case twice_rate --check``, the clean copy exited 0 and the faulted copy
-exited 1 with ``missed: twice_rate``.
+The bench printed ``failures = 0``, ``cases = 14`` and ``reset_unknowns = 0``.
+With the curve files of the PTAT band_dac before vctl was measured (vctl
+typed as 0.64 vcc), the same bench gave the same outcomes, cycles and times
+in 357 CPU seconds, with vf ending the ramp at 1.457 V, except alias_band,
+which still forced code 4 in that run (see Design failures). Run alone with
+``--case twice_rate --check``, the clean tree exited 0, and a copy with the
+planted fault applied exited 1 (see Planted fault).
 
-In the slow eye cases the phase window saw about 550 (slow_eye_jitter) and
-4300 (slow_eye_y_boundary) events on average, the windows that restarted
-included. The cases with the model's own eye saw none.
+In the slow eye cases the phase window saw about 314 (slow_eye_jitter) and
+787 (slow_eye_y_boundary) events on average, the windows that restarted
+included. alias_band saw about 21800 and residual_8mhz about 1200. The other
+cases saw none.
 
 Reset test
 ----------
@@ -266,16 +269,18 @@ phase lock test, a slip that keeps every count rule. A VCO at twice the rate
 is then declared locked, and the twice_rate case misses (see Cases). The
 fault is checked with ``python3 -m waira.logic_bench --case twice_rate
 --check``, which runs that case and the reset test and exits 1 when a case
-misses. It exited 0 on the clean RTL and 1 with ``missed: twice_rate`` on the
-patched copy, in 16 s for both under ``signoff run --only faults``. The row
-logic_failures cannot serve as the fault's check while ramp_165k misses,
-because it fails without the fault too.
+misses. With the twice_rate case on its frozen wide-range curves, the clean
+RTL exited 0 (pass, failure with no phase lock after 3303 cycles) and a copy
+of the tree with the patch applied exited 1 with ``missed: twice_rate``
+(locked at band 7, 16.0017 GHz, after 1739 cycles, 7.02 us), in 14 and 11 CPU
+seconds. Every case of the whole bench passes on the clean RTL, so the row
+logic_failures can also serve as the fault's check.
 
 Design failures
 ---------------
 
 Band search climbs to the alias at fast
-    With the fast corner's curves, code 4 at the search level runs at about
+    With the fast corner's curves of the first band_dac, code 4 at the search level runs at about
     12.1 GHz (e = 0.52), past the detector's sign limit, and reads slow. The
     bisection then climbed to code 7, the frequency loop pulled the VCO to
     16 GHz, and lock was refused there with no code tried below 4
@@ -295,8 +300,19 @@ Frequency pump on during phase lock
     while fd_en is low.
 
 vf travel under the ring's drift
-    The 165 K ramp after lock slips once vf reaches the bottom of its travel,
-    because the ring drifts about 8.9 MHz/K at slow and vf covers only
-    0.4 V (0.58 GHz at Kf 1.44 GHz/V). The trims follow the drift until then.
-    This is the design review's R14, and it waits for the ring's temperature
-    coefficient to be cut in its bias. The case stays in as a miss.
+    With the first band_dac the 165 K ramp after lock slipped at -28 K with
+    vf at the bottom of its travel, because the ring drifted about 8.9 MHz/K
+    at slow and vf covered only 0.4 V (0.58 GHz at Kf 1.44 GHz/V). This is
+    the design review's R14. Fix: the PTAT band_dac (Oscillator note, Drift
+    over temperature), with which the 8 GHz band at slow is code 5 at about
+    -0.14 MHz/K. The case now holds through the whole ramp (see Cases).
+
+Twice-rate and alias cases without their VCO
+    With the PTAT band_dac the fast corner tops out at 13.43 GHz. The
+    twice_rate case (code 7 forced) then ended at 13.44 GHz, so it no longer
+    put a VCO at twice the rate in front of the phase lock's density test
+    that the planted fault removes. alias_band asked for 12.0 GHz in code 4,
+    which now ends at 11.63 GHz, and ended at 11.62 GHz with no frequency
+    lock. Both still printed pass. Fix: twice_rate runs on the frozen
+    wide-range curves (see Testbench), alias_band holds 12.0 GHz in code 6,
+    and the acquisition model refuses a start vf outside the travel.
