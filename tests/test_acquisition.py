@@ -26,8 +26,13 @@ def transitions_per_bit(ports):
     return sum(a != b for a, b in zip(bits, bits[1:])) / (len(bits) - 1)
 
 
+def frozen(corner):
+    # mechanics run on frozen curves, so that their figures stay put when the product's curves change
+    return load_curves(CASES / f"curves_frozen_{corner}.json")
+
+
 def locked_plant(corner, band, frequency_hz=8e9, **options):
-    curves = load_curves(corner)
+    curves = frozen(corner)
     return curves, Plant(curves, band=band, vf=curves.vf_for(band, frequency_hz), **options)
 
 
@@ -42,6 +47,34 @@ def test_committed_curves_load(corner):
     assert all(low < high for low, high in zip(curves.low_hz, curves.high_hz))
     assert curves.vf_low_v < curves.search_level_v < curves.vf_high_v
     assert any(low <= 8e9 <= high for low, high in zip(curves.low_hz, curves.high_hz))
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_frozen_curves_say_so(corner):
+    table = json.loads((CASES / f"curves_frozen_{corner}.json").read_text())
+    assert table["generated"].startswith("frozen test input")
+    assert table["corner"] == corner
+
+
+def test_frozen_fast_curves_reach_twice_the_rate():
+    # the twice_rate logic case needs a VCO that the frequency loop can pull to 16 GHz
+    curves = frozen("fast")
+    assert curves.low_hz[7] < 16e9 < curves.high_hz[7]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("ramp_k", [165.0, -165.0])
+def test_search_band_holds_8ghz_over_the_full_range(corner, ramp_k):
+    # the product's search band, at 8 GHz, drifts over -40 to 125 C and vf must still reach 8 GHz
+    band = json.loads((curve_tables.DATA / f"curves_{corner}.json").read_text())["derived"]["search_band"]
+    curves = load_curves(corner)
+    plant = Plant(curves, band=band, vf=curves.vf_for(band, 8e9), no_data=True,
+                  temperature_ramp_k_per_us=ramp_k / 4, ramp_limit_k=abs(ramp_k))
+    run(plant, Controls(band=band), 5 * CYCLES_PER_US)
+    state = plant.state()
+    assert state["temperature_k"] == pytest.approx(ramp_k)
+    needed = curves.vf_for(band, 8e9 * 8e9 / (state["vco_ghz"] * 1e9))
+    assert curves.vf_low_v < needed < curves.vf_high_v
 
 
 def test_missing_curve_file_fails(tmp_path):
@@ -67,9 +100,16 @@ def test_curve_file_without_generated_key_fails(tmp_path):
 
 
 def test_log_figures_are_read():
-    figures = curve_tables.read_log(CASES / "model_log.log")
+    figures = curve_tables.read_log(CASES / "model_log_vctl.log")
     assert figures["band3_low_ghz"] == pytest.approx(8.1)
     assert figures["icp_dn_ua"] == 48
+    assert figures["vctl_v"] == pytest.approx(1.4425)
+
+
+def test_log_without_vctl_fails():
+    # a log from before the model bench printed vctl
+    with pytest.raises(curve_tables.CurveError, match="vctl_v"):
+        curve_tables.read_log(CASES / "model_log.log")
 
 
 @pytest.mark.parametrize("name", ["model_log_no_kp.log", "model_log_garbled.log", "model_log_absent.log"])
@@ -79,7 +119,7 @@ def test_broken_log_fails(name):
 
 
 def test_drift_from_two_temperatures():
-    cold = curve_tables.read_log(CASES / "model_log.log")
+    cold = curve_tables.read_log(CASES / "model_log_vctl.log")
     hot = {key: value / 2 if key.startswith("band") else value for key, value in cold.items()}
     drift = curve_tables.drift_ppm_per_k(hot, cold, 125.0, 25.0)
     assert drift == pytest.approx([1e6 * math.log(0.5) / 100] * 8)
@@ -103,11 +143,22 @@ def test_generator_writes_loadable_files(tmp_path):
     logs = tmp_path / "logs"
     for corner in CORNERS:
         (logs / corner).mkdir(parents=True)
-        shutil.copy(CASES / "model_log.log", logs / corner / "command.log")
+        shutil.copy(CASES / "model_log_vctl.log", logs / corner / "command.log")
     assert curve_tables.main(["--logs", str(logs), "--out", str(tmp_path / "out")]) == 0
     curves = load_curves(tmp_path / "out/curves_slow.json")
     assert curves.low_hz[3] == pytest.approx(8.1e9)
     assert curves.drift_per_k == pytest.approx((0.0,) * 8)
+    # vctl is the logged 1.4425 V, not 0.64 vcc (1.52 V at slow)
+    assert curves.vctl_v == pytest.approx(1.4425)
+    assert (curves.vf_low_v, curves.vf_high_v) == pytest.approx((1.2425, 1.6425))
+    assert curves.search_level_v == pytest.approx(1.2425)
+    table = json.loads((tmp_path / "out/curves_slow.json").read_text())
+    assert table["measured"]["vctl_v"] == table["derived"]["vctl_v"] == pytest.approx(1.4425)
+    assert "vctl_per_vcc" not in table["typed"]
+    assert f"--logs {logs}'" in table["generated"]
+    tt_log = logs / "tt/command.log"
+    tt_log.write_text(tt_log.read_text().replace("vctl_v = 1.4425", "vctl_v = 3.2"))
+    assert curve_tables.main(["--logs", str(logs), "--out", str(tmp_path / "high"), "--corner", "tt"]) == 1
     (logs / "slow_cold/command.log").unlink()
     assert curve_tables.main(["--logs", str(logs), "--out", str(tmp_path / "again")]) == 1
 
@@ -149,8 +200,20 @@ def test_coarse_count_moves_once_every_32_events():
     assert counter.fine == JOHNSON_CYCLE[3]
 
 
+def test_start_outside_the_travel_fails():
+    # a frequency that the band cannot reach would otherwise run at the end of the band
+    curves = frozen("tt")
+    with pytest.raises(ValueError, match="travel"):
+        Plant(curves, band=2, vf=curves.vf_for(2, 9e9))
+    with pytest.raises(ValueError, match="travel"):
+        Plant(curves, band=2, vf=curves.vf_low_v - 0.001)
+    with pytest.raises(ValueError, match="vi"):
+        Plant(curves, band=2, vi=curves.vctl_v + curves.vi_swing_v + 0.001)
+    Plant(curves, band=2, vf=curves.vf_high_v, vi=curves.vctl_v - curves.vi_swing_v)
+
+
 def test_start_codes_reach_the_ports():
-    curves = load_curves("tt")
+    curves = frozen("tt")
     plant = Plant(curves, band=2, no_data=True, count_start=(2, 5, 9, 0b1000))
     ports = plant.cycle(Controls(band=2))
     assert (ports.fd_up_c, ports.fd_dn_c, ports.fd_up_f, ports.fd_dn_f) == (2, 5, 9, 0b1000)
@@ -272,7 +335,7 @@ def test_no_data_gives_no_events_and_no_transitions():
 # pumps, flags and drift
 
 def test_preset_slews_vf_to_the_search_level():
-    curves = load_curves("tt")
+    curves = frozen("tt")
     plant = Plant(curves, band=2, vf=curves.vf_high_v)
     ports = plant.cycle(Controls(band=2, vf_preset=1))
     slew = curves.if_a / curves.cf_f * ports.clk_logic_ns * 1e-9
@@ -282,7 +345,7 @@ def test_preset_slews_vf_to_the_search_level():
 
 
 def test_trim_steps_vf_once_a_rising_edge_while_fd_en_is_low():
-    curves = load_curves("tt")
+    curves = frozen("tt")
     plant = Plant(curves, band=2, no_data=True)
     start = plant.state()["vf"]
     plant.cycle(Controls(band=2, fd_trim_up=1))
@@ -300,7 +363,7 @@ def test_trim_steps_vf_once_a_rising_edge_while_fd_en_is_low():
 
 
 def test_vi_flags_at_a_quarter_and_three_quarters_of_the_span():
-    curves = load_curves("tt")
+    curves = frozen("tt")
     quarter = curves.vi_swing_v / 2
     for vi, flags in ((curves.vctl_v + quarter + 0.01, (0, 1)), (curves.vctl_v - quarter - 0.01, (1, 0)),
                       (curves.vctl_v + quarter - 0.01, (0, 0)), (curves.vctl_v - quarter + 0.01, (0, 0))):
@@ -309,7 +372,7 @@ def test_vi_flags_at_a_quarter_and_three_quarters_of_the_span():
 
 
 def test_temperature_ramp_moves_the_band_at_its_drift():
-    curves = load_curves("slow")
+    curves = frozen("slow")
     plant = Plant(curves, band=6, vf=curves.vf_for(6, 8e9), no_data=True, temperature_ramp_k_per_us=10.0,
                   ramp_limit_k=20.0)
     run(plant, Controls(band=6), 4 * CYCLES_PER_US)
@@ -320,7 +383,7 @@ def test_temperature_ramp_moves_the_band_at_its_drift():
 
 
 def test_leak_charges_cf():
-    curves = load_curves("tt")
+    curves = frozen("tt")
     plant = Plant(curves, band=2, no_data=True, cf_leak_na=1.0)
     start = plant.state()["vf"]
     run(plant, Controls(band=2), 2 * CYCLES_PER_US)
