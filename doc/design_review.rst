@@ -159,8 +159,12 @@ Cases of the second review
      - serious
      - vf travel must cover one band step plus twice the full-range drift
        (over 1.16 GHz), and the search must leave that drift on both sides.
-     - Model run with a temperature ramp after lock. Not built yet
-       (pending); the VCO's vf travel is recorded in the VCO notes.
+     - Model run with a temperature ramp after lock: the logic bench's
+       ramp_165k case holds. vf travel against one band step plus twice
+       the 165 K drift is 1.016 against 0.955 GHz at tt, 0.545 against
+       0.507 at slow, 1.069 against 0.468 at slow_cold and 1.693 against
+       1.506 at fast (model bench, schematic, PTAT band_dac). Passes on the
+       model.
    * - C4
      - A band search that starts from whatever vf the last attempt left
        can pick a band that cannot reach 8 GHz.
@@ -168,8 +172,10 @@ Cases of the second review
      - A preset holds vf near its low end during the search, and the
        search picks the highest code that still reads slow.
      - Logic bench cases prbs31_vf_low and prbs31_vf_high lock. The
-       preset in fd_pump is drawn but leaks 0.1 to 0.26 nA with the preset
-       low, so it is not in the lane yet. Open.
+       preset in fd_pump is drawn and takes vf to within 10 mV of the
+       search level in under 0.5 us from either end (fd_pump_tran at tt,
+       slow and slow_cold), but holds 0.05 to 0.12 nA on vf against 8 to
+       35 pA without it, so the lane ties it off. Open.
    * - C5
      - A 4-bit Johnson count wraps at about 3% frequency error, so the
        logic reads the wrong sign.
@@ -245,11 +251,16 @@ findings below.
        travel and the search level from it, and cut the ring's temperature
        coefficient in its bias where vf cannot cover it.
      - VCO bench drift figure at each process corner, and the logic bench's
-       165 K ramp after lock. The acquisition model's
-       curves give 8.9 MHz/K for the 8 GHz band at slow (model bench bands
-       at slow and slow_cold); the logic bench's ramp_165k case slips at
-       -28 K with vf at the bottom of its travel, a listed miss. The ring's
-       temperature coefficient is not cut yet. Open.
+       165 K ramp after lock. band_dac's unit current is now PTAT with a
+       PTAT offset, so the drift per code is -263 to +31 ppm/K (model
+       bench, slow against slow_cold, schematic) and the 8 GHz band at slow
+       drifts -0.14 MHz/K, where it drifted 8.9 MHz/K before. The search
+       band holds 8 GHz over +/-165 K at every corner with vf inside its
+       travel (acquisition tests on the product's curves), and the logic
+       bench's ramp_165k case holds through the 165 K cooling ramp at slow
+       with vf ending at 1.453 V in 1.32 to 1.72 V. Passes on the model;
+       the drawn leaf's drift at the tt and fast processes is taken from
+       slow's per code and not yet measured.
    * - R15
      - With fd_en on after lock, an 8 MHz residual is pulled out by the
        frequency loop within nanoseconds, so the case meant to refuse lock
@@ -267,10 +278,12 @@ findings below.
        presence threshold, and lock is declared at twice the rate.
      - serious
      - Lock requires 0.4 transitions a bit or more.
-     - Logic bench case with the VCO near 16 GHz on the fast corner's
-       curves. The logic bench's twice_rate case is refused;
-       the planted fault that drops the transition test makes it lock at
-       16 GHz. Passes.
+     - Logic bench case with the VCO near 16 GHz. With the PTAT band_dac
+       the fast corner tops out at 13.43 GHz, so the twice_rate case runs
+       on a frozen test curve file whose band 7 reaches 16.14 GHz, standing
+       in for a wider extracted or mis-set oscillator. The case is refused
+       (no phase lock, VCO at 16.00 GHz), and the planted fault that drops
+       the transition test makes it lock at 16.00 GHz. Passes.
    * - R17
      - At the first lane's cost the lane bench alone exceeds its budget
        and a whole run is about 670 CPU-minutes.

@@ -479,12 +479,14 @@ fast, Kp 0.2036, 0.1866, 0.1914 and 0.1655 GHz/V and Ki 12.8, 12.8, 19.3 and
 6.9 MHz/V (slow and fast with the bias before vctl followed the pmos
 threshold). 7.7 to 8.3 GHz stays covered at every corner.
 
-Jitter peaking at fast is 0.130 dB, over the 0.1 dB row, with Kp
-0.239 GHz/V and Ki 15.7 MHz/V. The same bench at fast with the first band_dac
-and the present bias (438 CPU-s, scratch swap of the band_dac netlist) gave
-0.135 dB, Kp 0.244 GHz/V, Ki 17.6 MHz/V and 6.96 to 16.38 GHz, so the excess
-comes from the bias change that made vctl follow the pmos threshold, and the
-new band_dac leaves it slightly lower. At the other corners Kp moved by 5% or
+The jitter peaking row of this table was taken with the loop filter held
+at its drawn values (Rp 1 kohm). With Rp, Cp and Ci measured at the corner on
+the pump leaf, as the model bench now takes them, the same leaf gives
+0.068 dB at tt, 0.059 at slow, 0.071 at slow_cold and 0.091 dB at fast (model
+bench, schematic; Rp 888 ohm at fast), all under the 0.1 dB row, with the
+least margin at fast. Held at 1 kohm the fast figure is 0.130 dB, and 0.135 dB
+with the first band_dac (438 CPU-s, scratch swap of the band_dac netlist,
+Kp 0.244 GHz/V, Ki 17.6 MHz/V, 6.96 to 16.38 GHz). At the other corners Kp moved by 5% or
 less and Ki rose by 17 to 27%, which brings Kp/Ki to about 13 at tt against
 the planned 16.
 
@@ -502,10 +504,10 @@ The acquisition model's curve files were written from these logs
 alone (``python3 -m waira.logic_bench --case ramp_165k``, model, 207 CPU-s)
 locked at slow on band 5 at 8.0002 GHz and held through the whole 165 K
 cooling ramp with no slip, vf ending at 1.457 V in its travel of 1.32 to
-1.72 V. The whole logic bench with the new curve files (316 CPU-s)
-passed its 14 cases with no unknown bit after reset. Its twice_rate case now
-ends at band 7 at 13.44 GHz, because the fast corner no longer reaches
-16 GHz.
+1.72 V (1.453 V once the curve files took vctl as measured, acquisition note). The whole logic bench with the new curve files (316 CPU-s)
+passed its 14 cases with no unknown bit after reset. Because the fast corner
+no longer reaches 16 GHz, the twice_rate case now runs on a test curve file
+whose band 7 reaches 16.14 GHz (logic note).
 
 The frequency, port gain and phase tables above were measured with the first
 band_dac and were not rerun. At tt the band currents are 18% lower at code 7

@@ -15,35 +15,35 @@ WAIRA is a referenceless 16 Gb/s NRZ receiver slice in IHP SG13G2, from the pads
 
 ## Results
 
-Figures from ngspice on the schematic netlists (no block is drawn yet). The lane's figures come from `make r4` at tt (the lane bench from its computed start, 1 ps step limit); the demux figures from the demux bench of `signoff run signoff/waira.toml` on a clean clone at each corner, and the model figures from `python3 -m waira.bench model` at each corner after the model bench's rework (model note). The logic figures come from `make logic` (RTL in Icarus around the acquisition model). Block figures come from the named deck in benches/blocks run with `python3 -m waira.sim`. The R4 cases (transmitter 0.25 and 0.5 UI late, vf 5 mV high) are in doc/notes/lane.rst.
+Figures from ngspice on the schematic netlists (no block is drawn yet). The lane's figures come from the lane bench (`python3 -m waira.bench lane --corner C`, 1 ps step limit) run on this design before two later changes: its run was then 800 UI long and compared from UI 256, where it is now 496 UI compared from UI 128 (lane note, Run length), and band_dac's unit current was not yet PTAT (VCO note). The clean-clone CI log gives the same benches on the present design. The demux figures come from the demux bench at each corner, the model figures from `python3 -m waira.bench model` at each corner with the PTAT band_dac (acquisition note), and the logic figures from `python3 -m waira.logic_bench` (RTL in Icarus around the acquisition model). Block figures come from the named deck in benches/blocks run with `python3 -m waira.sim`. The R4 cases (transmitter 0.25 and 0.5 UI late, vf 5 mV high) are in doc/notes/lane.rst.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| PRBS7 errors at typical, CML 1:8 outputs and CMOS word | 0 | 0 | `make r4`, computed start, tt | schematic |
-| bits compared at the CML 1:8 outputs (sent from UI 256 on) | 533 | 254 or more | `make r4`, computed start, tt | schematic |
-| bits compared at the transistor CMOS 1:8 branch | 61 | 32 or more | `make r4`, computed start, tt | schematic |
-| first UI from which every bit arrived right | 109 (117 with the transmitter 0.25 UI late) | | `make r4`, tt | schematic |
-| eye at the sampler input, on the data sampler's clock | 480 mVppd, 0.91 UI | | `make r4`, computed start, tt | schematic |
-| drift of the sampling phase over the compared window (VCO started 3 MHz low) | -0.0001 UI | within 0.05 UI | `make r4`, computed start, tt | schematic |
-| analog lane energy | 15.98 pJ/bit | 20 (stretch 12) | `make r4`, computed start, tt | schematic |
-| PRBS7 at slow_cold and fast (slow has no operating point yet) | 0 errors in 525 and 533 CML bits, 56 and 61 word bits; eye 461 mV 0.88 UI and 509 mV 0.90 UI | 0 | lane bench, clean-clone CI | schematic |
-| full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors at tt, slow_cold and fast; 136 at slow | 0 | demux bench, four corners | schematic |
-| model peak-distortion eye against the lane's eye | 485 mV, 1.0% apart at tt; 405 slow, 475 slow_cold, 526 fast (model) | 20% | model and lane benches, tt | model |
-| largest npn13G2 Vce, sg13_lv terminal difference at the lane's operating point | 1.40 V, 1.29 V | 1.6 V, 1.32 V | lane bench, tt | schematic |
-| VCO range holding 8 GHz (all band codes against vf) | 5.92 to 12.37 GHz at tt, 4.77 to 8.77 slow, 4.94 to 10.87 slow_cold, 6.96 to 16.38 fast | 7.7 to 8.3 GHz | model bench, four corners | schematic |
+| PRBS7 errors, CML 1:8 outputs and CMOS word | 0 at tt and slow | 0 | lane bench, 800 UI run | schematic |
+| bits compared at the CML 1:8 outputs | 525 at tt and slow (from UI 256); 349 at tt from UI 128 in the first 496 UI of the same tt run | 254 or more | lane bench | schematic |
+| bits compared at the transistor CMOS 1:8 branch | 59 at tt and slow; 35 at tt in the first 496 UI | 32 or more | lane bench | schematic |
+| eye at the sampler input, on the data sampler's clock | 480 mVppd, 0.91 UI at tt; 378 mVppd, 0.90 UI at slow | 120 mVppd, 0.55 UI at slow | lane bench | schematic |
+| drift of the sampling phase over the compared window (VCO started 3 MHz low) | -0.0003 UI at tt | within 0.05 UI | lane bench, tt | schematic |
+| analog lane energy | 16.1 pJ/bit at tt | 20 (stretch 12) | lane bench, tt | schematic |
+| full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors at every corner | 0 | demux bench | schematic |
+| model peak-distortion eye against the lane's eye | 1.0% apart at tt, 7.2% at slow | 20% | model and lane benches | model |
+| largest npn13G2 Vce at the lane's operating point | 1.428 V at tt, 1.338 slow, 1.449 slow_cold, 1.534 fast | 1.6 V | lane operating point | schematic |
+| largest sg13_lv terminal difference at the lane's operating point | 1.247 V at tt, 1.198 slow, 1.158 slow_cold, 1.326 fast | 1.32 V | lane operating point | schematic |
+| VCO range holding 8 GHz (all band codes against vf) | 6.36 to 11.45 GHz at tt, 5.27 to 9.22 slow, 5.23 to 9.43 slow_cold, 7.26 to 13.43 fast | 7.7 to 8.3 GHz | model bench | schematic |
+| vf travel against one band step plus twice the 165 K drift | 1.016 / 0.955 GHz at tt, 0.545 / 0.507 slow, 1.069 / 0.468 slow_cold, 1.693 / 1.506 fast | travel the larger | model bench | schematic |
 | channel SDD21 loss at 8 GHz | 10.25 dB | 10.0 to 10.5 | model bench | model of the board |
 | pad and ESD capacitance per side at 8 GHz | 213 fF at tt, 212 slow, 207 slow_cold, 217 fast | 200 or more | model bench | schematic |
-| jitter transfer peaking at 0.1 UIpp | 0.065 dB at tt, 0.052 slow, 0.063 slow_cold, 0.094 fast | 0.1 dB | model bench, loop gains, pump current and loop filter from the block runs at each corner | model |
-| jitter tolerance at 10 MHz (estimate at 1e-12, 0.01 UI rms random jitter) | 0.85 UIpp at tt, 0.84 slow, 0.85 slow_cold, 0.92 fast | 0.35 UIpp | model bench | model |
-| acquisition from either band edge on PRBS31 (RTL closed around the acquisition model, worse edge) | 18.1 us at tt, 21.0 slow, 19.4 slow_cold, 16.9 fast | 25 us | model bench, RTL in Icarus on the corner's own band ends, gains and loop filter | model |
-| logic bench cases, failures, unknown output bits after reset | 14 cases, 1 miss (ramp_165k), 0 unknowns | 8 or more, 0, 0 | logic bench | model |
+| jitter transfer peaking at 0.1 UIpp | 0.068 dB at tt, 0.059 slow, 0.071 slow_cold, 0.091 fast | 0.1 dB | model bench, loop gains, pump current and loop filter from the block runs at each corner | model |
+| acquisition from either band edge on PRBS31 (RTL closed around the acquisition model, worse edge) | 18.1 us at tt, 21.6 slow, 19.7 slow_cold, 17.3 fast | 25 us | model bench, RTL in Icarus on the corner's own band ends, gains and loop filter | model |
+| logic bench cases, failures, unknown output bits after reset | 14 cases, 0 failures, 0 unknowns | 8 or more, 0, 0 | logic bench | model |
+| planted lock-rule fault (drops the transition-density test) | twice_rate locks at 16.00 GHz, so logic_failures fails | caught | logic bench on a patched copy | model |
 | sampler offset, 30 fixed-seed mismatch samples | mean -0.8 mV, 3 sigma 21 mV | 10 mV | offset bench, tt | schematic |
 
-Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 24.6 mA, samplers with phase detector and pumps 24.1 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.7 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 3.7 mA, one CMOS 1:8 branch 0.25 mA (counted eight times in the energy) and bias 0.26 mA at 1.2 V.
+Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 24.6 mA, samplers with phase detector and pumps 24.1 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 29.0 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 4.6 mA, one CMOS 1:8 branch 0.25 mA (counted eight times in the energy), the seven other branches' first stages 0.36 mA and bias 0.31 mA at 1.2 V.
 
-Not met or not built yet, as `signoff/pending` lists: the lane at slow, slow_cold and fast (not judged until the VCO is drawn), the 1:64 at slow (a hold failure at the CMOS demultiplexer's input), the sampler offset, jitter peaking at slow_cold, the lane's vi-direction row, the logic bench's 165 K ramp case (vf's travel against the ring's drift), the acquisition figure of the model bench, the logic's flow, fd_count at slow, the vf preset, the monitor, the VCO layout and the planted faults (the logic's is written, and waits for the ramp case).
+Not met or not built yet, as `signoff/pending` lists: the largest MOS terminal difference at fast (a dynamic node of the CMOS clock divider), the sampler offset (met by a redrawn sampler that is not yet in the lane), the lane's vi-direction row, the logic's flow, fd_count at slow, vi_mon and the vf preset in the lane, the monitor, the VCO layout, the circuit and layout faults, and the blocks that fail at the crossed corners (crossed corners note).
 
-Cost. Each bench prints its CPU time in the CI log. On the last clean-clone CI (117 minutes on 8 cores, against 40) the lane took 4384 CPU-s at tt, 5499 at slow_cold and 6572 at fast against 1200 a corner, the demux bench 1374 to 2331 CPU-s against 900, the model bench 295 to 498 CPU-s against 240 (642 to 908 before its rework), and the logic bench 209 CPU-s against 180. Bringing them within budget is still open.
+Cost. Each bench prints its CPU time in the CI log, and the lane bench prints each step with its CPU seconds. On a loaded machine the lane bench took 4833 CPU-s at tt and 7128 at slow with the 800 UI run, against 1200 a corner; the run is now about a third shorter. The demux bench took 1963 to 2078 CPU-s against 900, the model bench 452 to 549 CPU-s against 240 (1275 at fast, where the ring runs take three times as long with the PTAT band_dac), and the logic bench 357 to 373 CPU-s against 180. Bringing them within budget is still open.
 
 ## Commands
 
