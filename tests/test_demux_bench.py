@@ -208,8 +208,9 @@ class StubContext:
     vdd = VDD
     run_searching = bench.Context.run_searching
 
-    def __init__(self, folder, failures=0, trace=None):
+    def __init__(self, folder, failures=0, trace=None, temp=27):
         self.folder, self.failures, self.trace, self.ways = folder, failures, trace, []
+        self.params = {"temp": temp}
 
     def run(self, name, text, wanted=()):
         self.ways.append(next(line for line in text.splitlines() if line.startswith("optran")))
@@ -236,6 +237,18 @@ def test_operating_point_ways_in_turn(tmp_path):
     context = StubContext(tmp_path, failures=len(bench.OPERATING_POINT_WAYS))
     with pytest.raises(spice.SimulationError, match="no operating point"):
         demux_bench.demux_bench(context)
+
+
+def test_hot_corner_starts_with_the_fine_pseudo_transient(tmp_path):
+    hot = StubContext(tmp_path, failures=1, temp=125)
+    with pytest.raises(spice.SimulationError, match="demux.txt"):
+        demux_bench.demux_bench(hot)
+    assert hot.ways == [bench.HOT_WAYS[0], bench.OPERATING_POINT_WAYS[0]]
+
+    cold = StubContext(tmp_path, failures=1, temp=-40)
+    with pytest.raises(spice.SimulationError, match="demux.txt"):
+        demux_bench.demux_bench(cold)
+    assert bench.HOT_WAYS[0] not in cold.ways
 
 
 def test_whole_bench_on_a_written_run(tmp_path, bits):

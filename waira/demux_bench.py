@@ -89,7 +89,7 @@ def demux_bench(context):
     delay = DATA_START_NS * 1e-9 + DATA_SHIFT
     count, stop = run_length(delay)
     bits = prbs.prbs31(count)
-    _, folder = context.run_searching("demux_run", demux_deck(context, bits, delay, stop))
+    _, folder = context.run_searching("demux_run", demux_deck(context, bits, delay, stop), hot_first=True)
     try:
         trace = measure.read_wrdata(folder / "demux.txt", VECTORS)
         return measure_demux(trace, bits, delay, context.vdd)

@@ -251,3 +251,9 @@ as it holds the dividers. At slow the two transient searches still fail
 (after 48 and 45 CPU s), and Newton with dynamic gmin stepping then finds
 it. At tt the 1 us transient search finds it after the 300 ns one fails
 (59 CPU s).
+
+Once the bias block made vctl follow the pmos threshold, all four searches
+failed at slow in a clean-clone CI run (each stopped at the bias block's
+npn, xbias.xq1, with the time step too small), as the whole lane's had done
+at 125 C. The demux bench now starts above 100 C with the 50 ps
+pseudo-transient that the lane uses there (lane note).
