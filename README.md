@@ -20,7 +20,7 @@ Figures from ngspice on the schematic netlists (no block is drawn yet). The lane
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
 | lane at tt on the present design (496 UI, compared from UI 128) | 0 errors in 349 CML bits and 35 word bits; eye 334 mVppd, 0.72 UI; phase drift -0.175 UI; vi rose 19.1 mV; 16.12 pJ/bit; 3852 CPU-s | 0 errors, drift within 0.05 UI | lane bench, clean-clone CI | schematic |
-| lane at slow_cold and fast on the present design | slow_cold 25 errors in 349 bits, eye 6.5 mV; fast 0 errors in 357 bits and 35 word bits, eye 508 mVppd, 0.89 UI, model eye 3.4% apart | 0 errors | lane bench, clean-clone CI | schematic |
+| lane at slow, slow_cold and fast on the present design | slow 10 errors in 349 bits, eye 6.0 mV, 0.52 UI; slow_cold 25 errors in 349 bits, eye 6.5 mV; fast 0 errors in 357 bits and 35 word bits, eye 508 mVppd, 0.89 UI, model eye 3.4% apart | 0 errors | lane bench, clean-clone CI | schematic |
 | PRBS7 errors, CML 1:8 outputs and CMOS word | 0 at tt and slow | 0 | lane bench, 800 UI run | schematic |
 | bits compared at the CML 1:8 outputs | 525 at tt and slow (from UI 256); 349 at tt from UI 128 in the first 496 UI of the same tt run | 254 or more | lane bench | schematic |
 | bits compared at the transistor CMOS 1:8 branch | 59 at tt and slow; 35 at tt in the first 496 UI | 32 or more | lane bench | schematic |
@@ -43,7 +43,7 @@ Figures from ngspice on the schematic netlists (no block is drawn yet). The lane
 
 Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 24.6 mA, samplers with phase detector and pumps 24.1 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 29.0 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 4.6 mA, one CMOS 1:8 branch 0.25 mA (counted eight times in the energy), the seven other branches' first stages 0.36 mA and bias 0.31 mA at 1.2 V.
 
-Not met or not built yet, as `signoff/pending` lists: the lane's errors at slow_cold (25 in 349 bits), the largest MOS terminal difference at fast (a dynamic node of the CMOS clock divider), the sampler offset (met by a redrawn sampler that is not yet in the lane), the lane's phase drift and the model's eye agreement at tt (with the PTAT band_dac the loop is still pulling the phase in across the shorter compared window), the logic's flow, fd_count at slow, vi_mon and the vf preset in the lane, the monitor, the VCO layout, the circuit and layout faults, and the blocks that fail at the crossed corners (crossed corners note).
+Not met or not built yet, as `signoff/pending` lists: the lane's errors at slow and slow_cold (10 and 25 in 349 bits) and so the slow eye, the largest MOS terminal difference at fast (a dynamic node of the CMOS clock divider), the sampler offset (met by a redrawn sampler that is not yet in the lane), the lane's phase drift and the model's eye agreement at tt (with the PTAT band_dac the loop is still pulling the phase in across the shorter compared window), the logic's flow, fd_count at slow, vi_mon and the vf preset in the lane, the monitor, the VCO layout, the circuit and layout faults, and the blocks that fail at the crossed corners (crossed corners note).
 
 Cost. Each bench prints its CPU time in the CI log, and the lane bench prints each step with its CPU seconds. On a loaded machine the lane bench took 4833 CPU-s at tt and 7128 at slow with the 800 UI run, against 1200 a corner; the run is now about a third shorter. The demux bench took 1963 to 2078 CPU-s against 900, the model bench 452 to 549 CPU-s against 240 (1275 at fast, where the ring runs take three times as long with the PTAT band_dac), and the logic bench 357 to 373 CPU-s against 180. Bringing them within budget is still open.
 
