@@ -294,3 +294,17 @@ Cost
     ``.ic`` cost three minutes a run, because ngspice spends time on every
     .ic node in every iteration; the nodes inside kit devices are left out,
     which takes seconds.
+
+Lane after the PTAT band_dac and the shorter run
+------------------------------------------------
+
+With band_dac's unit current made PTAT and the run shortened to 496 UI
+compared from UI 128, the clean-clone CI's lane bench (schematic) found
+0 errors in 349 bits at tt and 0 in 357 at fast, but 10 errors in 349 bits
+at slow and 25 at slow_cold, with eyes of 6.0 and 6.5 mV. At tt the sampling
+phase drifted -0.175 UI over the compared window and vi rose 19.1 mV, so
+the loop was still pulling in. Before the two changes the same bench was
+error-free at every corner and drifted -0.0003 UI at tt. The cause is not
+found yet; the first suspect is the computed start (band code, vf and the
+transmitter's alignment) against the new band currents and Ki, which rose
+17 to 27%. The rows stand in the pending list until it is mended.
