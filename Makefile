@@ -32,8 +32,9 @@ test: netlists
 signoff: netlists
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
+	  echo "== signoff run $$config, started $$(date -u '+%F %T UTC')"; \
 	  status=0; signoff run $$config || status=$$?; \
+	  echo "== signoff run $$config, ended $$(date -u '+%F %T UTC')"; \
 	  echo "== CPU and wall seconds of each bench and corner"; \
 	  grep -H -E "^(cpu_s|wall_s) = " build/signoff/$$(basename $$config .toml)/spec/*/*/command.log || echo "no bench printed its times"; \
 	  [ $$status -eq 0 ] || exit $$status; \
