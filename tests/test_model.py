@@ -283,6 +283,32 @@ def test_ring_run_fails_when_no_way_works(monkeypatch):
     assert context.tried == list(blocks.RING_WAYS)
 
 
+# vco coverage
+
+BANDS = [(0, 5.9e9, 6.8e9), (1, 6.6e9, 7.5e9), (2, 7.4e9, 8.3e9), (3, 8.2e9, 9.1e9)]
+
+
+def test_vco_range_joins_the_bands_around_8ghz():
+    assert blocks.vco_range(BANDS) == (5.9e9, 9.1e9)
+    # a band read with its ends swapped still counts from its lower end
+    assert blocks.vco_range([(0, 6.8e9, 5.9e9), *BANDS[1:]]) == (5.9e9, 9.1e9)
+    assert blocks.vco_range([BANDS[0], (1, 7.0e9, 7.5e9), *BANDS[2:]]) == (7.0e9, 9.1e9)
+
+
+@pytest.mark.parametrize("bands", [BANDS[:2], [BANDS[0], BANDS[1], (2, 8.05e9, 8.9e9)],
+                                   [*BANDS[:2], (2, float("nan"), 8.3e9), BANDS[3]], []])
+def test_vco_range_without_8ghz_fails(bands):
+    with pytest.raises(blocks.spice.SimulationError, match="VCO coverage"):
+        blocks.vco_range(bands)
+
+
+def test_model_bench_fails_where_no_band_holds_8ghz(monkeypatch):
+    monkeypatch.setattr(blocks, "operating_vterm", lambda context: (1.9, 1.6))
+    monkeypatch.setattr(blocks, "vco_bands", lambda context, vctl: BANDS[:2])
+    with pytest.raises(blocks.spice.SimulationError, match="no band covers 8 GHz"):
+        blocks.model_bench(None)
+
+
 # loop filter of the pump leaf
 
 STAND_INS = """
@@ -351,6 +377,21 @@ def test_acquisition_without_lock_prints_no_time(tmp_path):
     figures = model_acquisition.figures(model_acquisition.parse(results(tmp_path, lines)))
     assert "acquisition_us" not in figures and "start_band" not in figures
     assert figures["acquisition_from_top_locked"] == 0 and figures["acquisition_from_bottom_locked"] == 1
+
+
+@pytest.mark.parametrize("line, lost", [(0, "from_bottom"), (2, "from_top")])
+def test_acquisition_with_a_lost_lock_prints_no_time(tmp_path, line, lost):
+    # each run declared lock and then lost it in the hold cycles, so it keeps its lock time but did not pass
+    lines = (CASES / "model_acquisition.jsonl").read_text().splitlines()
+    lines[line] = lines[line].replace('"passed": true', '"passed": false').replace('"outcome": "lock"',
+                                                                                 '"outcome": "lock lost"')
+    found = model_acquisition.parse(results(tmp_path, lines))
+    assert found[lost]["lock_us"] is not None and not found[lost]["passed"]
+    figures = model_acquisition.figures(found)
+    kept = "from_top" if lost == "from_bottom" else "from_bottom"
+    assert "acquisition_us" not in figures and "start_band" not in figures
+    assert f"acquisition_{lost}_us" not in figures and f"acquisition_{kept}_us" in figures
+    assert figures[f"acquisition_{lost}_locked"] == 0 and figures[f"acquisition_{kept}_locked"] == 1
 
 
 @pytest.mark.parametrize("change", ["drop end", "drop case", "garble", "repeat", "nan vf", "text us", "missing"])

@@ -444,6 +444,15 @@ def acquisition(context, figures, vctl, filter_parts):
     return model_acquisition.figures(found)
 
 
+def vco_range(bands):
+    """Low and high end of the unbroken range of bands that holds 8 GHz; the bench fails where none does."""
+    try:
+        return measure.vco_coverage([(code, min(a, b), max(a, b)) for code, a, b in bands], TARGET_HZ)
+    except ValueError as error:
+        ends = ", ".join(f"code {code} {a / 1e9:.4g} to {b / 1e9:.4g} GHz" for code, a, b in bands)
+        raise spice.SimulationError(f"VCO coverage: {error} ({ends})") from None
+
+
 def model_bench(context):
     figures = {}
     vterm, vctl = operating_vterm(context)
@@ -452,11 +461,7 @@ def model_bench(context):
     for code, low, high in bands:
         figures[f"band{code}_low_ghz"] = low / 1e9
         figures[f"band{code}_high_ghz"] = high / 1e9
-    try:
-        low, high = measure.vco_coverage([(code, min(a, b), max(a, b)) for code, a, b in bands], TARGET_HZ)
-    except ValueError:
-        # no band holds 8 GHz: the figures say so and both rows fail
-        low, high = TARGET_HZ, TARGET_HZ
+    low, high = vco_range(bands)
     figures["vco_low_ghz"] = low / 1e9
     figures["vco_high_ghz"] = high / 1e9
 

@@ -87,11 +87,13 @@ def parse(path):
 def figures(found):
     """Each edge's time and the worse one, with the band, vf and vi that the worse run ends with.
 
-    An edge that does not lock leaves acquisition_us unprinted, so its row
-    has no figure and fails.
+    An edge counts as locked only where its run passed. A run that declared
+    lock and then lost it in the hold cycles, or whose checker never came into
+    sync, has a lock time but did not pass, so its time is not printed and
+    the acquisition row has no figure and fails.
     """
-    result = {f"acquisition_{name}_locked": float(entry["lock_us"] is not None) for name, entry in found.items()}
-    locked = {name: entry for name, entry in found.items() if entry["lock_us"] is not None}
+    locked = {name: entry for name, entry in found.items() if entry["passed"] and entry["lock_us"] is not None}
+    result = {f"acquisition_{name}_locked": float(name in locked) for name in found}
     for name, entry in locked.items():
         result[f"acquisition_{name}_us"] = entry["lock_us"]
     if len(locked) == len(EDGES):
