@@ -231,7 +231,7 @@ def test_offset_vco_gives_net_events_at_the_hand_rate(offset_hz):
     state = plant.state()
     net_dn = state["events_dn"] - state["events_up"]
     expected = 4 * offset_hz / 1e6 * state["time_us"]
-    assert 0.5 < net_dn / expected < 2
+    assert net_dn / expected == pytest.approx(1, abs=0.05)
 
 
 def test_detector_sign_turns_over_beyond_half_the_rate_error():

@@ -118,11 +118,16 @@ def test_linear_first_order_bandwidth_and_icp():
     assert double == pytest.approx(2 * expected, rel=0.1)
 
 
-def test_bang_bang_transfer_rises_with_icp():
-    frequencies = [60e6]
-    low = abs(loop.jitter_transfer({}, frequencies, 0.1, 30000, 100000)[0])
-    high = abs(loop.jitter_transfer({"icp_a": 100e-6}, frequencies, 0.1, 30000, 100000)[0])
-    assert high > 1.1 * low
+def test_bang_bang_transfer_above_the_bandwidth_is_slew_limited():
+    # at 60 MHz the clock slews at half a step a UI (transition density 0.5) into a triangle,
+    # whose fundamental is 8/pi^2 of its peak, so the transfer is proportional to Icp
+    frequency, amplitude = 60e6, 0.1
+    period_ui = 16e9 / frequency
+    for icp in (25e-6, 50e-6):
+        step = loop.loop_parameters({"icp_a": icp}).step_ui
+        expected = 8 / math.pi ** 2 * (0.5 * step * period_ui / 4) / (amplitude / 2)
+        found = abs(loop.jitter_transfer({"icp_a": icp}, [frequency], amplitude, 30000, 100000)[0])
+        assert found == pytest.approx(expected, rel=0.1)
 
 
 def test_loop_pulls_in_a_late_clock():
