@@ -431,14 +431,108 @@ def test_acquisition_curves_carry_the_runs_own_figures(tmp_path):
     measured = json.loads((blocks.curves.DATA / "curves_slow_cold.json").read_text())["measured"]
     figures = dict(measured, band3_high_ghz=9.5)
     parts = {"rp_ohm": 1077.0, "cp_f": 0.577e-12, "ci_f": 33.05e-12}
-    table = blocks.acquisition_curves(CurveContext(), figures, 1.4425, parts)
+    pump = {"if_up_ua": 17.0, "if_dn_ua": 19.0, "if_ua": 18.0, "cf_pf": 11.5}
+    table = blocks.acquisition_curves(CurveContext(), figures, 1.4425, parts, pump, (5, -20.0))
     path = tmp_path / "curves.json"
     path.write_text(json.dumps(table))
     curves = load_curves(path)
     assert (curves.rp_ohm, curves.cp_f, curves.ci_f) == (1077.0, 0.577e-12, 33.05e-12)
+    assert (curves.if_a, curves.cf_f) == pytest.approx((18e-6, 11.5e-12))
+    assert curves.drift_per_k == pytest.approx((-20e-6,) * 8)
+    assert "band 5" in table["sources"]["drift_ppm_per_k"]
     assert (curves.vctl_v, curves.vf_low_v, curves.vf_high_v) == (1.4425, 1.4425 - 0.2, 1.4425 + 0.2)
     assert curves.high_hz[3] == 9.5e9 and curves.kp_hz_per_v == pytest.approx(measured["kp_ghz_per_v"] * 1e9)
     assert curves.vf_low_v <= curves.search_level_v <= curves.vf_high_v
     del figures["ki_mhz_per_v"]
     with pytest.raises(KeyError):
-        blocks.acquisition_curves(CurveContext(), figures, 1.4425, parts)
+        blocks.acquisition_curves(CurveContext(), figures, 1.4425, parts, pump, (5, -20.0))
+
+
+def test_search_level_follows_the_measured_drift():
+    measured = json.loads((blocks.curves.DATA / "curves_tt.json").read_text())["measured"]
+    parts = {"rp_ohm": 1000.0, "cp_f": 0.5e-12, "ci_f": 30e-12}
+    pump = {"if_up_ua": 20.0, "if_dn_ua": 20.0, "if_ua": 20.0, "cf_pf": 10.0}
+    levels = [blocks.acquisition_curves(CurveContext(), measured, 1.6, parts, pump, (2, drift))["derived"]
+              for drift in (0.0, 10.0, -20.0)]
+    assert [level["search_drift_v"] for level in levels] == pytest.approx(
+        [0.0, levels[1]["search_drift_v"], 2 * levels[1]["search_drift_v"]])
+    assert levels[1]["search_drift_v"] > 0
+
+
+# drift and the frequency pump
+
+def test_drift_per_kelvin_from_both_ends():
+    expected = 1e6 * math.log(1.01) / 165
+    assert blocks.drift_per_k({-40.0: 8.0e9, 125.0: 8.08e9}) == pytest.approx(expected)
+    assert blocks.drift_per_k({125.0: 8.08e9, -40.0: 8.0e9}) == pytest.approx(expected)
+    assert blocks.drift_per_k({-40.0: 8.08e9, 125.0: 8.0e9}) == pytest.approx(-1e6 * math.log(1.01) / 165)
+
+
+@pytest.mark.parametrize("found", [{-40.0: 8e9}, {-40.0: 8e9, 125.0: float("nan")}, {-40.0: 0.0, 125.0: 8e9}])
+def test_drift_without_two_good_ends_fails(found):
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.drift_per_k(found)
+
+
+@pytest.mark.parametrize("text, passes", [
+    ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n" * 2, True),
+    ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nDoing analysis at TEMP = 27.000000 and TNOM"
+     " = 27.000000\n", False),
+    ("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n", False),
+    ("no analysis\n", False)])
+def test_ring_runs_at_the_temperature_asked(tmp_path, text, passes):
+    log = tmp_path / "ring.log"
+    log.write_text(text)
+    if passes:
+        blocks.check_temperature(log, -40.0)
+    else:
+        with pytest.raises(blocks.spice.SimulationError):
+            blocks.check_temperature(log, -40.0)
+
+
+def test_ring_run_at_a_hot_temperature_tries_the_fine_way_second(monkeypatch):
+    monkeypatch.setattr(blocks, "ring_ways_found", {})
+    hot = blocks.HOT_WAYS[0]
+    context = WayContext("tt", {hot})
+    assert blocks.ring_run(context, "hot", "{optran}\nbody", 125.0)[1] == hot
+    assert context.tried == [blocks.NEWTON_WAY, hot]
+    assert blocks.ring_ways_found == {("tt", 125.0): {hot}}
+
+
+FD_PUMP_STAND_IN = """
+.subckt bias nbias vctl vcc vdd vss
+rn nbias vss 10k
+rc vctl vss 10k
+.ends
+.subckt fd_pump upp upn dnp dnn en trim_up trim_dn vf vctl nbias vcc vdd vss vf_preset
+bup vcc vf i = 19e-6 * u(v(upp) - v(upn))
+bdn vf vss i = 21e-6 * u(v(dnp) - v(dnn))
+cf vf vctl 12p
+rup up_src vss 1k
+rgoff gate_off vss 1k
+rgon gate_on vss 1k
+rgtop gate_top vss 1k
+.ends
+.param vcc=2.5 vdd=1.2
+"""
+
+
+def test_frequency_pump_reads_known_parts(tmp_path):
+    body = "* fd_pump stand-in\n" + FD_PUMP_STAND_IN + blocks.fd_pump_deck(1.6) + ".end\n"
+    found = blocks.frequency_pump_values(blocks.spice.values(blocks.spice.run(body, tmp_path, name="fd_pump")))
+    assert (found["if_up_ua"], found["if_dn_ua"]) == pytest.approx((19.0, 21.0), rel=1e-3)
+    assert found["if_ua"] == pytest.approx(20.0, rel=1e-3)
+    assert found["cf_pf"] == pytest.approx(12.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("values", [{"if_up_ua": -19.0, "if_dn_ua": 21.0, "cf_pf": 10.0},
+                                    {"if_up_ua": 19.0, "if_dn_ua": 0.0, "cf_pf": 10.0},
+                                    {"if_up_ua": 19.0, "if_dn_ua": 21.0, "cf_pf": float("nan")}])
+def test_frequency_pump_rejects_impossible_parts(values):
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.frequency_pump_values(values)
+
+
+def test_frequency_pump_needs_every_part():
+    with pytest.raises(KeyError):
+        blocks.frequency_pump_values({"if_up_ua": 19.0, "if_dn_ua": 21.0})

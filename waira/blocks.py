@@ -1,11 +1,13 @@
 """Block benches through signoff's header and cells, and the model built from them."""
 
 import json
+import math
+import re
 
 import numpy as np
 
 from waira import channel, curves, measure, model, model_acquisition, prbs, spice, tx
-from waira.bench import OPERATING_POINT_WAYS
+from waira.bench import HOT_C, HOT_WAYS, OPERATING_POINT_WAYS
 
 UI = 62.5e-12
 FRONT_STEP_LIMIT = 1e-12
@@ -41,6 +43,8 @@ GAIN_MEASURE_NS = 1.5
 NEWTON_WAY = next(way for way in OPERATING_POINT_WAYS if way.startswith("optran 1"))
 # the ring's biases settle well within 100 ns of the pure transient operating point
 RING_PURE_WAY = "optran 0 0 0 1n 100n 0"
+# the drift is read at the ends of the specified temperature range
+DRIFT_TEMPERATURES_C = (-40.0, 125.0)
 RING_WAYS = (NEWTON_WAY, RING_PURE_WAY, *(way for way in OPERATING_POINT_WAYS if way != NEWTON_WAY))
 ring_ways_found = {}
 
@@ -177,10 +181,19 @@ def ring_deck(code, extra, analysis, ports, method):
                       RING.format(bands=bands), ports, extra, analysis])
 
 
-def ring_run(context, name, body):
-    """A ring deck run, trying first the operating-point ways that have found one at this corner, cheapest first."""
-    found = ring_ways_found.setdefault(context.corner, set())
-    ways = sorted(RING_WAYS, key=lambda way: way not in found)
+def ring_run(context, name, body, temperature_c=None):
+    """A ring deck run, trying first the operating-point ways that have found one at this corner, cheapest first.
+
+    A run at a temperature of its own keeps its own record of ways. Above
+    HOT_C the fine pseudo-transient comes right after Newton, because the
+    coarse one sends npn13G2 self-heating to NaN there.
+    """
+    found = ring_ways_found.setdefault(context.corner if temperature_c is None else (context.corner, temperature_c),
+                                       set())
+    ways = RING_WAYS
+    if temperature_c is not None and temperature_c > HOT_C:
+        ways = (NEWTON_WAY, *HOT_WAYS, *(way for way in RING_WAYS if way != NEWTON_WAY))
+    ways = sorted(ways, key=lambda way: way not in found)
     failures = []
     for way in ways:
         try:
@@ -225,10 +238,18 @@ def ring_frequencies(context, code, segments, name, method, step_limit, first_ns
     port voltages, so only the kick has to die away before the first window.
     """
     ports, windows, stop_ns = stepped(segments, first_ns)
+    return ring_windows(context, code, ports, windows, stop_ns, name, method, step_limit)
+
+
+def ring_windows(context, code, ports, windows, stop_ns, name, method, step_limit, temperature_c=None):
+    """Ring frequency in each window (ns) of one kicked run with the given port cards."""
     kick = spice.holds([("ring", "p0p", "{vcc-0.45}")], release=KICK_RELEASE)
+    extra = kick if temperature_c is None else f"{kick}\n.temp {temperature_c:g}"
     analysis = (f".control\n{{optran}}\n{spice.tran(stop_ns * 1e-9, context.step_limit(step_limit))}\n"
                 f"wrdata ring.txt v(cip)-v(cin)\n.endc")
-    _, folder = ring_run(context, name, ring_deck(code, kick, analysis, ports, method))
+    _, folder = ring_run(context, name, ring_deck(code, extra, analysis, ports, method), temperature_c)
+    if temperature_c is not None:
+        check_temperature(folder / f"{name}.log", temperature_c)
     trace = measure.read_wrdata(folder / "ring.txt", ["clock"])
     rising = measure.crossings(trace["time"], trace["clock"], 0.0, +1)
     found = []
@@ -238,6 +259,39 @@ def ring_frequencies(context, code, segments, name, method, step_limit, first_ns
             raise spice.SimulationError(f"{name}: the ring gave {len(inside)} edges from {start:.2f} to {stop:.2f} ns")
         found.append((len(inside) - 1) / (inside[-1] - inside[0]))
     return found
+
+
+def check_temperature(log_path, temperature_c):
+    """Every analysis of a run must have been done at the temperature that its deck set."""
+    temperatures = [float(value) for value in re.findall(r"analysis at TEMP = (\S+)", log_path.read_text())]
+    if not temperatures or any(abs(value - temperature_c) > 1e-6 for value in temperatures):
+        raise spice.SimulationError(f"{log_path}: ran at {temperatures or 'no stated'} C, not {temperature_c:g} C")
+
+
+def ring_drift(context, code):
+    """Fractional drift per kelvin of one band with vf, vp and vi at vctl, from a run at each end of the range.
+
+    Both runs keep this corner's process and supply. The ports are tied to
+    the bias leaf's own vctl, since the loop filter and Cf hold them there.
+    """
+    ports = "\n".join(f"v{port} {port} vctl 0" for port in ("vf", "vp", "vi"))
+    windows = [(BAND_SETTLE_NS, BAND_SETTLE_NS + BAND_MEASURE_NS)]
+    stop_ns = BAND_SETTLE_NS + BAND_MEASURE_NS
+    found = {}
+    for temperature in DRIFT_TEMPERATURES_C:
+        name = f"ring_c{code}_{'cold' if temperature < 0 else 'hot'}"
+        found[temperature] = ring_windows(context, code, ports, windows, stop_ns, name, BAND_METHOD,
+                                          BAND_STEP_LIMIT, temperature)[0]
+    return drift_per_k(found), found
+
+
+def drift_per_k(found):
+    """ppm/K between the coldest and the hottest of {temperature: frequency}."""
+    cold, hot = min(found), max(found)
+    frequencies = [found[cold], found[hot]]
+    if not (hot > cold and all(np.isfinite(frequencies)) and min(frequencies) > 0):
+        raise spice.SimulationError(f"no drift from the ring at {found}")
+    return 1e6 * math.log(found[hot] / found[cold]) / (hot - cold)
 
 
 def band_end(context, code, vctl, sign, step_limit=BAND_STEP_LIMIT):
@@ -377,6 +431,56 @@ def filter_values(values):
     return {"rp_ohm": rp, "cp_f": cp * 1e-12, "ci_f": ci * 1e-12}
 
 
+def fd_pump_deck(vctl, frequency_hz=FILTER_HZ):
+    """The fd_pump leaf enabled, vf and vctl held at vctl: up asserted, then dn, then idle with 1 V of AC on vf."""
+    return f"""
+.option rshunt=1e12
+vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
+xbias nbias vctl_bias vcc vdd 0 bias
+vctl vctl 0 {vctl:.6f}
+.param up=1 dn=0
+vup_p upp 0 {{vcc-0.3*(1-up)}}
+vup_n upn 0 {{vcc-0.3*up}}
+vdn_p dnp 0 {{vcc-0.3*(1-dn)}}
+vdn_n dnn 0 {{vcc-0.3*dn}}
+ven en 0 {{vdd}}
+xfdp upp upn dnp dnn en 0 0 vf vctl nbias vcc vdd 0 0 fd_pump
+vhold vf 0 dc {vctl:.6f} ac 0
+.nodeset v(xfdp.up_src)={{vcc-0.5}} v(xfdp.gate_off)={{vcc-1.1}} v(xfdp.gate_on)={{vcc-0.3}} v(xfdp.gate_top)={{vcc-0.3}}
+.control
+op
+let if_up_ua = 1e6 * i(vhold)
+print if_up_ua
+alterparam up=0
+alterparam dn=1
+reset
+op
+let if_dn_ua = -1e6 * i(vhold)
+print if_dn_ua
+alterparam dn=0
+reset
+alter vhold ac = 1
+ac lin 1 {frequency_hz:g} {frequency_hz:g}
+let cf_pf = 1e12 * imag(-i(vhold)) / (2 * pi * {frequency_hz:g})
+print cf_pf
+.endc
+"""
+
+
+def frequency_pump(context, vctl):
+    """If (mean of up and dn) and Cf of the fd_pump leaf at the corner."""
+    values, _ = context.run("fd_pump", fd_pump_deck(vctl), ["if_up_ua", "if_dn_ua", "cf_pf"])
+    return frequency_pump_values(values)
+
+
+def frequency_pump_values(values):
+    up, down, cf = (values[key] for key in ("if_up_ua", "if_dn_ua", "cf_pf"))
+    if not (up > 0 and down > 0 and cf > 0):
+        raise spice.SimulationError(f"the fd_pump reads If {up} uA up, {down} uA dn, Cf {cf} pF")
+    return {"if_up_ua": up, "if_dn_ua": down, "if_ua": (up + down) / 2, "cf_pf": cf}
+
+
 def start_state(context, target):
     """Band code, vf, Kf and the front end's figures that the lane starts from."""
     vterm, vctl = operating_vterm(context)
@@ -411,35 +515,39 @@ print input_cap_n_ff
     return min(values["input_cap_p_ff"], values["input_cap_n_ff"])
 
 
-def acquisition_curves(context, figures, vctl, filter_parts):
-    """A curve file of this run's band ends, gains, pump, loop filter, eye and vctl for the acquisition model.
+def acquisition_curves(context, figures, vctl, filter_parts, pump_parts, drift):
+    """A curve file of this run's band ends, gains, pumps, loop filter, drift, eye and vctl for the acquisition model.
 
-    The drift per kelvin needs the hot and cold corners together, so it is
-    taken from the committed curve file of the corner.
+    drift is (band, ppm/K) from the ring runs at both ends of the temperature
+    range, and is given to every band.
     """
-    committed = json.loads((curves.DATA / f"curves_{context.corner}.json").read_text())
-    drift = committed["derived"]["drift_ppm_per_k"]
+    drift_band, drift_ppm = drift
     lows = [figures[f"band{code}_low_ghz"] for code in range(curves.BANDS)]
     highs = [figures[f"band{code}_high_ghz"] for code in range(curves.BANDS)]
     kf = [(high - low) / (2 * VF_SWING) for low, high in zip(lows, highs)]
+    drifts = [drift_ppm] * curves.BANDS
     typed = {key: value for key, (value, _) in curves.TYPED.items()}
     typed.update(vf_swing_v=VF_SWING, rp_ohm=filter_parts["rp_ohm"], cp_pf=filter_parts["cp_f"] * 1e12,
-                 ci_pf=filter_parts["ci_f"] * 1e12)
-    derived = {"kf_ghz_per_v": kf, "drift_ppm_per_k": drift, "vctl_v": vctl,
-               **curves.search_level(lows, highs, kf, drift, vctl, VF_SWING, typed["full_range_k"])}
+                 ci_pf=filter_parts["ci_f"] * 1e12, if_ua=pump_parts["if_ua"], cf_pf=pump_parts["cf_pf"])
+    derived = {"kf_ghz_per_v": kf, "drift_ppm_per_k": drifts, "vctl_v": vctl,
+               **curves.search_level(lows, highs, kf, drifts, vctl, VF_SWING, typed["full_range_k"])}
+    low_c, high_c = DRIFT_TEMPERATURES_C
     return {"generated": f"written by the model bench at {context.corner} from its own figures",
             "corner": context.corner, "vcc_v": context.vcc, "temperature_c": float(context.params["temp"]),
             "measured": {key: figures[key] for key in curves.MEASURED_KEYS}, "derived": derived, "typed": typed,
-            "sources": {"drift_ppm_per_k": f"waira/data/curves_{context.corner}.json",
+            "sources": {"drift_ppm_per_k": f"ring runs of band {drift_band} of this bench with vf, vp and vi at "
+                                           f"vctl, at {low_c:g} and {high_c:g} C, given to every band",
                         "vctl_v": "bias operating point of this run",
-                        "rp_ohm, cp_pf, ci_pf": "loop filter run of this bench"}}
+                        "rp_ohm, cp_pf, ci_pf": "loop filter run of this bench",
+                        "if_ua, cf_pf": "fd_pump run of this bench, If as the mean of up and dn"}}
 
 
-def acquisition(context, figures, vctl, filter_parts):
+def acquisition(context, figures, vctl, filter_parts, pump_parts, drift):
     """Acquisition from both band edges on PRBS31, the RTL in Icarus around the model at this run's curves."""
     path = context.folder / "acquisition" / "curves.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(acquisition_curves(context, figures, vctl, filter_parts), indent=1) + "\n")
+    table = acquisition_curves(context, figures, vctl, filter_parts, pump_parts, drift)
+    path.write_text(json.dumps(table, indent=1) + "\n")
     found = model_acquisition.run(path, context.folder / "acquisition")
     return model_acquisition.figures(found)
 
@@ -479,6 +587,8 @@ def model_bench(context):
     gains = port_gains(context, vctl, code, vf)
     up, down = pump_current(context, vctl)
     filter_parts = loop_filter(context, vctl)
+    pump_parts = frequency_pump(context, vctl)
+    drift_ppm, drift_ends = ring_drift(context, code)
     figures["kp_ghz_per_v"] = gains["kp_hz_per_v"] / 1e9
     figures["ki_mhz_per_v"] = gains["ki_hz_per_v"] / 1e6
     figures["icp_up_ua"], figures["icp_dn_ua"] = up * 1e6, down * 1e6
@@ -489,5 +599,11 @@ def model_bench(context):
     figures["jtran_peaking_db"] = model.jtran_peaking_db(params)
     figures["jtol_10mhz_uipp"] = model.jtol_10mhz_uipp(params)
     figures["dither_uipp"] = model.dither_uipp(params)
-    figures.update(acquisition(context, figures, vctl, filter_parts))
+    figures["if_up_ua"], figures["if_dn_ua"] = pump_parts["if_up_ua"], pump_parts["if_dn_ua"]
+    figures["cf_pf"] = pump_parts["cf_pf"]
+    figures["drift_band"] = float(code)
+    for temperature, frequency in drift_ends.items():
+        figures[f"drift_{'cold' if temperature < 0 else 'hot'}_ghz"] = frequency / 1e9
+    figures["drift_ppm_per_k"] = drift_ppm
+    figures.update(acquisition(context, figures, vctl, filter_parts, pump_parts, (code, drift_ppm)))
     return figures
