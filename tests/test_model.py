@@ -130,6 +130,74 @@ def test_bang_bang_transfer_above_the_bandwidth_is_slew_limited():
         assert found == pytest.approx(expected, rel=0.1)
 
 
+def peaked(peak_hz, peak_db=0.08, width_hz=6e6):
+    calls = []
+
+    def gain_db(frequencies, fine):
+        calls.append((list(frequencies), fine))
+        return [peak_db - ((frequency - peak_hz) / width_hz) ** 2 for frequency in frequencies]
+
+    return gain_db, calls
+
+
+@pytest.mark.parametrize("peak_hz", [23.4e6, 21.6e6])
+def test_peak_search_refines_about_the_coarse_maximum(peak_hz):
+    gain_db, calls = peaked(peak_hz)
+    peak, at = model.peak_search(gain_db)
+    assert calls[0] == (list(model.TRANSFER_COARSE_HZ), False)
+    assert calls[1][1] is True
+    assert calls[1][0] == pytest.approx([22.5e6 + 1.25e6 * step for step in range(-4, 5)])
+    assert at == pytest.approx(23.75e6 if peak_hz > 22.5e6 else 21.25e6)
+    assert peak == pytest.approx(0.08 - ((at - peak_hz) / 6e6) ** 2)
+    # the coarse grid alone would have read the peak at 22.5 MHz
+    assert peak > max(gain_db(list(model.TRANSFER_COARSE_HZ), False))
+
+
+def test_peak_search_takes_only_the_fine_gains():
+    def gain_db(frequencies, fine):
+        # a coarse point that scatters high must not become the figure
+        return [0.05 + (0.1 if not fine and frequency == 20e6 else 0.0) for frequency in frequencies]
+
+    peak, at = model.peak_search(gain_db)
+    assert peak == pytest.approx(0.05) and 15e6 <= at <= 25e6
+
+
+def test_peak_search_at_the_low_end_keeps_positive_frequencies():
+    gain_db, calls = peaked(0.5e6, peak_db=0.02)
+    peak, at = model.peak_search(gain_db)
+    assert all(frequency > 0 for frequency in calls[1][0]) and at == pytest.approx(1e6)
+    assert peak == pytest.approx(0.02 - (0.5e6 / 6e6) ** 2)
+
+
+@pytest.mark.parametrize("broken", ["coarse nan", "fine nan", "short"])
+def test_peak_search_rejects_a_garbled_scan(broken):
+    def gain_db(frequencies, fine):
+        gains = [0.05] * len(frequencies)
+        if broken == "coarse nan" and not fine or broken == "fine nan" and fine:
+            gains[2] = float("nan")
+        return gains[:-1] if broken == "short" else gains
+
+    with pytest.raises(ValueError):
+        model.peak_search(gain_db)
+
+
+def test_jtran_peak_runs_the_fine_grid_longer(monkeypatch):
+    lengths = {}
+
+    def transfer(loop_params, frequencies, amplitude, measure_ui):
+        assert amplitude == model.TRANSFER_AMPLITUDE_UIPP
+        for frequency in frequencies:
+            lengths[frequency] = measure_ui
+        return np.array([10 ** ((0.09 - ((frequency - 24e6) / 6e6) ** 2) / 20) for frequency in frequencies])
+
+    monkeypatch.setattr(model.phase_loop, "jitter_transfer", transfer)
+    peak, at = model.jtran_peak({})
+    assert at == pytest.approx(23.75e6)
+    assert peak == pytest.approx(0.09 - (0.25e6 / 6e6) ** 2)
+    assert lengths[22.5e6] == model.TRANSFER_FINE_UI and lengths[1e6] == model.TRANSFER_COARSE_UI
+    assert model.TRANSFER_FINE_UI > model.TRANSFER_COARSE_UI
+
+
 def test_loop_pulls_in_a_late_clock():
     trace = loop.simulate({}, 60000, start_ui=0.3)
     assert abs(trace.error_ui[-20000:].mean()) < 0.005
@@ -186,7 +254,10 @@ def test_jtol_needs_an_eye():
 CASES = Path(__file__).parent / "cases"
 
 
-def test_command_line_reads_a_pulse(capsys):
+def test_command_line_reads_a_pulse(capsys, monkeypatch):
+    # short transfer runs, since only the printed names are checked here
+    monkeypatch.setattr(model, "TRANSFER_COARSE_UI", 20000)
+    monkeypatch.setattr(model, "TRANSFER_FINE_UI", 20000)
     model.main(["--pulse", str(CASES / "pulse_three_taps.txt"), "--samples-per-ui", "16"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["model_eye_height_mv"]) == pytest.approx(140, abs=0.01)

@@ -12,8 +12,13 @@ from waira import loop as phase_loop
 Q_1E12 = 7.034
 GRID_PER_UI = 256
 EYE_KEYS = ("pulse_v", "samples_per_ui", "offset_mv", "eye_width_ui", "eye_height_mv")
-TRANSFER_FREQUENCIES_HZ = (1e6, 3e6, 6e6, 10e6, 15e6, 20e6, 30e6)
 TRANSFER_AMPLITUDE_UIPP = 0.1
+# the peak is found on a coarse grid first, then on a finer grid of longer runs about the coarse maximum
+TRANSFER_COARSE_HZ = (1e6, *(2.5e6 * step for step in range(1, 17)))
+TRANSFER_COARSE_UI = 400_000
+TRANSFER_FINE_STEP_HZ = 1.25e6
+TRANSFER_FINE_POINTS = 4
+TRANSFER_FINE_UI = 800_000
 JTOL_FREQUENCY_HZ = 10e6
 JTOL_HIGH_UIPP = 1.5
 DITHER_SETTLE_UI = 30_000
@@ -187,10 +192,41 @@ def jtol_10mhz_uipp(params):
     return 0.0 if found is None else found
 
 
-def jtran_peaking_db(params, frequencies_hz=TRANSFER_FREQUENCIES_HZ):
+def peak_search(gain_db, coarse_hz=TRANSFER_COARSE_HZ, fine_step_hz=TRANSFER_FINE_STEP_HZ,
+                fine_points=TRANSFER_FINE_POINTS):
+    """Largest gain on a fine grid about the coarse grid's maximum, and the frequency where it lies.
+
+    gain_db(frequencies, fine) returns the gains in dB at the frequencies,
+    from the longer runs where fine is true. Only the fine gains count,
+    because the coarse ones scatter more.
+    """
+    coarse = np.asarray(gain_db(list(coarse_hz), False), dtype=float)
+    if coarse.shape != (len(coarse_hz),) or not np.all(np.isfinite(coarse)):
+        raise ValueError(f"the coarse transfer scan gave {coarse}")
+    centre = coarse_hz[int(np.argmax(coarse))]
+    fine_hz = [centre + fine_step_hz * step for step in range(-fine_points, fine_points + 1)]
+    fine_hz = [frequency for frequency in fine_hz if frequency > 0]
+    fine = np.asarray(gain_db(fine_hz, True), dtype=float)
+    if fine.shape != (len(fine_hz),) or not np.all(np.isfinite(fine)):
+        raise ValueError(f"the fine transfer scan gave {fine}")
+    best = int(np.argmax(fine))
+    return float(fine[best]), fine_hz[best]
+
+
+def jtran_peak(params):
+    """(peaking in dB, frequency in Hz) of the jitter transfer at 0.1 UIpp."""
     loop, _ = _split(params)
-    transfer = phase_loop.jitter_transfer(loop, frequencies_hz, TRANSFER_AMPLITUDE_UIPP)
-    return float(np.max(20 * np.log10(np.abs(transfer))))
+
+    def gain_db(frequencies_hz, fine):
+        measure_ui = TRANSFER_FINE_UI if fine else TRANSFER_COARSE_UI
+        transfer = phase_loop.jitter_transfer(loop, frequencies_hz, TRANSFER_AMPLITUDE_UIPP, measure_ui=measure_ui)
+        return 20 * np.log10(np.abs(transfer))
+
+    return peak_search(gain_db)
+
+
+def jtran_peaking_db(params):
+    return jtran_peak(params)[0]
 
 
 def dither_uipp(params):
