@@ -140,17 +140,32 @@ def peaked(peak_hz, peak_db=0.08, width_hz=6e6):
     return gain_db, calls
 
 
-@pytest.mark.parametrize("peak_hz", [23.4e6, 21.6e6])
-def test_peak_search_refines_about_the_coarse_maximum(peak_hz):
+@pytest.mark.parametrize("peak_hz, centre", [(23.4e6, 25e6), (21.6e6, 20e6)])
+def test_peak_search_refines_about_the_coarse_maximum(peak_hz, centre):
     gain_db, calls = peaked(peak_hz)
     peak, at = model.peak_search(gain_db)
     assert calls[0] == (list(model.TRANSFER_COARSE_HZ), False)
-    assert calls[1][1] is True
-    assert calls[1][0] == pytest.approx([22.5e6 + 1.25e6 * step for step in range(-4, 5)])
+    assert calls[1][1] is True and len(calls) == 2
+    assert calls[1][0] == pytest.approx([centre + 1.25e6 * step for step in range(-4, 5)])
     assert at == pytest.approx(23.75e6 if peak_hz > 22.5e6 else 21.25e6)
     assert peak == pytest.approx(0.08 - ((at - peak_hz) / 6e6) ** 2)
-    # the coarse grid alone would have read the peak at 22.5 MHz
+    # the coarse grid alone would have read the peak low
     assert peak > max(gain_db(list(model.TRANSFER_COARSE_HZ), False))
+
+
+@pytest.mark.parametrize("peak_hz", [47.3e6, 11.1e6])
+def test_peak_search_widens_where_the_fine_maximum_is_on_an_edge(peak_hz):
+    # a coarse grid that stops short of the peak, or a coarse maximum far from it
+    coarse = (30e6, 35e6, 40e6) if peak_hz > 40e6 else (20e6, 25e6, 30e6)
+    gain_db, calls = peaked(peak_hz)
+    peak, at = model.peak_search(gain_db, coarse_hz=coarse)
+    assert abs(at - peak_hz) <= 0.625e6 and len(calls) > 2
+    assert peak == pytest.approx(0.08 - ((at - peak_hz) / 6e6) ** 2)
+
+
+def test_peak_search_fails_where_the_gain_still_rises():
+    with pytest.raises(ValueError, match="still rises"):
+        model.peak_search(lambda frequencies, fine: [frequency / 1e9 for frequency in frequencies])
 
 
 def test_peak_search_takes_only_the_fine_gains():

@@ -14,11 +14,13 @@ GRID_PER_UI = 256
 EYE_KEYS = ("pulse_v", "samples_per_ui", "offset_mv", "eye_width_ui", "eye_height_mv")
 TRANSFER_AMPLITUDE_UIPP = 0.1
 # the peak is found on a coarse grid first, then on a finer grid of longer runs about the coarse maximum
-TRANSFER_COARSE_HZ = (1e6, *(2.5e6 * step for step in range(1, 17)))
+TRANSFER_COARSE_HZ = (1e6, 2.5e6, *(5e6 * step for step in range(1, 17)))
 TRANSFER_COARSE_UI = 400_000
 TRANSFER_FINE_STEP_HZ = 1.25e6
 TRANSFER_FINE_POINTS = 4
 TRANSFER_FINE_UI = 800_000
+# a fine maximum on the edge of its grid widens the grid by TRANSFER_FINE_POINTS, this many times at most
+TRANSFER_WIDENINGS = 4
 JTOL_FREQUENCY_HZ = 10e6
 JTOL_HIGH_UIPP = 1.5
 DITHER_SETTLE_UI = 30_000
@@ -193,24 +195,37 @@ def jtol_10mhz_uipp(params):
 
 
 def peak_search(gain_db, coarse_hz=TRANSFER_COARSE_HZ, fine_step_hz=TRANSFER_FINE_STEP_HZ,
-                fine_points=TRANSFER_FINE_POINTS):
+                fine_points=TRANSFER_FINE_POINTS, widenings=TRANSFER_WIDENINGS):
     """Largest gain on a fine grid about the coarse grid's maximum, and the frequency where it lies.
 
     gain_db(frequencies, fine) returns the gains in dB at the frequencies,
     from the longer runs where fine is true. Only the fine gains count,
-    because the coarse ones scatter more.
+    because the coarse ones scatter more. A fine maximum on the upper edge of
+    the grid, or on the lower edge above the first step, widens the grid on
+    that side. One still on an edge after the last widening raises, so a
+    peak beyond the scan is never read low.
     """
-    coarse = np.asarray(gain_db(list(coarse_hz), False), dtype=float)
-    if coarse.shape != (len(coarse_hz),) or not np.all(np.isfinite(coarse)):
-        raise ValueError(f"the coarse transfer scan gave {coarse}")
-    centre = coarse_hz[int(np.argmax(coarse))]
-    fine_hz = [centre + fine_step_hz * step for step in range(-fine_points, fine_points + 1)]
-    fine_hz = [frequency for frequency in fine_hz if frequency > 0]
-    fine = np.asarray(gain_db(fine_hz, True), dtype=float)
-    if fine.shape != (len(fine_hz),) or not np.all(np.isfinite(fine)):
-        raise ValueError(f"the fine transfer scan gave {fine}")
-    best = int(np.argmax(fine))
-    return float(fine[best]), fine_hz[best]
+    def scan(frequencies, fine):
+        gains = np.asarray(gain_db(frequencies, fine), dtype=float)
+        if gains.shape != (len(frequencies),) or not np.all(np.isfinite(gains)):
+            raise ValueError(f"the transfer scan at {frequencies} gave {gains}")
+        return dict(zip(frequencies, gains))
+
+    coarse = scan(list(coarse_hz), False)
+    centre = max(coarse, key=coarse.get)
+    wanted = [centre + fine_step_hz * step for step in range(-fine_points, fine_points + 1)]
+    fine = {}
+    for _ in range(widenings + 1):
+        fine.update(scan([frequency for frequency in wanted if frequency > 0 and frequency not in fine], True))
+        best = max(fine, key=fine.get)
+        low, high = min(fine), max(fine)
+        if best == high:
+            wanted = [high + fine_step_hz * step for step in range(1, fine_points + 1)]
+        elif best == low and low > fine_step_hz:
+            wanted = [low - fine_step_hz * step for step in range(1, fine_points + 1)]
+        else:
+            return float(fine[best]), best
+    raise ValueError(f"the jitter transfer still rises at the edge of the scan, {best / 1e6:.2f} MHz")
 
 
 def jtran_peak(params):
