@@ -18,7 +18,7 @@ TRANSFER_COARSE_HZ = (1e6, 2.5e6, *(5e6 * step for step in range(1, 17)))
 TRANSFER_COARSE_UI = 400_000
 TRANSFER_FINE_STEP_HZ = 1.25e6
 TRANSFER_FINE_POINTS = 4
-TRANSFER_FINE_UI = 800_000
+TRANSFER_FINE_UI = 1_600_000
 # a fine maximum on the edge of its grid widens the grid by TRANSFER_FINE_POINTS, this many times at most
 TRANSFER_WIDENINGS = 4
 JTOL_FREQUENCY_HZ = 10e6
