@@ -144,6 +144,12 @@ frequency at every corner, the preset slews at If/Cf (the preset is not built
 yet), the detector and the pumps add no delay beyond the 6 UI of the phase
 path, and ports change at the cycle boundary.
 
+The model bench does not read these files. It writes a curve file of its own
+run, in which Rp, Cp and Ci come from the pump leaf, If and Cf from the
+fd_pump leaf, and the drift from ring runs of the search band at -40 and
+125 C, all at the bench's corner (System model note, Acquisition). That drift
+is given to every band.
+
 Results
 -------
 

@@ -73,15 +73,14 @@ Function                 Unit   Returns
 =======================  =====  ===================================================================
 ``model_eye_height_mv``  mV     worst-case height at the best phase, from ``pulse_v``
 ``model_eye_width_ui``   UI     worst-case width at zero threshold, from ``pulse_v``
-``jtran_peaking_db``     dB     largest jitter transfer at 0.1 UIpp over 1, 3, 6, 10, 15, 20, 30 MHz
+``jtran_peaking_db``     dB     largest jitter transfer at 0.1 UIpp (see Jitter transfer peak)
 ``jtol_10mhz_uipp``      UIpp   largest 10 MHz sinusoidal jitter with a positive timing margin
 ``dither_uipp``          UIpp   clock phase peak to peak over 32768 UI in lock, after 30000 UI
 =======================  =====  ===================================================================
 
-The transfer at each frequency is a separate run of 100000 UI to settle and
-at least 400000 UI of whole jitter periods, in which both phases are
-projected on the jitter tone. The seed-to-seed spread of a point is about
-0.01 dB.
+The transfer at each frequency is a separate run of 100000 UI to settle,
+followed by whole jitter periods in which both phases are projected on the
+jitter tone. The peak is searched as described under Jitter transfer peak.
 
 The jitter tolerance is found by bisection to 0.002 UIpp between 0 and
 1.5 UIpp. An amplitude passes when::
@@ -104,6 +103,71 @@ because the error is not wrapped.
 ``python3 -m waira.model --pulse FILE --samples-per-ui N`` or
 ``--eye-width-ui W --eye-height-mv H`` prints the figures as ``name = value``.
 
+Jitter transfer peak
+~~~~~~~~~~~~~~~~~~~~
+
+``jtran_peaking_db`` is found in two scans. A coarse scan at 1 and 2.5 MHz
+and from 5 to 80 MHz in steps of 5 MHz, with 400000 UI of measurement at each
+frequency, gives the frequency of the largest gain. A fine scan in steps of
+1.25 MHz from 5 MHz below that frequency to 5 MHz above it, with 1600000 UI
+at each, gives the figure, which is the largest fine gain. The coarse gains
+never count, because they scatter more. Where the fine maximum lies on an
+edge of its scan, four more points are run beyond that edge, up to four
+times, and a maximum still on an edge fails the bench, so a peak beyond the
+scan is never read low.
+
+The seven fixed frequencies used before (1, 3, 6, 10, 15, 20 and 30 MHz)
+missed the peak, which lies near 24 MHz at tt, near 17 MHz at slow and
+slow_cold and near 33 MHz at fast. A loop with Kp 0.374 GHz/V, Ki 29.7 MHz/V
+and Icp 41 uA (the slow_cold gains before the port gains were settled longer)
+peaks beyond 40 MHz. There the seven frequencies read 0.170 dB, and a scan
+that stopped at 45 MHz read 0.279 to 0.297 dB on its upper edge over five
+seeds.
+
+The scatter of one point was measured with the tt loop (Kp 0.2082 GHz/V,
+Ki 14.18 MHz/V, Icp 52 uA, Rp 989.6 ohm, Cp 0.526 pF, Ci 30.06 pF) at 1.25 MHz
+steps near the peak, as the standard deviation over seeds:
+
+======================  ==============  =====================  ===============
+UI of measurement       Seeds           Standard deviation     CPU-s a point
+======================  ==============  =====================  ===============
+400000                  1, 2            0.011 dB               1.0
+800000                  1 to 4          0.005 dB               1.4 to 2.2
+1600000                 1 to 4          0.003 dB               2.4 to 3.5
+3200000                 1, 2            0.002 dB               6.7
+======================  ==============  =====================  ===============
+
+Near the peak at tt the gain of the 3200000 UI runs falls by about 0.009 dB
+4.5 MHz away from it, so a maximum between two fine points (0.625 MHz away at
+most) is read about 0.0002 dB low. The largest of nine fine gains lies above
+the peak by up to about one standard deviation of a point, which errs on the
+side of the limit.
+
+The figure was repeated with five seeds at each corner's block figures from
+the table under Figures at every corner (model, Icp as the mean of up and
+dn):
+
+=========  ========  ========  ======  ==========  ============  ========  ===============  ==========
+Corner     Kp        Ki        Icp     Seven       Seeds 1 to 5  Standard  Range            Peak at
+           GHz/V     MHz/V     uA      frequencies mean          deviation                  MHz
+=========  ========  ========  ======  ==========  ============  ========  ===============  ==========
+tt         0.2081    14.18     52.1    0.0652 dB   0.0782 dB     0.0029    0.0747, 0.0819   22.5 to 25
+slow       0.1795    12.44     43.6    0.0520 dB   0.0622 dB     0.0022    0.0598, 0.0657   16.25, 17.5
+slow_cold  0.1941    19.77     41.0    0.0628 dB   0.0722 dB     0.0024    0.0688, 0.0746   16.25, 17.5
+fast       0.2441    17.62     63.1    0.0935 dB   0.1102 dB     0.0022    0.1078, 0.1126   30 to 33.75
+=========  ========  ========  ======  ==========  ============  ========  ===============  ==========
+
+The seed-to-seed standard deviation of the figure is 0.003 dB or less, under
+a tenth of the 0.1 dB limit at every corner. With 800000 UI in the fine scan
+it was 0.0023, 0.0049 and 0.0037 dB at tt, slow and slow_cold, and seeds 1 to
+5 spread over 0.0125 dB at slow, so the fine runs are 1600000 UI long. The
+fast figures exceed the limit at every seed, by 0.008 to 0.013 dB. No design
+change was tried for it.
+
+The search costs 35 to 44 CPU-s a corner on a machine with a load of about 9
+on 8 cores, against about 5 CPU-s for the seven frequencies, so it adds 30
+to 40 CPU-s a corner to the model bench.
+
 Results at the default parameters
 ---------------------------------
 
@@ -114,7 +178,7 @@ tolerance).
 =================================  ============  ========  ==========
 Figure                             Value         Budget    CPU
 =================================  ============  ========  ==========
-jtran_peaking_db                   0.051 dB      0.1 dB    4 s
+jtran_peaking_db                   0.061 dB      0.1 dB    24 s
 jitter transfer -3 dB, 0.1 UIpp    about 50 MHz
 dither_uipp                        0.026         0.025     0.1 s
 dither_uipp, no random jitter      0.019         0.025     0.1 s
@@ -129,16 +193,18 @@ counts the measured clock wander, so the overrun does not hide in it.
 ================================  ==========  ========  ==========
 Change from default               Peaking     Dither    Tolerance
 ================================  ==========  ========  ==========
-none                              0.051 dB    0.026     0.50
-PRBS7                             0.057 dB    0.024     0.52
-latency 8 UI                      0.071 dB    0.031     0.50
-latency 10 UI                     0.101 dB    0.033     0.50
-Icp 40 uA                         0.043 dB    0.025     0.44
-Kp 0.25 GHz/V                     0.095 dB    0.029     0.59
+none                              0.061 dB    0.026     0.50
+PRBS7                             0.075 dB    0.024     0.52
+latency 8 UI                      0.089 dB    0.031     0.50
+latency 10 UI                     0.121 dB    0.033     0.50
+Icp 40 uA                         0.041 dB    0.025     0.44
+Kp 0.25 GHz/V                     0.106 dB    0.029     0.59
 ================================  ==========  ========  ==========
 
-Peaking rises with the loop latency and with Kp·Icp·Rp, so a VCO with a
-vp gain 25% above its target leaves almost no margin.
+The peaking figures are from the search under Jitter transfer peak (seed 1),
+and the other figures from the seven-frequency runs before it. Peaking rises
+with the loop latency and with Kp·Icp·Rp, so a VCO with a vp gain 25% above
+its target exceeds the limit.
 
 Model bench
 -----------
@@ -149,9 +215,14 @@ run from its own operating point (see the note on step limits), the port
 gains are one run at the band and vf that hold 8 GHz, and the pulse is one
 run of the front end with a single one. The pump's currents come from an
 operating point of the pump leaf with vi held at vctl, and Rp, Cp and Ci from
-an AC run of the same leaf (see Loop filter below). The bench then runs the
-RTL sequencer in Icarus around the acquisition model at the corner's own
-curves (see Acquisition below).
+an AC run of the same leaf (see Loop filter below). If and Cf come from the
+fd_pump leaf, and the ring's drift over temperature from two runs of the band
+that holds 8 GHz (see Acquisition below). The bench then runs the RTL
+sequencer in Icarus around the acquisition model at the corner's own curves.
+
+The bench fails, with the band ends in its message, where no unbroken run of
+bands holds 8 GHz, so ``vco_low_ghz`` and ``vco_high_ghz`` are never printed
+from a failed coverage.
 
 Printed figures beyond the rows:
 
@@ -162,6 +233,10 @@ Figure                                  Meaning
 ``kp_ghz_per_v``, ``ki_mhz_per_v``      port gains at the band and vf that hold 8 GHz
 ``icp_up_ua``, ``icp_dn_ua``            pump current into vi at vctl, up and dn asserted
 ``rp_ohm``, ``cp_pf``, ``ci_pf``        loop filter of the pump leaf at 100 MHz
+``if_up_ua``, ``if_dn_ua``, ``cf_pf``   fd_pump current into vf at vctl, up and dn asserted, and Cf
+``drift_band``                          band whose drift over temperature is read
+``drift_cold_ghz``, ``drift_hot_ghz``   that band with vf, vp and vi at vctl, at -40 and 125 C
+``drift_ppm_per_k``                     log of hot over cold, over 165 K
 ``acquisition_from_bottom_us``          lock time from code 0 with vf at the bottom of its travel
 ``acquisition_from_top_us``             lock time from code 7 with vf at the top of its travel
 ``acquisition_EDGE_locked``             1 where that edge locked, else 0
@@ -229,17 +304,42 @@ Icarus and runs two cocotb cases with the logic bench's own testbench
 (``Bench`` and ``acquire``, seed 7, PRBS31): one from code 0 with vf at the
 bottom of its travel and one from code 7 with vf at the top, each bounded by
 6400 clk_logic cycles and followed by 384 cycles in lock. ``acquisition_us``
-is the slower of the two lock times. Where either edge does not lock, the
-bench prints no ``acquisition_us`` and the row has no figure.
+is the slower of the two lock times. An edge counts only where its case
+passed: lock within the time limit, kept through the hold cycles, and the
+checker in sync with no errors. A case that declared lock and failed any of
+the rest keeps its lock time in ``results.jsonl``, but the bench prints
+neither its time nor ``acquisition_us``, so the row has no figure and fails.
 
-The drift per kelvin of each band needs a hot and a cold run of the same
-process, which one corner's bench does not have, so it is read from the
-committed curve file of the corner (``waira/data``). It only sets the search
-level, which the drift held one band step under the top of the travel at all
-four corners (the drift needs 0.14 to 1.08 V of vf against 0.07 to 0.14 V of
-room).
-vctl is the bias operating point of the run, not 0.64 vcc as in the
-committed curve files, because vctl now follows the pmos threshold.
+The curve file takes every figure of the acquisition model from this run at
+the corner, except those of the table below, which stay typed.
+
+=========================  ===============================================================
+Figure                     Run
+=========================  ===============================================================
+If, Cf                     fd_pump leaf enabled, vf and vctl held at the measured vctl:
+                           operating points with up and then dn asserted, and an AC run
+                           at 100 MHz with 1 V on vf. If is the mean of up and dn.
+drift per kelvin           ring deck of the band holding 8 GHz (the search band), with
+                           vf, vp and vi tied to the bias leaf's vctl, run at -40 and
+                           at 125 C with the corner's process and supply. The figure is
+                           given to every band.
+=========================  ===============================================================
+
+=========================  ===============================================================
+Typed figure               Source
+=========================  ===============================================================
+vi span +-0.4 V            WAIRA architecture, Loop budget
+trim 0.25 MHz, Kf 2.3      WAIRA architecture, Acquisition and Loop budget
+latency 6 UI               WAIRA architecture, Loop budget
+=========================  ===============================================================
+
+A ``.temp`` card in the deck sets each drift run's temperature over the
+header's, and the bench fails unless every analysis in the log states that
+temperature. The hot run tries the 50 ps pseudo-transient right after Newton,
+because the 1 ns one sends npn13G2 self-heating to NaN at 125 C. vf, vp and vi
+follow vctl in the lane (Cf, Rp and Ci hold them to it), so the ports are tied
+to it rather than held at a fixed voltage. The drift only sets the search
+level, and the model of the bench never ramps the temperature.
 
 Each edge is one seeded trajectory, so the lock time moves by more than
 small changes of its inputs would suggest: a change of Ki by 1% at
@@ -379,13 +479,53 @@ Python and Icarus, CPU-s       45        41        35         27
 whole bench, CPU-s             311       496       417        337
 =============================  ========  ========  =========  ========
 
-Every row of the model bench is met at the four corners. The peaking at fast
-lies 0.0065 dB under its limit. The whole bench costs more than its
+Every row of the model bench was met at the four corners, with the peaking
+read at the seven fixed frequencies. The peak search of Jitter transfer peak
+reads these block figures above the limit at fast (see there). The whole bench costs more than its
 allotment of 240 CPU-s at every corner. The same decks cost up to 47% more
 CPU-s on a loaded machine (band ends at slow_cold: 189 CPU-s in one run and
 277 in another with identical figures), so the figures above are upper
 bounds. No cut of the band ends or gains was found that leaves the peaking
 at fast within a tenth of its margin (note on step limits).
+
+The bench at tt after the peak search and the acquisition's own drift, If
+and Cf (``python3 -m waira.bench model --corner tt`` with ``WAIRA_JOBS=1``,
+schematic, PTAT band_dac, one ngspice run at a time on a machine with a load
+of about 9 on 8 cores):
+
+==================================  ==========
+Figure                              tt
+==================================  ==========
+vco_low_ghz                         6.35504
+vco_high_ghz                        11.453
+model_eye_height_mv                 484.523
+input_cap_ff                        213.431
+kp_ghz_per_v                        0.212528
+ki_mhz_per_v                        16.2349
+icp_up_ua, icp_dn_ua                52.58, 51.68
+jtran_peaking_db                    0.0876
+jtol_10mhz_uipp                     0.864
+dither_uipp                         0.0285
+if_up_ua, if_dn_ua                  19.02, 21.08
+cf_pf                               10.23
+drift_band                          2
+drift_ppm_per_k                     -37.87
+acquisition_from_bottom_us          18.82
+acquisition_from_top_us             18.45
+acquisition_us                      18.82
+band ends (16 runs), CPU-s          305
+port gains, CPU-s                   88
+drift (2 ring runs), CPU-s          38
+fd_pump, CPU-s                      4
+pulse, CPU-s                        25
+Python and Icarus, CPU-s            64
+whole bench, CPU-s                  526
+wall time, s                        767
+==================================  ==========
+
+The Python and Icarus line is the whole bench less its ngspice runs. Only tt
+was run. The other corners' peaking is the model figure of the table under
+Jitter transfer peak, from the block figures of the earlier bench runs.
 
 Design notes
 ------------
@@ -403,3 +543,24 @@ corners on samples (32/3 samples a UI).
 
 The transfer projection used ``np.dot`` on complex vectors, which ran on
 several BLAS threads. An element-wise sum keeps the model on one core.
+
+The peaking was the largest gain at seven fixed frequencies from 1 to 30 MHz.
+The peak lies between them at tt and beyond 30 MHz for a loop with a higher
+Kp, so the figure read low (see Jitter transfer peak). It is now searched on
+a finer grid of longer runs.
+
+A coverage run in which no band held 8 GHz printed 8.0 GHz for both ends of
+the covered range. ``waira.blocks.vco_range`` now fails the bench with the
+band ends in its message.
+
+``acquisition_us`` was printed wherever both edges had a lock time, even
+where a case had not passed (lock lost in the hold cycles, checker never in
+sync, errors counted). Only passed cases now count.
+
+The acquisition took the ring's drift per kelvin from the committed curve
+files, which hold an earlier design's runs, and If and Cf as typed values.
+All three are now measured in the bench's own run at its corner. At tt the
+search band (code 2) drifts by -37.9 ppm/K with the PTAT band_dac (8.0270 GHz
+at -40 C and 7.9770 GHz at 125 C), where the committed file gives
+-131.8 ppm/K for that code, and the search level moves from 0.069 V to
+0.020 V above the bottom of the travel (model bench at tt, schematic).
