@@ -35,7 +35,7 @@ Figures from ngspice on the schematic netlists (no block is drawn yet). The lane
 | vf travel against one band step plus twice the 165 K drift | 1.016 / 0.955 GHz at tt, 0.545 / 0.507 slow, 1.069 / 0.468 slow_cold, 1.693 / 1.506 fast | travel the larger | model bench | schematic |
 | channel SDD21 loss at 8 GHz | 10.25 dB | 10.0 to 10.5 | model bench | model of the board |
 | pad and ESD capacitance per side at 8 GHz | 213 fF at tt, 212 slow, 207 slow_cold, 217 fast | 200 or more | model bench | schematic |
-| jitter transfer peaking at 0.1 UIpp | 0.088 dB at tt with the peak search; 0.068 tt, 0.059 slow, 0.071 slow_cold, 0.091 fast at the seven fixed frequencies before it, which read 0.010 to 0.017 dB under the peak (System model note, Jitter transfer peak) | 0.1 dB | model bench, loop gains, pump current and loop filter from the block runs at each corner | model |
+| jitter transfer peaking at 0.1 UIpp | 0.088 dB at tt with the peak search; 0.068 tt, 0.059 slow, 0.071 slow_cold, 0.091 fast at the seven fixed frequencies before it, which read 0.009 to 0.017 dB under the peak (System model note, Jitter transfer peak) | 0.1 dB | model bench, loop gains, pump current and loop filter from the block runs at each corner | model |
 | acquisition from either band edge on PRBS31 (RTL closed around the acquisition model, worse edge) | 18.1 us at tt, 21.6 slow, 19.7 slow_cold, 17.3 fast | 25 us | model bench, RTL in Icarus on the corner's own band ends, gains and loop filter | model |
 | logic bench cases, failures, unknown output bits after reset | 14 cases, 0 failures, 0 unknowns | 8 or more, 0, 0 | logic bench | model |
 | planted lock-rule fault (drops the transition-density test) | twice_rate locks at 16.00 GHz, so logic_failures fails | caught | logic bench on a patched copy | model |
