@@ -122,7 +122,8 @@ slow_cold and near 33 MHz at fast. A loop with Kp 0.374 GHz/V, Ki 29.7 MHz/V
 and Icp 41 uA (the slow_cold gains before the port gains were settled longer)
 peaks beyond 40 MHz. There the seven frequencies read 0.170 dB, and a scan
 that stopped at 45 MHz read 0.279 to 0.297 dB on its upper edge over five
-seeds.
+seeds. The present search puts its peak at 46.25 MHz, 0.293 dB with seed 1
+and 0.285 dB with seed 2.
 
 The scatter of one point was measured with the tt loop (Kp 0.2082 GHz/V,
 Ki 14.18 MHz/V, Icp 52 uA, Rp 989.6 ohm, Cp 0.526 pF, Ci 30.06 pF) at 1.25 MHz
