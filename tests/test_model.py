@@ -594,10 +594,6 @@ rc vctl vss 10k
 bup vcc vf i = 19e-6 * u(v(upp) - v(upn))
 bdn vf vss i = 21e-6 * u(v(dnp) - v(dnn))
 cf vf vctl 12p
-rup up_src vss 1k
-rgoff gate_off vss 1k
-rgon gate_on vss 1k
-rgtop gate_top vss 1k
 .ends
 .param vcc=2.5 vdd=1.2
 """

@@ -447,7 +447,6 @@ vdn_n dnn 0 {{vcc-0.3*dn}}
 ven en 0 {{vdd}}
 xfdp upp upn dnp dnn en 0 0 vf vctl nbias vcc vdd 0 0 fd_pump
 vhold vf 0 dc {vctl:.6f} ac 0
-.nodeset v(xfdp.up_src)={{vcc-0.5}} v(xfdp.gate_off)={{vcc-1.1}} v(xfdp.gate_on)={{vcc-0.3}} v(xfdp.gate_top)={{vcc-0.3}}
 .control
 op
 let if_up_ua = 1e6 * i(vhold)

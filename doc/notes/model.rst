@@ -334,6 +334,27 @@ trim 0.25 MHz, Kf 2.3      WAIRA architecture, Acquisition and Loop budget
 latency 6 UI               WAIRA architecture, Loop budget
 =========================  ===============================================================
 
+The new runs at each corner, at the search band of the committed curve files
+(``waira.blocks.frequency_pump`` and ``ring_drift`` alone, schematic, PTAT
+band_dac):
+
+=========  =====  ========  ========  =======  ===========  ===========  =========  ======
+Corner     Band   If up     If dn     Cf       -40 C        125 C        Drift      CPU-s
+                  uA        uA        pF       GHz          GHz          ppm/K
+=========  =====  ========  ========  =======  ===========  ===========  =========  ======
+tt         2      19.02     21.08     10.23    8.02697      7.97697      -37.87     42
+slow       5      15.61     17.13     11.25    8.10447      8.08733      -12.83     57
+slow_cold  5      13.35     14.42     11.24    8.10447      8.08733      -12.83     54
+fast       0      23.76     26.64     9.22     8.16952      8.12059      -36.41     49
+=========  =====  ========  ========  =======  ===========  ===========  =========  ======
+
+The tt row is from the whole bench. slow and slow_cold differ only in
+temperature, so their drift runs are the same decks and agree exactly. If
+lies 33% under its typed 20 uA at slow_cold and 26% over it at fast, so the
+frequency loop's slew Kf·If/Cf moves with the corner by more than the typed
+values allowed for. The acquisition was not rerun at slow, slow_cold or fast
+with these figures.
+
 A ``.temp`` card in the deck sets each drift run's temperature over the
 header's, and the bench fails unless every analysis in the log states that
 temperature. The hot run tries the 50 ps pseudo-transient right after Newton,
@@ -557,6 +578,12 @@ band ends in its message.
 ``acquisition_us`` was printed wherever both edges had a lock time, even
 where a case had not passed (lock lost in the hold cycles, checker never in
 sync, errors counted). Only passed cases now count.
+
+The fd_pump operating point first carried the node hints of
+``fd_pump_tran``, and at slow_cold ngspice then failed the second operating
+point (dn asserted) after gmin and source stepping. Without the hints every
+corner converges, and at tt the figures agree with the hinted run to eight
+digits, so the hints were removed. The whole bench at tt above ran with them.
 
 The acquisition took the ring's drift per kelvin from the committed curve
 files, which hold an earlier design's runs, and If and Cf as typed values.
