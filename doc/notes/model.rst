@@ -580,8 +580,9 @@ where a case had not passed (lock lost in the hold cycles, checker never in
 sync, errors counted). Only passed cases now count.
 
 The fd_pump operating point first carried the node hints of
-``fd_pump_tran``, and at slow_cold ngspice then failed the second operating
-point (dn asserted) after gmin and source stepping. Without the hints every
+``fd_pump_tran``, and at slow_cold ngspice then failed the third operating
+point (neither up nor dn, ahead of the AC run) after gmin and source
+stepping. Without the hints every
 corner converges, and at tt the figures agree with the hinted run to eight
 digits, so the hints were removed. The whole bench at tt above ran with them.
 
