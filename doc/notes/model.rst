@@ -311,8 +311,7 @@ checker in sync with no errors. A case that declared lock and failed any of
 the rest keeps its lock time in ``results.jsonl``, but the bench prints
 neither its time nor ``acquisition_us``, so the row has no figure and fails.
 
-The curve file takes every figure of the acquisition model from this run at
-the corner, except those of the table below, which stay typed.
+The curve file takes If, Cf and the drift from runs of the bench's own:
 
 =========================  ===============================================================
 Figure                     Run
@@ -325,6 +324,10 @@ drift per kelvin           ring deck of the band holding 8 GHz (the search band)
                            at 125 C with the corner's process and supply. The figure is
                            given to every band.
 =========================  ===============================================================
+
+Every other figure of the acquisition model comes from the block figures of
+the same run, and vctl is its bias operating point, except the following,
+which stay typed:
 
 =========================  ===============================================================
 Typed figure               Source
@@ -503,12 +506,13 @@ whole bench, CPU-s             311       496       417        337
 
 Every row of the model bench was met at the four corners, with the peaking
 read at the seven fixed frequencies. The peak search of Jitter transfer peak
-reads these block figures above the limit at fast (see there). The whole bench costs more than its
-allotment of 240 CPU-s at every corner. The same decks cost up to 47% more
-CPU-s on a loaded machine (band ends at slow_cold: 189 CPU-s in one run and
-277 in another with identical figures), so the figures above are upper
-bounds. No cut of the band ends or gains was found that leaves the peaking
-at fast within a tenth of its margin (note on step limits).
+reads these block figures above the limit at fast (see there). The whole
+bench costs more than its allotment of 240 CPU-s at every corner. The same
+decks cost up to 47% more CPU-s on a loaded machine (band ends at slow_cold:
+189 CPU-s in one run and 277 in another with identical figures), so the
+figures above are upper bounds. No cut of the band ends or gains was found
+that leaves the peaking at fast within a tenth of its margin (note on step
+limits).
 
 The bench at tt after the peak search and the acquisition's own drift, If
 and Cf (``python3 -m waira.bench model --corner tt`` with ``WAIRA_JOBS=1``,
@@ -582,9 +586,8 @@ sync, errors counted). Only passed cases now count.
 The fd_pump operating point first carried the node hints of
 ``fd_pump_tran``, and at slow_cold ngspice then failed the third operating
 point (neither up nor dn, ahead of the AC run) after gmin and source
-stepping. Without the hints every
-corner converges, and at tt the figures agree with the hinted run to eight
-digits, so the hints were removed. The whole bench at tt above ran with them.
+stepping. Without the hints every corner converges, and at tt the figures
+agree with the hinted run to eight digits, so the hints were removed.
 
 The acquisition took the ring's drift per kelvin from the committed curve
 files, which hold an earlier design's runs, and If and Cf as typed values.
