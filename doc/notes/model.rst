@@ -179,7 +179,7 @@ tolerance).
 =================================  ============  ========  ==========
 Figure                             Value         Budget    CPU
 =================================  ============  ========  ==========
-jtran_peaking_db                   0.061 dB      0.1 dB    24 s
+jtran_peaking_db                   0.061 dB      0.1 dB    48 s
 jitter transfer -3 dB, 0.1 UIpp    about 50 MHz
 dither_uipp                        0.026         0.025     0.1 s
 dither_uipp, no random jitter      0.019         0.025     0.1 s
@@ -195,11 +195,11 @@ counts the measured clock wander, so the overrun does not hide in it.
 Change from default               Peaking     Dither    Tolerance
 ================================  ==========  ========  ==========
 none                              0.061 dB    0.026     0.50
-PRBS7                             0.075 dB    0.024     0.52
-latency 8 UI                      0.089 dB    0.031     0.50
-latency 10 UI                     0.121 dB    0.033     0.50
-Icp 40 uA                         0.041 dB    0.025     0.44
-Kp 0.25 GHz/V                     0.106 dB    0.029     0.59
+PRBS7                             0.070 dB    0.024     0.52
+latency 8 UI                      0.092 dB    0.031     0.50
+latency 10 UI                     0.128 dB    0.033     0.50
+Icp 40 uA                         0.039 dB    0.025     0.44
+Kp 0.25 GHz/V                     0.107 dB    0.029     0.59
 ================================  ==========  ========  ==========
 
 The peaking figures are from the search under Jitter transfer peak (seed 1),
