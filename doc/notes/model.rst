@@ -345,7 +345,7 @@ band_dac):
 Corner     Band   If up     If dn     Cf       -40 C        125 C        Drift      CPU-s
                   uA        uA        pF       GHz          GHz          ppm/K
 =========  =====  ========  ========  =======  ===========  ===========  =========  ======
-tt         2      19.02     21.08     10.23    8.02697      7.97697      -37.87     42
+tt         2      19.02     21.08     10.23    8.02697      7.97697      -37.87     49
 slow       5      15.61     17.13     11.25    8.10447      8.08733      -12.83     57
 slow_cold  5      13.35     14.42     11.24    8.10447      8.08733      -12.83     54
 fast       0      23.76     26.64     9.22     8.16952      8.12059      -36.41     49
@@ -517,7 +517,7 @@ limits).
 The bench at tt after the peak search and the acquisition's own drift, If
 and Cf (``python3 -m waira.bench model --corner tt`` with ``WAIRA_JOBS=1``,
 schematic, PTAT band_dac, one ngspice run at a time on a machine with a load
-of about 9 on 8 cores):
+of about 8 on 8 cores):
 
 ==================================  ==========
 Figure                              tt
@@ -539,18 +539,19 @@ drift_ppm_per_k                     -37.87
 acquisition_from_bottom_us          18.82
 acquisition_from_top_us             18.45
 acquisition_us                      18.82
-band ends (16 runs), CPU-s          305
-port gains, CPU-s                   88
-drift (2 ring runs), CPU-s          38
-fd_pump, CPU-s                      4
-pulse, CPU-s                        25
+band ends (16 runs), CPU-s          274
+port gains, CPU-s                   71
+drift (2 ring runs), CPU-s          44
+fd_pump, CPU-s                      5
+pulse, CPU-s                        17
 Python and Icarus, CPU-s            64
-whole bench, CPU-s                  526
-wall time, s                        767
+whole bench, CPU-s                  478
+wall time, s                        483
 ==================================  ==========
 
-The Python and Icarus line is the whole bench less its ngspice runs. Only tt
-was run. The other corners' peaking is the model figure of the table under
+The Python and Icarus line is the whole bench less its ngspice runs. A run
+with the fd_pump's node hints (see Design notes) printed the same figures in
+526 CPU-s on a machine with a load of about 9. Only tt was run. The other corners' peaking is the model figure of the table under
 Jitter transfer peak, from the block figures of the earlier bench runs.
 
 Design notes
