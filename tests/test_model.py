@@ -118,11 +118,99 @@ def test_linear_first_order_bandwidth_and_icp():
     assert double == pytest.approx(2 * expected, rel=0.1)
 
 
-def test_bang_bang_transfer_rises_with_icp():
-    frequencies = [60e6]
-    low = abs(loop.jitter_transfer({}, frequencies, 0.1, 30000, 100000)[0])
-    high = abs(loop.jitter_transfer({"icp_a": 100e-6}, frequencies, 0.1, 30000, 100000)[0])
-    assert high > 1.1 * low
+def test_bang_bang_transfer_above_the_bandwidth_is_slew_limited():
+    # at 60 MHz the clock slews at half a step a UI (transition density 0.5) into a triangle,
+    # whose fundamental is 8/pi^2 of its peak, so the transfer is proportional to Icp
+    frequency, amplitude = 60e6, 0.1
+    period_ui = 16e9 / frequency
+    for icp in (25e-6, 50e-6):
+        step = loop.loop_parameters({"icp_a": icp}).step_ui
+        expected = 8 / math.pi ** 2 * (0.5 * step * period_ui / 4) / (amplitude / 2)
+        found = abs(loop.jitter_transfer({"icp_a": icp}, [frequency], amplitude, 30000, 100000)[0])
+        assert found == pytest.approx(expected, rel=0.1)
+
+
+def peaked(peak_hz, peak_db=0.08, width_hz=6e6):
+    calls = []
+
+    def gain_db(frequencies, fine):
+        calls.append((list(frequencies), fine))
+        return [peak_db - ((frequency - peak_hz) / width_hz) ** 2 for frequency in frequencies]
+
+    return gain_db, calls
+
+
+@pytest.mark.parametrize("peak_hz, centre", [(23.4e6, 25e6), (21.6e6, 20e6)])
+def test_peak_search_refines_about_the_coarse_maximum(peak_hz, centre):
+    gain_db, calls = peaked(peak_hz)
+    peak, at = model.peak_search(gain_db)
+    assert calls[0] == (list(model.TRANSFER_COARSE_HZ), False)
+    assert calls[1][1] is True and len(calls) == 2
+    assert calls[1][0] == pytest.approx([centre + 1.25e6 * step for step in range(-4, 5)])
+    assert at == pytest.approx(23.75e6 if peak_hz > 22.5e6 else 21.25e6)
+    assert peak == pytest.approx(0.08 - ((at - peak_hz) / 6e6) ** 2)
+    # the coarse grid alone would have read the peak low
+    assert peak > max(gain_db(list(model.TRANSFER_COARSE_HZ), False))
+
+
+@pytest.mark.parametrize("peak_hz", [47.3e6, 11.1e6])
+def test_peak_search_widens_where_the_fine_maximum_is_on_an_edge(peak_hz):
+    # a coarse grid that stops short of the peak, or a coarse maximum far from it
+    coarse = (30e6, 35e6, 40e6) if peak_hz > 40e6 else (20e6, 25e6, 30e6)
+    gain_db, calls = peaked(peak_hz)
+    peak, at = model.peak_search(gain_db, coarse_hz=coarse)
+    assert abs(at - peak_hz) <= 0.625e6 and len(calls) > 2
+    assert peak == pytest.approx(0.08 - ((at - peak_hz) / 6e6) ** 2)
+
+
+def test_peak_search_fails_where_the_gain_still_rises():
+    with pytest.raises(ValueError, match="still rises"):
+        model.peak_search(lambda frequencies, fine: [frequency / 1e9 for frequency in frequencies])
+
+
+def test_peak_search_takes_only_the_fine_gains():
+    def gain_db(frequencies, fine):
+        # a coarse point that scatters high must not become the figure
+        return [0.05 + (0.1 if not fine and frequency == 20e6 else 0.0) for frequency in frequencies]
+
+    peak, at = model.peak_search(gain_db)
+    assert peak == pytest.approx(0.05) and 15e6 <= at <= 25e6
+
+
+def test_peak_search_at_the_low_end_keeps_positive_frequencies():
+    gain_db, calls = peaked(0.5e6, peak_db=0.02)
+    peak, at = model.peak_search(gain_db)
+    assert all(frequency > 0 for frequency in calls[1][0]) and at == pytest.approx(1e6)
+    assert peak == pytest.approx(0.02 - (0.5e6 / 6e6) ** 2)
+
+
+@pytest.mark.parametrize("broken", ["coarse nan", "fine nan", "short"])
+def test_peak_search_rejects_a_garbled_scan(broken):
+    def gain_db(frequencies, fine):
+        gains = [0.05] * len(frequencies)
+        if broken == "coarse nan" and not fine or broken == "fine nan" and fine:
+            gains[2] = float("nan")
+        return gains[:-1] if broken == "short" else gains
+
+    with pytest.raises(ValueError):
+        model.peak_search(gain_db)
+
+
+def test_jtran_peak_runs_the_fine_grid_longer(monkeypatch):
+    lengths = {}
+
+    def transfer(loop_params, frequencies, amplitude, measure_ui):
+        assert amplitude == model.TRANSFER_AMPLITUDE_UIPP
+        for frequency in frequencies:
+            lengths[frequency] = measure_ui
+        return np.array([10 ** ((0.09 - ((frequency - 24e6) / 6e6) ** 2) / 20) for frequency in frequencies])
+
+    monkeypatch.setattr(model.phase_loop, "jitter_transfer", transfer)
+    peak, at = model.jtran_peak({})
+    assert at == pytest.approx(23.75e6)
+    assert peak == pytest.approx(0.09 - (0.25e6 / 6e6) ** 2)
+    assert lengths[22.5e6] == model.TRANSFER_FINE_UI and lengths[1e6] == model.TRANSFER_COARSE_UI
+    assert model.TRANSFER_FINE_UI > model.TRANSFER_COARSE_UI
 
 
 def test_loop_pulls_in_a_late_clock():
@@ -181,7 +269,10 @@ def test_jtol_needs_an_eye():
 CASES = Path(__file__).parent / "cases"
 
 
-def test_command_line_reads_a_pulse(capsys):
+def test_command_line_reads_a_pulse(capsys, monkeypatch):
+    # short transfer runs, since only the printed names are checked here
+    monkeypatch.setattr(model, "TRANSFER_COARSE_UI", 20000)
+    monkeypatch.setattr(model, "TRANSFER_FINE_UI", 20000)
     model.main(["--pulse", str(CASES / "pulse_three_taps.txt"), "--samples-per-ui", "16"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["model_eye_height_mv"]) == pytest.approx(140, abs=0.01)
@@ -283,6 +374,32 @@ def test_ring_run_fails_when_no_way_works(monkeypatch):
     assert context.tried == list(blocks.RING_WAYS)
 
 
+# vco coverage
+
+BANDS = [(0, 5.9e9, 6.8e9), (1, 6.6e9, 7.5e9), (2, 7.4e9, 8.3e9), (3, 8.2e9, 9.1e9)]
+
+
+def test_vco_range_joins_the_bands_around_8ghz():
+    assert blocks.vco_range(BANDS) == (5.9e9, 9.1e9)
+    # a band read with its ends swapped still counts from its lower end
+    assert blocks.vco_range([(0, 6.8e9, 5.9e9), *BANDS[1:]]) == (5.9e9, 9.1e9)
+    assert blocks.vco_range([BANDS[0], (1, 7.0e9, 7.5e9), *BANDS[2:]]) == (7.0e9, 9.1e9)
+
+
+@pytest.mark.parametrize("bands", [BANDS[:2], [BANDS[0], BANDS[1], (2, 8.05e9, 8.9e9)],
+                                   [*BANDS[:2], (2, float("nan"), 8.3e9), BANDS[3]], []])
+def test_vco_range_without_8ghz_fails(bands):
+    with pytest.raises(blocks.spice.SimulationError, match="VCO coverage"):
+        blocks.vco_range(bands)
+
+
+def test_model_bench_fails_where_no_band_holds_8ghz(monkeypatch):
+    monkeypatch.setattr(blocks, "operating_vterm", lambda context: (1.9, 1.6))
+    monkeypatch.setattr(blocks, "vco_bands", lambda context, vctl: BANDS[:2])
+    with pytest.raises(blocks.spice.SimulationError, match="no band covers 8 GHz"):
+        blocks.model_bench(None)
+
+
 # loop filter of the pump leaf
 
 STAND_INS = """
@@ -353,6 +470,21 @@ def test_acquisition_without_lock_prints_no_time(tmp_path):
     assert figures["acquisition_from_top_locked"] == 0 and figures["acquisition_from_bottom_locked"] == 1
 
 
+@pytest.mark.parametrize("line, lost", [(0, "from_bottom"), (2, "from_top")])
+def test_acquisition_with_a_lost_lock_prints_no_time(tmp_path, line, lost):
+    # each run declared lock and then lost it in the hold cycles, so it keeps its lock time but did not pass
+    lines = (CASES / "model_acquisition.jsonl").read_text().splitlines()
+    lines[line] = lines[line].replace('"passed": true', '"passed": false').replace('"outcome": "lock"',
+                                                                                 '"outcome": "lock lost"')
+    found = model_acquisition.parse(results(tmp_path, lines))
+    assert found[lost]["lock_us"] is not None and not found[lost]["passed"]
+    figures = model_acquisition.figures(found)
+    kept = "from_top" if lost == "from_bottom" else "from_bottom"
+    assert "acquisition_us" not in figures and "start_band" not in figures
+    assert f"acquisition_{lost}_us" not in figures and f"acquisition_{kept}_us" in figures
+    assert figures[f"acquisition_{lost}_locked"] == 0 and figures[f"acquisition_{kept}_locked"] == 1
+
+
 @pytest.mark.parametrize("change", ["drop end", "drop case", "garble", "repeat", "nan vf", "text us", "missing"])
 def test_acquisition_rejects_garbled_results(tmp_path, change):
     lines = (CASES / "model_acquisition.jsonl").read_text().splitlines()
@@ -385,14 +517,104 @@ def test_acquisition_curves_carry_the_runs_own_figures(tmp_path):
     measured = json.loads((blocks.curves.DATA / "curves_slow_cold.json").read_text())["measured"]
     figures = dict(measured, band3_high_ghz=9.5)
     parts = {"rp_ohm": 1077.0, "cp_f": 0.577e-12, "ci_f": 33.05e-12}
-    table = blocks.acquisition_curves(CurveContext(), figures, 1.4425, parts)
+    pump = {"if_up_ua": 17.0, "if_dn_ua": 19.0, "if_ua": 18.0, "cf_pf": 11.5}
+    table = blocks.acquisition_curves(CurveContext(), figures, 1.4425, parts, pump, (5, -20.0))
     path = tmp_path / "curves.json"
     path.write_text(json.dumps(table))
     curves = load_curves(path)
     assert (curves.rp_ohm, curves.cp_f, curves.ci_f) == (1077.0, 0.577e-12, 33.05e-12)
+    assert (curves.if_a, curves.cf_f) == pytest.approx((18e-6, 11.5e-12))
+    assert curves.drift_per_k == pytest.approx((-20e-6,) * 8)
+    assert "band 5" in table["sources"]["drift_ppm_per_k"]
     assert (curves.vctl_v, curves.vf_low_v, curves.vf_high_v) == (1.4425, 1.4425 - 0.2, 1.4425 + 0.2)
     assert curves.high_hz[3] == 9.5e9 and curves.kp_hz_per_v == pytest.approx(measured["kp_ghz_per_v"] * 1e9)
     assert curves.vf_low_v <= curves.search_level_v <= curves.vf_high_v
     del figures["ki_mhz_per_v"]
     with pytest.raises(KeyError):
-        blocks.acquisition_curves(CurveContext(), figures, 1.4425, parts)
+        blocks.acquisition_curves(CurveContext(), figures, 1.4425, parts, pump, (5, -20.0))
+
+
+def test_search_level_follows_the_measured_drift():
+    measured = json.loads((blocks.curves.DATA / "curves_tt.json").read_text())["measured"]
+    parts = {"rp_ohm": 1000.0, "cp_f": 0.5e-12, "ci_f": 30e-12}
+    pump = {"if_up_ua": 20.0, "if_dn_ua": 20.0, "if_ua": 20.0, "cf_pf": 10.0}
+    levels = [blocks.acquisition_curves(CurveContext(), measured, 1.6, parts, pump, (2, drift))["derived"]
+              for drift in (0.0, 10.0, -20.0)]
+    assert [level["search_drift_v"] for level in levels] == pytest.approx(
+        [0.0, levels[1]["search_drift_v"], 2 * levels[1]["search_drift_v"]])
+    assert levels[1]["search_drift_v"] > 0
+
+
+# drift and the frequency pump
+
+def test_drift_per_kelvin_from_both_ends():
+    expected = 1e6 * math.log(1.01) / 165
+    assert blocks.drift_per_k({-40.0: 8.0e9, 125.0: 8.08e9}) == pytest.approx(expected)
+    assert blocks.drift_per_k({125.0: 8.08e9, -40.0: 8.0e9}) == pytest.approx(expected)
+    assert blocks.drift_per_k({-40.0: 8.08e9, 125.0: 8.0e9}) == pytest.approx(-1e6 * math.log(1.01) / 165)
+
+
+@pytest.mark.parametrize("found", [{-40.0: 8e9}, {-40.0: 8e9, 125.0: float("nan")}, {-40.0: 0.0, 125.0: 8e9}])
+def test_drift_without_two_good_ends_fails(found):
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.drift_per_k(found)
+
+
+@pytest.mark.parametrize("text, passes", [
+    ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n" * 2, True),
+    ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nDoing analysis at TEMP = 27.000000 and TNOM"
+     " = 27.000000\n", False),
+    ("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n", False),
+    ("no analysis\n", False)])
+def test_ring_runs_at_the_temperature_asked(tmp_path, text, passes):
+    log = tmp_path / "ring.log"
+    log.write_text(text)
+    if passes:
+        blocks.check_temperature(log, -40.0)
+    else:
+        with pytest.raises(blocks.spice.SimulationError):
+            blocks.check_temperature(log, -40.0)
+
+
+def test_ring_run_at_a_hot_temperature_tries_the_fine_way_second(monkeypatch):
+    monkeypatch.setattr(blocks, "ring_ways_found", {})
+    hot = blocks.HOT_WAYS[0]
+    context = WayContext("tt", {hot})
+    assert blocks.ring_run(context, "hot", "{optran}\nbody", 125.0)[1] == hot
+    assert context.tried == [blocks.NEWTON_WAY, hot]
+    assert blocks.ring_ways_found == {("tt", 125.0): {hot}}
+
+
+FD_PUMP_STAND_IN = """
+.subckt bias nbias vctl vcc vdd vss
+rn nbias vss 10k
+rc vctl vss 10k
+.ends
+.subckt fd_pump upp upn dnp dnn en trim_up trim_dn vf vctl nbias vcc vdd vss vf_preset
+bup vcc vf i = 19e-6 * u(v(upp) - v(upn))
+bdn vf vss i = 21e-6 * u(v(dnp) - v(dnn))
+cf vf vctl 12p
+.ends
+.param vcc=2.5 vdd=1.2
+"""
+
+
+def test_frequency_pump_reads_known_parts(tmp_path):
+    body = "* fd_pump stand-in\n" + FD_PUMP_STAND_IN + blocks.fd_pump_deck(1.6) + ".end\n"
+    found = blocks.frequency_pump_values(blocks.spice.values(blocks.spice.run(body, tmp_path, name="fd_pump")))
+    assert (found["if_up_ua"], found["if_dn_ua"]) == pytest.approx((19.0, 21.0), rel=1e-3)
+    assert found["if_ua"] == pytest.approx(20.0, rel=1e-3)
+    assert found["cf_pf"] == pytest.approx(12.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("values", [{"if_up_ua": -19.0, "if_dn_ua": 21.0, "cf_pf": 10.0},
+                                    {"if_up_ua": 19.0, "if_dn_ua": 0.0, "cf_pf": 10.0},
+                                    {"if_up_ua": 19.0, "if_dn_ua": 21.0, "cf_pf": float("nan")}])
+def test_frequency_pump_rejects_impossible_parts(values):
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.frequency_pump_values(values)
+
+
+def test_frequency_pump_needs_every_part():
+    with pytest.raises(KeyError):
+        blocks.frequency_pump_values({"if_up_ua": 19.0, "if_dn_ua": 21.0})
