@@ -60,6 +60,12 @@ demux: netlists
 	$(PYTHON) -m waira.bench demux --corner $(or $(CORNER),tt) --out $(RUNS)/demux.$(or $(CORNER),tt) \
 	  | tee build/demux_$(or $(CORNER),tt).txt
 
+# the lane running free with the data idle from its operating point, slow nodes in 1 ns windows (CORNER=slow and so on)
+.PHONY: idle
+idle: netlists
+	mkdir -p build
+	$(PYTHON) tools/idle_run.py --corner $(or $(CORNER),tt) --out $(RUNS)/idle.$(or $(CORNER),tt) | tee build/idle_$(or $(CORNER),tt).txt
+
 # design review R4: transmitter stepped from the computed start, and vf 5 mV high
 r4: netlists
 	mkdir -p build
