@@ -308,3 +308,115 @@ error-free at every corner and drifted -0.0003 UI at tt. The cause is not
 found yet; the first suspect is the computed start (band code, vf and the
 transmitter's alignment) against the new band currents and Ki, which rose
 17 to 27%. The rows stand in the pending list until it is mended.
+
+Free run from the operating point
+---------------------------------
+
+The trim reads the ring over 1.5 to 2.5 ns of a free run from the operating
+point, so anything that still moves the ring after that is not trimmed out.
+``tools/idle_run.py`` (``make idle CORNER=C``) runs the whole lane for 16 ns
+from the lane bench's own start state and operating point, with the data
+idle, pd_en on, fd_en off and vf and vi at their start values, at the 1 ps
+step limit. It reuses the lane bench's deck, operating point and ``.ic``, and
+prints the ring frequency (rising clk_i crossings) and the time mean of each
+node in 1 ns windows, with an exponential fitted over the windows from 1 ns
+on. The band current is the sum of the collector currents of band_dac's
+cascodes ``QC0`` to ``QC3``. The temperature rise of an npn13G2 is the net
+``t`` of the kit's subcircuit, in kelvin. The time constant of an Nx=2
+npn13G2 there is rth·cth = 5.0 ns and of an Nx=1 device 4.8 ns.
+
+Idle run at tt (schematic, band 2, vf 1.54648 V, 1405 CPU-s for 16 ns), in
+the windows that start at the time given:
+
+======  =========  ===========  ===========  ==========  ==========  ========  ==========
+Window  Ring       nbias        vctl         vp          vi          Band      dT of
+(ns)    (GHz)      (V)          (V)          (V)         (V)         (uA)      ``QM0A``
+======  =========  ===========  ===========  ==========  ==========  ========  ==========
+op                 0.562988     1.603625     1.604072    1.604754
+0       8.031222   0.562233     1.603475     1.604980    1.604618    100.639   4.30 K
+1       8.037250   0.562285     1.603328     1.604136    1.604493    100.637   4.00 K
+2       8.036332   0.562315     1.603347     1.603994    1.604533    100.629   3.74 K
+4       8.036083   0.562360     1.603372     1.603913    1.604595    100.619   3.32 K
+8       8.035225   0.562456     1.603407     1.603865    1.604694    100.604   2.81 K
+12      8.034111   0.562526     1.603441     1.603871    1.604787    100.594   2.54 K
+15      8.033482   0.562583     1.603462     1.603885    1.604851    100.587   2.42 K
+======  =========  ===========  ===========  ==========  ==========  ========  ==========
+
+From the window at 2 ns, which holds the trim's reading, to the last one the
+ring slowed 2.85 MHz, and it was still slowing by 0.28 MHz a nanosecond at
+16 ns. nbias fell 0.75 mV within the first 20 ps after the release and
+recovers towards its operating point with a time constant of about 31 ns.
+The moves and what each does to the ring over 2 to 16 ns at tt are:
+
+============================  ==========  ======  ================  ==========  ================
+Node                          Move        tau     Ring gain         Ring move   Left at 16 ns
+============================  ==========  ======  ================  ==========  ================
+nbias                         +0.268 mV   31 ns   -13.4 MHz/mV      -3.6 MHz    0.41 mV, -5.4 MHz
+of which band_dac offset      -0.049 uA   17 ns   16.5 MHz/uA       -0.7 MHz    (in nbias)
+band_dac PTAT node ``np``     under 1 uV                            none
+vctl, vf (vf - vctl)          +0.114 mV,  18 ns   Kf 2.5 GHz/V      none
+                              +0.117 mV
+vp                            -0.11 mV    1.5 ns  0.21 GHz/V        -0.02 MHz
+vi                            +0.32 mV    27 ns   16 MHz/V          +0.005 MHz
+ring npn13G2 ``QM0A``         -1.31 K     6.1 ns  see below         under 1 MHz
+ring tail cascode ``QCM0``    -0.20 K     5.9 ns
+bias npn13G2 ``xbias.xq1``    under 0.1 mK
+band_dac ``Q1``               -0.02 mK
+measured ring                 -2.85 MHz
+============================  ==========  ======  ================  ==========  ================
+
+The ring gains of nbias and of the band current were measured on the model
+bench's ring deck at tt (band 2, vf and vi as in the idle run, 2 ps step
+limit, gear, scratch copy), with a 0.5 mV source in series with nbias
+after the bias block, for the whole ring group (-6.72 MHz) and for
+band_dac alone (-1.14 MHz, band current -0.069 uA), read over 2 to 3 ns
+against the same deck without it (32 to 39 CPU-s each). A fit of the idle
+run's own windows gives -11.3 MHz/mV. At slow the same deck (band 5)
+gave -14.1 MHz/mV for the group and -1.0 MHz/mV for band_dac alone.
+
+Cause
+~~~~~
+
+nbias is the lane's slowest net, and the ring follows it at -13.4 MHz/mV.
+The vco's total reference, the fixed part of its fast reference (``MP4``) and
+its floor all scale with nbias, but the PTAT band current does not, so a
+higher nbias lowers the main pair's share. The vco's own paths account for
+-11.2 MHz/mV of the gain and band_dac's offset mirror (``MCO``) for the rest.
+This is the sensitivity of design review R20, seen here as a move in time.
+
+When the holds open, the ring, the dividers and the clock driver start to
+switch and nbias steps by 0.75 mV below its operating point within 20 ps.
+The bias block's diode ``M9`` then brings back the whole gate capacitance of
+the lane's tails with a time constant of about 31 ns. From the trim's window
+to the end of that recovery nbias rises 0.67 mV, which moves the ring by
+-7.6 MHz at the fitted gain and by -9.0 MHz at the ring deck's gain. The
+loop's proportional path holds about 5.5 MHz at tt, so the trimmed offset of
+-3 MHz becomes about -12 MHz once the run is long enough, as found in the
+clean-clone lane at tt.
+
+band_dac's offset node and the band current follow nbias through ``MCO``;
+the PTAT core (``np``, ``pb``) does not move. Its slow settling seen on the
+model bench's ring deck at fast was not rerun here. The self-heating of the
+ring relaxes with a time constant of 6 ns. On the ring deck at tt
+(12 ns runs, 136 and 80 CPU-s) the ring drifted +5.5 MHz from 1 to 12 ns
+with self-heating and +5.3 MHz with ``selft=0`` on every npn13G2, while its
+own nbias moved -0.28 and -0.33 mV. The thermal share of a ring deck move is
+therefore under 1 MHz.
+
+Proposed fixes
+~~~~~~~~~~~~~~
+
+- band_dac (and the vco's references): make the ring's frequency ratiometric
+  to nbias, as design review R20 asks. With the first band_dac, which took
+  its units from nbias, 1% more reference current moved the ring +2.5 MHz
+  against -16.4 MHz now, which would leave about +1.4 MHz of the 0.67 mV
+  recovery at tt. This is the main fix, and is not tested here.
+- bias: shorten nbias's recovery or keep the clock group off the switched
+  loads. The ring deck, whose nbias carries only the ring group, recovered
+  with a time constant of about 9 ns, against 31 ns on the whole lane. A
+  leg of its own for vco, band_dac and clk_buf (a copy of ``M8`` and a diode
+  like ``M9`` with its own capacitor) keeps the demultiplexer's, samplers' and
+  pumps' charge off the ring's reference. Not tested.
+- bench: a settle before the trim is no fix at the present gain, because
+  nbias needs about 3 time constants (90 ns, about 8000 CPU-s at tt) to bring
+  the ring within 0.5 MHz of its final frequency.
