@@ -322,86 +322,102 @@ prints the ring frequency (rising clk_i crossings) and the time mean of each
 node in 1 ns windows, with an exponential fitted over the windows from 1 ns
 on. The band current is the sum of the collector currents of band_dac's
 cascodes ``QC0`` to ``QC3``. The temperature rise of an npn13G2 is the net
-``t`` of the kit's subcircuit, in kelvin. The time constant of an Nx=2
-npn13G2 there is rth·cth = 5.0 ns and of an Nx=1 device 4.8 ns.
+``t`` of the kit's subcircuit, in kelvin, and its time constant rth·cth is
+5.0 ns at Nx=2 and 4.8 ns at Nx=1.
 
-Idle run at tt (schematic, band 2, vf 1.54648 V, 1405 CPU-s for 16 ns), in
-the windows that start at the time given:
+The idle runs (schematic) used the untrimmed start values, band 2 and vf 1.54648 V at tt (1405 CPU-s for
+16 ns) and band 5 and vf 1.46580 V at slow (2136 CPU-s). The row op is the
+operating point, and every other row is the window that starts at the time
+given:
 
-======  =========  ===========  ===========  ==========  ==========  ========  ==========
-Window  Ring       nbias        vctl         vp          vi          Band      dT of
-(ns)    (GHz)      (V)          (V)          (V)         (V)         (uA)      ``QM0A``
-======  =========  ===========  ===========  ==========  ==========  ========  ==========
-op                 0.562988     1.603625     1.604072    1.604754
-0       8.031222   0.562233     1.603475     1.604980    1.604618    100.639   4.30 K
-1       8.037250   0.562285     1.603328     1.604136    1.604493    100.637   4.00 K
-2       8.036332   0.562315     1.603347     1.603994    1.604533    100.629   3.74 K
-4       8.036083   0.562360     1.603372     1.603913    1.604595    100.619   3.32 K
-8       8.035225   0.562456     1.603407     1.603865    1.604694    100.604   2.81 K
-12      8.034111   0.562526     1.603441     1.603871    1.604787    100.594   2.54 K
-15      8.033482   0.562583     1.603462     1.603885    1.604851    100.587   2.42 K
-======  =========  ===========  ===========  ==========  ==========  ========  ==========
+=======  ======  =========  ==========  ==========  ==========  ==========  =======  ======
+Corner   Window  Ring       nbias       vctl        vp          vi          Band     dT of
+         (ns)    (GHz)      (V)         (V)         (V)         (V)         (uA)     QM0A
+=======  ======  =========  ==========  ==========  ==========  ==========  =======  ======
+tt       op                 0.562988    1.603625    1.604072    1.604754
+tt       0       8.031222   0.562233    1.603475    1.604980    1.604618    100.639  4.30 K
+tt       2       8.036332   0.562315    1.603347    1.603994    1.604533    100.629  3.74 K
+tt       4       8.036083   0.562360    1.603372    1.603913    1.604595    100.619  3.32 K
+tt       8       8.035225   0.562456    1.603407    1.603865    1.604694    100.604  2.81 K
+tt       12      8.034111   0.562526    1.603441    1.603871    1.604787    100.594  2.54 K
+tt       15      8.033482   0.562583    1.603462    1.603885    1.604851    100.587  2.42 K
+slow     op                 0.589003    1.514115    1.514442    1.515862
+slow     0       8.041766   0.588009    1.513971    1.515413    1.515720    243.095  3.70 K
+slow     2       8.053815   0.588069    1.513704    1.514285    1.515481    243.085  3.25 K
+slow     4       8.052696   0.588126    1.513726    1.514196    1.515530    243.072  2.92 K
+slow     8       8.051033   0.588246    1.513773    1.514143    1.515620    243.060  2.50 K
+slow     12      8.049522   0.588341    1.513819    1.514148    1.515703    243.052  2.29 K
+slow     15      8.048517   0.588408    1.513849    1.514166    1.515759    243.046  2.20 K
+=======  ======  =========  ==========  ==========  ==========  ==========  =======  ======
 
 From the window at 2 ns, which holds the trim's reading, to the last one the
-ring slowed 2.85 MHz, and it was still slowing by 0.28 MHz a nanosecond at
-16 ns. nbias fell 0.75 mV within the first 20 ps after the release and
-recovers towards its operating point with a time constant of about 31 ns.
-The moves and what each does to the ring over 2 to 16 ns at tt are:
+ring slowed 2.85 MHz at tt and 5.30 MHz at slow, and it was still slowing by
+0.28 and 0.36 MHz a nanosecond at 16 ns. nbias fell 0.75 mV at tt and
+0.99 mV at slow within the first 20 ps after the release, and recovers
+towards its operating point with a fitted time constant of about 31 ns at tt
+and 21 to 25 ns at slow. The moves over 2 to 16 ns and what each does to
+the ring are:
 
-============================  ==========  ======  ================  ==========  ================
-Node                          Move        tau     Ring gain         Ring move   Left at 16 ns
-============================  ==========  ======  ================  ==========  ================
-nbias                         +0.268 mV   31 ns   -13.4 MHz/mV      -3.6 MHz    0.41 mV, -5.4 MHz
-of which band_dac offset      -0.049 uA   17 ns   16.5 MHz/uA       -0.7 MHz    (in nbias)
-band_dac PTAT node ``np``     under 1 uV                            none
-vctl, vf (vf - vctl)          +0.114 mV,  18 ns   Kf 2.5 GHz/V      none
-                              +0.117 mV
-vp                            -0.11 mV    1.5 ns  0.21 GHz/V        -0.02 MHz
-vi                            +0.32 mV    27 ns   16 MHz/V          +0.005 MHz
-ring npn13G2 ``QM0A``         -1.31 K     6.1 ns  see below         under 1 MHz
-ring tail cascode ``QCM0``    -0.20 K     5.9 ns
-bias npn13G2 ``xbias.xq1``    under 0.1 mK
-band_dac ``Q1``               -0.02 mK
-measured ring                 -2.85 MHz
-============================  ==========  ======  ================  ==========  ================
+=====================  ============  ======  ===============  =========  ============  ============
+Node                   Move          tau     Ring gain        Ring move  Left at       Ring move
+                                                                         16 ns         left
+=====================  ============  ======  ===============  =========  ============  ============
+tt: nbias              +0.268 mV     31 ns   -13.4 MHz/mV     -3.6 MHz   0.41 mV       -5.4 MHz
+tt: band current       -0.042 uA     10 ns   16.5 MHz/uA      -0.7 MHz   in nbias
+tt: vf - vctl          +0.003 mV             2.5 GHz/V        0
+tt: vp                 -0.11 mV      1.5 ns  0.21 GHz/V       -0.02 MHz
+tt: vi                 +0.32 mV      27 ns   16 MHz/V         +0.01 MHz
+tt: measured ring                                             -2.85 MHz
+slow: nbias            +0.339 mV     21 ns   -14.1 MHz/mV     -4.8 MHz   0.60 mV       -8.4 MHz
+slow: band current     -0.039 uA     6 ns    11.4 MHz/uA      -0.5 MHz   in nbias
+slow: vf - vctl        +0.002 mV             1.4 GHz/V        0
+slow: vp               -0.12 mV      1.2 ns  0.18 GHz/V       -0.02 MHz
+slow: vi               +0.28 mV      drift   15 MHz/V         +0.004 MHz
+slow: measured ring                                           -5.30 MHz
+=====================  ============  ======  ===============  =========  ============  ============
+
+The band current's move is the offset (``QC3``, -0.049 uA at tt and
+-0.042 uA at slow), and band_dac's PTAT node ``np`` moved less than 2 uV.
+vctl and vf rose together, by about 0.12 mV at tt and 0.15 mV at slow.
+Over 2 to 16 ns the ring npn13G2 ``QM0A`` cooled 1.31 K at tt and 1.05 K at
+slow (tau 6.1 ns) and the ring's tail cascode ``QCM0`` 0.20 and 0.17 K. The
+bias block's ``Q1`` and band_dac's ``Q1`` moved less than 0.2 mK.
 
 The ring gains of nbias and of the band current were measured on the model
-bench's ring deck at tt (band 2, vf and vi as in the idle run, 2 ps step
-limit, gear, scratch copy), with a 0.5 mV source in series with nbias
-after the bias block, for the whole ring group (-6.72 MHz) and for
-band_dac alone (-1.14 MHz, band current -0.069 uA), read over 2 to 3 ns
-against the same deck without it (32 to 39 CPU-s each). A fit of the idle
-run's own windows gives -11.3 MHz/mV. At slow the same deck (band 5)
-gave -14.1 MHz/mV for the group and -1.0 MHz/mV for band_dac alone.
+bench's ring deck (band, vf and vi as in the idle run, 3 ns runs, 2 ps step
+limit, gear, scratch copy), with a 0.5 mV source in series with nbias after
+the bias block for the whole ring group and for band_dac alone, read over 2
+to 3 ns against the same deck without it (32 to 49 CPU-s each). At tt they
+moved the ring -6.72 and -1.14 MHz (band current -0.069 uA), at slow -7.05
+and -0.50 MHz (-0.044 uA). A fit of the idle runs' own windows gives -11.3
+MHz/mV at tt and -15.4 MHz/mV at slow.
 
 Cause
 ~~~~~
 
-nbias is the lane's slowest net, and the ring follows it at -13.4 MHz/mV.
-The vco's total reference, the fixed part of its fast reference (``MP4``) and
-its floor all scale with nbias, but the PTAT band current does not, so a
-higher nbias lowers the main pair's share. The vco's own paths account for
--11.2 MHz/mV of the gain and band_dac's offset mirror (``MCO``) for the rest.
-This is the sensitivity of design review R20, seen here as a move in time.
+nbias is the lane's slowest net, and the ring follows it at -13.4 MHz/mV at
+tt and -14.1 MHz/mV at slow. The vco's total reference, the fixed part of
+its fast reference (``MP4``) and its floor scale with nbias, but the PTAT
+band current does not, so a higher nbias lowers the main pair's share. The
+vco's own paths give -11.2 MHz/mV at tt and -13.1 MHz/mV at slow, and
+band_dac's offset mirror (``MCO``) the rest. This is the sensitivity of
+design review R20, seen here as a move in time.
 
 When the holds open, the ring, the dividers and the clock driver start to
-switch and nbias steps by 0.75 mV below its operating point within 20 ps.
-The bias block's diode ``M9`` then brings back the whole gate capacitance of
-the lane's tails with a time constant of about 31 ns. From the trim's window
-to the end of that recovery nbias rises 0.67 mV, which moves the ring by
--7.6 MHz at the fitted gain and by -9.0 MHz at the ring deck's gain. The
-loop's proportional path holds about 5.5 MHz at tt, so the trimmed offset of
--3 MHz becomes about -12 MHz once the run is long enough, as found in the
-clean-clone lane at tt.
+switch, and nbias's mean drops below its operating point within 20 ps. It
+then recovers with a time constant of 20 to 30 ns. From the trim's window
+to the end of that recovery nbias rises 0.67 mV at tt and 0.93 mV at slow,
+which moves the ring by about -9 MHz at tt and -13 MHz at slow at the ring
+deck's gains (-7.6 and -14.4 MHz at the idle runs' fitted gains). The
+proportional path holds about 5.5 MHz at tt and 4.4 MHz at slow, so a lane
+that is trimmed 3 MHz low ends 11 to 12 MHz low at tt and 16 to 17 MHz low
+at slow once its run is long enough. The first is close to the 10 MHz that
+the clean-clone lane at tt needed, and the second is far beyond the hold.
 
-band_dac's offset node and the band current follow nbias through ``MCO``;
-the PTAT core (``np``, ``pb``) does not move. Its slow settling seen on the
-model bench's ring deck at fast was not rerun here. The self-heating of the
-ring relaxes with a time constant of 6 ns. On the ring deck at tt
-(12 ns runs, 136 and 80 CPU-s) the ring drifted +5.5 MHz from 1 to 12 ns
-with self-heating and +5.3 MHz with ``selft=0`` on every npn13G2, while its
-own nbias moved -0.28 and -0.33 mV. The thermal share of a ring deck move is
-therefore under 1 MHz.
+band_dac's offset node and the band current follow nbias through ``MCO``,
+and the PTAT core (``np``, ``pb``) does not move, so band_dac holds no slow
+node of its own in these runs. Its slow settling on the model bench's ring
+deck at fast was not rerun here.
 
 Proposed fixes
 ~~~~~~~~~~~~~~
@@ -410,13 +426,12 @@ Proposed fixes
   to nbias, as design review R20 asks. With the first band_dac, which took
   its units from nbias, 1% more reference current moved the ring +2.5 MHz
   against -16.4 MHz now, which would leave about +1.4 MHz of the 0.67 mV
-  recovery at tt. This is the main fix, and is not tested here.
-- bias: shorten nbias's recovery or keep the clock group off the switched
-  loads. The ring deck, whose nbias carries only the ring group, recovered
-  with a time constant of about 9 ns, against 31 ns on the whole lane. A
-  leg of its own for vco, band_dac and clk_buf (a copy of ``M8`` and a diode
-  like ``M9`` with its own capacitor) keeps the demultiplexer's, samplers' and
-  pumps' charge off the ring's reference. Not tested.
+  recovery at tt. This is the main fix, and was not tested here.
+- bias: shorten nbias's recovery or keep the ring group off the switched
+  loads. A leg of its own for vco, band_dac and clk_buf (a copy of ``M8`` and a
+  diode like ``M9`` with its own capacitor) keeps the demultiplexer's,
+  samplers' and pumps' tails off the ring's reference. Not tested.
 - bench: a settle before the trim is no fix at the present gain, because
-  nbias needs about 3 time constants (90 ns, about 8000 CPU-s at tt) to bring
-  the ring within 0.5 MHz of its final frequency.
+  nbias needs about three time constants (60 to 90 ns, about 8000 CPU-s at
+  tt and more at slow) to bring the ring within 0.5 MHz of its final
+  frequency.
