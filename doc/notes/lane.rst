@@ -367,12 +367,15 @@ tt: band current       -0.042 uA     10 ns   16.5 MHz/uA      -0.7 MHz   in nbia
 tt: vf - vctl          +0.003 mV             2.5 GHz/V        0
 tt: vp                 -0.11 mV      1.5 ns  0.21 GHz/V       -0.02 MHz
 tt: vi                 +0.32 mV      27 ns   16 MHz/V         +0.01 MHz
+tt: ring self-heating  -1.31 K       6.1 ns  -1.0 MHz/K       +1.3 MHz   0.1 K         +0.1 MHz
+tt: sum of the above                                          -2.3 MHz
 tt: measured ring                                             -2.85 MHz
 slow: nbias            +0.339 mV     21 ns   -14.1 MHz/mV     -4.8 MHz   0.60 mV       -8.4 MHz
 slow: band current     -0.039 uA     6 ns    11.4 MHz/uA      -0.5 MHz   in nbias
 slow: vf - vctl        +0.002 mV             1.4 GHz/V        0
 slow: vp               -0.12 mV      1.2 ns  0.18 GHz/V       -0.02 MHz
 slow: vi               +0.28 mV      drift   15 MHz/V         +0.004 MHz
+slow: ring self-heat.  -1.05 K       6.1 ns  not run          about +1 MHz
 slow: measured ring                                           -5.30 MHz
 =====================  ============  ======  ===============  =========  ============  ============
 
@@ -414,6 +417,30 @@ that is trimmed 3 MHz low ends 11 to 12 MHz low at tt and 16 to 17 MHz low
 at slow once its run is long enough. The first is close to the 10 MHz that
 the clean-clone lane at tt needed, and the second is far beyond the hold.
 
+The ring's self-heating works the other way. A second idle run at tt (10 ns,
+1168 CPU-s, scratch copy of the idle run) started every npn13G2 of vco,
+band_dac, both clk_buf, fd and bias at its temperature rise over the last
+2 ns of a 12 ns ring deck run, and left the rest of the lane's operating
+point as it was:
+
+======================  ==================  ==================
+Idle run at tt, 2-10 ns  operating point    ring group warm
+======================  ==================  ==================
+ring                    -1.43 MHz           -2.32 MHz
+nbias                   +0.160 mV           +0.166 mV
+dT of QM0A              3.74 to 2.72 K      2.50 to 2.33 K
+======================  ==================  ==================
+
+The warm start left nbias's recovery unchanged, so that recovery comes from
+the lane's electrical loads and not from heat. The ring cools about 1.4 K
+after the trim's window, which raises its frequency by about 1 MHz/K at tt
+and settles within 20 ns. On the ring deck alone (12 ns runs, 136, 80 and
+110 CPU-s) the ring drifted +5.5 MHz from 1 to 12 ns from its operating
+point, +5.3 MHz with ``selft=0`` on every npn13G2, and stayed within
+0.5 MHz with the warm start, with its own nbias moving -0.28, -0.33 and
+-0.03 mV. On that deck nbias's smaller move therefore follows the thermal
+start, which was not explained.
+
 band_dac's offset node and the band current follow nbias through ``MCO``,
 and the PTAT core (``np``, ``pb``) does not move, so band_dac holds no slow
 node of its own in these runs. Its slow settling on the model bench's ring
@@ -431,6 +458,11 @@ Proposed fixes
   loads. A leg of its own for vco, band_dac and clk_buf (a copy of ``M8`` and a
   diode like ``M9`` with its own capacitor) keeps the demultiplexer's,
   samplers' and pumps' tails off the ring's reference. Not tested.
+- bench: start every npn13G2's thermal net at its temperature in the running
+  ring (from a ring deck run at the corner) as part of the ``.ic``. This
+  removes the ring's thermal move of about 1.3 MHz at tt after the trim,
+  which the lane run above shows, and costs one ring deck run of about
+  140 CPU-s a corner.
 - bench: a settle before the trim is no fix at the present gain, because
   nbias needs about three time constants (60 to 90 ns, about 8000 CPU-s at
   tt and more at slow) to bring the ring within 0.5 MHz of its final
