@@ -375,7 +375,7 @@ slow: band current     -0.039 uA     6 ns    11.4 MHz/uA      -0.5 MHz   in nbia
 slow: vf - vctl        +0.002 mV             1.4 GHz/V        0
 slow: vp               -0.12 mV      1.2 ns  0.18 GHz/V       -0.02 MHz
 slow: vi               +0.28 mV      drift   15 MHz/V         +0.004 MHz
-slow: ring self-heat.  -1.05 K       6.1 ns  not run          about +1 MHz
+slow: ring self-heat.  -1.05 K       6.1 ns  not run          not run
 slow: measured ring                                           -5.30 MHz
 =====================  ============  ======  ===============  =========  ============  ============
 
@@ -438,8 +438,10 @@ and settles within 20 ns. On the ring deck alone (12 ns runs, 136, 80 and
 110 CPU-s) the ring drifted +5.5 MHz from 1 to 12 ns from its operating
 point, +5.3 MHz with ``selft=0`` on every npn13G2, and stayed within
 0.5 MHz with the warm start, with its own nbias moving -0.28, -0.33 and
--0.03 mV. On that deck nbias's smaller move therefore follows the thermal
-start, which was not explained.
+-0.03 mV. At slow the same deck drifted +5.1 MHz and +1.9 MHz with the warm
+start (137 and 106 CPU-s), with nbias moving -0.28 and -0.14 mV. On that
+deck nbias's smaller move therefore follows the thermal start, which was
+not explained, and the warm start was not run on the lane at slow.
 
 band_dac's offset node and the band current follow nbias through ``MCO``,
 and the PTAT core (``np``, ``pb``) does not move, so band_dac holds no slow
