@@ -199,6 +199,15 @@ machine. Repeated 3 ns trim runs of the same lane under the same load took
 Design failures
 ---------------
 
+Ring slows after the trim
+    The trimmed lane at tt needed about 10 MHz of hold where it was trimmed
+    3 MHz low. nbias drops below its operating point when the holds open and
+    recovers over 20 to 30 ns, and the ring follows nbias at -13 to
+    -14 MHz/mV because the PTAT band current does not scale with it. The fix
+    belongs in band_dac and the vco's references (ratiometric to nbias), and
+    nbias's recovery can be shortened in the bias block (see Free run from
+    the operating point).
+
 Newton fails on the whole lane
     ngspice's Newton iteration, gmin stepping and source stepping all failed on
     the CDR alone and on the whole lane, with NaN in the self-heating of some
@@ -325,10 +334,10 @@ cascodes ``QC0`` to ``QC3``. The temperature rise of an npn13G2 is the net
 ``t`` of the kit's subcircuit, in kelvin, and its time constant rth·cth is
 5.0 ns at Nx=2 and 4.8 ns at Nx=1.
 
-The idle runs (schematic) used the untrimmed start values, band 2 and vf 1.54648 V at tt (1405 CPU-s for
-16 ns) and band 5 and vf 1.46580 V at slow (2136 CPU-s). The row op is the
-operating point, and every other row is the window that starts at the time
-given:
+The idle runs (schematic) used the untrimmed start values, band 2 and vf
+1.54648 V at tt (1405 CPU-s for 16 ns) and band 5 and vf 1.46580 V at slow
+(2136 CPU-s). The row op is the operating point, and every other row is the
+window that starts at the time given:
 
 =======  ======  =========  ==========  ==========  ==========  ==========  =======  ======
 Corner   Window  Ring       nbias       vctl        vp          vi          Band     dT of
@@ -350,10 +359,10 @@ slow     12      8.049522   0.588341    1.513819    1.514148    1.515703    243.
 slow     15      8.048517   0.588408    1.513849    1.514166    1.515759    243.046  2.20 K
 =======  ======  =========  ==========  ==========  ==========  ==========  =======  ======
 
-From the window at 2 ns, which holds the trim's reading, to the last one the
+From the window at 2 ns, next to the trim's reading, to the last one the
 ring slowed 2.85 MHz at tt and 5.30 MHz at slow, and it was still slowing by
 0.28 and 0.36 MHz a nanosecond at 16 ns. nbias fell 0.75 mV at tt and
-0.99 mV at slow within the first 20 ps after the release, and recovers
+0.99 mV at slow within the first 50 ps after the release, and recovers
 towards its operating point with a fitted time constant of about 31 ns at tt
 and 21 to 25 ns at slow. The moves over 2 to 16 ns and what each does to
 the ring are:
@@ -367,7 +376,7 @@ tt: band current       -0.042 uA     10 ns   16.5 MHz/uA      -0.7 MHz   in nbia
 tt: vf - vctl          +0.003 mV             2.5 GHz/V        0
 tt: vp                 -0.11 mV      1.5 ns  0.21 GHz/V       -0.02 MHz
 tt: vi                 +0.32 mV      27 ns   16 MHz/V         +0.01 MHz
-tt: ring self-heating  -1.31 K       6.1 ns  -1.0 MHz/K       +1.3 MHz   0.1 K         +0.1 MHz
+tt: self-heating       -1.31 K       6.1 ns  -1.0 MHz/K       +1.3 MHz   0.1 K         +0.1 MHz
 tt: sum of the above                                          -2.3 MHz
 tt: measured ring                                             -2.85 MHz
 slow: nbias            +0.339 mV     21 ns   -14.1 MHz/mV     -4.8 MHz   0.60 mV       -8.4 MHz
@@ -375,7 +384,7 @@ slow: band current     -0.039 uA     6 ns    11.4 MHz/uA      -0.5 MHz   in nbia
 slow: vf - vctl        +0.002 mV             1.4 GHz/V        0
 slow: vp               -0.12 mV      1.2 ns  0.18 GHz/V       -0.02 MHz
 slow: vi               +0.28 mV      drift   15 MHz/V         +0.004 MHz
-slow: ring self-heat.  -1.05 K       6.1 ns  not run          not run
+slow: self-heating     -1.05 K       6.1 ns  not run          not run
 slow: measured ring                                           -5.30 MHz
 =====================  ============  ======  ===============  =========  ============  ============
 
@@ -407,7 +416,7 @@ band_dac's offset mirror (``MCO``) the rest. This is the sensitivity of
 design review R20, seen here as a move in time.
 
 When the holds open, the ring, the dividers and the clock driver start to
-switch, and nbias's mean drops below its operating point within 20 ps. It
+switch, and nbias's mean drops below its operating point within 50 ps. It
 then recovers with a time constant of 20 to 30 ns. From the trim's window
 to the end of that recovery nbias rises 0.67 mV at tt and 0.93 mV at slow,
 which moves the ring by about -9 MHz at tt and -13 MHz at slow at the ring
@@ -423,13 +432,13 @@ band_dac, both clk_buf, fd and bias at its temperature rise over the last
 2 ns of a 12 ns ring deck run, and left the rest of the lane's operating
 point as it was:
 
-======================  ==================  ==================
-Idle run at tt, 2-10 ns  operating point    ring group warm
-======================  ==================  ==================
-ring                    -1.43 MHz           -2.32 MHz
-nbias                   +0.160 mV           +0.166 mV
-dT of QM0A              3.74 to 2.72 K      2.50 to 2.33 K
-======================  ==================  ==================
+========================  ==================  ==================
+Idle run at tt, 2-10 ns   operating point     ring group warm
+========================  ==================  ==================
+ring                      -1.43 MHz           -2.32 MHz
+nbias                     +0.160 mV           +0.166 mV
+dT of QM0A                3.74 to 2.72 K      2.50 to 2.33 K
+========================  ==================  ==================
 
 The warm start left nbias's recovery unchanged, so that recovery comes from
 the lane's electrical loads and not from heat. The ring cools about 1.4 K
