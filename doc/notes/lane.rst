@@ -367,26 +367,26 @@ towards its operating point with a fitted time constant of about 31 ns at tt
 and 21 to 25 ns at slow. The moves over 2 to 16 ns and what each does to
 the ring are:
 
-=====================  ============  ======  ===============  =========  ============  ============
-Node                   Move          tau     Ring gain        Ring move  Left at       Ring move
-                                                                         16 ns         left
-=====================  ============  ======  ===============  =========  ============  ============
-tt: nbias              +0.268 mV     31 ns   -13.4 MHz/mV     -3.6 MHz   0.41 mV       -5.4 MHz
-tt: band current       -0.042 uA     10 ns   16.5 MHz/uA      -0.7 MHz   in nbias
+=====================  ============  ======  ===============  ==========  ============  ============
+Node                   Move          tau     Ring gain        Ring move   Left at       Ring move
+                                                                          16 ns         left
+=====================  ============  ======  ===============  ==========  ============  ============
+tt: nbias              +0.268 mV     31 ns   -13.4 MHz/mV     -3.6 MHz    0.41 mV       -5.4 MHz
+tt: band current       -0.042 uA     10 ns   16.5 MHz/uA      -0.7 MHz    in nbias
 tt: vf - vctl          +0.003 mV             2.5 GHz/V        0
 tt: vp                 -0.11 mV      1.5 ns  0.21 GHz/V       -0.02 MHz
 tt: vi                 +0.32 mV      27 ns   16 MHz/V         +0.01 MHz
-tt: self-heating       -1.31 K       6.1 ns  -1.0 MHz/K       +1.3 MHz   0.1 K         +0.1 MHz
+tt: self-heating       -1.31 K       6.1 ns  -1.0 MHz/K       +1.3 MHz    0.1 K         +0.1 MHz
 tt: sum of the above                                          -2.3 MHz
 tt: measured ring                                             -2.85 MHz
-slow: nbias            +0.339 mV     21 ns   -14.1 MHz/mV     -4.8 MHz   0.60 mV       -8.4 MHz
-slow: band current     -0.039 uA     6 ns    11.4 MHz/uA      -0.5 MHz   in nbias
+slow: nbias            +0.339 mV     21 ns   -14.1 MHz/mV     -4.8 MHz    0.60 mV       -8.4 MHz
+slow: band current     -0.039 uA     6 ns    11.4 MHz/uA      -0.5 MHz    in nbias
 slow: vf - vctl        +0.002 mV             1.4 GHz/V        0
 slow: vp               -0.12 mV      1.2 ns  0.18 GHz/V       -0.02 MHz
 slow: vi               +0.28 mV      drift   15 MHz/V         +0.004 MHz
 slow: self-heating     -1.05 K       6.1 ns  not run          not run
 slow: measured ring                                           -5.30 MHz
-=====================  ============  ======  ===============  =========  ============  ============
+=====================  ============  ======  ===============  ==========  ============  ============
 
 The band current's move is the offset (``QC3``, -0.049 uA at tt and
 -0.042 uA at slow), and band_dac's PTAT node ``np`` moved less than 2 uV.
