@@ -597,6 +597,16 @@ Ring drift against vf travel
     unit is now a PTAT current with a PTAT offset (see Drift over
     temperature).
 
+Ring follows nbias
+    With the PTAT band_dac the ring moves -13.4 MHz/mV of nbias at tt and
+    -14.1 MHz/mV at slow (ring deck with 0.5 mV in series with nbias), of
+    which band_dac's offset mirror gives -2.3 and -1.0 MHz/mV and the vco's
+    own references the rest, because the band current no longer scales with
+    the references. In the lane nbias recovers 0.67 to 0.93 mV after the
+    trim, so the ring slows 9 to 13 MHz (lane note, Free run from the
+    operating point). The fix is a band current that scales with the ring's
+    references again while keeping its temperature coefficient.
+
 PTAT core start-up and operating point
     With ``MST`` from ``pb`` to vss the operating point failed at tt at
     -40 C (gmin and source stepping both failed), and with its source on
