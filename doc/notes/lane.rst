@@ -468,7 +468,10 @@ Proposed fixes
 - bias: shorten nbias's recovery or keep the ring group off the switched
   loads. A leg of its own for vco, band_dac and clk_buf (a copy of ``M8`` and a
   diode like ``M9`` with its own capacitor) keeps the demultiplexer's,
-  samplers' and pumps' tails off the ring's reference. Not tested.
+  samplers' and pumps' tails off the ring's reference. A scratch lane at tt
+  with such a leg found no operating point by the 1 ns pseudo-transient
+  (NaN in an npn13G2's temperature after 629 CPU-s), and was stopped in the
+  next way after 362 CPU-s, so the leg is not tested.
 - bench: start every npn13G2's thermal net at its temperature in the running
   ring (from a ring deck run at the corner) as part of the ``.ic``. This
   removes the ring's thermal move of about 1.3 MHz at tt after the trim,
