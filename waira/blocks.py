@@ -30,13 +30,15 @@ KICK_RELEASE = 20e-12
 BAND_SETTLE_NS = 0.5
 # four periods of the slowest band end at slow fit in the window
 BAND_MEASURE_NS = 0.9
-GAIN_SETTLE_NS = 1.0
+GAIN_SETTLE_NS = 2.0
 # vp and vi act on varactors, so the ring follows their steps within a few periods
 SEGMENT_SETTLE_NS = 0.5
 STEP_NS = 0.02
 # the port gains are small, so their steps are wide
 PORT_STEP = 0.2
-GAIN_MEASURE_NS = 1.5
+GAIN_MEASURE_NS = 1.0
+# each port is stepped -, +, +, - about its centre, so a linear drift of the ring cancels in the pairs
+PORT_ORDER = (-1, +1, +1, -1)
 # a failed ring operating point costs up to minutes, so the ways that found one at this corner go first
 NEWTON_WAY = next(way for way in OPERATING_POINT_WAYS if way.startswith("optran 1"))
 # the ring's biases settle well within 100 ns of the pure transient operating point
@@ -299,13 +301,87 @@ def band_holding(context, vctl, target, first_code=len(CODES) // 2):
     return min(reaching, key=lambda band: abs((band[1] + band[2]) / 2 - target)), sorted(measured.values())
 
 
-def port_gains(context, vctl, code, vf):
-    """Kp and Ki of the ring at the band and vf that hold 8 GHz, from vp and vi stepped about vctl in one run."""
-    segments = [(vf, vctl - PORT_STEP, vctl, GAIN_MEASURE_NS), (vf, vctl + PORT_STEP, vctl, GAIN_MEASURE_NS),
-                (vf, vctl, vctl - PORT_STEP, GAIN_MEASURE_NS), (vf, vctl, vctl + PORT_STEP, GAIN_MEASURE_NS)]
-    found = ring_frequencies(context, code, segments, f"ring_gains_c{code}", GAIN_METHOD, GAIN_STEP_LIMIT,
+def mirrored(levels):
+    """The levels, then the same in reverse, with the two middle copies joined into one window of twice the length.
+
+    Every level's windows then centre on the middle of the run, so a linear
+    drift of the ring adds the same to each of them.
+    """
+    sequence = list(levels) + list(reversed(levels))
+    joined = []
+    for level in sequence:
+        if joined and joined[-1][0] == level:
+            joined[-1][1] += 1
+        else:
+            joined.append([level, 1])
+    return [(level, count) for level, count in joined]
+
+
+def gain_segments(vctl, vf, hold_v, order=PORT_ORDER):
+    """Segments of the gains and hold run and the (port, level) of each.
+
+    vp runs from one end of its step through -hold_v, vctl and +hold_v to the
+    other end and back, then vi is stepped about vctl with vp at vctl. order
+    gives the sign of the first step of each port.
+    """
+    first = order[0]
+    if tuple(order) != (first, -first, -first, first) or first not in (-1, +1):
+        raise ValueError(f"the step order must be -, +, +, - or +, -, -, +, not {order}")
+    if not 0 < hold_v < PORT_STEP:
+        raise ValueError(f"the hold step must lie between 0 and the port step {PORT_STEP} V, not {hold_v}")
+    vp_levels = [first * PORT_STEP, first * hold_v, 0.0, -first * hold_v, -first * PORT_STEP]
+    vi_levels = [first * PORT_STEP, -first * PORT_STEP]
+    segments, labels = [], []
+    for port, levels in (("vp", vp_levels), ("vi", vi_levels)):
+        for level, count in mirrored(levels):
+            vp = vctl + (level if port == "vp" else 0.0)
+            vi = vctl + (level if port == "vi" else 0.0)
+            segments.append((vf, vp, vi, count * GAIN_MEASURE_NS))
+            labels.append((port, level))
+    return segments, labels
+
+
+def gains_and_hold(labels, frequencies, hold_v):
+    """Kp, Ki and the proportional hold up and down from the window frequencies of one stepped run.
+
+    Each port's gain is the mean frequency at its upper step less the mean at
+    its lower step, over twice the step. The holds are the moves from vp at
+    vctl to vp at vctl + hold_v and at vctl - hold_v, both positive where the
+    ring follows vp in the right direction.
+    """
+    if len(labels) != len(frequencies):
+        raise ValueError(f"{len(frequencies)} frequencies for {len(labels)} windows")
+    found = {}
+    for label, frequency in zip(labels, frequencies):
+        frequency = float(frequency)
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise ValueError(f"window {label} gives no frequency ({frequency})")
+        found.setdefault(label, []).append(frequency)
+
+    def mean(port, level):
+        if (port, level) not in found:
+            raise ValueError(f"the run has no window with {port} at {level:+.4f} V")
+        return float(np.mean(found[port, level]))
+
+    centre = mean("vp", 0.0)
+    return {"kp_hz_per_v": (mean("vp", PORT_STEP) - mean("vp", -PORT_STEP)) / (2 * PORT_STEP),
+            "ki_hz_per_v": (mean("vi", PORT_STEP) - mean("vi", -PORT_STEP)) / (2 * PORT_STEP),
+            "hold_up_hz": mean("vp", hold_v) - centre, "hold_down_hz": centre - mean("vp", -hold_v)}
+
+
+def hold_step(icp_up, icp_dn, rp_ohm):
+    """The mean offset of vp with PRBS, 0.5·Icp·Rp, since the pump is silent on a UI without a transition."""
+    if not (icp_up > 0 and icp_dn > 0 and rp_ohm > 0):
+        raise ValueError(f"the hold needs a positive Icp and Rp, not {icp_up}, {icp_dn} A and {rp_ohm} ohm")
+    return 0.5 * 0.5 * (icp_up + icp_dn) * rp_ohm
+
+
+def port_gains(context, vctl, code, vf, hold_v, order=PORT_ORDER, name=None):
+    """Kp, Ki and the proportional hold at the band and vf that hold 8 GHz, from one run stepping vp and vi."""
+    segments, labels = gain_segments(vctl, vf, hold_v, order)
+    found = ring_frequencies(context, code, segments, name or f"ring_gains_c{code}", GAIN_METHOD, GAIN_STEP_LIMIT,
                              GAIN_SETTLE_NS)
-    return {"kp_hz_per_v": (found[1] - found[0]) / (2 * PORT_STEP), "ki_hz_per_v": (found[3] - found[2]) / (2 * PORT_STEP)}
+    return gains_and_hold(labels, found, hold_v)
 
 
 def pump_current(context, vctl):
@@ -471,9 +547,14 @@ def model_bench(context):
     code, low, high = min(((code, a, b) for code, a, b in bands if a <= TARGET_HZ <= b),
                           key=lambda band: abs((band[1] + band[2]) / 2 - TARGET_HZ))
     vf = vctl - VF_SWING + (TARGET_HZ - low) / ((high - low) / (2 * VF_SWING))
-    gains = port_gains(context, vctl, code, vf)
     up, down = pump_current(context, vctl)
     filter_parts = loop_filter(context, vctl)
+    hold_v = hold_step(up, down, filter_parts["rp_ohm"])
+    found = port_gains(context, vctl, code, vf, hold_v)
+    gains = {key: found[key] for key in ("kp_hz_per_v", "ki_hz_per_v")}
+    figures["hold_step_mv"] = hold_v * 1e3
+    figures["hold_up_mhz"] = found["hold_up_hz"] / 1e6
+    figures["hold_down_mhz"] = found["hold_down_hz"] / 1e6
     figures["kp_ghz_per_v"] = gains["kp_hz_per_v"] / 1e9
     figures["ki_mhz_per_v"] = gains["ki_hz_per_v"] / 1e6
     figures["icp_up_ua"], figures["icp_dn_ua"] = up * 1e6, down * 1e6
