@@ -19,9 +19,9 @@ def frequencies(segments, drift_hz_per_ns=0.0, **ring_gains):
     """Window frequencies of a run of the segments, with the ring drifting linearly in time."""
     time = blocks.GAIN_SETTLE_NS
     found = []
-    for index, (_, vp, vi, measure_ns) in enumerate(segments):
+    for index, (_, vp, vi, measure_ns, settle_ns) in enumerate(segments):
         if index:
-            time += blocks.SEGMENT_SETTLE_NS
+            time += settle_ns
         found.append(ring(vp, vi, **ring_gains) + drift_hz_per_ns * (time + 0.5 * measure_ns))
         time += measure_ns
     return found
@@ -48,7 +48,7 @@ def test_linear_drift_cancels(order):
 
 
 def test_one_sided_steps_would_take_the_drift():
-    segments = [(VF, VCTL - blocks.PORT_STEP, VCTL, 1.0), (VF, VCTL + blocks.PORT_STEP, VCTL, 1.0)]
+    segments = [(VF, VCTL - blocks.PORT_STEP, VCTL, 1.0, 0.5), (VF, VCTL + blocks.PORT_STEP, VCTL, 1.0, 0.5)]
     labels = [("vp", -blocks.PORT_STEP), ("vp", blocks.PORT_STEP)]
     found = frequencies(segments, drift_hz_per_ns=2e6)
     assert (found[1] - found[0]) / (2 * blocks.PORT_STEP) > 0.2e9 * 1.01
@@ -71,7 +71,7 @@ def test_sequence_runs_minus_plus_plus_minus():
 
 def test_swapped_vp_sign_gives_negative_figures():
     segments, labels = blocks.gain_segments(VCTL, VF, HOLD)
-    flipped = [(vf, 2 * VCTL - vp, vi, measure_ns) for vf, vp, vi, measure_ns in segments]
+    flipped = [(vf, 2 * VCTL - vp, vi, *rest) for vf, vp, vi, *rest in segments]
     found = blocks.gains_and_hold(labels, frequencies(flipped), HOLD)
     assert found["kp_hz_per_v"] == pytest.approx(-0.2e9)
     assert found["hold_up_hz"] == pytest.approx(-5e6)
@@ -121,3 +121,14 @@ def test_wrong_order_is_refused():
 def test_mirrored_joins_the_middle_copies():
     assert blocks.mirrored([1, 2, 3]) == [(1, 1), (2, 1), (3, 2), (2, 1), (1, 1)]
     assert np.sum([count for _, count in blocks.mirrored([5, 6])]) == 4
+
+
+def test_vi_group_settles_longer_after_the_widest_step():
+    segments, labels = blocks.gain_segments(VCTL, VF, HOLD)
+    first_vi = labels.index(("vi", -blocks.PORT_STEP))
+    assert segments[first_vi][4] == blocks.GROUP_SETTLE_NS
+    assert all(segment[4] == blocks.SEGMENT_SETTLE_NS for index, segment in enumerate(segments) if index != first_vi)
+    _, windows, stop_ns = blocks.stepped(segments, blocks.GAIN_SETTLE_NS)
+    assert windows[first_vi][0] - windows[first_vi - 1][1] == pytest.approx(blocks.GROUP_SETTLE_NS)
+    assert windows[1][0] - windows[0][1] == pytest.approx(blocks.SEGMENT_SETTLE_NS)
+    assert stop_ns == pytest.approx(windows[-1][1])

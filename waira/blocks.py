@@ -30,10 +30,13 @@ KICK_RELEASE = 20e-12
 BAND_SETTLE_NS = 0.5
 # four periods of the slowest band end at slow fit in the window
 BAND_MEASURE_NS = 0.9
-GAIN_SETTLE_NS = 2.0
+# the ring's self-heating settles with a time constant of about 7 ns after the start
+GAIN_SETTLE_NS = 3.0
 # vp and vi act on varactors, so the ring follows their steps within a few periods
 SEGMENT_SETTLE_NS = 0.5
 STEP_NS = 0.02
+# vi's group starts after vp's widest step back to the centre, about 80 MHz of the ring at fast
+GROUP_SETTLE_NS = 1.5
 # the port gains are small, so their steps are wide
 PORT_STEP = 0.2
 GAIN_MEASURE_NS = 1.0
@@ -198,15 +201,17 @@ def ring_run(context, name, body):
 def stepped(segments, first_ns):
     """PWL cards for vf, vp and vi that step from segment to segment, and the measuring windows.
 
-    segments is [(vf, vp, vi, measure_ns)]. The first segment settles for
-    first_ns from the kicked start, every later one for SEGMENT_SETTLE_NS
-    after its step.
+    segments is [(vf, vp, vi, measure_ns)] or [(vf, vp, vi, measure_ns,
+    settle_ns)]. The first segment settles for first_ns from the kicked
+    start, every later one for its own settle_ns or SEGMENT_SETTLE_NS after
+    its step.
     """
     points = {port: [] for port in ("vf", "vp", "vi")}
     windows = []
     time = 0.0
-    for index, (*levels, measure_ns) in enumerate(segments):
-        settle = first_ns if index == 0 else SEGMENT_SETTLE_NS
+    for index, segment in enumerate(segments):
+        *levels, measure_ns = segment[:4]
+        settle = first_ns if index == 0 else (segment[4] if len(segment) > 4 else SEGMENT_SETTLE_NS)
         for port, volts in zip(points, levels):
             points[port].append((time + (STEP_NS if index else 0.0), volts))
         windows.append((time + settle, time + settle + measure_ns))
@@ -333,10 +338,11 @@ def gain_segments(vctl, vf, hold_v, order=PORT_ORDER):
     vi_levels = [first * PORT_STEP, -first * PORT_STEP]
     segments, labels = [], []
     for port, levels in (("vp", vp_levels), ("vi", vi_levels)):
-        for level, count in mirrored(levels):
+        for index, (level, count) in enumerate(mirrored(levels)):
             vp = vctl + (level if port == "vp" else 0.0)
             vi = vctl + (level if port == "vi" else 0.0)
-            segments.append((vf, vp, vi, count * GAIN_MEASURE_NS))
+            settle = GROUP_SETTLE_NS if port == "vi" and index == 0 else SEGMENT_SETTLE_NS
+            segments.append((vf, vp, vi, count * GAIN_MEASURE_NS, settle))
             labels.append((port, level))
     return segments, labels
 
