@@ -61,7 +61,9 @@ def test_sequence_runs_minus_plus_plus_minus():
     step = blocks.PORT_STEP
     assert labels == [("vp", -step), ("vp", -HOLD), ("vp", 0.0), ("vp", HOLD), ("vp", step), ("vp", HOLD),
                       ("vp", 0.0), ("vp", -HOLD), ("vp", -step), ("vi", -step), ("vi", step), ("vi", -step)]
-    assert [segment[3] for segment in segments].count(2 * blocks.GAIN_MEASURE_NS) == 2
+    assert [segment[3] for segment in segments[:9]].count(2 * blocks.GAIN_MEASURE_NS) == 1
+    assert [segment[3] for segment in segments[9:]] == [blocks.VI_MEASURE_NS, 2 * blocks.VI_MEASURE_NS,
+                                                         blocks.VI_MEASURE_NS]
     assert all(segment[0] == VF for segment in segments)
     assert segments[4][1] == pytest.approx(VCTL + step) and segments[4][2] == VCTL
     assert segments[10][1] == VCTL and segments[10][2] == pytest.approx(VCTL + step)

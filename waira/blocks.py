@@ -31,7 +31,7 @@ BAND_SETTLE_NS = 0.5
 # four periods of the slowest band end at slow fit in the window
 BAND_MEASURE_NS = 0.9
 # the ring's self-heating settles with a time constant of about 7 ns after the start
-GAIN_SETTLE_NS = 3.0
+GAIN_SETTLE_NS = 6.0
 # vp and vi act on varactors, so the ring follows their steps within a few periods
 SEGMENT_SETTLE_NS = 0.5
 STEP_NS = 0.02
@@ -40,6 +40,8 @@ GROUP_SETTLE_NS = 1.5
 # the port gains are small, so their steps are wide
 PORT_STEP = 0.2
 GAIN_MEASURE_NS = 1.0
+# Ki moves the ring by only a few MHz, and a 1 ns window reads it within about 0.3 MHz
+VI_MEASURE_NS = 2.0
 # each port is stepped -, +, +, - about its centre, so a linear drift of the ring cancels in the pairs
 PORT_ORDER = (-1, +1, +1, -1)
 # a failed ring operating point costs up to minutes, so the ways that found one at this corner go first
@@ -342,7 +344,8 @@ def gain_segments(vctl, vf, hold_v, order=PORT_ORDER):
             vp = vctl + (level if port == "vp" else 0.0)
             vi = vctl + (level if port == "vi" else 0.0)
             settle = GROUP_SETTLE_NS if port == "vi" and index == 0 else SEGMENT_SETTLE_NS
-            segments.append((vf, vp, vi, count * GAIN_MEASURE_NS, settle))
+            measure_ns = VI_MEASURE_NS if port == "vi" else GAIN_MEASURE_NS
+            segments.append((vf, vp, vi, count * measure_ns, settle))
             labels.append((port, level))
     return segments, labels
 
