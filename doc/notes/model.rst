@@ -146,10 +146,11 @@ Model bench
 ``python3 -m waira.bench model`` (``waira.blocks.model_bench``) measures the
 blocks in ngspice and feeds the model. Every band end of the VCO is a short
 run from its own operating point (see the note on step limits), the port
-gains are one run at the band and vf that hold 8 GHz, and the pulse is one
-run of the front end with a single one. The pump's currents come from an
-operating point of the pump leaf with vi held at vctl, and Rp, Cp and Ci from
-an AC run of the same leaf (see Loop filter below). The bench then runs the
+gains and the proportional hold are one run at the band and vf that hold
+8 GHz (see Port gains and hold below), and the pulse is one run of the front
+end with a single one. The pump's currents come from an operating point of
+the pump leaf with vi held at vctl, and Rp, Cp and Ci from an AC run of the
+same leaf (see Loop filter below). The bench then runs the
 RTL sequencer in Icarus around the acquisition model at the corner's own
 curves (see Acquisition below).
 
@@ -160,6 +161,8 @@ Figure                                  Meaning
 ======================================  ====================================================
 ``bandN_low_ghz``, ``bandN_high_ghz``   ring at code N with vf at vctl - 0.2 V and + 0.2 V
 ``kp_ghz_per_v``, ``ki_mhz_per_v``      port gains at the band and vf that hold 8 GHz
+``hold_step_mv``                        0.5·Icp·Rp, the mean offset of vp with PRBS
+``hold_up_mhz``, ``hold_down_mhz``      ring move for vp at vctl + and - that offset
 ``icp_up_ua``, ``icp_dn_ua``            pump current into vi at vctl, up and dn asserted
 ``rp_ohm``, ``cp_pf``, ``ci_pf``        loop filter of the pump leaf at 100 MHz
 ``acquisition_from_bottom_us``          lock time from code 0 with vf at the bottom of its travel
@@ -168,6 +171,73 @@ Figure                                  Meaning
 ``start_band``, ``start_vf_v``,         band code, vf and vi at the end of the slower run
 ``start_vi_v``
 ======================================  ====================================================
+
+Port gains and hold
+~~~~~~~~~~~~~~~~~~~
+
+``waira.blocks.port_gains`` runs the ring deck once at the band and vf that
+hold 8 GHz, with vf fixed and vp and vi stepped in turn. vp runs from
+vctl - 0.2 V through vctl - h, vctl and vctl + h to vctl + 0.2 V and back
+down, and vi then runs from vctl - 0.2 V to vctl + 0.2 V and back, with h =
+0.5·Icp·Rp from the pump and loop filter runs of the same bench. Each level
+is read in two windows (the middle level in one window of twice the
+length), so the windows of every level centre on the same instant of their
+group and a linear drift of the ring cancels. vp's windows are 1 ns and vi's
+2 ns, because vi moves the ring by only about 6 MHz. Each window follows
+0.5 ns of settling after its step, the first vi window 1.5 ns, because it
+follows vp's widest step back to vctl, and the first window starts 6 ns
+after the run. Kp and Ki are the mean frequency at + 0.2 V less the mean at
+- 0.2 V, over 0.4 V. The run is 30.5 ns long, against 8.5 ns for the two
+one-sided steps of each port before.
+
+``hold_up_mhz`` is the frequency at vctl + h less that at vctl, and
+``hold_down_mhz`` the frequency at vctl less that at vctl - h, so both are
+positive when the ring follows vp. With PRBS the pump is silent on a UI
+without a transition, so these are the largest offsets that the proportional
+path can hold on its own. They differ because the vp varactors work on the
+tail of their C-V curve (note on the VCO), where the gain falls away below
+vctl. The bench fails where a window gives fewer than four edges, where a
+level has no window or where the pump gives no Icp or Rp.
+
+The ring drifts after its start, because its self-heating settles from the
+operating point with a time constant of about 7 ns (tt, from the centre
+windows of a scratch run with 1.5 ns windows: 4.8 MHz over the first 12 ns
+and 0.9 MHz over the next 12 ns). A drift that slows down is not fully
+cancelled by the mirrored order, so each setting was checked with the order
+reversed (+, -, -, +). The scratch runs take the band, vf, vctl and h of the
+model bench run at the corner (table in the pump note), and the bench's own
+run is the forward order of the first setting. Each row is one ring run
+(``waira.blocks.port_gains``, schematic, gear at 2 ps):
+
+=====================  =========  =======  ========  ========  ======
+Setting                Corner     Order    Kp GHz/V  Ki MHz/V  CPU-s
+=====================  =========  =======  ========  ========  ======
+start 3 ns, vi 1 ns    tt         -++-     0.20974   14.227    185
+start 3 ns, vi 1 ns    tt         +--+     0.20508   14.107    182
+start 3 ns, vi 1 ns    fast       -++-     0.23659   14.625    276
+start 3 ns, vi 1 ns    fast       +--+     0.23171   13.616    254
+start 3 ns, vi 2 ns    fast       -++-     0.23922   13.952    255
+start 3 ns, vi 2 ns    fast       +--+     0.23171   13.926    244
+start 6 ns, vi 2 ns    tt         -++-     0.20868   14.255    319   
+start 6 ns, vi 2 ns    tt         +--+     0.20597   14.041    263   
+start 6 ns, vi 2 ns    fast       -++-     0.23721   14.348    295
+start 6 ns, vi 2 ns    fast       +--+     0.23305   13.743    303
+=====================  =========  =======  ========  ========  ======
+
+Reversed against forward, the first setting moved Kp by -2.2% and Ki by
+-0.8% at tt, and Kp by -2.1% and Ki by -6.9% at fast. Longer vi windows
+brought Ki at fast to -0.2% but left Kp at -3.1%, and the longer start
+brought Kp to -1.8% at fast and -1.3% at tt, with Ki at -4.2% at fast and
+-1.5% at tt. The committed setting is the last one. The gains of the same
+deck differ from run to run by about 1% in Kp (the forward runs at fast of
+the first two settings have the same vp windows and read 0.2366 and 0.2392
+GHz/V, because the operating-point way and the later breakpoints differ), and
+Ki at fast reads 13.6 to 14.6 MHz/V over the six runs. Ki moves the ring by
+about 5.6 MHz over its 0.4 V, and a 2 ns window reads the ring to about
+0.2 MHz, so the 3% agreement of Ki at fast is not met reliably. Longer vi
+windows or a tighter reltol in the gains run are the next steps, and were
+not run. Ki also enters the acquisition figure, which moved from 19.39
+to 20.52 us for 1% of Ki at slow_cold (see Acquisition).
 
 Loop filter
 ~~~~~~~~~~~
@@ -183,7 +253,8 @@ of the pump on each node (Cp reads about 5% above the drawn 0.5 pF) and the
 output conductance of its sources in parallel with Rp.
 
 Loop filter from ``python3 -m waira.bench model`` and the same deck at 10 MHz
-and 1 GHz (schematic):
+and 1 GHz (schematic, with the earlier pump's Rp of 1 kohm and Cp of
+0.5 pF):
 
 =========  ==========  ========  ========  ============================
 Corner     Rp (ohm)    Cp (pF)   Ci (pF)   Rp at 10 MHz, 1 GHz (ohm)
@@ -379,8 +450,10 @@ Python and Icarus, CPU-s       45        41        35         27
 whole bench, CPU-s             311       496       417        337
 =============================  ========  ========  =========  ========
 
-Every row of the model bench is met at the four corners. The peaking at fast
-lies 0.0065 dB under its limit. The whole bench costs more than its
+These runs had the earlier pump (Rp 1 kohm, Cp 0.5 pF) and the earlier gains
+run. The figures of the present pump are in the pump's note (Proportional
+hold). Every row of the model bench is met at the four corners. The peaking
+at fast lies 0.0065 dB under its limit. The whole bench costs more than its
 allotment of 240 CPU-s at every corner. The same decks cost up to 47% more
 CPU-s on a loaded machine (band ends at slow_cold: 189 CPU-s in one run and
 277 in another with identical figures), so the figures above are upper

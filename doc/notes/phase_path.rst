@@ -83,8 +83,9 @@ emitter followers with a 750 ohm drop, which keeps an idle switch emitter
 its base from a replica of a switch base, so reference and sinks see the same
 drain voltage. en gates the mirror gates (transmission gate, pulldown) and
 pulls the sink and cascode emitters to vdd, so no npn13G2 conducts when the
-pump is disabled. Rp (1 kohm rppd) and Cp (0.5 pF) go from vp to vctl, and Ci
-(30 pF) from vi to vctl.
+pump is disabled. Rp (5.6 kohm rppd) and Cp (25 fF) go from vp to vctl, and
+Ci (30 pF) from vi to vctl. The sizes of Rp and Cp are set by the proportional
+hold (below).
 
 ============================  =========  =========  ==========  =========
 Figure (pump_tran)            tt         slow_cold  fast        slow
@@ -97,9 +98,120 @@ vp_step_mv                    52.6       48.8       53.5        52.3
 leak_na (disabled, held vi)   0.09       0.01       0.14        3.7
 ============================  =========  =========  ==========  =========
 
-Mismatch is the worst of abs(up - dn) over their mean, with vi held at 1.4, 1.6
-and 1.8 V. pump_op gives vce_max_v 1.28 and mos_max_v 1.26 (the en inverter at
+The table was run with Rp at 1 kohm and Cp at 0.5 pF, so vp_step_mv is that
+of the earlier filter. With Rp at 5.6 kohm pump_tran gives vp_step_mv 298.6
+up and -299.2 down at fast (Icp 60.6 uA) and 273.1 and -274.0 at slow_cold
+(45.1 uA), so the pump stays linear over twice the hold step. Mismatch is the worst of abs(up - dn) over their mean,
+with vi held at 1.4, 1.6 and 1.8 V. pump_op gives vce_max_v 1.28 and mos_max_v 1.26 (the en inverter at
 vdd) at fast, and vbc_max_v 0 at slow_cold.
+
+Proportional hold
+~~~~~~~~~~~~~~~~~
+
+The pump gives no current on a UI without a transition, so with PRBS (a
+transition density of 0.5) vp holds at most 0.5·Icp·Rp away from vctl. The
+lane starts its VCO 3 MHz low with a trim tolerance of 1 MHz, and the ring
+moves by about 1 MHz during a run, so the hold must reach 10 MHz in each
+direction at every corner (twice the offset plus the tolerance plus the
+moves, architecture, Loop budget), and 11 MHz is the design target. With
+Rp at 1 kohm the hold was 0.5·Kp·Icp·Rp = 5.5 MHz at tt, 4.4 MHz at slow and
+slow_cold and 6.8 MHz at fast from the linear Kp of the model bench.
+
+The vp varactors work on the tail of their C-V curve, so the ring's response
+to vp is far from linear. A scratch run of the model bench's ring deck
+stepped vp with vf and vi held (band 2 at tt and 6 at slow with vf at the
+lane's start value, 1.5 ns windows after 0.5 ns of settling, gear at 2 ps),
+and each move below is taken from the centre windows before and after it,
+interpolated in time:
+
+===============  ======  ======  ======  ======  ======  ======  ======  ======
+vp - vctl (V)    -0.30   -0.20   -0.10   -0.05   +0.05   +0.10   +0.20   +0.30
+tt (MHz)         -19.3   -15.7   -9.5    -5.2    +8.5    +20.5   +66.3   +177.8
+slow (MHz)       -21.2   -16.9   -10.2   -5.7    +8.4    +19.6   +57.4   +137.0
+===============  ======  ======  ======  ======  ======  ======  ======  ======
+
+The down move sets the size. It reaches 11 MHz at about 0.12 V below vctl
+and saturates near 20 MHz, so no pump can hold much more than that downwards
+while the port rests at vctl. Rp is now 5.6 kohm (rppd w=2u l=43.3u), which
+puts h = 0.5·Icp·Rp at 0.12 to 0.16 V over the corners. Icp was left alone,
+because a larger Icp needs new mirrors and sinks, more current and a new
+compliance check. In the model Icp acts on the proportional path only
+through Icp·Rp, and it also sets the integral slew Icp/Ci.
+The zero 1/(2·pi·N·Rp·Ci) moves from 0.33 MHz to about 0.06 MHz.
+
+Cp sets the loop's latency together with the detector. With Rp five times
+larger and Cp held, the model gave 0.38 dB of jitter transfer peaking at slow
+(Rp 2.5 times larger), so Cp is now 25 fF (cmim w=l=4.1u). The pump leaf
+reads about 0.05 pF with its own drain and collector loads, and the ring's
+vp varactor gates add about 10 to 35 fF in the lane. Rp·Cp is then about
+0.3 ns in the model and under 0.5 ns in the lane, against 0.52 ns before.
+The loop model alone, with the gains, currents and filter of the earlier
+model bench runs at each corner and only Rp and Cp changed (scratch runs of
+``waira.model``):
+
+=========  ========  =========  =============  ==============
+Corner     Rp        Cp (pF)    peaking (dB)   dither (UIpp)
+=========  ========  =========  =============  ==============
+slow       1 x       0.58       0.051          0.027
+slow       2.5 x     0.58       0.379          0.049
+slow       2.5 x     0.23       0.157          0.048
+slow       2.5 x     0.055      0.048          0.042
+slow       5 x       0.055      0.065          0.085
+slow       5 x       0.11       0.123          0.087
+tt         5 x       0.05       0.041          0.109
+fast       1 x       0.48       0.092          0.030
+fast       5 x       0.045      0.034          0.129
+fast       5 x       0.09       0.050          0.141
+=========  ========  =========  =============  ==============
+
+The dither grows with the proportional step, and at the new size it lies
+well above the 0.025 UIpp of the timing budget (see the figures below).
+
+Figures of the model bench with the new pump (``python3 -m waira.bench model
+--corner CORNER`` with ``WAIRA_JOBS=1``, schematic blocks with this pump
+leaf, the phase-domain model and the RTL acquisition in Icarus, two corners
+at a time on a loaded machine):
+
+=======================  ========  ========  =========  ========  ==========
+Figure                   tt        slow      slow_cold  fast      Limit
+=======================  ========  ========  =========  ========  ==========
+hold_step_mv             143.3     134.7     122.6      154.5
+hold_up_mhz              35.81     28.26     24.65      45.56     10 or more
+hold_down_mhz            13.78     13.23     10.12      13.94     10 or more
+kp_ghz_per_v             0.2097    0.1797    0.1944     0.2366
+ki_mhz_per_v             14.23     12.83     19.56      14.63
+icp_up_ua                52.58     43.90     41.40      63.79
+icp_dn_ua                51.68     43.32     40.56      62.43
+rp_ohm                   5498      6179      5982       4897
+cp_pf                    0.0539    0.0568    0.0568     0.0513
+ci_pf                    30.06     33.07     33.05      27.05
+jtran_peaking_db         0.022     0.061     0.068      0.057     0.1
+jtol_10mhz_uipp          1.5       1.5       1.5        1.5       0.35
+dither_uipp              0.124     0.101     0.103      0.142     0.025
+acquisition_us           18.57     20.19     19.62      17.41     25
+gains run, CPU-s         185       242       240        276
+whole bench, CPU-s       556       607       614        1344
+=======================  ========  ========  =========  ========  ==========
+
+These runs took the gains with the first window 3 ns after the start and
+1 ns vi windows. The committed gains run starts its windows at 6 ns and
+reads vi in 2 ns windows. Its forward run at the same band and vf read Kp
+0.26% higher, hold_up_mhz 45.56 and hold_down_mhz 14.00 at fast, and
+Kp 0.51% lower, hold_up_mhz 35.71 and hold_down_mhz 13.75 at tt (scratch runs, note on the system model, Port gains and
+hold). The smaller hold is the down move at
+every corner. It is 13.2 MHz or more at
+tt, slow and fast, and 10.1 MHz at slow_cold, which meets the 10 MHz floor
+but not the 11 MHz target. slow_cold has the lowest Icp (41 uA), so h is
+smallest there. Every row of the model bench is met. The tolerance reads 1.5 UIpp, the top
+of its search, where it read 0.82 to 0.97 UIpp with Rp at 1 kohm, because the
+larger step tracks more of the jitter at 10 MHz. The dither misses the
+timing budget by four to six times. The model's dither takes the linear Kp
+over vp ± 0.2 V, while vp now swings by up to ±Icp·Rp (0.27 to 0.31 V)
+between transitions, where the ring moves by up to +178 MHz and -21 MHz
+(tt, table above), so the lane's dither is likely larger still and not
+symmetric. The fast corner's bench cost is mostly its band ends (1024 CPU-s
+for 16 runs), where each ring run at fast takes three to four times as long
+as at tt.
 
 Sampler offset
 --------------
@@ -166,6 +278,23 @@ tried.
 
 Design failures
 ---------------
+
+pump_op at fast gives mos_max_v 1.3206 V with Rp at 5.6 kohm, 0.6 mV over
+the 1.32 V rule (open). It is the Icp pmos of vp in the copy with dn held,
+whose vp rests at 1.304 V, Icp·Rp under the deck's vctl of 1.6 V. The bias
+block puts vctl at 1.72 V at fast, where the same device sees about 1.21 V,
+but the deck's vctl is the rule's case. vce_max_v is 1.28 V and vbc_max_v
+0.29 V there.
+
+The proportional path held only 4.4 to 6.8 MHz with PRBS. A bang-bang pump
+is silent on a UI without a transition, so vp holds half of Icp·Rp, and with
+Rp at 1 kohm that was less than the lane's start offset and trim tolerance
+twice over. The vp varactor's tail makes the down move the smaller one, so
+Rp is now 5.6 kohm and Cp 25 fF (see Proportional hold). The model bench
+gives 10.1 to 13.9 MHz down, but the dither rose from 0.026 to 0.030 UIpp to
+0.10 to 0.14 UIpp, which is open. A port that rests higher on the varactor's
+C-V curve, or a more linear vp varactor, would give the same hold with a
+smaller step, and both belong to the vco leaf.
 
 Pump tail drains floated near 1.27 V at fast when disabled. With the tails off,
 the switch emitters rose to a few hundred mV under the follower-level bases. A
