@@ -98,12 +98,13 @@ vp_step_mv                    52.6       48.8       53.5        52.3
 leak_na (disabled, held vi)   0.09       0.01       0.14        3.7
 ============================  =========  =========  ==========  =========
 
-The table was run with Rp at 1 kohm and Cp at 0.5 pF, so vp_step_mv is that
-of the earlier filter. With Rp at 5.6 kohm pump_tran gives vp_step_mv 298.6
-up and -299.2 down at fast (Icp 60.6 uA) and 273.1 and -274.0 at slow_cold
-(45.1 uA), so the pump stays linear over twice the hold step. Mismatch is the worst of abs(up - dn) over their mean,
-with vi held at 1.4, 1.6 and 1.8 V. pump_op gives vce_max_v 1.28 and mos_max_v 1.26 (the en inverter at
-vdd) at fast, and vbc_max_v 0 at slow_cold.
+The table was run with Rp at 1 kohm and Cp at 0.5 pF, so vp_step_mv is that of
+the earlier filter. With Rp at 5.6 kohm pump_tran gives vp_step_mv 298.6 up and
+-299.2 down at fast (Icp 60.6 uA) and 273.1 and -274.0 at slow_cold (45.1 uA),
+so the pump stays linear over twice the hold step. Mismatch is the worst of
+abs(up - dn) over their mean, with vi held at 1.4, 1.6 and 1.8 V. pump_op gives
+vce_max_v 1.28 and mos_max_v 1.26 (the en inverter at vdd) at fast, and
+vbc_max_v 0 at slow_cold.
 
 Proportional hold
 ~~~~~~~~~~~~~~~~~
@@ -130,24 +131,23 @@ tt (MHz)         -19.3   -15.7   -9.5    -5.2    +8.5    +20.5   +66.3   +177.8
 slow (MHz)       -21.2   -16.9   -10.2   -5.7    +8.4    +19.6   +57.4   +137.0
 ===============  ======  ======  ======  ======  ======  ======  ======  ======
 
-The down move sets the size. It reaches 11 MHz at about 0.12 V below vctl
-and saturates near 20 MHz, so no pump can hold much more than that downwards
-while the port rests at vctl. Rp is now 5.6 kohm (rppd w=2u l=43.3u), which
-puts h = 0.5·Icp·Rp at 0.12 to 0.16 V over the corners. Icp was left alone,
-because a larger Icp needs new mirrors and sinks, more current and a new
-compliance check. In the model Icp acts on the proportional path only
-through Icp·Rp, and it also sets the integral slew Icp/Ci.
-The zero 1/(2·pi·N·Rp·Ci) moves from 0.33 MHz to about 0.06 MHz.
+The down move sets the size. It reaches 11 MHz at about 0.12 V below vctl and
+saturates near 20 MHz, so no pump can hold much more than that downwards while
+the port rests at vctl. Rp is now 5.6 kohm (rppd w=2u l=43.3u), which puts h =
+0.5·Icp·Rp at 0.12 to 0.16 V over the corners. Icp was left alone, because a
+larger Icp needs new mirrors and sinks, more current and a new compliance
+check. In the model Icp acts on the proportional path only through Icp·Rp, and
+it also sets the integral slew Icp/Ci. The zero 1/(2·pi·N·Rp·Ci) moves from
+0.33 MHz to about 0.06 MHz.
 
-Cp sets the loop's latency together with the detector. With Rp five times
-larger and Cp held, the model gave 0.38 dB of jitter transfer peaking at slow
-(Rp 2.5 times larger), so Cp is now 25 fF (cmim w=l=4.1u). The pump leaf
-reads about 0.05 pF with its own drain and collector loads, and the ring's
-vp varactor gates add about 10 to 35 fF in the lane. Rp·Cp is then about
-0.3 ns in the model and under 0.5 ns in the lane, against 0.52 ns before.
-The loop model alone, with the gains, currents and filter of the earlier
-model bench runs at each corner and only Rp and Cp changed (scratch runs of
-``waira.model``):
+Cp sets the loop's latency together with the detector. With Rp 2.5 times larger
+and Cp held, the model gave 0.38 dB of jitter transfer peaking at slow, so Cp
+is now 25 fF (cmim w=l=4.1u). The pump leaf reads about 0.05 pF with its own
+drain and collector loads, and the ring's vp varactor gates add about 10 to 35
+fF in the lane. Rp·Cp is then about 0.3 ns in the model and under 0.5 ns in the
+lane, against 0.52 ns before. The loop model alone, with the gains, currents
+and filter of the earlier model bench runs at each corner and only Rp and Cp
+changed (scratch runs of ``waira.model``):
 
 =========  ========  =========  =============  ==============
 Corner     Rp        Cp (pF)    peaking (dB)   dither (UIpp)
@@ -193,25 +193,24 @@ gains run, CPU-s         185       242       240        276
 whole bench, CPU-s       556       607       614        1344
 =======================  ========  ========  =========  ========  ==========
 
-These runs took the gains with the first window 3 ns after the start and
-1 ns vi windows. The committed gains run starts its windows at 6 ns and
-reads vi in 2 ns windows. Its forward run at the same band and vf read Kp
-0.26% higher, hold_up_mhz 45.56 and hold_down_mhz 14.00 at fast, and
-Kp 0.51% lower, hold_up_mhz 35.71 and hold_down_mhz 13.75 at tt (scratch runs, note on the system model, Port gains and
-hold). The smaller hold is the down move at
-every corner. It is 13.2 MHz or more at
-tt, slow and fast, and 10.1 MHz at slow_cold, which meets the 10 MHz floor
-but not the 11 MHz target. slow_cold has the lowest Icp (41 uA), so h is
-smallest there. Every row of the model bench is met. The tolerance reads 1.5 UIpp, the top
-of its search, where it read 0.82 to 0.97 UIpp with Rp at 1 kohm, because the
-larger step tracks more of the jitter at 10 MHz. The dither misses the
-timing budget by four to six times. The model's dither takes the linear Kp
-over vp ± 0.2 V, while vp now swings by up to ±Icp·Rp (0.27 to 0.31 V)
-between transitions, where the ring moves by up to +178 MHz and -21 MHz
-(tt, table above), so the lane's dither is likely larger still and not
-symmetric. The fast corner's bench cost is mostly its band ends (1024 CPU-s
-for 16 runs), where each ring run at fast takes three to four times as long
-as at tt.
+These runs took the gains with the first window 3 ns after the start and 1 ns
+vi windows. The committed gains run starts its windows at 6 ns and reads vi in
+2 ns windows. Its forward run at the same band and vf read Kp 0.26% higher,
+hold_up_mhz 45.56 and hold_down_mhz 14.00 at fast, and Kp 0.51% lower,
+hold_up_mhz 35.71 and hold_down_mhz 13.75 at tt (scratch runs, note on the
+system model, Port gains and hold). The smaller hold is the down move at every
+corner. It is 13.2 MHz or more at tt, slow and fast, and 10.1 MHz at slow_cold,
+which meets the 10 MHz floor but not the 11 MHz target. slow_cold has the
+lowest Icp (41 uA), so h is smallest there. Every row of the model bench is
+met. The tolerance reads 1.5 UIpp, the top of its search, where it read 0.82 to
+0.97 UIpp with Rp at 1 kohm, because the loop's slew rate grows with its
+proportional step. The dither misses the timing budget by four to six times.
+The model's dither takes the linear Kp over vp ± 0.2 V, while vp now swings by
+up to ±Icp·Rp (0.27 to 0.31 V) between transitions, where the ring moves by up
+to +178 MHz and -21 MHz (tt, table above), so the lane's dither is likely
+larger still and not symmetric. The fast corner's bench cost is mostly its band
+ends (1024 CPU-s for 16 runs), where each ring run at fast takes three to four
+times as long as at tt.
 
 Sampler offset
 --------------
