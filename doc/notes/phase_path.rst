@@ -283,7 +283,8 @@ the 1.32 V rule (open). It is the Icp pmos of vp in the copy with dn held,
 whose vp rests at 1.304 V, Icp·Rp under the deck's vctl of 1.6 V. The bias
 block puts vctl at 1.72 V at fast, where the same device sees about 1.21 V,
 but the deck's vctl is the rule's case. vce_max_v is 1.28 V and vbc_max_v
-0.29 V there.
+0.29 V there, and at slow_cold pump_op gives 1.35 V, 0.04 V and mos_max_v
+1.14 V.
 
 The proportional path held only 4.4 to 6.8 MHz with PRBS. A bang-bang pump
 is silent on a UI without a transition, so vp holds half of Icp·Rp, and with
