@@ -198,12 +198,22 @@ vi windows. The committed gains run starts its windows at 6 ns and reads vi in
 2 ns windows. Its forward run at the same band and vf read Kp 0.26% higher,
 hold_up_mhz 45.56 and hold_down_mhz 14.00 at fast, and Kp 0.51% lower,
 hold_up_mhz 35.71 and hold_down_mhz 13.75 at tt (scratch runs, note on the
-system model, Port gains and hold). The smaller hold is the down move at every
-corner. It is 13.2 MHz or more at tt, slow and fast, and 10.1 MHz at slow_cold,
-which meets the 10 MHz floor but not the 11 MHz target. slow_cold has the
-lowest Icp (41 uA), so h is smallest there. Every row of the model bench is
-met. The tolerance reads 1.5 UIpp, the top of its search, where it read 0.82 to
-0.97 UIpp with Rp at 1 kohm, because the loop's slew rate grows with its
+system model, Port gains and hold).
+
+The smaller hold is the down move at every corner. It is 13.2 MHz or more at
+tt, slow and fast, and 10.1 MHz at slow_cold, which meets the 10 MHz floor but
+not the 11 MHz target. slow_cold has the lowest Icp (41 uA), so h is smallest
+there. A scratch run of the same ring deck at slow_cold (band and vf of the
+bench run, vp at vctl and at four levels below it in the mirrored order, 6 ns
+start, 1 ns windows, 203 CPU-s) read 9.17, 9.81, 10.40 and 11.08 MHz down for h
+of 0.110, 0.123, 0.135 and 0.150 V. At the bench's own h it reads 0.3 MHz under
+the bench, so slow_cold sits on the 10 MHz floor within the spread of the
+measurement. About 6.8 kohm (h near 0.15 V) would reach 11 MHz there, at 1.2
+times the present step and dither at every corner, which was not run. Every row
+of the model bench is met.
+
+The tolerance reads 1.5 UIpp, the top of its search, where it read 0.82 to 0.97
+UIpp with Rp at 1 kohm, because the loop's slew rate grows with its
 proportional step. The dither misses the timing budget by four to six times.
 The model's dither takes the linear Kp over vp ± 0.2 V, while vp now swings by
 up to ±Icp·Rp (0.27 to 0.31 V) between transitions, where the ring moves by up
@@ -291,7 +301,7 @@ is silent on a UI without a transition, so vp holds half of Icp·Rp, and with
 Rp at 1 kohm that was less than the lane's start offset and trim tolerance
 twice over. The vp varactor's tail makes the down move the smaller one, so
 Rp is now 5.6 kohm and Cp 25 fF (see Proportional hold). The model bench
-gives 10.1 to 13.9 MHz down, but the dither rose from 0.026 to 0.030 UIpp to
+gives 10.1 to 13.9 MHz down (slow_cold on the 10 MHz floor), but the dither rose from 0.026 to 0.030 UIpp to
 0.10 to 0.14 UIpp, which is open. A port that rests higher on the varactor's
 C-V curve, or a more linear vp varactor, would give the same hold with a
 smaller step, and both belong to the vco leaf.
