@@ -186,9 +186,10 @@ group and a linear drift of the ring cancels. vp's windows are 1 ns and vi's
 2 ns, because vi moves the ring by only about 6 MHz. Each window follows
 0.5 ns of settling after its step, the first vi window 1.5 ns, because it
 follows vp's widest step back to vctl, and the first window starts 6 ns
-after the run. Kp and Ki are the mean frequency at + 0.2 V less the mean at
+after the start of the run. Kp and Ki are the mean frequency at + 0.2 V less the mean at
 - 0.2 V, over 0.4 V. The run is 30.5 ns long, against 8.5 ns for the two
-one-sided steps of each port before.
+one-sided steps of each port before, and costs 260 to 320 CPU-s at tt and
+fast (table below) against 69 to 126 CPU-s a corner before.
 
 ``hold_up_mhz`` is the frequency at vctl + h less that at vctl, and
 ``hold_down_mhz`` the frequency at vctl less that at vctl - h, so both are
@@ -218,8 +219,8 @@ start 3 ns, vi 1 ns    fast       -++-     0.23659   14.625    276
 start 3 ns, vi 1 ns    fast       +--+     0.23171   13.616    254
 start 3 ns, vi 2 ns    fast       -++-     0.23922   13.952    255
 start 3 ns, vi 2 ns    fast       +--+     0.23171   13.926    244
-start 6 ns, vi 2 ns    tt         -++-     0.20868   14.255    319   
-start 6 ns, vi 2 ns    tt         +--+     0.20597   14.041    263   
+start 6 ns, vi 2 ns    tt         -++-     0.20868   14.255    319
+start 6 ns, vi 2 ns    tt         +--+     0.20597   14.041    263
 start 6 ns, vi 2 ns    fast       -++-     0.23721   14.348    295
 start 6 ns, vi 2 ns    fast       +--+     0.23305   13.743    303
 =====================  =========  =======  ========  ========  ======
