@@ -104,7 +104,7 @@ class Drawn:
     """Ports and devices of a hand-drawn leaf, read from its xschem netlist, for the rule checks."""
 
     PINS = {"npn13G2": ("npn", "cbes"), "sg13_lv_nmos": ("nmos", "dgsb"), "sg13_lv_pmos": ("pmos", "dgsb"),
-            "rppd": ("rppd", "pm")}
+            "rppd": ("rppd", "pm"), "rsil": ("rsil", "pm")}
 
     def __init__(self, name):
         path = ROOT / "build/xschem" / f"{name}.spice"
