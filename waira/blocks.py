@@ -444,6 +444,32 @@ def acquisition(context, figures, vctl, filter_parts):
     return model_acquisition.figures(found)
 
 
+def nbias_track(context, vctl, code, vf):
+    """The larger ring move, in MHz, for the bias reference moved by +1% and by -1% at the band and vf that hold 8 GHz.
+
+    The bias block gets a supply of its own, whose quarter over R5 is the
+    reference, so every nbias current moves by the same fraction.
+    """
+    ports = "\n".join(f"v{port} {port} 0 {volts:.6f}" for port, volts in (("vf", vf), ("vp", vctl), ("vi", vctl)))
+    kick = spice.holds([("ring", "p0p", "{vcc-0.45}")], release=KICK_RELEASE)
+    stop_ns = GAIN_SETTLE_NS + GAIN_MEASURE_NS
+    analysis = (f".control\n{{optran}}\n{spice.tran(stop_ns * 1e-9, context.step_limit(GAIN_STEP_LIMIT))}\n"
+                f"wrdata ring.txt v(cip)-v(cin)\n.endc")
+    # the bias loop takes tens of ns to follow a step of its supply, so each level has its own operating point
+    found = {}
+    for label, scale in (("nominal", 1.0), ("up", 1.01), ("down", 0.99)):
+        name = f"ring_bias_{label}_c{code}"
+        deck = ring_deck(code, f"{kick}\nvbias vbias 0 {{vdd*{scale:g}}}", analysis, ports, GAIN_METHOD)
+        deck = deck.replace("xbias nbias vctl vcc vdd 0 bias", "xbias nbias vctl vcc vbias 0 bias")
+        _, folder = ring_run(context, name, deck)
+        trace = measure.read_wrdata(folder / "ring.txt", ["clock"])
+        rising = measure.crossings(trace["time"], trace["clock"], 0.0, +1)
+        inside = rising[(rising >= GAIN_SETTLE_NS * 1e-9) & (rising <= stop_ns * 1e-9)]
+        if len(inside) < 4:
+            raise spice.SimulationError(f"{name}: the ring gave {len(inside)} edges after {GAIN_SETTLE_NS:.2f} ns")
+        found[label] = (len(inside) - 1) / (inside[-1] - inside[0])
+    return max(abs(found["up"] - found["nominal"]), abs(found["down"] - found["nominal"])) / 1e6
+
 def model_bench(context):
     figures = {}
     vterm, vctl = operating_vterm(context)
@@ -476,6 +502,7 @@ def model_bench(context):
     filter_parts = loop_filter(context, vctl)
     figures["kp_ghz_per_v"] = gains["kp_hz_per_v"] / 1e9
     figures["ki_mhz_per_v"] = gains["ki_hz_per_v"] / 1e6
+    figures["nbias_track_mhz"] = nbias_track(context, vctl, code, vf)
     figures["icp_up_ua"], figures["icp_dn_ua"] = up * 1e6, down * 1e6
     figures["rp_ohm"] = filter_parts["rp_ohm"]
     figures["cp_pf"] = filter_parts["cp_f"] * 1e12
