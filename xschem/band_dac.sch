@@ -91,7 +91,7 @@ N -1100 -560 -1140 -560 {lab=ta}
 N -1140 -560 -1140 -500 {lab=ta}
 N -1100 -560 -940 -560 {lab=ta}
 N -940 -560 -940 -500 {lab=ta}
-C {sg13g2_pr/npn13G2.sym} -1120 -500 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=5}
+C {sg13g2_pr/npn13G2.sym} -1120 -500 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=7}
 T {below QP's current density, so ix scales a little faster than nbias} -1080 -440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1100 -500 0 1 {name=l10 sig_type=std_logic lab=vss}
 N -1100 -470 -1100 -330 {lab=ea}
@@ -101,7 +101,7 @@ N -1100 -270 -1100 400 {lab=vss}
 C {sg13g2_pr/npn13G2.sym} -920 -500 0 0 {name=QP model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -900 -500 0 1 {name=l11 sig_type=std_logic lab=vss}
 N -900 -470 -900 -330 {lab=eb}
-C {sg13g2_pr/rppd.sym} -900 -300 0 0 {name=RP w=1e-6 l=18.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -900 -300 0 0 {name=RP w=1e-6 l=17.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {sets ix, about 30 uA at tt} -880 -240 0 0 0.2 0.2 {}
 N -900 -270 -900 400 {lab=vss}
 C {sg13g2_pr/npn13G2.sym} -920 -700 0 0 {name=QDX model=npn13G2 spiceprefix=X Nx=1}

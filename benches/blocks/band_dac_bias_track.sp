@@ -1,7 +1,8 @@
 * ring frequency move for the bias reference moved by +1% and -1%, band and vf holding 8 GHz
 * the bias block has a supply of its own, so dref scales vref = vdd/4 and with it the reference current
+* vf, vp and vi stay at their nominal voltages while vctl follows the moved bias
 * band holding 8 GHz: 2 at tt, 5 at slow and slow_cold, 0 at fast
-.param dref=0 dvf=0
+.param dref=0 vctl0=1.6 dvf=0
 .param band={vdd < 1.17 ? 5 : vdd > 1.23 ? 0 : 2}
 vcc vcc 0 dc {vcc}
 vdd vdd 0 dc {vdd}
@@ -11,9 +12,9 @@ xbias nbias vctl vcc vddb 0 bias
 vb0 b0 0 dc {vdd*(band - 2*floor(band/2))}
 vb1 b1 0 dc {vdd*(floor(band/2) - 2*floor(band/4))}
 vb2 b2 0 dc {vdd*floor(band/4)}
-vvf vf vctl dc {dvf}
-vvp vp vctl dc 0
-vvi vi vctl dc 0
+vvf vf 0 dc {vctl0+dvf}
+vvp vp 0 dc {vctl0}
+vvi vi 0 dc {vctl0}
 vdp dp 0 dc {vcc}
 vdn dn 0 dc {vcc-0.3}
 xvco vf vp vi iband vctl p0p p0n p1p p1n p2p p2n p3p p3n nbias vcc 0 vco
@@ -26,6 +27,11 @@ ikick 0 p0p pulse(0 1m 10p 5p 5p 20p 1)
 .option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear
 
 .control
+* ports fixed at the nominal vctl, as Cf and the pump hold them
+op
+let vctl_nominal = v(vctl)
+alterparam vctl0 = $&vctl_nominal
+
 * vf for 8 GHz by one secant step from vctl and vctl + 0.1 V
 alterparam dref = 0
 alterparam dvf = 0
