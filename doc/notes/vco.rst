@@ -43,24 +43,33 @@ drive exactly one clk_buf each.
 
 band_dac sinks one, two and four units for b0, b1 and b2 through series nmos
 switches under npn13G2 cascodes, and an offset that is never switched
-(``QC3``, ``MO``). The unit is a PTAT current. ``Q1`` and ``Q2`` (Nx=8) share a
-base, ``RE`` (rppd, w=1u l=5.94u) carries the difference of their Vbe, and the
-pmos mirror ``MPA``/``MPB`` forces equal collector currents, so the unit is
-VT·ln 8 over ``RE``, about 36 uA at tt. ``MPC`` copies it into the nmos diode
-``MDP``, whose gate ``np`` drives the switched sinks ``MI0`` to ``MI2``. The
-offset is 1.4 times the PTAT current (``MPO``) less a fixed part taken by an
-nbias mirror (``MCO``), so it grows faster with temperature than the unit.
-Both are sized to cancel the ring's own drift (see Drift over temperature).
+(``QC3``, ``MO``). Every current in the leaf is a multiple of nbias, so a move
+of the bias reference scales the band current with the ring's own references,
+and the temperature slope comes from the ratio of two resistor types.
+``MNR`` copies the nbias reference (about 100 uA at tt), and ``MPR`` and
+``MPS`` feed it through ``QS`` (Nx=7) into ``RS``, an rsil of about 1.7 kohm.
+``QP`` shares the base of ``QS`` and carries ix in ``RP`` (rppd), which is the
+reference times R(rsil)/R(rppd) less a small VT term, because the two Vbe
+nearly cancel. rsil rises by 3100 ppm/K and rppd by 170 ppm/K, so ix over the
+nbias current rises by about 1.6 from -40 to 125 C. ``MPX`` mirrors ix into the
+unit reference (``MPC``, 1.7 ix, less a fixed share of nbias taken by
+``MCU``) and into the offset (``MPO``, 2.15 ix, less ``MCO``). The subtracted
+shares steepen both slopes to what the ring needs in its 8 GHz band (see Drift
+over temperature), the offset's more than the unit's. ``MDP`` and ``MDO`` are
+the nmos diodes of the two, and ``MI0`` to ``MI2`` and ``MO`` copy them.
 
-``MST`` pulls the core out of its zero-current state from nbias and carries
-about 1 uA into ``RE`` once it runs. The diodes ``QX``, ``QDP`` and ``QDO`` and
-the cascode ``QY`` (base on the cascode bias) drop enough voltage that no pmos
-sees more than 1.32 V at fast, and keep ``Q2`` out of saturation. The cascode
-bias sits on a narrow nmos diode, which lifts the cascode emitters and keeps
-Vce under 1.6 V at fast with iband near 2.1 V. A 1 uA bleed on each switched
-cascode emitter holds an off branch near 1 V. vdd is a port for the interface
-only and carries no current. The leaf is drawn by hand, and the generator of
-the vco benches reads its devices from the netlist for the rule checks.
+``QS`` runs at a lower current density than ``QP``. The difference of their
+Vbe then subtracts a little from the rsil drop, so ix moves by slightly more
+than the reference, which makes up for the mirrors' own losses (see Bias
+tracking). The leaf has no zero-current state and needs no start-up device.
+``QCR`` (base on the cascode bias), ``QDS``, ``QDX``, ``QDP`` and ``QDO`` drop
+enough voltage that no MOS device sees more than 1.32 V and ``QP`` stays under
+1.6 V at fast. The cascode bias sits on a narrow nmos diode, which lifts the
+cascode emitters and keeps Vce under 1.6 V at fast with iband near 2.1 V. A
+1 uA bleed on each switched cascode emitter holds an off branch near 1 V. vdd
+is a port for the interface only and carries no current. The leaf is drawn by
+hand, and the generator of the vco benches reads its devices from the netlist
+for the rule checks.
 
 clk_buf is an Nx=1 pair (1.5 mA, 175 ohm loads) followed by two Nx=2 emitter
 followers at 2 mA each. Each MOS tail sits under 250 ohm (pair) or 180 ohm
@@ -403,6 +412,9 @@ nbias units. The leaf is ``xschem/band_dac.sch``. Its devices ``MI0`` to
 ``MB``, the cascodes ``QC0`` to ``QC2``, the switches and the bleeds are
 unchanged, and so are the vco, bias and clk_buf leaves.
 
+The PTAT core described here was later replaced, because it did not follow
+nbias (see Bias tracking). The figures of this section are from the PTAT leaf.
+
 The first version (a scratch subcircuit, not committed) had rppd drops where
 ``QX``, ``QY``, ``QDP`` and ``QDO`` now sit, and ``MST`` from ``pb`` to vss. Its
 currents were within 6 uA of the leaf's. Through the scratch ring deck:
@@ -514,6 +526,163 @@ band_dac and were not rerun. At tt the band currents are 18% lower at code 7
 and 23 uA higher at code 0, so those tables overstate the top of range and
 understate the bottom.
 
+Bias tracking
+-------------
+
+The ring's stage tails, its total reference, its floor and the vf
+transconductor are all mirrors of nbias, so a common move of nbias cancels in
+frequency only if the band current moves with it. The ring at a fixed band and
+vf must move by 3 MHz or less for 1% of nbias at every corner (WAIRA
+architecture, Loop budget).
+
+band_dac_bias_track.sp is the model bench's ring deck (vco, band_dac, both
+clk_buf and the fd) with the bias block on a supply of its own. The bias
+reference is a quarter of that supply over ``R5``, so scaling the supply by
+1.01 or 0.99 moves the reference current by exactly 1% either way. The nbias
+mirrors then move by 1.16 to 1.28% (DC runs of band_dac at the four corners),
+because the output pmos of the bias block sees a different Vsd. The deck holds
+the band that carries 8 GHz (2 at tt, 5 at slow and slow_cold, 0 at fast) and
+finds vf for 8 GHz by one secant step. vf, vp and vi then stay at their
+nominal voltages while the bias moves, as Cf and the pump hold them in the
+lane, so the move of vctl (0.5 to 0.9 mV for 1%, bias operating point) is part
+of the figure. Each run lasts 3 ns at a 2 ps step limit (gear), the limit of
+the model bench's gain runs, and the frequency is taken over eight periods of
+the clk_buf output after 1.5 ns.
+
+The model bench prints the same case as ``nbias_track_mhz``, the larger of the
+two moves, from three ring runs at its own band and vf (nominal, +1% and -1%,
+each from its own operating point, 1 ns of settling and a 1.5 ns window).
+
+Results
+~~~~~~~
+
+Moves in MHz for +1% and then for -1% (``python3 -m waira.sim``, schematic).
+The first version had ``QS`` at Nx=3, ``RP`` at 20 um, ``MPC`` at 6.4 um,
+``MPO`` at 8.4 um, ``MCU`` at 0.6 um and ``MCO`` at 1.68 um. The second had
+``QS`` at Nx=5 and ``RP`` at 18.2 um with the present mirrors, and the present
+leaf has ``QS`` at Nx=7 and ``RP`` at 17.1 um. The first three rows were run with vf,
+vp and vi tied to vctl, which leaves out the move of vctl. The model bench's
+figure holds them fixed, as the present deck does.
+
+====================  =============  =============  =============  =============
+Leaf                  tt             slow           slow_cold      fast
+====================  =============  =============  =============  =============
+PTAT band_dac         -23.2, +23.6   -29.0, +29.3   -28.3, +28.6   -23.7, +23.6
+first version         -4.2, +4.1     -2.0, +1.6     not run        not run
+Nx=5                  -2.3, +2.0     +0.9, -1.3     not run        -13.4, +12.8
+Nx=5, model bench     -4.2, +4.0     -0.4, -0.0     -3.7, +3.5     -15.7, +15.7
+present leaf          not run        not run        not run        not run
+present, model bench  -2.6, +2.4     +1.7, -2.1     -1.5, +1.3     -15.0, +15.0
+====================  =============  =============  =============  =============
+
+The deck took 219 to 286 CPU-s a corner with the PTAT band_dac and (not run)
+CPU-s with the present leaf.
+
+Cause
+~~~~~
+
+The PTAT unit (VT·ln 8 over an rppd) does not depend on nbias at all, and the
+offset (1.4 times PTAT less an nbias mirror) falls when nbias rises. With 1%
+more nbias the ring's references grew while the band current stayed or fell,
+so the share of the main pair fell and the ring slowed by 23 to 29 MHz.
+
+Design
+~~~~~~
+
+band_dac now makes both the unit and the offset from nbias, with the
+temperature slope of R(rsil)/R(rppd) (see the description at the top of this
+note). The PTAT core (``Q1``, ``Q2``, ``RE``, ``QX``, ``QY``, ``MPA``,
+``MPB``, ``MST``) is removed. ``MNR``, ``QCR``, ``MPR``, ``MPS``, ``QDS``,
+``QS``, ``RS``, ``QP``, ``RP``, ``QDX``, ``MPX`` and ``MCU`` are new, and
+``MPC``, ``MPO`` and ``MCO`` are resized. The sizes hold the unit and the
+offset near the PTAT leaf's at slow and slow_cold, so the drift of the 8 GHz
+band stays cancelled. Code 5 carries 233 uA at slow and 133 uA at slow_cold
+(DC runs), a ratio of 1.75, as with the PTAT leaf, where an ideal source needed
+1.77 (see Drift over temperature).
+
+The mirrors lose a little of each move, because their Vds do not follow their
+diodes. Where ``QS`` and ``QP`` ran at equal current density, ix moved by
+1.05% for 1.18% in the nbias mirrors (DC run at tt), the band current at code 2
+by 0.89%, and the ring moved -4.2 MHz at tt. ``QS`` at a lower density than
+``QP`` subtracts a VT·ln term from the rsil drop, so ix moves by more than its
+reference. DC runs of the leaf (band current at iband = vcc - 0.65 V):
+
+=========================  =======  =======  =========  =======
+Move for +1% reference     tt       slow     slow_cold  fast
+=========================  =======  =======  =========  =======
+nbias mirror (%)           1.19     1.21     1.27       1.16
+code 0, Nx=5 (%)           0.97     1.07     0.90       0.80
+unit, Nx=5 (%)             1.03     1.07     1.03       0.98
+code 0, Nx=7 (%)           1.09     1.18     1.06       0.94
+unit, Nx=7 (%)             1.11     1.15     1.12       1.05
+=========================  =======  =======  =========  =======
+
+Model bench
+~~~~~~~~~~~
+
+``python3 -m waira.bench model --corner C`` with ``WAIRA_JOBS=1`` (schematic,
+present leaf). vf travel, band step and drift are taken as in Drift over
+temperature.
+
+============================  =========  =========  =========  =========
+Figure (model bench)          tt         slow       slow_cold  fast
+============================  =========  =========  =========  =========
+band nearest 8 GHz            2          5          5          0
+vf travel (GHz)               1.014      0.549      1.071      1.685
+band step (GHz)               0.607      0.445      0.415      0.794
+drift over 165 K (GHz)        0.187      0.029      0.029      0.361
+step plus twice the drift     0.981      0.503      0.473      1.516
+vco_low_ghz                   6.40       5.24       5.21       7.34
+vco_high_ghz                  11.49      9.08       9.30       13.41
+nbias_track_mhz               2.60       2.07       1.53       15.00
+kp_ghz_per_v                  0.2226     0.1974     0.2144     0.2493
+ki_mhz_per_v                  14.6       13.8       20.0       17.0
+jtran_peaking_db              0.075      0.068      0.074      0.101
+acquisition_us                18.3       20.6       19.6       17.1
+band ring runs (CPU-s each)   12 to 19   13 to 25   15 to 28   12 to 20
+CPU-s                         484        524        598        509
+============================  =========  =========  =========  =========
+
+Drift is the log ratio of each band's middle at slow and slow_cold over 165 K,
+as ``waira.curves`` derives it: -273, -202, -142, -92, -53, -22, +1, +22 ppm/K
+for codes 0 to 7, against -263 to +31 with the PTAT leaf. The 8 GHz band at
+slow (code 5) drifts -22 ppm/K, 29 MHz over 165 K.
+
+vf travel covers one band step plus twice the drift at every corner, and
+7.7 to 8.3 GHz stays covered at every corner. At tt and fast the drift is the
+slow process's drift of the same code, as in Drift over temperature.
+``nbias_track_mhz`` meets 3 MHz at tt, slow and slow_cold and misses at fast
+(see Fast corner). Its three ring runs cost 86 to 113 CPU-s a corner.
+
+``jtran_peaking_db`` at fast is 0.101 dB, just over the 0.1 dB row, where the
+Nx=5 leaf gave 0.099 dB and the PTAT leaf 0.091 dB (see Drift over
+temperature). Kp at fast is 0.249 GHz/V against 0.239 with the PTAT leaf, and
+code 0 carries 23.4 uA there against 19.4 uA.
+
+The band edge runs at fast take 12 to 20 CPU-s each with the present leaf,
+against 54 to 79 with the PTAT leaf, so the model bench at fast took 509 CPU-s
+against 1291. The PTAT core was the slow part, and the present leaf has no
+loop of its own. The acquisition model's curve files were not rewritten from
+these runs.
+
+Fast corner
+~~~~~~~~~~~
+
+At fast the 8 GHz band is code 0, where the band current is the offset alone
+(about 23 uA) and the share of the main pair is near its lowest. A scratch
+copy of the deck (Nx=5, not committed) moved the two halves apart. With 1%
+more reference on the bias of the vco, both clk_buf, the fd and vctl alone the
+ring moved -17.0 MHz, and with 1% more on the bias of band_dac alone it moved
++3.9 MHz (three runs, 220 CPU-s). Even an offset that followed nbias exactly
+would add only about 1 MHz, so the ring at its lowest share slows with its
+own bias by much more than the band current can restore. Cancelling it in
+band_dac would need an offset that moves by about 4% for 1% of nbias, which
+would break tt and slow, where the offset is a third and a sixth of the band
+current. The fast corner therefore stays outside the 3 MHz row with this leaf.
+Which part of the ring causes it was not isolated. The latch pair, whose gain
+follows the swing (tail current times rppd), is the likely one, and the vco
+leaf was not changed here.
+
 Phases and current
 ------------------
 
@@ -596,6 +765,27 @@ Ring drift against vf travel
     followed nbias and the ring slows at a fixed share when hot. band_dac's
     unit is now a PTAT current with a PTAT offset (see Drift over
     temperature).
+
+Band current against nbias
+    The PTAT unit and its offset did not follow nbias, so 1% more bias
+    reference slowed the ring by 23 to 29 MHz (band_dac_bias_track.sp at the
+    four corners). The unit and the offset are now nbias currents scaled by
+    R(rsil)/R(rppd) (see Bias tracking).
+
+Ratio cell at equal current density
+    With ``QS`` at Nx=3, ix moved by 1.05% where the nbias mirrors moved by
+    1.18%, and the ring moved -4.2 MHz at tt for 1% more reference. ``QS`` now
+    runs at a lower current density than ``QP``.
+
+Collector of QP at fast
+    Without ``QDX`` the collector of ``QP`` sat one pmos Vsg under vcc, and
+    its Vce reached 1.73 V at fast (scratch DC run). ``QDX`` drops one Vbe.
+
+Bias step inside a ring run
+    A 1% step of the bias supply, 1.5 ns into a ring run at tt, had not
+    reached nbias 8 ns later (scratch run, 102 CPU-s), and the ring itself
+    still moved by 30 MHz over its first 5 ns. The model bench therefore
+    gives each level of the reference its own operating point.
 
 PTAT core start-up and operating point
     With ``MST`` from ``pb`` to vss the operating point failed at tt at
