@@ -571,11 +571,11 @@ PTAT band_dac         -23.2, +23.6   -29.0, +29.3   -28.3, +28.6   -23.7, +23.6
 first version         -4.2, +4.1     -2.0, +1.6     not run        not run
 Nx=5                  -2.3, +2.0     +0.9, -1.3     not run        -13.4, +12.8
 Nx=5, model bench     -4.2, +4.0     -0.4, -0.0     -3.7, +3.5     -15.7, +15.7
-present leaf          not run        not run        not run        not run
+present leaf          -2.6, +2.4     +1.6, -1.9     -1.7, +1.4     -15.3, +14.2
 present, model bench  -2.6, +2.4     +1.7, -2.1     -1.5, +1.3     -15.0, +15.0
 ====================  =============  =============  =============  =============
 
-The deck took 219 to 286 CPU-s a corner with the PTAT band_dac and (not run)
+The deck took 219 to 286 CPU-s a corner with the PTAT band_dac and 190 to 236
 CPU-s with the present leaf.
 
 Cause
@@ -670,18 +670,21 @@ Fast corner
 
 At fast the 8 GHz band is code 0, where the band current is the offset alone
 (about 23 uA) and the share of the main pair is near its lowest. A scratch
-copy of the deck (Nx=5, not committed) moved the two halves apart. With 1%
-more reference on the bias of the vco, both clk_buf, the fd and vctl alone the
-ring moved -17.0 MHz, and with 1% more on the bias of band_dac alone it moved
-+3.9 MHz (three runs, 220 CPU-s). Even an offset that followed nbias exactly
-would add only about 1 MHz, so the ring at its lowest share slows with its
-own bias by much more than the band current can restore. Cancelling it in
-band_dac would need an offset that moves by about 4% for 1% of nbias, which
-would break tt and slow, where the offset is a third and a sixth of the band
-current. The fast corner therefore stays outside the 3 MHz row with this leaf.
+copy of the deck (Nx=5, vf, vp and vi tied to vctl, not committed) moved the
+two halves apart. With 1% more reference on the bias of the vco, both clk_buf,
+the fd and vctl alone the ring moved -17.0 MHz, and with 1% more on the bias
+of band_dac alone it moved +3.9 MHz (three 3 ns runs). Even an offset that
+followed nbias exactly would add only about 1.5 MHz, so the ring at its lowest
+share slows with its own bias by much more than the band current can restore.
+Cancelling it in band_dac would need an offset that moves by about 4% for 1%
+of nbias, which would break tt and slow, where the offset is a third and a
+sixth of the band current. The fast corner therefore stays outside the 3 MHz
+row with this leaf (-15.3 and +14.2 MHz on the deck, 15.0 MHz on the model
+bench).
+
 Which part of the ring causes it was not isolated. The latch pair, whose gain
-follows the swing (tail current times rppd), is the likely one, and the vco
-leaf was not changed here.
+follows the swing (tail current times rppd), is the likely one. The vco leaf
+was not changed here.
 
 Phases and current
 ------------------
@@ -715,14 +718,16 @@ clk_buf_drive.sp and band_dac_codes.sp check their own leaf.
 Figure (vco_rules)   fast     slow_cold
 ===================  =======  =========
 vce_max_v            1.346    1.067
-vbc_max_v            0.172    0.150
-mos_max_v            1.271    1.140
-icc_min_ma           15.01    10.08
-icc_max_ma           15.56    10.49
+vbc_max_v            0.149    0.140
+mos_max_v            1.260    1.140
+icc_min_ma           15.02    10.08
+icc_max_ma           15.56    10.47
 ===================  =======  =========
 
-These figures are with the PTAT band_dac (9 and 7 CPU-s). band_dac now draws
-0.15 to 0.20 mA from its own vcc at code 7, against 40 to 55 uA before.
+These figures are with the present band_dac (11 and 9 CPU-s). band_dac draws
+0.31 to 0.45 mA from its own vcc at code 7 (0.15 to 0.20 mA with the PTAT
+band_dac and 40 to 55 uA with the first one), most of it in the copy of the
+nbias reference and in ix and its mirrors.
 
 clk_buf and band_dac
 --------------------
@@ -743,17 +748,19 @@ icc_ma                 6.14     5.11     5.09       7.45     clk_buf_drive
 vce_max_v (op)         1.173    1.067    1.198      1.254    clk_buf_drive
 vbc_max_v (op)         0.294    0.260    0.265      0.333    clk_buf_drive
 mos_max_v (op)         1.207    1.197    1.068      1.237    clk_buf_drive
-i_code0_ua             28.4     39.5     17.3       19.4     band_dac_codes
-lsb_ua                 36.0     40.7     24.3       33.0     band_dac_codes
-i_code7_ua             280.6    324.4    187.5      250.4    band_dac_codes
-dnl_max_lsb            0.005    0.005    0.002      0.012    band_dac_codes
-vce_max_v (op)         1.359    1.216    1.225      1.505    band_dac_codes
-vbc_max_v (op)         0.081    0        0.150      0.172    band_dac_codes
-mos_max_v (op)         1.20     1.14     1.14       1.27     band_dac_codes
+i_code0_ua             30.7     37.8     16.4       23.4     band_dac_codes
+lsb_ua                 36.1     39.0     23.4       32.5     band_dac_codes
+i_code7_ua             283.4    310.9    180.0      250.6    band_dac_codes
+dnl_max_lsb            0.006    0.005    0.002      0.012    band_dac_codes
+vce_max_v (op)         1.360    1.214    1.224      1.505    band_dac_codes
+vbc_max_v (op)         0        0        0.140      0        band_dac_codes
+mos_max_v (op)         1.20     1.14     1.14       1.26     band_dac_codes
 =====================  =======  =======  =========  =======  ===================
 
-The band_dac rows are with the PTAT band_dac (13, 19, 12 and 30 CPU-s). Its
-current at code 0 is the offset with the three bleeds. The clk_buf Vbc of
+The band_dac rows are with the present leaf (10, 20, 12 and 35 CPU-s). Its
+current at code 0 is the offset with the three bleeds. The PTAT band_dac gave
+28.4, 39.5, 17.3 and 19.4 uA at code 0 and a unit of 36.0, 40.7, 24.3 and
+33.0 uA. The clk_buf Vbc of
 0.333 V at fast is its own load swing, which follows the bias current up at
 that corner; the limit applies at slow_cold.
 
