@@ -470,6 +470,7 @@ def nbias_track(context, vctl, code, vf):
         found[label] = (len(inside) - 1) / (inside[-1] - inside[0])
     return max(abs(found["up"] - found["nominal"]), abs(found["down"] - found["nominal"])) / 1e6
 
+
 def model_bench(context):
     figures = {}
     vterm, vctl = operating_vterm(context)
