@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from waira.measure import (compare, crossings, error_indices, energy_pj, eye, phase_drift_ui, read_wrdata,
-                           vco_coverage)
+from waira.measure import (compare, crossings, error_indices, energy_pj, eye, held_offset_hz, launch_difference,
+                           line_fit, phase_drift_ui, read_wrdata, sampler_latency, unheld_offset_hz, vco_coverage)
 from waira.prbs import prbs7
 
 CASES = Path(__file__).parent / "cases"
@@ -234,3 +234,122 @@ def test_error_indices_names_the_wrong_bits():
     assert error_indices(sent, 0, streams, 4, 3) == [43, 205]
     # bits before first_index are not judged
     assert error_indices(sent, 100, streams, 4, 3) == [205]
+
+
+# line fit and the loop's offsets
+
+def test_line_fit_of_a_ramp_on_uneven_steps():
+    t = np.concatenate([np.linspace(0, 1e-9, 5), np.linspace(1.001e-9, 4e-9, 400)])
+    slope, mean = line_fit(t, 0.3 + 2e6 * t, 1e-9, 3e-9)
+    assert slope == pytest.approx(2e6, rel=1e-9)
+    assert mean == pytest.approx(0.3 + 2e6 * 2e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("window", [(2e-9, 1e-9), (-1e-9, 1e-9), (0, 5e-9)])
+def test_line_fit_outside_the_waveform_raises(window):
+    t = np.linspace(0, 4e-9, 100)
+    with pytest.raises(ValueError):
+        line_fit(t, t, *window)
+
+
+def test_held_offset_adds_both_ports():
+    t = np.linspace(0, 10e-9, 1001)
+    vp = np.full(t.size, 1.62)
+    # vi climbs 10 mV across the window, 5 mV above vctl on average
+    vi = 1.60 + 1e6 * t
+    held = held_offset_hz(t, vp, vi, 1.60, 0.2e9, 15e6, (0, 10e-9))
+    assert held == pytest.approx(0.2e9 * 0.02 + 15e6 * 0.005, rel=1e-9)
+    assert held_offset_hz(t, 3.2 - vp, 3.2 - vi, 1.60, 0.2e9, 15e6, (0, 10e-9)) == pytest.approx(-held, rel=1e-9)
+
+
+@pytest.mark.parametrize("kp, ki", [(0.0, 15e6), (0.2e9, -1.0), (float("nan"), 15e6)])
+def test_held_offset_needs_positive_gains(kp, ki):
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        held_offset_hz(t, t, t, 1.6, kp, ki, (0, 10e-9))
+
+
+@pytest.mark.parametrize("drift", [0.1, -0.1])
+def test_unheld_offset_of_a_known_slip(drift):
+    # 0.1 UI slipped over three quarters of a 24 ns window: 6.25 ps in 18 ns at 8 GHz
+    offset = unheld_offset_hz(drift, (1e-9, 25e-9), UI, 8e9)
+    assert offset == pytest.approx(8e9 * np.sign(drift) * 6.25e-12 / 18e-9, rel=1e-9)
+    assert np.sign(offset) == np.sign(drift)
+
+
+def test_unheld_offset_bad_window_raises():
+    with pytest.raises(ValueError):
+        unheld_offset_hz(0.1, (25e-9, 1e-9), UI, 8e9)
+
+
+# two runs overlaid up to the first data edge
+
+def launch_run(shift=0.0, step=0.0, points=2001):
+    time = np.linspace(0, 2.5e-9, points)
+    clock = np.sin(2 * np.pi * 8e9 * (time - shift))
+    data = 0.3 + step * (time > 1e-9)
+    return time, data, clock
+
+
+def test_launch_difference_of_equal_runs_is_zero():
+    data, clock = launch_difference(launch_run(), launch_run(points=1777), 2e-9)
+    assert data == pytest.approx(0, abs=1e-12)
+    assert clock == pytest.approx(0, abs=1e-14)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_launch_difference_finds_a_step_and_a_shift(order):
+    runs = [launch_run(), launch_run(shift=0.5e-12, step=0.02)]
+    data, clock = launch_difference(runs[order], runs[1 - order], 2e-9)
+    assert data == pytest.approx(0.02, rel=1e-9)
+    assert clock == pytest.approx(0.5e-12, rel=1e-3)
+
+
+def test_launch_difference_short_run_or_lost_crossing_raises():
+    with pytest.raises(ValueError, match="does not cover"):
+        launch_difference(launch_run(), launch_run(), 3e-9)
+    time, data, clock = launch_run()
+    flat = np.where(time > 1.5e-9, 1.0, clock)
+    with pytest.raises(ValueError, match="cross"):
+        launch_difference(launch_run(), (time, data, flat), 2e-9)
+
+
+# the sent bit behind each sampling instant
+
+@pytest.mark.parametrize("latency", [0, 3, -2])
+def test_sampler_latency_finds_the_sent_bits(latency):
+    bits = prbs7(254)
+    sample_times = (np.arange(10, 240) + 0.5) * UI
+    samples = np.array([0.2 if bits[index - latency] else -0.2 for index in range(10, 240)])
+    indices, wrong = sampler_latency(sample_times, samples, bits, 0.0, UI)
+    assert wrong == 0
+    assert list(indices) == list(range(10 - latency, 240 - latency))
+
+
+def test_sampler_latency_without_a_fit_raises():
+    with pytest.raises(ValueError):
+        sampler_latency(np.array([0.5, 1.5]) * UI, np.array([0.1, -0.1]), [1, 0], 5e-9, UI)
+    with pytest.raises(ValueError):
+        sampler_latency(np.array([]), np.array([]), [1, 0], 0.0, UI)
+
+
+def test_eye_folded_by_the_sent_bits():
+    bits, t, v, sample_times = eye_case(spread=0.0)
+    samples = np.interp(sample_times, t, v)
+    indices, _ = sampler_latency(sample_times, samples, bits, 0.0, UI)
+    assert eye(t, v, sample_times, UI, bits=[bits[i] for i in indices])["eye_height"] == pytest.approx(0.4, abs=1e-9)
+    late = [bits[i - 1] for i in indices]
+    assert eye(t, v, sample_times, UI, bits=late)["eye_height"] < 0
+
+
+def test_closed_eye_reads_negative_only_with_the_sent_bits():
+    bits = prbs7(254)
+    levels = [0.2 if bit else -0.2 for bit in bits]
+    # one sent one arrives below the highest zero
+    levels[[i for i, b in enumerate(bits) if b][20]] = -0.25
+    t, v = nrz(bits, UI, 20e-12, levels, [0.0] * len(bits))
+    sample_times = (np.arange(1, len(bits) - 1) + 0.5) * UI
+    assert eye(t, v, sample_times, UI)["eye_height"] == pytest.approx(0.4, abs=1e-9)
+    indices, wrong = sampler_latency(sample_times, np.interp(sample_times, t, v), bits, 0.0, UI)
+    assert wrong == 1
+    assert eye(t, v, sample_times, UI, bits=[bits[i] for i in indices])["eye_height"] == pytest.approx(-0.05, abs=1e-9)

@@ -250,3 +250,113 @@ def vco_coverage(bands, target=8e9):
         if low <= target <= high:
             return low, high
     raise ValueError(f"no band covers {target / 1e9:g} GHz")
+
+
+def line_fit(t, v, start, stop):
+    """Slope (units a second) and mean of the least-squares line through v over start to stop.
+
+    The samples are weighted by the time they stand for, so a run's uneven
+    time steps do not lean the fit towards its busy stretches.
+    """
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("t and v must be 1-D arrays of one length")
+    if not stop > start or t[0] > start or t[-1] < stop:
+        raise ValueError("the waveform does not cover the window")
+    grid = np.union1d(t[(t > start) & (t < stop)], [start, stop])
+    if grid.size < 3:
+        raise ValueError("fewer than three samples in the window")
+    values = np.interp(grid, t, v)
+    steps = np.diff(grid)
+    weights = np.concatenate([steps, [0.0]]) / 2 + np.concatenate([[0.0], steps]) / 2
+    middle = np.average(grid, weights=weights)
+    mean = np.average(values, weights=weights)
+    slope = np.sum(weights * (grid - middle) * (values - mean)) / np.sum(weights * (grid - middle) ** 2)
+    return slope, mean
+
+
+def held_offset_hz(t, vp, vi, vctl, kp, ki, window):
+    """Frequency that the proportional and integral ports add to the trimmed ring, averaged over window.
+
+    The trim runs with vp and vi at vctl, so the ring's mean frequency over
+    the window is the trimmed one plus Kp times the mean of vp - vctl plus
+    Ki times the mean of vi - vctl, the latter from the line through vi.
+    """
+    if not (np.isfinite(kp) and np.isfinite(ki)) or kp <= 0 or ki <= 0:
+        raise ValueError(f"port gains must be positive (Kp {kp}, Ki {ki})")
+    _, proportional = line_fit(t, vp, *window)
+    _, integral = line_fit(t, vi, *window)
+    return kp * (proportional - vctl) + ki * (integral - vctl)
+
+
+def unheld_offset_hz(drift_ui, window, ui, clock_hz):
+    """Frequency by which the sampling clock ran off the data, from the phase drift over window.
+
+    phase_drift_ui compares the window's last quarter with its first, whose
+    centres lie three quarters of the window apart. A clock that runs slow
+    moves the sampling later, which reads as a negative drift and a negative
+    offset.
+    """
+    start, stop = window
+    if not stop > start or ui <= 0 or clock_hz <= 0 or not np.isfinite(drift_ui):
+        raise ValueError("need start < stop, a positive UI and clock, and a finite drift")
+    return clock_hz * drift_ui * ui / (0.75 * (stop - start))
+
+
+def launch_difference(first, second, stop):
+    """Largest difference of the data (volts) and of the clock crossings (seconds) of two runs up to stop.
+
+    first and second are (time, data, clock). The data is compared on both
+    runs' time points, and the clock's crossings pairwise, so a crossing
+    that one run has and the other lacks fails.
+    """
+    runs = []
+    for time, data, clock in (first, second):
+        time, data, clock = (np.asarray(part, dtype=float) for part in (time, data, clock))
+        if not (time.shape == data.shape == clock.shape) or time.size < 2 or time[0] > 0 or time[-1] < stop:
+            raise ValueError(f"a run does not cover 0 to {stop * 1e9:g} ns")
+        runs.append((time, data, clock))
+    (time_a, data_a, clock_a), (time_b, data_b, clock_b) = runs
+    grid = np.union1d(time_a[time_a <= stop], time_b[time_b <= stop])
+    data = np.max(np.abs(np.interp(grid, time_a, data_a) - np.interp(grid, time_b, data_b)))
+
+    # a crossing near stop may fall on either side of it, so the second run's partners are sought beyond it
+    edges_a = crossings(time_a, clock_a)
+    edges_a = edges_a[edges_a <= stop]
+    edges_b = crossings(time_b, clock_b)
+    if edges_a.size < 2 or edges_b.size == 0:
+        raise ValueError(f"the runs cross {edges_a.size} and {edges_b.size} times up to {stop * 1e9:g} ns")
+    half = np.min(np.diff(edges_a)) / 2
+    after = np.clip(np.searchsorted(edges_b, edges_a), 1, edges_b.size - 1)
+    nearest = np.where(np.abs(edges_b[after] - edges_a) < np.abs(edges_b[after - 1] - edges_a),
+                       edges_b[after], edges_b[after - 1]) if edges_b.size > 1 else np.full(edges_a.size, edges_b[0])
+    shift = np.abs(nearest - edges_a)
+    if shift.max() >= half or np.sum(edges_b <= stop - half) > edges_a.size:
+        raise ValueError(f"the runs cross {edges_a.size} and {np.sum(edges_b <= stop)} times up to {stop * 1e9:g} ns")
+    return data, shift.max()
+
+
+def sampler_latency(sample_times, samples, sent, delay, ui, search=4):
+    """Index of the sent bit that each sampling instant decides, at the latency with the fewest wrong decisions.
+
+    The nominal index counts whole UI from the transmitter's first boundary
+    (delay, shifted to the sampler input); integer latencies within search of
+    it are tried, the one nearest it on a tie. Returns (indices, wrong decisions).
+    """
+    sample_times = np.asarray(sample_times, dtype=float)
+    decisions = np.asarray(samples, dtype=float) > 0
+    sent = np.asarray(sent, dtype=int)
+    if sample_times.shape != decisions.shape or sample_times.size == 0:
+        raise ValueError("need one sample at each sampling instant")
+    nominal = np.floor((sample_times - delay) / ui).astype(int)
+    best = None
+    for latency in sorted(range(-search, search + 1), key=lambda value: (abs(value), value)):
+        indices = nominal - latency
+        if indices.min() < 0 or indices.max() >= sent.size:
+            continue
+        wrong = int(np.sum(decisions != (sent[indices] == 1)))
+        if best is None or wrong < best[1]:
+            best = (indices, wrong)
+    if best is None:
+        raise ValueError("no latency puts every sampling instant on a sent bit")
+    return best
