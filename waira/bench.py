@@ -40,7 +40,8 @@ class Context:
             self.cells.write_text("".join(path.read_text() for path in netlists))
         self.params = spice.corners()[self.corner]
         self.step_override = step_limit
-        self.jobs = max(1, int(os.environ.get("WAIRA_JOBS", "2")))
+        # one ngspice process at a time under signoff, which counts a command bench as one core
+        self.jobs = max(1, int(os.environ.get("WAIRA_JOBS", "1")))
 
     def step_limit(self, chosen):
         """A transient's step limit: the one chosen for it, unless a comparison run sets another."""
@@ -89,9 +90,9 @@ class Context:
                 failures.append(str(error))
         raise spice.SimulationError(f"{name}: no operating point: " + " / ".join(failures))
 
-    def run_many_calls(self, function, items):
+    def run_many_calls(self, function, items, workers=None):
         """function(item) for every item on a few workers, each its own ngspice run; results in order."""
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+        with ThreadPoolExecutor(max_workers=workers or self.jobs) as pool:
             return list(pool.map(function, items))
 
 
