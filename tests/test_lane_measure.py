@@ -10,7 +10,11 @@ DATA_DELAY = 200e-12
 LATENCY_UI = 40
 
 
+GAINS = (1.59, 0.2e9, 15e6)
+
+
 class Corner:
+    corner = "tt"
     vdd = 1.2
     vcc = 2.5
 
@@ -20,7 +24,7 @@ def square(time, rising, period, high):
     return np.where(phase < 0.5, high, 0.0)
 
 
-def synthetic_lane(bits, flip=None, swap=False, clock_shift_ui=0.0):
+def synthetic_lane(bits, flip=None, swap=False, clock_shift_ui=0.0, closed=None):
     """An ideal lane's waveforms: known data, clock, latency and word order."""
     stop = DELAY + len(bits) * UI + DATA_DELAY
     time = np.arange(0.0, stop, 1e-12)
@@ -29,6 +33,9 @@ def synthetic_lane(bits, flip=None, swap=False, clock_shift_ui=0.0):
     # data at the sampler input, 20 ps edges, and its clock centred in the bit
     boundaries = DELAY + DATA_DELAY + np.arange(len(bits)) * UI
     level = np.where(np.array(bits) == 1, 0.2, -0.2)
+    if closed is not None:
+        # this one arrives 50 mV below every zero
+        level[closed] = -0.25
     index = np.clip(np.searchsorted(boundaries, time, side="right") - 1, 0, len(bits) - 1)
     data = level[index]
     previous = level[np.clip(index - 1, 0, None)]
@@ -61,6 +68,7 @@ def synthetic_lane(bits, flip=None, swap=False, clock_shift_ui=0.0):
     trace["v(vf)"] = np.full(time.size, 1.5)
     trace["v(vp)"] = np.full(time.size, 1.6)
     trace["v(vi)"] = 1.6 + 0.02 * time / stop
+    trace["v(xlane.nbias)"] = 0.589 + 0.003 * time / stop
     for name in lane.GROUPS:
         trace[f"i(v{name})"] = np.full(time.size, -10e-3)
     return trace
@@ -72,7 +80,7 @@ def bits():
 
 
 def test_clean_lane(bits):
-    figures = lane.measure_lane(Corner, synthetic_lane(bits), bits, DELAY, DATA_DELAY)
+    figures = lane.measure_lane(Corner, synthetic_lane(bits), bits, DELAY, DATA_DELAY, GAINS)
     assert figures["errors"] == 0
     assert figures["bits"] >= 254
     assert figures["word_bits"] >= 32
@@ -84,20 +92,27 @@ def test_clean_lane(bits):
     assert figures["energy_pj"] == pytest.approx((6 * 2.5 * 10e-3 + 1.2 * 10e-3 * 10) / 16e9 * 1e12, rel=1e-3)
     assert figures["i_vdd_branch_ma"] == pytest.approx(10.0)
     assert figures["i_vcc_in_ma"] == pytest.approx(10.0)
+    window = (DELAY + lane.FIRST_UI * UI + DATA_DELAY, DELAY + len(bits) * UI + DATA_DELAY)
+    stop = window[1]
+    assert figures["nbias_drift_mv"] == pytest.approx(3.0 * (window[1] - window[0]) / stop, rel=1e-6)
+    # vp sits 10 mV above vctl, and vi climbs 20 mV over the run from 10 mV above it
+    vi_mean = 0.01 + 0.02 * (window[0] + window[1]) / 2 / stop
+    assert figures["held_offset_mhz"] == pytest.approx((0.2e9 * 0.01 + 15e6 * vi_mean) / 1e6, rel=1e-6)
+    assert abs(figures["unheld_offset_mhz"]) < 0.05
 
 
 def test_one_wrong_bit_is_counted(bits):
-    figures = lane.measure_lane(Corner, synthetic_lane(bits, flip=(3, 30)), bits, DELAY, DATA_DELAY)
+    figures = lane.measure_lane(Corner, synthetic_lane(bits, flip=(3, 30)), bits, DELAY, DATA_DELAY, GAINS)
     assert figures["errors_cml"] == 1
 
 
 def test_swapped_outputs_are_errors(bits):
-    figures = lane.measure_lane(Corner, synthetic_lane(bits, swap=True), bits, DELAY, DATA_DELAY)
+    figures = lane.measure_lane(Corner, synthetic_lane(bits, swap=True), bits, DELAY, DATA_DELAY, GAINS)
     assert figures["errors_cml"] > 20
 
 
 def test_shifted_clock_reads_a_drift_free_smaller_eye(bits):
-    figures = lane.measure_lane(Corner, synthetic_lane(bits, clock_shift_ui=0.52), bits, DELAY, DATA_DELAY)
+    figures = lane.measure_lane(Corner, synthetic_lane(bits, clock_shift_ui=0.52), bits, DELAY, DATA_DELAY, GAINS)
     assert figures["eye_height_mv"] < 300
     assert abs(figures["phase_drift_ui"]) < 0.01
 
@@ -136,3 +151,74 @@ def test_every_way_failing_fails():
     with pytest.raises(spice.SimulationError, match="no operating point"):
         context.run_searching("lane_op", "{optran}", hot_first=True)
     assert len(context.ways) == len(bench.OPERATING_POINT_WAYS) + len(bench.HOT_WAYS)
+
+
+def test_slipping_clock_reads_an_unheld_offset(bits):
+    trace = synthetic_lane(bits, clock_shift_ui=0.2)
+    # the clock runs 0.1 UI slow by the end of the run
+    time = trace["time"]
+    first_sample = DELAY + DATA_DELAY + 0.7 * UI
+    slip = 0.1 * UI * time / time[-1]
+    trace["v(clkip)-v(clkin)"] = np.sin(np.pi * (time - first_sample - slip) / UI)
+    figures = lane.measure_lane(Corner, trace, bits, DELAY, DATA_DELAY, GAINS)
+    assert figures["phase_drift_ui"] < -0.03
+    assert figures["unheld_offset_mhz"] == pytest.approx(-8e3 * 0.1 * UI / time[-1], rel=0.15)
+
+
+def test_closed_eye_reads_negative(bits):
+    ones = [index for index, bit in enumerate(bits) if bit and index > lane.FIRST_UI + 20]
+    figures = lane.measure_lane(Corner, synthetic_lane(bits, closed=ones[3]), bits, DELAY, DATA_DELAY, GAINS)
+    assert figures["eye_height_mv"] == pytest.approx(-50, abs=5)
+
+
+def test_wrong_latency_reads_negative(bits):
+    # a transmitter delay one UI off puts every sample against its neighbour's bit
+    trace = synthetic_lane(bits)
+    time = trace["time"]
+    sampling = lane.measure.crossings(time, trace["v(clkip)-v(clkin)"], 0.0, 0)
+    sampling = sampling[(sampling >= DELAY + DATA_DELAY + lane.FIRST_UI * UI) & (sampling <= time[-1] - UI)]
+    samples = np.interp(sampling, time, trace["v(datap)-v(datan)"])
+    right, wrong = lane.measure.sampler_latency(sampling, samples, bits, DELAY + DATA_DELAY, UI)
+    assert wrong == 0
+    window = time >= sampling[0] - UI
+    heights = {latency: lane.measure.eye(time[window], trace["v(datap)-v(datan)"][window], sampling, UI,
+                                         bits=[bits[index - latency] for index in right])["eye_height"]
+               for latency in (-1, 0, 1)}
+    assert heights[0] == pytest.approx(0.4, abs=0.005)
+    assert heights[-1] < 0 and heights[1] < 0
+
+
+@pytest.mark.parametrize("name", ["v(c2g)", "v(xlane.nbias)", "v(vp)", "v(q3)"])
+def test_missing_vector_fails(bits, name):
+    trace = synthetic_lane(bits)
+    del trace[name]
+    with pytest.raises(ValueError, match=name.replace("(", r"\(").replace(")", r"\)")):
+        lane.measure_lane(Corner, trace, bits, DELAY, DATA_DELAY, GAINS)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.2])
+def test_stopped_c2g_fails(bits, level):
+    trace = synthetic_lane(bits)
+    trace["v(c2g)"] = np.full(trace["time"].size, level)
+    with pytest.raises(ValueError, match="c2g has no rising edge"):
+        lane.measure_lane(Corner, trace, bits, DELAY, DATA_DELAY, GAINS)
+
+
+def test_c2g_stopping_before_the_window_fails(bits):
+    trace = synthetic_lane(bits)
+    early = trace["time"] > DELAY + (lane.SETTLE_UI - 8) * UI
+    trace["v(c2g)"] = np.where(early, 0.0, trace["v(c2g)"])
+    with pytest.raises(ValueError, match="c2g has no rising edge"):
+        lane.measure_lane(Corner, trace, bits, DELAY, DATA_DELAY, GAINS)
+
+
+def test_missing_gains_fail(bits):
+    with pytest.raises(ValueError, match="port gains"):
+        lane.measure_lane(Corner, synthetic_lane(bits), bits, DELAY, DATA_DELAY, (1.59, 0.0, 15e6))
+
+
+def test_run_length_by_corner():
+    class Slow(Corner):
+        corner = "slow"
+    assert lane.run_length(Corner) == lane.RUN_UI == 496
+    assert lane.run_length(Slow) == lane.SHORT_RUN_UI < lane.RUN_UI

@@ -2,6 +2,8 @@
 
 import math
 import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -10,13 +12,21 @@ from waira.bench import cpu_seconds
 
 UI = 62.5e-12
 STEP_LIMIT = 1e-12
+# the word rows bind at tt alone, and their 32 bits need the whole run there
 RUN_UI = 496
+# away from tt the run only has to give prbs_bits its 254 bits at the cml outputs (see the lane note)
+SHORT_RUN_UI = 424
 FIRST_UI = 128
+WORD_BITS = 32
+SHORT_WORD_BITS = 16
+CLOCK_HZ = 8e9
 TARGET_HZ = 8e9
 # the loop has to prove itself: the VCO starts this far below half the bit rate
 START_OFFSET_HZ = -3e6
 TRIM_TOLERANCE_HZ = 1e6
 TRIM_STEPS = 4
+# the second of the two trims that run side by side lies this far above the first on the ring's Kf
+TRIM_SPREAD_HZ = 6e6
 TRIM_NS = 2.5
 TRIM_MEASURE_NS = 1.0
 DATA_START_NS = 2.0
@@ -47,6 +57,8 @@ PORTS = ("rxp rxn band0 band1 band2 pd_en fd_en trim_up trim_dn " + " ".join(OUT
 RING_NODE = "xlane.xcdr.p0p"
 DIVIDER_NODES = ("xdiv4.mp", "xdiv2.mp")
 DRIVER_NODE = "xlane.xdmx.xdrv.n1"
+HELD_NODES = (RING_NODE, DRIVER_NODE, *(f"xlane.xdmx.{node}" for node in DIVIDER_NODES))
+NBIAS = "xlane.nbias"
 
 
 def progress(text):
@@ -54,15 +66,20 @@ def progress(text):
 
 
 class Steps:
-    """Progress lines, each with the CPU seconds spent since the one before."""
+    """Progress lines, each with the CPU and wall seconds spent since the one before."""
 
     def __init__(self):
         self.mark = cpu_seconds()
+        self.wall = clock.monotonic()
 
     def done(self, text):
-        now = cpu_seconds()
-        progress(f"{text} ({now - self.mark:.0f} CPU-s)")
-        self.mark = now
+        now, wall = cpu_seconds(), clock.monotonic()
+        progress(f"{text} ({now - self.mark:.0f} CPU-s, {wall - self.wall:.0f} s)")
+        self.mark, self.wall = now, wall
+
+
+def run_length(context):
+    return RUN_UI if context.corner == "tt" else SHORT_RUN_UI
 
 
 def supplies():
@@ -97,9 +114,9 @@ def lane_deck(context, code, transmitter, analysis, extra=""):
     ])
 
 
-def idle_transmitter(vcm):
-    """The transmitter held at a zero, so the lane sees no data edge."""
-    return tx.source_lines([0, 0], vcm, 0.0, "line_p", "line_n")
+def idle_transmitter(vcm, first_bit):
+    """The transmitter held at the pattern's first bit, so the lane run starts without a data edge."""
+    return tx.source_lines([first_bit, first_bit], vcm, 0.0, "line_p", "line_n")
 
 
 def holds(vf, vi, ring_volts):
@@ -113,7 +130,7 @@ def holds(vf, vi, ring_volts):
     return "\n".join([spice.holds(pins), *dividers])
 
 
-def operating_point(context, code, vf, vi, vcm, ring_volts):
+def operating_point(context, code, vf, vi, vcm, ring_volts, first_bit):
     """DC operating point of the whole lane, found by ngspice's transient operating point.
 
     Newton and source stepping fail on the whole lane because hundreds of
@@ -122,7 +139,8 @@ def operating_point(context, code, vf, vi, vcm, ring_volts):
     At 125 C it takes 50 ps steps.
     """
     analysis = ".control\n{optran}\nop\nprint all > op_nodes.txt\n.endc"
-    _, folder = context.run_searching("lane_op", lane_deck(context, code, idle_transmitter(vcm), analysis, holds(vf, vi, ring_volts)),
+    _, folder = context.run_searching("lane_op", lane_deck(context, code, idle_transmitter(vcm, first_bit), analysis,
+                                                                holds(vf, vi, ring_volts)),
                                       hot_first=True)
     return netlist.read_print_all(folder / "op_nodes.txt")
 
@@ -141,8 +159,18 @@ def design_nodes(context, voltages):
 
 
 def initial_conditions(voltages, vf, vi):
-    """The operating point's nodes as .ic, so each transient starts from it without a new search."""
-    return spice.initial_conditions({**voltages, "vf": vf, "vi": vi})
+    """The operating point as .ic on the held nodes and .nodeset on every other, so each transient starts from it.
+
+    ngspice clears the matrix row of every .ic node in every iteration of
+    the transient's initial solution, at a cost of the node count times the
+    matrix size, so 1500 .ic nodes took 2.5 s an iteration and 250
+    iterations at slow. A nodeset is applied only until the devices first
+    converge. The held nodes keep .ic, because without their holds the ring
+    and the dividers have no operating point of their own at the held state.
+    """
+    held = {"vf": vf, "vi": vi, **{node: voltages[node] for node in HELD_NODES}}
+    loose = {node: volts for node, volts in voltages.items() if node not in held}
+    return spice.initial_conditions(held) + "\n" + spice.initial_conditions(loose).replace(".ic", ".nodeset", 1)
 
 
 def stress(context, voltages):
@@ -150,14 +178,18 @@ def stress(context, voltages):
     return netlist.stress(netlist.flatten(text, "xlane"), voltages)
 
 
-def free_run(context, name, code, voltages, vf, vi, vcm):
-    """The lane's own VCO and loads running free from the operating point, data idle."""
-    analysis = (f".control\nsave clkip clkin clkqp clkqn\n{spice.tran(TRIM_NS * 1e-9, context.step_limit(STEP_LIMIT))}\n"
-                "wrdata clocks.txt v(clkip)-v(clkin) v(clkqp)-v(clkqn)\n.endc")
-    _, folder = context.run(name, lane_deck(context, code, idle_transmitter(vcm), analysis,
+CLOCK_I = "v(clkip)-v(clkin)"
+CLOCK_Q = "v(clkqp)-v(clkqn)"
+DATA = "v(datap)-v(datan)"
+
+
+def free_run(context, name, code, voltages, vf, vi, vcm, first_bit):
+    """The lane's own VCO and loads running free from the operating point, the transmitter held."""
+    analysis = (f".control\nsave clkip clkin clkqp clkqn datap datan\n{spice.tran(TRIM_NS * 1e-9, context.step_limit(STEP_LIMIT))}\n"
+                f"wrdata clocks.txt {CLOCK_I} {CLOCK_Q} {DATA}\n.endc")
+    _, folder = context.run(name, lane_deck(context, code, idle_transmitter(vcm, first_bit), analysis,
                                             initial_conditions(voltages, vf, vi)))
-    trace = measure.read_wrdata(folder / "clocks.txt", ["clock_i", "clock_q"])
-    return trace["time"], trace["clock_i"], trace["clock_q"]
+    return measure.read_wrdata(folder / "clocks.txt", [CLOCK_I, CLOCK_Q, DATA])
 
 
 def frequency(time, clock, start):
@@ -168,22 +200,40 @@ def frequency(time, clock, start):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
-def trim(context, code, voltages, vf, kf, vi, vcm, target, steps):
-    """Step vf until the free-running lane is within TRIM_TOLERANCE_HZ of the target."""
-    history = []
-    for step in range(TRIM_STEPS):
-        time, clock_i, clock_q = free_run(context, f"trim{step}", code, voltages, vf, vi, vcm)
-        measured = frequency(time, clock_i, (TRIM_NS - TRIM_MEASURE_NS) * 1e-9)
-        history.append((vf, measured))
-        steps.done(f"trim {step}: vf {vf:.5f} V gives {measured / 1e9:.5f} GHz against {target / 1e9:.5f}")
-        if abs(measured - target) < TRIM_TOLERANCE_HZ:
-            return vf, measured, (time, clock_q), history
-        if len(history) >= 2 and history[-1][0] != history[-2][0]:
-            slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
-            if slope > 0:
-                kf = slope
-        vf += (target - measured) / kf
-    raise spice.SimulationError(f"vf trim did not reach {target / 1e9:.4f} GHz in {TRIM_STEPS} runs: {history}")
+def trim(context, code, voltages, vf, kf, vi, vcm, first_bit, target, steps):
+    """Step vf until the free-running lane is within TRIM_TOLERANCE_HZ of the target.
+
+    The first two runs go side by side, the second TRIM_SPREAD_HZ above the
+    first on the ring's Kf, so a third run, where one is needed, takes the
+    lane's own slope through both.
+    """
+    def run(item):
+        step, volts = item
+        trace = free_run(context, f"trim{step}", code, voltages, volts, vi, vcm, first_bit)
+        return volts, frequency(trace["time"], trace[CLOCK_I], (TRIM_NS - TRIM_MEASURE_NS) * 1e-9), trace
+
+    def line(runs):
+        return "; ".join(f"vf {volts:.5f} V gives {measured / 1e9:.5f} GHz" for volts, measured, _ in runs)
+
+    # two at once on the critical path, the only side-by-side runs of the bench
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(run, [(0, vf), (1, vf + TRIM_SPREAD_HZ / kf)]))
+    steps.done(f"trims 0 and 1: {line(runs)} against {target / 1e9:.5f}")
+    checked = 0
+    while True:
+        for volts, measured, trace in runs[checked:]:
+            if abs(measured - target) < TRIM_TOLERANCE_HZ:
+                return volts, measured, trace, [(entry[0], entry[1]) for entry in runs]
+        checked = len(runs)
+        if len(runs) >= TRIM_STEPS:
+            raise spice.SimulationError(f"vf trim did not reach {target / 1e9:.4f} GHz in {TRIM_STEPS} runs: "
+                                        f"{[(entry[0], entry[1]) for entry in runs]}")
+        (vf_a, f_a, _), (vf_b, f_b, _) = runs[-2:]
+        slope = (f_b - f_a) / (vf_b - vf_a)
+        if slope > 0:
+            kf = slope
+        runs.append(run((len(runs), vf_b + (target - f_b) / kf)))
+        steps.done(f"trim {len(runs) - 1}: {line(runs[-1:])} against {target / 1e9:.5f}")
 
 
 def transmitter_delay(time, clock_q, data_delay, start):
@@ -204,15 +254,22 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     figures = {}
     steps = Steps()
     target = TARGET_HZ + START_OFFSET_HZ
+    run_ui = run_length(context)
+    bits = prbs.prbs7(run_ui)
     start = blocks.start_state(context, target)
     code, vf, kf, vctl, vterm = start["code"], start["vf"], start["kf"], start["vctl"], start["vterm"]
     figures["band_code"] = code
     figures["model_vf_v"] = vf
     steps.done(f"start state: band {code}, vf {vf:.5f} V, Kf {kf / 1e9:.3f} GHz/V")
 
-    # operating point with the ring kicked and vf, vi held
+    # port gains of the ring at the start state's band and vf
+    gains = blocks.port_gains(context, vctl, code, vf)
+    kp, ki = gains["kp_hz_per_v"], gains["ki_hz_per_v"]
+    steps.done(f"port gains: Kp {kp / 1e9:.4f} GHz/V, Ki {ki / 1e6:.3f} MHz/V")
+
+    # operating point with the ring kicked, vf and vi held and the transmitter at the first bit
     ring_volts = context.vcc - 0.3 - KICK_V
-    voltages = operating_point(context, code, vf, vctl, vterm, ring_volts)
+    voltages = operating_point(context, code, vf, vctl, vterm, ring_volts, bits[0])
     rules = stress(context, voltages)
     voltages = design_nodes(context, voltages)
     for key in ("vce_max_v", "vbc_max_v", "mos_stress_v"):
@@ -221,7 +278,7 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     steps.done(f"operating point: vce_max {rules['vce_max_v']:.3f} V, mos_stress {rules['mos_stress_v']:.3f} V")
 
     # vf trim on the lane's own VCO
-    vf, trimmed, (time, clock_q), history = trim(context, code, voltages, vf, kf, vctl, vterm, target, steps)
+    vf, trimmed, free, history = trim(context, code, voltages, vf, kf, vctl, vterm, bits[0], target, steps)
     figures["trim_runs"] = len(history)
     figures["free_run_ghz"] = trimmed / 1e9
     vf += vf_offset
@@ -229,47 +286,72 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
 
     # transmitter aligned to clk_q
     data_delay = start["data_delay"]
-    delay = transmitter_delay(time, clock_q, data_delay, DATA_START_NS * 1e-9) + tx_shift_ui * UI
-    bits = prbs.prbs7(RUN_UI)
-    stop = delay + RUN_UI * UI + data_delay
-    vectors = ["v(datap)-v(datan)", "v(clkip)-v(clkin)", *(f"v({name})" for name in OUTPUTS), "v(c2g)",
-               *(f"v({name})" for name in WORD), "v(clk_word)", "v(vf)", "v(vp)", "v(vi)",
+    delay = transmitter_delay(free["time"], free[CLOCK_Q], data_delay, DATA_START_NS * 1e-9) + tx_shift_ui * UI
+    stop = delay + run_ui * UI + data_delay
+    vectors = [DATA, CLOCK_I, CLOCK_Q, *(f"v({name})" for name in OUTPUTS), "v(c2g)",
+               *(f"v({name})" for name in WORD), "v(clk_word)", "v(vf)", "v(vp)", "v(vi)", f"v({NBIAS})",
                *(f"i(v{name})" for name in GROUPS)]
     # save takes node and branch names, not expressions
-    saved = ["datap", "datan", "clkip", "clkin", *OUTPUTS, "c2g", *WORD, "clk_word", "vf", "vp", "vi",
-             *(f"v{name}#branch" for name in GROUPS)]
+    saved = ["datap", "datan", "clkip", "clkin", "clkqp", "clkqn", *OUTPUTS, "c2g", *WORD, "clk_word", "vf", "vp",
+             "vi", NBIAS, *(f"v{name}#branch" for name in GROUPS)]
     analysis = (f".control\nsave {' '.join(saved)}\n{spice.tran(stop, context.step_limit(STEP_LIMIT))}\n"
                 f"wrdata lane.txt {' '.join(vectors)}\n.endc")
     transmitter = tx.source_lines(bits, vterm, delay, "line_p", "line_n")
     _, folder = context.run("lane_run", lane_deck(context, code, transmitter, analysis,
                                                   initial_conditions(voltages, vf, vctl)))
     trace = measure.read_wrdata(folder / "lane.txt", vectors)
-    steps.done(f"lane run: {RUN_UI} UI from {delay * 1e9:.4f} ns, {len(trace['time'])} time points")
+    steps.done(f"lane run: {run_ui} UI from {delay * 1e9:.4f} ns, {len(trace['time'])} time points")
 
-    figures.update(measure_lane(context, trace, bits, delay, data_delay))
+    # the accepted trim is the lane run itself until the first data edge
+    if vf_offset == 0:
+        data_mv, clock_ps = launch_difference(free, trace)
+        figures["launch_data_mv"] = data_mv
+        figures["launch_clock_ps"] = clock_ps
+        progress(f"last trim against lane run, 0 to {DATA_START_NS:g} ns: datap - datan within {data_mv:.3f} mV, "
+                 f"clk_q crossings within {clock_ps:.3f} ps")
+
+    figures.update(measure_lane(context, trace, bits, delay, data_delay, (vctl, kp, ki)))
     if plot:
         window_start = delay + FIRST_UI * UI + data_delay
-        sampling = measure.crossings(trace["time"], trace["v(clkip)-v(clkin)"], 0.0, 0)
-        plots.eye_png(trace["time"], trace["v(datap)-v(datan)"], sampling[sampling >= window_start], UI, plot,
-                      f"lane at {context.corner}, schematic: sampler input, UI {FIRST_UI} to {RUN_UI}")
-    figures["model_eye_error_pct"] = 100 * abs(start["model_eye_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"]
+        sampling = measure.crossings(trace["time"], trace[CLOCK_I], 0.0, 0)
+        plots.eye_png(trace["time"], trace[DATA], sampling[sampling >= window_start], UI, plot,
+                      f"lane at {context.corner}, schematic: sampler input, UI {FIRST_UI} to {run_ui}")
+    figures["model_eye_error_pct"] = 100 * abs(start["model_eye_height_mv"] - figures["eye_height_mv"]) / abs(figures["eye_height_mv"])
     steps.done(f"figures: {figures['errors']} errors in {figures['bits']} bits, eye {figures['eye_height_mv']:.1f} mV "
                f"{figures['eye_width_ui']:.3f} UI, drift {figures['phase_drift_ui']:+.4f} UI, "
-               f"energy {figures['energy_pj']:.2f} pJ/bit")
+               f"held {figures['held_offset_mhz']:+.2f} MHz, unheld {figures['unheld_offset_mhz']:+.2f} MHz, "
+               f"nbias drift {figures['nbias_drift_mv']:+.3f} mV, energy {figures['energy_pj']:.2f} pJ/bit")
     return figures
 
 
-def measure_lane(context, trace, bits, delay, data_delay):
+def launch_difference(free, trace):
+    """Largest difference of datap - datan (mV) and of the clk_q crossings (ps) from 0 to DATA_START_NS."""
+    data, clock = measure.launch_difference((free["time"], free[DATA], free[CLOCK_Q]),
+                                            (trace["time"], trace[DATA], trace[CLOCK_Q]), DATA_START_NS * 1e-9)
+    return data * 1e3, clock * 1e12
+
+
+LANE_VECTORS = [DATA, CLOCK_I, *(f"v({name})" for name in OUTPUTS), "v(c2g)", *(f"v({name})" for name in WORD),
+                "v(clk_word)", "v(vp)", "v(vi)", f"v({NBIAS})", *(f"i(v{name})" for name in GROUPS)]
+
+
+def measure_lane(context, trace, bits, delay, data_delay, gains):
+    """The lane run's figures; gains is (vctl, Kp, Ki) of the ring at the run's band and vf."""
+    missing = [name for name in ["time", *LANE_VECTORS] if name not in trace]
+    if missing:
+        raise ValueError(f"the lane run wrote no {', '.join(missing)}")
     figures = {}
     time = trace["time"]
     window_start = delay + FIRST_UI * UI + data_delay
     window = time >= window_start
 
-    # eye at the sampler input on the data sampler's own clock
-    sampling = measure.crossings(time, trace["v(clkip)-v(clkin)"], 0.0, 0)
+    # eye at the sampler input on the data sampler's own clock, folded by the bits sent
+    sampling = measure.crossings(time, trace[CLOCK_I], 0.0, 0)
     sampling = sampling[(sampling >= window_start) & (sampling <= time[-1] - UI)]
-    data = trace["v(datap)-v(datan)"]
-    folded = measure.eye(time[window], data[window], sampling, UI)
+    data = trace[DATA]
+    samples = np.interp(sampling, time, data)
+    sent, _ = measure.sampler_latency(sampling, samples, bits, delay + data_delay, UI)
+    folded = measure.eye(time[window], data[window], sampling, UI, bits=[bits[index] for index in sent])
     figures["eye_height_mv"] = folded["eye_height"] * 1e3
     figures["eye_width_ui"] = folded["eye_width"]
     data_crossings = measure.crossings(time[window], data[window], 0.0, 0)
@@ -277,10 +359,21 @@ def measure_lane(context, trace, bits, delay, data_delay):
     vi = trace["v(vi)"]
     figures["vi_rise_mv"] = 1e3 * (vi[-1] - np.interp(window_start, time, vi))
 
+    # offset the loop held and the drift it did not, over the compared window
+    vctl, kp, ki = gains
+    span = (window_start, time[-1])
+    figures["held_offset_mhz"] = measure.held_offset_hz(time, trace["v(vp)"], vi, vctl, kp, ki, span) / 1e6
+    figures["unheld_offset_mhz"] = measure.unheld_offset_hz(figures["phase_drift_ui"], (sampling[0], sampling[-1]), UI,
+                                                            CLOCK_HZ) / 1e6
+    slope, _ = measure.line_fit(time, trace[f"v({NBIAS})"], *span)
+    figures["nbias_drift_mv"] = 1e3 * slope * (span[1] - span[0])
+
     # bits at the cml 1:8 outputs, read mid-bit on the 2 GHz cmos clock
     half = context.vdd / 2
     strobes = measure.crossings(time, trace["v(c2g)"], half, +1)
     strobes = strobes[strobes >= delay + SETTLE_UI * UI]
+    if strobes.size == 0:
+        raise ValueError(f"c2g has no rising edge after UI {SETTLE_UI}")
     streams = [list((np.interp(strobes, time, trace[f"v({name})"]) > half).astype(int)) for name in BIT_ORDER]
     errors, compared, offset = measure.compare(bits, FIRST_UI, streams, 8, 126)
     figures["errors_cml"] = errors
@@ -295,10 +388,13 @@ def measure_lane(context, trace, bits, delay, data_delay):
     words = measure.crossings(time, trace["v(clk_word)"], half, -1)
     # the word holds o0's bits of about 8 ns earlier, so its strobes start that much after o0's
     words = words[words >= strobes[0] + WORD_SETTLE_NS * 1e-9]
+    if words.size == 0:
+        raise ValueError("clk_word has no falling edge in the compared window")
     word_streams = [list((np.interp(words, time, trace[f"v({name})"]) > half).astype(int)) for name in WORD]
     source = offset + BIT_ORDER.index(WORD_SOURCE)
     first_word_bit = -(-(FIRST_UI - source) // 8)
-    word_errors, word_bits, _ = measure.compare(bits[source::8], first_word_bit, word_streams, 8, 126, min_bits=32)
+    least = WORD_BITS if context.corner == "tt" else SHORT_WORD_BITS
+    word_errors, word_bits, _ = measure.compare(bits[source::8], first_word_bit, word_streams, 8, 126, min_bits=least)
     figures["errors_word"] = word_errors
     figures["word_bits"] = word_bits
     figures["errors"] = errors + word_errors
