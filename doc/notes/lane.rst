@@ -62,6 +62,22 @@ unchanged. The first step on the ring's Kf missed by -1.4 MHz at tt,
 differs from the ring's chord Kf by -10 to +7%, so wherever the first run
 lies more than about 10 MHz off, the secant step is needed as well.
 
+The operating point and every trim hold the transmitter at the pattern's
+first bit, a one, so the lane run does not launch an edge through the
+channel, pads and CTLE at t = 0 and is the accepted trim run itself until
+the first data edge arrives. The bench prints the largest difference
+between the two runs from 0 to 2 ns, of datap - datan (launch_data_mv) and
+of the clk_q crossings (launch_clock_ps). Both must be close to zero,
+because the transmitter's alignment rests on them.
+
+The first two trim runs go side by side, the first at the start state's vf
+and the second 6 MHz higher on the ring's Kf. Where neither is within
+1 MHz, the third run takes the lane's own slope through both, and a fourth
+the secant through the last two. On a machine with other runs the pair
+takes the wall time of one run. Every other ngspice run of the bench goes
+one at a time (``WAIRA_JOBS`` is 1 unless set), because signoff counts a
+command bench as one core.
+
 The VCO starts 3 MHz below 8 GHz on purpose, so that the lane's own loop must
 pull it in. The project's rows lane_phase_drift and lane_vi_direction hold the
 drift of the sampling phase within 0.05 UI over the compared window and require
@@ -98,8 +114,19 @@ eight runs on the machine.
 Run length
 ----------
 
-The lane run sends 496 UI of PRBS7. Bits sent from UI 128 on are compared,
-which gives about 350 bits at the CML outputs and 37 to 40 at the word. The
+At tt the lane run sends 496 UI of PRBS7. Away from tt it sends 424 UI,
+because the word rows apply at tt alone and prbs_bits asks for 254 bits at
+the CML outputs. In every run so far the outputs lost the last 11 or 19
+bits sent, depending on the strobe on which the latency falls (349 and 357
+of the 368 bits from UI 128 to 496, 525 and 533 of the 544 from UI 256 to
+800), so a run of N UI compared from UI 128 gives N - 147 or N - 139 bits,
+and 424 UI gives 277 or 285, 23 more than the row needs, and the latency can grow by two
+strobes of eight bits before the row is missed. The word is then compared
+over 16 bits or more instead of 32 (about 26 to 31 are expected). The
+shorter run saves 4.5 ns of the 33.2 ns run, about 14% of its CPU.
+
+Bits sent from UI 128 on are compared,
+which gives at tt about 350 bits at the CML outputs and 37 to 40 at the word. The
 c2g strobes are read from 48 UI after the first bit, so the first clean UI is
 the first bit that reaches the outputs unless an error follows it.
 
@@ -136,6 +163,39 @@ from UI 64 or 96 that ended by UI 464 gave exactly the 32 word bits that the
 row asks for. vi rises less over the shorter run, because it is still ramping
 when the run ends. The lane_vi_direction row (5 mV at tt) was not met with
 the longer window either.
+
+Loop offsets
+------------
+
+The trims run with vp and vi at vctl, so over the compared window the ring
+runs at its trimmed frequency plus Kp times the mean of vp - vctl plus Ki
+times the mean of vi - vctl. The bench prints that sum as the offset the
+loop held (held_offset_mhz), with the mean of vi taken from the
+least-squares line through it, each sample weighted by its time step. Kp
+and Ki come from the bench's own run of the ring at the start state's band
+and vf (``blocks.port_gains``, one ngspice run). The drift of the sampling
+phase over the window is the part the loop did not hold. The drift compares
+the window's last quarter with its first, whose centres lie three quarters
+of the window apart, so unheld_offset_mhz is 8 GHz times the drift in
+seconds over that time. It is negative for a ring that runs slow. For a lane
+whose ring does not move during the run, held minus unheld equals 8 GHz
+less the trimmed free run, the 3 MHz start offset within the trim
+tolerance, so a difference beyond that is a move of the ring after the
+trim. The bench also prints the rise of v(xlane.nbias) over the window from
+the same line fit (nbias_drift_mv).
+
+Eye
+---
+
+The eye at the sampler input is folded on the data sampler's own clk_i
+crossings over the compared window. Each crossing is given the bit sent a
+whole number of UI before it, counted from the transmitter's first boundary
+as it arrives at the sampler input, and the latency within 4 UI of that
+count with the fewest wrong decisions is kept. A one is then every sample
+whose sent bit is a one, so a sample on the wrong side of zero closes the
+eye and a closed eye reads negative. Before, the samples were sorted by
+their sign, which widened the eye by every wrong decision and could never
+give a negative height.
 
 Bench cost
 ----------
