@@ -33,6 +33,8 @@ DATA_START_NS = 2.0
 # strobes start this far after the first bit, so every output's first sample holds a bit from 0 to 126
 SETTLE_UI = 48
 KICK_V = 0.15
+# the holds open over the transient's first picosecond
+RELEASE_S = 1e-12
 WORD_SETTLE_NS = 8.0
 GROUPS = {
     "vcc_in": "input and ctle",
@@ -57,7 +59,6 @@ PORTS = ("rxp rxn band0 band1 band2 pd_en fd_en trim_up trim_dn " + " ".join(OUT
 RING_NODE = "xlane.xcdr.p0p"
 DIVIDER_NODES = ("xdiv4.mp", "xdiv2.mp")
 DRIVER_NODE = "xlane.xdmx.xdrv.n1"
-HELD_NODES = (RING_NODE, DRIVER_NODE, *(f"xlane.xdmx.{node}" for node in DIVIDER_NODES))
 NBIAS = "xlane.nbias"
 
 
@@ -119,15 +120,16 @@ def idle_transmitter(vcm, first_bit):
     return tx.source_lines([first_bit, first_bit], vcm, 0.0, "line_p", "line_n")
 
 
-def holds(vf, vi, ring_volts):
-    """Bench holds for the operating point only: vf and vi on their capacitors, one ring node kicked low,
+def holds(vf, vi, ring_volts, release=None):
+    """Bench holds for the operating point: vf and vi on their capacitors, one ring node kicked low,
     each divider's master latch low and the clock driver's cross pair to one side, since a divider with a
-    static clock and the cross pair each have an exactly balanced solution that ngspice then cannot leave."""
+    static clock and the cross pair each have an exactly balanced solution that ngspice then cannot leave.
+    With release (seconds) every hold opens at that time of the transient."""
     pins = [("vf", "vf", f"{vf:.6f}"), ("vi", "vi", f"{vi:.6f}"), ("ring", RING_NODE, f"{ring_volts:.4f}"),
             ("drv", DRIVER_NODE, "{vdd}")]
     dividers = ["vhold_div hold_div 0 {vcc-0.3}"]
     dividers += [f"shold_{index} xlane.xdmx.{node} hold_div hold_on 0 hold" for index, node in enumerate(DIVIDER_NODES)]
-    return "\n".join([spice.holds(pins), *dividers])
+    return "\n".join([spice.holds(pins, release), *dividers])
 
 
 def operating_point(context, code, vf, vi, vcm, ring_volts, first_bit):
@@ -145,32 +147,18 @@ def operating_point(context, code, vf, vi, vcm, ring_volts, first_bit):
     return netlist.read_print_all(folder / "op_nodes.txt")
 
 
-def design_nodes(context, voltages):
-    """The operating point's nodes less those inside kit devices, which Newton finds at once from their terminals.
+def held_run(context, name, code, transmitter, analysis, vf, vi, ring_volts):
+    """A transient that finds the held operating point itself and releases the holds as it starts.
 
-    ngspice spends time on each .ic node in every iteration of the operating
-    point, so the 7000 nodes of the whole lane took minutes where the design's
-    own nets take seconds.
+    Restoring the operating point as .ic cost more than finding it again:
+    ngspice clears the matrix row of every .ic node in each iteration of the
+    initial solution, about 2.4 s an iteration with the 1559 design nodes,
+    and at 125 C that solution needs dynamic gmin stepping (253 iterations).
+    The deck is the operating point's own, so every run of the bench starts
+    from the same point.
     """
-    text = "".join(path.read_text() for path in context.netlist_files()) + f"xlane {PORTS} lane\n"
-    inside = {path for path, _, _ in netlist.flatten(text, "xlane", every=True)}
-    return {node: volts for node, volts in voltages.items()
-            if "#" not in node and node.rsplit(".", 1)[0] not in inside}
-
-
-def initial_conditions(voltages, vf, vi):
-    """The operating point as .ic on the held nodes and .nodeset on every other, so each transient starts from it.
-
-    ngspice clears the matrix row of every .ic node in every iteration of
-    the transient's initial solution, at a cost of the node count times the
-    matrix size, so 1500 .ic nodes took 2.5 s an iteration and 250
-    iterations at slow. A nodeset is applied only until the devices first
-    converge. The held nodes keep .ic, because without their holds the ring
-    and the dividers have no operating point of their own at the held state.
-    """
-    held = {"vf": vf, "vi": vi, **{node: voltages[node] for node in HELD_NODES}}
-    loose = {node: volts for node, volts in voltages.items() if node not in held}
-    return spice.initial_conditions(held) + "\n" + spice.initial_conditions(loose).replace(".ic", ".nodeset", 1)
+    body = lane_deck(context, code, transmitter, analysis, holds(vf, vi, ring_volts, release=RELEASE_S))
+    return context.run_searching(name, body, hot_first=True)
 
 
 def stress(context, voltages):
@@ -183,12 +171,12 @@ CLOCK_Q = "v(clkqp)-v(clkqn)"
 DATA = "v(datap)-v(datan)"
 
 
-def free_run(context, name, code, voltages, vf, vi, vcm, first_bit):
+def free_run(context, name, code, vf, vi, vcm, first_bit, ring_volts):
     """The lane's own VCO and loads running free from the operating point, the transmitter held."""
-    analysis = (f".control\nsave clkip clkin clkqp clkqn datap datan\n{spice.tran(TRIM_NS * 1e-9, context.step_limit(STEP_LIMIT))}\n"
+    analysis = (f".control\n{{optran}}\nsave clkip clkin clkqp clkqn datap datan\n"
+                f"{spice.tran(TRIM_NS * 1e-9, context.step_limit(STEP_LIMIT))}\nrusage all\n"
                 f"wrdata clocks.txt {CLOCK_I} {CLOCK_Q} {DATA}\n.endc")
-    _, folder = context.run(name, lane_deck(context, code, idle_transmitter(vcm, first_bit), analysis,
-                                            initial_conditions(voltages, vf, vi)))
+    _, folder = held_run(context, name, code, idle_transmitter(vcm, first_bit), analysis, vf, vi, ring_volts)
     return measure.read_wrdata(folder / "clocks.txt", [CLOCK_I, CLOCK_Q, DATA])
 
 
@@ -200,7 +188,7 @@ def frequency(time, clock, start):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
-def trim(context, code, voltages, vf, kf, vi, vcm, first_bit, target, steps):
+def trim(context, code, vf, kf, vi, vcm, first_bit, ring_volts, target, steps):
     """Step vf until the free-running lane is within TRIM_TOLERANCE_HZ of the target.
 
     The first two runs go side by side, the second TRIM_SPREAD_HZ above the
@@ -209,7 +197,7 @@ def trim(context, code, voltages, vf, kf, vi, vcm, first_bit, target, steps):
     """
     def run(item):
         step, volts = item
-        trace = free_run(context, f"trim{step}", code, voltages, volts, vi, vcm, first_bit)
+        trace = free_run(context, f"trim{step}", code, volts, vi, vcm, first_bit, ring_volts)
         return volts, frequency(trace["time"], trace[CLOCK_I], (TRIM_NS - TRIM_MEASURE_NS) * 1e-9), trace
 
     def line(runs):
@@ -271,14 +259,13 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     ring_volts = context.vcc - 0.3 - KICK_V
     voltages = operating_point(context, code, vf, vctl, vterm, ring_volts, bits[0])
     rules = stress(context, voltages)
-    voltages = design_nodes(context, voltages)
     for key in ("vce_max_v", "vbc_max_v", "mos_stress_v"):
         figures[key] = rules[key]
     vterm = voltages["vterm"]
     steps.done(f"operating point: vce_max {rules['vce_max_v']:.3f} V, mos_stress {rules['mos_stress_v']:.3f} V")
 
     # vf trim on the lane's own VCO
-    vf, trimmed, free, history = trim(context, code, voltages, vf, kf, vctl, vterm, bits[0], target, steps)
+    vf, trimmed, free, history = trim(context, code, vf, kf, vctl, vterm, bits[0], ring_volts, target, steps)
     figures["trim_runs"] = len(history)
     figures["free_run_ghz"] = trimmed / 1e9
     vf += vf_offset
@@ -294,11 +281,10 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     # save takes node and branch names, not expressions
     saved = ["datap", "datan", "clkip", "clkin", "clkqp", "clkqn", *OUTPUTS, "c2g", *WORD, "clk_word", "vf", "vp",
              "vi", NBIAS, *(f"v{name}#branch" for name in GROUPS)]
-    analysis = (f".control\nsave {' '.join(saved)}\n{spice.tran(stop, context.step_limit(STEP_LIMIT))}\n"
-                f"wrdata lane.txt {' '.join(vectors)}\n.endc")
+    analysis = (f".control\n{{optran}}\nsave {' '.join(saved)}\n{spice.tran(stop, context.step_limit(STEP_LIMIT))}\n"
+                f"rusage all\nwrdata lane.txt {' '.join(vectors)}\n.endc")
     transmitter = tx.source_lines(bits, vterm, delay, "line_p", "line_n")
-    _, folder = context.run("lane_run", lane_deck(context, code, transmitter, analysis,
-                                                  initial_conditions(voltages, vf, vctl)))
+    _, folder = held_run(context, "lane_run", code, transmitter, analysis, vf, vctl, ring_volts)
     trace = measure.read_wrdata(folder / "lane.txt", vectors)
     steps.done(f"lane run: {run_ui} UI from {delay * 1e9:.4f} ns, {len(trace['time'])} time points")
 
@@ -316,6 +302,8 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
         sampling = measure.crossings(trace["time"], trace[CLOCK_I], 0.0, 0)
         plots.eye_png(trace["time"], trace[DATA], sampling[sampling >= window_start], UI, plot,
                       f"lane at {context.corner}, schematic: sampler input, UI {FIRST_UI} to {run_ui}")
+    progress(f"held less unheld {figures['held_offset_mhz'] - figures['unheld_offset_mhz']:+.2f} MHz against "
+             f"{(TARGET_HZ - trimmed) / 1e6:+.2f} MHz from the trimmed free run to 8 GHz")
     figures["model_eye_error_pct"] = 100 * abs(start["model_eye_height_mv"] - figures["eye_height_mv"]) / abs(figures["eye_height_mv"])
     steps.done(f"figures: {figures['errors']} errors in {figures['bits']} bits, eye {figures['eye_height_mv']:.1f} mV "
                f"{figures['eye_width_ui']:.3f} UI, drift {figures['phase_drift_ui']:+.4f} UI, "
