@@ -19,9 +19,12 @@ Start state
 The lane starts from its DC operating point with vf and vi held at the start
 values, one ring output held 150 mV under its low level (the kick) and the
 master latch of each divider held low. The holds are bench switches that are
-closed only while the operating point is found. Every later transient restores
-that operating point as ``.ic`` on every node, so no run searches for it again,
-and the transient releases every node at once.
+closed only while the operating point is found. Every trim run and the lane
+run carry the same holds and find the same operating point themselves with
+the same pseudo-transient, and the holds open over the first picosecond of
+the transient, so every node is released at once. The lane's own operating
+point run is kept for the stress figures and vterm. At slow the trim deck's
+point agreed with it within 28 uV on every thermal node and less elsewhere.
 
 The band code and the starting vf come from runs of the ring with its own
 loads (both clock buffers and the frequency detector) at the corner, from
