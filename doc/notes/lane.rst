@@ -203,6 +203,39 @@ give a negative height.
 Bench cost
 ----------
 
+Cost of the start
+~~~~~~~~~~~~~~~~~
+
+The first trim deck was run for 0.02 ns with ``rusage all`` at the start
+state's band and vf, with each way of starting (lane trim deck, schematic,
+1 ps step limit, Gear, eight to ten other runs on the machine). The
+iterations and seconds are those of the initial solution, before the first
+time point:
+
+=============================================  ======  ===========  =======  =========
+Start                                          corner  iterations   seconds  run CPU-s
+=============================================  ======  ===========  =======  =========
+``.ic`` on the 1559 design nodes (before)      tt      15           39.9     44
+``.ic`` on the 1559 design nodes (before)      slow    253          613.0    566
+the same and the 558 thermal nodes             slow    236          626.9    576
+``.nodeset``, ``.ic`` on the held nodes        tt      69           28.6     35
+``.nodeset``, ``.ic`` on the held nodes        slow    over 600     stopped  over 600
+``.ic`` with ``.option noopiter``              slow    over 500     stopped  over 530
+held point found again, sparse (now)           tt      1444         35.9     43
+held point found again, sparse (now)           slow    14247        350.5    328
+held point found again, KLU                    tt      1444         27.2     32
+held point found again, KLU                    slow    14247        220.8    222
+=============================================  ======  ===========  =======  =========
+
+The pseudo-transient takes many cheap iterations (0.025 s each at slow)
+where the restored ``.ic`` took few expensive ones. At tt the two starts
+cost the same, and at slow the start now takes 43% less. Without the
+``.ic``, KLU accepts the deck and reaches the same initial solution within
+1 pV on every node in the same number of iterations, 37% faster at slow
+and 24% faster at tt. KLU has not yet been run over a whole trim or lane
+run, so its time points and figures have not been compared with the
+sparse solver's, and the bench keeps sparse.
+
 The lane bench simulates the whole lane for 40.7 ns at tt (three trim runs
 of 2.5 ns and the 33.2 ns lane run), against 61.2 ns before (three of 3 ns
 and 52.2 ns). The CPU a nanosecond depends on the load on the machine, from
@@ -345,7 +378,7 @@ Cost
     factoring it), and each step takes about 4.3 Newton iterations, so a
     coarser step limit gains less than its ratio, and 2 ps moved the point
     at which the loop holds the phase (see the note on step limits). KLU
-    does not accept the ``.ic`` that restores the operating point, and the
+    did not accept the ``.ic`` that restored the operating point, and the
     trapezoidal method stopped at the first time point on the bias block's
     npn. The bench was cut where it measured the same figures for less: the
     operating point takes 300 ns of pseudo-transient in 1 ns steps (26 CPU-s
@@ -354,9 +387,31 @@ Cost
     state), the data starts at 2 ns, the run is 496 UI (see Run length), and the start state
     runs only the band codes on the way from the middle code to the target
     and one neighbour. Restoring all 7000 nodes of the operating point as
-    ``.ic`` cost three minutes a run, because ngspice spends time on every
-    .ic node in every iteration; the nodes inside kit devices are left out,
-    which takes seconds.
+    ``.ic`` cost three minutes a run, and the 1559 design nodes alone still
+    cost 40 s at tt and ten minutes at slow, so the runs now find the
+    operating point themselves (see Initial solution at 125 C).
+
+Initial solution at 125 C
+    Each trim restored the operating point's 1559 design nodes as ``.ic``.
+    At slow the transient's initial solution from it took 253 iterations
+    and 613 s before the first time point, against 15 iterations at tt.
+    The first Newton iteration sends the temperature limiting of an npn13G2
+    to NaN, the direct Newton fails after its 100 iterations, and dynamic
+    gmin stepping finds the point. Each of these iterations cost 2.4 s of
+    matrix load, against 0.02 s for a transient iteration of the same deck,
+    because ngspice clears the matrix row of every .ic node in every
+    iteration of the initial solution. Adding the 558 thermal nodes of the
+    npn13G2 to the ``.ic`` still took 236 iterations, the same nodes as
+    ``.nodeset`` with ``.ic`` only on the held nodes took 69 iterations at
+    tt but had not reached the first point after 10 minutes at slow, and
+    ``.option noopiter`` had not after 9. The internal nodes of the OSDI
+    devices (``#gp``, ``#si``, ``#noi`` and the resistors' ``#i1``, ``#i2``)
+    are refused in ``.ic`` as non-existent, so a start with ``uic`` on every
+    node left them at zero, and its step collapsed at 2 fs. Fix: every trim
+    and the lane run carry the operating point's holds and find the point
+    with the same pseudo-transient as the operating point run, and the holds
+    open over the first picosecond. At slow that took 350 s before the
+    first point (see Cost of the start).
 
 Lane after the PTAT band_dac and the shorter run
 ------------------------------------------------
