@@ -212,24 +212,24 @@ state's band and vf, with each way of starting (lane trim deck, schematic,
 iterations and seconds are those of the initial solution, before the first
 time point:
 
-=============================================  ======  ===========  =======  =========
-Start                                          corner  iterations   seconds  run CPU-s
-=============================================  ======  ===========  =======  =========
-``.ic`` on the 1559 design nodes (before)      tt      15           39.9     44
-``.ic`` on the 1559 design nodes (before)      slow    253          613.0    566
-the same and the 558 thermal nodes             slow    236          626.9    576
-``.nodeset``, ``.ic`` on the held nodes        tt      69           28.6     35
-``.nodeset``, ``.ic`` on the held nodes        slow    over 600     stopped  over 600
-``.ic`` with ``.option noopiter``              slow    over 500     stopped  over 530
-held point found again, sparse (now)           tt      1444         35.9     43
-held point found again, sparse (now)           slow    14247        350.5    328
-held point found again, KLU                    tt      1444         27.2     32
-held point found again, KLU                    slow    14247        220.8    222
-=============================================  ======  ===========  =======  =========
+=============================================  ======  ===========  ========  =========
+Start                                          corner  iterations   seconds   run CPU-s
+=============================================  ======  ===========  ========  =========
+``.ic`` on the 1559 design nodes (before)      tt      15           39.9      44
+``.ic`` on the 1559 design nodes (before)      slow    253          613.0     566
+the same and the 558 thermal nodes             slow    236          626.9     576
+``.nodeset``, ``.ic`` on the held nodes        tt      69           28.6      35
+``.nodeset``, ``.ic`` on the held nodes        slow    not reached  over 600  stopped
+``.ic`` with ``.option noopiter``              slow    not reached  over 520  stopped
+held point found again, sparse (now)           tt      1444         35.9      43
+held point found again, sparse (now)           slow    14247        350.5     328
+held point found again, KLU                    tt      1444         27.2      32
+held point found again, KLU                    slow    14247        220.8     222
+=============================================  ======  ===========  ========  =========
 
 The pseudo-transient takes many cheap iterations (0.025 s each at slow)
-where the restored ``.ic`` took few expensive ones. At tt the two starts
-cost the same, and at slow the start now takes 43% less. Without the
+where the restored ``.ic`` took few expensive ones. At tt the start now
+costs 10% less than before, and at slow 43% less. Without the
 ``.ic``, KLU accepts the deck and reaches the same initial solution within
 1 pV on every node in the same number of iterations, 37% faster at slow
 and 24% faster at tt. KLU has not yet been run over a whole trim or lane

@@ -337,7 +337,10 @@ vector, under the same load).
 KLU stops the lane run before its first point with "The needed element
 doesn't exist in the matrix, but KLU mode cannot create a new element.
 Please specify an existing element for .ic", because the run restores its
-operating point as ``.ic``. Sparse stays.
+operating point as ``.ic``. Sparse stays. The runs now find their held
+operating point themselves without ``.ic``, and KLU then reaches the same
+initial solution faster (see the lane note, Cost of the start), but it has
+not been compared over a whole run.
 
 Looser Newton tolerances (reltol 2e-3, abstol 1e-10, vntol 1e-5 against
 the committed 1e-3, 1e-12 and 1e-6) were run on the same deck for its first
