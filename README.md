@@ -45,7 +45,7 @@ Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and 
 
 Not met or not built yet, as `signoff/pending` lists: the lane's errors at slow and slow_cold (10 and 25 in 349 bits) and so the slow eye, the largest MOS terminal difference at fast (a dynamic node of the CMOS clock divider), the sampler offset (met by a redrawn sampler that is not yet in the lane), the lane's phase drift and the model's eye agreement at tt (with the PTAT band_dac the loop is still pulling the phase in across the shorter compared window), the logic's flow, fd_count at slow, vi_mon and the vf preset in the lane, the monitor, the VCO layout, the circuit and layout faults, and the blocks that fail at the crossed corners (crossed corners note).
 
-Cost. Each bench prints its CPU time in the CI log, and the lane bench prints each step with its CPU seconds. On a loaded machine the lane bench took 4833 CPU-s at tt and 7128 at slow with the 800 UI run, against 1200 a corner; the run is now about a third shorter. The demux bench took 1963 to 2078 CPU-s against 900, the model bench 452 to 549 CPU-s against 240 (1275 at fast, where the ring runs take three times as long with the PTAT band_dac), and the logic bench 357 to 373 CPU-s against 180. Bringing them within budget is still open.
+Cost. Each bench prints its CPU time in the CI log, and the lane bench prints each step with its CPU and wall seconds. On a loaded machine the lane bench took 4833 CPU-s at tt and 7128 at slow with the 800 UI run, against 1200 a corner; the run is now about a third shorter. The demux bench took 1963 to 2078 CPU-s against 900, the model bench 452 to 549 CPU-s against 240 (1275 at fast, where the ring runs take three times as long with the PTAT band_dac), and the logic bench 357 to 373 CPU-s against 180. Bringing them within budget is still open.
 
 ## Commands
 
