@@ -262,6 +262,39 @@ limit. The compared window of 368 UI, which the word's 32 bits need, is
 a fifth of the run's CPU moves the lane's phase lock (see the note on step
 limits).
 
+Steps of the bench
+~~~~~~~~~~~~~~~~~~
+
+Each step's CPU and wall seconds as the bench printed them, against the runs
+before the changes of this section (schematic, 1 ps step limit, sparse).
+This session's tt run restored the operating point as ``.ic`` in its trims,
+because it started before the held start replaced the restore, and ran
+trims 0 and 1 side by side. The slow run has the held start and ran trims 0
+and 1 one after the other, because the machine share then allowed one more
+ngspice run, and it was stopped after the trims. Eight to ten other runs
+shared the machine throughout:
+
+=====================  ================  ==================  ==============  ==================
+Step                   tt, before        tt, this run        slow, CI        slow, this run
+=====================  ================  ==================  ==============  ==================
+start state            121 CPU-s         152 CPU-s, 162 s    not printed     97 CPU-s, 111 s
+port gains             none              76 CPU-s, 88 s      none            88 CPU-s, 88 s
+operating point        44 CPU-s          34 CPU-s, 51 s      not printed     296 CPU-s, 301 s
+trims 0 and 1          248, 238 CPU-s    438 CPU-s, 276 s    593, 627 CPU-s  495, 514 CPU-s, 1015 s
+trim 2                 258 CPU-s         232 CPU-s, 262 s    616 CPU-s       SLOWTRIM2
+lane run               over 2800 CPU-s   TTRUN               3238 CPU-s      not run
+whole bench            over 3700 CPU-s   TTWHOLE             5395 CPU-s      not run
+=====================  ================  ==================  ==============  ==================
+
+The slow trims with the held start spent 321 and 311 s on their initial
+solution (about 14200 iterations each) and 174 and 201 s on the transient (2517 time
+points), against about 613 s and 186 s with the restored ``.ic``. The
+start state's vf put the lane's ring 39.6 MHz above the target at tt and
+57.1 MHz above at slow, so neither first trim met the 1 MHz tolerance,
+and the third run took the lane's own slope through the first two
+(2.71 GHz/V at tt against the ring's chord of 2.54, 1.49 at slow against
+1.36).
+
 Branch loads
 ------------
 
