@@ -281,14 +281,16 @@ start state            121 CPU-s         152 CPU-s, 162 s    not printed     97 
 port gains             none              76 CPU-s, 88 s      none            88 CPU-s, 88 s
 operating point        44 CPU-s          34 CPU-s, 51 s      not printed     296 CPU-s, 301 s
 trims 0 and 1          248, 238 CPU-s    438 CPU-s, 276 s    593, 627 CPU-s  495, 514 CPU-s, 1015 s
-trim 2                 258 CPU-s         232 CPU-s, 262 s    616 CPU-s       SLOWTRIM2
+trim 2                 258 CPU-s         232 CPU-s, 262 s    616 CPU-s       514 CPU-s, 517 s
 lane run               over 2800 CPU-s   TTRUN               3238 CPU-s      not run
 whole bench            over 3700 CPU-s   TTWHOLE             5395 CPU-s      not run
 =====================  ================  ==================  ==============  ==================
 
-The slow trims with the held start spent 321 and 311 s on their initial
-solution (about 14200 iterations each) and 174 and 201 s on the transient (2517 time
-points), against about 613 s and 186 s with the restored ``.ic``. The
+The three slow trims with the held start spent 321, 311 and 304 s on their
+initial solution (about 14200 iterations each) and 174, 201 and 207 s on
+the transient (2517 time points each), against 613 s for the restored
+``.ic`` in the same session and 186 s for the transient of a trim rerun
+alone. The third trim read 7.99662 GHz at vf 1.42735 V. The
 start state's vf put the lane's ring 39.6 MHz above the target at tt and
 57.1 MHz above at slow, so neither first trim met the 1 MHz tolerance,
 and the third run took the lane's own slope through the first two
