@@ -439,10 +439,11 @@ Initial solution at 125 C
     npn13G2 to the ``.ic`` still took 236 iterations, the same nodes as
     ``.nodeset`` with ``.ic`` only on the held nodes took 69 iterations at
     tt but had not reached the first point after 10 minutes at slow, and
-    ``.option noopiter`` had not after 9. The internal nodes of the OSDI
-    devices (``#gp``, ``#si``, ``#noi`` and the resistors' ``#i1``, ``#i2``)
-    are refused in ``.ic`` as non-existent, so a start with ``uic`` on every
-    node left them at zero, and its step collapsed at 2 fs. Fix: every trim
+    ``.option noopiter`` had not after 9. The internal nodes of the MOS
+    devices (``#gp``, ``#si``, ``#noi``) are refused in ``.ic`` as
+    non-existent, so a start with ``uic`` on every node that ``print all``
+    gives left them at zero, and at tt its time step collapsed within the
+    first 2 fs (11 of 19 points rejected). Fix: every trim
     and the lane run carry the operating point's holds and find the point
     with the same pseudo-transient as the operating point run, and the holds
     open over the first picosecond. At slow that took 350 s before the
