@@ -282,8 +282,8 @@ port gains             none              76 CPU-s, 88 s      none            88 
 operating point        44 CPU-s          34 CPU-s, 51 s      not printed     296 CPU-s, 301 s
 trims 0 and 1          248, 238 CPU-s    438 CPU-s, 276 s    593, 627 CPU-s  495, 514 CPU-s, 1015 s
 trim 2                 258 CPU-s         232 CPU-s, 262 s    616 CPU-s       514 CPU-s, 517 s
-lane run               over 2800 CPU-s   TTRUN               3238 CPU-s      not run
-whole bench            over 3700 CPU-s   TTWHOLE             5395 CPU-s      not run
+lane run               over 2800 CPU-s   2794 CPU-s, 2838 s               3238 CPU-s      not run
+whole bench            over 3700 CPU-s   3727 CPU-s, 3679 s             5395 CPU-s      not run
 =====================  ================  ==================  ==============  ==================
 
 The three slow trims with the held start spent 321, 311 and 304 s on their
@@ -296,6 +296,17 @@ start state's vf put the lane's ring 39.6 MHz above the target at tt and
 and the third run took the lane's own slope through the first two
 (2.71 GHz/V at tt against the ring's chord of 2.54, 1.49 at slow against
 1.36).
+
+The tt run of this session (lane bench, schematic, 1 ps step limit, trims
+restored from ``.ic``, 496 UI) found 0 errors in 349 bits at the CML
+outputs and 0 in 35 word bits, an eye of 445.5 mV and 0.795 UI folded by
+the bits sent, a phase drift of -0.095 UI over the compared window, vi
+rising 13.3 mV and 16.11 pJ/bit. The accepted trim and the lane run agreed
+exactly from 0 to 2 ns (0.000 mV on datap - datan, 0.000 ps on the clk_q
+crossings). The loop held +3.16 MHz and left -2.77 MHz unheld, so the ring
+needed 5.9 MHz where the trim left it 3.2 MHz below 8 GHz: it ran about
+2.8 MHz slower during the run than in its trim, while nbias rose 0.40 mV
+over the window.
 
 Branch loads
 ------------
