@@ -19,9 +19,12 @@ Start state
 The lane starts from its DC operating point with vf and vi held at the start
 values, one ring output held 150 mV under its low level (the kick) and the
 master latch of each divider held low. The holds are bench switches that are
-closed only while the operating point is found. Every later transient restores
-that operating point as ``.ic`` on every node, so no run searches for it again,
-and the transient releases every node at once.
+closed only while the operating point is found. Every trim run and the lane
+run carry the same holds and find the same operating point themselves with
+the same pseudo-transient, and the holds open over the first picosecond of
+the transient, so every node is released at once. The lane's own operating
+point run is kept for the stress figures and vterm. At slow the trim deck's
+point agreed with it within 28 uV on every thermal node and less elsewhere.
 
 The band code and the starting vf come from runs of the ring with its own
 loads (both clock buffers and the frequency detector) at the corner, from
@@ -62,6 +65,22 @@ unchanged. The first step on the ring's Kf missed by -1.4 MHz at tt,
 differs from the ring's chord Kf by -10 to +7%, so wherever the first run
 lies more than about 10 MHz off, the secant step is needed as well.
 
+The operating point and every trim hold the transmitter at the pattern's
+first bit, a one, so the lane run does not launch an edge through the
+channel, pads and CTLE at t = 0 and is the accepted trim run itself until
+the first data edge arrives. The bench prints the largest difference
+between the two runs from 0 to 2 ns, of datap - datan (launch_data_mv) and
+of the clk_q crossings (launch_clock_ps). Both must be close to zero,
+because the transmitter's alignment rests on them.
+
+The first two trim runs go side by side, the first at the start state's vf
+and the second 6 MHz higher on the ring's Kf. Where neither is within
+1 MHz, the third run takes the lane's own slope through both, and a fourth
+the secant through the last two. On a machine with other runs the pair
+takes the wall time of one run. Every other ngspice run of the bench goes
+one at a time (``WAIRA_JOBS`` is 1 unless set), because signoff counts a
+command bench as one core.
+
 The VCO starts 3 MHz below 8 GHz on purpose, so that the lane's own loop must
 pull it in. The project's rows lane_phase_drift and lane_vi_direction hold the
 drift of the sampling phase within 0.05 UI over the compared window and require
@@ -98,8 +117,19 @@ eight runs on the machine.
 Run length
 ----------
 
-The lane run sends 496 UI of PRBS7. Bits sent from UI 128 on are compared,
-which gives about 350 bits at the CML outputs and 37 to 40 at the word. The
+At tt the lane run sends 496 UI of PRBS7. Away from tt it sends 424 UI,
+because the word rows apply at tt alone and prbs_bits asks for 254 bits at
+the CML outputs. In every run so far the outputs lost the last 11 or 19
+bits sent, depending on the strobe on which the latency falls (349 and 357
+of the 368 bits from UI 128 to 496, 525 and 533 of the 544 from UI 256 to
+800), so a run of N UI compared from UI 128 gives N - 147 or N - 139 bits,
+and 424 UI gives 277 or 285, 23 more than the row needs, and the latency can grow by two
+strobes of eight bits before the row is missed. The word is then compared
+over 16 bits or more instead of 32 (about 26 to 31 are expected). The
+shorter run saves 4.5 ns of the 33.2 ns run, about 14% of its CPU.
+
+Bits sent from UI 128 on are compared,
+which gives at tt about 350 bits at the CML outputs and 37 to 40 at the word. The
 c2g strobes are read from 48 UI after the first bit, so the first clean UI is
 the first bit that reaches the outputs unless an error follows it.
 
@@ -137,8 +167,74 @@ row asks for. vi rises less over the shorter run, because it is still ramping
 when the run ends. The lane_vi_direction row (5 mV at tt) was not met with
 the longer window either.
 
+Loop offsets
+------------
+
+The trims run with vp and vi at vctl, so over the compared window the ring
+runs at its trimmed frequency plus Kp times the mean of vp - vctl plus Ki
+times the mean of vi - vctl. The bench prints that sum as the offset the
+loop held (held_offset_mhz), with the mean of vi taken from the
+least-squares line through it, each sample weighted by its time step. Kp
+and Ki come from the bench's own run of the ring at the start state's band
+and vf (``blocks.port_gains``, one ngspice run). The drift of the sampling
+phase over the window is the part the loop did not hold. The drift compares
+the window's last quarter with its first, whose centres lie three quarters
+of the window apart, so unheld_offset_mhz is 8 GHz times the drift in
+seconds over that time. It is negative for a ring that runs slow. For a lane
+whose ring does not move during the run, held minus unheld equals 8 GHz
+less the trimmed free run, the 3 MHz start offset within the trim
+tolerance, so a difference beyond that is a move of the ring after the
+trim. The bench also prints the rise of v(xlane.nbias) over the window from
+the same line fit (nbias_drift_mv).
+
+Eye
+---
+
+The eye at the sampler input is folded on the data sampler's own clk_i
+crossings over the compared window. Each crossing is given the bit sent a
+whole number of UI before it, counted from the transmitter's first boundary
+as it arrives at the sampler input, and the latency within 4 UI of that
+count with the fewest wrong decisions is kept. A one is then every sample
+whose sent bit is a one, so a sample on the wrong side of zero closes the
+eye and a closed eye reads negative. Before, the samples were sorted by
+their sign, which widened the eye by every wrong decision and could never
+give a negative height.
+
 Bench cost
 ----------
+
+Cost of the start
+~~~~~~~~~~~~~~~~~
+
+The first trim deck was run for 0.02 ns with ``rusage all`` at the start
+state's band and vf, with each way of starting (lane trim deck, schematic,
+1 ps step limit, Gear, eight to ten other runs on the machine). The
+iterations and seconds are those of the initial solution, before the first
+time point:
+
+=============================================  ======  ===========  ========  =========
+Start                                          corner  iterations   seconds   run CPU-s
+=============================================  ======  ===========  ========  =========
+``.ic`` on the 1559 design nodes (before)      tt      15           39.9      44
+``.ic`` on the 1559 design nodes (before)      slow    253          613.0     566
+the same and the 558 thermal nodes             slow    236          626.9     576
+``.nodeset``, ``.ic`` on the held nodes        tt      69           28.6      35
+``.nodeset``, ``.ic`` on the held nodes        slow    not reached  over 600  stopped
+``.ic`` with ``.option noopiter``              slow    not reached  over 520  stopped
+held point found again, sparse (now)           tt      1444         35.9      43
+held point found again, sparse (now)           slow    14247        350.5     328
+held point found again, KLU                    tt      1444         27.2      32
+held point found again, KLU                    slow    14247        220.8     222
+=============================================  ======  ===========  ========  =========
+
+The pseudo-transient takes many cheap iterations (0.025 s each at slow)
+where the restored ``.ic`` took few expensive ones. At tt the start now
+costs 10% less than before, and at slow 43% less. Without the
+``.ic``, KLU accepts the deck and reaches the same initial solution within
+1 pV on every node in the same number of iterations, 37% faster at slow
+and 24% faster at tt. KLU has not yet been run over a whole trim or lane
+run, so its time points and figures have not been compared with the
+sparse solver's, and the bench keeps sparse.
 
 The lane bench simulates the whole lane for 40.7 ns at tt (three trim runs
 of 2.5 ns and the 33.2 ns lane run), against 61.2 ns before (three of 3 ns
@@ -165,6 +261,52 @@ limit. The compared window of 368 UI, which the word's 32 bits need, is
 23 ns of the run and the settle of 128 UI another 8 ns, and the 1.5 ps limit that would have cut
 a fifth of the run's CPU moves the lane's phase lock (see the note on step
 limits).
+
+Steps of the bench
+~~~~~~~~~~~~~~~~~~
+
+Each step's CPU and wall seconds as the bench printed them, against the runs
+before the changes of this section (schematic, 1 ps step limit, sparse).
+This session's tt run restored the operating point as ``.ic`` in its trims,
+because it started before the held start replaced the restore, and ran
+trims 0 and 1 side by side. The slow run has the held start and ran trims 0
+and 1 one after the other, because the machine share then allowed one more
+ngspice run, and it was stopped after the trims. Eight to ten other runs
+shared the machine throughout:
+
+=====================  ================  ==================  ==============  ==================
+Step                   tt, before        tt, this run        slow, CI        slow, this run
+=====================  ================  ==================  ==============  ==================
+start state            121 CPU-s         152 CPU-s, 162 s    not printed     97 CPU-s, 111 s
+port gains             none              76 CPU-s, 88 s      none            88 CPU-s, 88 s
+operating point        44 CPU-s          34 CPU-s, 51 s      not printed     296 CPU-s, 301 s
+trims 0 and 1          248, 238 CPU-s    438 CPU-s, 276 s    593, 627 CPU-s  495, 514 CPU-s, 1015 s
+trim 2                 258 CPU-s         232 CPU-s, 262 s    616 CPU-s       514 CPU-s, 517 s
+lane run               over 2800 CPU-s   2794 CPU-s, 2838 s               3238 CPU-s      not run
+whole bench            over 3700 CPU-s   3727 CPU-s, 3679 s             5395 CPU-s      not run
+=====================  ================  ==================  ==============  ==================
+
+The three slow trims with the held start spent 321, 311 and 304 s on their
+initial solution (about 14200 iterations each) and 174, 201 and 207 s on
+the transient (2517 time points each), against 613 s for the restored
+``.ic`` in the same session and 186 s for the transient of a trim rerun
+alone. The third trim read 7.99662 GHz at vf 1.42735 V. The
+start state's vf put the lane's ring 39.6 MHz above the target at tt and
+57.1 MHz above at slow, so neither first trim met the 1 MHz tolerance,
+and the third run took the lane's own slope through the first two
+(2.71 GHz/V at tt against the ring's chord of 2.54, 1.49 at slow against
+1.36).
+
+The tt run of this session (lane bench, schematic, 1 ps step limit, trims
+restored from ``.ic``, 496 UI) found 0 errors in 349 bits at the CML
+outputs and 0 in 35 word bits, an eye of 445.5 mV and 0.795 UI folded by
+the bits sent, a phase drift of -0.095 UI over the compared window, vi
+rising 13.3 mV and 16.11 pJ/bit. The accepted trim and the lane run agreed
+exactly from 0 to 2 ns (0.000 mV on datap - datan, 0.000 ps on the clk_q
+crossings). The loop held +3.16 MHz and left -2.77 MHz unheld, so the ring
+needed 5.9 MHz where the trim left it 3.2 MHz below 8 GHz: it ran about
+2.8 MHz slower during the run than in its trim, while nbias rose 0.40 mV
+over the window.
 
 Branch loads
 ------------
@@ -291,7 +433,7 @@ Cost
     factoring it), and each step takes about 4.3 Newton iterations, so a
     coarser step limit gains less than its ratio, and 2 ps moved the point
     at which the loop holds the phase (see the note on step limits). KLU
-    does not accept the ``.ic`` that restores the operating point, and the
+    did not accept the ``.ic`` that restored the operating point, and the
     trapezoidal method stopped at the first time point on the bias block's
     npn. The bench was cut where it measured the same figures for less: the
     operating point takes 300 ns of pseudo-transient in 1 ns steps (26 CPU-s
@@ -300,9 +442,32 @@ Cost
     state), the data starts at 2 ns, the run is 496 UI (see Run length), and the start state
     runs only the band codes on the way from the middle code to the target
     and one neighbour. Restoring all 7000 nodes of the operating point as
-    ``.ic`` cost three minutes a run, because ngspice spends time on every
-    .ic node in every iteration; the nodes inside kit devices are left out,
-    which takes seconds.
+    ``.ic`` cost three minutes a run, and the 1559 design nodes alone still
+    cost 40 s at tt and ten minutes at slow, so the runs now find the
+    operating point themselves (see Initial solution at 125 C).
+
+Initial solution at 125 C
+    Each trim restored the operating point's 1559 design nodes as ``.ic``.
+    At slow the transient's initial solution from it took 253 iterations
+    and 613 s before the first time point, against 15 iterations at tt.
+    The first Newton iteration sends the temperature limiting of an npn13G2
+    to NaN, the direct Newton fails after its 100 iterations, and dynamic
+    gmin stepping finds the point. Each of these iterations cost 2.4 s of
+    matrix load, against 0.02 s for a transient iteration of the same deck,
+    because ngspice clears the matrix row of every .ic node in every
+    iteration of the initial solution. Adding the 558 thermal nodes of the
+    npn13G2 to the ``.ic`` still took 236 iterations, the same nodes as
+    ``.nodeset`` with ``.ic`` only on the held nodes took 69 iterations at
+    tt but had not reached the first point after 10 minutes at slow, and
+    ``.option noopiter`` had not after 9. The internal nodes of the MOS
+    devices (``#gp``, ``#si``, ``#noi``) are refused in ``.ic`` as
+    non-existent, so a start with ``uic`` on every node that ``print all``
+    gives left them at zero, and at tt its time step collapsed within the
+    first 2 fs (11 of 19 points rejected). Fix: every trim
+    and the lane run carry the operating point's holds and find the point
+    with the same pseudo-transient as the operating point run, and the holds
+    open over the first picosecond. At slow that took 350 s before the
+    first point (see Cost of the start).
 
 Lane after the PTAT band_dac and the shorter run
 ------------------------------------------------
