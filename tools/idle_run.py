@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from waira import blocks, lane, measure, spice  # noqa: E402
+from waira import blocks, lane, measure, prbs, spice  # noqa: E402
 from waira.bench import Context, cpu_seconds  # noqa: E402
 
 WINDOW_NS = 1.0
@@ -20,8 +20,8 @@ THERMAL = {
     "dt_ring_k": "xlane.xcdr.xvco.xqm0a.t",
     "dt_ring_tail_k": "xlane.xcdr.xvco.xqcm0.t",
     "dt_bias_k": "xlane.xbias.xq1.t",
-    "dt_band_q1_k": "xlane.xcdr.xband.xq1.t",
-    "dt_band_q2_k": "xlane.xcdr.xband.xq2.t",
+    "dt_band_qs_k": "xlane.xcdr.xband.xqs.t",
+    "dt_band_qp_k": "xlane.xcdr.xband.xqp.t",
 }
 NODES = {
     "nbias_v": "xlane.nbias",
@@ -31,8 +31,7 @@ NODES = {
     "vi_v": "vi",
     "iband_node_v": "xlane.xcdr.iband",
     "band_offset_v": "xlane.xcdr.xband.no",
-    "band_ptat_v": "xlane.xcdr.xband.np",
-    "band_mirror_v": "xlane.xcdr.xband.pb",
+    "band_unit_v": "xlane.xcdr.xband.np",
     "band_vcas_v": "xlane.xcdr.xband.vcas",
     "vco_yf_v": "xlane.xcdr.xvco.yf",
     "vco_sl_v": "xlane.xcdr.xvco.sl",
@@ -113,29 +112,26 @@ def settling(centres, values, taus=np.geomspace(0.2e-9, 2e-6, 200)):
 
 
 def start(context, folder):
-    """Start state and operating point as the lane bench finds them, kept beside the run for a rerun."""
+    """Start state as the lane bench finds it, kept beside the run for a rerun of the table."""
     cache = folder / "start.json"
     if cache.is_file():
         return json.loads(cache.read_text())
     target = lane.TARGET_HZ + lane.START_OFFSET_HZ
     state = blocks.start_state(context, target)
     lane.progress(f"start state: band {state['code']}, vf {state['vf']:.5f} V, vctl {state['vctl']:.5f} V")
-    ring_volts = context.vcc - 0.3 - lane.KICK_V
-    voltages = lane.operating_point(context, state["code"], state["vf"], state["vctl"], state["vterm"], ring_volts)
-    voltages = lane.design_nodes(context, voltages)
-    result = {"code": state["code"], "vf": state["vf"], "vi": state["vctl"], "vterm": voltages["vterm"],
-              "voltages": voltages}
+    result = {"code": state["code"], "vf": state["vf"], "vi": state["vctl"], "vterm": state["vterm"]}
     cache.write_text(json.dumps(result))
     return result
 
 
 def idle_run(context, folder, stop):
     state = start(context, folder)
-    analysis = (f".control\nsave {' '.join(saved())}\n{spice.tran(stop, context.step_limit(lane.STEP_LIMIT))}\n"
-                f"wrdata idle.txt {' '.join(vectors())}\n.endc")
-    deck = lane.lane_deck(context, state["code"], lane.idle_transmitter(state["vterm"]), analysis,
-                          lane.initial_conditions(state["voltages"], state["vf"], state["vi"]))
-    context.run("idle", deck)
+    analysis = (f".control\n{{optran}}\nsave {' '.join(saved())}\n"
+                f"{spice.tran(stop, context.step_limit(lane.STEP_LIMIT))}\nwrdata idle.txt {' '.join(vectors())}\n.endc")
+    ring_volts = context.vcc - 0.3 - lane.KICK_V
+    first_bit = prbs.prbs7(1)[0]
+    lane.held_run(context, "idle", state["code"], lane.idle_transmitter(state["vterm"], first_bit), analysis,
+                  state["vf"], state["vi"], ring_volts)
     return state
 
 

@@ -250,10 +250,15 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     figures["model_vf_v"] = vf
     steps.done(f"start state: band {code}, vf {vf:.5f} V, Kf {kf / 1e9:.3f} GHz/V")
 
-    # port gains of the ring at the start state's band and vf
-    gains = blocks.port_gains(context, vctl, code, vf)
+    # port gains and proportional hold of the ring at the start state's band and vf
+    up, down = blocks.pump_current(context, vctl)
+    hold_v = blocks.hold_step(up, down, blocks.loop_filter(context, vctl)["rp_ohm"])
+    gains = blocks.port_gains(context, vctl, code, vf, hold_v)
     kp, ki = gains["kp_hz_per_v"], gains["ki_hz_per_v"]
-    steps.done(f"port gains: Kp {kp / 1e9:.4f} GHz/V, Ki {ki / 1e6:.3f} MHz/V")
+    figures["hold_up_mhz"] = gains["hold_up_hz"] / 1e6
+    figures["hold_down_mhz"] = gains["hold_down_hz"] / 1e6
+    steps.done(f"port gains: Kp {kp / 1e9:.4f} GHz/V, Ki {ki / 1e6:.3f} MHz/V, hold +{gains['hold_up_hz'] / 1e6:.2f} "
+               f"and -{gains['hold_down_hz'] / 1e6:.2f} MHz")
 
     # operating point with the ring kicked, vf and vi held and the transmitter at the first bit
     ring_volts = context.vcc - 0.3 - KICK_V

@@ -491,7 +491,7 @@ point, so anything that still moves the ring after that is not trimmed out.
 ``tools/idle_run.py`` (``make idle CORNER=C``) runs the whole lane for 16 ns
 from the lane bench's own start state and operating point, with the data
 idle, pd_en on, fd_en off and vf and vi at their start values, at the 1 ps
-step limit. It reuses the lane bench's deck, operating point and ``.ic``, and
+step limit. It reuses the lane bench's deck and start, and
 prints the ring frequency (rising clk_i crossings) and the time mean of each
 node in 1 ns windows, with an exponential fitted over the windows from 1 ns
 on. The band current is the sum of the collector currents of band_dac's
@@ -499,7 +499,10 @@ cascodes ``QC0`` to ``QC3``. The temperature rise of an npn13G2 is the net
 ``t`` of the kit's subcircuit, in kelvin, and its time constant rth·cth is
 5.0 ns at Nx=2 and 4.8 ns at Nx=1.
 
-The idle runs (schematic) used the untrimmed start values, band 2 and vf
+The idle runs below were made with the PTAT band_dac and the pump of Rp
+1 kohm, and restored the operating point as ``.ic``. The script now starts
+as the lane bench does and reads the present band_dac's nodes, and has not
+been rerun. The idle runs (schematic) used the untrimmed start values, band 2 and vf
 1.54648 V at tt (1405 CPU-s for 16 ns) and band 5 and vf 1.46580 V at slow
 (2136 CPU-s). The row op is the operating point, and every other row is the
 window that starts at the time given:
