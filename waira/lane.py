@@ -203,7 +203,7 @@ def trim(context, code, vf, kf, vi, vcm, first_bit, ring_volts, target, steps):
     def line(runs):
         return "; ".join(f"vf {volts:.5f} V gives {measured / 1e9:.5f} GHz" for volts, measured, _ in runs)
 
-    # two at once on the critical path, the only side-by-side runs of the bench
+    # two at once on the critical path
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(run, [(0, vf), (1, vf + TRIM_SPREAD_HZ / kf)]))
     steps.done(f"trims 0 and 1: {line(runs)} against {target / 1e9:.5f}")
@@ -250,24 +250,25 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     figures["model_vf_v"] = vf
     steps.done(f"start state: band {code}, vf {vf:.5f} V, Kf {kf / 1e9:.3f} GHz/V")
 
-    # port gains and proportional hold of the ring at the start state's band and vf
+    # port gains and proportional hold of the ring beside the whole lane's operating point
     up, down = blocks.pump_current(context, vctl)
     hold_v = blocks.hold_step(up, down, blocks.loop_filter(context, vctl)["rp_ohm"])
-    gains = blocks.port_gains(context, vctl, code, vf, hold_v)
+    ring_volts = context.vcc - 0.3 - KICK_V
+    # both lie on the critical path, so they go side by side like the first two trims
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        gains_run = pool.submit(blocks.port_gains, context, vctl, code, vf, hold_v)
+        operating = pool.submit(operating_point, context, code, vf, vctl, vterm, ring_volts, bits[0])
+        gains, voltages = gains_run.result(), operating.result()
     kp, ki = gains["kp_hz_per_v"], gains["ki_hz_per_v"]
     figures["hold_up_mhz"] = gains["hold_up_hz"] / 1e6
     figures["hold_down_mhz"] = gains["hold_down_hz"] / 1e6
-    steps.done(f"port gains: Kp {kp / 1e9:.4f} GHz/V, Ki {ki / 1e6:.3f} MHz/V, hold +{gains['hold_up_hz'] / 1e6:.2f} "
-               f"and -{gains['hold_down_hz'] / 1e6:.2f} MHz")
-
-    # operating point with the ring kicked, vf and vi held and the transmitter at the first bit
-    ring_volts = context.vcc - 0.3 - KICK_V
-    voltages = operating_point(context, code, vf, vctl, vterm, ring_volts, bits[0])
     rules = stress(context, voltages)
     for key in ("vce_max_v", "vbc_max_v", "mos_stress_v"):
         figures[key] = rules[key]
     vterm = voltages["vterm"]
-    steps.done(f"operating point: vce_max {rules['vce_max_v']:.3f} V, mos_stress {rules['mos_stress_v']:.3f} V")
+    steps.done(f"port gains: Kp {kp / 1e9:.4f} GHz/V, Ki {ki / 1e6:.3f} MHz/V, hold +{gains['hold_up_hz'] / 1e6:.2f} "
+               f"and -{gains['hold_down_hz'] / 1e6:.2f} MHz; operating point: vce_max {rules['vce_max_v']:.3f} V, "
+               f"mos_stress {rules['mos_stress_v']:.3f} V")
 
     # vf trim on the lane's own VCO
     vf, trimmed, free, history = trim(context, code, vf, kf, vctl, vterm, bits[0], ring_volts, target, steps)

@@ -77,9 +77,11 @@ The first two trim runs go side by side, the first at the start state's vf
 and the second 6 MHz higher on the ring's Kf. Where neither is within
 1 MHz, the third run takes the lane's own slope through both, and a fourth
 the secant through the last two. On a machine with other runs the pair
-takes the wall time of one run. Every other ngspice run of the bench goes
-one at a time (``WAIRA_JOBS`` is 1 unless set), because signoff counts a
-command bench as one core.
+takes the wall time of one run. The ring's gains run, which gives Kp and
+Ki for the held offset, goes beside the whole lane's operating point for the
+same reason, since both lie on CI's critical path at slow. Every other ngspice
+run of the bench goes one at a time (``WAIRA_JOBS`` is 1 unless set), because
+signoff counts a command bench as one core.
 
 The VCO starts 3 MHz below 8 GHz on purpose, so that the lane's own loop must
 pull it in. The project's rows lane_phase_drift and lane_vi_direction hold the
