@@ -295,3 +295,129 @@ findings below.
        lane took 4384 to 6572 CPU-s a corner (budget 1200), the demux bench
        1374 to 2331 (900), the model bench 295 to 498 (240) and the logic
        bench 209 (180). Open.
+
+Findings of the third review
+----------------------------
+
+The lane lost its slow corners after the PTAT band_dac and the shorter run,
+and CI came close to its time limit. Working the lane's loop and CI's
+schedule through concrete cases gave the findings below. The status
+column names the run that covers each, and CI's figures are in the closing
+section of this table once its clean-clone run has been read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, status
+   * - R18
+     - With PRBS the pump is silent on a UI without a transition, so the
+       proportional path holds 0.5·Kp·Icp·Rp: 5.5 MHz at tt and 4.4 MHz
+       at slow and slow_cold, against a start offset of 3 MHz, a trim
+       tolerance of 1 MHz and the ring's moves during a run.
+     - serious
+     - Rp from 1 kohm to 5.6 kohm and Cp from 0.5 pF to 25 fF in the pump
+       leaf, so that the downward hold clears 10 MHz at every corner. The
+       vp varactors rest on the flat tail of their C-V curve, which sets
+       the size downwards and makes the upward hold two to three times
+       larger.
+     - Model bench figures hold_up_mhz and hold_down_mhz (rows
+       proportional_hold_up and proportional_hold_down, 10 MHz or more).
+       Model bench, schematic: down 13.78 / 13.23 / 10.12 / 13.94 MHz and
+       up 35.8 / 28.3 / 24.7 / 45.6 MHz at tt / slow / slow_cold / fast
+       with the earlier band_dac; jitter peaking 0.022 to 0.068 dB.
+       The model's dither rose to 0.10 to 0.14 UIpp against its 0.025
+       budget (listed).
+   * - R19
+     - The trim reads the ring over 1.5 to 2.5 ns, yet the ring kept
+       slowing for at least 16 ns after it, so the loop saw about 10 MHz
+       where the trim left 3.
+     - serious
+     - The cause was found by a 16 ns idle run of the whole lane at tt and
+       slow: nbias drops below its operating point when the holds open
+       and recovers with a time constant of 20 to 31 ns, and the ring
+       followed it at -13.4 MHz/mV (about -9 MHz at tt and -13 MHz at
+       slow after the trim). The fix is R20's. The lane bench prints the
+       offset the loop held and the drift it did not hold, and the drift
+       of nbias over the compared window.
+     - Lane bench figures held_offset_mhz (row lane_held_offset, 2 to
+       4 MHz at tt and slow), unheld_offset_mhz and nbias_drift_mv. Idle
+       runs in the lane note. Status from the CI below.
+   * - R20
+     - band_dac's PTAT unit and offset did not follow nbias, so 1% more
+       bias reference moved the ring by -23 to -29 MHz at the four corners.
+     - serious
+     - band_dac's unit and offset are nbias currents scaled by the ratio of
+       an rsil and an rppd resistor, which keeps the temperature slope of
+       R14 and scales with the ring's references.
+     - Block bench band_dac_bias_track.sp and the model bench figure
+       nbias_track_mhz (row bias_tracking, 3 MHz or less): 2.60 / 2.07 /
+       1.53 / 15.00 MHz at tt / slow / slow_cold / fast (schematic). Fails
+       at fast, where the 8 GHz band is code 0 and the vco's own references
+       move the ring -17 MHz for 1% (listed).
+   * - R21
+     - Port gains read after one step in one direction carry the ring's
+       drift, about 5 MHz/V for each MHz/ns.
+     - moderate
+     - Each port steps -, +, +, - with the pairs averaged, after a 6 ns
+       start.
+     - The same run with the order reversed at tt and fast: Kp within
+       1.3% and 1.8%, Ki within 1.5% at tt and 4.2% at fast against 3%
+       (model bench, schematic; listed).
+   * - R22
+     - The operating point and the trims held the transmitter at zero,
+       while PRBS7 starts with ones, so the lane run launched an edge that
+       the last trim never had.
+     - moderate
+     - The operating point and every trim hold the transmitter at the
+       pattern's first bit.
+     - Lane bench figures launch_data_mv and launch_clock_ps, the last
+       trim and the lane run overlaid from 0 to 2 ns: 0.000 mV and
+       0.000 ps at tt (lanebench run). Status from the CI below.
+   * - R23
+     - CI took 99 minutes with the slow lane as its critical path, whose
+       every run spent about 300 s in an initial solution from the
+       restored ``.ic`` at 125 C.
+     - serious
+     - Each trim and the lane run find the held operating point
+       themselves and open the holds in the first picosecond, the ring's
+       gains run goes beside the operating point and the first two trims
+       side by side, and the lane runs 424 UI away from tt.
+     - Time to the first point of a trim at slow: 613 s with the ``.ic``
+       and 350 s with the held start (rusage, loaded machine, lane note).
+       The CI's wall time is below.
+   * - R24
+     - The monitor row needs a lane of its own, since benches share no
+       results.
+     - moderate
+     - The monitor bench will run a short lane at tt and scan a recording
+       of the sampler input.
+     - Not built yet (monitor in the pending list).
+   * - R25
+     - At slow about half of the lane's CPU gave no row figure.
+     - moderate
+     - 424 UI away from tt (about 277 bits against 254), the first two
+       trims side by side.
+     - The lane bench prints each step's CPU and wall seconds.
+   * - R26
+     - A fault on a model row reruns the model bench at every corner and
+       can add 10 to 25 minutes at the end of CI.
+     - moderate
+     - Faults are aimed at the shortest bench. The one fault in CI today
+       is on the logic bench.
+     - The faults' time in the CI log. The circuit and layout faults are
+       not written yet (listed).
+   * - R27
+     - The model, lane and demux benches started two ngspice workers each
+       while signoff counts one core a bench, and the lane's time-out of
+       150 minutes lay past CI's 120.
+     - moderate
+     - One ngspice process at a time in every bench (``WAIRA_JOBS`` is 1
+       by default), except the lane's first two trims and its gains run
+       beside its operating point. Bench minutes: model 20, lane 110,
+       demux 45, logic 10.
+     - wall_s against cpu_s of each bench in the CI log.
