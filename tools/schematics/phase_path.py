@@ -140,10 +140,10 @@ def pump():
         s.mos("pmos", f"MU{out}2", x0 + 500, 400, f"{out}_s2", "en", "vdd", "vdd", "0.5u", "0.13u")
 
     # loop filter
-    s.rppd("RP", 2200, 0, "vp", "vctl", w="2e-6", l="43.3e-6",
-           note="Rp 5.6k, so the PRBS hold 0.5 Icp Rp clears 11 MHz down the varactor tail")
-    s.cmim("CP", 2400, 0, "vp", "vctl", w="4.1e-6", l="4.1e-6",
-           note="Cp 25 fF, so Rp Cp with the ring's vp gates stays under 0.5 ns")
+    s.rppd("RP", 2200, 0, "vp", "vctl", w="2e-6", l="15.2e-6",
+           note="Rp 2k, twice the PRBS hold of 1k while the jitter transfer peak stays low at slow")
+    s.cmim("CP", 2400, 0, "vp", "vctl", w="7.2e-6", l="7.2e-6",
+           note="Cp 77 fF, so Rp Cp with the ring's vp gates stays near 0.2 ns")
     s.cmim("CI", 2600, 0, "vi", "vctl", w="70.7e-6", l="70.7e-6", mult=4, note="Ci 30 pF")
     return s
 
