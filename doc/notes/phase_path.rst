@@ -222,6 +222,44 @@ larger still and not symmetric. The fast corner's bench cost is mostly its band
 ends (1024 CPU-s for 16 runs), where each ring run at fast takes three to four
 times as long as at tt.
 
+Rp of 2 kohm
+~~~~~~~~~~~~
+
+The peaking figures above were read at seven fixed frequencies from 1 to
+30 MHz. The model's finer search (note on the system model, Jitter transfer
+peak) found the peak of this loop above that range. The model bench at fast
+with Rp 5.6 kohm and Cp 25 fF gave 0.423 dB (876 CPU-s, nbias-ratiometric
+band_dac, schematic), and at slow_cold the transfer still rose at 105 MHz,
+the end of the search, so the bench failed there. A scan of the loop model
+alone on the fast bench's gains, currents and pulse, with only Rp and Cp
+changed, gave:
+
+=========  ========  ========  ============  =============  ===============
+Corner     Rp        Cp (pF)   hold, linear  peaking (dB)   dither (UIpp)
+=========  ========  ========  ============  =============  ===============
+fast       1.0 k     0.5       7.5 MHz       0.169          0.033
+fast       2.0 k     0.1       15.0 MHz      0.297          0.056
+fast       3.0 k     0.05      22.5 MHz      0.455          0.088
+fast       5.6 k     0.054     42.0 MHz      0.576          0.162
+slow_cold  1.0 k     0.5       4.0 MHz       0.043          0.025
+slow_cold  2.0 k     0.1       8.0 MHz       0.051          0.033
+slow_cold  3.0 k     0.05      12.0 MHz      0.131          0.048
+=========  ========  ========  ============  =============  ===============
+
+The slow_cold lines took the fast pulse, so they show the trend only. No Rp
+meets both the 10 MHz hold and 0.1 dB of peaking, and the peaking at fast
+misses 0.1 dB even at 1 kohm. Rp is now 2 kohm (rppd w=2u l=15.2u) and Cp
+77 fF (cmim w=l=7.2u), which doubles the hold of the 1 kohm pump for the lane
+and keeps the peaking at slow_cold within the limit. The pump leaf then reads
+Rp 1982 / 2158 / 1772 ohm and Cp 0.104 / 0.112 / 0.096 pF at tt / slow_cold /
+fast (loop_filter runs), and the loop model on those values gives 0.134 /
+0.085 / 0.195 dB of peaking and 0.044 / 0.035 / 0.051 UIpp of dither. The
+holds, the peaking and the dither stay open. The vp varactors rest on the
+flat tail of their C-V curve, so a symmetric hold needs a large step and the
+upward gain is three times the downward one. A vp port that rests on the
+steep part of the curve, or a more linear varactor, would give the hold with a
+small step, and both belong to the vco leaf.
+
 Sampler offset
 --------------
 
@@ -300,9 +338,11 @@ The proportional path held only 4.4 to 6.8 MHz with PRBS. A bang-bang pump
 is silent on a UI without a transition, so vp holds half of Icp·Rp, and with
 Rp at 1 kohm that was less than the lane's start offset and trim tolerance
 twice over. The vp varactor's tail makes the down move the smaller one, so
-Rp is now 5.6 kohm and Cp 25 fF (see Proportional hold). The model bench
-gives 10.1 to 13.9 MHz down (slow_cold on the 10 MHz floor), but the dither rose from 0.026 to 0.030 UIpp to
-0.10 to 0.14 UIpp, which is open. A port that rests higher on the varactor's
+Rp of 5.6 kohm and Cp of 25 fF (see Proportional hold) gave 10.1 to
+13.9 MHz down (slow_cold on the 10 MHz floor), but the dither rose from
+0.026 to 0.030 UIpp to 0.10 to 0.14 UIpp, and the finer peak search then
+read 0.42 dB at fast, so Rp is now 2 kohm (see Rp of 2 kohm) and the holds
+are open. A port that rests higher on the varactor's
 C-V curve, or a more linear vp varactor, would give the same hold with a
 smaller step, and both belong to the vco leaf.
 
