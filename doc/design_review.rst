@@ -320,18 +320,18 @@ section of this table once its clean-clone run has been read.
        at slow and slow_cold, against a start offset of 3 MHz, a trim
        tolerance of 1 MHz and the ring's moves during a run.
      - serious
-     - Rp from 1 kohm to 5.6 kohm and Cp from 0.5 pF to 25 fF in the pump
-       leaf, so that the downward hold clears 10 MHz at every corner. The
-       vp varactors rest on the flat tail of their C-V curve, which sets
-       the size downwards and makes the upward hold two to three times
-       larger.
+     - Rp from 1 kohm to 2 kohm and Cp from 0.5 pF to 77 fF in the pump
+       leaf, which doubles the hold. Rp of 5.6 kohm met 10 MHz in both
+       directions at every corner but peaked 0.42 dB at fast on the finer
+       peak search, and no Rp meets both, because the vp varactors rest on
+       the flat tail of their C-V curve. The remaining fix lies in the
+       vco's vp port.
      - Model bench figures hold_up_mhz and hold_down_mhz (rows
        proportional_hold_up and proportional_hold_down, 10 MHz or more).
-       Model bench, schematic: down 13.78 / 13.23 / 10.12 / 13.94 MHz and
-       up 35.8 / 28.3 / 24.7 / 45.6 MHz at tt / slow / slow_cold / fast
-       with the earlier band_dac; jitter peaking 0.022 to 0.068 dB.
-       The model's dither rose to 0.10 to 0.14 UIpp against its 0.025
-       budget (listed).
+       With Rp 5.6 kohm: down 13.78 / 13.23 / 10.12 / 13.94 MHz at tt /
+       slow / slow_cold / fast (model bench, schematic). With Rp 2 kohm the
+       figures are the CI's below. Open (listed), with jitter peaking and
+       the dither budget.
    * - R19
      - The trim reads the ring over 1.5 to 2.5 ns, yet the ring kept
        slowing for at least 16 ns after it, so the loop saw about 10 MHz
