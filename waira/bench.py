@@ -67,7 +67,7 @@ class Context:
         log = spice.run(self.deck(body, name), folder, name=name)
         return spice.values(log, wanted), folder
 
-    def run_searching(self, name, body, wanted=(), newton_first=False, hot_first=False):
+    def run_searching(self, name, body, wanted=(), newton_first=False, hot_first=False, fine_first=False):
         """One deck whose operating point ngspice may fail to find one way: the ways are tried in turn.
 
         body holds {optran}. The pure transient operating point suits the
@@ -75,13 +75,13 @@ class Context:
         first suits the smaller decks at the slow corner, where the pure one
         has failed. With hot_first, a corner above HOT_C starts with the fine
         pseudo-transient, because the coarse one spends many minutes there
-        before it fails.
+        before it fails. With fine_first every corner starts with it.
         """
         failures = []
         newton = [way for way in OPERATING_POINT_WAYS if way.startswith("optran 1")]
         pure = [way for way in OPERATING_POINT_WAYS if way not in newton]
         ways = newton + pure if newton_first else pure + newton
-        if hot_first and float(self.params["temp"]) > HOT_C:
+        if fine_first or (hot_first and float(self.params["temp"]) > HOT_C):
             ways = [*HOT_WAYS, *ways]
         for way in ways:
             try:

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from waira import blocks, measure, netlist, plots, prbs, spice, tx
-from waira.bench import cpu_seconds
+from waira.bench import HOT_C, cpu_seconds
 
 UI = 62.5e-12
 STEP_LIMIT = 1e-12
@@ -132,6 +132,12 @@ def holds(vf, vi, ring_volts, release=None):
     return "\n".join([spice.holds(pins, release), *dividers])
 
 
+def fine_start(context):
+    """Whether the whole lane's pseudo-transient starts with 50 ps steps: above 100 C, and at the ff process,
+    where the 1 ns steps sent an npn13G2's self-heating to NaN and then ran for many minutes without an end."""
+    return float(context.params["temp"]) > HOT_C or context.params["process"] == "ff"
+
+
 def operating_point(context, code, vf, vi, vcm, ring_volts, first_bit):
     """DC operating point of the whole lane, found by ngspice's transient operating point.
 
@@ -143,7 +149,7 @@ def operating_point(context, code, vf, vi, vcm, ring_volts, first_bit):
     analysis = ".control\n{optran}\nop\nprint all > op_nodes.txt\n.endc"
     _, folder = context.run_searching("lane_op", lane_deck(context, code, idle_transmitter(vcm, first_bit), analysis,
                                                                 holds(vf, vi, ring_volts)),
-                                      hot_first=True)
+                                      hot_first=True, fine_first=fine_start(context))
     return netlist.read_print_all(folder / "op_nodes.txt")
 
 
@@ -158,7 +164,7 @@ def held_run(context, name, code, transmitter, analysis, vf, vi, ring_volts):
     from the same point.
     """
     body = lane_deck(context, code, transmitter, analysis, holds(vf, vi, ring_volts, release=RELEASE_S))
-    return context.run_searching(name, body, hot_first=True)
+    return context.run_searching(name, body, hot_first=True, fine_first=fine_start(context))
 
 
 def stress(context, voltages):

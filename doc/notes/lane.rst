@@ -391,6 +391,17 @@ Operating point at 125 C
     keeps its 1 ns way and its operating point unchanged. The lane has not
     yet run to the end at slow.
 
+Operating point at fast
+    With the nbias-ratiometric band_dac and the pump of Rp 2 kohm, the whole
+    lane's 1 ns pseudo-transient at fast sent an npn13G2's self-heating to
+    NaN ("the temperature limiting function received NaN") and then ran for
+    883 CPU-s before it failed, after which the next way ran on without an
+    end (clean-clone CI run stopped at 10:04 UTC). The same deck with 50 ps
+    steps found the operating point in about 420 CPU-s on a loaded machine
+    (nbias 0.53599 V, vctl 1.71781 V). The lane's operating point and every
+    held run now start with the 50 ps way at the ff process too, as above
+    100 C.
+
 Static clock stress in cmos_clkdiv
     With c2g static, node fb_x of cmos_clkdiv lies between xm24 and xm26,
     which are both off, so it has no DC path. The operating point leaves it
