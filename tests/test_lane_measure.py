@@ -146,6 +146,15 @@ def test_other_corners_keep_their_order():
     assert context.ways == [bench.OPERATING_POINT_WAYS[0]]
 
 
+def test_lane_starts_fine_when_hot_or_fast():
+    for temp, process, fine in ((125, "ss", True), (-40, "ff", True), (27, "tt", False), (-40, "ss", False)):
+        context = Tried(temp, 0)
+        context.params["process"] = process
+        assert lane.fine_start(context) is fine
+        context.run_searching("lane_op", "{optran}", hot_first=True, fine_first=lane.fine_start(context))
+        assert context.ways == [bench.HOT_WAYS[0] if fine else bench.OPERATING_POINT_WAYS[0]]
+
+
 def test_every_way_failing_fails():
     context = Tried(125, 99)
     with pytest.raises(spice.SimulationError, match="no operating point"):
