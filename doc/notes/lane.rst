@@ -662,3 +662,41 @@ Proposed fixes
   nbias needs about three time constants (60 to 90 ns, about 8000 CPU-s at
   tt and more at slow) to bring the ring within 0.5 MHz of its final
   frequency.
+
+Lane with the 2 kohm pump and the ratiometric band_dac
+------------------------------------------------------
+
+The clean-clone CI of 8ad5b8b ran the lane bench at the four corners with
+Rp of 2 kohm, the nbias-ratiometric band_dac, the held start and the
+transmitter held at the pattern's first bit (schematic):
+
+==========  ========  ==========  =========  ===========  =========  ==========  ======  =======
+Corner      Errors    Eye (mV,    Drift      Held,        nbias      Hold up,    Trims   CPU-s,
+            in bits   UI)         (UI)       unheld MHz   (mV)       down MHz            wall s
+==========  ========  ==========  =========  ===========  =========  ==========  ======  =======
+tt          0 in 349  393, 0.77   -0.110     +10.6, -3.2  +0.40      8.7, 6.4    3       4346,
+                                                                                         4472
+slow        37 in     -30.7,      -0.372     +3.4, -13.5  +0.41      7.6, 5.8    4       5484,
+            277       0.40                                                               5021
+slow_cold   33 in     -47.5,      -0.351     +4.1, -12.7  +0.34      6.1, 4.4    3       4842,
+            277       0.44                                                               4897
+==========  ========  ==========  =========  ===========  =========  ==========  ======  =======
+
+The launch difference was 0.000 mV and 0.000 ps at every corner, so the
+lane run is the accepted trim run until the first data edge. nbias moved
+only 0.3 to 0.4 mV over the window, which the ratiometric band_dac turns
+into about 0.2 MHz, so nbias no longer explains the loss. Yet the loop at
+tt held 10.6 MHz and still drifted by 3.2 MHz, about 14 MHz in all against
+the 3 MHz the trim left, and at slow and slow_cold the ring lost 17 MHz,
+well past the up hold of 6 to 8 MHz, so the phase slipped and bits were
+lost.
+
+The trim reads the ring with the transmitter idle, so nothing in the data
+path switches, while in the run the CTLE, the four samplers, the phase
+detector, the frequency detector (clocked by data edges, its inputs on
+every ring stage) and the demultiplexer's data inputs all move with the
+data. The ring therefore runs about 11 MHz slower with data than in its
+idle trim at tt. Which of these loads the ring has not been run yet. The
+next step is a trim with the PRBS running and pd_en off, so that the trim
+reads the ring as the run sees it, and a pair of ring runs with the
+frequency detector clocked and idle to find the load.

@@ -15,37 +15,39 @@ WAIRA is a referenceless 16 Gb/s NRZ receiver slice in IHP SG13G2, from the pads
 
 ## Results
 
-Figures from ngspice on the schematic netlists (no block is drawn yet). The lane's figures come from the lane bench (`python3 -m waira.bench lane --corner C`, 1 ps step limit) run on this design before two later changes: its run was then 800 UI long and compared from UI 256, where it is now 496 UI compared from UI 128 (lane note, Run length), and band_dac's unit current was not yet PTAT (VCO note). The clean-clone CI log gives the same benches on the present design. The demux figures come from the demux bench at each corner, the model figures from `python3 -m waira.bench model` at each corner with the PTAT band_dac (acquisition note), and the logic figures from `python3 -m waira.logic_bench` (RTL in Icarus around the acquisition model). Block figures come from the named deck in benches/blocks run with `python3 -m waira.sim`. The R4 cases (transmitter 0.25 and 0.5 UI late, vf 5 mV high) are in doc/notes/lane.rst.
+Figures from ngspice on the schematic netlists (no block is drawn yet), all from the clean-clone CI of commit 8ad5b8b (`bash .ci/run` with an empty HOME on an 8-core machine, 21 December 2026), unless a row names another run. The lane's figures come from the lane bench (`python3 -m waira.bench lane`, 1 ps step limit, 496 UI at tt and 424 UI elsewhere, compared from UI 128), the model figures from the model bench (`python3 -m waira.bench model`), the demux figures from the demux bench and the logic figures from the logic bench (RTL in Icarus around the acquisition model). Block figures come from the named deck in benches/blocks run with `python3 -m waira.sim`. The R4 cases (transmitter 0.25 and 0.5 UI late, vf 5 mV high) are in doc/notes/lane.rst and were run on an earlier design.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| lane at tt on the present design (496 UI, compared from UI 128) | 0 errors in 349 CML bits and 35 word bits; eye 334 mVppd, 0.72 UI; phase drift -0.175 UI; vi rose 19.1 mV; 16.12 pJ/bit; 3852 CPU-s | 0 errors, drift within 0.05 UI | lane bench, clean-clone CI | schematic |
-| lane at slow, slow_cold and fast on the present design | slow 10 errors in 349 bits, eye 6.0 mV, 0.52 UI; slow_cold 25 errors in 349 bits, eye 6.5 mV; fast 0 errors in 357 bits and 35 word bits, eye 508 mVppd, 0.89 UI, model eye 3.4% apart | 0 errors | lane bench, clean-clone CI | schematic |
-| PRBS7 errors, CML 1:8 outputs and CMOS word | 0 at tt and slow | 0 | lane bench, 800 UI run | schematic |
-| bits compared at the CML 1:8 outputs | 525 at tt and slow (from UI 256); 349 at tt from UI 128 in the first 496 UI of the same tt run | 254 or more | lane bench | schematic |
-| bits compared at the transistor CMOS 1:8 branch | 59 at tt and slow; 35 at tt in the first 496 UI | 32 or more | lane bench | schematic |
-| eye at the sampler input, on the data sampler's clock | 480 mVppd, 0.91 UI at tt; 378 mVppd, 0.90 UI at slow | 120 mVppd, 0.55 UI at slow | lane bench | schematic |
-| drift of the sampling phase over the compared window (VCO started 3 MHz low) | -0.0003 UI at tt | within 0.05 UI | lane bench, tt | schematic |
-| analog lane energy | 16.1 pJ/bit at tt | 20 (stretch 12) | lane bench, tt | schematic |
-| full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors at every corner | 0 | demux bench | schematic |
-| model peak-distortion eye against the lane's eye | 1.0% apart at tt, 7.2% at slow | 20% | model and lane benches | model |
-| largest npn13G2 Vce at the lane's operating point | 1.428 V at tt, 1.338 slow, 1.449 slow_cold, 1.534 fast | 1.6 V | lane operating point | schematic |
-| largest sg13_lv terminal difference at the lane's operating point | 1.247 V at tt, 1.198 slow, 1.158 slow_cold, 1.326 fast | 1.32 V | lane operating point | schematic |
-| VCO range holding 8 GHz (all band codes against vf) | 6.36 to 11.45 GHz at tt, 5.27 to 9.22 slow, 5.23 to 9.43 slow_cold, 7.26 to 13.43 fast | 7.7 to 8.3 GHz | model bench | schematic |
-| vf travel against one band step plus twice the 165 K drift | 1.016 / 0.955 GHz at tt, 0.545 / 0.507 slow, 1.069 / 0.468 slow_cold, 1.693 / 1.506 fast | travel the larger | model bench | schematic |
+| PRBS7 errors at the CML 1:8 outputs and the CMOS word, bits compared | tt 0 in 349 CML bits and 35 word bits; slow 37 in 277 (27 word bits); slow_cold 33 in 277 (27 word bits); fast FAST_ERRORS | 0 errors, 254 bits or more (32 word bits at tt) | lane bench | schematic |
+| eye at the sampler input on the data sampler's clock, folded by the bits sent | 393 mVppd, 0.77 UI at tt; -30.7 mV, 0.40 UI at slow; -47.5 mV, 0.44 UI at slow_cold; FAST_EYE | 120 mVppd and 0.55 UI at slow | lane bench | schematic |
+| drift of the sampling phase over the compared window | -0.110 UI at tt, -0.372 slow, -0.351 slow_cold | within 0.05 UI at tt | lane bench | schematic |
+| offset held by the loop and drift it did not hold (VCO trimmed 3 MHz low) | +10.6 / -3.2 MHz at tt, +3.4 / -13.5 slow, +4.1 / -12.7 slow_cold | held 2 to 4 MHz at tt and slow | lane bench | schematic |
+| drift of nbias over the compared window | +0.40 mV at tt, +0.41 slow, +0.34 slow_cold | | lane bench | schematic |
+| rise of vi over the compared window | 20.1 mV at tt | 5 mV or more | lane bench | schematic |
+| launch edge: last trim against the lane run over 0 to 2 ns | 0.000 mV and 0.000 ps at every corner that ran | near zero | lane bench | schematic |
+| model peak-distortion eye against the lane's eye | 23.3% apart at tt | 20% | model and lane benches | model |
+| analog lane energy | 16.14 pJ/bit at tt | 20 (stretch 12) | lane bench | schematic |
+| full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors in 512 bits at every corner (1403 / 1659 / 2021 / 2056 CPU-s at tt / slow / slow_cold / fast) | 0 | demux bench | schematic |
+| largest npn13G2 Vce at the lane's operating point | 1.428 V at tt, 1.338 slow, 1.449 slow_cold, 1.534 fast | 1.6 V | lane bench | schematic |
+| largest sg13_lv terminal difference at the lane's operating point | 1.246 V at tt, 1.198 slow, 1.181 slow_cold, 1.346 fast | 1.32 V | lane bench | schematic |
+| VCO range holding 8 GHz (all band codes against vf) | 6.40 to 11.49 GHz at tt, 5.24 to 9.08 slow, 5.21 to 9.30 slow_cold, 7.34 to 13.41 fast | 7.7 to 8.3 GHz | model bench | schematic |
+| proportional hold with PRBS, up / down (vp at vctl +/- 0.5·Icp·Rp) | 8.85 / 6.19 MHz at tt, 7.56 / 5.79 slow, 6.15 / 4.53 slow_cold, 10.24 / 6.83 fast | 10 MHz each | model bench | schematic |
+| ring move for 1% of the bias reference | 2.60 MHz at tt, 2.07 slow, 1.53 slow_cold, 15.00 fast | 3 MHz | model bench | schematic |
 | channel SDD21 loss at 8 GHz | 10.25 dB | 10.0 to 10.5 | model bench | model of the board |
 | pad and ESD capacitance per side at 8 GHz | 213 fF at tt, 212 slow, 207 slow_cold, 217 fast | 200 or more | model bench | schematic |
-| jitter transfer peaking at 0.1 UIpp | 0.088 dB at tt with the peak search; 0.068 tt, 0.059 slow, 0.071 slow_cold, 0.091 fast at the seven fixed frequencies before it, which read 0.009 to 0.017 dB under the peak (System model note, Jitter transfer peak) | 0.1 dB | model bench, loop gains, pump current and loop filter from the block runs at each corner | model |
-| acquisition from either band edge on PRBS31 (RTL closed around the acquisition model, worse edge) | 18.1 us at tt, 21.6 slow, 19.7 slow_cold, 17.3 fast | 25 us | model bench, RTL in Icarus on the corner's own band ends, gains and loop filter | model |
-| logic bench cases, failures, unknown output bits after reset | 14 cases, 0 failures, 0 unknowns | 8 or more, 0, 0 | logic bench | model |
-| planted lock-rule fault (drops the transition-density test) | twice_rate locks at 16.00 GHz, so logic_failures fails | caught | logic bench on a patched copy | model |
-| sampler offset, 30 fixed-seed mismatch samples | mean -0.8 mV, 3 sigma 21 mV | 10 mV | offset bench, tt | schematic |
+| jitter transfer peaking at 0.1 UIpp, peak search | 0.127 dB at tt, 0.085 slow, 0.083 slow_cold, 0.194 fast | 0.1 dB | model bench, loop gains, pump current and loop filter from the block runs at each corner | model |
+| bang-bang dither in lock | 0.042 UIpp at tt, 0.035 slow, 0.034 slow_cold, 0.051 fast | 0.025 (budget) | model bench | model |
+| acquisition from either band edge on PRBS31 (RTL closed around the acquisition model, worse edge, printed only where both edges passed) | 18.5 us at tt, 21.8 slow, 19.6 slow_cold, 17.3 fast | 25 us | model bench, RTL in Icarus on the corner's own band ends, gains, loop filter, fd_pump and drift | model |
+| logic bench cases, failures, unknown output bits after reset | 14 cases, 0 failures, 0 unknowns (366 CPU-s) | 8 or more, 0, 0 | logic bench | model |
+| planted lock-rule fault (drops the transition-density test) | caught in this CI's faults check (twice_rate locks at 16.00 GHz) | caught | logic bench on a patched copy | model |
+| sampler offset, 30 fixed-seed mismatch samples | mean 0.62 mV, sigma 7.70 mV over the 30 samples, a 3 sigma band of about -22.5 to +23.7 mV | 10 mV | offset bench, tt | schematic |
 
-Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 24.6 mA, samplers with phase detector and pumps 24.1 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 29.0 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 4.6 mA, one CMOS 1:8 branch 0.25 mA (counted eight times in the energy), the seven other branches' first stages 0.36 mA and bias 0.31 mA at 1.2 V.
+Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 25.0 mA, samplers with phase detector and pumps 24.0 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.9 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 4.6 mA, one CMOS 1:8 branch 0.26 mA (counted eight times in the energy), the seven other branches' first stages 0.36 mA and bias 0.31 mA at 1.2 V.
 
-Not met or not built yet, as `signoff/pending` lists: the lane's errors at slow and slow_cold (10 and 25 in 349 bits) and so the slow eye, the largest MOS terminal difference at fast (a dynamic node of the CMOS clock divider), the sampler offset (met by a redrawn sampler that is not yet in the lane), the lane's phase drift and the model's eye agreement at tt (with the PTAT band_dac the loop is still pulling the phase in across the shorter compared window), the logic's flow, fd_count at slow, vi_mon and the vf preset in the lane, the monitor, the VCO layout, the circuit and layout faults, and the blocks that fail at the crossed corners (crossed corners note).
+Not met or not built yet, as `signoff/pending` lists: the lane slips at slow and slow_cold, because the ring runs 11 to 14 MHz slower with data than in its idle trim, beyond what the proportional path holds (lane note), and so the slow eye, the phase drift at tt, the held offset and the model's eye agreement fail too; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which all need a vco whose vp port rests on the steep part of its varactor curve (pump note, VCO note); the largest MOS terminal difference at fast (a dynamic node of the CMOS clock divider); the sampler offset (met by a redrawn sampler that is not yet in the lane); the logic's flow, fd_count at slow, vi_mon and the vf preset in the lane, the monitor, the VCO layout, the circuit and layout faults, and the blocks that fail at the crossed corners (crossed corners note).
 
-Cost. Each bench prints its CPU time in the CI log, and the lane bench prints each step with its CPU and wall seconds. On a loaded machine the lane bench took 4833 CPU-s at tt and 7128 at slow with the 800 UI run, against 1200 a corner; the run is now about a third shorter. The demux bench took 1963 to 2078 CPU-s against 900, the model bench 452 to 549 CPU-s against 240 (1275 at fast, where the ring runs take three times as long with the PTAT band_dac), and the logic bench 357 to 373 CPU-s against 180. Bringing them within budget is still open.
+Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. In the clean-clone CI of 8ad5b8b (started 10:06:30 UTC, CI_END) the lane bench took 4346 CPU-s at tt, 5484 at slow, 4842 at slow_cold and FAST_CPU at fast against 1200 a corner, the demux bench 1403 to 2056 against 900, the model bench 941 to 1031 against 240, and the logic bench 366 against 180. The longest run was the lane at slow, 5021 s of wall time with four trims. Bringing them within budget is still open.
 
 ## Commands
 
