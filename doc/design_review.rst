@@ -421,3 +421,21 @@ section of this table once its clean-clone run has been read.
        beside its operating point. Bench minutes: model 20, lane 110,
        demux 45, logic 10.
      - wall_s against cpu_s of each bench in the CI log.
+
+Status of the third review's findings in the clean-clone CI of 8ad5b8b
+(schematic, model bench and lane bench at the four corners):
+
+- R18: holds up / down 8.85 / 6.19, 7.56 / 5.79, 6.15 / 4.53 and
+  10.24 / 6.83 MHz at tt, slow, slow_cold and fast, against 10 MHz. Open.
+- R19: the lane held +10.6 MHz at tt and +3.4 MHz at slow against 2 to
+  4 MHz, and nbias drifted 0.3 to 0.4 mV. nbias no longer explains the
+  loss, but the ring runs 11 to 14 MHz slower with data than in its idle
+  trim (lane note). Open, and the lane slips at slow and slow_cold (37 and
+  33 errors in 277 bits).
+- R20: 2.60, 2.07, 1.53 and 15.00 MHz for 1% at tt, slow, slow_cold and
+  fast. Passes at three corners and fails at fast.
+- R21: met at tt and for Kp at fast, Ki at fast 4.2% against 3%. Open.
+- R22: launch difference 0.000 mV and 0.000 ps at every corner. Passes.
+- R23, R25, R27: the slow lane was the longest run at 5021 s of wall time
+  with four trims, and the whole CI took CI_MINUTES minutes against 90.
+  Open.
