@@ -436,6 +436,7 @@ Status of the third review's findings in the clean-clone CI of 8ad5b8b
   fast. Passes at three corners and fails at fast.
 - R21: met at tt and for Kp at fast, Ki at fast 4.2% against 3%. Open.
 - R22: launch difference 0.000 mV and 0.000 ps at every corner. Passes.
-- R23, R25, R27: the slow lane was the longest run at 5021 s of wall time
-  with four trims, and the whole CI took CI_MINUTES minutes against 90.
-  Open.
+- R23, R25, R27: the fast lane was the longest run at 5965 s of wall time,
+  its four runs each starting with the 50 ps pseudo-transient, and the slow
+  lane took 5021 s with four trims. The whole CI took 106 minutes against
+  90 (10:06:30 to 11:52:51 UTC). Open.

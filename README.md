@@ -19,15 +19,15 @@ Figures from ngspice on the schematic netlists (no block is drawn yet), all from
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| PRBS7 errors at the CML 1:8 outputs and the CMOS word, bits compared | tt 0 in 349 CML bits and 35 word bits; slow 37 in 277 (27 word bits); slow_cold 33 in 277 (27 word bits); fast FAST_ERRORS | 0 errors, 254 bits or more (32 word bits at tt) | lane bench | schematic |
-| eye at the sampler input on the data sampler's clock, folded by the bits sent | 393 mVppd, 0.77 UI at tt; -30.7 mV, 0.40 UI at slow; -47.5 mV, 0.44 UI at slow_cold; FAST_EYE | 120 mVppd and 0.55 UI at slow | lane bench | schematic |
-| drift of the sampling phase over the compared window | -0.110 UI at tt, -0.372 slow, -0.351 slow_cold | within 0.05 UI at tt | lane bench | schematic |
-| offset held by the loop and drift it did not hold (VCO trimmed 3 MHz low) | +10.6 / -3.2 MHz at tt, +3.4 / -13.5 slow, +4.1 / -12.7 slow_cold | held 2 to 4 MHz at tt and slow | lane bench | schematic |
+| PRBS7 errors at the CML 1:8 outputs and the CMOS word, bits compared | tt 0 in 349 CML bits and 35 word bits; slow 37 in 277 (27 word bits); slow_cold 33 in 277 (27 word bits); fast 0 in 285 (27 word bits) | 0 errors, 254 bits or more (32 word bits at tt) | lane bench | schematic |
+| eye at the sampler input on the data sampler's clock, folded by the bits sent | 393 mVppd, 0.77 UI at tt; -30.7 mV, 0.40 UI at slow; -47.5 mV, 0.44 UI at slow_cold; 513 mVppd, 0.89 UI at fast | 120 mVppd and 0.55 UI at slow | lane bench | schematic |
+| drift of the sampling phase over the compared window | -0.110 UI at tt, -0.372 slow, -0.351 slow_cold, +0.003 fast | within 0.05 UI at tt | lane bench | schematic |
+| offset held by the loop and drift it did not hold (VCO trimmed 3 MHz low) | +10.6 / -3.2 MHz at tt, +3.4 / -13.5 slow, +4.1 / -12.7 slow_cold, +4.1 / +0.1 fast | held 2 to 4 MHz at tt and slow | lane bench | schematic |
 | drift of nbias over the compared window | +0.40 mV at tt, +0.41 slow, +0.34 slow_cold | | lane bench | schematic |
 | rise of vi over the compared window | 20.1 mV at tt | 5 mV or more | lane bench | schematic |
 | launch edge: last trim against the lane run over 0 to 2 ns | 0.000 mV and 0.000 ps at every corner that ran | near zero | lane bench | schematic |
-| model peak-distortion eye against the lane's eye | 23.3% apart at tt | 20% | model and lane benches | model |
-| analog lane energy | 16.14 pJ/bit at tt | 20 (stretch 12) | lane bench | schematic |
+| model peak-distortion eye against the lane's eye | 23.3% apart at tt, 2.4% at fast (the lane eye is closed at slow and slow_cold) | 20% | model and lane benches | model |
+| analog lane energy | 16.14 pJ/bit at tt (20.6 at fast) | 20 (stretch 12) | lane bench | schematic |
 | full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors in 512 bits at every corner (1403 / 1659 / 2021 / 2056 CPU-s at tt / slow / slow_cold / fast) | 0 | demux bench | schematic |
 | largest npn13G2 Vce at the lane's operating point | 1.428 V at tt, 1.338 slow, 1.449 slow_cold, 1.534 fast | 1.6 V | lane bench | schematic |
 | largest sg13_lv terminal difference at the lane's operating point | 1.246 V at tt, 1.198 slow, 1.181 slow_cold, 1.346 fast | 1.32 V | lane bench | schematic |
@@ -47,7 +47,7 @@ Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and 
 
 Not met or not built yet, as `signoff/pending` lists: the lane slips at slow and slow_cold, because the ring runs 11 to 14 MHz slower with data than in its idle trim, beyond what the proportional path holds (lane note), and so the slow eye, the phase drift at tt, the held offset and the model's eye agreement fail too; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which all need a vco whose vp port rests on the steep part of its varactor curve (pump note, VCO note); the largest MOS terminal difference at fast (a dynamic node of the CMOS clock divider); the sampler offset (met by a redrawn sampler that is not yet in the lane); the logic's flow, fd_count at slow, vi_mon and the vf preset in the lane, the monitor, the VCO layout, the circuit and layout faults, and the blocks that fail at the crossed corners (crossed corners note).
 
-Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. In the clean-clone CI of 8ad5b8b (started 10:06:30 UTC, CI_END) the lane bench took 4346 CPU-s at tt, 5484 at slow, 4842 at slow_cold and FAST_CPU at fast against 1200 a corner, the demux bench 1403 to 2056 against 900, the model bench 941 to 1031 against 240, and the logic bench 366 against 180. The longest run was the lane at slow, 5021 s of wall time with four trims. Bringing them within budget is still open.
+Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. In the clean-clone CI of 8ad5b8b (started 10:06:30 UTC, signoff ended 11:52:51 UTC, 106 minutes in all against 90) the lane bench took 4346 CPU-s at tt, 5484 at slow, 4842 at slow_cold and 6596 at fast against 1200 a corner, the demux bench 1403 to 2056 against 900, the model bench 941 to 1031 against 240, and the logic bench 366 against 180. The longest run was the lane at fast, 5965 s of wall time, whose four runs each start with the 50 ps pseudo-transient, ahead of the lane at slow with 5021 s and four trims. Bringing them within budget is still open.
 
 ## Commands
 
