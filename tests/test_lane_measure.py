@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from waira import bench, lane, spice
+from waira import bench, lane, measure, spice
 from waira.prbs import prbs7
 
 UI = lane.UI
@@ -231,3 +231,54 @@ def test_run_length_by_corner():
         corner = "slow"
     assert lane.run_length(Corner) == lane.RUN_UI == 496
     assert lane.run_length(Slow) == lane.SHORT_RUN_UI < lane.RUN_UI
+    assert lane.first_ui(Corner) == lane.FIRST_UI == 128
+    assert lane.first_ui(Slow) == lane.SHORT_FIRST_UI < lane.FIRST_UI
+    # the compared window keeps its length, so prbs_bits gets the same bits away from tt
+    assert lane.SHORT_RUN_UI - lane.SHORT_FIRST_UI >= 290
+
+
+def test_transmitter_delay_lands_the_first_edge_on_a_clock_q_crossing():
+    # 8 GHz clk_q crossing zero at 1.0103 ns and every 62.5 ps after
+    time = np.arange(0.0, 5e-9, 0.5e-12)
+    first = 1.0103e-9
+    clock = np.sin(2 * np.pi * 8e9 * (time - first))
+    delay = lane.transmitter_delay(time, clock, DATA_DELAY, 2e-9)
+    arrival = delay + DATA_DELAY
+    assert arrival >= 2e-9 + DATA_DELAY - 1e-15
+    assert arrival - (2e-9 + DATA_DELAY) < 62.5e-12
+    assert abs(((arrival - first) / 62.5e-12) - round((arrival - first) / 62.5e-12)) < 1e-3
+    # a later data start moves the delay by whole half periods only
+    later = lane.transmitter_delay(time, clock, DATA_DELAY, 2.1e-9)
+    shift = (later - delay) / 62.5e-12
+    assert round(shift) >= 1 and abs(shift - round(shift)) < 1e-3
+
+
+def test_transmitter_delay_without_clock_before_the_data_fails():
+    time = np.arange(0.0, 5e-9, 0.5e-12)
+    clock = np.where(time < 3e-9, 1.0, np.sin(2 * np.pi * 8e9 * time))
+    with pytest.raises(ValueError):
+        lane.transmitter_delay(time, clock, DATA_DELAY, 2e-9)
+
+
+@pytest.mark.parametrize("weight", [0.25, 0.8])
+def test_mixed_run_crosses_at_the_weighted_time(weight):
+    time = np.arange(0.0, 3e-9, 0.5e-12)
+    other = np.arange(0.0, 3e-9, 0.7e-12)
+    first = {"time": time}
+    second = {"time": other}
+    for name in (lane.CLOCK_I, lane.CLOCK_Q, lane.DATA):
+        first[name] = np.sin(2 * np.pi * 8e9 * (time - 10e-12))
+        second[name] = np.sin(2 * np.pi * 8e9 * (other - 12e-12))
+    mixed = lane.mixed_run(first, second, weight)
+    rising = measure.crossings(mixed["time"], mixed[lane.CLOCK_Q], 0.0, +1)
+    assert abs(rising[0] - (10e-12 + weight * 2e-12)) < 0.02e-12
+
+
+def test_mixed_run_outside_the_two_runs_fails():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    run = {"time": time, lane.CLOCK_I: time, lane.CLOCK_Q: time, lane.DATA: time}
+    with pytest.raises(ValueError):
+        lane.mixed_run(run, run, 1.2)
+    del run[lane.DATA]
+    with pytest.raises(KeyError):
+        lane.mixed_run(run, run, 0.5)

@@ -67,7 +67,8 @@ class Context:
         log = spice.run(self.deck(body, name), folder, name=name)
         return spice.values(log, wanted), folder
 
-    def run_searching(self, name, body, wanted=(), newton_first=False, hot_first=False, fine_first=False):
+    def run_searching(self, name, body, wanted=(), newton_first=False, hot_first=False, fine_first=False,
+                      fine_ways=HOT_WAYS):
         """One deck whose operating point ngspice may fail to find one way: the ways are tried in turn.
 
         body holds {optran}. The pure transient operating point suits the
@@ -76,13 +77,15 @@ class Context:
         has failed. With hot_first, a corner above HOT_C starts with the fine
         pseudo-transient, because the coarse one spends many minutes there
         before it fails. With fine_first every corner starts with it.
+        fine_ways replaces that fine pseudo-transient for a deck that has
+        measured its own.
         """
         failures = []
         newton = [way for way in OPERATING_POINT_WAYS if way.startswith("optran 1")]
         pure = [way for way in OPERATING_POINT_WAYS if way not in newton]
         ways = newton + pure if newton_first else pure + newton
         if fine_first or (hot_first and float(self.params["temp"]) > HOT_C):
-            ways = [*HOT_WAYS, *ways]
+            ways = [*fine_ways, *ways]
         for way in ways:
             try:
                 return self.run(name, body.replace("{optran}", way), wanted)

@@ -8,15 +8,17 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from waira import blocks, measure, netlist, plots, prbs, spice, tx
-from waira.bench import HOT_C, cpu_seconds
+from waira.bench import HOT_C, HOT_WAYS, cpu_seconds
 
 UI = 62.5e-12
 STEP_LIMIT = 1e-12
 # the word rows bind at tt alone, and their 32 bits need the whole run there
 RUN_UI = 496
-# away from tt the run only has to give prbs_bits its 254 bits at the cml outputs (see the lane note)
-SHORT_RUN_UI = 424
 FIRST_UI = 128
+# away from tt the run only has to give prbs_bits its 254 bits at the cml outputs (see the lane note), and its
+# compared window starts once the loop has taken up the ring's self-heating after the release
+SHORT_RUN_UI = 360
+SHORT_FIRST_UI = 64
 WORD_BITS = 32
 SHORT_WORD_BITS = 16
 CLOCK_HZ = 8e9
@@ -25,14 +27,19 @@ TARGET_HZ = 8e9
 START_OFFSET_HZ = -3e6
 TRIM_TOLERANCE_HZ = 1e6
 TRIM_STEPS = 4
-# the second of the two trims that run side by side lies this far above the first on the ring's Kf
-TRIM_SPREAD_HZ = 6e6
-TRIM_NS = 2.5
+# the model's ring runs read the band before self-heating settles, so its vf lies 28 MHz (tt) to 47 MHz (slow)
+# high on the settled ring; the second of the two trims that run side by side lies this far below the first
+TRIM_SPREAD_HZ = -50e6
+# the npn13G2 self-heating of the held operating point settles over about 4 ns after the release (lane note)
+TRIM_NS = 5.5
 TRIM_MEASURE_NS = 1.0
 DATA_START_NS = 2.0
+# the transmitter is aligned on the free run's clk_q from here to the first data edge
+ALIGN_START_NS = 1.0
 # strobes start this far after the first bit, so every output's first sample holds a bit from 0 to 126
 SETTLE_UI = 48
 KICK_V = 0.15
+FAST_START_WAY = "optran 0 0 0 200p 300n 0"
 # the holds open over the transient's first picosecond
 RELEASE_S = 1e-12
 WORD_SETTLE_NS = 8.0
@@ -81,6 +88,11 @@ class Steps:
 
 def run_length(context):
     return RUN_UI if context.corner == "tt" else SHORT_RUN_UI
+
+
+def first_ui(context):
+    """First UI of the compared window."""
+    return FIRST_UI if context.corner == "tt" else SHORT_FIRST_UI
 
 
 def supplies():
@@ -133,9 +145,17 @@ def holds(vf, vi, ring_volts, release=None):
 
 
 def fine_start(context):
-    """Whether the whole lane's pseudo-transient starts with 50 ps steps: above 100 C, and at the ff process,
+    """Whether the whole lane's pseudo-transient starts with fine steps: above 100 C, and at the ff process,
     where the 1 ns steps sent an npn13G2's self-heating to NaN and then ran for many minutes without an end."""
     return float(context.params["temp"]) > HOT_C or context.params["process"] == "ff"
+
+
+def fine_ways(context):
+    """The fine pseudo-transients in the order tried: at ff 200 ps steps found the lane's operating point
+    in 113 CPU-s against 413 for 50 ps, while at 125 C they took longer than 50 ps (lane note)."""
+    if context.params["process"] == "ff" and float(context.params["temp"]) <= HOT_C:
+        return (FAST_START_WAY, *HOT_WAYS)
+    return HOT_WAYS
 
 
 def operating_point(context, code, vf, vi, vcm, ring_volts, first_bit):
@@ -149,7 +169,7 @@ def operating_point(context, code, vf, vi, vcm, ring_volts, first_bit):
     analysis = ".control\n{optran}\nop\nprint all > op_nodes.txt\n.endc"
     _, folder = context.run_searching("lane_op", lane_deck(context, code, idle_transmitter(vcm, first_bit), analysis,
                                                                 holds(vf, vi, ring_volts)),
-                                      hot_first=True, fine_first=fine_start(context))
+                                      hot_first=True, fine_first=fine_start(context), fine_ways=fine_ways(context))
     return netlist.read_print_all(folder / "op_nodes.txt")
 
 
@@ -164,7 +184,7 @@ def held_run(context, name, code, transmitter, analysis, vf, vi, ring_volts):
     from the same point.
     """
     body = lane_deck(context, code, transmitter, analysis, holds(vf, vi, ring_volts, release=RELEASE_S))
-    return context.run_searching(name, body, hot_first=True, fine_first=fine_start(context))
+    return context.run_searching(name, body, hot_first=True, fine_first=fine_start(context), fine_ways=fine_ways(context))
 
 
 def stress(context, voltages):
@@ -197,9 +217,10 @@ def frequency(time, clock, start):
 def trim(context, code, vf, kf, vi, vcm, first_bit, ring_volts, target, steps):
     """Step vf until the free-running lane is within TRIM_TOLERANCE_HZ of the target.
 
-    The first two runs go side by side, the second TRIM_SPREAD_HZ above the
-    first on the ring's Kf, so a third run, where one is needed, takes the
-    lane's own slope through both.
+    The first two runs go side by side, the second TRIM_SPREAD_HZ from the
+    first on the ring's Kf. A target between them is taken on their line
+    without a further run; otherwise a third run takes the lane's own slope
+    through both.
     """
     def run(item):
         step, volts = item
@@ -213,12 +234,20 @@ def trim(context, code, vf, kf, vi, vcm, first_bit, ring_volts, target, steps):
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(run, [(0, vf), (1, vf + TRIM_SPREAD_HZ / kf)]))
     steps.done(f"trims 0 and 1: {line(runs)} against {target / 1e9:.5f}")
-    checked = 0
+
+    # a target between the two is taken on their line, and the lane run's start on their weighted traces
+    (vf_a, f_a, trace_a), (vf_b, f_b, trace_b) = runs
+    for volts, measured, trace in runs:
+        if abs(measured - target) < TRIM_TOLERANCE_HZ:
+            return volts, measured, trace, [(entry[0], entry[1]) for entry in runs]
+    if min(f_a, f_b) < target < max(f_a, f_b):
+        weight = (target - f_a) / (f_b - f_a)
+        volts = vf_a + weight * (vf_b - vf_a)
+        progress(f"vf {volts:.5f} V taken between trims 0 and 1 (weight {weight:.3f})")
+        return volts, target, mixed_run(trace_a, trace_b, weight), [(entry[0], entry[1]) for entry in runs]
+
+    checked = len(runs)
     while True:
-        for volts, measured, trace in runs[checked:]:
-            if abs(measured - target) < TRIM_TOLERANCE_HZ:
-                return volts, measured, trace, [(entry[0], entry[1]) for entry in runs]
-        checked = len(runs)
         if len(runs) >= TRIM_STEPS:
             raise spice.SimulationError(f"vf trim did not reach {target / 1e9:.4f} GHz in {TRIM_STEPS} runs: "
                                         f"{[(entry[0], entry[1]) for entry in runs]}")
@@ -228,16 +257,39 @@ def trim(context, code, vf, kf, vi, vcm, first_bit, ring_volts, target, steps):
             kf = slope
         runs.append(run((len(runs), vf_b + (target - f_b) / kf)))
         steps.done(f"trim {len(runs) - 1}: {line(runs[-1:])} against {target / 1e9:.5f}")
+        for volts, measured, trace in runs[checked:]:
+            if abs(measured - target) < TRIM_TOLERANCE_HZ:
+                return volts, measured, trace, [(entry[0], entry[1]) for entry in runs]
+        checked = len(runs)
+
+
+def mixed_run(first, second, weight):
+    """Free run at a vf between two trims: each vector weighted on the first run's time points.
+
+    The two runs start from the same operating point and part by a picosecond or
+    two before the data, so a crossing of the mix lies at the weighted mean of
+    theirs.
+    """
+    if not 0 <= weight <= 1:
+        raise ValueError(f"weight {weight:g} lies outside the two runs")
+    time = np.asarray(first["time"], dtype=float)
+    mixed = {"time": time}
+    for name in (CLOCK_I, CLOCK_Q, DATA):
+        mixed[name] = (1 - weight) * np.asarray(first[name]) + weight * np.interp(time, second["time"], second[name])
+    return mixed
 
 
 def transmitter_delay(time, clock_q, data_delay, start):
     """Transmitter delay that brings its bit boundaries to the sampler input at clk_q crossings.
 
     The free run is the lane run itself until the first data edge arrives, so
-    its clk_q crossings, carried on at the measured period, hold for the lane.
+    its clk_q crossings before that edge, carried on at their mean period,
+    hold for the lane.
     """
     crossings = measure.crossings(time, clock_q, 0.0, 0)
-    crossings = crossings[crossings >= (TRIM_NS - TRIM_MEASURE_NS) * 1e-9]
+    crossings = crossings[(crossings >= ALIGN_START_NS * 1e-9) & (crossings <= start)]
+    if crossings.size < 4:
+        raise ValueError(f"clk_q crosses {crossings.size} times from {ALIGN_START_NS:g} ns to the data")
     half_period = float(np.mean(np.diff(crossings)))
     first_arrival = start + data_delay
     count = math.ceil((first_arrival - crossings[-1]) / half_period)
@@ -310,10 +362,10 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
 
     figures.update(measure_lane(context, trace, bits, delay, data_delay, (vctl, kp, ki)))
     if plot:
-        window_start = delay + FIRST_UI * UI + data_delay
+        window_start = delay + first_ui(context) * UI + data_delay
         sampling = measure.crossings(trace["time"], trace[CLOCK_I], 0.0, 0)
         plots.eye_png(trace["time"], trace[DATA], sampling[sampling >= window_start], UI, plot,
-                      f"lane at {context.corner}, schematic: sampler input, UI {FIRST_UI} to {run_ui}")
+                      f"lane at {context.corner}, schematic: sampler input, UI {first_ui(context)} to {run_ui}")
     progress(f"held less unheld {figures['held_offset_mhz'] - figures['unheld_offset_mhz']:+.2f} MHz against "
              f"{(TARGET_HZ - trimmed) / 1e6:+.2f} MHz from the trimmed free run to 8 GHz")
     figures["model_eye_error_pct"] = 100 * abs(start["model_eye_height_mv"] - figures["eye_height_mv"]) / abs(figures["eye_height_mv"])
@@ -342,7 +394,8 @@ def measure_lane(context, trace, bits, delay, data_delay, gains):
         raise ValueError(f"the lane run wrote no {', '.join(missing)}")
     figures = {}
     time = trace["time"]
-    window_start = delay + FIRST_UI * UI + data_delay
+    first = first_ui(context)
+    window_start = delay + first * UI + data_delay
     window = time >= window_start
 
     # eye at the sampler input on the data sampler's own clock, folded by the bits sent
@@ -375,7 +428,7 @@ def measure_lane(context, trace, bits, delay, data_delay, gains):
     if strobes.size == 0:
         raise ValueError(f"c2g has no rising edge after UI {SETTLE_UI}")
     streams = [list((np.interp(strobes, time, trace[f"v({name})"]) > half).astype(int)) for name in BIT_ORDER]
-    errors, compared, offset = measure.compare(bits, FIRST_UI, streams, 8, 126)
+    errors, compared, offset = measure.compare(bits, first, streams, 8, 126)
     figures["errors_cml"] = errors
     figures["bits"] = compared
     # first UI from which every bit that reached the cml outputs was right, the earliest ones included
@@ -392,7 +445,7 @@ def measure_lane(context, trace, bits, delay, data_delay, gains):
         raise ValueError("clk_word has no falling edge in the compared window")
     word_streams = [list((np.interp(words, time, trace[f"v({name})"]) > half).astype(int)) for name in WORD]
     source = offset + BIT_ORDER.index(WORD_SOURCE)
-    first_word_bit = -(-(FIRST_UI - source) // 8)
+    first_word_bit = -(-(first - source) // 8)
     least = WORD_BITS if context.corner == "tt" else SHORT_WORD_BITS
     word_errors, word_bits, _ = measure.compare(bits[source::8], first_word_bit, word_streams, 8, 126, min_bits=least)
     figures["errors_word"] = word_errors

@@ -32,11 +32,14 @@ the middle band code towards 8 GHz, with one neighbour of the first band
 that reaches it. A free run
 of the whole lane with the transmitter idle then measures the ring, and vf is
 stepped until the ring is within 1 MHz of 8 GHz less 3 MHz. Each free run lasts
-2.5 ns and is read over its last nanosecond. The first step uses the ring's Kf, and
-the later steps the secant through the last two runs. The last free run is
-the lane run itself up to the first data edge, so its clk_q crossings, carried
-on at the measured period, place the transmitter's bit boundaries on clk_q
-crossings at the sampler input. The delay from a transmitter boundary to the
+5.5 ns and is read from 4.5 to 5.5 ns, once the self-heating of the held
+operating point has settled (see Design failures). The first two runs go side
+by side 50 MHz apart on the ring's Kf, and a target between them is taken on
+their line. Otherwise the later steps take the secant through the last two
+runs. The accepted free run, or the two runs weighted as their line gives, is
+the lane run itself up to the first data edge, so its clk_q crossings from
+1 ns to the data, carried on at their mean period, place the transmitter's
+bit boundaries on clk_q crossings at the sampler input. The delay from a transmitter boundary to the
 data crossing there comes from the front end's pulse response.
 
 The free runs lasted 3 ns and were read over their last 1.5 ns until the
@@ -74,9 +77,11 @@ of the clk_q crossings (launch_clock_ps). Both must be close to zero,
 because the transmitter's alignment rests on them.
 
 The first two trim runs go side by side, the first at the start state's vf
-and the second 6 MHz higher on the ring's Kf. Where neither is within
-1 MHz, the third run takes the lane's own slope through both, and a fourth
-the secant through the last two. On a machine with other runs the pair
+and the second 50 MHz lower on the ring's Kf, because the model's ring runs
+read the band within 1.4 ns of their release and so lie 28 MHz (tt) to
+47 MHz (slow) above the settled ring. Where neither is within 1 MHz and the
+target lies outside them, the third run takes the lane's own slope through
+both, and a fourth the secant through the last two. On a machine with other runs the pair
 takes the wall time of one run. The ring's gains run, which gives Kp and
 Ki for the held offset, goes beside the whole lane's operating point for the
 same reason, since both lie on CI's critical path at slow. Every other ngspice
@@ -346,11 +351,40 @@ Design failures
 Ring slows after the trim
     The trimmed lane at tt needed about 10 MHz of hold where it was trimmed
     3 MHz low. nbias drops below its operating point when the holds open and
-    recovers over 20 to 30 ns, and the ring follows nbias at -13 to
-    -14 MHz/mV because the PTAT band current does not scale with it. The fix
-    belongs in band_dac and the vco's references (ratiometric to nbias), and
-    nbias's recovery can be shortened in the bias block (see Free run from
-    the operating point).
+    recovers over 20 to 30 ns, and with the PTAT band_dac the ring followed
+    nbias at -13 to -14 MHz/mV. With the nbias-ratiometric band_dac nbias
+    moved only 0.4 mV over the compared window, yet the loop still held
+    10.6 MHz at tt and lost the phase at slow and slow_cold, with the ring
+    13.5 and 12.7 MHz slower than it could hold (clean-clone CI of 8ad5b8b).
+    Free runs of the whole lane over 6 ns from the trim deck's start (scratch
+    runs, schematic, the start state's band and vf) showed the ring slowing
+    from its release, read over 1 ns windows:
+
+    ======================================  =========  =========  =========
+    Free run (GHz)                          0.5-1.5    1.5-2.5    5.0-6.0
+    ======================================  =========  =========  =========
+    tt, kicked ring, idle                   8.0392     8.0329     8.0253
+    tt, kicked ring, PRBS7 from 2 ns        8.0356     8.0293     8.0247
+    tt, every stage shorted, idle           7.9650     7.9940     8.0250
+    slow, kicked ring, idle                 8.0605     8.0583     8.0438
+    slow, kicked ring, PRBS7 from 2 ns      8.0574     8.0552     8.0437
+    slow, every stage shorted, idle         8.0186     8.0217     8.0450
+    ======================================  =========  =========  =========
+
+    The runs with PRBS7 had the pump off (pd_en low), so data is not the
+    cause. The held operating point pins one ring node, so one transistor
+    of every pair carries the whole tail current and heats while its
+    partner stays cold, and npn13G2's self-heating settles with rth·cth of
+    about 5 ns (kit model, Nx of 1 and 4). Shorting every stage's outputs
+    for the operating point splits each tail equally, which heats both
+    transistors more than the oscillating ring does, and the ring then
+    starts low and rises to the same frequency. The trims were read from
+    1.5 to 2.5 ns, 7.6 MHz (tt) and 14.5 MHz (slow) above the settled ring,
+    which is what the loop had to hold. The trims now last 5.5 ns and are
+    read from 4.5 to 5.5 ns. The lane run keeps its data at 2 ns, because
+    the loop takes up the settling as a phase of about the frequency step
+    times the time constant, under 0.05 UI, well before the compared
+    window.
 
 Newton fails on the whole lane
     ngspice's Newton iteration, gmin stepping and source stepping all failed on
