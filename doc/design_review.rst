@@ -343,7 +343,13 @@ section of this table once its clean-clone run has been read.
        followed it at -13.4 MHz/mV (about -9 MHz at tt and -13 MHz at
        slow after the trim). The fix is R20's. The lane bench prints the
        offset the loop held and the drift it did not hold, and the drift
-       of nbias over the compared window.
+       of nbias over the compared window. With R20 in, the ring still
+       slowed by 7.6 MHz at tt and 14.5 MHz at slow from the trim's window
+       to its settled frequency, with or without data: the held operating
+       point pins one ring node, so one npn13G2 of every pair heats with
+       the whole tail current, and the self-heating settles over about
+       4 ns after the release (free runs of 6 ns, lane note). The trims
+       now last 5.5 ns and are read from 4.5 to 5.5 ns.
      - Lane bench figures held_offset_mhz (row lane_held_offset, 2 to
        4 MHz at tt and slow), unheld_offset_mhz and nbias_drift_mv. Idle
        runs in the lane note. Status from the CI below.

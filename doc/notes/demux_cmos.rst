@@ -257,3 +257,17 @@ failed at slow in a clean-clone CI run (each stopped at the bias block's
 npn, xbias.xq1, with the time step too small), as the whole lane's had done
 at 125 C. The demux bench now starts above 100 C with the 50 ps
 pseudo-transient that the lane uses there (lane note).
+
+With the clock stopped low, as at the lane's operating point, both stage-2
+nmos of a TSPC flop whose x node is low are off, and the node between them
+(``fa_b`` in cmos_clkdiv, ``sr1_b`` in cmos_demux8) leaked to -85 mV at
+fast. That put 1.346 V across the upper nmos against the 1.32 V rule
+(mos_stress, clean-clone CI of 8ad5b8b). Every TSPC stage of both leaves,
+and the first-stage copies of the other seven branches in the lane, now
+carry a long nmos (w=0.15u, l=2u, gate on vdd) from that node to vss. It
+conducts a few uA against the precharge pmos while the clock is low, and in
+the evaluate phase it lies in parallel with the clock nmos. The lane's
+operating point at fast (lane_op deck with the 200 ps start, schematic,
+scratch run) then gave 1.260 V, the supply, on xlane.xcdr.xfdp.xmid4p, and
+cmos_clkdiv_tran at fast still divided by 8 and 16 at 3.5 GHz with no bad
+edge (idd 367 uA).

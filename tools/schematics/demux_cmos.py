@@ -37,7 +37,7 @@ class Cells:
         if note:
             self.s.text(note, x0 - 20, y0 - 80)
 
-    def tspc(self, d, ck, qb, q=None, tag="", note=None, wq=("0.3u", "0.6u"), w3=("1u", "0.6u")):
+    def tspc(self, d, ck, qb, q=None, tag="", note=None, wq=("0.3u", "0.6u"), w3=("1u", "0.6u"), leak=False):
         x0, y0 = self.place(3)
         i = tag
         # stage 1: clocked inverter, open while ck is low
@@ -48,6 +48,10 @@ class Cells:
         self.s.mos("p", x0 + 140, y0 - 100, f"{i}y", ck, "vdd", "0.6u")
         self.s.mos("n", x0 + 140, y0, f"{i}y", f"{i}x", f"{i}b", "0.8u")
         self.s.mos("n", x0 + 140, y0 + 100, f"{i}b", ck, "vss", "0.8u")
+        if leak:
+            # with the clock stopped low both stage 2 nmos are off, and the node between them leaked below
+            # ground, putting 1.35 V across the upper one at ff; a few uA hold it at vss
+            self.s.mos("n", x0 + 140, y0 + 200, f"{i}b", "vdd", "vss", "0.15u", l="2u")
         # stage 3: evaluates while ck is high
         self.s.mos("p", x0 + 280, y0 - 100, qb, f"{i}y", "vdd", w3[0])
         self.s.mos("n", x0 + 280, y0, qb, ck, f"{i}c", w3[1])
@@ -92,13 +96,13 @@ def cmos_clkdiv():
     c.inv("clk", "clk_n", "0.5u", "1u", note="clock buffer")
     c.inv("clk_n", "ck", "1.5u", "3u")
     # johnson ring a b c d, b corrected: b = a (c + not d)
-    c.tspc("an", "ck", "a_n", "a", tag="fa_", w3=("1u", "0.8u"),
+    c.tspc("an", "ck", "a_n", "a", tag="fa_", w3=("1u", "0.8u"), leak=True,
            note="johnson counter, divide by 8. stage 3 at 0.8u puts the word edge mid-bit in cmos_demux8")
     c.oai21("a", "c", "d_n", "bd_n", note="b = a (c + not d) breaks the stray cycle")
     c.inv("bd_n", "bd")
-    c.tspc("bd", "ck", "b_n", "b", tag="fb_")
-    c.tspc("b", "ck", "c_n", "c", tag="fc_")
-    c.tspc("c", "ck", "d_n", "d", tag="fd_")
+    c.tspc("bd", "ck", "b_n", "b", tag="fb_", leak=True)
+    c.tspc("b", "ck", "c_n", "c", tag="fc_", leak=True)
+    c.tspc("c", "ck", "d_n", "d", tag="fd_", leak=True)
     c.inv("d", "an")
     # f toggles where the ring sits at 0000, so it rises with a
     c.nor2("a", "d", "hold_n")
@@ -106,7 +110,7 @@ def cmos_clkdiv():
     c.inv("f", "f_b", note="f_b rather than f_n, so the toggle loop outlasts the stage 2 discharge")
     c.tgate("f", "fd", "hold", "hold_n", note="f holds unless abcd = 0000")
     c.tgate("f_b", "fd", "hold_n", "hold")
-    c.tspc("fd", "ck", "f_n", "f", tag="ff_", note="toggle, divide by 16", w3=("1u", "0.8u"))
+    c.tspc("fd", "ck", "f_n", "f", tag="ff_", note="toggle, divide by 16", w3=("1u", "0.8u"), leak=True)
     # outputs
     c.inv("a_n", "clk_word", "1.4u", "2.8u", note="drivers scaled to their loads")
     c.inv("f_n", "clk_logic", "1u", "2u")
@@ -125,11 +129,11 @@ def cmos_demux8():
     c.inv("cw_n", "cw", "0.8u", "1.6u")
     previous = "din"
     for k in range(1, 9):
-        c.tspc(previous, "ck", f"s{k}_n", f"s{k}", tag=f"sr{k}_", w3=("1u", "0.4u"),
+        c.tspc(previous, "ck", f"s{k}_n", f"s{k}", tag=f"sr{k}_", w3=("1u", "0.4u"), leak=True,
                note="shift register. stage 3 nmos at 0.4u narrows the spread of its rise and fall" if k == 1 else None)
         previous = f"s{k}"
     for k in range(8):
-        c.tspc(f"s{8 - k}", "cw", f"q{k}_n", f"q{k}", tag=f"wr{k}_", wq=("0.5u", "1u"),
+        c.tspc(f"s{8 - k}", "cw", f"q{k}_n", f"q{k}", tag=f"wr{k}_", wq=("0.5u", "1u"), leak=True,
                note="word register, q0 earliest" if k == 0 else None)
     return s
 
