@@ -48,6 +48,7 @@ xm11 sr1_x din vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xm12 sr1_y ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xm13 sr1_y sr1_x sr1_b vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
 xm14 sr1_b ck vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+xm14l sr1_b vdd vss vss sg13_lv_nmos w=0.15u l=2u ng=1 m=1
 xm15 s1_n sr1_y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xm16 s1_n ck sr1_c vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 xm17 sr1_c sr1_y vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
