@@ -13,6 +13,18 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 .PHONY: netlists
 netlists: $(NETLISTS)
 
+# the drawn vco: Magic writes the GDS, then EXTBlock goes over its rppd bodies
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.tcl layout/extblock.py
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && rm -f *.mag vco.gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/vco.tcl) > magic.log 2>&1
+	@test -s $@
+	$(PYTHON) layout/extblock.py $@
+
 # xschem exits 1 without a netlist where HOME has no .xschem, and when many start at once
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem

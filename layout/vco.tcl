@@ -1,0 +1,352 @@
+# vco leaf, drawn for magic -dnull -noconsole with the kit's magicrc, run in build/layout
+
+# device groups, sizes as in xschem/vco.sch (w here is one finger's width)
+set load_res      {w 2 l 0.9}
+set dummy_res     {w 2 l 1.08}
+set dummy_tail_res {w 2 l 1.67}
+set tail_nmos     {w 2 l 0.25 nf 20}
+set dummy_nmos    {w 2 l 0.5 nf 30}
+set vp_varactor   {w 0.7 l 0.5 nf 1}
+set vi_varactor   {w 0.15 l 0.15 nf 1}
+
+# floorplan
+set stage_pitch 32.0
+set npn_pitch 7.4
+set y_tail 3.0
+set y_cas 11.5
+set y_latch 19.3
+set y_main 27.1
+set y_load 34.5
+set y_var 40.0
+set y_track 46.0
+set y_dummy 58.0
+
+# phase tracks, bottom up
+set tracks {p0p p0n p1p p1n p2p p2n p3p p3n}
+
+proc rect {layer x1 y1 x2 y2} {
+  box [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+  paint $layer
+}
+
+proc hwire {layer y x1 x2 {w 0.4}} {
+  rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}]
+}
+
+proc vwire {layer x y1 y2 {w 0.4}} {
+  rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2
+}
+
+proc via {level x y {wx 0.4} {wy 0.4}} {
+  rect via$level [expr {$x - $wx/2}] [expr {$y - $wy/2}] [expr {$x + $wx/2}] [expr {$y + $wy/2}]
+}
+
+proc tag {layer x y name} {
+  box $x $y $x $y
+  label $name c $layer
+  port make
+}
+
+# the kit's npn13G2 cell, pads as (dx dy) from its origin
+proc npn {x y} {
+  getcell npn13G2 child 0 0 parent $x $y
+}
+
+# collector and base pads to metal2 stubs ending at dy from the cell origin
+proc npn_collector {x y dy} {
+  rect via1 [expr {$x - 0.4}] [expr {$y + 1.03}] [expr {$x + 0.4}] [expr {$y + 1.45}]
+  rect metal2 [expr {$x - 0.4}] [expr {$y + 1.03}] [expr {$x + 0.4}] [expr {$y + $dy + 0.2}]
+}
+
+proc npn_base {x y dy} {
+  rect via1 [expr {$x - 0.4}] [expr {$y - 1.45}] [expr {$x + 0.4}] [expr {$y - 1.03}]
+  rect metal2 [expr {$x - 0.4}] [expr {$y - 1.03}] [expr {$x + 0.4}] [expr {$y - $dy - 0.2}]
+}
+
+# generated devices: one cell a size, its port labels read back and removed
+array set device_cell {}
+array set device_pins {}
+proc device {kind params} {
+  global device_cell device_pins
+  set key "$kind $params"
+  if {[info exists device_cell($key)]} {return $key}
+  set top [cellname list self]
+  box 0 0 0 0
+  magic::gencell sg13g2::$kind scratch {*}$params
+  set cell [instance list celldef scratch]
+  select cell scratch
+  delete
+  load $cell
+  save $cell
+  set pins {}
+  set f [open $cell.mag]
+  foreach line [split [read $f] \n] {
+    if {[lindex $line 0] eq "rlabel"} {
+      dict set pins [lindex $line 7] [list [expr {([lindex $line 2] + [lindex $line 4]) * 0.0025}] \
+                                            [expr {([lindex $line 3] + [lindex $line 5]) * 0.0025}]]
+    }
+  }
+  close $f
+  select top cell
+  erase labels
+  load $top
+  set device_cell($key) $cell
+  set device_pins($key) $pins
+  return $key
+}
+
+proc place {key x y} {
+  global device_cell
+  getcell $device_cell($key) child 0 0 parent $x $y
+}
+
+proc mos_params {kind size} {
+  return [concat $size [list m 1 guard 0 topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]]
+}
+
+# a single finger is labelled D, several D0, S1 and so on
+proc first_column {pins} {
+  if {[dict exists $pins D0]} {return [dict get $pins D0]}
+  return [dict get $pins D]
+}
+
+# x of every source and drain column, first to last
+proc mos_columns {key size} {
+  global device_pins
+  set pins $device_pins($key)
+  set nf [dict get $size nf]
+  set pitch [expr {[dict get $size l] + 0.38}]
+  set x0 [lindex [first_column $pins] 0]
+  set columns {}
+  for {set i 0} {$i <= $nf} {incr i} {lappend columns [expr {$x0 + $i * $pitch}]}
+  return $columns
+}
+
+# a mos with the even columns strapped at y_even, the odd ones at y_odd (metal2)
+proc mos {kind size x y y_even y_odd} {
+  set key [device $kind [mos_params $kind $size]]
+  place $key $x $y
+  set columns [mos_columns $key $size]
+  set i 0
+  foreach column $columns {
+    set strap [expr {$i % 2 ? $y_odd : $y_even}]
+    via 1 [expr {$x + $column}] [expr {$y + $strap}] 0.26 0.4
+    incr i
+  }
+  set left [expr {$x + [lindex $columns 0] - 0.2}]
+  set right [expr {$x + [lindex $columns end] + 0.2}]
+  hwire metal2 [expr {$y + $y_even}] $left $right
+  if {[llength $columns] > 2} {
+    hwire metal2 [expr {$y + $y_odd}] [expr {$x + [lindex $columns 1] - 0.2}] [expr {$x + [lindex $columns end-1] + 0.2}]
+  } else {
+    via 1 [expr {$x + [lindex $columns 1]}] [expr {$y + $y_odd}] 0.26 0.4
+  }
+  global device_pins
+  return [lindex [dict get $device_pins($key) G] 1]
+}
+
+# varactor: source and drain joined by a metal1 bar under the device
+proc varactor {size x y} {
+  set key [device sg13_lv_pmos [concat $size {m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}]]
+  place $key $x $y
+  global device_pins
+  set columns [mos_columns $key $size]
+  set left [expr {$x + [lindex $columns 0]}]
+  set right [expr {$x + [lindex $columns end]}]
+  set column_y [expr {$y + [lindex [first_column $device_pins($key)] 1]}]
+  vwire metal1 $left [expr {$y - 1.2}] $column_y 0.2
+  vwire metal1 $right [expr {$y - 1.2}] $column_y 0.2
+  hwire metal1 [expr {$y - 1.1}] [expr {$left - 0.1}] [expr {$right + 0.1}] 0.4
+  return [expr {$y + [lindex [dict get $device_pins($key) G] 1]}]
+}
+
+proc resistor {size x y} {
+  set key [device rppd [concat $size {bar 0 guard 0 vias 0}]]
+  place $key $x $y
+  global device_pins
+  return [list [lindex [dict get $device_pins($key) R1] 1] [lindex [dict get $device_pins($key) R2] 1]]
+}
+
+# via on a resistor pad, growing away from the body
+proc resistor_pad {x y up} {
+  if {$up} {
+    rect via1 [expr {$x - 0.5}] [expr {$y - 0.12}] [expr {$x + 0.5}] [expr {$y + 0.3}]
+  } else {
+    rect via1 [expr {$x - 0.5}] [expr {$y - 0.3}] [expr {$x + 0.5}] [expr {$y + 0.12}]
+  }
+}
+
+# one ring stage at x0, outputs pk(p/n), inputs in_a (main pair A base) and in_b
+proc stage {k x0 in_a in_b dummy} {
+  global npn_pitch y_tail y_cas y_latch y_main y_load y_var y_track y_dummy stage_pitch tracks
+  global load_res tail_nmos vp_varactor vi_varactor
+  set center [expr {$x0 + 15.1}]
+  for {set j 0} {$j < 4} {incr j} {set cx($j) [expr {$x0 + 4.0 + $j * $npn_pitch}]}
+  set x_pkn [expr {$center - 0.8}]
+  set x_pkp [expr {$center + 0.8}]
+
+  # tails: sources on even columns, drains on odd
+  set gate [mos sg13_lv_nmos $tail_nmos [expr {$x0 + 7.7}] $y_tail -0.5 0.5]
+  mos sg13_lv_nmos $tail_nmos [expr {$x0 + 22.5}] $y_tail -0.5 0.5
+  set y_gate [expr {$y_tail + $gate}]
+  vwire metal1 [expr {$x0 + 7.7}] [expr {$y_tail - 3.4}] $y_gate
+  vwire metal1 [expr {$x0 + 22.5}] [expr {$y_tail - 2.9}] $y_gate
+  via 1 [expr {$x0 + 22.5}] [expr {$y_tail - 2.7}]
+  vwire metal2 [expr {$x0 + 22.5}] [expr {$y_tail - 4.6}] [expr {$y_tail - 2.5}]
+  foreach x [list [expr {$x0 + 7.7}] [expr {$x0 + 22.5}]] {
+    via 2 $x [expr {$y_tail - 0.5}]
+    vwire metal3 $x [expr {$y_tail - 6.0}] [expr {$y_tail - 0.3}]
+  }
+
+  # cascodes: collectors to emk / elk, bases on vcas, emitters to amk / alk
+  for {set j 0} {$j < 4} {incr j} {
+    for {set n 0} {$n < 1} {incr n} {npn $cx($j) $y_cas}
+    npn_collector $cx($j) $y_cas 1.9
+    npn_base $cx($j) $y_cas 1.9
+  }
+  hwire metal2 [expr {$y_cas + 1.9}] [expr {$x0 + 2.1}] [expr {$cx(1) + 0.4}]
+  hwire metal2 [expr {$y_cas + 1.9}] [expr {$cx(2) - 0.4}] [expr {$x0 + 28.1}]
+  hwire metal2 [expr {$y_cas - 1.9}] $x0 [expr {$x0 + $stage_pitch}]
+  hwire metal2 $y_cas [expr {$cx(0) - 0.9}] [expr {$x0 + 13.3}] 0.6
+  hwire metal2 $y_cas [expr {$x0 + 16.9}] [expr {$cx(3) + 0.9}] 0.6
+  foreach x [list [expr {$x0 + 13.0}] [expr {$x0 + 17.2}]] {
+    via 2 $x [expr {$y_tail + 0.5}]
+    via 2 $x $y_cas
+    vwire metal3 $x [expr {$y_tail + 0.3}] [expr {$y_cas + 0.2}]
+  }
+
+  # latch pair: A cells (left) collect pkn on base pkp, B cells the reverse
+  for {set j 0} {$j < 4} {incr j} {
+    npn $cx($j) $y_latch
+    npn_collector $cx($j) $y_latch 1.9
+    npn_base $cx($j) $y_latch [expr {$j < 2 ? 1.9 : 2.9}]
+  }
+  hwire metal2 [expr {$y_latch + 1.9}] [expr {$cx(0) - 0.4}] [expr {$center - 0.45}]
+  hwire metal2 [expr {$y_latch + 1.9}] [expr {$center + 0.45}] [expr {$cx(3) + 0.4}]
+  hwire metal2 [expr {$y_latch - 1.9}] [expr {$cx(0) - 0.4}] [expr {$center + 1.1}]
+  hwire metal2 [expr {$y_latch - 2.9}] [expr {$center - 1.1}] [expr {$cx(3) + 0.4}]
+  hwire metal2 $y_latch [expr {$cx(0) - 0.9}] [expr {$x0 + 28.1}] 0.6
+
+  # main pair
+  for {set j 0} {$j < 4} {incr j} {
+    npn $cx($j) $y_main
+    npn_collector $cx($j) $y_main 1.9
+    npn_base $cx($j) $y_main 1.9
+  }
+  hwire metal2 [expr {$y_main + 1.9}] [expr {$cx(0) - 0.4}] [expr {$center - 0.45}]
+  hwire metal2 [expr {$y_main + 1.9}] [expr {$center + 0.45}] [expr {$cx(3) + 0.4}]
+  hwire metal2 [expr {$y_main - 1.9}] [expr {$cx(0) - 0.4}] [expr {$x0 + 12.9}]
+  hwire metal2 [expr {$y_main - 1.9}] [expr {$x0 + 17.3}] [expr {$cx(3) + 0.4}]
+  hwire metal2 $y_main [expr {$x0 + 2.1}] [expr {$cx(3) + 0.9}] 0.6
+
+  # tail emitter nodes up the sides
+  set x_emk [expr {$x0 + 2.4}]
+  set x_elk [expr {$x0 + 27.8}]
+  via 2 $x_emk [expr {$y_cas + 1.9}]
+  via 2 $x_emk $y_main
+  vwire metal3 $x_emk [expr {$y_cas + 1.7}] [expr {$y_main + 0.2}]
+  via 2 $x_elk [expr {$y_cas + 1.9}]
+  via 2 $x_elk $y_latch
+  vwire metal3 $x_elk [expr {$y_cas + 1.7}] [expr {$y_latch + 0.2}]
+
+  # loads
+  set pads [resistor $load_res [expr {$center - 5.1}] $y_load]
+  set pads [resistor $load_res [expr {$center + 5.1}] $y_load]
+  set y_vcc [expr {$y_var - 2.2}]
+  foreach x [list [expr {$center - 5.1}] [expr {$center + 5.1}]] x_out [list $x_pkn $x_pkp] {
+    set y_top [expr {$y_load + [lindex $pads 0]}]
+    set y_bottom [expr {$y_load + [lindex $pads 1]}]
+    resistor_pad $x $y_top 1
+    vwire metal2 $x [expr {$y_top - 0.12}] $y_vcc 0.6
+    resistor_pad $x $y_bottom 0
+    hwire metal2 [expr {$y_bottom - 0.1}] $x $x_out 0.4
+    via 2 $x_out [expr {$y_bottom - 0.1}]
+  }
+
+  # varactors in one well, source and drain on the stage output
+  set y_bar [expr {$y_var - 1.1}]
+  set xs [list [expr {$center - 6.1}] [expr {$center - 3.1}] [expr {$center + 3.1}] [expr {$center + 6.1}]]
+  foreach x $xs size [list $vp_varactor $vi_varactor $vi_varactor $vp_varactor] port {vp vi vi vp} {
+    set y_g [varactor $size $x $y_var]
+    via 1 $x $y_bar
+    if {$port eq "vp"} {
+      via 1 $x [expr {$y_g + 0.1}]
+      vwire metal2 $x [expr {$y_g - 0.1}] [expr {$y_var + 2.2}]
+    } else {
+      vwire metal1 $x $y_g [expr {$y_var + 3.2}] 0.3
+    }
+  }
+  hwire metal2 $y_bar [lindex $xs 0] $x_pkn
+  hwire metal2 $y_bar $x_pkp [lindex $xs 3]
+  via 2 $x_pkn $y_bar
+  via 2 $x_pkp $y_bar
+  rect nwell [expr {$center - 7.6}] [expr {$y_var - 3.0}] [expr {$center + 7.6}] [expr {$y_var + 1.6}]
+  rect ntap [expr {$center - 7.0}] [expr {$y_vcc - 0.5}] [expr {$center + 7.0}] [expr {$y_vcc + 0.5}]
+  for {set x [expr {$center - 6.5}]} {$x < $center + 6.6} {set x [expr {$x + 1.0}]} {
+    via 1 $x $y_vcc 0.3 0.3
+    rect ntapc [expr {$x - 0.15}] [expr {$y_vcc - 0.15}] [expr {$x + 0.15}] [expr {$y_vcc + 0.15}]
+  }
+
+  # outputs and inputs up to the phase tracks and on to the dummy row
+  foreach x [list $x_pkn $x_pkp] net [list p${k}n p${k}p] y_from [list [expr {$y_latch - 3.1}] [expr {$y_latch - 2.1}]] {
+    vwire metal3 $x $y_from [expr {$y_dummy - 2.0}] 0.5
+    via 2 $x [expr {$y_latch + 1.9}]
+    via 2 $x [expr {$y_main + 1.9}]
+    set t [lsearch $tracks $net]
+    via 3 $x [expr {$y_track + $t}]
+  }
+  via 2 $x_pkn [expr {$y_latch - 2.9}]
+  via 2 $x_pkp [expr {$y_latch - 1.9}]
+  foreach x [list [expr {$x0 + 12.6}] [expr {$x0 + 17.6}]] net [list $in_a $in_b] {
+    via 2 $x [expr {$y_main - 1.9}]
+    set t [lsearch $tracks $net]
+    vwire metal3 $x [expr {$y_main - 2.1}] [expr {$y_track + $t + 0.2}]
+    via 3 $x [expr {$y_track + $t}]
+  }
+}
+
+# layout
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load vco
+set rings {{p3n p3p} {p0p p0n} {p1p p1n} {p2p p2n}}
+for {set k 0} {$k < 4} {incr k} {
+  set x0 [expr {$k * $stage_pitch}]
+  stage $k $x0 {*}[lindex $rings $k] [expr {$k % 2}]
+}
+set ring_right [expr {4 * $stage_pitch}]
+
+# global lines along the ring
+hwire metal1 [expr {$y_tail - 3.6}] 0 $ring_right
+hwire metal2 [expr {$y_tail - 4.6}] 0 $ring_right
+hwire metal3 [expr {$y_tail - 6.0}] 0 $ring_right 1.0
+hwire metal2 [expr {$y_var - 2.2}] 0 $ring_right 1.0
+hwire metal2 [expr {$y_var + 2.2}] 0 $ring_right
+hwire metal1 [expr {$y_var + 3.2}] 0 $ring_right
+set t 0
+foreach net $tracks {
+  hwire metal4 [expr {$y_track + $t}] 0 $ring_right 0.5
+  tag metal4 0.5 [expr {$y_track + $t}] $net
+  incr t
+}
+
+# substrate ties under the vss line
+rect ptap 0 [expr {$y_tail - 6.4}] $ring_right [expr {$y_tail - 5.6}]
+for {set x 1.0} {$x < $ring_right} {set x [expr {$x + 4.0}]} {
+  rect ptapc [expr {$x - 0.15}] [expr {$y_tail - 6.15}] [expr {$x + 0.15}] [expr {$y_tail - 5.85}]
+  via 1 $x [expr {$y_tail - 6.0}]
+  via 2 $x [expr {$y_tail - 6.0}]
+}
+rect metal1 0 [expr {$y_tail - 6.35}] $ring_right [expr {$y_tail - 5.65}]
+
+tag metal1 0.5 [expr {$y_tail - 3.6}] nfast
+tag metal2 0.5 [expr {$y_tail - 4.6}] nslow
+tag metal3 0.5 [expr {$y_tail - 6.0}] vss
+tag metal2 0.5 [expr {$y_var - 2.2}] vcc
+tag metal2 0.5 [expr {$y_var + 2.2}] vp
+tag metal1 0.5 [expr {$y_var + 3.2}] vi
+tag metal2 0.5 [expr {$y_cas - 1.9}] vcas
+
+save vco
+gds write vco.gds
+quit -noprompt
