@@ -79,11 +79,13 @@ proc device {kind params} {
   load $cell
   save $cell
   set pins {}
+  set unit 0.01
   set f [open $cell.mag]
   foreach line [split [read $f] \n] {
+    if {[lindex $line 0] eq "magscale"} {set unit [expr {0.01 * [lindex $line 1] / [lindex $line 2]}]}
     if {[lindex $line 0] eq "rlabel"} {
-      dict set pins [lindex $line 7] [list [expr {([lindex $line 2] + [lindex $line 4]) * 0.0025}] \
-                                            [expr {([lindex $line 3] + [lindex $line 5]) * 0.0025}]]
+      dict set pins [lindex $line 7] [list [expr {([lindex $line 2] + [lindex $line 4]) * $unit / 2}] \
+                                            [expr {([lindex $line 3] + [lindex $line 5]) * $unit / 2}]]
     }
   }
   close $f
@@ -122,27 +124,32 @@ proc mos_columns {key size} {
   return $columns
 }
 
-# a mos with the even columns strapped at y_even, the odd ones at y_odd (metal2)
+# a mos with its even columns strapped at y_even and its odd ones at y_odd (metal2, from the
+# columns' centre); returns the strap ends (even left, odd right) and the gate contact
 proc mos {kind size x y y_even y_odd} {
+  global device_pins
   set key [device $kind [mos_params $kind $size]]
   place $key $x $y
+  set pins $device_pins($key)
   set columns [mos_columns $key $size]
+  set y_c [expr {$y + [lindex [first_column $pins] 1]}]
+  set width [expr {abs($y_odd - $y_even) > 0.6 ? 0.4 : 0.24}]
+  set even {}
+  set odd {}
   set i 0
   foreach column $columns {
     set strap [expr {$i % 2 ? $y_odd : $y_even}]
-    via 1 [expr {$x + $column}] [expr {$y + $strap}] 0.26 0.4
+    via 1 [expr {$x + $column}] [expr {$y_c + $strap}] 0.26 $width
+    if {$i % 2} {lappend odd [expr {$x + $column}]} else {lappend even [expr {$x + $column}]}
     incr i
   }
-  set left [expr {$x + [lindex $columns 0] - 0.2}]
-  set right [expr {$x + [lindex $columns end] + 0.2}]
-  hwire metal2 [expr {$y + $y_even}] $left $right
-  if {[llength $columns] > 2} {
-    hwire metal2 [expr {$y + $y_odd}] [expr {$x + [lindex $columns 1] - 0.2}] [expr {$x + [lindex $columns end-1] + 0.2}]
-  } else {
-    via 1 [expr {$x + [lindex $columns 1]}] [expr {$y + $y_odd}] 0.26 0.4
-  }
-  global device_pins
-  return [lindex [dict get $device_pins($key) G] 1]
+  set left [expr {[lindex $columns 0] + $x - 0.6}]
+  set right [expr {[lindex $columns end] + $x + 0.6}]
+  hwire metal2 [expr {$y_c + $y_even}] $left [expr {[lindex $even end] + 0.13}] $width
+  hwire metal2 [expr {$y_c + $y_odd}] [expr {[lindex $odd 0] - 0.13}] $right $width
+  set gate [dict get $pins G]
+  return [list $left [expr {$y_c + $y_even}] $right [expr {$y_c + $y_odd}] \
+               [expr {$x + [lindex $gate 0]}] [expr {$y + [lindex $gate 1]}]]
 }
 
 # varactor: source and drain joined by a metal1 bar under the device
@@ -176,6 +183,61 @@ proc resistor_pad {x y up} {
   }
 }
 
+# copy of the clk_buf input pair on stages 1 and 3, where stages 0 and 2 drive the real one
+proc dummy {x0 x_pkn x_pkp} {
+  global y_dummy dummy_res dummy_tail_res dummy_nmos
+  set center [expr {$x0 + 15.1}]
+  set xa [expr {$x0 + 11.4}]
+  set xb [expr {$x0 + 18.8}]
+  set y $y_dummy
+
+  # pair: A on base pkp collects dn, B on base pkn collects dp
+  npn $xa $y
+  npn $xb $y
+  npn_base $xa $y 1.9
+  npn_base $xb $y 2.9
+  hwire metal2 [expr {$y - 1.9}] [expr {$xa - 0.4}] [expr {$x_pkp + 0.3}]
+  hwire metal2 [expr {$y - 2.9}] [expr {$x_pkn - 0.3}] [expr {$xb + 0.4}]
+  via 2 $x_pkp [expr {$y - 1.9}]
+  via 2 $x_pkn [expr {$y - 2.9}]
+  hwire metal2 $y [expr {$xa - 0.9}] [expr {$xb + 0.9}] 0.6
+
+  # loads above the collectors, tail resistor between them
+  set y_res [expr {$y + 6.0}]
+  set y_vcc [expr {$y + 9.0}]
+  foreach x [list $xa $xb] {
+    set pads [resistor $dummy_res $x $y_res]
+    set y_top [expr {$y_res + [lindex $pads 0]}]
+    set y_bottom [expr {$y_res + [lindex $pads 1]}]
+    npn_collector $x $y [expr {$y_bottom - $y - 0.3}]
+    resistor_pad $x $y_bottom 0
+    resistor_pad $x $y_top 1
+    vwire metal2 $x [expr {$y_top - 0.12}] $y_vcc 0.6
+  }
+  set pads [resistor $dummy_tail_res $center $y_res]
+  set y_top [expr {$y_res + [lindex $pads 0]}]
+  set y_bottom [expr {$y_res + [lindex $pads 1]}]
+  resistor_pad $center $y_bottom 0
+  vwire metal2 $center $y [expr {$y_bottom + 0.1}]
+  resistor_pad $center $y_top 1
+  via 2 $center [expr {$y_top + 0.1}]
+
+  # tail mos, gate on nbias, drain up from the tail resistor
+  set y_mos [expr {$y + 13.5}]
+  set tail [mos sg13_lv_nmos $dummy_nmos $center $y_mos -0.5 0.5]
+  lassign $tail x_left y_source x_right y_drain x_gate y_gate
+  via 2 $center $y_drain
+  vwire metal3 $center [expr {$y_top - 0.1}] [expr {$y_drain + 0.2}]
+  foreach x [list [expr {$x0 + 4.0}] [expr {$x0 + 26.2}]] {
+    via 2 $x $y_source
+    vwire metal3 $x [expr {$y_source - 0.2}] [expr {$y + 17.5}]
+  }
+  foreach x [list [expr {$center - 6.0}] [expr {$center + 6.0}]] {
+    vwire metal1 $x $y_gate [expr {$y + 11.2}]
+    via 1 $x [expr {$y + 11.2}]
+  }
+}
+
 # one ring stage at x0, outputs pk(p/n), inputs in_a (main pair A base) and in_b
 proc stage {k x0 in_a in_b dummy} {
   global npn_pitch y_tail y_cas y_latch y_main y_load y_var y_track y_dummy stage_pitch tracks
@@ -186,21 +248,21 @@ proc stage {k x0 in_a in_b dummy} {
   set x_pkp [expr {$center + 0.8}]
 
   # tails: sources on even columns, drains on odd
-  set gate [mos sg13_lv_nmos $tail_nmos [expr {$x0 + 7.7}] $y_tail -0.5 0.5]
+  set main [mos sg13_lv_nmos $tail_nmos [expr {$x0 + 7.7}] $y_tail -0.5 0.5]
   mos sg13_lv_nmos $tail_nmos [expr {$x0 + 22.5}] $y_tail -0.5 0.5
-  set y_gate [expr {$y_tail + $gate}]
+  lassign $main - y_source - y_drain - y_gate
   vwire metal1 [expr {$x0 + 7.7}] [expr {$y_tail - 3.4}] $y_gate
   vwire metal1 [expr {$x0 + 22.5}] [expr {$y_tail - 2.9}] $y_gate
   via 1 [expr {$x0 + 22.5}] [expr {$y_tail - 2.7}]
   vwire metal2 [expr {$x0 + 22.5}] [expr {$y_tail - 4.6}] [expr {$y_tail - 2.5}]
   foreach x [list [expr {$x0 + 7.7}] [expr {$x0 + 22.5}]] {
-    via 2 $x [expr {$y_tail - 0.5}]
-    vwire metal3 $x [expr {$y_tail - 6.0}] [expr {$y_tail - 0.3}]
+    via 2 $x $y_source
+    vwire metal3 $x [expr {$y_tail - 6.0}] [expr {$y_source + 0.2}]
   }
 
   # cascodes: collectors to emk / elk, bases on vcas, emitters to amk / alk
   for {set j 0} {$j < 4} {incr j} {
-    for {set n 0} {$n < 1} {incr n} {npn $cx($j) $y_cas}
+    npn $cx($j) $y_cas
     npn_collector $cx($j) $y_cas 1.9
     npn_base $cx($j) $y_cas 1.9
   }
@@ -210,9 +272,9 @@ proc stage {k x0 in_a in_b dummy} {
   hwire metal2 $y_cas [expr {$cx(0) - 0.9}] [expr {$x0 + 13.3}] 0.6
   hwire metal2 $y_cas [expr {$x0 + 16.9}] [expr {$cx(3) + 0.9}] 0.6
   foreach x [list [expr {$x0 + 13.0}] [expr {$x0 + 17.2}]] {
-    via 2 $x [expr {$y_tail + 0.5}]
+    via 2 $x $y_drain
     via 2 $x $y_cas
-    vwire metal3 $x [expr {$y_tail + 0.3}] [expr {$y_cas + 0.2}]
+    vwire metal3 $x [expr {$y_drain - 0.2}] [expr {$y_cas + 0.2}]
   }
 
   # latch pair: A cells (left) collect pkn on base pkp, B cells the reverse
@@ -289,7 +351,7 @@ proc stage {k x0 in_a in_b dummy} {
 
   # outputs and inputs up to the phase tracks and on to the dummy row
   foreach x [list $x_pkn $x_pkp] net [list p${k}n p${k}p] y_from [list [expr {$y_latch - 3.1}] [expr {$y_latch - 2.1}]] {
-    vwire metal3 $x $y_from [expr {$y_dummy - 2.0}] 0.5
+    vwire metal3 $x $y_from [expr {$y_dummy - 1.7}] 0.5
     via 2 $x [expr {$y_latch + 1.9}]
     via 2 $x [expr {$y_main + 1.9}]
     set t [lsearch $tracks $net]
@@ -297,6 +359,8 @@ proc stage {k x0 in_a in_b dummy} {
   }
   via 2 $x_pkn [expr {$y_latch - 2.9}]
   via 2 $x_pkp [expr {$y_latch - 1.9}]
+  if {$dummy} {dummy $x0 $x_pkn $x_pkp}
+
   foreach x [list [expr {$x0 + 12.6}] [expr {$x0 + 17.6}]] net [list $in_a $in_b] {
     via 2 $x [expr {$y_main - 1.9}]
     set t [lsearch $tracks $net]
@@ -323,6 +387,10 @@ hwire metal3 [expr {$y_tail - 6.0}] 0 $ring_right 1.0
 hwire metal2 [expr {$y_var - 2.2}] 0 $ring_right 1.0
 hwire metal2 [expr {$y_var + 2.2}] 0 $ring_right
 hwire metal1 [expr {$y_var + 3.2}] 0 $ring_right
+hwire metal2 [expr {$y_dummy + 9.0}] 0 $ring_right 0.6
+hwire metal2 [expr {$y_dummy + 11.2}] 0 $ring_right
+hwire metal3 [expr {$y_dummy + 17.5}] 0 $ring_right 1.0
+
 set t 0
 foreach net $tracks {
   hwire metal4 [expr {$y_track + $t}] 0 $ring_right 0.5
@@ -346,6 +414,7 @@ tag metal2 0.5 [expr {$y_var - 2.2}] vcc
 tag metal2 0.5 [expr {$y_var + 2.2}] vp
 tag metal1 0.5 [expr {$y_var + 3.2}] vi
 tag metal2 0.5 [expr {$y_cas - 1.9}] vcas
+tag metal2 0.5 [expr {$y_dummy + 11.2}] nbias
 
 save vco
 gds write vco.gds
