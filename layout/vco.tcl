@@ -4,6 +4,10 @@
 set load_res      {w 2 l 0.9}
 set dummy_res     {w 2 l 1.08}
 set dummy_tail_res {w 2 l 1.67}
+set cascode_res   {w 0.5 l 22}
+set reference_res {w 1 l 1.8}
+set diode_res     {w 1 l 1}
+set vf_res        {w 0.5 l 12}
 set tail_nmos     {w 2 l 0.25 nf 20}
 set dummy_nmos    {w 2 l 0.5 nf 30}
 set vp_varactor   {w 0.7 l 0.5 nf 1}
@@ -45,6 +49,11 @@ proc tag {layer x y name} {
   box $x $y $x $y
   label $name c $layer
   port make
+}
+
+proc name {layer x y name} {
+  box $x $y $x $y
+  label $name c $layer
 }
 
 # the kit's npn13G2 cell, pads as (dx dy) from its origin
@@ -145,8 +154,8 @@ proc mos {kind size x y y_even y_odd} {
   }
   set left [expr {[lindex $columns 0] + $x - 0.6}]
   set right [expr {[lindex $columns end] + $x + 0.6}]
-  hwire metal2 [expr {$y_c + $y_even}] $left [expr {[lindex $even end] + 0.13}] $width
-  hwire metal2 [expr {$y_c + $y_odd}] [expr {[lindex $odd 0] - 0.13}] $right $width
+  hwire metal2 [expr {$y_c + $y_even}] $left [expr {[lindex $even end] + 0.2}] $width
+  hwire metal2 [expr {$y_c + $y_odd}] [expr {[lindex $odd 0] - 0.2}] $right $width
   set gate [dict get $pins G]
   return [list $left [expr {$y_c + $y_even}] $right [expr {$y_c + $y_odd}] \
                [expr {$x + [lindex $gate 0]}] [expr {$y + [lindex $gate 1]}]]
@@ -369,6 +378,64 @@ proc stage {k x0 in_a in_b dummy} {
   }
 }
 
+# bias row: every pin rises on metal3 to its own metal2 track in the channel above
+set bias_nets {vcc vss vcas nfast nslow nbias pt sl yf iband vf vctl fdump fdn sfa sfb a0 c0 vce yfe sle afl a2}
+set y_channel 28.0
+set channel_pitch 0.8
+
+proc track_y {net} {
+  global bias_nets y_channel channel_pitch
+  set i [lsearch $bias_nets $net]
+  if {$i < 0} {error "no track for $net"}
+  return [expr {$y_channel + $i * $channel_pitch}]
+}
+
+proc stub {x y net} {
+  set y_net [track_y $net]
+  via 2 $x $y
+  vwire metal3 $x [expr {$y - 0.2}] [expr {$y_net + 0.2}]
+  via 2 $x $y_net
+}
+
+proc bias_npn {x y collector base emitter} {
+  npn $x $y
+  npn_collector $x $y 1.9
+  stub $x [expr {$y + 1.9}] $collector
+  hwire metal2 $y [expr {$x - 1.8}] $x 0.6
+  stub [expr {$x - 1.6}] $y $emitter
+  npn_base $x $y 1.9
+  hwire metal2 [expr {$y - 1.9}] [expr {$x - 0.4}] [expr {$x + 1.8}]
+  stub [expr {$x + 1.6}] [expr {$y - 1.9}] $base
+}
+
+proc bias_mos {kind size x y drain gate source} {
+  set strap [expr {[dict get $size w] >= 2 ? 0.5 : ([dict get $size w] >= 1 ? 0.25 : 0.0)}]
+  lassign [mos $kind $size $x $y [expr {-$strap}] $strap] x_source y_source x_drain y_drain x_gate y_gate
+  rect metal2 [expr {$x_source - 0.2}] [expr {$y_source - 0.2}] [expr {$x_source + 0.2}] [expr {$y_source + 0.2}]
+  rect metal2 [expr {$x_drain - 0.2}] [expr {$y_drain - 0.2}] [expr {$x_drain + 0.2}] [expr {$y_drain + 0.2}]
+  stub $x_source $y_source $source
+  stub $x_drain $y_drain $drain
+  rect via1 [expr {$x_gate - 0.2}] [expr {$y_gate - 0.45}] [expr {$x_gate + 0.2}] [expr {$y_gate + 0.05}]
+  stub $x_gate [expr {$y_gate - 0.25}] $gate
+}
+
+proc bias_res {size x y top bottom} {
+  lassign [resistor $size $x $y] r1 r2
+  set y_top [expr {$y + $r1}]
+  set y_bottom [expr {$y + $r2}]
+  resistor_pad $x $y_top 1
+  stub $x [expr {$y_top + 0.1}] $top
+  resistor_pad $x $y_bottom 0
+  set x_side [expr {$x + [dict get $size w] / 2 + 0.8}]
+  hwire metal2 [expr {$y_bottom - 0.1}] $x $x_side
+  stub $x_side [expr {$y_bottom - 0.1}] $bottom
+}
+
+# half width of a mos with its strap ends
+proc mos_half {size} {
+  return [expr {[dict get $size nf] * ([dict get $size l] + 0.38) / 2 + 1.0}]
+}
+
 # layout
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
@@ -379,6 +446,113 @@ for {set k 0} {$k < 4} {incr k} {
   stage $k $x0 {*}[lindex $rings $k] [expr {$k % 2}]
 }
 set ring_right [expr {4 * $stage_pitch}]
+
+# bias row right of the ring
+set x [expr {$ring_right + 8.0}]
+set y_row 14.0
+set bias_left $x
+foreach {kind size nets} [list \
+    res $cascode_res {vcc vcas} \
+    npn {} {vcas vcas vce} \
+    nmos {w 2 l 0.25 nf 2} {vce vce vss} \
+    nmos {w 2 l 0.5 nf 8} {a0 nbias vss} \
+    npn {} {c0 vcas a0} \
+    res $reference_res {pt c0} \
+    npn {} {fdump fdump fdn} \
+    nmos {w 0.5 l 0.5 nf 1} {fdn fdn vss} \
+    npn {} {iband pt afl} \
+    nmos {w 2 l 0.5 nf 2} {afl nbias vss} \
+    npn {} {yf yf yfe} \
+    res $diode_res {yfe nfast} \
+    nmos {w 2 l 0.25 nf 4} {nfast nfast vss} \
+    npn {} {sl vcas a2} \
+    nmos {w 2 l 0.25 nf 4} {a2 nfast vss} \
+    npn {} {sl sl sle} \
+    res $diode_res {sle nslow} \
+    nmos {w 2 l 0.25 nf 4} {nslow nslow vss} \
+    res $vf_res {sfa sfb} \
+    pmos {w 1 l 0.25 nf 32} {pt pt vcc} \
+    pmos {w 1 l 0.25 nf 32} {sl pt vcc} \
+    pmos {w 1 l 0.25 nf 10} {yf pt vcc} \
+    pmos {w 1 l 0.25 nf 11} {iband iband vcc} \
+    pmos {w 1 l 0.25 nf 4} {yf iband vcc} \
+    pmos {w 1 l 0.25 nf 3} {sfa pt vcc} \
+    pmos {w 1 l 0.25 nf 3} {sfb pt vcc} \
+    pmos {w 2 l 0.25 nf 2} {fdump vf sfa} \
+    pmos {w 2 l 0.25 nf 2} {yf vctl sfb}] {
+  switch $kind {
+    res {
+      set half [expr {[dict get $size w] / 2 + 1.2}]
+      set x [expr {$x + $half}]
+      bias_res $size $x $y_row {*}$nets
+    }
+    npn {
+      set half 3.7
+      set x [expr {$x + $half}]
+      bias_npn $x $y_row {*}$nets
+    }
+    default {
+      set half [mos_half $size]
+      set x [expr {$x + $half}]
+      if {$kind eq "pmos" && ![info exists pmos_left]} {set pmos_left [expr {$x - $half}]}
+      bias_mos sg13_lv_$kind $size $x $y_row {*}$nets
+    }
+  }
+  set x [expr {$x + $half + 1.0}]
+}
+set bias_right $x
+
+# pmos well with its tap, substrate tap under the rest
+rect nwell [expr {$pmos_left - 1.0}] [expr {$y_row - 4.0}] [expr {$bias_right + 0.5}] [expr {$y_row + 1.8}]
+rect ntap [expr {$pmos_left}] [expr {$y_row - 3.4}] [expr {$bias_right - 0.5}] [expr {$y_row - 2.4}]
+set ptap_left [expr {$bias_left + 3.2}]
+rect ptap $ptap_left [expr {$y_row - 5.4}] [expr {$pmos_left - 2.5}] [expr {$y_row - 4.6}]
+rect metal1 $pmos_left [expr {$y_row - 3.25}] [expr {$bias_right - 0.5}] [expr {$y_row - 2.55}]
+rect metal1 $ptap_left [expr {$y_row - 5.35}] [expr {$pmos_left - 2.5}] [expr {$y_row - 4.65}]
+for {set x [expr {$pmos_left + 0.5}]} {$x < $bias_right - 0.8} {set x [expr {$x + 1.0}]} {
+  rect ntapc [expr {$x - 0.15}] [expr {$y_row - 3.05}] [expr {$x + 0.15}] [expr {$y_row - 2.75}]
+}
+for {set x [expr {$ptap_left + 0.5}]} {$x < $pmos_left - 2.8} {set x [expr {$x + 1.0}]} {
+  rect ptapc [expr {$x - 0.15}] [expr {$y_row - 5.15}] [expr {$x + 0.15}] [expr {$y_row - 4.85}]
+}
+via 1 [expr {$pmos_left - 0.0}] [expr {$y_row - 2.9}]
+hwire metal2 [expr {$y_row - 2.9}] [expr {$pmos_left - 0.6}] [expr {$pmos_left + 0.2}]
+stub [expr {$pmos_left - 0.6}] [expr {$y_row - 2.9}] vcc
+via 1 [expr {$ptap_left + 0.3}] [expr {$y_row - 5.0}]
+stub [expr {$ptap_left + 0.3}] [expr {$y_row - 5.0}] vss
+
+# spine from the ring's lines down to the channel; vcc first, because its ring line
+# crosses the channel's height
+set spine [expr {$ring_right + 1.0}]
+foreach {net layer y} [list \
+    vcc 2 [expr {$y_var - 2.2}] \
+    vcc 2 [expr {$y_dummy + 9.0}] \
+    nfast 1 [expr {$y_tail - 3.6}] \
+    nslow 2 [expr {$y_tail - 4.6}] \
+    vss 3 [expr {$y_tail - 6.0}] \
+    vcas 2 [expr {$y_cas - 1.9}] \
+    nbias 2 [expr {$y_dummy + 11.2}] \
+    vss 3 [expr {$y_dummy + 17.5}]] {
+  if {![info exists spine_x($net)]} {
+    set spine_x($net) $spine
+    set spine [expr {$spine + 0.9}]
+  }
+  set xs $spine_x($net)
+  set width [expr {$layer == 3 ? 1.0 : 0.4}]
+  hwire metal$layer $y [expr {$ring_right - 0.2}] [expr {$xs + 0.2}] $width
+  for {set level $layer} {$level < 4} {incr level} {via $level $xs $y}
+  set y_net [track_y $net]
+  vwire metal4 $xs [expr {min($y, $y_net) - 0.2}] [expr {max($y, $y_net) + 0.2}]
+  via 3 $xs $y_net
+  via 2 $xs $y_net
+}
+foreach net {vf vctl iband} {
+  tag metal2 [expr {$bias_right - 0.3}] [track_y $net] $net
+}
+foreach net $bias_nets {
+  set start [expr {[info exists spine_x($net)] ? $spine_x($net) : $spine} - 0.3]
+  hwire metal2 [track_y $net] $start $bias_right
+}
 
 # global lines along the ring
 hwire metal1 [expr {$y_tail - 3.6}] 0 $ring_right
@@ -407,13 +581,13 @@ for {set x 1.0} {$x < $ring_right} {set x [expr {$x + 4.0}]} {
 }
 rect metal1 0 [expr {$y_tail - 6.35}] $ring_right [expr {$y_tail - 5.65}]
 
-tag metal1 0.5 [expr {$y_tail - 3.6}] nfast
-tag metal2 0.5 [expr {$y_tail - 4.6}] nslow
+name metal1 0.5 [expr {$y_tail - 3.6}] nfast
+name metal2 0.5 [expr {$y_tail - 4.6}] nslow
 tag metal3 0.5 [expr {$y_tail - 6.0}] vss
 tag metal2 0.5 [expr {$y_var - 2.2}] vcc
 tag metal2 0.5 [expr {$y_var + 2.2}] vp
 tag metal1 0.5 [expr {$y_var + 3.2}] vi
-tag metal2 0.5 [expr {$y_cas - 1.9}] vcas
+name metal2 0.5 [expr {$y_cas - 1.9}] vcas
 tag metal2 0.5 [expr {$y_dummy + 11.2}] nbias
 
 save vco
