@@ -4,7 +4,9 @@
 set load_res      {w 2 l 0.9}
 set dummy_res     {w 2 l 1.08}
 set dummy_tail_res {w 2 l 1.67}
-set cascode_res   {w 0.5 l 22}
+# RCAS (w 0.5u, l 22u with one bend, 45.18u in all) is drawn as two straight halves in
+# series, because the kit generator's bent rppd leaves a poly sliver at one head
+set cascode_res   {w 0.5 l 22.59}
 set reference_res {w 1 l 1.8}
 set diode_res     {w 1 l 1}
 set vf_res        {w 0.5 l 12}
@@ -431,6 +433,22 @@ proc bias_res {size x y top bottom} {
   stub $x_side [expr {$y_bottom - 0.1}] $bottom
 }
 
+proc bias_res_pair {size x y outer_left outer_right} {
+  set x_right [expr {$x + 1.6}]
+  foreach xr [list $x $x_right] {lassign [resistor $size $xr $y] r1 r2}
+  set y_top [expr {$y + $r1}]
+  set y_bottom [expr {$y + $r2}]
+  resistor_pad $x $y_top 1
+  resistor_pad $x_right $y_top 1
+  hwire metal2 [expr {$y_top + 0.1}] $x $x_right
+  resistor_pad $x $y_bottom 0
+  resistor_pad $x_right $y_bottom 0
+  hwire metal2 [expr {$y_bottom - 0.1}] [expr {$x - 1.0}] $x
+  hwire metal2 [expr {$y_bottom - 0.1}] $x_right [expr {$x_right + 1.0}]
+  stub [expr {$x - 1.0}] [expr {$y_bottom - 0.1}] $outer_left
+  stub [expr {$x_right + 1.0}] [expr {$y_bottom - 0.1}] $outer_right
+}
+
 # half width of a mos with its strap ends
 proc mos_half {size} {
   return [expr {[dict get $size nf] * ([dict get $size l] + 0.38) / 2 + 1.0}]
@@ -452,7 +470,7 @@ set x [expr {$ring_right + 8.0}]
 set y_row 14.0
 set bias_left $x
 foreach {kind size nets} [list \
-    res $cascode_res {vcc vcas} \
+    pair $cascode_res {vcc vcas} \
     npn {} {vcas vcas vce} \
     nmos {w 2 l 0.25 nf 2} {vce vce vss} \
     nmos {w 2 l 0.5 nf 8} {a0 nbias vss} \
@@ -486,6 +504,12 @@ foreach {kind size nets} [list \
       set x [expr {$x + $half}]
       bias_res $size $x $y_row {*}$nets
     }
+    pair {
+      set x [expr {$x + 2.2}]
+      bias_res_pair $size $x $y_row {*}$nets
+      set half 3.6
+      set x [expr {$x + 1.4}]
+    }
     npn {
       set half 3.7
       set x [expr {$x + $half}]
@@ -505,14 +529,14 @@ set bias_right $x
 # pmos well with its tap, substrate tap under the rest
 rect nwell [expr {$pmos_left - 1.0}] [expr {$y_row - 4.0}] [expr {$bias_right + 0.5}] [expr {$y_row + 1.8}]
 rect ntap [expr {$pmos_left}] [expr {$y_row - 3.4}] [expr {$bias_right - 0.5}] [expr {$y_row - 2.4}]
-set ptap_left [expr {$bias_left + 3.2}]
-rect ptap $ptap_left [expr {$y_row - 5.4}] [expr {$pmos_left - 2.5}] [expr {$y_row - 4.6}]
+set ptap_left [expr {$bias_left + 6.0}]
+rect ptap $ptap_left [expr {$y_row - 5.4}] [expr {$pmos_left - 4.0}] [expr {$y_row - 4.6}]
 rect metal1 $pmos_left [expr {$y_row - 3.25}] [expr {$bias_right - 0.5}] [expr {$y_row - 2.55}]
-rect metal1 $ptap_left [expr {$y_row - 5.35}] [expr {$pmos_left - 2.5}] [expr {$y_row - 4.65}]
+rect metal1 $ptap_left [expr {$y_row - 5.35}] [expr {$pmos_left - 4.0}] [expr {$y_row - 4.65}]
 for {set x [expr {$pmos_left + 0.5}]} {$x < $bias_right - 0.8} {set x [expr {$x + 1.0}]} {
   rect ntapc [expr {$x - 0.15}] [expr {$y_row - 3.05}] [expr {$x + 0.15}] [expr {$y_row - 2.75}]
 }
-for {set x [expr {$ptap_left + 0.5}]} {$x < $pmos_left - 2.8} {set x [expr {$x + 1.0}]} {
+for {set x [expr {$ptap_left + 0.5}]} {$x < $pmos_left - 4.3} {set x [expr {$x + 1.0}]} {
   rect ptapc [expr {$x - 0.15}] [expr {$y_row - 5.15}] [expr {$x + 0.15}] [expr {$y_row - 4.85}]
 }
 via 1 [expr {$pmos_left - 0.0}] [expr {$y_row - 2.9}]
