@@ -25,7 +25,8 @@ set y_main 27.1
 set y_load 34.5
 set y_var 40.0
 set y_track 46.0
-set y_dummy 58.0
+set track_pitch 2.0
+set y_dummy 64.0
 
 # phase tracks, bottom up
 set tracks {p0p p0n p1p p1n p2p p2n p3p p3n}
@@ -251,7 +252,7 @@ proc dummy {x0 x_pkn x_pkp} {
 
 # one ring stage at x0, outputs pk(p/n), inputs in_a (main pair A base) and in_b
 proc stage {k x0 in_a in_b dummy} {
-  global npn_pitch y_tail y_cas y_latch y_main y_load y_var y_track y_dummy stage_pitch tracks
+  global npn_pitch y_tail y_cas y_latch y_main y_load y_var y_track track_pitch y_dummy stage_pitch tracks
   global load_res tail_nmos vp_varactor vi_varactor
   set center [expr {$x0 + 15.1}]
   for {set j 0} {$j < 4} {incr j} {set cx($j) [expr {$x0 + 4.0 + $j * $npn_pitch}]}
@@ -366,7 +367,7 @@ proc stage {k x0 in_a in_b dummy} {
     via 2 $x [expr {$y_latch + 1.9}]
     via 2 $x [expr {$y_main + 1.9}]
     set t [lsearch $tracks $net]
-    via 3 $x [expr {$y_track + $t}]
+    via 3 $x [expr {$y_track + $t * $track_pitch}]
   }
   via 2 $x_pkn [expr {$y_latch - 2.9}]
   via 2 $x_pkp [expr {$y_latch - 1.9}]
@@ -375,8 +376,8 @@ proc stage {k x0 in_a in_b dummy} {
   foreach x [list [expr {$x0 + 12.6}] [expr {$x0 + 17.6}]] net [list $in_a $in_b] {
     via 2 $x [expr {$y_main - 1.9}]
     set t [lsearch $tracks $net]
-    vwire metal3 $x [expr {$y_main - 2.1}] [expr {$y_track + $t + 0.2}]
-    via 3 $x [expr {$y_track + $t}]
+    vwire metal3 $x [expr {$y_main - 2.1}] [expr {$y_track + 7 * $track_pitch + 0.2}]
+    via 3 $x [expr {$y_track + $t * $track_pitch}]
   }
 }
 
@@ -458,9 +459,11 @@ proc mos_half {size} {
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load vco
+# stages placed 0 1 3 2, so that no phase crosses more than two stage pitches
 set rings {{p3n p3p} {p0p p0n} {p1p p1n} {p2p p2n}}
+set positions {0 1 3 2}
 for {set k 0} {$k < 4} {incr k} {
-  set x0 [expr {$k * $stage_pitch}]
+  set x0 [expr {[lindex $positions $k] * $stage_pitch}]
   stage $k $x0 {*}[lindex $rings $k] [expr {$k % 2}]
 }
 set ring_right [expr {4 * $stage_pitch}]
@@ -589,10 +592,18 @@ hwire metal2 [expr {$y_dummy + 9.0}] 0 $ring_right 0.6
 hwire metal2 [expr {$y_dummy + 11.2}] 0 $ring_right
 hwire metal3 [expr {$y_dummy + 17.5}] 0 $ring_right 1.0
 
+# every phase track has the same length, two stage pitches, over its driver and its load
 set t 0
 foreach net $tracks {
-  hwire metal4 [expr {$y_track + $t}] 0 $ring_right 0.5
-  tag metal4 0.5 [expr {$y_track + $t}] $net
+  set driver [string index $net 1]
+  set load [expr {($driver + 1) % 4}]
+  set length [expr {2 * $stage_pitch + 7.0}]
+  set left [expr {min([lindex $positions $driver], [lindex $positions $load]) * $stage_pitch + 11.0}]
+  set right [expr {max([lindex $positions $driver], [lindex $positions $load]) * $stage_pitch + 18.0}]
+  if {$left + $length < $ring_right} {set right [expr {$left + $length}]} else {set left [expr {$right - $length}]}
+  set y [expr {$y_track + $t * $track_pitch}]
+  hwire metal4 $y $left $right
+  tag metal4 [expr {$left + 0.5}] $y $net
   incr t
 }
 
