@@ -41,7 +41,7 @@ test: netlists
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; SIGNOFF OPEN exits 0, FAIL and ERROR do not
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config, started $$(date -u '+%F %T UTC')"; \
@@ -52,7 +52,7 @@ signoff: netlists
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-check: deps netlists lint test signoff
+check: deps netlists layout lint test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
