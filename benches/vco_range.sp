@@ -2,6 +2,12 @@
 
 .param bits=0 dvf=-0.2
 
+* the blocks around the vco are not drawn, so their schematics come in here
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/band_dac.spice
+.include $ROOT/build/xschem/clk_buf.spice
+.include $ROOT/build/xschem/fd.spice
+
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 xbias nbias vctl vcc vdd 0 bias
@@ -28,7 +34,7 @@ ikick p0p 0 pulse(0 1m 0 2p 2p 20p 1)
 .option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=trap
 
 .control
-tran 1p 1.5n 0 3p
+tran 1p 2n 0 3p
 meas tran low_first when v(cip)=v(cin) rise=1 td=0.5n
 meas tran low_last when v(cip)=v(cin) rise=4 td=0.5n
 let vco_low_ghz = 3e-9 / (low_last - low_first)
@@ -37,7 +43,7 @@ print vco_low_ghz
 alterparam bits=1
 alterparam dvf=0.2
 reset
-tran 1p 1.5n 0 3p
+tran 1p 2n 0 3p
 meas tran high_first when v(cip)=v(cin) rise=1 td=0.5n
 meas tran high_last when v(cip)=v(cin) rise=4 td=0.5n
 let vco_high_ghz = 3e-9 / (high_last - high_first)
