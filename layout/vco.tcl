@@ -26,6 +26,9 @@ set y_load 34.5
 set y_var 40.0
 set y_track 46.0
 set track_pitch 2.0
+
+# ring outputs on narrow metal3 and metal4, because their capacitance sets the ring's speed
+set ring_wire 0.3
 set y_dummy 64.0
 
 # phase tracks, bottom up
@@ -252,7 +255,7 @@ proc dummy {x0 x_pkn x_pkp} {
 
 # one ring stage at x0, outputs pk(p/n), inputs in_a (main pair A base) and in_b
 proc stage {k x0 in_a in_b dummy} {
-  global npn_pitch y_tail y_cas y_latch y_main y_load y_var y_track track_pitch y_dummy stage_pitch tracks
+  global npn_pitch y_tail y_cas y_latch y_main y_load y_var y_track track_pitch y_dummy stage_pitch tracks ring_wire
   global load_res tail_nmos vp_varactor vi_varactor
   set center [expr {$x0 + 15.1}]
   for {set j 0} {$j < 4} {incr j} {set cx($j) [expr {$x0 + 4.0 + $j * $npn_pitch}]}
@@ -295,10 +298,10 @@ proc stage {k x0 in_a in_b dummy} {
     npn_collector $cx($j) $y_latch 1.9
     npn_base $cx($j) $y_latch [expr {$j < 2 ? 1.9 : 2.9}]
   }
-  hwire metal2 [expr {$y_latch + 1.9}] [expr {$cx(0) - 0.4}] [expr {$center - 0.45}]
-  hwire metal2 [expr {$y_latch + 1.9}] [expr {$center + 0.45}] [expr {$cx(3) + 0.4}]
-  hwire metal2 [expr {$y_latch - 1.9}] [expr {$cx(0) - 0.4}] [expr {$center + 1.1}]
-  hwire metal2 [expr {$y_latch - 2.9}] [expr {$center - 1.1}] [expr {$cx(3) + 0.4}]
+  hwire metal2 [expr {$y_latch + 1.9}] [expr {$cx(0) - 0.4}] [expr {$center - 0.45}] $ring_wire
+  hwire metal2 [expr {$y_latch + 1.9}] [expr {$center + 0.45}] [expr {$cx(3) + 0.4}] $ring_wire
+  hwire metal2 [expr {$y_latch - 1.9}] [expr {$cx(0) - 0.4}] [expr {$center + 1.1}] $ring_wire
+  hwire metal2 [expr {$y_latch - 2.9}] [expr {$center - 1.1}] [expr {$cx(3) + 0.4}] $ring_wire
   hwire metal2 $y_latch [expr {$cx(0) - 0.9}] [expr {$x0 + 28.1}] 0.6
 
   # main pair
@@ -307,10 +310,10 @@ proc stage {k x0 in_a in_b dummy} {
     npn_collector $cx($j) $y_main 1.9
     npn_base $cx($j) $y_main 1.9
   }
-  hwire metal2 [expr {$y_main + 1.9}] [expr {$cx(0) - 0.4}] [expr {$center - 0.45}]
-  hwire metal2 [expr {$y_main + 1.9}] [expr {$center + 0.45}] [expr {$cx(3) + 0.4}]
-  hwire metal2 [expr {$y_main - 1.9}] [expr {$cx(0) - 0.4}] [expr {$x0 + 12.9}]
-  hwire metal2 [expr {$y_main - 1.9}] [expr {$x0 + 17.3}] [expr {$cx(3) + 0.4}]
+  hwire metal2 [expr {$y_main + 1.9}] [expr {$cx(0) - 0.4}] [expr {$center - 0.45}] $ring_wire
+  hwire metal2 [expr {$y_main + 1.9}] [expr {$center + 0.45}] [expr {$cx(3) + 0.4}] $ring_wire
+  hwire metal2 [expr {$y_main - 1.9}] [expr {$cx(0) - 0.4}] [expr {$x0 + 12.9}] $ring_wire
+  hwire metal2 [expr {$y_main - 1.9}] [expr {$x0 + 17.3}] [expr {$cx(3) + 0.4}] $ring_wire
   hwire metal2 $y_main [expr {$x0 + 2.1}] [expr {$cx(3) + 0.9}] 0.6
 
   # tail emitter nodes up the sides
@@ -363,7 +366,7 @@ proc stage {k x0 in_a in_b dummy} {
 
   # outputs and inputs up to the phase tracks and on to the dummy row
   foreach x [list $x_pkn $x_pkp] net [list p${k}n p${k}p] y_from [list [expr {$y_latch - 3.1}] [expr {$y_latch - 2.1}]] {
-    vwire metal3 $x $y_from [expr {$y_dummy - 1.7}] 0.5
+    vwire metal3 $x $y_from [expr {$y_dummy - 1.7}] $ring_wire
     via 2 $x [expr {$y_latch + 1.9}]
     via 2 $x [expr {$y_main + 1.9}]
     set t [lsearch $tracks $net]
@@ -376,7 +379,7 @@ proc stage {k x0 in_a in_b dummy} {
   foreach x [list [expr {$x0 + 12.6}] [expr {$x0 + 17.6}]] net [list $in_a $in_b] {
     via 2 $x [expr {$y_main - 1.9}]
     set t [lsearch $tracks $net]
-    vwire metal3 $x [expr {$y_main - 2.1}] [expr {$y_track + 7 * $track_pitch + 0.2}]
+    vwire metal3 $x [expr {$y_main - 2.1}] [expr {$y_track + 7 * $track_pitch + 0.2}] $ring_wire
     via 3 $x [expr {$y_track + $t * $track_pitch}]
   }
 }
@@ -602,7 +605,7 @@ foreach net $tracks {
   set right [expr {max([lindex $positions $driver], [lindex $positions $load]) * $stage_pitch + 18.0}]
   if {$left + $length < $ring_right} {set right [expr {$left + $length}]} else {set left [expr {$right - $length}]}
   set y [expr {$y_track + $t * $track_pitch}]
-  hwire metal4 $y $left $right
+  hwire metal4 $y $left $right $ring_wire
   tag metal4 [expr {$left + 0.5}] $y $net
   incr t
 }
