@@ -26,10 +26,10 @@ set y_load 34.5
 set y_var 40.0
 set y_track 46.0
 set track_pitch 2.0
-
-# ring outputs on narrow metal3 and metal4, because their capacitance sets the ring's speed
-set ring_wire 0.3
 set y_dummy 64.0
+
+# ring outputs on narrow metal, because their capacitance sets the ring's speed
+set ring_wire 0.3
 
 # phase tracks, bottom up
 set tracks {p0p p0n p1p p1n p2p p2n p3p p3n}
@@ -327,7 +327,7 @@ proc stage {k x0 in_a in_b dummy} {
   vwire metal3 $x_elk [expr {$y_cas + 1.7}] [expr {$y_latch + 0.2}]
 
   # loads
-  set pads [resistor $load_res [expr {$center - 5.1}] $y_load]
+  resistor $load_res [expr {$center - 5.1}] $y_load
   set pads [resistor $load_res [expr {$center + 5.1}] $y_load]
   set y_vcc [expr {$y_var - 2.2}]
   foreach x [list [expr {$center - 5.1}] [expr {$center + 5.1}]] x_out [list $x_pkn $x_pkp] {

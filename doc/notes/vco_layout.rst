@@ -91,11 +91,11 @@ vco.sch has no estimated wire capacitors, so the plain netlist is the LVS
 reference.
 
 ====================  ======================================
-Check (run of 14:25)  Result
+Check (run of 14:50)  Result
 ====================  ======================================
-DRC                   no violation (37 s)
-LVS                   96 devices and 16 ports match (10 s)
-Extraction            1234 fF of wiring, capacitance only
+DRC                   no violation
+LVS                   96 devices and 16 ports match
+Extraction            1228 fF of wiring, capacitance only
 Area                  29626 um2
 ====================  ======================================
 
@@ -104,14 +104,15 @@ Wiring capacitance of each ring output from the same extraction (fF):
 =====  =====  =====  ======================  ==========  ==========
 Stage  p      n      between p and n         p to vss    n to vss
 =====  =====  =====  ======================  ==========  ==========
-0      23.1   23.5   4.51                    7.9         7.7
-1      24.5   24.9   4.78                    7.7         7.4
-2      23.5   23.4   4.50                    6.7         7.7
-3      24.4   24.4   4.80                    7.8         9.1
+0      21.7   22.0   3.99                    7.9         7.6
+1      23.0   23.4   4.25                    7.7         7.4
+2      22.1   22.0   3.99                    6.6         7.6
+3      23.0   23.0   4.27                    7.7         9.0
 =====  =====  =====  ======================  ==========  ==========
 
 The outputs agree within 8%. Most of each total is the metal3 output line,
-the phase track and the next stage's input line.
+the phase track and the next stage's input line. The first layout drew these
+ring wires 0.4 and 0.5 um wide and gave 23.1 to 24.9 fF an output.
 
 Covered range
 -------------
@@ -125,42 +126,48 @@ code 0 with vf 0.2 V under vctl, the second code 7 with vf 0.2 V over it.
 Only the vco is extracted, and the blocks around it are included from their
 schematic netlists.
 
-=========  ==========  ==========  ==========  ==========
-GHz        low, sch.   high, sch.  low, ext.   high, ext.
-=========  ==========  ==========  ==========  ==========
-tt         6.38        11.44       4.16        7.54
-slow       not run     not run     3.57        6.22
-slow_cold  not run     not run     3.42        6.17
-fast       not run     not run     4.53        8.37
-=========  ==========  ==========  ==========  ==========
+=========  ==========  ==========  ==========  ==========  ==========
+GHz        low, sch.   high, sch.  low, ext.   high, ext.  high, ext.
+                                               (present)   (first)
+=========  ==========  ==========  ==========  ==========  ==========
+tt         6.38        11.44       4.25        7.70        7.54
+slow       not run     not run     3.64        6.34        6.22
+slow_cold  not run     not run     3.50        6.30        6.17
+fast       not run     not run     4.65        8.58        8.37
+=========  ==========  ==========  ==========  ==========  ==========
 
-The extracted columns at tt, slow and fast are from ``signoff run
-signoff/vco.toml`` at 14:25, slow_cold from ``signoff sim signoff/vco.toml
-range --corner slow_cold`` after the run window was lengthened, and the
-schematic column from ``signoff sim ... --schematic`` at tt. Each corner
-costs 60 to 100 CPU-s.
+The extracted columns are from ``signoff run signoff/vco.toml`` at 14:50
+(present layout, 427 s for the four corners) and at 14:25 (first layout,
+whose slow_cold figure came from ``signoff sim signoff/vco.toml range
+--corner slow_cold`` once the run was lengthened to 2 ns). The schematic
+column is from ``signoff sim signoff/vco.toml range --corner tt
+--schematic``.
 
 The drawn ring misses 8.3 GHz at tt, slow and slow_cold (see Design
-failures). It was not run in the lane: the lane with the extracted vco costs
-more than an hour and is left for a later run.
+failures), and meets 7.7 GHz at the low end at every corner. The model bench with the extracted vco (``signoff sim
+signoff/waira.toml model --corner tt``, 623 CPU-s) stopped at its coverage
+step, because no band holds 8 GHz: code 0 spans 4.17 to 4.87 GHz and code 7
+6.93 to 7.55 GHz. The lane was not run with the extracted vco, because that
+run costs more than an hour and is left for a later run.
 
 Layout fault
 ------------
 
 ``tests/faults/vco_reference_res.patch`` draws ``RC0`` 0.8 um long instead of
-1.8 um. In the run of 14:25 LVS refused it (``XRC0 is rppd W=1 L=1.8 in the
+1.8 um. In the runs of 14:25 and 14:50 LVS refused it (``XRC0 is rppd W=1 L=1.8 in the
 schematic and W=1 L=0.8 in the layout``).
 
 Design failures
 ---------------
 
 Extracted ring slower than its range
-    With its wiring the ring tops out at 7.54 GHz at tt and 6.2 GHz at slow,
-    against 11.44 GHz on the schematic at tt. The ring's own node capacitance
+    With its wiring the ring tops out at 7.70 GHz at tt and 6.3 GHz at slow
+    and slow_cold, against 11.44 GHz on the schematic at tt. The ring's own node capacitance
     is small: 24 fF from every output to ground in a scratch copy of the
     range deck (schematic, tt) already took code 7 from 11.44 to 8.33 GHz.
-    The drawn outputs carry about 24 fF each plus 4.5 fF between p and n.
-    No fix is in place. A more compact ring (stages in a square, outputs
+    The drawn outputs carry 22 to 23 fF each, 4 fF of it between p and n.
+    Narrower ring wires (0.3 um) took 1.5 fF off each output and raised the
+    top by 2%, so no fix is in place. A more compact ring (stages in a square, outputs
     without the long tracks) can cut the wiring, but it cannot reach the few
     fF that slow needs, so the ring must also be sized for its wiring.
 
