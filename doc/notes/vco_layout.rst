@@ -76,7 +76,8 @@ their kind needs the ``varactor`` procedure as well.
 
 ``RCAS`` is one bent rppd in the schematic (45.18 um in all). It is drawn as
 two straight halves in series, which LVS merges into one length. The two
-extra heads add about 0.5% to its 23 kohm.
+extra heads add the resistance of two contacts to its 23 kohm, which was not
+measured.
 
 Magic writes rppd without EXTBlock (111/0). ``layout/extblock.py`` adds it
 over the pSD and SalBlock of every resistor body after Magic has written the
@@ -164,12 +165,19 @@ Extracted ring slower than its range
     With its wiring the ring tops out at 7.70 GHz at tt and 6.3 GHz at slow
     and slow_cold, against 11.44 GHz on the schematic at tt. The ring's own node capacitance
     is small: 24 fF from every output to ground in a scratch copy of the
-    range deck (schematic, tt) already took code 7 from 11.44 to 8.33 GHz.
+    range deck (schematic, tt, not committed) already took code 7 from
+    11.44 to 8.33 GHz.
     The drawn outputs carry 22 to 23 fF each, 4 fF of it between p and n.
     Narrower ring wires (0.3 um) took 1.5 fF off each output and raised the
     top by 2%, so no fix is in place. A more compact ring (stages in a square, outputs
     without the long tracks) can cut the wiring, but it cannot reach the few
     fF that slow needs, so the ring must also be sized for its wiring.
+
+Kit cell placed by its bounding box
+    ``getcell`` alone puts a cell's bounding box at the box corner, so in a
+    first two-cell test the vias missed the npn13G2 pads and LVS found every
+    terminal open. The cells are placed with ``child 0 0 parent x y``, which
+    puts their origin where the script means.
 
 Vias inside the generated devices
     The MOS and rppd generators drew their own via1 and metal2 on every
