@@ -14,6 +14,13 @@ set tail_nmos     {w 2 l 0.25 nf 20}
 set dummy_nmos    {w 2 l 0.5 nf 30}
 set vp_varactor   {w 0.7 l 0.5 nf 1}
 set vi_varactor   {w 0.15 l 0.15 nf 1}
+set cascode_nmos  {w 2 l 0.25 nf 2}
+set reference_nmos {w 2 l 0.5 nf 8}
+set dump_nmos     {w 0.5 l 0.5 nf 1}
+set floor_nmos    {w 2 l 0.5 nf 2}
+set diode_nmos    {w 2 l 0.25 nf 4}
+set mirror_pmos   {w 1 l 0.25}
+set vf_pmos       {w 2 l 0.25 nf 2}
 
 # floorplan
 set stage_pitch 32.0
@@ -478,32 +485,32 @@ set bias_left $x
 foreach {kind size nets} [list \
     pair $cascode_res {vcc vcas} \
     npn {} {vcas vcas vce} \
-    nmos {w 2 l 0.25 nf 2} {vce vce vss} \
-    nmos {w 2 l 0.5 nf 8} {a0 nbias vss} \
+    nmos $cascode_nmos {vce vce vss} \
+    nmos $reference_nmos {a0 nbias vss} \
     npn {} {c0 vcas a0} \
     res $reference_res {pt c0} \
     npn {} {fdump fdump fdn} \
-    nmos {w 0.5 l 0.5 nf 1} {fdn fdn vss} \
+    nmos $dump_nmos {fdn fdn vss} \
     npn {} {iband pt afl} \
-    nmos {w 2 l 0.5 nf 2} {afl nbias vss} \
+    nmos $floor_nmos {afl nbias vss} \
     npn {} {yf yf yfe} \
     res $diode_res {yfe nfast} \
-    nmos {w 2 l 0.25 nf 4} {nfast nfast vss} \
+    nmos $diode_nmos {nfast nfast vss} \
     npn {} {sl vcas a2} \
-    nmos {w 2 l 0.25 nf 4} {a2 nfast vss} \
+    nmos $diode_nmos {a2 nfast vss} \
     npn {} {sl sl sle} \
     res $diode_res {sle nslow} \
-    nmos {w 2 l 0.25 nf 4} {nslow nslow vss} \
+    nmos $diode_nmos {nslow nslow vss} \
     res $vf_res {sfa sfb} \
-    pmos {w 1 l 0.25 nf 32} {pt pt vcc} \
-    pmos {w 1 l 0.25 nf 32} {sl pt vcc} \
-    pmos {w 1 l 0.25 nf 10} {yf pt vcc} \
-    pmos {w 1 l 0.25 nf 11} {iband iband vcc} \
-    pmos {w 1 l 0.25 nf 4} {yf iband vcc} \
-    pmos {w 1 l 0.25 nf 3} {sfa pt vcc} \
-    pmos {w 1 l 0.25 nf 3} {sfb pt vcc} \
-    pmos {w 2 l 0.25 nf 2} {fdump vf sfa} \
-    pmos {w 2 l 0.25 nf 2} {yf vctl sfb}] {
+    pmos [concat $mirror_pmos {nf 32}] {pt pt vcc} \
+    pmos [concat $mirror_pmos {nf 32}] {sl pt vcc} \
+    pmos [concat $mirror_pmos {nf 10}] {yf pt vcc} \
+    pmos [concat $mirror_pmos {nf 11}] {iband iband vcc} \
+    pmos [concat $mirror_pmos {nf 4}] {yf iband vcc} \
+    pmos [concat $mirror_pmos {nf 3}] {sfa pt vcc} \
+    pmos [concat $mirror_pmos {nf 3}] {sfb pt vcc} \
+    pmos $vf_pmos {fdump vf sfa} \
+    pmos $vf_pmos {yf vctl sfb}] {
   switch $kind {
     res {
       set half [expr {[dict get $size w] / 2 + 1.2}]
