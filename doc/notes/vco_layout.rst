@@ -70,7 +70,8 @@ Group (script variable)       Schematic                   Drawn
 ``vi_varactor``               pmos w=0.15u l=0.15u        same
 ============================  ==========================  ===================
 
-The bias devices are listed in the script's bias row in the same way. A
+The bias devices have named sizes of their own (``reference_nmos``,
+``mirror_pmos`` and so on), and the script's bias row gives their nets. A
 change of the vp varactors' size is one edit of ``vp_varactor``. A change of
 their kind needs the ``varactor`` procedure as well.
 
