@@ -133,17 +133,17 @@ GHz        low, sch.   high, sch.  low, ext.   high, ext.  high, ext.
                                                (present)   (first)
 =========  ==========  ==========  ==========  ==========  ==========
 tt         6.38        11.44       4.25        7.70        7.54
-slow       not run     not run     3.64        6.34        6.22
-slow_cold  not run     not run     3.50        6.30        6.17
-fast       not run     not run     4.65        8.58        8.37
+slow       5.23        9.06        3.64        6.34        6.22
+slow_cold  5.20        9.27        3.50        6.30        6.17
+fast       7.35        13.36       4.65        8.58        8.37
 =========  ==========  ==========  ==========  ==========  ==========
 
 The extracted columns are from ``signoff run signoff/vco.toml`` at 14:50
 (present layout, 427 s for the four corners) and at 14:25 (first layout,
 whose slow_cold figure came from ``signoff sim signoff/vco.toml range
 --corner slow_cold`` once the run was lengthened to 2 ns). The schematic
-column is from ``signoff sim signoff/vco.toml range --corner tt
---schematic``.
+columns are from ``signoff sim signoff/vco.toml range --corner C
+--schematic`` (50 to 60 CPU-s a corner, tt with the first 1.5 ns run).
 
 The drawn ring misses 8.3 GHz at tt, slow and slow_cold (see Design
 failures), and meets 7.7 GHz at the low end at every corner. The model bench with the extracted vco (``signoff sim
