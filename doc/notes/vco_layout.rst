@@ -146,10 +146,10 @@ columns are from ``signoff sim signoff/vco.toml range --corner C
 --schematic`` (50 to 60 CPU-s a corner, tt with the first 1.5 ns run).
 
 The drawn ring misses 8.3 GHz at tt, slow and slow_cold (see Design
-failures), and meets 7.7 GHz at the low end at every corner. The model bench with the extracted vco (``signoff sim
-signoff/waira.toml model --corner tt``, 623 CPU-s) stopped at its coverage
-step, because no band holds 8 GHz: code 0 spans 4.17 to 4.87 GHz and code 7
-6.93 to 7.55 GHz. The lane was not run with the extracted vco, because that
+failures), and meets 7.7 GHz at the low end at every corner. The model bench
+with the first layout's extracted vco (``signoff sim signoff/waira.toml model
+--corner tt``, 623 CPU-s) stopped at its coverage step, because no band holds
+8 GHz: code 0 spans 4.17 to 4.87 GHz and code 7 6.93 to 7.55 GHz. The lane was not run with the extracted vco, because that
 run costs more than an hour and is left for a later run.
 
 Layout fault
