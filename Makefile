@@ -13,6 +13,18 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 .PHONY: netlists
 netlists: $(NETLISTS)
 
+# the drawn vco: Magic writes the GDS, then EXTBlock goes over its rppd bodies
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.tcl layout/extblock.py
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && rm -f *.mag vco.gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/vco.tcl) > magic.log 2>&1
+	@test -s $@
+	$(PYTHON) layout/extblock.py $@
+
 # xschem exits 1 without a netlist where HOME has no .xschem, and when many start at once
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
@@ -29,7 +41,7 @@ test: netlists
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; SIGNOFF OPEN exits 0, FAIL and ERROR do not
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config, started $$(date -u '+%F %T UTC')"; \
@@ -40,7 +52,7 @@ signoff: netlists
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-check: deps netlists lint test signoff
+check: deps netlists layout lint test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
