@@ -150,7 +150,10 @@ failures), and meets 7.7 GHz at the low end at every corner. The model bench
 with the first layout's extracted vco (``signoff sim signoff/waira.toml model
 --corner tt``, 623 CPU-s) stopped at its coverage step, because no band holds
 8 GHz: code 0 spans 4.17 to 4.87 GHz and code 7 6.93 to 7.55 GHz. The lane was not run with the extracted vco, because that
-run costs more than an hour and is left for a later run.
+run costs more than an hour and is left for a later run. Until the drawn
+ring holds 8 GHz, the model, lane and demux benches of waira's own
+configuration keep the schematic vco, and the drawn one is judged only by
+its own configuration.
 
 Layout fault
 ------------
