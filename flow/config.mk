@@ -1,0 +1,33 @@
+export DESIGN_NAME = waira_logic
+export DESIGN_NICKNAME = waira_logic
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(sort $(wildcard $(WAIRA_ROOT)/rtl/*.sv))
+export SDC_FILE = $(WAIRA_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+export ABC_CLOCK_PERIOD_IN_PS = 2500
+
+# timing corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export POST_FINAL_REPORT_TCL = $(WAIRA_ROOT)/flow/corner_slack.tcl
+
+# floorplan and placement
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.65
+
+# the liberty fanout limit of 8 holds on the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.05
+export TNS_END_PERCENT = 100
+
+# tracks on the cells' own grid, which also cuts routing time
+export MAKE_TRACKS = $(WAIRA_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(WAIRA_ROOT)/flow/fastroute.tcl
+
+# the decap cells are left out of the fill
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,0 +1,14 @@
+#!/usr/bin/env bash
+# usage: flow/run.sh [ORFS targets], default: the whole flow into build/flow
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${WAIRA_FLOW_WORK:-$root/build/flow}
+mkdir -p "$work"
+
+# one thread for openroad, yosys and abc alike
+export WAIRA_ROOT=$root
+export NUM_CORES=1
+
+make --no-print-directory -C "$FLOW_HOME" \
+  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" "${@:-finish}"
