@@ -110,3 +110,13 @@ lint:
 logic:
 	mkdir -p build
 	$(PYTHON) -m waira.logic_bench --out build/logic | tee build/logic.txt
+
+# the logic through the kit's stock OpenROAD flow (also a signoff bench), and a picture of the routed block
+.PHONY: flow flow-image
+flow:
+	mkdir -p build
+	$(PYTHON) -m waira.flow --out build/flow | tee build/flow.txt
+
+flow-image:
+	klayout -zz -r flow/image.py -rd gds=build/flow/results/ihp-sg13g2/waira_logic/base/6_final.gds \
+	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd png=doc/img/flow_final.png

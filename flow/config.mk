@@ -31,3 +31,6 @@ export FASTROUTE_TCL = $(WAIRA_ROOT)/flow/fastroute.tcl
 
 # the decap cells are left out of the fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# the incremental global route after timing repair stops with GRT-0116 at 18% routing use
+export SKIP_INCREMENTAL_REPAIR = 1

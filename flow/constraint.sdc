@@ -28,8 +28,10 @@ set_output_delay -clock clk_logic -min 0.0 [all_outputs]
 # the event counts and vi flags change at any time and enter two-flop synchronisers,
 # so they keep a bound of one clk_word period and no hold check
 set asynchronous_inputs [get_ports {fd_up_c* fd_dn_c* fd_up_f* fd_dn_f* vi_low vi_high}]
+set_input_delay -clock clk_logic 0.0 $asynchronous_inputs
 set_max_delay -ignore_clock_latency 2.5 -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
 # reset is asserted asynchronously and released through reset_sync in each domain
+set_input_delay -clock clk_logic 0.0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -113,6 +114,11 @@ def main(argv=None):
     try:
         if not args.reports_only:
             work.mkdir(parents=True, exist_ok=True)
+
+            # the stock Makefile resumes from whatever it finds, so every run starts empty
+            for folder in ("objects", "results", "logs", "reports"):
+                shutil.rmtree(work / folder / DESIGN, ignore_errors=True)
+
             environment = dict(os.environ, WAIRA_FLOW_WORK=str(work))
             with open(work / "flow.log", "w") as log:
                 status = subprocess.run([str(SCRIPT)], cwd=ROOT, env=environment, stdout=log,
