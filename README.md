@@ -58,9 +58,9 @@ Two commands set up and run everything on a fresh machine with the tools below:
 | `make` | the main job: the transistor lane at typical, its table of figures (build/lane_tt.txt) and its eye (doc/img/eye_tt.png) |
 | `bash .ci/run` | installs the packages the project uses, builds the netlists from the xschem sources, runs the project's tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-Other targets: `make lint` (Verilator and Yosys on the RTL), `make logic` (the logic bench), `make model`, `make demux` (with `CORNER=slow` and so on), `make r4` (the lane with the transmitter stepped and vf offset) and `make -j3 fd-r1` (the frequency detector against VCO offsets and data patterns).
+Other targets: `make lint` (Verilator and Yosys on the RTL), `make logic` (the logic bench), `make model`, `make demux` (with `CORNER=slow` and so on), `make r4` (the lane with the transmitter stepped and vf offset) `make -j3 fd-r1` (the frequency detector against VCO offsets and data patterns), `make flow` (the logic through the stock OpenROAD flow, as the flow bench) and `make flow-image` (doc/img/flow_final.png from the routed GDS).
 
-The project needs ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off command of this design flow. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. Every row of the specification that is not met yet, and every cell and fault not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
+The project needs ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in) for the logic's flow, KLayout for its picture, and `signoff`, the sign-off command of this design flow. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. Every row of the specification that is not met yet, and every cell and fault not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Layout of the sources
 
@@ -71,6 +71,7 @@ The project needs ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT`
 | tools/schematics/ | the generators of the leaf schematics and block benches that are written by script, each named in the files it writes |
 | benches/blocks/ | block testbenches used while designing, each run with `python3 -m waira.sim DECK --corner tt` |
 | rtl/ | the logic in SystemVerilog: word widening, PRBS checker, count readers, acquisition sequencer, register block |
-| waira/ | the command benches (`python3 -m waira.bench model`, `lane`, `demux`, `python3 -m waira.logic_bench`), measurements, channel, model, acquisition model |
+| flow/ | the logic's settings, constraints and run script for the stock OpenROAD flow (doc/notes/flow.rst) |
+| waira/ | the command benches (`python3 -m waira.bench model`, `lane`, `demux`, `python3 -m waira.logic_bench`, `python3 -m waira.flow`), measurements, channel, model, acquisition model |
 | tests/ | tests of the project's own measurement and model code; tests/logic holds the cocotb logic bench and tests/faults the planted faults |
 | doc/ | the design review table, block notes with their design failures, and plots |
