@@ -91,35 +91,35 @@ missing, empty, garbled or lacks a corner or a check.
 Results
 -------
 
-The figures below come from one run of the flow bench
+The figures come from one run of the flow bench
 (``python3 -m waira.flow --out build/flow``, the sources of this note,
-started at 14:19:46 UTC) unless a line names another run. Synthesis through
-global routing ran to the end. Detailed routing had not converged when the
-run was stopped in its fourth iteration, so the bench printed no figure,
-and the final extraction, the corner slack report and the GDS were never
-written. The timing below is therefore OpenSTA on the global-routed
-database (``5_1_grt.odb``) with parasitics estimated from the global
-routes, read by ``flow/corner_slack.tcl`` in a separate session. The same
-database, bit for bit, came out of an earlier run with the asynchronous
-inputs still unclocked in the SDC.
+started at 14:19:46 UTC). Slack is OpenSTA's on the routed layout with
+the platform's RCX parasitics and the 5% derate, at 200 MHz (clk_logic)
+and 400 MHz (clk_word).
 
 =================================================  =====================================================
 Figure                                             Value
 =================================================  =====================================================
+setup_slack_ns (worst of the two corners)          -1.611 ns, at slow
+setup slack at fast                                +1.338 ns
+hold_slack_ns (worst of the two corners)           +0.054 ns, at fast
+hold slack at slow                                 +0.201 ns
+route_violations                                   0 (2318, 1070, 1022, 27, 0 after iterations 0 to 4)
+shortest clk_logic period at slow                  6.61 ns (151 MHz)
 cells after synthesis                              6,061 (90,319 um2)
-cell area after the clock tree and hold repair     114,928 um2, 58% of the core
+cell area in the routed block                      114,928 um2, 58% of the core
 global route use, Metal2 / Metal3 / all layers     37.7% / 29.2% / 18.2%, no overflow
-setup slack at slow / fast (global route)          -2.258 ns / +1.346 ns
-hold slack at slow / fast (global route)           +0.206 ns / +0.055 ns
-detailed-route violations after iterations 0 to 2  2318, 1070, 1022
 =================================================  =====================================================
 
-The setup miss lies in the RTL (see Design failures). Hold is met at both
-corners on these parasitics. The routed hold slack, the route violation
-count and the final figures are still to be measured.
+Hold is met at both corners and the route is clean. Setup misses at the
+slow corner, because of the RTL (see Design failures). With the parasitics
+estimated from the global routes the same database gave -2.258 ns of setup
+slack at slow, so the global-route estimate is about 0.65 ns pessimistic
+here.
 
-At the slow corner 165 endpoints missed setup on the global-routed
-database. The worst of each register group was:
+On the global-routed database (``5_1_grt.odb``, read by
+``flow/corner_slack.tcl`` in a separate session) 165 endpoints missed setup
+at the slow corner. The worst of each register group was:
 
 =====================================  =======  =========
 Register group                         Bits     Worst, ns
@@ -139,11 +139,14 @@ other sequencer and checker registers  12       -0.097 to -0.435
 control event totals                   28       -0.098 to -0.299
 =====================================  =======  =========
 
+The picture of the routed block (``doc/img/flow_final.png``) is made by
+``make flow-image`` from ``6_final.gds`` with KLayout in batch.
+
 Cost
 ----
 
-Every step ran on one thread. Times are the wall times of the bench run
-above, with each step close to 100% of one core.
+Every step ran on one thread, close to 100% of one core. The bench took
+3501 CPU seconds and 3510 s of wall time.
 
 =====================================  =========
 Step                                   Seconds
@@ -154,15 +157,16 @@ placement                              83
 clock tree and its timing repair       137
 global route (270 s of pin access)     316
 detailed route, pin access             270
-detailed route, iteration 0            883
-detailed route, iteration 1            759
-detailed route, iteration 2            675
+detailed route, iterations 0 to 4      883, 759, 675, 225, 1
+fill, final extraction and reports     45
 =====================================  =========
 
-Through global routing the flow takes about 10 minutes. Detailed routing
-alone took more than 40 minutes without converging, so the bench does not
-yet fit the 10 CPU minutes that the architecture (Simulation cost) allots to it, and the
-``minutes`` of its entry (90) is a bound under the CI limit, not a measured run.
+Detailed routing takes 42 of the 58 minutes, mostly in its first three
+iterations, which end with 1000 to 2300 violations, nearly all Metal2
+spacing and shorts, on a global route with no overflow. The bench
+therefore does not fit the 10 CPU minutes that the architecture
+(Simulation cost) allots to it. Its ``minutes`` (75) is the measured wall
+time plus a quarter.
 
 Design failures
 ---------------
@@ -184,27 +188,18 @@ Synchroniser inputs counted as unconstrained
     then overrides, and ``check_setup`` is clean.
 
 Setup misses at 200 MHz at the slow corner
-    At 200 MHz the slow corner with the 5% derate misses setup by 2.26 ns
-    after global routing, about 138 MHz. The worst path runs from ``word`` in
-    ``word_capture`` through the edge XOR of ``waira_logic`` and the
-    seven-level adder tree of ``ones_count`` (128 bits) into
-    ``transitions``, about 25 cells, most of them xor2 and xnor2 at 0.2 to
-    0.4 ns each at the slow corner. The checker's mismatch count (``prbs.word_errors``,
-    another ``ones_count``) misses by 1.47 ns, the sequencer's window counts
-    and compares by up to 0.96 ns, and the 32-bit saturating error adder by
-    0.50 ns. The post-placement and post-clock-tree repairs (sizing, buffering,
-    pin swaps, with the whole negative slack in scope) left the worst path
-    where it was, at -1.40 ns before routing. No flow setting gains 2 ns on a
-    5 ns path, so the fix lies in the RTL (a register after the edge XOR and
-    one inside each 128-bit count, and a shorter compare path in the
-    sequencer). Open.
-
-Detailed routing does not converge
-    In the bench run above detailed routing left 2318 violations after its
-    first iteration, 1070 after its second and 1022 after its third, nearly
-    all Metal2 spacing and shorts, on a global route that used 37.7% of Metal2 with no
-    overflow, and each iteration took 11 to 15 minutes. The cell area had
-    grown to 58% of the core with the clock tree and the repair buffers, against 45% after
-    synthesis. The cause is not found yet. The next runs are a lower core
-    utilisation and the platform's own track grid in place of the 0.48 by
-    0.42 um grid. Open.
+    The routed logic misses setup by 1.61 ns at the slow corner with the
+    5% derate, so clk_logic closes at about 151 MHz there. The worst path
+    runs from ``word`` in ``word_capture`` through the edge XOR of
+    ``waira_logic`` and the seven-level adder tree of ``ones_count``
+    (128 bits) into ``transitions``, about 25 cells, most of them xor2 and
+    xnor2 at 0.2 to 0.4 ns each at the slow corner. On the global-routed
+    database the checker's mismatch count (``prbs.word_errors``, another
+    ``ones_count``) missed by 1.47 ns, the sequencer's window counts and
+    compares by up to 0.96 ns and the 32-bit saturating error adder by
+    0.50 ns, against 2.26 ns for the worst path. The post-placement and
+    post-clock-tree repairs (sizing, buffering and pin swaps, with the whole
+    negative slack in scope) left the worst path at -1.40 ns before routing.
+    No flow setting gains 1.6 ns on a 5 ns path, so the fix lies in the RTL
+    (a register after the edge XOR and one inside each 128-bit count, and a
+    shorter compare path in the sequencer). Open.
