@@ -92,7 +92,7 @@ Results
 -------
 
 The figures come from one run of the flow bench
-(``python3 -m waira.flow --out build/flow``, the sources of this note,
+(``python3 -m waira.flow --out build/flow`` on commit f0391db, whose flow sources this note describes,
 started at 14:19:46 UTC). Slack is OpenSTA's on the routed layout with
 the platform's RCX parasitics and the 5% derate, at 200 MHz (clk_logic)
 and 400 MHz (clk_word).
