@@ -1,6 +1,7 @@
 * lane: pads to word, every block of the data path in transistors
 
 .subckt lane rxp rxn band0 band1 band2 pd_en fd_en trim_up trim_dn
++ mon_code0 mon_code1 mon_code2 mon_code3 mon_code4 mon_code5
 + o0 o1 o2 o3 o4 o5 o6 o7 q0 q1 q2 q3 q4 q5 q6 q7 c2g clk_word clk_logic
 + datap datan clkip clkin clkqp clkqn vterm vf vp vi
 + vcc_in vcc_clk vcc_pd vcc_fd vcc_dmx vcc_bias vdd_dmx vdd_word vdd_branch vdd_bias vss
@@ -14,6 +15,10 @@ xctle rxp rxn datap datan nbias vcc_in vss ctle
 xcdr datap datan band0 band1 band2 pd_en fd_en trim_up trim_dn
 + d0p d0n d1p d1n clkip clkin clkqp clkqn vf vp vi nbias vctl
 + vcc_clk vcc_pd vcc_fd vdd_bias vss cdr
+
+* eye monitor on the data bus and clk_i, in the samplers' supply group
+xmon datap datan clkip clkin mon_code0 mon_code1 mon_code2 mon_code3 mon_code4 mon_code5 mon_p mon_n
++ nbias vcc_pd vdd_bias vss monitor
 
 xdmx d0p d0n d1p d1n clkip clkin o0 o1 o2 o3 o4 o5 o6 o7 c2g nbias vcc_dmx vdd_dmx vss demux_cml
 

@@ -1,4 +1,4 @@
-"""Command benches of signoff/waira.toml: `model` (block benches and the system model) and `lane`."""
+"""Command benches of signoff/waira.toml: `model` (block benches and the system model), `lane`, `demux` and `monitor`."""
 
 import argparse
 import os
@@ -109,12 +109,14 @@ def cpu_seconds():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m waira.bench")
-    parser.add_argument("bench", choices=["model", "lane", "demux"])
+    parser.add_argument("bench", choices=["model", "lane", "demux", "monitor"])
     parser.add_argument("--corner", help="corner for a run outside signoff (default tt)")
     parser.add_argument("--tx-shift-ui", type=float, default=0.0, help="transmitter delay added to the computed start")
     parser.add_argument("--vf-offset", type=float, default=0.0, help="volts added to the trimmed vf")
     parser.add_argument("--step-limit-ps", type=float, help="transient step limit, for step comparisons")
     parser.add_argument("--plot", help="PNG of the lane's eye")
+    parser.add_argument("--data-scale", type=float, default=1.0,
+                        help="monitor bench: scale of the recorded datap - datan before the scan, for characterisation")
     parser.add_argument("--out", help="run folder for a run outside signoff")
     args = parser.parse_args(argv)
 
@@ -127,6 +129,9 @@ def main(argv=None):
         elif args.bench == "demux":
             from waira import demux_bench
             figures = demux_bench.demux_bench(context)
+        elif args.bench == "monitor":
+            from waira import monitor
+            figures = monitor.monitor_bench(context, scale=args.data_scale)
         else:
             from waira import lane
             figures = lane.lane_bench(context, tx_shift_ui=args.tx_shift_ui, vf_offset=args.vf_offset, plot=args.plot)

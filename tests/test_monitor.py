@@ -1,0 +1,150 @@
+import numpy as np
+import pytest
+
+from waira import measure, monitor
+
+UI = monitor.UI
+
+
+def counting(low_start, high_start, calls=None):
+    """Mismatch counts of a monitor whose eye edges lie between the given codes."""
+    def count_at(codes):
+        if calls is not None:
+            calls.append(list(codes))
+        return {code: max(0, code - high_start + 1) * 3 if code >= monitor.HIGH_CENTRE
+                else max(0, low_start - code + 1) * 2 if code <= monitor.LOW_CENTRE else 0 for code in codes}
+    return count_at
+
+
+def test_thresholds_are_offset_binary():
+    assert monitor.threshold_v(0) == pytest.approx(-0.196875)
+    assert monitor.threshold_v(63) == pytest.approx(0.196875)
+    assert monitor.threshold_v(32) - monitor.threshold_v(31) == pytest.approx(6.25e-3)
+
+
+@pytest.mark.parametrize("low, high", [(3, 58), (20, 40), (1, 62), (30, 33)])
+def test_scan_finds_both_edges(low, high):
+    calls = []
+    found_low, found_high, counts = monitor.scan_edges(counting(low, high, calls))
+    assert (found_low, found_high) == (low, high)
+    assert counts[high] > 0 and counts[high - 1] == 0
+    assert counts[low] > 0 and counts[low + 1] == 0
+    assert len(calls) <= monitor.ROUNDS
+
+
+def test_unequal_edges_in_both_orders():
+    narrow_top = monitor.scan_edges(counting(10, 40))[:2]
+    narrow_bottom = monitor.scan_edges(counting(24, 55))[:2]
+    assert narrow_top == (10, 40)
+    assert narrow_bottom == (24, 55)
+    assert monitor.scanned_height_v(*narrow_top) == pytest.approx(29 * 6.25e-3)
+    assert monitor.scanned_height_v(*narrow_bottom) == pytest.approx(30 * 6.25e-3)
+
+
+def test_height_is_between_the_half_steps():
+    # top edge between codes 49 and 50, bottom between 9 and 10
+    assert monitor.scanned_height_v(9, 50) == pytest.approx((49.5 - 31.5 - (9.5 - 31.5)) * 6.25e-3)
+    with pytest.raises(ValueError):
+        monitor.scanned_height_v(40, 20)
+    with pytest.raises(ValueError):
+        monitor.scanned_height_v(-1, 20)
+
+
+def test_scan_that_never_starts_fails():
+    def open_top(codes):
+        return {code: 0 if code >= monitor.LOW_CENTRE else 5 for code in codes}
+
+    def open_bottom(codes):
+        return {code: 0 if code <= monitor.HIGH_CENTRE else 5 for code in codes}
+
+    with pytest.raises(ValueError, match="above the DAC"):
+        monitor.scan_edges(open_top)
+    with pytest.raises(ValueError, match="below the DAC"):
+        monitor.scan_edges(open_bottom)
+
+
+def test_closed_eye_and_missing_counts_fail():
+    with pytest.raises(ValueError, match="centre"):
+        monitor.scan_edges(lambda codes: {code: 1 for code in codes})
+    with pytest.raises(ValueError, match="centre"):
+        monitor.scan_edges(counting(25, 32))
+    with pytest.raises(ValueError, match="came back"):
+        monitor.scan_edges(lambda codes: {code: 0 for code in codes[1:]})
+
+
+def test_non_monotonic_counts_fail():
+    def bumpy(codes):
+        counts = counting(5, 50)(codes)
+        if 56 in counts:
+            counts[56] = 0
+        return counts
+
+    with pytest.raises(ValueError, match="grow"):
+        monitor.scan_edges(bumpy, probes=8)
+
+
+def test_round_bound_is_a_count():
+    with pytest.raises(ValueError, match="rounds"):
+        monitor.scan_edges(counting(3, 58), probes=1, rounds=3)
+    calls = []
+    monitor.scan_edges(counting(3, 58, calls), probes=1, rounds=7)
+    assert sum(len(codes) for codes in calls) <= 16
+
+
+def test_decisions_and_mismatches():
+    time = np.arange(0, 1e-9, 1e-12)
+    wave = np.where((time // (2 * UI)) % 2 == 0, 0.2, -0.2)
+    instants = np.arange(4) * 2 * UI + 10e-12
+    assert list(monitor.decisions(time, wave, instants, 20e-12)) == [True, False, True, False]
+    # a swapped polarity disagrees everywhere
+    assert monitor.mismatch_count(monitor.decisions(time, wave, instants, 20e-12),
+                                  monitor.decisions(time, -wave, instants, 20e-12)) == 4
+    with pytest.raises(ValueError):
+        monitor.mismatch_count([True, False], [True])
+    with pytest.raises(ValueError):
+        monitor.decisions(time, wave[:-1], instants, 20e-12)
+    with pytest.raises(ValueError):
+        monitor.decisions(time, wave, instants + 1e-9, 0.0)
+
+
+def recording(values):
+    """Data flat over the middle of each UI with 20 ps edges, and a half-rate clock rising mid-bit on even bits."""
+    time = np.arange(0, (len(values) + 1) * UI, 0.5e-12)
+    index = np.minimum((time // UI).astype(int), len(values) - 1)
+    wave = np.array(values)[index]
+    position = time % UI
+    previous = np.array(values)[np.maximum(index - 1, 0)]
+    ramp = position < 20e-12
+    wave[ramp] = previous[ramp] + (wave[ramp] - previous[ramp]) * position[ramp] / 20e-12
+    clock = np.sin(np.pi * (time - UI / 2) / UI)
+    return time, wave, clock
+
+
+def test_known_eye_at_rising_instants():
+    bits = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1]
+    values = [0.25, -0.1, 0.15, 0.2, -0.3, -0.12, 0.18, -0.22, 0.3, 0.26, -0.09, 0.21]
+    time, wave, clock = recording(values)
+    instants = monitor.rising_instants(time, clock, 0, time[-1] - UI)
+    # rising clock edges fall on the middle of the even bits only
+    assert np.allclose((instants - UI / 2) / (2 * UI), np.round((instants - UI / 2) / (2 * UI)))
+    even = [int(round((instant - UI / 2) / UI)) for instant in instants]
+    assert even == [0, 2, 4, 6, 8, 10]
+    height = monitor.transistor_eye_v(time, wave, instants, [bits[index] for index in even])
+    # the worst even one is bit 2 and the worst even zero bit 10; the odd bits never count
+    assert height == pytest.approx(0.15 - (-0.09), abs=1e-9)
+    swapped = monitor.transistor_eye_v(time, wave, instants, [1 - bits[index] for index in even])
+    assert swapped < 0
+    with pytest.raises(ValueError):
+        monitor.transistor_eye_v(time, wave, instants, [bits[index] for index in even][:-1])
+
+
+def test_recording_without_clock_fails(tmp_path):
+    path = tmp_path / "recording.txt"
+    path.write_text("0 1 0 2\n1e-12 1 1e-12 2\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, monitor.RECORDED)
+    with pytest.raises(FileNotFoundError):
+        measure.read_wrdata(tmp_path / "none.txt", monitor.RECORDED)
+    flat = np.zeros(100)
+    with pytest.raises(ValueError, match="clk_i"):
+        monitor.rising_instants(np.arange(100) * 1e-12, flat, 0, 1e-10)

@@ -1,0 +1,317 @@
+"""The monitor bench: a short front end at the lane's loads, recorded, then the monitor latch scanned on the recording."""
+
+import numpy as np
+
+from waira import blocks, measure, prbs, spice, tx
+from waira.lane import Steps
+
+UI = 62.5e-12
+STEP_LIMIT = 1e-12
+CODES = 64
+STEP_V = 6.25e-3
+# offset binary: code 31 and code 32 lie half a step either side of zero
+MID_CODE = 31.5
+LOW_CENTRE, HIGH_CENTRE = 31, 32
+TX_DELAY = 0.25e-9
+# two PRBS7 periods after the first UI, so the clk_i rising instants meet every bit of the pattern
+RUN_UI = 300
+FIRST_UI = 32
+# the ctle's collector load, which drives the data bus
+BUS_OHM = 37.5
+CLOCK_OHM = 10.0
+PWL_TOLERANCE_V = 0.2e-3
+# monitor latch read late in its hold phase; the data sampler's slave read while it holds
+MONITOR_READ_S = 0.8 * UI
+SAMPLER_READ_S = 1.6 * UI
+# one probe a side a round: each probe costs a monitor for the whole recording
+PROBES = 1
+ROUNDS = 7
+CLOCK = "v(clkip)-v(clkin)"
+DATA = "v(datap)-v(datan)"
+RECORDED = ["v(datap)", "v(datan)", "v(clkip)", "v(clkin)", "v(d0p)-v(d0n)"]
+
+
+def threshold_v(code):
+    """Input-referred threshold of a monitor code, offset binary."""
+    return (code - MID_CODE) * STEP_V
+
+
+def rising_instants(time, clock, start, stop):
+    found = measure.crossings(time, clock, 0.0, +1)
+    found = found[(found >= start) & (found <= stop)]
+    if found.size < 2:
+        raise ValueError(f"clk_i rises {found.size} times between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return found
+
+
+def decisions(time, wave, instants, read_after):
+    """Each latch decision as a bool, read read_after seconds after its sampling instant."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.size < 2 or time.shape != wave.shape:
+        raise ValueError("a decision waveform needs one value at each time point")
+    reads = np.asarray(instants, dtype=float) + read_after
+    if reads.size == 0 or reads[0] < time[0] or reads[-1] > time[-1]:
+        raise ValueError("decision reads fall outside the waveform")
+    return np.interp(reads, time, wave) > 0
+
+
+def mismatch_count(reference, monitor):
+    reference, monitor = np.asarray(reference, dtype=bool), np.asarray(monitor, dtype=bool)
+    if reference.size == 0 or reference.shape != monitor.shape:
+        raise ValueError(f"{monitor.size} monitor decisions against {reference.size} data decisions")
+    return int(np.sum(reference != monitor))
+
+
+def probes_between(clean, failing, count):
+    """Up to count codes spread evenly strictly between clean and failing."""
+    inside = np.arange(min(clean, failing) + 1, max(clean, failing))
+    if inside.size <= count:
+        return [int(code) for code in inside]
+    picks = np.linspace(0, inside.size - 1, count + 2)[1:-1]
+    return sorted({int(inside[int(round(pick))]) for pick in picks})
+
+
+def transistor_eye_v(time, data, instants, sent_bits):
+    """Inner eye of the recording at the sampling instants, folded by the bits sent there."""
+    found = measure.eye(time, data, instants, UI, bits=list(sent_bits))
+    return float(found["eye_height"])
+
+
+def scan_edges(count_at, probes=PROBES, rounds=ROUNDS):
+    """Codes where mismatches start below and above the centre, as (low, high, counts).
+
+    count_at(codes) returns {code: mismatches}. high is the lowest code from
+    HIGH_CENTRE up with mismatches and low the highest from LOW_CENTRE down,
+    each found next to a code measured clean. Each round probes up to probes
+    codes a side, the range's ends in the first, and the search fails after
+    rounds.
+    """
+    counts = {}
+    # bounds: the highest clean and lowest failing code known on each side, or one past the side's ends
+    high = [HIGH_CENTRE - 1, CODES]
+    low = [LOW_CENTRE + 1, -1]
+    for round_index in range(rounds):
+        wanted = {0, CODES - 1} if round_index == 0 else set()
+        wanted |= set(probes_between(high[0], high[1], probes)) | set(probes_between(low[0], low[1], probes))
+        wanted -= counts.keys()
+        found = count_at(sorted(wanted))
+        if set(found) != wanted:
+            raise ValueError(f"mismatch counts came back for codes {sorted(found)}, not {sorted(wanted)}")
+        counts.update({int(code): int(value) for code, value in found.items()})
+        if not counts[CODES - 1]:
+            raise ValueError(f"no mismatches up to code {CODES - 1}: the eye's top lies above the DAC's range")
+        if not counts[0]:
+            raise ValueError("no mismatches down to code 0: the eye's bottom lies below the DAC's range")
+
+        high[1] = min(code for code, value in counts.items() if value and code >= HIGH_CENTRE)
+        low[1] = max(code for code, value in counts.items() if value and code <= LOW_CENTRE)
+        if high[1] == HIGH_CENTRE or low[1] == LOW_CENTRE:
+            raise ValueError(f"mismatches at the centre codes: no eye to scan ({dict(sorted(counts.items()))})")
+        clean = [code for code, value in counts.items() if not value]
+        if any(code > high[1] or code < low[1] for code in clean):
+            raise ValueError(f"mismatches do not grow away from the centre: {dict(sorted(counts.items()))}")
+        high[0] = max([code for code in clean if code >= HIGH_CENTRE], default=HIGH_CENTRE - 1)
+        low[0] = min([code for code in clean if code <= LOW_CENTRE], default=LOW_CENTRE + 1)
+        if high[1] - high[0] == 1 and low[0] - low[1] == 1:
+            return low[1], high[1], counts
+    raise ValueError(f"the scan did not close on both edges in {rounds} rounds: {dict(sorted(counts.items()))}")
+
+
+def scanned_height_v(low, high):
+    """Eye height between the two thresholds that lie half a step inside the first mismatching codes."""
+    if not 0 <= low < high < CODES:
+        raise ValueError(f"codes {low} and {high} are no eye edges")
+    return threshold_v(high - 0.5) - threshold_v(low + 0.5)
+
+
+def clock_lines(name, node_p, node_n, rising, level, swing, ohm):
+    """A half-rate differential clock, 20 ps edges through ohm, rising through zero at rising + k 125 ps."""
+    period = 2 * UI
+    start = (rising - 10e-12) % period
+    lines = []
+    for side, node, first, second in (("p", node_p, -swing, swing), ("n", node_n, swing, -swing)):
+        lines.append(f"v{name}{side} {name}{side}_s 0 pulse({{{level}{first:+g}}} {{{level}{second:+g}}} "
+                     f"{start * 1e12:.4f}p 20p 20p {UI * 1e12 - 20:.4f}p {period * 1e12:g}p)")
+        lines.append(f"r{name}{side} {name}{side}_s {node} {ohm:g}")
+    return lines
+
+
+def front_end_deck(context, bits, vterm, data_delay, stop):
+    """Transmitter, channel, pads, ctle and every load the lane puts on the data bus, with bench clocks."""
+    rising = TX_DELAY + data_delay + 0.5 * UI
+    clocks = clock_lines("cki", "clkip", "clkin", rising, "vcc-1.0", 0.15, 50)
+    clocks += clock_lines("ckq", "clkqp", "clkqn", rising - 0.5 * UI, "vcc-1.0", 0.15, 50)
+    # ring phases for the frequency detector, 45 degrees apart at collector level
+    for index in range(4):
+        clocks += clock_lines(f"ph{index}", f"p{index}p", f"p{index}n", rising + index * UI / 4, "vcc-0.15", 0.15, 100)
+    transmitter = tx.source_lines(bits, vterm, TX_DELAY, "line_p", "line_n")
+    saved = "datap datan clkip clkin d0p d0n"
+    return f"""
+.option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear
+vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
+{transmitter}
+xch line_p line_n rxp rxn channel
+xbias nbias vctl vcc vdd 0 bias
+xrx rxp rxn vterm vcc 0 rx_input
+xctle rxp rxn datap datan nbias vcc 0 ctle
+{chr(10).join(clocks)}
+xsd0 datap datan clkip clkin d0p d0n nbias vcc 0 sampler
+xsd1 datap datan clkin clkip d1p d1n nbias vcc 0 sampler
+xse0 datap datan clkqp clkqn e0p e0n nbias vcc 0 sampler
+xse1 datap datan clkqn clkqp e1p e1n nbias vcc 0 sampler
+xfd p0p p0n p1p p1n p2p p2n p3p p3n datap datan fupp fupn fdnp fdnn nbias vcc 0 fd
+* monitor held at code 0, as in the lane
+vcode code 0 0
+xmon datap datan clkip clkin code code code code code code monp monn nbias vcc vdd 0 monitor
+.control
+{{optran}}
+save {saved}
+{spice.tran(stop, context.step_limit(STEP_LIMIT))}
+rusage all
+wrdata recording.txt {' '.join(RECORDED)}
+.endc
+"""
+
+
+def corners(time, values, tolerance):
+    """Indices of a piecewise-linear subset of the samples that stays within tolerance of every sample."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.size < 2 or time.shape != values.shape or np.any(np.diff(time) <= 0):
+        raise ValueError("a waveform to reduce needs rising times and one value each")
+    keep = [0]
+    start = 0
+    while start < time.size - 1:
+        # longest segment from start whose chord stays within tolerance, found by doubling then bisection
+        reach, good = 1, 1
+        while start + reach < time.size and fits(time, values, start, start + reach, tolerance):
+            good, reach = reach, reach * 2
+        bad = min(reach, time.size - 1 - start + 1)
+        while bad - good > 1:
+            middle = (good + bad) // 2
+            if start + middle < time.size and fits(time, values, start, start + middle, tolerance):
+                good = middle
+            else:
+                bad = middle
+        start += good
+        keep.append(start)
+    return np.array(keep)
+
+
+def fits(time, values, first, last, tolerance):
+    span = slice(first, last + 1)
+    chord = np.interp(time[span], [time[first], time[last]], [values[first], values[last]])
+    return bool(np.max(np.abs(chord - values[span])) <= tolerance)
+
+
+def pwl(name, node, time, values):
+    pairs = [f"{t:.5e} {v:.6g}" for t, v in zip(time, values)]
+    rows = [" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
+    return f"v{name} {node} 0 pwl(\n+ " + "\n+ ".join(rows) + " )"
+
+
+def scan_deck(context, recording, codes, stop):
+    """Monitor latches at the given codes, each fed from the recording through its own source resistance."""
+    grid = np.arange(0.0, stop, 1e-12)
+    lines = [".option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear",
+             "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "vmon vcc vcc_mon 0",
+             "xbias nbias vctl vcc vdd 0 bias", "vhigh high 0 {vdd}", "vlow low 0 0"]
+    # ngspice walks a pwl source from its start at every evaluation, so the recording is cut to its corners
+    for name, vector in (("sdp", "v(datap)"), ("sdn", "v(datan)"), ("scp", "v(clkip)"), ("scn", "v(clkin)")):
+        values = np.interp(grid, recording["time"], recording[vector])
+        kept = corners(grid, values, PWL_TOLERANCE_V)
+        lines.append(pwl(name, name, grid[kept], values[kept]))
+    saved = []
+    for code in codes:
+        lines += [f"rdp{code} sdp dp{code} {BUS_OHM:g}", f"rdn{code} sdn dn{code} {BUS_OHM:g}",
+                  f"rcp{code} scp cp{code} {CLOCK_OHM:g}", f"rcn{code} scn cn{code} {CLOCK_OHM:g}"]
+        levels = " ".join("high" if code >> bit & 1 else "low" for bit in range(6))
+        lines.append(f"xmon{code} dp{code} dn{code} cp{code} cn{code} {levels} qp{code} qn{code} nbias vcc_mon vdd 0 monitor")
+        # a sampler stands for the retiming stage behind the latch
+        lines.append(f"xnext{code} qp{code} qn{code} cp{code} cn{code} np{code} nn{code} nbias vcc 0 sampler")
+        saved += [f"qp{code}", f"qn{code}"]
+    vectors = [f"v(qp{code})-v(qn{code})" for code in codes]
+    lines += [".control", "{optran}", f"save {' '.join(saved)} vmon#branch",
+              spice.tran(stop, context.step_limit(STEP_LIMIT)), "rusage all",
+              f"wrdata scan.txt {' '.join(vectors)} i(vmon)", ".endc"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def scaled(recording, scale):
+    """The recording with datap - datan scaled about its common mode, for characterisation away from signoff."""
+    if not scale > 0:
+        raise ValueError(f"a data scale must be positive, not {scale}")
+    common = (recording["v(datap)"] + recording["v(datan)"]) / 2
+    difference = recording["v(datap)"] - recording["v(datan)"]
+    result = dict(recording)
+    result["v(datap)"] = common + scale * difference / 2
+    result["v(datan)"] = common - scale * difference / 2
+    return result
+
+
+def monitor_bench(context, scale=1.0):
+    figures = {}
+    steps = Steps()
+    vterm, _ = blocks.operating_vterm(context)
+    pulse, start = blocks.pulse_response(context, vterm)
+    data_delay = blocks.data_delay(pulse, start)
+    figures["data_delay_ps"] = data_delay * 1e12
+    steps.done(f"pulse response: data delay {data_delay * 1e12:.2f} ps")
+
+    # the front end at the lane's loads over two PRBS7 periods
+    bits = prbs.prbs7(RUN_UI)
+    stop = TX_DELAY + data_delay + (RUN_UI + 1) * UI
+    # the pure transient operating point first: Newton failed on this deck and on the scan's at tt
+    _, folder = context.run_searching("front_end", front_end_deck(context, bits, vterm, data_delay, stop))
+    recording = measure.read_wrdata(folder / "recording.txt", RECORDED)
+    steps.done(f"front end: {RUN_UI} UI, {len(recording['time'])} time points")
+    if scale != 1.0:
+        recording = scaled(recording, scale)
+        figures["data_scale"] = scale
+
+    time = recording["time"]
+    clock = recording["v(clkip)"] - recording["v(clkin)"]
+    data = recording["v(datap)"] - recording["v(datan)"]
+    first = TX_DELAY + data_delay + FIRST_UI * UI
+    instants = rising_instants(time, clock, first, time[-1] - 2 * UI)
+    samples = np.interp(instants, time, data)
+    sent, wrong = measure.sampler_latency(instants, samples, bits, TX_DELAY + data_delay, UI)
+    window = time >= first - UI
+    eye = transistor_eye_v(time[window], data[window], instants, [bits[index] for index in sent])
+    figures["transistor_height_mv"] = eye * 1e3
+    figures["pattern_positions"] = len({int(index) % 127 for index in sent})
+    reference = decisions(time, recording["v(d0p)-v(d0n)"], instants, SAMPLER_READ_S)
+    figures["sampler_errors"] = int(np.sum(reference != (np.asarray(bits)[sent] == 1)))
+    figures["decisions"] = len(instants)
+    ones = samples[np.asarray(bits)[sent] == 1]
+    zeros = samples[np.asarray(bits)[sent] == 0]
+    steps.done(f"transistor eye {eye * 1e3:.1f} mV at the clk_i rising instants: lowest one {ones.min() * 1e3:+.1f} mV, "
+               f"highest zero {zeros.max() * 1e3:+.1f} mV, against thresholds of {threshold_v(0) * 1e3:+.1f} to "
+               f"{threshold_v(CODES - 1) * 1e3:+.1f} mV")
+
+    runs = []
+
+    def count_at(codes):
+        if not codes:
+            return {}
+        body, vectors = scan_deck(context, recording, codes, time[-1])
+        _, scan_folder = context.run_searching(f"scan{len(runs)}", body, fine_first=True)
+        trace = measure.read_wrdata(scan_folder / "scan.txt", [*vectors, "i(vmon)"])
+        runs.append(-float(np.mean(trace["i(vmon)"])) / len(codes))
+        found = {code: mismatch_count(reference, decisions(trace["time"], trace[vector], instants, MONITOR_READ_S))
+                 for code, vector in zip(codes, vectors)}
+        steps.done(f"scan {len(runs) - 1}: " + ", ".join(f"code {code} {count}" for code, count in found.items()))
+        return found
+
+    low, high, counts = scan_edges(count_at)
+    figures["low_code"] = low
+    figures["high_code"] = high
+    figures["scanned_height_mv"] = scanned_height_v(low, high) * 1e3
+    figures["eye_error_mv"] = abs(figures["scanned_height_mv"] - figures["transistor_height_mv"])
+    figures["scan_runs"] = len(runs)
+    figures["codes_scanned"] = len(counts)
+    figures["monitor_vcc_ma"] = 1e3 * float(np.mean(runs))
+    steps.done(f"scan: codes {low} and {high}, scanned {figures['scanned_height_mv']:.1f} mV against "
+               f"{figures['transistor_height_mv']:.1f} mV ({figures['sampler_errors']} sampler errors "
+               f"in {figures['decisions']} decisions, {wrong} against the bits sent)")
+    return figures
