@@ -148,3 +148,23 @@ def test_recording_without_clock_fails(tmp_path):
     flat = np.zeros(100)
     with pytest.raises(ValueError, match="clk_i"):
         monitor.rising_instants(np.arange(100) * 1e-12, flat, 0, 1e-10)
+
+
+def test_scaled_recording_keeps_common_mode():
+    recording = {"time": np.array([0.0, 1e-12]), "v(datap)": np.array([2.4, 2.2]), "v(datan)": np.array([2.2, 2.4])}
+    half = monitor.scaled(recording, 0.5)
+    assert np.allclose(half["v(datap)"] - half["v(datan)"], [0.1, -0.1])
+    assert np.allclose(half["v(datap)"] + half["v(datan)"], [4.6, 4.6])
+    with pytest.raises(ValueError):
+        monitor.scaled(recording, 0.0)
+
+
+def test_source_table_columns_in_order():
+    time = np.array([0.0, 4e-12])
+    recording = {"time": time, "v(datap)": np.array([1.0, 2.0]), "v(datan)": np.array([3.0, 3.0]),
+                 "v(clkip)": np.array([0.0, 4.0]), "v(clkin)": np.array([5.0, 1.0])}
+    rows = [line.split() for line in monitor.source_table(recording, 4e-12).splitlines()]
+    assert len(rows) == 4
+    assert [float(value) for value in rows[2]] == pytest.approx([2e-12, 1.5, 3.0, 2.0, 3.0])
+    with pytest.raises(KeyError):
+        monitor.source_table({"time": time, "v(datap)": time}, 4e-12)

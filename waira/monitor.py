@@ -19,7 +19,8 @@ FIRST_UI = 32
 # the ctle's collector load, which drives the data bus
 BUS_OHM = 37.5
 CLOCK_OHM = 10.0
-PWL_TOLERANCE_V = 0.2e-3
+SOURCE_VECTORS = ["v(datap)", "v(datan)", "v(clkip)", "v(clkin)"]
+TABLE = "recording_table.txt"
 # monitor latch read late in its hold phase; the data sampler's slave read while it holds
 MONITOR_READ_S = 0.8 * UI
 SAMPLER_READ_S = 1.6 * UI
@@ -174,53 +175,23 @@ wrdata recording.txt {' '.join(RECORDED)}
 """
 
 
-def corners(time, values, tolerance):
-    """Indices of a piecewise-linear subset of the samples that stays within tolerance of every sample."""
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if time.size < 2 or time.shape != values.shape or np.any(np.diff(time) <= 0):
-        raise ValueError("a waveform to reduce needs rising times and one value each")
-    keep = [0]
-    start = 0
-    while start < time.size - 1:
-        # longest segment from start whose chord stays within tolerance, found by doubling then bisection
-        reach, good = 1, 1
-        while start + reach < time.size and fits(time, values, start, start + reach, tolerance):
-            good, reach = reach, reach * 2
-        bad = min(reach, time.size - 1 - start + 1)
-        while bad - good > 1:
-            middle = (good + bad) // 2
-            if start + middle < time.size and fits(time, values, start, start + middle, tolerance):
-                good = middle
-            else:
-                bad = middle
-        start += good
-        keep.append(start)
-    return np.array(keep)
-
-
-def fits(time, values, first, last, tolerance):
-    span = slice(first, last + 1)
-    chord = np.interp(time[span], [time[first], time[last]], [values[first], values[last]])
-    return bool(np.max(np.abs(chord - values[span])) <= tolerance)
-
-
-def pwl(name, node, time, values):
-    pairs = [f"{t:.5e} {v:.6g}" for t, v in zip(time, values)]
-    rows = [" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
-    return f"v{name} {node} 0 pwl(\n+ " + "\n+ ".join(rows) + " )"
-
-
-def scan_deck(context, recording, codes, stop):
-    """Monitor latches at the given codes, each fed from the recording through its own source resistance."""
+def source_table(recording, stop):
+    """The recording's four bus and clock node voltages on a 1 ps grid, as lines of a filesource table."""
     grid = np.arange(0.0, stop, 1e-12)
+    columns = [np.interp(grid, recording["time"], recording[vector]) for vector in SOURCE_VECTORS]
+    return "".join(f"{time:.6e} " + " ".join(f"{column[index]:.6f}" for column in columns) + "\n"
+                   for index, time in enumerate(grid))
+
+
+def scan_deck(context, codes, stop):
+    """Monitor latches at the given codes, each fed from the recorded table through its own source resistance."""
     lines = [".option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear",
              "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "vmon vcc vcc_mon 0",
-             "xbias nbias vctl vcc vdd 0 bias", "vhigh high 0 {vdd}", "vlow low 0 0"]
-    # ngspice walks a pwl source from its start at every evaluation, so the recording is cut to its corners
-    for name, vector in (("sdp", "v(datap)"), ("sdn", "v(datan)"), ("scp", "v(clkip)"), ("scn", "v(clkin)")):
-        values = np.interp(grid, recording["time"], recording[vector])
-        kept = corners(grid, values, PWL_TOLERANCE_V)
-        lines.append(pwl(name, name, grid[kept], values[kept]))
+             "xbias nbias vctl vcc vdd 0 bias", "vhigh high 0 {vdd}", "vlow low 0 0",
+             # a pwl source puts a breakpoint on every corner, which multiplied the steps; the table sets none
+             f'.model recorded filesource (file="{TABLE}" amploffset=[0 0 0 0] amplscale=[1 1 1 1] '
+             "timeoffset=0 timescale=1 timerelative=false amplstep=false)",
+             "arecorded %v([sdp sdn scp scn]) recorded"]
     saved = []
     for code in codes:
         lines += [f"rdp{code} sdp dp{code} {BUS_OHM:g}", f"rdn{code} sdn dn{code} {BUS_OHM:g}",
@@ -290,14 +261,17 @@ def monitor_bench(context, scale=1.0):
                f"{threshold_v(CODES - 1) * 1e3:+.1f} mV")
 
     runs = []
+    table = source_table(recording, time[-1])
 
     def count_at(codes):
         if not codes:
             return {}
-        body, vectors = scan_deck(context, recording, codes, time[-1])
+        body, vectors = scan_deck(context, codes, time[-1])
+        (context.folder / f"scan{len(runs)}").mkdir(parents=True, exist_ok=True)
+        (context.folder / f"scan{len(runs)}" / TABLE).write_text(table)
         _, scan_folder = context.run_searching(f"scan{len(runs)}", body, fine_first=True)
         trace = measure.read_wrdata(scan_folder / "scan.txt", [*vectors, "i(vmon)"])
-        runs.append(-float(np.mean(trace["i(vmon)"])) / len(codes))
+        runs.append(float(np.mean(trace["i(vmon)"])) / len(codes))
         found = {code: mismatch_count(reference, decisions(trace["time"], trace[vector], instants, MONITOR_READ_S))
                  for code, vector in zip(codes, vectors)}
         steps.done(f"scan {len(runs) - 1}: " + ", ".join(f"code {code} {count}" for code, count in found.items()))

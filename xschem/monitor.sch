@@ -45,8 +45,8 @@ N 0 -330 0 -230 {lab=e_n}
 N 200 -370 200 -270 {lab=e_p}
 N 100 -270 200 -270 {lab=e_p}
 N 200 -270 200 -230 {lab=e_p}
-C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=RE w=1e-6 l=1.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {threshold is the tail difference times RE/2, so RE sets the DAC step} 120 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=RE w=1e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 1 kohm, twice the static step, since the emitter charge halves it once clocked} 120 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -20 -200 0 0 {name=QM5 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} -40 -200 0 0 {name=l6 sig_type=std_logic lab=clkn}
 C {devices/lab_pin.sym} 0 -200 0 1 {name=l7 sig_type=std_logic lab=vss}
