@@ -27,8 +27,6 @@ SAMPLER_READ_S = 1.6 * UI
 # one probe a side a round: each probe costs a monitor for the whole recording
 PROBES = 1
 ROUNDS = 7
-CLOCK = "v(clkip)-v(clkin)"
-DATA = "v(datap)-v(datan)"
 RECORDED = ["v(datap)", "v(datan)", "v(clkip)", "v(clkin)", "v(d0p)-v(d0n)"]
 
 

@@ -45,7 +45,7 @@ Figures from ngspice on the schematic netlists (no block is drawn yet), all from
 
 Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 25.0 mA, samplers with phase detector and pumps 24.0 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.9 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 4.6 mA, one CMOS 1:8 branch 0.26 mA (counted eight times in the energy), the seven other branches' first stages 0.36 mA and bias 0.31 mA at 1.2 V.
 
-Not met or not built yet, as `signoff/pending` lists: the lane slips at slow and slow_cold, because the ring runs 11 to 14 MHz slower with data than in its idle trim, beyond what the proportional path holds (lane note), and so the slow eye, the phase drift at tt, the held offset and the model's eye agreement fail too; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which all need a vco whose vp port rests on the steep part of its varactor curve (pump note, VCO note); the largest MOS terminal difference at fast (a dynamic node of the CMOS clock divider); the sampler offset (met by a redrawn sampler that is not yet in the lane); the logic's flow, fd_count at slow, vi_mon and the vf preset in the lane, the monitor, the VCO layout, the circuit and layout faults, and the blocks that fail at the crossed corners (crossed corners note).
+Not met or not built yet, as `signoff/pending` lists: the lane slips at slow and slow_cold, because the ring runs 11 to 14 MHz slower with data than in its idle trim, beyond what the proportional path holds (lane note), and so the slow eye, the phase drift at tt, the held offset and the model's eye agreement fail too; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which all need a vco whose vp port rests on the steep part of its varactor curve (pump note, VCO note); the largest MOS terminal difference at fast (a dynamic node of the CMOS clock divider); the sampler offset (met by a redrawn sampler that is not yet in the lane); the logic's flow, fd_count at slow, vi_mon and the vf preset in the lane, the monitor's eye scan (the eye at tt lies beyond its DAC's span, and its clocked threshold moves with the data, monitor note), the VCO layout, the circuit and layout faults, and the blocks that fail at the crossed corners (crossed corners note).
 
 Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. In the clean-clone CI of 8ad5b8b (started 10:06:30 UTC, signoff ended 11:52:51 UTC, 106 minutes in all against 90) the lane bench took 4346 CPU-s at tt, 5484 at slow, 4842 at slow_cold and 6596 at fast against 1200 a corner, the demux bench 1403 to 2056 against 900, the model bench 941 to 1031 against 240, and the logic bench 366 against 180. The longest run was the lane at fast, 5965 s of wall time, whose four runs each start with the 50 ps pseudo-transient, ahead of the lane at slow with 5021 s and four trims. Bringing them within budget is still open.
 
@@ -71,6 +71,6 @@ The project needs ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT`
 | tools/schematics/ | the generators of the leaf schematics and block benches that are written by script, each named in the files it writes |
 | benches/blocks/ | block testbenches used while designing, each run with `python3 -m waira.sim DECK --corner tt` |
 | rtl/ | the logic in SystemVerilog: word widening, PRBS checker, count readers, acquisition sequencer, register block |
-| waira/ | the command benches (`python3 -m waira.bench model`, `lane`, `demux`, `python3 -m waira.logic_bench`), measurements, channel, model, acquisition model |
+| waira/ | the command benches (`python3 -m waira.bench model`, `lane`, `demux`, `monitor`, `python3 -m waira.logic_bench`), measurements, channel, model, acquisition model |
 | tests/ | tests of the project's own measurement and model code; tests/logic holds the cocotb logic bench and tests/faults the planted faults |
 | doc/ | the design review table, block notes with their design failures, and plots |
