@@ -9,8 +9,8 @@ the eye height. The DAC is not trimmed.
 
 The latch is the data sampler's master with one change. Its track pair
 (QM1, QM2, Nx=2) has split tails, one under each emitter, with ``RE`` (rppd)
-between the emitters. Each tail is a clock pair (QM5 with QM7, QM6 with QM8)
-on its own 1 mA unit (MT1, MT2, ten tail units each). The DAC adds its
+between the emitters. Each tail is a clock pair (QM5 with QM8 on the dn side, QM6 with
+QM7 on the dp side) on its own 1 mA unit (MT1, MT2, ten tail units each). The DAC adds its
 current to the two tails. With unequal tails the track pair's collector
 currents are equal where dp - dn equals half the tail difference times RE,
 so the threshold is a resistor drop and not a tanh, and it is linear over
@@ -29,7 +29,8 @@ tail under QM1, through an inverter in the leaf. The tail difference is
 (2 code - 63) units, so the threshold is (code - 31.5) times the step, and
 the total current does not depend on the code. Codes 31 and 32 lie half a
 step either side of zero, and codes 0 and 63 at -196.9 and +196.9 mV for a
-6.25 mV step.
+6.25 mV step. RE (w=1u l=3.8u) is sized for the step once clocked, which
+makes the static step about twice as large (see Failures).
 
 Ports
 -----
