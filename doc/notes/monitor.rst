@@ -159,7 +159,9 @@ of wall time. The same bench with RE l=3.8u gave a 478.7 mV eye (+241.1 and
 -237.6 mV) and again no mismatch at codes 0, 16, 48 and 63, in 24, 372 and
 171 CPU-s and about 12 minutes of wall time. monitor_eye_error has no
 figure. The bench's 16 minutes in ``signoff/waira.toml`` come from that run
-with a quarter added. A scan that closes takes up to six more rounds of two
+with a quarter added. ``signoff sim signoff/waira.toml monitor --corner tt``
+on the same schematic gave the same eye and the same failure (25, 337 and
+180 CPU-s), so the row is reported as not measured. A scan that closes takes up to six more rounds of two
 latches, so they must be set again from such a run.
 
 Scan of the same recording with datap - datan scaled to 0.75 about its
