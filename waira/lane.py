@@ -30,8 +30,9 @@ TRIM_STEPS = 4
 # the model's ring runs read the band before self-heating settles, so its vf lies 28 MHz (tt) to 47 MHz (slow)
 # high on the settled ring; the second of the two trims that run side by side lies this far below the first
 TRIM_SPREAD_HZ = -50e6
-# the npn13G2 self-heating of the held operating point settles over about 4 ns after the release (lane note)
-TRIM_NS = 5.5
+# the npn13G2 self-heating of the held operating point settles with about 1.5 ns after the release, and read
+# from 4.5 ns the trim still left 2.7 MHz of it to the slow lane's loop (lane note)
+TRIM_NS = 7.5
 TRIM_MEASURE_NS = 1.0
 DATA_START_NS = 2.0
 # the transmitter is aligned on the free run's clk_q from here to the first data edge

@@ -32,7 +32,7 @@ the middle band code towards 8 GHz, with one neighbour of the first band
 that reaches it. A free run
 of the whole lane with the transmitter idle then measures the ring, and vf is
 stepped until the ring is within 1 MHz of 8 GHz less 3 MHz. Each free run lasts
-5.5 ns and is read from 4.5 to 5.5 ns, once the self-heating of the held
+7.5 ns and is read from 6.5 to 7.5 ns, once the self-heating of the held
 operating point has settled (see Design failures). The first two runs go side
 by side 50 MHz apart on the ring's Kf, and a target between them is taken on
 their line. Otherwise the later steps take the secant through the last two
@@ -380,11 +380,18 @@ Ring slows after the trim
     transistors more than the oscillating ring does, and the ring then
     starts low and rises to the same frequency. The trims were read from
     1.5 to 2.5 ns, 7.6 MHz (tt) and 14.5 MHz (slow) above the settled ring,
-    which is what the loop had to hold. The trims now last 5.5 ns and are
-    read from 4.5 to 5.5 ns. The lane run keeps its data at 2 ns, because
-    the loop takes up the settling as a phase of about the frequency step
-    times the time constant, under 0.05 UI, well before the compared
-    window.
+    which is what the loop had to hold. The trims then lasted 5.5 ns and
+    were read from 4.5 to 5.5 ns. The lane at slow was then error-free
+    (0 errors in 277 bits, eye 382.6 mV and 0.890 UI, drift -0.019 UI,
+    lane bench run of 47c122a, schematic), but its loop held +4.98 MHz,
+    2.7 MHz beyond the trimmed offset. The settling measured above still
+    falls by 0.7 MHz in the half nanosecond after that window at slow, and
+    a time constant of about 1.5 ns leaves about 2.5 MHz after it, which
+    is that remainder. The trims now last 7.5 ns and are read from 6.5 to
+    7.5 ns, which leaves about 0.7 MHz at slow and 0.3 MHz at tt. The lane
+    run keeps its data at 2 ns, because the loop takes up the settling as
+    a phase of about the frequency step times the time constant, under
+    0.05 UI, well before the compared window.
 
 Newton fails on the whole lane
     ngspice's Newton iteration, gmin stepping and source stepping all failed on
