@@ -400,14 +400,18 @@ section of this table once its clean-clone run has been read.
      - The monitor row needs a lane of its own, since benches share no
        results.
      - moderate
-     - The monitor bench will run a short lane at tt and scan a recording
-       of the sampler input.
-     - Not built yet (monitor in the pending list).
+     - The monitor bench runs the lane's front end at tt with every load
+       of the data bus and bench clocks, records the sampler input and
+       scans the monitor latch on that recording, so it needs no trims.
+     - Monitor bench, about 570 CPU-s at tt (monitor note). The scan finds
+       no threshold, because the eye at tt is wider than the DAC's span
+       (row monitor_eye_error, listed).
    * - R25
      - At slow about half of the lane's CPU gave no row figure.
      - moderate
-     - 424 UI away from tt (about 277 bits against 254), the first two
-       trims side by side.
+     - 360 UI from UI 64 away from tt (277 bits against 254), the first
+       two trims side by side 50 MHz apart, and a target between them
+       taken on their line without a third trim.
      - The lane bench prints each step's CPU and wall seconds.
    * - R26
      - A fault on a model row reruns the model bench at every corner and
@@ -415,8 +419,10 @@ section of this table once its clean-clone run has been read.
      - moderate
      - Faults are aimed at the shortest bench. The one fault in CI today
        is on the logic bench.
-     - The faults' time in the CI log. The circuit and layout faults are
-       not written yet (listed).
+     - The faults' time in the CI log. The layout fault (a reference
+       resistor of the vco drawn 0.8 um long in place of 1.8 um) lives in
+       the vco's own configuration and is caught by LVS. The circuit
+       faults are not wired yet (listed).
    * - R27
      - The model, lane and demux benches started two ngspice workers each
        while signoff counts one core a bench, and the lane's time-out of
