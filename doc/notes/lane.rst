@@ -315,6 +315,48 @@ needed 5.9 MHz where the trim left it 3.2 MHz below 8 GHz: it ran about
 2.8 MHz slower during the run than in its trim, while nbias rose 0.40 mV
 over the window.
 
+With the trims read after the self-heating (5.5 ns runs read from 4.5 ns,
+first two side by side 50 MHz apart, a target between them taken on their
+line), the bench took the steps below on a machine shared with three to
+five other runs (lane bench, schematic, 1 ps step limit; tt is the main
+job's run of aaca063, slow the run of 47c122a):
+
+=====================  ==================  ==================
+Step                   tt                  slow
+=====================  ==================  ==================
+start state            178 CPU-s, 178 s    134 CPU-s, 135 s
+gains and op, beside   333 CPU-s, 299 s    698 CPU-s, 364 s
+trims 0 and 1          959 CPU-s, 484 s    1476 CPU-s, 748 s
+lane run               2789 CPU-s, 2792 s  2182 CPU-s, 2186 s
+whole bench            4263 CPU-s, 3757 s  4492 CPU-s, 3433 s
+=====================  ==================  ==================
+
+Both targets lay between the first two trims (weight 0.530 at tt and
+0.915 at slow), so neither bench ran a third. The figures:
+
+=====================  ======================  ======================
+Figure                 tt (496 UI, from 128)   slow (360 UI, from 64)
+=====================  ======================  ======================
+errors, bits           0 in 349, 0 in 35 word  0 in 277, 0 in 24 word
+eye                    478.7 mV, 0.903 UI      382.6 mV, 0.890 UI
+phase drift            +0.003 UI               -0.019 UI
+held, unheld           +1.64, +0.09 MHz        +4.98, -0.70 MHz
+vi rise                3.59 mV                 7.49 mV
+nbias drift            +0.395 mV               +0.478 mV
+launch difference      12.4 mV, 0.557 ps       1.28 mV, 0.045 ps
+model eye apart        1.2%                    6.0%
+energy                 16.16 pJ/bit            12.69 pJ/bit
+=====================  ======================  ======================
+
+The launch difference compares the lane run with the two trims weighted
+as their line gives. The trims differ by their ring's phase by about a
+picosecond at 2 ns, and datap - datan carries the samplers' kickback at
+that phase, so the weighted trace differs from the run at the kickback's
+edges by up to 12.4 mV. The held offset is 1.4 MHz under the trimmed
+3 MHz at tt and 2.0 MHz over it at slow, so the settling after the held
+start is not one time constant at both corners. The trims are now read
+from 6.5 to 7.5 ns, which is not yet run.
+
 Branch loads
 ------------
 
