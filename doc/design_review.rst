@@ -410,7 +410,7 @@ section of this table once its clean-clone run has been read.
      - At slow about half of the lane's CPU gave no row figure.
      - moderate
      - 360 UI from UI 64 away from tt (277 bits against 254), the first
-       two trims side by side 50 MHz apart, and a target between them
+       two trims side by side 80 MHz apart, and a target between them
        taken on their line without a third trim.
      - The lane bench prints each step's CPU and wall seconds.
    * - R26

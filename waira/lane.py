@@ -27,9 +27,9 @@ TARGET_HZ = 8e9
 START_OFFSET_HZ = -3e6
 TRIM_TOLERANCE_HZ = 1e6
 TRIM_STEPS = 4
-# the model's ring runs read the band before self-heating settles, so its vf lies 28 MHz (tt) to 47 MHz (slow)
-# high on the settled ring; the second of the two trims that run side by side lies this far below the first
-TRIM_SPREAD_HZ = -50e6
+# the model's ring runs read the band before self-heating settles, and on the settled ring its vf gave 8.5 MHz
+# low (fast) to 46 MHz high (slow); the two trims that run side by side lie this far from it, so they bracket
+TRIM_OFFSETS_HZ = (20e6, -60e6)
 # the npn13G2 self-heating of the held operating point settles with about 1.5 ns after the release, and read
 # from 4.5 ns the trim still left 2.7 MHz of it to the slow lane's loop (lane note)
 TRIM_NS = 7.5
@@ -218,8 +218,8 @@ def frequency(time, clock, start):
 def trim(context, code, vf, kf, vi, vcm, first_bit, ring_volts, target, steps):
     """Step vf until the free-running lane is within TRIM_TOLERANCE_HZ of the target.
 
-    The first two runs go side by side, the second TRIM_SPREAD_HZ from the
-    first on the ring's Kf. A target between them is taken on their line
+    The first two runs go side by side, TRIM_OFFSETS_HZ from the start
+    state's vf on the ring's Kf. A target between them is taken on their line
     without a further run; otherwise a third run takes the lane's own slope
     through both.
     """
@@ -233,7 +233,7 @@ def trim(context, code, vf, kf, vi, vcm, first_bit, ring_volts, target, steps):
 
     # two at once on the critical path
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(run, [(0, vf), (1, vf + TRIM_SPREAD_HZ / kf)]))
+        runs = list(pool.map(run, [(step, vf + offset / kf) for step, offset in enumerate(TRIM_OFFSETS_HZ)]))
     steps.done(f"trims 0 and 1: {line(runs)} against {target / 1e9:.5f}")
 
     # a target between the two is taken on their line, and the lane run's start on their weighted traces

@@ -34,7 +34,7 @@ of the whole lane with the transmitter idle then measures the ring, and vf is
 stepped until the ring is within 1 MHz of 8 GHz less 3 MHz. Each free run lasts
 7.5 ns and is read from 6.5 to 7.5 ns, once the self-heating of the held
 operating point has settled (see Design failures). The first two runs go side
-by side 50 MHz apart on the ring's Kf, and a target between them is taken on
+by side 80 MHz apart on the ring's Kf, and a target between them is taken on
 their line. Otherwise the later steps take the secant through the last two
 runs. The accepted free run, or the two runs weighted as their line gives, is
 the lane run itself up to the first data edge, so its clk_q crossings from
@@ -76,10 +76,14 @@ between the two runs from 0 to 2 ns, of datap - datan (launch_data_mv) and
 of the clk_q crossings (launch_clock_ps). Both must be close to zero,
 because the transmitter's alignment rests on them.
 
-The first two trim runs go side by side, the first at the start state's vf
-and the second 50 MHz lower on the ring's Kf, because the model's ring runs
-read the band within 1.4 ns of their release and so lie 28 MHz (tt) to
-47 MHz (slow) above the settled ring. Where neither is within 1 MHz and the
+The first two trim runs go side by side, 20 MHz above and 60 MHz below the
+start state's vf on the ring's Kf. The model's ring runs read the band
+within 1.4 ns of their release, before the self-heating settles, and read
+from 6.5 ns the lane's ring at the start state's vf lay 28.2 MHz (tt),
+45.8 MHz (slow) and 34.5 MHz (slow_cold) above the target and 8.5 MHz
+(fast) below it (clean-clone CI of 7ffaeb6). With the first trim at the
+start state's vf and the second 50 MHz lower, the fast target lay outside
+both and took a third trim of 23 minutes on CI's critical path. Where neither is within 1 MHz and the
 target lies outside them, the third run takes the lane's own slope through
 both, and a fourth the secant through the last two. On a machine with other runs the pair
 takes the wall time of one run. The ring's gains run, which gives Kp and
