@@ -34,7 +34,7 @@ clock tree               at most 8 sinks a cluster (the Liberty fanout limit), b
 tracks                   0.48 um in x and 0.42 um in y on Metal1 to Metal5, the cells' own grid
 global route             layer adjustment 0.3 on Metal2 to Metal5
 fill                     sg13g2_fill_1 and sg13g2_fill_2, no decap cells
-threads                  one (``NUM_CORES = 1``)
+threads                  every core (``NUM_CORES`` from nproc, or WAIRA_FLOW_CORES)
 =======================  ==================================================================
 
 Each of ``CORNERS = slow fast`` is read with its own Liberty, so timing
@@ -145,7 +145,18 @@ The picture of the routed block (``doc/img/flow_final.png``) is made by
 Cost
 ----
 
-Every step ran on one thread, close to 100% of one core. The bench took
+signoff starts its benches in the order in which the specification's rows
+name them, so the flow starts after the lane, model, offset, demux, monitor
+and logic benches have taken their cores, and it runs last. On one thread
+it would have ended about 110 minutes into CI. It now takes as many threads
+as the machine has cores, which the transistor benches have mostly freed by
+then. With three threads beside the four lanes of a CI run (bench run of
+a6c54fd's flow with WAIRA_FLOW_CORES=3, 17:15 to 17:39) it took 3608 CPU
+seconds and 1444 s of wall time, and gave the same figures as on one
+thread: setup slack -1.6105 ns at slow and +1.338 ns at fast, hold slack
++0.2009 ns at slow and +0.0542 ns at fast, 0 route violations.
+
+On one thread, every step ran close to 100% of one core, and the bench took
 3501 CPU seconds and 3510 s of wall time.
 
 =====================================  =========
