@@ -151,7 +151,7 @@ and logic benches have taken their cores, and it runs last. On one thread
 it would have ended about 110 minutes into CI. It now takes as many threads
 as the machine has cores, which the transistor benches have mostly freed by
 then. With three threads beside the four lanes of a CI run (bench run of
-a6c54fd's flow with WAIRA_FLOW_CORES=3, 17:15 to 17:39) it took 3608 CPU
+the flow of 949a509 with WAIRA_FLOW_CORES=3, 17:15 to 17:39) it took 3608 CPU
 seconds and 1444 s of wall time, and gave the same figures as on one
 thread: setup slack -1.6105 ns at slow and +1.338 ns at fast, hold slack
 +0.2009 ns at slow and +0.0542 ns at fast, 0 route violations.
