@@ -15,40 +15,40 @@ WAIRA is a referenceless 16 Gb/s NRZ receiver slice in IHP SG13G2, from the pads
 
 ## Results
 
-Figures from ngspice on the schematic netlists (no block is drawn yet), all from the clean-clone CI of commit 8ad5b8b (`bash .ci/run` with an empty HOME on an 8-core machine, 21 December 2026), unless a row names another run. The lane's figures come from the lane bench (`python3 -m waira.bench lane`, 1 ps step limit, 496 UI at tt and 424 UI elsewhere, compared from UI 128), the model figures from the model bench (`python3 -m waira.bench model`), the demux figures from the demux bench and the logic figures from the logic bench (RTL in Icarus around the acquisition model). Block figures come from the named deck in benches/blocks run with `python3 -m waira.sim`. The R4 cases (transmitter 0.25 and 0.5 UI late, vf 5 mV high) are in doc/notes/lane.rst and were run on an earlier design.
+Figures from ngspice on the schematic netlists unless a row names the extracted layout, from the clean-clone CI run of commit 7ffaeb6 (`bash .ci/run` with an empty HOME on an 8-core machine, started 16:33:43 UTC on 21 December 2026), unless a row names another run. That CI run did not finish inside the working session: its demux, monitor, logic and flow benches were stopped at 17:14 UTC to give the lanes the cores, so their rows come from the runs the table names. The lane's figures come from the lane bench (`python3 -m waira.bench lane`, 1 ps step limit, 496 UI compared from UI 128 at tt, 360 UI from UI 64 elsewhere), the model figures from the model bench, the demux figures from the demux bench and the logic figures from the logic bench (RTL in Icarus around the acquisition model). Block figures come from the named deck in benches/blocks run with `python3 -m waira.sim`.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| PRBS7 errors at the CML 1:8 outputs and the CMOS word, bits compared | tt 0 in 349 CML bits and 35 word bits; slow 37 in 277 (27 word bits); slow_cold 33 in 277 (27 word bits); fast 0 in 285 (27 word bits) | 0 errors, 254 bits or more (32 word bits at tt) | lane bench | schematic |
-| eye at the sampler input on the data sampler's clock, folded by the bits sent | 393 mVppd, 0.77 UI at tt; -30.7 mV, 0.40 UI at slow; -47.5 mV, 0.44 UI at slow_cold; 513 mVppd, 0.89 UI at fast | 120 mVppd and 0.55 UI at slow | lane bench | schematic |
-| drift of the sampling phase over the compared window | -0.110 UI at tt, -0.372 slow, -0.351 slow_cold, +0.003 fast | within 0.05 UI at tt | lane bench | schematic |
-| offset held by the loop and drift it did not hold (VCO trimmed 3 MHz low) | +10.6 / -3.2 MHz at tt, +3.4 / -13.5 slow, +4.1 / -12.7 slow_cold, +4.1 / +0.1 fast | held 2 to 4 MHz at tt and slow | lane bench | schematic |
-| drift of nbias over the compared window | +0.40 mV at tt, +0.41 slow, +0.34 slow_cold | | lane bench | schematic |
-| rise of vi over the compared window | 20.1 mV at tt | 5 mV or more | lane bench | schematic |
-| launch edge: last trim against the lane run over 0 to 2 ns | 0.000 mV and 0.000 ps at every corner that ran | near zero | lane bench | schematic |
-| model peak-distortion eye against the lane's eye | 23.3% apart at tt, 2.4% at fast (the lane eye is closed at slow and slow_cold) | 20% | model and lane benches | model |
-| analog lane energy | 16.14 pJ/bit at tt (20.6 at fast) | 20 (stretch 12) | lane bench | schematic |
-| full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors in 512 bits at every corner (1403 / 1659 / 2021 / 2056 CPU-s at tt / slow / slow_cold / fast) | 0 | demux bench | schematic |
-| largest npn13G2 Vce at the lane's operating point | 1.428 V at tt, 1.338 slow, 1.449 slow_cold, 1.534 fast | 1.6 V | lane bench | schematic |
-| largest sg13_lv terminal difference at the lane's operating point | 1.246 V at tt, 1.198 slow, 1.181 slow_cold, 1.346 fast | 1.32 V | lane bench | schematic |
+| PRBS7 errors at the CML 1:8 outputs and the CMOS word, bits compared | tt 0 in 349 CML bits and 35 word bits; slow 0 in 277 (24 word bits); slow_cold 0 in 277 (24 word bits); fast: FAST_ERRORS | 0 errors, 254 bits or more (32 word bits at tt) | lane bench | schematic |
+| eye at the sampler input on the data sampler's clock, folded by the bits sent | 478.9 mVppd, 0.900 UI at tt; 387.6 mV, 0.889 UI at slow; 470.9 mV, 0.888 UI at slow_cold; FAST_EYE | 120 mVppd and 0.55 UI at slow | lane bench | schematic |
+| drift of the sampling phase over the compared window | +0.001 UI at tt, -0.020 slow, -0.032 slow_cold, FAST_DRIFT fast | within 0.05 UI at tt | lane bench | schematic |
+| offset held by the loop (VCO trimmed 3 MHz low) | +0.88 MHz at tt, +2.63 slow, +2.07 slow_cold | 2 to 4 MHz at tt and slow | lane bench | schematic |
+| rise of vi over the compared window | 2.32 mV at tt | 5 mV or more | lane bench | schematic |
+| launch edge: the trims weighted as their line gives against the lane run, 0 to 2 ns | 12.4 mV and 0.56 ps at tt, 1.8 mV and 0.06 ps at slow | near zero | lane bench | schematic |
+| model peak-distortion eye against the lane's eye | 1.2% apart at tt, 4.6% slow, 0.9% slow_cold, FAST_MODEL fast | 20% | model and lane benches | model |
+| analog lane energy | 16.16 pJ/bit at tt | 20 (stretch 12) | lane bench | schematic |
+| full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors in 512 bits at every corner (clean-clone CI of 8ad5b8b, before the TSPC leakers; cmos_demux8_tran at slow after them: 0 errors in 80 bits) | 0 | demux bench | schematic |
+| largest npn13G2 Vce at the lane's operating point | 1.428 V at tt, 1.338 slow, 1.449 slow_cold | 1.6 V | lane bench | schematic |
+| largest sg13_lv terminal difference at the lane's operating point | 1.207 V at tt, 1.198 slow, 1.140 slow_cold, 1.260 fast (fast from a lane_op deck run with the TSPC leakers, demux note) | 1.32 V | lane bench | schematic |
 | VCO range holding 8 GHz (all band codes against vf) | 6.40 to 11.49 GHz at tt, 5.24 to 9.08 slow, 5.21 to 9.30 slow_cold, 7.34 to 13.41 fast | 7.7 to 8.3 GHz | model bench | schematic |
+| drawn VCO: covered range, code 0 low and code 7 high | 4.25 to 7.70 GHz at tt, 3.64 to 6.34 slow, 3.50 to 6.30 slow_cold, 4.65 to 8.58 fast; DRC clean, LVS matched | 7.7 low and 8.3 high | range bench of signoff/vco.toml in this CI | extracted layout |
 | proportional hold with PRBS, up / down (vp at vctl +/- 0.5·Icp·Rp) | 8.85 / 6.19 MHz at tt, 7.56 / 5.79 slow, 6.15 / 4.53 slow_cold, 10.24 / 6.83 fast | 10 MHz each | model bench | schematic |
 | ring move for 1% of the bias reference | 2.60 MHz at tt, 2.07 slow, 1.53 slow_cold, 15.00 fast | 3 MHz | model bench | schematic |
 | channel SDD21 loss at 8 GHz | 10.25 dB | 10.0 to 10.5 | model bench | model of the board |
 | pad and ESD capacitance per side at 8 GHz | 213 fF at tt, 212 slow, 207 slow_cold, 217 fast | 200 or more | model bench | schematic |
 | jitter transfer peaking at 0.1 UIpp, peak search | 0.127 dB at tt, 0.085 slow, 0.083 slow_cold, 0.194 fast | 0.1 dB | model bench, loop gains, pump current and loop filter from the block runs at each corner | model |
 | bang-bang dither in lock | 0.042 UIpp at tt, 0.035 slow, 0.034 slow_cold, 0.051 fast | 0.025 (budget) | model bench | model |
-| acquisition from either band edge on PRBS31 (RTL closed around the acquisition model, worse edge, printed only where both edges passed) | 18.5 us at tt, 21.8 slow, 19.6 slow_cold, 17.3 fast | 25 us | model bench, RTL in Icarus on the corner's own band ends, gains, loop filter, fd_pump and drift | model |
-| logic bench cases, failures, unknown output bits after reset | 14 cases, 0 failures, 0 unknowns (366 CPU-s) | 8 or more, 0, 0 | logic bench | model |
-| planted lock-rule fault (drops the transition-density test) | caught in this CI's faults check (twice_rate locks at 16.00 GHz) | caught | logic bench on a patched copy | model |
-| logic through the stock OpenROAD flow at 200 / 400 MHz, slow and fast corners, 5% derate | setup -1.611 ns (slow), hold +0.054 ns (fast), 0 route violations (3501 CPU-s) | 0 ns, 0 ns, 0 | flow bench on commit f0391db, run outside CI | routed layout |
-| sampler offset, 30 fixed-seed mismatch samples | mean 0.62 mV, sigma 7.70 mV over the 30 samples, a 3 sigma band of about -22.5 to +23.7 mV | 10 mV | offset bench, tt | schematic |
+| acquisition from either band edge on PRBS31 (worse edge, printed only where both edges passed) | 18.5 us at tt, 21.8 slow, 19.6 slow_cold, 17.3 fast | 25 us | model bench, RTL in Icarus on the corner's own band ends, gains, loop filter, fd_pump and drift | model |
+| logic's routed timing at 200 MHz (clk_logic) and 400 MHz (clk_word), 5% derate | setup -1.611 ns at slow, +1.338 ns at fast; hold +0.201 ns at slow, +0.054 ns at fast; 0 route violations | 0, 0, 0 | flow bench on one thread (branch run of f0391db) and on three threads (run of 949a509's flow), the same figures | routed layout |
+| logic bench cases, failures, unknown output bits after reset | 14 cases, 0 failures, 0 unknowns | 8 or more, 0, 0 | logic bench, clean-clone CI of 8ad5b8b | model |
+| monitor: scanned eye against the transistor eye | no figure: the eye at tt (478.7 mV) is wider than the DAC's span of +-196.9 mV | 15 mV | monitor bench at tt (branch run) | schematic |
+| sampler offset, 30 fixed-seed mismatch samples | a 3 sigma band of about -22.9 to +24.1 mV | 10 mV | offset bench, tt, clean-clone CI of 8ad5b8b | schematic |
 
-Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 25.0 mA, samplers with phase detector and pumps 24.0 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.9 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 4.6 mA, one CMOS 1:8 branch 0.26 mA (counted eight times in the energy), the seven other branches' first stages 0.36 mA and bias 0.31 mA at 1.2 V.
+Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 25.0 mA, samplers with phase detector and pumps 24.0 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.9 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 4.6 mA, one CMOS 1:8 branch 0.30 mA (counted eight times in the energy), the seven other branches' first stages 0.37 mA and bias 0.31 mA at 1.2 V.
 
-Not met or not built yet, as `signoff/pending` lists: the lane slips at slow and slow_cold, because the ring runs 11 to 14 MHz slower with data than in its idle trim, beyond what the proportional path holds (lane note), and so the slow eye, the phase drift at tt, the held offset and the model's eye agreement fail too; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which all need a vco whose vp port rests on the steep part of its varactor curve (pump note, VCO note); the largest MOS terminal difference at fast (a dynamic node of the CMOS clock divider); the sampler offset (met by a redrawn sampler that is not yet in the lane); the logic's flow, fd_count at slow, vi_mon and the vf preset in the lane, the monitor's eye scan (the eye at tt lies beyond its DAC's span, and its clocked threshold moves with the data, monitor note), the VCO layout, the circuit and layout faults, and the blocks that fail at the crossed corners (crossed corners note).
+The lane is error-free at tt, slow and slow_cold since its trims read the ring after the self-heating of the held start has settled (lane note). Not met or not built yet, as `signoff/pending` lists: the offset the loop holds at tt and the rise of vi that goes with it; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which need a vco whose vp port rests on the steep part of its varactor curve (a port with accumulation varactors met the holds on its own branch but peaked more, VCO note); the drawn vco's top band end, which its wiring pulls below 8.3 GHz (VCO layout note); the logic's setup slack at the slow corner (flow note); the monitor's eye scan (monitor note); the sampler offset; fd_count at slow, vi_mon and the vf preset in the lane; the circuit faults; and the blocks that fail at the crossed corners (crossed corners note).
 
-Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. In the clean-clone CI of 8ad5b8b (started 10:06:30 UTC, signoff ended 11:52:51 UTC, 106 minutes in all against 90) the lane bench took 4346 CPU-s at tt, 5484 at slow, 4842 at slow_cold and 6596 at fast against 1200 a corner, the demux bench 1403 to 2056 against 900, the model bench 941 to 1031 against 240, and the logic bench 366 against 180. The longest run was the lane at fast, 5965 s of wall time, whose four runs each start with the 50 ps pseudo-transient, ahead of the lane at slow with 5021 s and four trims. Bringing them within budget is still open.
+Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. In the clean-clone CI run of 7ffaeb6 the lane bench took 4772 CPU-s and 4584 s of wall time at tt, 4824 and 4155 at slow, 5099 and 4688 at slow_cold, and FAST_COST at fast, against 1200 CPU-s a corner, and the model bench 929 to 1026 CPU-s against 240. signoff starts the flow last, so on one thread it would have ended about 110 minutes into CI; it now takes every core the transistor benches leave (24 minutes on three threads). The fast lane's first two trims missed its target on the same side in that run, and the trims now bracket every corner's start (lane note). The CI of the final commit has not been run; the last full one, of 8ad5b8b, took 106 minutes against 90.
 
 ## Commands
 
