@@ -58,11 +58,9 @@ RING_WAYS = (NEWTON_WAY, RING_PURE_WAY, *(way for way in OPERATING_POINT_WAYS if
 ring_ways_found = {}
 
 
-def front_end(context, transmitter, stop_ns, name):
-    """Transmitter, channel, pads, bias and ctle, with the data bus loaded by the real sampler and fd inputs."""
-    clock = "\n".join(f"vck{index} ck{index} 0 {{vcc-1.0{sign}0.15}}" for index, sign in enumerate("+-"))
-    body = f"""
-.option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear
+def front_end_head(transmitter):
+    """Transmitter, channel, pads, bias and ctle: the deck lines every front-end run starts with."""
+    return f""".option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 {transmitter}
@@ -70,7 +68,14 @@ xch line_p line_n rxp rxn channel
 xbias nbias vctl vcc vdd 0 bias
 xrx rxp rxn vterm vcc 0 rx_input
 xctle rxp rxn datap datan nbias vcc 0 ctle
-{clock}
+"""
+
+
+def front_end(context, transmitter, stop_ns, name):
+    """Transmitter, channel, pads, bias and ctle, with the data bus loaded by the real sampler and fd inputs."""
+    clock = "\n".join(f"vck{index} ck{index} 0 {{vcc-1.0{sign}0.15}}" for index, sign in enumerate("+-"))
+    body = f"""
+{front_end_head(transmitter)}{clock}
 xs0 datap datan ck0 ck1 s0p s0n nbias vcc 0 sampler
 xs1 datap datan ck1 ck0 s1p s1n nbias vcc 0 sampler
 xs2 datap datan ck0 ck1 s2p s2n nbias vcc 0 sampler

@@ -146,15 +146,7 @@ def front_end_deck(context, bits, vterm, data_delay, stop):
     transmitter = tx.source_lines(bits, vterm, TX_DELAY, "line_p", "line_n")
     saved = "datap datan clkip clkin d0p d0n"
     return f"""
-.option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear
-vcc vcc 0 {{vcc}}
-vdd vdd 0 {{vdd}}
-{transmitter}
-xch line_p line_n rxp rxn channel
-xbias nbias vctl vcc vdd 0 bias
-xrx rxp rxn vterm vcc 0 rx_input
-xctle rxp rxn datap datan nbias vcc 0 ctle
-{chr(10).join(clocks)}
+{blocks.front_end_head(transmitter)}{chr(10).join(clocks)}
 xsd0 datap datan clkip clkin d0p d0n nbias vcc 0 sampler
 xsd1 datap datan clkin clkip d1p d1n nbias vcc 0 sampler
 xse0 datap datan clkqp clkqn e0p e0n nbias vcc 0 sampler
