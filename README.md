@@ -28,8 +28,8 @@ Figures from ngspice on the schematic netlists unless a row names the extracted 
 | model peak-distortion eye against the lane's eye | 1.2% apart at tt, 4.6% slow, 0.9% slow_cold | 20% | model and lane benches | model |
 | analog lane energy | 16.16 pJ/bit at tt | 20 (stretch 12) | lane bench | schematic |
 | full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors in 512 bits at every corner (clean-clone CI of 8ad5b8b, before the TSPC leakers; cmos_demux8_tran at slow after them: 0 errors in 80 bits) | 0 | demux bench | schematic |
-| largest npn13G2 Vce at the lane's operating point | 1.428 V at tt, 1.338 slow, 1.449 slow_cold | 1.6 V | lane bench | schematic |
-| largest sg13_lv terminal difference at the lane's operating point | 1.207 V at tt, 1.198 slow, 1.140 slow_cold, 1.260 fast (fast from a lane_op deck run with the TSPC leakers, demux note) | 1.32 V | lane bench | schematic |
+| largest npn13G2 Vce at the lane's operating point | 1.428 V at tt, 1.338 slow, 1.449 slow_cold, 1.534 fast | 1.6 V | lane bench | schematic |
+| largest sg13_lv terminal difference at the lane's operating point | 1.207 V at tt, 1.198 slow, 1.140 slow_cold, 1.260 fast (1.346 at fast before the TSPC leakers, demux note) | 1.32 V | lane bench | schematic |
 | VCO range holding 8 GHz (all band codes against vf) | 6.40 to 11.49 GHz at tt, 5.24 to 9.08 slow, 5.21 to 9.30 slow_cold, 7.34 to 13.41 fast | 7.7 to 8.3 GHz | model bench | schematic |
 | drawn VCO: covered range, code 0 low and code 7 high | 4.25 to 7.70 GHz at tt, 3.64 to 6.34 slow, 3.50 to 6.30 slow_cold, 4.65 to 8.58 fast; DRC clean, LVS matched | 7.7 low and 8.3 high | range bench of signoff/vco.toml in this CI | extracted layout |
 | proportional hold with PRBS, up / down (vp at vctl +/- 0.5·Icp·Rp) | 8.85 / 6.19 MHz at tt, 7.56 / 5.79 slow, 6.15 / 4.53 slow_cold, 10.24 / 6.83 fast | 10 MHz each | model bench | schematic |
