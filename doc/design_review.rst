@@ -462,15 +462,15 @@ after its lanes, see the README):
   bench, but peaked 0.192 / 0.089 / 0.118 / 0.278 dB, so that port waits
   on its own branch for the drawn vco and a lane run. Open.
 - R19: the trims are read after the ring's self-heating has settled, and
-  the lane is error-free at tt, slow and slow_cold with drifts of +0.001,
-  -0.020 and -0.032 UI. The loop held +0.88 MHz at tt and +2.63 MHz at
+  the lane is error-free at all four corners with drifts of +0.001,
+  -0.020, -0.032 and -0.004 UI. The loop held +0.88 MHz at tt and +2.63 MHz at
   slow against 2 to 4 MHz. Open at tt.
 - R20: 2.60 / 2.07 / 1.53 / 15.00 MHz as before. Fails at fast.
 - R22: the weighted trims and the lane run lie within 12.4 mV and 0.56 ps
   at tt, from the samplers' kickback at the two trims' ring phases.
 - R23, R25, R27: under the full load of CI the lane took 76 minutes at tt,
-  69 at slow and 78 at slow_cold. The fast lane's first two trims lay on
-  one side of its target and it ran a third. signoff starts its benches in
+  69 at slow, 78 at slow_cold and 98 at fast, whose first two trims lay on
+  one side of its target, so it ran a third of 15 minutes. signoff starts its benches in
   the order of the specification's rows, which puts the flow last, so the
   flow now takes every core that the transistor benches leave. The
   whole-CI time of the final commit is not measured. Open.

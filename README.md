@@ -19,14 +19,14 @@ Figures from ngspice on the schematic netlists unless a row names the extracted 
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| PRBS7 errors at the CML 1:8 outputs and the CMOS word, bits compared | tt 0 in 349 CML bits and 35 word bits; slow 0 in 277 (24 word bits); slow_cold 0 in 277 (24 word bits); fast: its lane run had not ended when this table was written | 0 errors, 254 bits or more (32 word bits at tt) | lane bench | schematic |
-| eye at the sampler input on the data sampler's clock, folded by the bits sent | 478.9 mVppd, 0.900 UI at tt; 387.6 mV, 0.889 UI at slow; 470.9 mV, 0.888 UI at slow_cold | 120 mVppd and 0.55 UI at slow | lane bench | schematic |
-| drift of the sampling phase over the compared window | +0.001 UI at tt, -0.020 slow, -0.032 slow_cold | within 0.05 UI at tt | lane bench | schematic |
-| offset held by the loop (VCO trimmed 3 MHz low) | +0.88 MHz at tt, +2.63 slow, +2.07 slow_cold | 2 to 4 MHz at tt and slow | lane bench | schematic |
+| PRBS7 errors at the CML 1:8 outputs and the CMOS word, bits compared | tt 0 in 349 CML bits and 35 word bits; slow 0 in 277 (24 word bits); slow_cold 0 in 277 (24 word bits); fast 0 in 285 (24 word bits) | 0 errors, 254 bits or more (32 word bits at tt) | lane bench | schematic |
+| eye at the sampler input on the data sampler's clock, folded by the bits sent | 478.9 mVppd, 0.900 UI at tt; 387.6 mV, 0.889 UI at slow; 470.9 mV, 0.888 UI at slow_cold; 512.5 mV, 0.893 UI at fast | 120 mVppd and 0.55 UI at slow | lane bench | schematic |
+| drift of the sampling phase over the compared window | +0.001 UI at tt, -0.020 slow, -0.032 slow_cold, -0.004 fast | within 0.05 UI at tt | lane bench | schematic |
+| offset held by the loop (VCO trimmed 3 MHz low) | +0.88 MHz at tt, +2.63 slow, +2.07 slow_cold, +3.05 fast | 2 to 4 MHz at tt and slow | lane bench | schematic |
 | rise of vi over the compared window | 2.32 mV at tt | 5 mV or more | lane bench | schematic |
 | launch edge: the trims weighted as their line gives against the lane run, 0 to 2 ns | 12.4 mV and 0.56 ps at tt, 1.8 mV and 0.06 ps at slow | near zero | lane bench | schematic |
-| model peak-distortion eye against the lane's eye | 1.2% apart at tt, 4.6% slow, 0.9% slow_cold | 20% | model and lane benches | model |
-| analog lane energy | 16.16 pJ/bit at tt | 20 (stretch 12) | lane bench | schematic |
+| model peak-distortion eye against the lane's eye | 1.2% apart at tt, 4.6% slow, 0.9% slow_cold, 2.6% fast | 20% | model and lane benches | model |
+| analog lane energy | 16.16 pJ/bit at tt (20.62 at fast) | 20 (stretch 12) | lane bench | schematic |
 | full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors in 512 bits at every corner (clean-clone CI of 8ad5b8b, before the TSPC leakers; cmos_demux8_tran at slow after them: 0 errors in 80 bits) | 0 | demux bench | schematic |
 | largest npn13G2 Vce at the lane's operating point | 1.428 V at tt, 1.338 slow, 1.449 slow_cold, 1.534 fast | 1.6 V | lane bench | schematic |
 | largest sg13_lv terminal difference at the lane's operating point | 1.207 V at tt, 1.198 slow, 1.140 slow_cold, 1.260 fast (1.346 at fast before the TSPC leakers, demux note) | 1.32 V | lane bench | schematic |
@@ -46,9 +46,9 @@ Figures from ngspice on the schematic netlists unless a row names the extracted 
 
 Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 25.0 mA, samplers with phase detector and pumps 24.0 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.9 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 4.6 mA, one CMOS 1:8 branch 0.30 mA (counted eight times in the energy), the seven other branches' first stages 0.37 mA and bias 0.31 mA at 1.2 V.
 
-The lane is error-free at tt, slow and slow_cold since its trims read the ring after the self-heating of the held start has settled (lane note). Not met or not built yet, as `signoff/pending` lists: the offset the loop holds at tt and the rise of vi that goes with it; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which need a vco whose vp port rests on the steep part of its varactor curve (a port with accumulation varactors met the holds on its own branch but peaked more, VCO note); the drawn vco's top band end, which its wiring pulls below 8.3 GHz (VCO layout note); the logic's setup slack at the slow corner (flow note); the monitor's eye scan (monitor note); the sampler offset; fd_count at slow, vi_mon and the vf preset in the lane; the circuit faults; and the blocks that fail at the crossed corners (crossed corners note).
+The lane is error-free at all four corners since its trims read the ring after the self-heating of the held start has settled (lane note). Not met or not built yet, as `signoff/pending` lists: the offset the loop holds at tt and the rise of vi that goes with it; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which need a vco whose vp port rests on the steep part of its varactor curve (a port with accumulation varactors met the holds on its own branch but peaked more, VCO note); the drawn vco's top band end, which its wiring pulls below 8.3 GHz (VCO layout note); the logic's setup slack at the slow corner (flow note); the monitor's eye scan (monitor note); the sampler offset; fd_count at slow, vi_mon and the vf preset in the lane; the circuit faults; and the blocks that fail at the crossed corners (crossed corners note).
 
-Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. In the clean-clone CI run of 7ffaeb6 the lane bench took 4772 CPU-s and 4584 s of wall time at tt, 4824 and 4155 at slow, 5099 and 4688 at slow_cold, and more than 6000 CPU-s at fast (still in its lane run after its third trim), against 1200 CPU-s a corner, and the model bench 929 to 1026 CPU-s against 240. signoff starts the flow last, so on one thread it would have ended about 110 minutes into CI; it now takes every core the transistor benches leave (24 minutes on three threads). The fast lane's first two trims missed its target on the same side in that run, and the trims now bracket every corner's start (lane note). The CI of the final commit has not been run; the last full one, of 8ad5b8b, took 106 minutes against 90.
+Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. In the clean-clone CI run of 7ffaeb6 the lane bench took 4772 CPU-s and 4584 s of wall time at tt, 4824 and 4155 at slow, 5099 and 4688 at slow_cold, and 6416 and 5858 at fast, where its first two trims lay on one side of the target and a third took 889 s, against 1200 CPU-s a corner, and the model bench 929 to 1026 CPU-s against 240. signoff starts the flow last, so on one thread it would have ended about 110 minutes into CI; it now takes every core the transistor benches leave (24 minutes on three threads). The fast lane's first two trims missed its target on the same side in that run, and the trims now bracket every corner's start (lane note). The CI of the final commit has not been run; the last full one, of 8ad5b8b, took 106 minutes against 90.
 
 ## Commands
 
