@@ -360,9 +360,9 @@ edges by up to 12.4 mV. The held offset is 1.4 MHz under the trimmed
 3 MHz at tt and 2.0 MHz over it at slow, so the settling after the held
 start is not one time constant at both corners. With the trims read from
 6.5 to 7.5 ns (clean-clone CI run of 7ffaeb6, schematic) the lane was
-error-free at tt, slow and slow_cold, with eyes of 478.9, 387.6 and
-470.9 mV, drifts of +0.001, -0.020 and -0.032 UI, and held offsets of
-+0.88, +2.63 and +2.07 MHz. The ring ran 2.15 MHz faster than its trim over
+error-free at tt, slow, slow_cold and fast, with eyes of 478.9, 387.6,
+470.9 and 512.5 mV, drifts of +0.001, -0.020, -0.032 and -0.004 UI, and
+held offsets of +0.88, +2.63, +2.07 and +3.05 MHz. The ring ran 2.15 MHz faster than its trim over
 the compared window at tt and 0.36 MHz slower at slow, so the tt figure
 lies under the 2 to 4 MHz of lane_held_offset. A start that holds the
 ring in its running thermal state, or a trim that follows the settling
