@@ -165,7 +165,7 @@ def operating_point(context, code, vf, vi, vcm, ring_volts, first_bit):
     Newton and source stepping fail on the whole lane because hundreds of
     self-heated npn13G2 diverge together from a zero start; a pseudo-transient
     of 300 ns in 1 ns steps settles every node, the slow nbias net included.
-    At 125 C it takes 50 ps steps.
+    Above 100 C it takes 50 ps steps and at ff 200 ps steps (fine_ways).
     """
     analysis = ".control\n{optran}\nop\nprint all > op_nodes.txt\n.endc"
     _, folder = context.run_searching("lane_op", lane_deck(context, code, idle_transmitter(vcm, first_bit), analysis,

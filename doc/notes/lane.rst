@@ -446,6 +446,16 @@ Ring slows after the trim
     a phase of about the frequency step times the time constant, under
     0.05 UI, well before the compared window.
 
+Fine start at ff and at 125 C
+    The 50 ps pseudo-transient that the lane takes above 100 C and at ff
+    cost about 400 CPU-s a run at fast, and each trim and the lane run pay
+    it again. A scratch run of the lane_op deck (schematic) found the fast
+    operating point with 200 ps steps in 113 CPU-s against 413 for 50 ps,
+    with every analog node within 1 nV and the inner nodes of the static
+    CMOS flops within 2.4 mV. At slow (125 C) the 200 ps way had spent
+    over 680 CPU-s without an end when it was stopped, against 351 CPU-s
+    for 50 ps, so only ff starts with 200 ps, and 50 ps stays behind it.
+
 Newton fails on the whole lane
     ngspice's Newton iteration, gmin stepping and source stepping all failed on
     the CDR alone and on the whole lane, with NaN in the self-heating of some
