@@ -40,21 +40,41 @@ deps:
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole; SIGNOFF OPEN exits 0, FAIL and ERROR do not
+# every configuration in signoff/, whole; SIGNOFF OPEN exits 0, FAIL and ERROR do not. The configurations
+# run side by side: the last one prints as it goes, the others into build/signoff_NAME.log, printed after it
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists layout
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config, started $$(date -u '+%F %T UTC')"; \
-	  status=0; signoff run $$config || status=$$?; \
-	  echo "== signoff run $$config, ended $$(date -u '+%F %T UTC')"; \
+	@mkdir -p build; configs="$(SIGNOFF_CONFIGS)"; last=$${configs##* }; \
+	run_one() { \
+	  echo "== signoff run $$1, started $$(date -u '+%F %T UTC')"; \
+	  status=0; signoff run $$1 || status=$$?; \
+	  echo "== signoff run $$1, ended $$(date -u '+%F %T UTC')"; \
 	  echo "== CPU and wall seconds of each bench and corner"; \
-	  grep -H -E "^(cpu_s|wall_s) = " build/signoff/$$(basename $$config .toml)/spec/*/*/command.log || echo "no bench printed its times"; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	  grep -H -E "^(cpu_s|wall_s) = " build/signoff/$$(basename $$1 .toml)/spec/*/*/command.log || echo "no bench printed its times"; \
+	  return $$status; \
+	}; \
+	for config in $$configs; do \
+	  [ $$config = $$last ] && continue; name=build/signoff_$$(basename $$config .toml); \
+	  rm -f $$name.status; ( run_one $$config > $$name.log 2>&1; echo $$? > $$name.status ) & \
+	done; \
+	failed=0; run_one $$last || failed=1; wait; \
+	for config in $$configs; do \
+	  [ $$config = $$last ] && continue; name=build/signoff_$$(basename $$config .toml); \
+	  cat $$name.log; [ "$$(cat $$name.status 2>/dev/null)" = 0 ] || failed=1; \
+	done; \
+	exit $$failed
 
 check: deps netlists layout lint test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# the datasheet's figures table from the last signoff run in build/signoff (RUN names that run)
+RUN ?= signoff run of $(shell git rev-parse --short HEAD 2>/dev/null)
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) tools/datasheet.py --run "$(RUN)" --out doc/datasheet_figures.rst \
+	  signoff/waira.toml=build/signoff/waira/spec/values.csv signoff/vco.toml=build/signoff/vco/spec/values.csv
 
 clean:
 	rm -rf build

@@ -116,8 +116,9 @@ def controls(context, code, pd_en=1, fd_en=0):
 
 
 def lane_deck(context, code, transmitter, analysis, extra=""):
+    # klu: the same time points and crossings as the sparse solver, with less time in factor and solve
     return "\n".join([
-        ".option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear",
+        ".option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear klu",
         supplies(),
         controls(context, code),
         transmitter,

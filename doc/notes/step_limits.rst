@@ -339,8 +339,30 @@ doesn't exist in the matrix, but KLU mode cannot create a new element.
 Please specify an existing element for .ic", because the run restores its
 operating point as ``.ic``. Sparse stays. The runs now find their held
 operating point themselves without ``.ic``, and KLU then reaches the same
-initial solution faster (see the lane note, Cost of the start), but it has
-not been compared over a whole run.
+initial solution faster (see the lane note, Cost of the start).
+
+The lane decks now run KLU. The first trim deck of a tt lane bench run,
+stopped at 3 ns, was run with each solver side by side (schematic, 1 ps step
+limit, Gear, about ten other runs on the machine):
+
+=========================  =============  =============
+Figure                     sparse         KLU
+=========================  =============  =============
+time points                3017           3017
+Newton iterations          11991          11991
+matrix load                208.2 s        199.4 s
+factor and solve           73.6 s         30.3 s
+whole analysis             297.8 s        248.0 s
+clk_i and clk_q crossings  reference      within 2e-8 ps
+datap - datan              reference      within 1e-7 mV
+=========================  =============  =============
+
+The operating-point decks of the clean-clone CI run of fc2c026 ran again
+with KLU: at fast (200 ps pseudo-transient) every node of the 8125 printed
+lay within 5 nV of the sparse solution, in 83 CPU-s, and at slow (50 ps) the
+pseudo-transient converged in 264 CPU-s with about ten other runs on the
+machine. The sparse slow deck of that run had not finished when the run was
+stopped, so the slow solutions were not compared node by node.
 
 Looser Newton tolerances (reltol 2e-3, abstol 1e-10, vntol 1e-5 against
 the committed 1e-3, 1e-12 and 1e-6) were run on the same deck for its first
