@@ -69,6 +69,11 @@ check: deps netlists layout lint test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# training trace of the model at tt with the RTL in Icarus, for the datasheet
+.PHONY: training-plot
+training-plot:
+	$(PYTHON) -m waira.plots --curves waira/data/curves_tt.json --out $(RUNS)/training --png doc/img/training_tt.png
+
 # the datasheet's figures table from the last signoff run in build/signoff (RUN names that run)
 RUN ?= signoff run of $(shell git rev-parse --short HEAD 2>/dev/null)
 .PHONY: datasheet

@@ -353,3 +353,21 @@ def test_closed_eye_reads_negative_only_with_the_sent_bits():
     indices, wrong = sampler_latency(sample_times, np.interp(sample_times, t, v), bits, 0.0, UI)
     assert wrong == 1
     assert eye(t, v, sample_times, UI, bits=[bits[i] for i in indices])["eye_height"] == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_training_trace_reader(tmp_path):
+    from waira import plots
+
+    path = tmp_path / "edge.jsonl"
+    path.write_text('{"time_us": 0.0, "band": 4, "vco_ghz": 9.0}\n{"time_us": 0.5, "band": 2, "vco_ghz": 7.9}\n')
+    trace = plots.read_trace(path)
+    assert list(trace["band"]) == [4, 2]
+    assert trace["time_us"][1] == 0.5
+    (tmp_path / "empty.jsonl").write_text("\n")
+    with pytest.raises(ValueError):
+        plots.read_trace(tmp_path / "empty.jsonl")
+    (tmp_path / "garbled.jsonl").write_text('{"time_us": 0.0, "band"\n')
+    with pytest.raises(ValueError):
+        plots.read_trace(tmp_path / "garbled.jsonl")
+    with pytest.raises(FileNotFoundError):
+        plots.read_trace(tmp_path / "missing.jsonl")

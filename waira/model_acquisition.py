@@ -29,10 +29,34 @@ async def from_edge(dut, name):
     curves = load_curves(os.environ["MODEL_CURVES"])
     band, end = EDGES[name]
     plant = Plant(curves, seed=SEED, pattern="prbs31", band=band, vf=getattr(curves, end))
+    if os.environ.get("MODEL_TRACE"):
+        traced(plant, Path(os.environ["MODEL_TRACE"]) / f"{name}.jsonl")
     await acquire(Bench(dut, plant), name, curves.corner, {}, "lock", "none")
     state = plant.state()
     record({"end": name, "band": state["band"], "vf": state["vf"], "vi": state["vi"], "vp": state["vp"],
             "vco_ghz": state["vco_ghz"]})
+
+
+def traced(plant, path, every=16):
+    """Writes the plant's state every few clk_logic cycles, for the training trace plot."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.unlink(missing_ok=True)
+    cycle = plant.cycle
+    count = 0
+
+    def recording(controls):
+        nonlocal count
+        ports = cycle(controls)
+        if count % every == 0:
+            state = plant.state()
+            entry = {key: state[key] for key in ("time_us", "band", "vco_ghz", "vf", "vi", "vp", "phase_ui")}
+            entry.update(fd_en=controls.fd_en, pd_en=controls.pd_en)
+            with open(path, "a") as stream:
+                stream.write(json.dumps(entry) + "\n")
+        count += 1
+        return ports
+
+    plant.cycle = recording
 
 
 @cocotb.test()
@@ -105,14 +129,17 @@ def figures(found):
     return result
 
 
-def run(curves_path, folder):
-    """Both edges in one Icarus run in folder; returns parse()'s table."""
+def run(curves_path, folder, trace=False):
+    """Both edges in one Icarus run in folder; returns parse()'s table. With trace, folder/trace holds each
+    edge's states for the training plot."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.jsonl"
     results.unlink(missing_ok=True)
     command = [sys.executable, "-m", "waira.model_acquisition", "--curves", str(Path(curves_path).resolve()),
                "--results", str(results), "--build", str(folder / "sim")]
+    if trace:
+        command += ["--trace", str(folder / "trace")]
     with open(folder / "cocotb.log", "w") as log:
         status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
                                 env=dict(os.environ, PYTHONPATH=os.pathsep.join([str(ROOT), str(LOGIC_TESTS)]))
@@ -130,6 +157,7 @@ def main(argv=None):
     parser.add_argument("--curves", required=True)
     parser.add_argument("--results", required=True)
     parser.add_argument("--build", required=True)
+    parser.add_argument("--trace", help="folder for each edge's states, every 16 clk_logic cycles")
     args = parser.parse_args(argv)
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
@@ -141,6 +169,7 @@ def main(argv=None):
     report = runner.test(hdl_toplevel="waira_logic", test_module="waira.model_acquisition", build_dir=args.build,
                          test_dir=args.build, seed=1, results_xml=str(Path(args.build).resolve() / "results.xml"),
                          extra_env={"LOGIC_RESULTS": args.results, "MODEL_CURVES": args.curves,
+                                    "MODEL_TRACE": str(Path(args.trace).resolve()) if args.trace else "",
                                     "PYTHONPATH": os.environ.get("PYTHONPATH", "")})
     tests, crashed = get_results(report)
     if crashed:
