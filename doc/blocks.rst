@@ -68,5 +68,6 @@ demux12        dp dn clkp clkn q0p q0n q1p q1n nbias vcc vss                    
 cml2cmos       inp inn out nbias vcc vdd vss                                                   collector level in, cmos out
 cmos_demux8    din clk clk_word q0 q1 q2 q3 q4 q5 q6 q7 vdd vss                                q0 holds the earliest bit
 cmos_clkdiv    clk clk_word clk_logic vdd vss                                                  2 GHz in, 250 and 125 MHz out
+cmos_tspc_*    d ck qb q vdd vss                                                               TSPC flops of cmos_clkdiv and cmos_demux8
 bias           nbias vctl vcc vdd vss                                                          reference current and control reference
 =============  ==============================================================================  ==========================================

@@ -31,8 +31,8 @@ xw6 o6 c2g clk_word vdd_branch vss demux8_input
 xw7 o7 c2g clk_word vdd_branch vss demux8_input
 .ends lane
 
-* first stage of cmos_demux8: its devices M1 to M19, same models and sizes
-* (both clock buffers and shift register stage 1), with s1 left open
+* first stage of cmos_demux8: both clock buffers (M1 to M8) and shift register stage xs1,
+* same models and sizes, with s1 left open
 .subckt demux8_input din clk clk_word vdd vss
 xm1 ck_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xm2 ck_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -42,16 +42,5 @@ xm5 cw_n clk_word vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xm6 cw_n clk_word vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xm7 cw cw_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
 xm8 cw cw_n vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-xm9 sr1_x ck sr1_a vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xm10 sr1_a din vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xm11 sr1_x din vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xm12 sr1_y ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-xm13 sr1_y sr1_x sr1_b vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-xm14 sr1_b ck vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-xm14l sr1_b vdd vss vss sg13_lv_nmos w=0.15u l=2u ng=1 m=1
-xm15 s1_n sr1_y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xm16 s1_n ck sr1_c vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-xm17 sr1_c sr1_y vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-xm18 s1 s1_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-xm19 s1 s1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xs1 din ck s1_n s1 vdd vss cmos_tspc_shift
 .ends demux8_input

@@ -5,8 +5,8 @@ The lane is the hand-written level ``spice/lane.sp``: bias, rx_input and the
 CTLE, the CDR (``spice/cdr.sp``), the CML demultiplexer (``spice/demux.sp``),
 cmos_clkdiv and one transistor cmos_demux8 on o0. Each of the other seven
 2 Gb/s streams drives the first stage of a cmos_demux8, the subcircuit
-demux8_input in the same file. It holds the leaf's devices M1 to M19 with the
-same models and sizes (both clock buffers and shift-register stage 1), so every
+demux8_input in the same file. It holds the leaf's clock buffers (M1 to M8)
+and its first shift register flop (xs1, a cmos_tspc_shift), so every
 converter output and both clock nets, c2g and clk_word, carry the load of all
 eight branches. The first stages draw from their own supply, vdd_branch. The
 energy figure leaves that supply out, because it counts the transistor branch
