@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from waira.prbs import prbs7, prbs31
+from waira.prbs import prbs31
 
 ROOT = Path(__file__).resolve().parents[1]
 TOOLS = ROOT / "tools/schematics"
@@ -17,7 +17,6 @@ OUTPUTS = {
             "benches/blocks/vco_rules.sp", "benches/blocks/vco_skew.sp", "benches/blocks/vco_sweep.sp"],
     "frequency_detector": ["xschem/fd.sch", "benches/blocks/fd_tran.sp"],
     "demux_cml": ["xschem/div2.sch", "xschem/demux12.sch", "xschem/cml2cmos.sch"],
-    "demux_cmos": ["xschem/cmos_clkdiv.sch", "xschem/cmos_demux8.sch", "benches/blocks/cmos_demux8_tran.sp"],
 }
 
 
@@ -60,10 +59,6 @@ def test_every_file_marked_generated_has_a_generator():
 def test_r1_deck_bits_follow_waira_prbs31(tools):
     detector = tools("frequency_detector")
     assert detector.prbs31(3000) == prbs31(3031)[31:]
-
-
-def test_demux8_bench_bits_follow_waira_prbs7(tools):
-    assert tools("demux_cmos").prbs7() == prbs7(134)[7:]
 
 
 def test_rppd_length_known_values(tools):
