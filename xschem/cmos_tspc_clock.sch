@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 440 240 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 240 0 1 {name=l18 sig_type=std_logic lab=vss}
 N 480 270 480 400 {lab=vss}
 T {leaker. with ck stopped low, b leaked below ground
-and put 1.35 V across M5 at ff; a few uA hold it at vss} 380 290 0 0 0.2 0.2 {}
+and put 1.35 V across M5 at ff, so a few uA hold it at vss} 380 290 0 0 0.2 0.2 {}
 T {stage 3, evaluates while ck is high} 560 -360 0 0 0.2 0.2 {}
 N 320 -30 540 -30 {lab=y}
 N 540 -120 540 240 {lab=y}

@@ -86,6 +86,53 @@ stages' clock gates (12.8 um pmos, 9.6 um nmos). The data and the clock then
 cross equal CMOS delays, which track each other over process, supply and
 temperature.
 
+Schematics
+----------
+
+Both leaves are drawn by hand in xschem. Each TSPC flip-flop is a symbol of
+its own with ports d, ck, qb and q, where q is qb through a static inverter.
+The four flop cells differ only in the stage 3 nmos and the output inverter.
+
+===============  ============  ===============  ==========================================
+Cell             Stage 3 nmos  Output inverter  Instances
+                 (um)          p / n (um)
+===============  ============  ===============  ==========================================
+cmos_tspc_clock  0.8           0.6 / 0.3        xa and xf in cmos_clkdiv
+cmos_tspc_count  0.6           0.6 / 0.3        xb, xc and xd in cmos_clkdiv
+cmos_tspc_shift  0.4           0.6 / 0.3        xs1 to xs8 in cmos_demux8, xs1 in the
+                                                lane's demux8_input
+cmos_tspc_word   0.6           1 / 0.5          xq0 to xq7 in cmos_demux8
+===============  ============  ===============  ==========================================
+
+A flop's inner nets are now hierarchical (``xs1.b`` in place of ``sr1_b``,
+``xa.b`` in place of ``fa_b``). The ports and every net between flops keep
+their names, so the probes and initial conditions of the benches still hold.
+
+The drawn netlists were compared with the ones written by script before the
+redraw, with ``netgen -batch lvs`` and the kit's setup file on the leaf and
+its flop cells. Both circuits match uniquely with no property errors (90
+devices and 52 nets in cmos_clkdiv, 200 devices and 121 nets in
+cmos_demux8). Sorted device lines with the inner nets renamed were also
+identical, models, sizes and multiplicities included, and the lane's
+demux8_input matched its former flat copy in both checks.
+
+At tt both block benches printed the same figures before and after the
+redraw, to every printed digit (schematic, ``python3 -m waira.sim``). The
+supply currents are higher than in the tables below, which were run before
+the TSPC leakers were added.
+
+================  ======================================================  ==========
+Bench             Figures at tt, before and after                         CPU s
+                                                                          (before,
+                                                                          after)
+================  ======================================================  ==========
+cmos_clkdiv_tran  ratios 8.000 and 16, no bad or misaligned edge, skew    123, 139
+                  -15.08 ps, clk to clk_word 238.67 ps, stray start
+                  settles, 194.91 uA
+cmos_demux8_tran  0 errors in 80 bits, setup 168.70 ps (0.337 UI), hold   160, 187
+                  304.88 ps (0.610 UI), 291.74 uA, cmos_clkdiv 194.06 uA
+================  ======================================================  ==========
+
 Results
 -------
 
@@ -122,7 +169,7 @@ slow_cold   2.0     80      0       0.36        0.51        229           169
 fast        3.5     144     0       0.40        0.51        468           347
 ==========  ======  ======  ======  ==========  ==========  ============  ============
 
-``cmos_demux8`` has 184 devices and ``cmos_clkdiv`` 85. The bench, with about
+``cmos_demux8`` has 200 devices and ``cmos_clkdiv`` 90, the TSPC leakers included. The bench, with about
 300 devices, runs at a 10 ps step limit and takes 108 to 173 CPU s a corner
 for the whole ngspice run.
 
@@ -260,7 +307,7 @@ pseudo-transient that the lane uses there (lane note).
 
 With the clock stopped low, as at the lane's operating point, both stage-2
 nmos of a TSPC flop whose x node is low are off, and the node between them
-(``fa_b`` in cmos_clkdiv, ``sr1_b`` in cmos_demux8) leaked to -85 mV at
+(then ``fa_b`` in cmos_clkdiv and ``sr1_b`` in cmos_demux8) leaked to -85 mV at
 fast. That put 1.346 V across the upper nmos against the 1.32 V rule
 (mos_stress, clean-clone CI of 8ad5b8b). Every TSPC stage of both leaves,
 and the first-stage copies of the other seven branches in the lane, now
