@@ -2,6 +2,7 @@
 
 import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 import re
 
 import numpy as np
@@ -318,8 +319,14 @@ def band_end(context, code, vctl, sign, step_limit=BAND_STEP_LIMIT):
 
 
 def band_edges(context, code, vctl):
-    """(code, f at vctl - VF_SWING, f at vctl + VF_SWING)."""
-    return code, band_end(context, code, vctl, -1), band_end(context, code, vctl, +1)
+    """(code, f at vctl - VF_SWING, f at vctl + VF_SWING), both ends side by side.
+
+    Only the lane's start state walks the bands this way, and it lies on the
+    lane's critical path like the first two trims.
+    """
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        low, high = pool.map(lambda sign: band_end(context, code, vctl, sign), (-1, +1))
+    return code, low, high
 
 
 def vco_bands(context, vctl, codes=CODES):
