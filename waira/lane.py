@@ -310,25 +310,21 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     figures["model_vf_v"] = vf
     steps.done(f"start state: band {code}, vf {vf:.5f} V, Kf {kf / 1e9:.3f} GHz/V")
 
-    # port gains and proportional hold of the ring beside the whole lane's operating point
+    # port gains and proportional hold of the ring beside the rest of the bench, which needs them only for its figures
     up, down = blocks.pump_current(context, vctl)
     hold_v = blocks.hold_step(up, down, blocks.loop_filter(context, vctl)["rp_ohm"])
     ring_volts = context.vcc - 0.3 - KICK_V
-    # both lie on the critical path, so they go side by side like the first two trims
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        gains_run = pool.submit(blocks.port_gains, context, vctl, code, vf, hold_v)
-        operating = pool.submit(operating_point, context, code, vf, vctl, vterm, ring_volts, bits[0])
-        gains, voltages = gains_run.result(), operating.result()
-    kp, ki = gains["kp_hz_per_v"], gains["ki_hz_per_v"]
-    figures["hold_up_mhz"] = gains["hold_up_hz"] / 1e6
-    figures["hold_down_mhz"] = gains["hold_down_hz"] / 1e6
+    side = ThreadPoolExecutor(max_workers=1)
+    gains_run = side.submit(blocks.port_gains, context, vctl, code, vf, hold_v)
+    gains_run.add_done_callback(lambda run: run.exception() or progress(
+        f"port gains: Kp {run.result()['kp_hz_per_v'] / 1e9:.4f} GHz/V, Ki {run.result()['ki_hz_per_v'] / 1e6:.3f} MHz/V, "
+        f"hold +{run.result()['hold_up_hz'] / 1e6:.2f} and -{run.result()['hold_down_hz'] / 1e6:.2f} MHz"))
+    voltages = operating_point(context, code, vf, vctl, vterm, ring_volts, bits[0])
     rules = stress(context, voltages)
     for key in ("vce_max_v", "vbc_max_v", "mos_stress_v"):
         figures[key] = rules[key]
     vterm = voltages["vterm"]
-    steps.done(f"port gains: Kp {kp / 1e9:.4f} GHz/V, Ki {ki / 1e6:.3f} MHz/V, hold +{gains['hold_up_hz'] / 1e6:.2f} "
-               f"and -{gains['hold_down_hz'] / 1e6:.2f} MHz; operating point: vce_max {rules['vce_max_v']:.3f} V, "
-               f"mos_stress {rules['mos_stress_v']:.3f} V")
+    steps.done(f"operating point: vce_max {rules['vce_max_v']:.3f} V, mos_stress {rules['mos_stress_v']:.3f} V")
 
     # vf trim on the lane's own VCO
     vf, trimmed, free, history = trim(context, code, vf, kf, vctl, vterm, bits[0], ring_volts, target, steps)
@@ -353,6 +349,12 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     _, folder = held_run(context, "lane_run", code, transmitter, analysis, vf, vctl, ring_volts)
     trace = measure.read_wrdata(folder / "lane.txt", vectors)
     steps.done(f"lane run: {run_ui} UI from {delay * 1e9:.4f} ns, {len(trace['time'])} time points")
+
+    gains = gains_run.result()
+    side.shutdown()
+    kp, ki = gains["kp_hz_per_v"], gains["ki_hz_per_v"]
+    figures["hold_up_mhz"] = gains["hold_up_hz"] / 1e6
+    figures["hold_down_mhz"] = gains["hold_down_hz"] / 1e6
 
     # the accepted trim is the lane run itself until the first data edge
     if vf_offset == 0:
