@@ -13,14 +13,15 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 .PHONY: netlists
 netlists: $(NETLISTS)
 
-# the drawn vco: Magic writes the GDS, then EXTBlock goes over its rppd bodies
+# the drawn vco: the kit PCell gives the Nx=2 npn, Magic writes the GDS, then EXTBlock goes over its rppd bodies
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
 layout: build/layout/vco.gds
 
-build/layout/vco.gds: layout/vco.tcl layout/extblock.py
+build/layout/vco.gds: layout/vco.tcl layout/extblock.py layout/npn.py
 	@mkdir -p $(dir $@)
+	$(PYTHON) layout/npn.py $(dir $@)npn13G2_x2.gds 2
 	cd $(dir $@) && rm -f *.mag vco.gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/vco.tcl) > magic.log 2>&1
 	@test -s $@
 	$(PYTHON) layout/extblock.py $@

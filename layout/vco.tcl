@@ -22,25 +22,6 @@ set diode_nmos    {w 2 l 0.25 nf 4}
 set mirror_pmos   {w 1 l 0.25}
 set vf_pmos       {w 2 l 0.25 nf 2}
 
-# floorplan
-set stage_pitch 32.0
-set npn_pitch 7.4
-set y_tail 3.0
-set y_cas 11.5
-set y_latch 19.3
-set y_main 27.1
-set y_load 34.5
-set y_var 40.0
-set y_track 46.0
-set track_pitch 2.0
-set y_dummy 64.0
-
-# ring outputs on narrow metal, because their capacitance sets the ring's speed
-set ring_wire 0.3
-
-# phase tracks, bottom up
-set tracks {p0p p0n p1p p1n p2p p2n p3p p3n}
-
 proc rect {layer x1 y1 x2 y2} {
   box [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
   paint $layer
@@ -67,22 +48,6 @@ proc tag {layer x y name} {
 proc name {layer x y name} {
   box $x $y $x $y
   label $name c $layer
-}
-
-# the kit's npn13G2 cell, pads as (dx dy) from its origin
-proc npn {x y} {
-  getcell npn13G2 child 0 0 parent $x $y
-}
-
-# collector and base pads to metal2 stubs ending at dy from the cell origin
-proc npn_collector {x y dy} {
-  rect via1 [expr {$x - 0.4}] [expr {$y + 1.03}] [expr {$x + 0.4}] [expr {$y + 1.45}]
-  rect metal2 [expr {$x - 0.4}] [expr {$y + 1.03}] [expr {$x + 0.4}] [expr {$y + $dy + 0.2}]
-}
-
-proc npn_base {x y dy} {
-  rect via1 [expr {$x - 0.4}] [expr {$y - 1.45}] [expr {$x + 0.4}] [expr {$y - 1.03}]
-  rect metal2 [expr {$x - 0.4}] [expr {$y - 1.03}] [expr {$x + 0.4}] [expr {$y - $dy - 0.2}]
 }
 
 # generated devices: one cell a size, its port labels read back and removed
@@ -117,11 +82,6 @@ proc device {kind params} {
   set device_cell($key) $cell
   set device_pins($key) $pins
   return $key
-}
-
-proc place {key x y} {
-  global device_cell
-  getcell $device_cell($key) child 0 0 parent $x $y
 }
 
 proc mos_params {kind size} {
@@ -174,21 +134,6 @@ proc mos {kind size x y y_even y_odd} {
                [expr {$x + [lindex $gate 0]}] [expr {$y + [lindex $gate 1]}]]
 }
 
-# varactor: source and drain joined by a metal1 bar under the device
-proc varactor {size x y} {
-  set key [device sg13_lv_pmos [concat $size {m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}]]
-  place $key $x $y
-  global device_pins
-  set columns [mos_columns $key $size]
-  set left [expr {$x + [lindex $columns 0]}]
-  set right [expr {$x + [lindex $columns end]}]
-  set column_y [expr {$y + [lindex [first_column $device_pins($key)] 1]}]
-  vwire metal1 $left [expr {$y - 1.2}] $column_y 0.2
-  vwire metal1 $right [expr {$y - 1.2}] $column_y 0.2
-  hwire metal1 [expr {$y - 1.1}] [expr {$left - 0.1}] [expr {$right + 0.1}] 0.4
-  return [expr {$y + [lindex [dict get $device_pins($key) G] 1]}]
-}
-
 proc resistor {size x y} {
   set key [device rppd [concat $size {bar 0 guard 0 vias 0}]]
   place $key $x $y
@@ -205,195 +150,314 @@ proc resistor_pad {x y up} {
   }
 }
 
-# copy of the clk_buf input pair on stages 1 and 3, where stages 0 and 2 drive the real one
-proc dummy {x0 x_pkn x_pkp} {
-  global y_dummy dummy_res dummy_tail_res dummy_nmos
-  set center [expr {$x0 + 15.1}]
-  set xa [expr {$x0 + 11.4}]
-  set xb [expr {$x0 + 18.8}]
-  set y $y_dummy
-
-  # pair: A on base pkp collects dn, B on base pkn collects dp
-  npn $xa $y
-  npn $xb $y
-  npn_base $xa $y 1.9
-  npn_base $xb $y 2.9
-  hwire metal2 [expr {$y - 1.9}] [expr {$xa - 0.4}] [expr {$x_pkp + 0.3}]
-  hwire metal2 [expr {$y - 2.9}] [expr {$x_pkn - 0.3}] [expr {$xb + 0.4}]
-  via 2 $x_pkp [expr {$y - 1.9}]
-  via 2 $x_pkn [expr {$y - 2.9}]
-  hwire metal2 $y [expr {$xa - 0.9}] [expr {$xb + 0.9}] 0.6
-
-  # loads above the collectors, tail resistor between them
-  set y_res [expr {$y + 6.0}]
-  set y_vcc [expr {$y + 9.0}]
-  foreach x [list $xa $xb] {
-    set pads [resistor $dummy_res $x $y_res]
-    set y_top [expr {$y_res + [lindex $pads 0]}]
-    set y_bottom [expr {$y_res + [lindex $pads 1]}]
-    npn_collector $x $y [expr {$y_bottom - $y - 0.3}]
-    resistor_pad $x $y_bottom 0
-    resistor_pad $x $y_top 1
-    vwire metal2 $x [expr {$y_top - 0.12}] $y_vcc 0.6
-  }
-  set pads [resistor $dummy_tail_res $center $y_res]
-  set y_top [expr {$y_res + [lindex $pads 0]}]
-  set y_bottom [expr {$y_res + [lindex $pads 1]}]
-  resistor_pad $center $y_bottom 0
-  vwire metal2 $center $y [expr {$y_bottom + 0.1}]
-  resistor_pad $center $y_top 1
-  via 2 $center [expr {$y_top + 0.1}]
-
-  # tail mos, gate on nbias, drain up from the tail resistor
-  set y_mos [expr {$y + 13.5}]
-  set tail [mos sg13_lv_nmos $dummy_nmos $center $y_mos -0.5 0.5]
-  lassign $tail x_left y_source x_right y_drain x_gate y_gate
-  via 2 $center $y_drain
-  vwire metal3 $center [expr {$y_top - 0.1}] [expr {$y_drain + 0.2}]
-  foreach x [list [expr {$x0 + 4.0}] [expr {$x0 + 26.2}]] {
-    via 2 $x $y_source
-    vwire metal3 $x [expr {$y_source - 0.2}] [expr {$y + 17.5}]
-  }
-  foreach x [list [expr {$center - 6.0}] [expr {$center + 6.0}]] {
-    vwire metal1 $x $y_gate [expr {$y + 11.2}]
-    via 1 $x [expr {$y + 11.2}]
+proc place {key x y {orient 0}} {
+  global device_cell
+  if {$orient eq "0"} {
+    getcell $device_cell($key) child 0 0 parent $x $y
+  } else {
+    getcell $device_cell($key) $orient child 0 0 parent $x $y
   }
 }
 
-# one ring stage at x0, outputs pk(p/n), inputs in_a (main pair A base) and in_b
-proc stage {k x0 in_a in_b dummy} {
-  global npn_pitch y_tail y_cas y_latch y_main y_load y_var y_track track_pitch y_dummy stage_pitch tracks ring_wire
-  global load_res tail_nmos vp_varactor vi_varactor
-  set center [expr {$x0 + 15.1}]
-  for {set j 0} {$j < 4} {incr j} {set cx($j) [expr {$x0 + 4.0 + $j * $npn_pitch}]}
-  set x_pkn [expr {$center - 0.8}]
-  set x_pkp [expr {$center + 0.8}]
+# the kit's npn13G2 cell (Nx=1) and its PCell drawn with Nx=2; pads sit at +-1.03 to 1.45 um from
+# the origin, collector on top unless the cell is flipped (orient v)
+proc npn {cell x y {orient 0}} {
+  if {$orient eq "0"} {
+    getcell $cell child 0 0 parent $x $y
+  } else {
+    getcell $cell $orient child 0 0 parent $x $y
+  }
+}
 
-  # tails: sources on even columns, drains on odd
-  set main [mos sg13_lv_nmos $tail_nmos [expr {$x0 + 7.7}] $y_tail -0.5 0.5]
-  mos sg13_lv_nmos $tail_nmos [expr {$x0 + 22.5}] $y_tail -0.5 0.5
-  lassign $main - y_source - y_drain - y_gate
-  vwire metal1 [expr {$x0 + 7.7}] [expr {$y_tail - 3.4}] $y_gate
-  vwire metal1 [expr {$x0 + 22.5}] [expr {$y_tail - 2.9}] $y_gate
-  via 1 [expr {$x0 + 22.5}] [expr {$y_tail - 2.7}]
-  vwire metal2 [expr {$x0 + 22.5}] [expr {$y_tail - 4.6}] [expr {$y_tail - 2.5}]
-  foreach x [list [expr {$x0 + 7.7}] [expr {$x0 + 22.5}]] {
-    via 2 $x $y_source
-    vwire metal3 $x [expr {$y_tail - 6.0}] [expr {$y_source + 0.2}]
+# via1 on a pad at side +1 (top) or -1 (bottom) of a cell at y, metal2 on to y_end
+proc pad {x y side {y_end {}}} {
+  set near [expr {$y + $side * 1.03}]
+  set far [expr {$y + $side * 1.45}]
+  rect via1 [expr {$x - 0.4}] $near [expr {$x + 0.4}] $far
+  if {$y_end ne ""} {rect metal2 [expr {$x - 0.2}] $near [expr {$x + 0.2}] $y_end}
+}
+
+proc stack {x y from to} {
+  for {set level $from} {$level < $to} {incr level} {via $level $x $y}
+}
+
+# varactor: source and drain joined by a metal1 bar 1.1 um beyond the device, away from its gate
+proc varactor {size x y side} {
+  global device_pins
+  set key [device sg13_lv_pmos [concat $size {m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}]]
+  place $key $x $y [expr {$side > 0 ? "0" : "v"}]
+  set columns [mos_columns $key $size]
+  set left [expr {$x + [lindex $columns 0]}]
+  set right [expr {$x + [lindex $columns end]}]
+  set column_y [expr {$y + $side * [lindex [first_column $device_pins($key)] 1]}]
+  set bar [expr {$y - $side * 1.1}]
+  vwire metal1 $left [expr {$bar - $side * 0.1}] $column_y 0.2
+  vwire metal1 $right [expr {$bar - $side * 0.1}] $column_y 0.2
+  hwire metal1 $bar [expr {$left - 0.1}] [expr {$right + 0.1}] 0.4
+  return [list $bar [expr {$y + $side * [lindex [dict get $device_pins($key) G] 1]}]]
+}
+
+# supply and bias loops round the ring, inner first; every stage reaches them from its outer
+# edges on metal3
+set loops {vcas nfast nslow vp vi vcc vss nbias}
+proc loop_offset {net} {
+  global loops
+  set i [lsearch $loops $net]
+  if {$i < 0} {error "no loop for $net"}
+  return [expr {2.0 + 1.6 * $i}]
+}
+proc loop_width {net} {
+  return [expr {$net in {vcc vss} ? 1.0 : 0.6}]
+}
+
+proc exit_down {x y net} {
+  set y_loop [expr {-[loop_offset $net]}]
+  via 2 $x $y
+  vwire metal3 $x [expr {$y_loop - 0.2}] [expr {$y + 0.2}] 0.3
+  via 3 $x $y_loop
+}
+
+proc exit_left {x y net} {
+  set x_loop [expr {-[loop_offset $net]}]
+  via 2 $x $y
+  hwire metal3 $y [expr {$x_loop - 0.2}] [expr {$x + 0.2}] 0.3
+  via 3 $x_loop $y
+}
+
+# ring stage in its own frame: W square, top right corner on the ring's centre, input through
+# the top edge, output through the right edge, supplies out of the left and bottom edges
+set W 36.0
+set col_pitch 9.25
+set x_left [expr {$W - 1.5 - 5.2 - $col_pitch}]
+set x_right [expr {$x_left + $col_pitch}]
+set c_left [expr {$x_left + 0.925}]
+set c_right [expr {$x_right + 0.925}]
+set y_main [expr {$W - 1.5 - 3.33}]
+set y_latch [expr {$y_main - 8.26}]
+set y_cas [expr {$y_latch - 7.81}]
+set y_fast [expr {$y_cas - 5.7}]
+set y_slow [expr {$y_fast - 3.6}]
+
+# ring links: outputs at (0, y0 -+ d) and the next stage's inputs at (+-d, y0) from the centre,
+# so every link wire, crossed or not, is 2d long
+set link_d 2.0
+set y_mid [expr {$W - 9.0}]
+set y_p [expr {$y_mid - $link_d}]
+set y_n [expr {$y_mid + $link_d}]
+set x_in $y_mid
+
+# dummy clk_buf pair slot, loads and varactors, mirrored about y_mid
+set x_dummy 3.85
+set x_tap 4.4
+set x_load 8.8
+set x_vp 11.9
+set x_vi 13.6
+set ring_wire 0.3
+
+proc ring_stage {} {
+  global W x_left x_right c_left c_right y_main y_latch y_cas y_fast y_slow y_mid y_p y_n x_in link_d
+  global x_tap x_load x_vp x_vi ring_wire load_res tail_nmos vp_varactor vi_varactor
+  set npn2 npn13G2_x2
+
+  # main pair flipped, so its bases face the input edge and its collectors the latch
+  npn $npn2 $x_left $y_main v
+  npn $npn2 $x_right $y_main v
+  npn $npn2 $x_left $y_latch
+  npn $npn2 $x_right $y_latch
+  npn $npn2 $x_left $y_cas
+  npn $npn2 $x_right $y_cas
+
+  # outputs: n on the left column (QMA, QLA collectors), p on the right (QMB, QLB)
+  foreach c [list $c_left $c_right] y_line [list $y_n $y_p] {
+    vwire metal1 $c [expr {$y_latch + 1.03}] [expr {$y_main - 1.03}] 0.4
+    stack $c $y_line 1 4
+  }
+  hwire metal4 $y_n $x_tap $W $ring_wire
+  hwire metal4 $y_p $x_tap $W $ring_wire
+  via 4 $W $y_n
+  via 4 $W $y_p
+
+  # latch bases crossed on metal3: n to QLB, p to QLA
+  foreach x [list [expr {$c_right + 1.2}] [expr {$c_left - 1.2}]] y_line [list $y_n $y_p] {
+    set y_turn [expr {$y_latch - 1.9}]
+    pad $x $y_latch -1 [expr {$y_turn - 0.2}]
+    via 2 $x $y_turn
+    vwire metal3 $x [expr {$y_turn - 0.2}] [expr {$y_line + 0.2}] $ring_wire
+    via 3 $x $y_line
   }
 
-  # cascodes: collectors to emk / elk, bases on vcas, emitters to amk / alk
-  for {set j 0} {$j < 4} {incr j} {
-    npn $cx($j) $y_cas
-    npn_collector $cx($j) $y_cas 1.9
-    npn_base $cx($j) $y_cas 1.9
-  }
-  hwire metal2 [expr {$y_cas + 1.9}] [expr {$x0 + 2.1}] [expr {$cx(1) + 0.4}]
-  hwire metal2 [expr {$y_cas + 1.9}] [expr {$cx(2) - 0.4}] [expr {$x0 + 28.1}]
-  hwire metal2 [expr {$y_cas - 1.9}] $x0 [expr {$x0 + $stage_pitch}]
-  hwire metal2 $y_cas [expr {$cx(0) - 0.9}] [expr {$x0 + 13.3}] 0.6
-  hwire metal2 $y_cas [expr {$x0 + 16.9}] [expr {$cx(3) + 0.9}] 0.6
-  foreach x [list [expr {$x0 + 13.0}] [expr {$x0 + 17.2}]] {
-    via 2 $x $y_drain
-    via 2 $x $y_cas
-    vwire metal3 $x [expr {$y_drain - 0.2}] [expr {$y_cas + 0.2}]
-  }
+  # inputs: a to QMA's base, b to QMB's
+  set x_a [expr {$c_left + 0.4}]
+  set y_a [expr {$W - $link_d}]
+  pad $x_a $y_main 1 [expr {$y_a + 0.2}]
+  via 2 $x_a $y_a
+  hwire metal3 $y_a [expr {$x_a - 0.2}] [expr {$x_in + 0.2}] $ring_wire
+  stack $x_in $y_a 3 5
+  set x_b [expr {$c_right - 1.4}]
+  set y_b [expr {$W + $link_d}]
+  pad $x_b $y_main 1 [expr {$y_a + 0.2}]
+  via 2 $x_b $y_a
+  vwire metal3 $x_b [expr {$y_a - 0.2}] [expr {$y_b + 0.15}] $ring_wire
+  hwire metal3 $y_b [expr {$x_in - 0.2}] [expr {$x_b + 0.15}] $ring_wire
+  stack $x_in $y_b 3 5
 
-  # latch pair: A cells (left) collect pkn on base pkp, B cells the reverse
-  for {set j 0} {$j < 4} {incr j} {
-    npn $cx($j) $y_latch
-    npn_collector $cx($j) $y_latch 1.9
-    npn_base $cx($j) $y_latch [expr {$j < 2 ? 1.9 : 2.9}]
-  }
-  hwire metal2 [expr {$y_latch + 1.9}] [expr {$cx(0) - 0.4}] [expr {$center - 0.45}] $ring_wire
-  hwire metal2 [expr {$y_latch + 1.9}] [expr {$center + 0.45}] [expr {$cx(3) + 0.4}] $ring_wire
-  hwire metal2 [expr {$y_latch - 1.9}] [expr {$cx(0) - 0.4}] [expr {$center + 1.1}] $ring_wire
-  hwire metal2 [expr {$y_latch - 2.9}] [expr {$center - 1.1}] [expr {$cx(3) + 0.4}] $ring_wire
-  hwire metal2 $y_latch [expr {$cx(0) - 0.9}] [expr {$x0 + 28.1}] 0.6
-
-  # main pair
-  for {set j 0} {$j < 4} {incr j} {
-    npn $cx($j) $y_main
-    npn_collector $cx($j) $y_main 1.9
-    npn_base $cx($j) $y_main 1.9
-  }
-  hwire metal2 [expr {$y_main + 1.9}] [expr {$cx(0) - 0.4}] [expr {$center - 0.45}] $ring_wire
-  hwire metal2 [expr {$y_main + 1.9}] [expr {$center + 0.45}] [expr {$cx(3) + 0.4}] $ring_wire
-  hwire metal2 [expr {$y_main - 1.9}] [expr {$cx(0) - 0.4}] [expr {$x0 + 12.9}] $ring_wire
-  hwire metal2 [expr {$y_main - 1.9}] [expr {$x0 + 17.3}] [expr {$cx(3) + 0.4}] $ring_wire
-  hwire metal2 $y_main [expr {$x0 + 2.1}] [expr {$cx(3) + 0.9}] 0.6
-
-  # tail emitter nodes up the sides
-  set x_emk [expr {$x0 + 2.4}]
-  set x_elk [expr {$x0 + 27.8}]
-  via 2 $x_emk [expr {$y_cas + 1.9}]
-  via 2 $x_emk $y_main
-  vwire metal3 $x_emk [expr {$y_cas + 1.7}] [expr {$y_main + 0.2}]
-  via 2 $x_elk [expr {$y_cas + 1.9}]
-  via 2 $x_elk $y_latch
-  vwire metal3 $x_elk [expr {$y_cas + 1.7}] [expr {$y_latch + 0.2}]
-
-  # loads
-  resistor $load_res [expr {$center - 5.1}] $y_load
-  set pads [resistor $load_res [expr {$center + 5.1}] $y_load]
-  set y_vcc [expr {$y_var - 2.2}]
-  foreach x [list [expr {$center - 5.1}] [expr {$center + 5.1}]] x_out [list $x_pkn $x_pkp] {
-    set y_top [expr {$y_load + [lindex $pads 0]}]
-    set y_bottom [expr {$y_load + [lindex $pads 1]}]
-    resistor_pad $x $y_top 1
-    vwire metal2 $x [expr {$y_top - 0.12}] $y_vcc 0.6
-    resistor_pad $x $y_bottom 0
-    hwire metal2 [expr {$y_bottom - 0.1}] $x $x_out 0.4
-    via 2 $x_out [expr {$y_bottom - 0.1}]
+  # emitters: bars across each row, down to the cascode collectors
+  hwire metal2 $y_main [expr {$c_left - 1.0}] [expr {$c_right + 1.0}] 0.6
+  hwire metal2 $y_latch [expr {$c_left - 1.0}] [expr {$c_right + 1.0}] 0.6
+  foreach x [list [expr {$c_left + 1.4}] [expr {$c_right - 1.4}]] y_row [list $y_main $y_latch] {
+    via 2 $x $y_row
+    pad $x $y_cas 1
+    via 2 $x [expr {$y_cas + 1.24}]
+    vwire metal3 $x [expr {$y_cas + 1.04}] [expr {$y_row + 0.2}]
   }
 
-  # varactors in one well, source and drain on the stage output
-  set y_bar [expr {$y_var - 1.1}]
-  set xs [list [expr {$center - 6.1}] [expr {$center - 3.1}] [expr {$center + 3.1}] [expr {$center + 6.1}]]
-  foreach x $xs size [list $vp_varactor $vi_varactor $vi_varactor $vp_varactor] port {vp vi vi vp} {
-    set y_g [varactor $size $x $y_var]
-    via 1 $x $y_bar
-    if {$port eq "vp"} {
-      via 1 $x [expr {$y_g + 0.1}]
-      vwire metal2 $x [expr {$y_g - 0.1}] [expr {$y_var + 2.2}]
-    } else {
-      vwire metal1 $x $y_g [expr {$y_var + 3.2}] 0.3
+  # cascode bases on vcas
+  set y_vcas [expr {$y_cas - 2.6}]
+  foreach x [list [expr {$c_left + 1.2}] [expr {$c_right + 1.2}]] {pad $x $y_cas -1 [expr {$y_vcas - 0.2}]}
+  hwire metal2 $y_vcas [expr {$c_left + 0.8}] [expr {$c_right + 1.6}]
+  exit_down [expr {$c_right + 1.2}] $y_vcas vcas
+
+  # tails: sources on even columns, drains on odd, main above latch
+  set fast [mos sg13_lv_nmos $tail_nmos $c_left $y_fast -0.5 0.5]
+  set slow [mos sg13_lv_nmos $tail_nmos [expr {$W - 7.6}] $y_slow -0.5 0.5]
+  foreach tail [list $fast $slow] x_cascode [list [expr {$c_left - 1.0}] [expr {$c_right - 0.6}]] \
+      x_gate [list [expr {$c_left - 6.0}] [expr {$W - 1.6}]] x_source [list [expr {$c_left - 4.8}] [expr {$W - 14.0}]] \
+      net {nfast nslow} {
+    lassign $tail - y_source - y_drain - y_gate
+    via 2 $x_cascode $y_cas
+    via 2 $x_cascode $y_drain
+    vwire metal3 $x_cascode [expr {$y_drain - 0.2}] [expr {$y_cas + 0.2}]
+    set y_stack [expr {$y_gate - 0.9}]
+    vwire metal1 $x_gate $y_stack $y_gate 0.3
+    via 1 $x_gate $y_stack
+    exit_down $x_gate $y_stack $net
+    exit_down $x_source $y_source vss
+  }
+
+  # loads: n above its line, p below, vcc at the far end
+  foreach side {1 -1} y_line [list $y_n $y_p] {
+    set y_res [expr {$y_mid + $side * 3.2}]
+    lassign [resistor $load_res $x_load $y_res] r1 r2
+    set y_near [expr {$y_res + ($side > 0 ? $r2 : $r1)}]
+    set y_far [expr {$y_res + ($side > 0 ? $r1 : $r2)}]
+    resistor_pad $x_load $y_near [expr {$side < 0}]
+    vwire metal2 $x_load $y_line $y_near
+    stack $x_load $y_line 2 4
+    set y_vcc [expr {$y_mid + $side * 5.5}]
+    resistor_pad $x_load $y_far [expr {$side > 0}]
+    vwire metal2 $x_load $y_far $y_vcc
+    exit_left $x_load $y_vcc vcc
+
+    # varactors in one nwell a side, tap on the far side of the bar
+    set y_var [expr {$y_mid + $side * 2.9}]
+    foreach x [list $x_vp $x_vi] size [list $vp_varactor $vi_varactor] net {vp vi} step {6.5 7.5} {
+      lassign [varactor $size $x $y_var $side] y_bar y_gate
+      set y_exit [expr {$y_mid + $side * $step}]
+      vwire metal1 $x $y_gate $y_exit 0.3
+      stack $x $y_exit 1 2
+      exit_left $x $y_exit $net
     }
-  }
-  hwire metal2 $y_bar [lindex $xs 0] $x_pkn
-  hwire metal2 $y_bar $x_pkp [lindex $xs 3]
-  via 2 $x_pkn $y_bar
-  via 2 $x_pkp $y_bar
-  rect nwell [expr {$center - 7.6}] [expr {$y_var - 3.0}] [expr {$center + 7.6}] [expr {$y_var + 1.6}]
-  rect ntap [expr {$center - 7.0}] [expr {$y_vcc - 0.5}] [expr {$center + 7.0}] [expr {$y_vcc + 0.5}]
-  for {set x [expr {$center - 6.5}]} {$x < $center + 6.6} {set x [expr {$x + 1.0}]} {
-    via 1 $x $y_vcc 0.3 0.3
-    rect ntapc [expr {$x - 0.15}] [expr {$y_vcc - 0.15}] [expr {$x + 0.15}] [expr {$y_vcc + 0.15}]
-  }
+    hwire metal1 $y_bar [expr {$x_vp - 0.5}] [expr {$x_vi + 0.4}] 0.4
+    stack [expr {($x_vp + $x_vi) / 2}] $y_bar 1 4
+    set y_tap [expr {$y_var - $side * 2.2}]
+    rect nwell [expr {$x_vp - 1.6}] [expr {$y_var - $side * 3.0}] [expr {$x_vi + 1.3}] [expr {$y_var + $side * 1.6}]
+    rect ntap [expr {$x_vp - 1.0}] [expr {$y_tap - 0.5}] [expr {$x_vi + 0.7}] [expr {$y_tap + 0.5}]
+    rect metal1 [expr {$x_vp - 1.0}] [expr {$y_tap - 0.35}] [expr {$x_vi + 0.7}] [expr {$y_tap + 0.35}]
+    for {set x [expr {$x_vp - 0.6}]} {$x < $x_vi + 0.5} {set x [expr {$x + 1.0}]} {
+      rect ntapc [expr {$x - 0.15}] [expr {$y_tap - 0.15}] [expr {$x + 0.15}] [expr {$y_tap + 0.15}]
+    }
+    set x_well [expr {$x_vp - 0.7}]
+    stack $x_well $y_tap 1 3
+    vwire metal3 $x_well $y_tap $y_vcc 0.3
+    hwire metal3 $y_vcc $x_load [expr {$x_well + 0.15}] 0.3
 
-  # outputs and inputs up to the phase tracks and on to the dummy row
-  foreach x [list $x_pkn $x_pkp] net [list p${k}n p${k}p] y_from [list [expr {$y_latch - 3.1}] [expr {$y_latch - 2.1}]] {
-    vwire metal3 $x $y_from [expr {$y_dummy - 1.7}] $ring_wire
-    via 2 $x [expr {$y_latch + 1.9}]
-    via 2 $x [expr {$y_main + 1.9}]
-    set t [lsearch $tracks $net]
-    via 3 $x [expr {$y_track + $t * $track_pitch}]
+    # dummy pair slot: base taps on the output lines
+    set y_slot [expr {$y_mid + $side * 3.9}]
+    pad $x_tap $y_slot [expr {-$side}] $y_line
+    stack $x_tap $y_line 2 4
   }
-  via 2 $x_pkn [expr {$y_latch - 2.9}]
-  via 2 $x_pkp [expr {$y_latch - 1.9}]
-  if {$dummy} {dummy $x0 $x_pkn $x_pkp}
+}
 
-  foreach x [list [expr {$x0 + 12.6}] [expr {$x0 + 17.6}]] net [list $in_a $in_b] {
-    via 2 $x [expr {$y_main - 1.9}]
-    set t [lsearch $tracks $net]
-    vwire metal3 $x [expr {$y_main - 2.1}] [expr {$y_track + 7 * $track_pitch + 0.2}] $ring_wire
-    via 3 $x [expr {$y_track + $t * $track_pitch}]
+# copy of the clk_buf input pair on stages 1 and 3, in the stage's frame: the pair in the slot,
+# its loads and tail outside the loops
+proc dummy {} {
+  global y_mid x_dummy dummy_res dummy_tail_res dummy_nmos
+  set x_rest -17.0
+  set y_up [expr {$y_mid + 3.9}]
+  set y_down [expr {$y_mid - 3.9}]
+
+  # QD A on p (lower, flipped) collects dn, QD B on n (upper) collects dp
+  npn npn13G2 $x_dummy $y_up
+  npn npn13G2 $x_dummy $y_down v
+  set y_dp [expr {$y_up + 1.9}]
+  set y_dn [expr {$y_down - 1.9}]
+  pad $x_dummy $y_up 1 [expr {$y_dp + 0.2}]
+  pad $x_dummy $y_down -1 [expr {$y_dn - 0.2}]
+
+  # emitters joined on metal3, out at y_mid
+  set x_e [expr {$x_dummy - 0.75}]
+  via 2 $x_e $y_up
+  via 2 $x_e $y_down
+  vwire metal3 $x_e [expr {$y_down - 0.2}] [expr {$y_up + 0.2}]
+
+  # loads and tail resistor in a column beyond the loops
+  foreach y_wire [list $y_dp $y_dn] side {1 -1} {
+    hwire metal2 $y_wire [expr {$x_rest - 0.2}] [expr {$x_dummy + 0.4}]
+    set y_res [expr {$y_wire + $side * 1.6}]
+    lassign [resistor $dummy_res $x_rest $y_res] r1 r2
+    set y_near [expr {$y_res + ($side > 0 ? $r2 : $r1)}]
+    set y_far [expr {$y_res + ($side > 0 ? $r1 : $r2)}]
+    resistor_pad $x_rest $y_near [expr {$side < 0}]
+    vwire metal2 $x_rest $y_wire $y_near
+    resistor_pad $x_rest $y_far [expr {$side > 0}]
+    set y_vcc [expr {$y_far + $side * 1.0}]
+    vwire metal2 $x_rest $y_far $y_vcc
+    via 2 $x_rest $y_vcc
+    hwire metal3 $y_vcc $x_rest [expr {-[loop_offset vcc] + 0.2}] 0.3
+    via 3 [expr {-[loop_offset vcc]}] $y_vcc
+  }
+  set x_tail [expr {$x_rest - 4.0}]
+  hwire metal3 $y_mid [expr {$x_tail - 0.2}] [expr {$x_e + 0.15}] 0.3
+  lassign [resistor $dummy_tail_res $x_tail [expr {$y_mid - 1.6}]] r1 r2
+  set y_top [expr {$y_mid - 1.6 + $r1}]
+  set y_bottom [expr {$y_mid - 1.6 + $r2}]
+  resistor_pad $x_tail $y_top 1
+  via 2 $x_tail $y_mid
+  vwire metal2 $x_tail $y_top $y_mid
+  resistor_pad $x_tail $y_bottom 0
+
+  # tail mos as two halves below, drains on odd columns up to the tail resistor
+  set x_mos [expr {$x_tail - 4.0}]
+  set half [dict replace $dummy_nmos nf 15]
+  set x_source [expr {$x_mos - 5.0}]
+  set x_gate [expr {$x_mos + 3.0}]
+  foreach y [list [expr {$y_mid - 11.0}] [expr {$y_mid - 15.0}]] {
+    lassign [mos sg13_lv_nmos $half $x_mos $y -0.5 0.5] - y_source - y_drain - y_gate
+    via 2 $x_tail $y_drain
+    via 2 $x_source $y_source
+    set y_stack [expr {$y_gate - 0.9}]
+    vwire metal1 $x_gate $y_stack $y_gate 0.3
+    stack $x_gate $y_stack 1 3
+    lappend drains $y_drain
+    lappend sources $y_source
+    lappend gates $y_stack
+  }
+  via 2 $x_tail $y_bottom
+  vwire metal3 $x_tail [expr {[lindex $drains end] - 0.2}] [expr {$y_bottom + 0.2}]
+  vwire metal3 $x_source [expr {[lindex $sources end] - 0.2}] [expr {[lindex $sources 0] + 0.2}]
+  vwire metal3 $x_gate [expr {[lindex $gates end] - 0.2}] [expr {[lindex $gates 0] + 0.2}]
+
+  # tail supply and bias to their loops on metal2
+  foreach net {vss nbias} x [list $x_source $x_gate] y [list [lindex $sources 0] [lindex $gates end]] {
+    set x_loop [expr {-[loop_offset $net]}]
+    hwire metal2 $y $x $x_loop
+    stack $x_loop $y 2 4
   }
 }
 
 # bias row: every pin rises on metal3 to its own metal2 track in the channel above
 set bias_nets {vcc vss vcas nfast nslow nbias pt sl yf iband vf vctl fdump fdn sfa sfb a0 c0 vce yfe sle afl a2}
-set y_channel 28.0
+set y_channel 19.0
 set channel_pitch 0.8
 
 proc track_y {net} {
@@ -411,12 +475,12 @@ proc stub {x y net} {
 }
 
 proc bias_npn {x y collector base emitter} {
-  npn $x $y
-  npn_collector $x $y 1.9
+  npn npn13G2 $x $y
+  pad $x $y 1 [expr {$y + 2.1}]
   stub $x [expr {$y + 1.9}] $collector
   hwire metal2 $y [expr {$x - 1.8}] $x 0.6
   stub [expr {$x - 1.6}] $y $emitter
-  npn_base $x $y 1.9
+  pad $x $y -1 [expr {$y - 2.1}]
   hwire metal2 [expr {$y - 1.9}] [expr {$x - 0.4}] [expr {$x + 1.8}]
   stub [expr {$x + 1.6}] [expr {$y - 1.9}] $base
 }
@@ -460,27 +524,72 @@ proc bias_res_pair {size x y outer_left outer_right} {
   stub [expr {$x_right + 1.0}] [expr {$y_bottom - 0.1}] $outer_right
 }
 
+
 # half width of a mos with its strap ends
 proc mos_half {size} {
   return [expr {[dict get $size nf] * ([dict get $size l] + 0.38) / 2 + 1.0}]
 }
 
+
 # layout
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+gds read npn13G2_x2.gds
+load ring_stage
+ring_stage
+save ring_stage
+load dummy_pair
+dummy
+save dummy_pair
 load vco
-# stages placed 0 1 3 2, so that no phase crosses more than two stage pitches
-set rings {{p3n p3p} {p0p p0n} {p1p p1n} {p2p p2n}}
-set positions {0 1 3 2}
-for {set k 0} {$k < 4} {incr k} {
-  set x0 [expr {[lindex $positions $k] * $stage_pitch}]
-  stage $k $x0 {*}[lindex $rings $k] [expr {$k % 2}]
-}
-set ring_right [expr {4 * $stage_pitch}]
 
-# bias row right of the ring
-set x [expr {$ring_right + 8.0}]
-set y_row 14.0
+# stage k is stage 0 turned by k quarter turns anticlockwise about the ring's centre
+proc turn {k x y} {
+  for {set i 0} {$i < $k} {incr i} {lassign [list [expr {-$y}] $x] x y}
+  return [list $x $y]
+}
+set orients {0 270 180 90}
+for {set k 0} {$k < 4} {incr k} {
+  lassign [turn $k [expr {-$W}] [expr {-$W}]] x y
+  box 0 0 0 0
+  getcell ring_stage [lindex $orients $k] child 0 0 parent $x $y
+  if {$k % 2} {getcell dummy_pair [lindex $orients $k] child 0 0 parent $x $y}
+}
+
+# links on metal5; the 3 to 0 link crosses p and n by taking the other corner
+proc segment {k x1 y1 x2 y2} {
+  lassign [turn $k $x1 $y1] xa ya
+  lassign [turn $k $x2 $y2] xb yb
+  rect metal5 [expr {min($xa,$xb) - 0.2}] [expr {min($ya,$yb) - 0.2}] [expr {max($xa,$xb) + 0.2}] [expr {max($ya,$yb) + 0.2}]
+}
+set y0 [expr {$y_mid - $W}]
+set d $link_d
+for {set k 0} {$k < 4} {incr k} {
+  set turn_p [expr {$k == 3 ? -$d : $d}]
+  foreach net [list p${k}p p${k}n] y_out [list [expr {$y0 - $d}] [expr {$y0 + $d}]] x_in [list $turn_p [expr {-$turn_p}]] {
+    segment $k 0 $y_out $x_in $y_out
+    segment $k $x_in $y_out $x_in $y0
+    lassign [turn $k $x_in $y_out] x y
+    tag metal5 $x $y $net
+  }
+}
+
+# loops
+foreach net $loops {
+  set r [expr {$W + [loop_offset $net]}]
+  set w [expr {[loop_width $net] / 2}]
+  rect metal4 [expr {-$r - $w}] [expr {-$r - $w}] [expr {$r + $w}] [expr {-$r + $w}]
+  rect metal4 [expr {-$r - $w}] [expr {$r - $w}] [expr {$r + $w}] [expr {$r + $w}]
+  rect metal4 [expr {-$r - $w}] [expr {-$r - $w}] [expr {-$r + $w}] [expr {$r + $w}]
+  rect metal4 [expr {$r - $w}] [expr {-$r - $w}] [expr {$r + $w}] [expr {$r + $w}]
+}
+foreach net {vp vi vcc vss nbias} {
+  tag metal4 [expr {-$W - [loop_offset $net]}] 0 $net
+}
+
+# bias row right of the loops
+set x [expr {$W + 16.0}]
+set y_row 5.0
 set bias_left $x
 foreach {kind size nets} [list \
     pair $cascode_res {vcc vcas} \
@@ -558,82 +667,19 @@ stub [expr {$pmos_left - 0.6}] [expr {$y_row - 2.9}] vcc
 via 1 [expr {$ptap_left + 0.3}] [expr {$y_row - 5.0}]
 stub [expr {$ptap_left + 0.3}] [expr {$y_row - 5.0}] vss
 
-# spine from the ring's lines down to the channel; vcc first, because its ring line
-# crosses the channel's height
-set spine [expr {$ring_right + 1.0}]
-foreach {net layer y} [list \
-    vcc 2 [expr {$y_var - 2.2}] \
-    vcc 2 [expr {$y_dummy + 9.0}] \
-    nfast 1 [expr {$y_tail - 3.6}] \
-    nslow 2 [expr {$y_tail - 4.6}] \
-    vss 3 [expr {$y_tail - 6.0}] \
-    vcas 2 [expr {$y_cas - 1.9}] \
-    nbias 2 [expr {$y_dummy + 11.2}] \
-    vss 3 [expr {$y_dummy + 17.5}]] {
-  if {![info exists spine_x($net)]} {
-    set spine_x($net) $spine
-    set spine [expr {$spine + 0.9}]
-  }
-  set xs $spine_x($net)
-  set width [expr {$layer == 3 ? 1.0 : 0.4}]
-  hwire metal$layer $y [expr {$ring_right - 0.2}] [expr {$xs + 0.2}] $width
-  for {set level $layer} {$level < 4} {incr level} {via $level $xs $y}
-  set y_net [track_y $net]
-  vwire metal4 $xs [expr {min($y, $y_net) - 0.2}] [expr {max($y, $y_net) + 0.2}]
-  via 3 $xs $y_net
-  via 2 $xs $y_net
-}
+# channel tracks: loop nets run left to their loop
 foreach net {vf vctl iband} {
   tag metal2 [expr {$bias_right - 0.3}] [track_y $net] $net
 }
 foreach net $bias_nets {
-  set start [expr {[info exists spine_x($net)] ? $spine_x($net) : $spine} - 0.3]
-  hwire metal2 [track_y $net] $start $bias_right
+  if {$net in $loops} {
+    set start [expr {$W + [loop_offset $net]}]
+    stack $start [track_y $net] 2 4
+  } else {
+    set start [expr {$bias_left - 1.0}]
+  }
+  hwire metal2 [track_y $net] [expr {$start - 0.2}] $bias_right
 }
-
-# global lines along the ring
-hwire metal1 [expr {$y_tail - 3.6}] 0 $ring_right
-hwire metal2 [expr {$y_tail - 4.6}] 0 $ring_right
-hwire metal3 [expr {$y_tail - 6.0}] 0 $ring_right 1.0
-hwire metal2 [expr {$y_var - 2.2}] 0 $ring_right 1.0
-hwire metal2 [expr {$y_var + 2.2}] 0 $ring_right
-hwire metal1 [expr {$y_var + 3.2}] 0 $ring_right
-hwire metal2 [expr {$y_dummy + 9.0}] 0 $ring_right 0.6
-hwire metal2 [expr {$y_dummy + 11.2}] 0 $ring_right
-hwire metal3 [expr {$y_dummy + 17.5}] 0 $ring_right 1.0
-
-# every phase track has the same length, two stage pitches, over its driver and its load
-set t 0
-foreach net $tracks {
-  set driver [string index $net 1]
-  set load [expr {($driver + 1) % 4}]
-  set length [expr {2 * $stage_pitch + 7.0}]
-  set left [expr {min([lindex $positions $driver], [lindex $positions $load]) * $stage_pitch + 11.0}]
-  set right [expr {max([lindex $positions $driver], [lindex $positions $load]) * $stage_pitch + 18.0}]
-  if {$left + $length < $ring_right} {set right [expr {$left + $length}]} else {set left [expr {$right - $length}]}
-  set y [expr {$y_track + $t * $track_pitch}]
-  hwire metal4 $y $left $right $ring_wire
-  tag metal4 [expr {$left + 0.5}] $y $net
-  incr t
-}
-
-# substrate ties under the vss line
-rect ptap 0 [expr {$y_tail - 6.4}] $ring_right [expr {$y_tail - 5.6}]
-for {set x 1.0} {$x < $ring_right} {set x [expr {$x + 4.0}]} {
-  rect ptapc [expr {$x - 0.15}] [expr {$y_tail - 6.15}] [expr {$x + 0.15}] [expr {$y_tail - 5.85}]
-  via 1 $x [expr {$y_tail - 6.0}]
-  via 2 $x [expr {$y_tail - 6.0}]
-}
-rect metal1 0 [expr {$y_tail - 6.35}] $ring_right [expr {$y_tail - 5.65}]
-
-name metal1 0.5 [expr {$y_tail - 3.6}] nfast
-name metal2 0.5 [expr {$y_tail - 4.6}] nslow
-tag metal3 0.5 [expr {$y_tail - 6.0}] vss
-tag metal2 0.5 [expr {$y_var - 2.2}] vcc
-tag metal2 0.5 [expr {$y_var + 2.2}] vp
-tag metal1 0.5 [expr {$y_var + 3.2}] vi
-name metal2 0.5 [expr {$y_cas - 1.9}] vcas
-tag metal2 0.5 [expr {$y_dummy + 11.2}] nbias
 
 save vco
 gds write vco.gds
