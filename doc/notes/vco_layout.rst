@@ -3,52 +3,68 @@ VCO layout
 
 The vco leaf (``xschem/vco.sch``) is drawn by ``layout/vco.tcl``, a Magic
 script that places the kit's devices and wires them with hand-placed metal.
-``make layout`` runs it in ``build/layout`` and writes ``build/layout/vco.gds``.
-The GDS is never committed. ``doc/img/vco_layout.png`` shows the result.
+``make layout`` writes the kit's npn13G2 PCell with Nx=2 to a GDS
+(``layout/npn.py``), runs the script in ``build/layout`` and writes
+``build/layout/vco.gds``. The GDS is never committed.
+``doc/img/vco_layout.png`` shows the result.
 
 .. image:: ../img/vco_layout.png
 
 Floorplan
 ---------
 
-The four ring stages stand in a row in the order 0, 1, 3, 2, each in its own
-32 um column, and every stage is drawn by the same procedure. The bias
-devices form one row to the right, below a channel of metal2 tracks (one
-track a net), and a spine of metal4 lines joins the ring's supply and bias
-lines to that channel.
+One ring stage is drawn as its own cell (``ring_stage``), and the ring is four
+instances of it turned by a quarter turn each about the ring's centre, stage 0
+in the lower left quadrant. A stage's input enters through the edge that faces
+the previous stage and its output leaves through the edge that faces the next
+one, both within 11 um of the centre, so every stage and every link has the
+same shape. The supplies and biases leave each stage through its two outer
+edges on metal3 and end on eight metal4 loops round the ring (vcas, nfast,
+nslow, vp, vi, vcc, vss and nbias, inside out). The bias devices form one row
+to the right of the loops, below a channel of metal2 tracks (one track a net),
+and each track of a loop net runs left to its loop.
 
-A stage is built bottom up:
+A stage, in the frame of stage 0, from the centre outwards:
 
 =========  ==========================================================
 Level      Contents
 =========  ==========================================================
-tails      ``MM`` and ``ML``, 20 fingers each, with metal2 straps
-cascodes   ``QCM`` and ``QCL``, two kit npn13G2 cells each
-latch      ``QLA`` and ``QLB``, two cells each, bases crossed by two
-           metal2 buses at different heights
-main       ``QMA`` and ``QMB``, two cells each
-loads      ``RN`` and ``RP``, symmetric about the stage's centre
-varactors  ``MVPB``, ``MVIB``, ``MVIA`` and ``MVPA`` in one nwell with
-           its ntap row on vcc
-tracks     eight metal4 phase tracks at 2 um pitch
-dummy      on stages 1 and 3, the copy of the clk_buf input pair
+main       ``QMA`` (left) and ``QMB`` (right), Nx=2 cells flipped so that
+           their bases face the input edge
+latch      ``QLA`` under ``QMA``, ``QLB`` under ``QMB``
+cascodes   ``QCM`` and ``QCL``
+tails      ``MM`` and ``ML``, 20 fingers each, one row each
+left side  loads ``RN`` and ``RP``, the varactors in one nwell, and the
+           slot of the clk_buf input pair
 =========  ==========================================================
 
-Each output runs on a metal3 line at the stage's centre from the latch pair
-up to the dummy row, so stages 0 and 2 carry the same line up to where the
-clk_buf of the level above connects. With the order 0, 1, 3, 2 no phase
-link crosses more than two stage pitches, and every phase track is drawn
-exactly two pitches plus 7 um long, so the eight phases see the same track
-length. The two edge tracks have one neighbour less.
+The n output is the left column (collectors of ``QMA`` and ``QLA``, joined
+on metal1), the p output the right column. Each output runs on one metal4
+line from the slot to the stage's outer edge, 4 um from the other output, and
+the latch bases are crossed on metal3. The n side (load, varactors, slot
+device) sits above its line and the p side below, mirrored.
+
+A link runs on metal5 from an output at (0, y0 -+ d) to the next stage's input
+at (+-d, y0), taken from the centre in the frame of the link, with d = 2 um.
+The link from stage 3 to stage 0 takes the other corner, which gives the
+ring's crossing with both wires still 2d long. Each link carries the port
+label of its output.
+
+Stages 1 and 3 hold the copy of the clk_buf input pair in their slot
+(``QD1A`` and ``QD1B``, ``QD3A`` and ``QD3B``), and its loads and tail lie
+outside the loops. Stages 0 and 2 have the same slot wiring with nothing in
+it, because their clk_buf is connected at the level above. Every output
+therefore carries the same wire to the same place.
 
 Devices
 -------
 
-The npn13G2 devices are the kit's cell from ``sg13g2_pr.gds``, read with
-``gds readonly true``. The cell is Nx=1, so an Nx=2 device is two cells in
-parallel, which LVS merges back into one. The MOS devices and resistors come
-from the kit's Magic generators with their own vias switched off, so every
-via above the contacts is drawn by the script.
+The ring's Nx=2 devices are the kit's PCell (``npn13G2``, Nx=2) written by
+``layout/npn.py`` through KLayout and read into Magic with ``gds readonly
+true``. LVS takes each as one Nx=2 device. The Nx=1 devices of the bias row
+and the slot are the kit's cell from ``sg13g2_pr.gds``. The MOS devices and
+resistors come from the kit's Magic generators with their own vias switched
+off, so every via above the contacts is drawn by the script.
 
 The schematic's MOS width is the total over ``ng`` fingers, while the
 generator's ``w`` is one finger. A device of ``w``, ``ng`` and ``m`` is
@@ -65,7 +81,7 @@ Group (script variable)       Schematic                   Drawn
 ``diode_res``                 rppd w=1u l=1u              same
 ``vf_res``                    rppd w=0.5u l=12u           same
 ``tail_nmos``                 w=4u l=0.25u ng=2 m=10      nf=20, w=2u
-``dummy_nmos``                w=4u l=0.5u ng=2 m=15       nf=30, w=2u
+``dummy_nmos``                w=4u l=0.5u ng=2 m=15       two of nf=15, w=2u
 ``vp_varactor``               pmos w=0.7u l=0.5u          same
 ``vi_varactor``               pmos w=0.15u l=0.15u        same
 ============================  ==========================  ===================
@@ -90,31 +106,34 @@ Checks
 ``signoff run signoff/vco.toml`` runs the kit's KLayout DRC deck, LVS with
 netgen against ``build/xschem/vco.spice`` and a capacitance extraction.
 vco.sch has no estimated wire capacitors, so the plain netlist is the LVS
-reference.
+reference. The figures below are from ``signoff run signoff/vco.toml -j 1``
+on the layout of commit c480975 (DRC 108 s, range bench 404 s for the four
+corners, one at a time).
 
 ====================  ======================================
-Check (run of 14:50)  Result
+Check                 Result
 ====================  ======================================
 DRC                   no violation
-LVS                   96 devices and 16 ports match
-Extraction            1228 fF of wiring, capacitance only
-Area                  29626 um2
+LVS                   112 devices and 57 nets match uniquely
+Extraction            1301 fF of wiring, capacitance only
+Area                  42553 um2 (the loops and the bias row)
 ====================  ======================================
 
 Wiring capacitance of each ring output from the same extraction (fF):
 
-=====  =====  =====  ======================  ==========  ==========
-Stage  p      n      between p and n         p to vss    n to vss
-=====  =====  =====  ======================  ==========  ==========
-0      21.7   22.0   3.99                    7.9         7.6
-1      23.0   23.4   4.25                    7.7         7.4
-2      22.1   22.0   3.99                    6.6         7.6
-3      23.0   23.0   4.27                    7.7         9.0
-=====  =====  =====  ======================  ==========  ==========
+=====  =====  =====  ===============  ==========  =================
+Stage  p      n      between p and n  to vss      to the emitters
+=====  =====  =====  ===============  ==========  =================
+0      8.08   8.29   0.88             4.2 / 4.4   2.0 / 2.0
+1      8.40   8.62   0.89             4.2 / 4.4   2.0 / 2.0
+2      8.08   8.29   0.88             4.2 / 4.4   2.0 / 2.0
+3      8.53   8.72   1.00             4.2 / 4.3   1.9 / 2.0
+=====  =====  =====  ===============  ==========  =================
 
-The outputs agree within 8%. Most of each total is the metal3 output line,
-the phase track and the next stage's input line. The first layout drew these
-ring wires 0.4 and 0.5 um wide and gave 23.1 to 24.9 fF an output.
+Stages 1 and 3 carry 0.34 fF more to the slot device's emitter (``de1``,
+``de3``), which the clk_buf of stages 0 and 2 adds at the level above. The
+crossed link of stage 3 adds 0.12 fF between p and n. The row layout of the
+first floorplan carried 21.7 to 23.4 fF an output, 4 fF of it between p and n.
 
 Covered range
 -------------
@@ -130,52 +149,74 @@ schematic netlists.
 
 =========  ==========  ==========  ==========  ==========  ==========
 GHz        low, sch.   high, sch.  low, ext.   high, ext.  high, ext.
-                                               (present)   (first)
+                                               (present)   (row layout)
 =========  ==========  ==========  ==========  ==========  ==========
-tt         6.38        11.44       4.25        7.70        7.54
-slow       5.23        9.06        3.64        6.34        6.22
-slow_cold  5.20        9.27        3.50        6.30        6.17
-fast       7.35        13.36       4.65        8.58        8.37
+tt         6.38        11.44       5.07        9.12        7.70
+slow       5.23        9.06        4.21        7.30        6.34
+slow_cold  5.20        9.27        4.14        7.41        6.30
+fast       7.35        13.36       5.74        10.49       8.58
 =========  ==========  ==========  ==========  ==========  ==========
 
-The extracted columns are from ``signoff run signoff/vco.toml`` at 14:50
-(present layout, 427 s for the four corners) and at 14:25 (first layout,
-whose slow_cold figure came from ``signoff sim signoff/vco.toml range
---corner slow_cold`` once the run was lengthened to 2 ns). The schematic
-columns are from ``signoff sim signoff/vco.toml range --corner C
---schematic`` (50 to 60 CPU-s a corner, tt with the first 1.5 ns run).
+The present columns are from the run named under Checks, the row layout's
+from the run of that layout at 14:50, and the schematic columns from
+``signoff sim signoff/vco.toml range --corner C --schematic``. The drawn
+ring meets 7.7 GHz at the low end at every corner and misses 8.3 GHz at the
+top at slow and slow_cold (see Varactor source junction under Design
+failures). Until the drawn ring holds 8 GHz at every corner, the model, lane
+and demux benches of waira's own configuration keep the schematic vco, and
+the drawn one is judged only by its own configuration.
 
-The drawn ring misses 8.3 GHz at tt, slow and slow_cold (see Design
-failures), and meets 7.7 GHz at the low end at every corner. The model bench
-with the first layout's extracted vco (``signoff sim signoff/waira.toml model
---corner tt``, 623 CPU-s) stopped at its coverage step, because no band holds
-8 GHz: code 0 spans 4.17 to 4.87 GHz and code 7 6.93 to 7.55 GHz. The lane was not run with the extracted vco, because that
-run costs more than an hour and is left for a later run. Until the drawn
-ring holds 8 GHz, the model, lane and demux benches of waira's own
-configuration keep the schematic vco, and the drawn one is judged only by
-its own configuration.
+The ring's own sensitivity to wiring: 6 fF from every output to ground in a
+scratch copy of the range deck (schematic, not committed) gave 8.43 GHz at
+slow and 8.49 GHz at slow_cold for code 7, so the ring carries about 7 fF an
+output at slow and 8 fF at slow_cold.
 
 Layout fault
 ------------
 
 ``tests/faults/vco_reference_res.patch`` draws ``RC0`` 0.8 um long instead of
-1.8 um. In the runs of 14:25 and 14:50 LVS refused it (``XRC0 is rppd W=1 L=1.8 in the
-schematic and W=1 L=0.8 in the layout``).
+1.8 um. In the run named under Checks LVS refused it (``XRC0 is rppd W=1
+L=1.8 in the schematic and W=1 L=0.8 in the layout``).
 
 Design failures
 ---------------
 
+Varactor source junction
+    Magic gives the whole p-type area of a net (the npn13G2 bases as well as
+    the diffusions of the MOS devices) to the source of the first pmos on
+    that net. On every ring output that is one varactor, which the extracted
+    netlist then carries with as = 10.35 um2 and ps = 64.9 um against its
+    drawn 0.238 um2 and 2.08 um, a junction to vcc that the npn13G2 model
+    already holds. The row layout of Nx=1 cells carried 7.05 um2 in the same
+    way. In a scratch copy of the slow run of the range bench with every
+    varactor's source set to its drain's area and perimeter (not committed),
+    code 7 ran at 8.33 GHz instead of 7.30 GHz. The layout cannot move that
+    area off the varactors, so the fix lies in the extraction: the range
+    bench meets 8.3 GHz at slow only on a netlist whose varactor junctions
+    are their drawn ones.
+
 Extracted ring slower than its range
-    With its wiring the ring tops out at 7.70 GHz at tt and 6.3 GHz at slow
-    and slow_cold, against 11.44 GHz on the schematic at tt. The ring's own node capacitance
-    is small: 24 fF from every output to ground in a scratch copy of the
-    range deck (schematic, tt, not committed) already took code 7 from
-    11.44 to 8.33 GHz.
-    The drawn outputs carry 22 to 23 fF each, 4 fF of it between p and n.
-    Narrower ring wires (0.3 um) took 1.5 fF off each output and raised the
-    top by 2%, so no fix is in place. A more compact ring (stages in a square, outputs
-    without the long tracks) can cut the wiring, but it cannot reach the few
-    fF that slow needs, so the ring must also be sized for its wiring.
+    The first floorplan (stages in a row in the order 0, 1, 3, 2, phase
+    tracks two stage pitches long) carried 22 to 23 fF an output and topped
+    out at 6.3 GHz at slow. The outputs now carry 8.1 to 8.7 fF, from the
+    turned stages, Nx=2 cells and 2 um links.
+
+Varactor bars apart
+    The first run of the turned stage drew one source and drain bar for each
+    varactor and put the via to the output between the two bars, so LVS
+    found the varactors' sources and drains open. One bar now runs under
+    both varactors of a side.
+
+Varactor well open
+    The nwell tap rose to the height of the vcc exit but ended 2.4 um right
+    of it, so LVS found the varactor bodies on a net of their own. The vcc
+    exit now runs on to the tap.
+
+Port labels on no drawn shape
+    In a one-device test cell the port labels sat on the kit cell's pads,
+    which lie in the child cell, and signoff refused them. Every port label
+    is placed on a shape of the top cell (the links, the loops and the
+    channel tracks).
 
 Kit cell placed by its bounding box
     ``getcell`` alone puts a cell's bounding box at the box corner, so in a
@@ -216,7 +257,8 @@ Smaller DRC findings
     of the vf resistor (Sal.e) and now stops before it.
 
 Phase tracks
-    Tracks padded to equal length ran past the ring into the bias spine and
+    In the first floorplan, tracks padded to equal length ran past the ring into the bias spine and
     shorted p2p to the supplies, and the input lines kept the old 1 um track
-    pitch, which left four bases open. The tracks now stay inside the ring,
-    and the inputs run to the top track.
+    pitch, which left four bases open. The tracks were then kept inside the
+    ring, with the inputs run to the top track, until the turned stages
+    replaced them.
