@@ -159,8 +159,8 @@ proc place {key x y {orient 0}} {
   }
 }
 
-# the kit's npn13G2 cell (Nx=1) and its PCell drawn with Nx=2; pads sit at +-1.03 to 1.45 um from
-# the origin, collector on top unless the cell is flipped (orient v)
+# the kit's npn13G2 cell (Nx=1) or its PCell drawn with Nx=2, pads 1.03 to 1.45 um above and
+# below the origin, collector on top unless the cell is flipped (orient v)
 proc npn {cell x y {orient 0}} {
   if {$orient eq "0"} {
     getcell $cell child 0 0 parent $x $y
@@ -197,8 +197,7 @@ proc varactor {size x y side} {
   return [list $bar [expr {$y + $side * [lindex [dict get $device_pins($key) G] 1]}]]
 }
 
-# supply and bias loops round the ring, inner first; every stage reaches them from its outer
-# edges on metal3
+# supply and bias loops round the ring, inner first, reached from each stage's outer edges
 set loops {vcas nfast nslow vp vi vcc vss nbias}
 proc loop_offset {net} {
   global loops
@@ -224,8 +223,8 @@ proc exit_left {x y net} {
   via 3 $x_loop $y
 }
 
-# ring stage in its own frame: W square, top right corner on the ring's centre, input through
-# the top edge, output through the right edge, supplies out of the left and bottom edges
+# ring stage in its own frame, a W by W square with its top right corner on the ring's centre.
+# The input enters through the top edge and the output leaves through the right edge.
 set W 36.0
 set col_pitch 9.25
 set x_left [expr {$W - 1.5 - 5.2 - $col_pitch}]
@@ -233,6 +232,7 @@ set x_right [expr {$x_left + $col_pitch}]
 set c_left [expr {$x_left + 0.925}]
 set c_right [expr {$x_right + 0.925}]
 set y_main [expr {$W - 1.5 - 3.33}]
+# cells 0.7 um apart, and the flipped main row turns its taller side to the latch
 set y_latch [expr {$y_main - 8.26}]
 set y_cas [expr {$y_latch - 7.81}]
 set y_fast [expr {$y_cas - 5.7}]
@@ -556,7 +556,7 @@ for {set k 0} {$k < 4} {incr k} {
   if {$k % 2} {getcell dummy_pair [lindex $orients $k] child 0 0 parent $x $y}
 }
 
-# links on metal5; the 3 to 0 link crosses p and n by taking the other corner
+# links on metal5, the 3 to 0 link crossing p and n by taking the other corner
 proc segment {k x1 y1 x2 y2} {
   lassign [turn $k $x1 $y1] xa ya
   lassign [turn $k $x2 $y2] xb yb
