@@ -166,6 +166,19 @@ failures). Until the drawn ring holds 8 GHz at every corner, the model, lane
 and demux benches of waira's own configuration keep the schematic vco, and
 the drawn one is judged only by its own configuration.
 
+With every varactor's source junction set to its drain's area and
+perimeter (scratch copies of the decks of the same run, not committed, 70 to
+93 CPU-s a corner), the drawn ring covers the range at every corner:
+
+=========  ==========  ==========
+GHz        low         high
+=========  ==========  ==========
+tt         5.88        10.47
+slow       4.83        8.33
+slow_cold  4.82        8.56
+fast       6.74        12.23
+=========  ==========  ==========
+
 The ring's own sensitivity to wiring: 6 fF from every output to ground in a
 scratch copy of the range deck (schematic, not committed) gave 8.43 GHz at
 slow and 8.49 GHz at slow_cold for code 7, so the ring carries about 7 fF an
