@@ -40,8 +40,8 @@ left side  loads ``RN`` and ``RP``, the varactors in one nwell, and the
 
 The n output is the left column (collectors of ``QMA`` and ``QLA``, joined
 on metal1), the p output the right column. Each output runs on one metal4
-line from the slot to the stage's outer edge, 4 um from the other output, and
-the latch bases are crossed on metal3. The n side (load, varactors, slot
+line from the slot to the edge at the ring's centre, 4 um from the other
+output, and the latch bases are crossed on metal3. The n side (load, varactors, slot
 device) sits above its line and the p side below, mirrored.
 
 A link runs on metal5 from an output at (0, y0 -+ d) to the next stage's input
@@ -116,7 +116,8 @@ Check                 Result
 DRC                   no violation
 LVS                   112 devices and 57 nets match uniquely
 Extraction            1301 fF of wiring, capacitance only
-Area                  42553 um2 (the loops and the bias row)
+Area                  42553 um2, bounding box with the bias row
+                      and the dummy loads
 ====================  ======================================
 
 Wiring capacitance of each ring output from the same extraction (fF):
@@ -182,7 +183,7 @@ fast       6.74        12.23
 The ring's own sensitivity to wiring: 6 fF from every output to ground in a
 scratch copy of the range deck (schematic, not committed) gave 8.43 GHz at
 slow and 8.49 GHz at slow_cold for code 7, so the ring carries about 7 fF an
-output at slow and 8 fF at slow_cold.
+output at slow and 7.5 fF at slow_cold.
 
 Layout fault
 ------------
@@ -195,18 +196,18 @@ Design failures
 ---------------
 
 Varactor source junction
-    Magic gives the whole p-type area of a net (the npn13G2 bases as well as
-    the diffusions of the MOS devices) to the source of the first pmos on
-    that net. On every ring output that is one varactor, which the extracted
-    netlist then carries with as = 10.35 um2 and ps = 64.9 um against its
-    drawn 0.238 um2 and 2.08 um, a junction to vcc that the npn13G2 model
-    already holds. The row layout of Nx=1 cells carried 7.05 um2 in the same
-    way. In a scratch copy of the slow run of the range bench with every
-    varactor's source set to its drain's area and perimeter (not committed),
-    code 7 ran at 8.33 GHz instead of 7.30 GHz. The layout cannot move that
-    area off the varactors, so the fix lies in the extraction: the range
-    bench meets 8.3 GHz at slow only on a netlist whose varactor junctions
-    are their drawn ones.
+    On every ring output Magic's extraction gives one varactor a source of
+    as = 10.35 um2 and ps = 64.9 um, against the 0.238 um2 and 2.08 um of its
+    drain, and the other varactor of that output as = 0. The area grows with
+    the npn13G2 cells on the net (the slot device adds 0.28 um2, and the row
+    layout of Nx=1 cells gave 7.05 um2), so Magic lumps the cells' own
+    diffusion onto the first pmos source of the net. The simulated ring then
+    carries a junction to vcc that the npn13G2 model already holds. With every
+    varactor's source set to its drain's area and perimeter, code 7 ran at
+    8.33 GHz instead of 7.30 GHz at slow (Covered range). The layout cannot
+    move that area off the varactors, so the fix lies in the extraction, and
+    the range bench meets 8.3 GHz at slow only on a netlist whose varactor
+    junctions are their drawn ones.
 
 Extracted ring slower than its range
     The first floorplan (stages in a row in the order 0, 1, 3, 2, phase
