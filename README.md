@@ -70,7 +70,7 @@ The project needs ngspice 45, xschem 3.4.7, Magic 8.3, the IHP SG13G2 kit under 
 | xschem/ | one leaf cell a schematic; doc/blocks.rst gives their ports and signal levels |
 | spice/ | the hand-written levels above the leaves (cdr, demux, lane) and the channel |
 | tools/schematics/ | the generators of the leaf schematics and block benches that are written by script, each named in the files it writes |
-| layout/ | the vco drawn as a Magic script (`make layout` writes build/layout/vco.gds) and the step that adds EXTBlock to its resistors |
+| layout/ | the vco drawn as a Magic script (`make layout` writes build/layout/vco.gds), the step that writes the kit's npn13G2 PCell with Nx=2 for it and the step that adds EXTBlock to its resistors |
 | benches/blocks/ | block testbenches used while designing, each run with `python3 -m waira.sim DECK --corner tt` |
 | rtl/ | the logic in SystemVerilog: word widening, PRBS checker, count readers, acquisition sequencer, register block |
 | flow/ | the logic's settings, constraints and run script for the stock OpenROAD flow (doc/notes/flow.rst) |
