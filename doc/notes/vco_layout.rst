@@ -196,18 +196,22 @@ Design failures
 ---------------
 
 Varactor source junction
-    On every ring output Magic's extraction gives one varactor a source of
-    as = 10.35 um2 and ps = 64.9 um, against the 0.238 um2 and 2.08 um of its
-    drain, and the other varactor of that output as = 0. The area grows with
-    the npn13G2 cells on the net (the slot device adds 0.28 um2, and the row
-    layout of Nx=1 cells gave 7.05 um2), so Magic lumps the cells' own
-    diffusion onto the first pmos source of the net. The simulated ring then
-    carries a junction to vcc that the npn13G2 model already holds. With every
-    varactor's source set to its drain's area and perimeter, code 7 ran at
-    8.33 GHz instead of 7.30 GHz at slow (Covered range). The layout cannot
-    move that area off the varactors, so the fix lies in the extraction, and
-    the range bench meets 8.3 GHz at slow only on a netlist whose varactor
-    junctions are their drawn ones.
+    A varactor's source and drain are one net, so Magic merges them into its
+    drain terminal and leaves the source without an area. ext2spice then
+    gives the first varactor of each ring output the net's whole metal1 area
+    and perimeter as its source (as = 10.35 um2 and ps = 64.9 um on p0p,
+    10.63 um2 and 67.2 um on p1n, which are the metal1 figures of those nets
+    in Magic's flat.ext), against the 0.238 um2 and 2.08 um of its drain. The
+    simulated ring thus carries a junction to vcc that does not exist. With
+    every varactor's source set to its drain's area and perimeter, code 7 ran
+    at 8.33 GHz instead of 7.30 GHz at slow (Covered range). Joining the
+    collectors on metal2 instead of metal1 cut the junction to 8.21 um2 and
+    55.0 um and gave 7.47 GHz at slow (``signoff sim`` of a scratch copy),
+    but it added 0.25 fF of real wiring to each output, so it is not drawn.
+    The layout cannot move the net's metal1 off the varactors, and the kit
+    cells' pads alone hold about half of it, so the fix lies in the
+    extraction. The range bench meets 8.3 GHz at slow only on a netlist whose
+    varactor junctions are their drawn ones.
 
 Extracted ring slower than its range
     The first floorplan (stages in a row in the order 0, 1, 3, 2, phase
