@@ -46,7 +46,7 @@ Figures from ngspice on the schematic netlists unless a row names the extracted 
 
 Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 25.0 mA, samplers with phase detector and pumps 24.0 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.9 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 4.6 mA, one CMOS 1:8 branch 0.30 mA (counted eight times in the energy), the seven other branches' first stages 0.37 mA and bias 0.31 mA at 1.2 V.
 
-The lane is error-free at all four corners since its trims read the ring after the self-heating of the held start has settled (lane note). Not met or not built yet, as `signoff/pending` lists: the offset the loop holds at tt and the rise of vi that goes with it; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which need a vco whose vp port rests on the steep part of its varactor curve (a port with accumulation varactors met the holds on its own branch but peaked more, VCO note); the drawn vco's top band end at slow and slow_cold, where Magic's extraction lumps the npn cells' diffusion onto one varactor source of each output (VCO layout note); the logic's setup slack at the slow corner (flow note); the monitor's eye scan (monitor note); the sampler offset; fd_count at slow, vi_mon and the vf preset in the lane; the circuit faults; and the blocks that fail at the crossed corners (crossed corners note).
+The lane is error-free at all four corners since its trims read the ring after the self-heating of the held start has settled (lane note). Not met or not built yet, as `signoff/pending` lists: the offset the loop holds at tt and the rise of vi that goes with it; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which need a vco whose vp port rests on the steep part of its varactor curve (a port with accumulation varactors met the holds on its own branch but peaked more, VCO note); the drawn vco's top band end at slow and slow_cold, where Magic's extraction gives one varactor of each output the net's metal1 area as its source junction (VCO layout note); the logic's setup slack at the slow corner (flow note); the monitor's eye scan (monitor note); the sampler offset; fd_count at slow, vi_mon and the vf preset in the lane; the circuit faults; and the blocks that fail at the crossed corners (crossed corners note).
 
 Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. In the clean-clone CI run of 7ffaeb6 the lane bench took 4772 CPU-s and 4584 s of wall time at tt, 4824 and 4155 at slow, 5099 and 4688 at slow_cold, and 6416 and 5858 at fast, where its first two trims lay on one side of the target and a third took 889 s, against 1200 CPU-s a corner, and the model bench 929 to 1026 CPU-s against 240. signoff starts the flow last, so on one thread it would have ended about 110 minutes into CI; it now takes every core the transistor benches leave (24 minutes on three threads). The fast lane's first two trims missed its target on the same side in that run, and the trims now bracket every corner's start (lane note). The CI of the final commit has not been run; the last full one, of 8ad5b8b, took 106 minutes against 90.
 
