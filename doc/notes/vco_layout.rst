@@ -108,7 +108,8 @@ netgen against ``build/xschem/vco.spice`` and a capacitance extraction.
 vco.sch has no estimated wire capacitors, so the plain netlist is the LVS
 reference. The figures below are from ``signoff run signoff/vco.toml -j 1``
 on the layout of commit c480975 (DRC 108 s, range bench 404 s for the four
-corners, one at a time).
+corners, one at a time). A second run on 095e884, whose script differs only in
+comments, gave the same figures (range bench 462 s).
 
 ====================  ======================================
 Check                 Result
