@@ -16,7 +16,6 @@ OUTPUTS = {
             "benches/blocks/clk_buf_drive.sp", "benches/blocks/band_dac_codes.sp", "benches/blocks/vco_gain.sp",
             "benches/blocks/vco_rules.sp", "benches/blocks/vco_skew.sp", "benches/blocks/vco_sweep.sp"],
     "frequency_detector": ["xschem/fd.sch", "benches/blocks/fd_tran.sp"],
-    "demux_cml": ["xschem/div2.sch", "xschem/demux12.sch", "xschem/cml2cmos.sch"],
     "demux_cmos": ["xschem/cmos_clkdiv.sch", "xschem/cmos_demux8.sch", "benches/blocks/cmos_demux8_tran.sp"],
 }
 

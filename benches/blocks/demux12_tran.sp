@@ -149,126 +149,126 @@ let i_demux12_ma = -1000*mean(i(vcc1))
 print i_demux12_ma
 let vce_max_v = -10
 let vce_peak_v = -10
-let t = v(q0n)-v(x1.b_ed)
+let t = v(q0n)-v(x1.xb.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(q0n)-v(x1.b_ex)
+let t = v(q0n)-v(x1.xb.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(q0p)-v(x1.b_ed)
+let t = v(q0p)-v(x1.xb.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(q0p)-v(x1.b_ex)
+let t = v(q0p)-v(x1.xb.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(q1n)-v(x1.e_ed)
+let t = v(q1n)-v(x1.xe.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(q1n)-v(x1.e_ex)
+let t = v(q1n)-v(x1.xe.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(q1p)-v(x1.e_ed)
+let t = v(q1p)-v(x1.xe.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(q1p)-v(x1.e_ex)
+let t = v(q1p)-v(x1.xe.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.a_ed)-v(x1.a_tail)
+let t = v(x1.xa.ed)-v(x1.a_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.a_ex)-v(x1.a_tail)
+let t = v(x1.xa.ex)-v(x1.a_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.an)-v(x1.a_ed)
+let t = v(x1.an)-v(x1.xa.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.an)-v(x1.a_ex)
+let t = v(x1.an)-v(x1.xa.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.ap)-v(x1.a_ed)
+let t = v(x1.ap)-v(x1.xa.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.ap)-v(x1.a_ex)
+let t = v(x1.ap)-v(x1.xa.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.b_ed)-v(x1.b_tail)
+let t = v(x1.xb.ed)-v(x1.b_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.b_ex)-v(x1.b_tail)
+let t = v(x1.xb.ex)-v(x1.b_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.c_ed)-v(x1.c_tail)
+let t = v(x1.xc.ed)-v(x1.c_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.c_ex)-v(x1.c_tail)
+let t = v(x1.xc.ex)-v(x1.c_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.cn)-v(x1.c_ed)
+let t = v(x1.cn)-v(x1.xc.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.cn)-v(x1.c_ex)
+let t = v(x1.cn)-v(x1.xc.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.cp)-v(x1.c_ed)
+let t = v(x1.cp)-v(x1.xc.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.cp)-v(x1.c_ex)
+let t = v(x1.cp)-v(x1.xc.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.d_ed)-v(x1.d_tail)
+let t = v(x1.xd.ed)-v(x1.d_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.d_ex)-v(x1.d_tail)
+let t = v(x1.xd.ex)-v(x1.d_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.dn2)-v(x1.d_ed)
+let t = v(x1.dn2)-v(x1.xd.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.dn2)-v(x1.d_ex)
+let t = v(x1.dn2)-v(x1.xd.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.dp2)-v(x1.d_ed)
+let t = v(x1.dp2)-v(x1.xd.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.dp2)-v(x1.d_ex)
+let t = v(x1.dp2)-v(x1.xd.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.e_ed)-v(x1.e_tail)
+let t = v(x1.xe.ed)-v(x1.e_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.e_ex)-v(x1.e_tail)
+let t = v(x1.xe.ex)-v(x1.e_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
 let vbc_max_v = -10
 let vbc_peak_v = -10
-let t = v(c4n)-v(x1.a_ed)
+let t = v(c4n)-v(x1.xa.ed)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c4n)-v(x1.b_ex)
+let t = v(c4n)-v(x1.xb.ex)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c4n)-v(x1.c_ex)
+let t = v(c4n)-v(x1.xc.ex)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c4n)-v(x1.d_ed)
+let t = v(c4n)-v(x1.xd.ed)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c4n)-v(x1.e_ex)
+let t = v(c4n)-v(x1.xe.ex)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c4p)-v(x1.a_ex)
+let t = v(c4p)-v(x1.xa.ex)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c4p)-v(x1.b_ed)
+let t = v(c4p)-v(x1.xb.ed)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c4p)-v(x1.c_ed)
+let t = v(c4p)-v(x1.xc.ed)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c4p)-v(x1.d_ex)
+let t = v(c4p)-v(x1.xd.ex)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c4p)-v(x1.e_ed)
+let t = v(c4p)-v(x1.xe.ed)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
 let t = v(dn)-v(x1.ap)

@@ -85,102 +85,102 @@ let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
 let t = v(vcc2)-v(c2p)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.m_ed)-v(x1.m_tail)
+let t = v(x1.xm.ed)-v(x1.m_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.m_ex)-v(x1.m_tail)
+let t = v(x1.xm.ex)-v(x1.m_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.mn)-v(x1.m_ed)
+let t = v(x1.mn)-v(x1.xm.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.mn)-v(x1.m_ex)
+let t = v(x1.mn)-v(x1.xm.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.mp)-v(x1.m_ed)
+let t = v(x1.mp)-v(x1.xm.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.mp)-v(x1.m_ex)
+let t = v(x1.mp)-v(x1.xm.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.s_ed)-v(x1.s_tail)
+let t = v(x1.xs.ed)-v(x1.s_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x1.s_ex)-v(x1.s_tail)
+let t = v(x1.xs.ex)-v(x1.s_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(k4n)-v(x1.s_ed)
+let t = v(k4n)-v(x1.xs.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(k4n)-v(x1.s_ex)
+let t = v(k4n)-v(x1.xs.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(k4p)-v(x1.s_ed)
+let t = v(k4p)-v(x1.xs.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(k4p)-v(x1.s_ex)
+let t = v(k4p)-v(x1.xs.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x2.m_ed)-v(x2.m_tail)
+let t = v(x2.xm.ed)-v(x2.m_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x2.m_ex)-v(x2.m_tail)
+let t = v(x2.xm.ex)-v(x2.m_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x2.mn)-v(x2.m_ed)
+let t = v(x2.mn)-v(x2.xm.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x2.mn)-v(x2.m_ex)
+let t = v(x2.mn)-v(x2.xm.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x2.mp)-v(x2.m_ed)
+let t = v(x2.mp)-v(x2.xm.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x2.mp)-v(x2.m_ex)
+let t = v(x2.mp)-v(x2.xm.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x2.s_ed)-v(x2.s_tail)
+let t = v(x2.xs.ed)-v(x2.s_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(x2.s_ex)-v(x2.s_tail)
+let t = v(x2.xs.ex)-v(x2.s_tail)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(k2n)-v(x2.s_ed)
+let t = v(k2n)-v(x2.xs.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(k2n)-v(x2.s_ex)
+let t = v(k2n)-v(x2.xs.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(k2p)-v(x2.s_ed)
+let t = v(k2p)-v(x2.xs.ed)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
-let t = v(k2p)-v(x2.s_ex)
+let t = v(k2p)-v(x2.xs.ex)
 let vce_max_v = (vce_max_v + t[0] + abs(vce_max_v - t[0]))/2
 let vce_peak_v = (vce_peak_v + vecmax(t) + abs(vce_peak_v - vecmax(t)))/2
 let vbc_max_v = -10
 let vbc_peak_v = -10
-let t = v(c4n)-v(x2.m_ed)
+let t = v(c4n)-v(x2.xm.ed)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c4n)-v(x2.s_ex)
+let t = v(c4n)-v(x2.xs.ex)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c4p)-v(x2.m_ex)
+let t = v(c4p)-v(x2.xm.ex)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c4p)-v(x2.s_ed)
+let t = v(c4p)-v(x2.xs.ed)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c8n)-v(x1.m_ed)
+let t = v(c8n)-v(x1.xm.ed)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c8n)-v(x1.s_ex)
+let t = v(c8n)-v(x1.xs.ex)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c8p)-v(x1.m_ex)
+let t = v(c8p)-v(x1.xm.ex)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
-let t = v(c8p)-v(x1.s_ed)
+let t = v(c8p)-v(x1.xs.ed)
 let vbc_max_v = (vbc_max_v + t[0] + abs(vbc_max_v - t[0]))/2
 let vbc_peak_v = (vbc_peak_v + vecmax(t) + abs(vbc_peak_v - vecmax(t)))/2
 let t = v(x1.mn)-v(x1.mp)
