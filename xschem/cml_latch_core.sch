@@ -12,7 +12,8 @@ C {devices/opin.sym} 700 -100 0 0 {name=p5 lab=qp}
 C {devices/opin.sym} 700 -140 0 0 {name=p6 lab=qn}
 C {devices/iopin.sym} 300 360 0 1 {name=p7 lab=tail}
 C {devices/iopin.sym} 700 360 0 0 {name=p8 lab=vss}
-T {transparent while clk is high; loads and tail are drawn beside each instance, since they set its swing and current} -200 -240 0 0 0.2 0.2 {}
+T {transparent while clk is high} -200 -280 0 0 0.3 0.3 {}
+T {loads and tail are drawn with each instance, because they set its swing and current} -200 -240 0 0 0.2 0.2 {}
 N 20 -140 700 -140 {lab=qn}
 N 180 -100 700 -100 {lab=qp}
 T {data pair} 40 -60 0 0 0.2 0.2 {}

@@ -53,6 +53,27 @@ pmos mirror load on vdd, followed by two inverters. Because the divider
 scales the follower voltage itself, a gate cannot exceed 0.65 of vcc minus Vbe
 (1.15 V at fast) even with vdd or nbias off.
 
+Schematics
+----------
+
+The three leaves are drawn by hand in xschem. The six switching transistors
+of a latch (data, cross and clock pairs) form the leaf ``cml_latch_core``,
+placed twice in ``div2`` and five times in ``demux12``. Its loads and tail are
+drawn beside each instance, because they set the latch's swing and current. A
+latch's emitter nets are therefore hierarchical (``xm.ed`` and ``xm.ex`` in
+``div2``, ``xa.ed`` to ``xe.ex`` in ``demux12``), and every other net keeps its
+name. ``cml_latch_core`` must be listed with ``div2`` and ``demux12`` wherever
+a cell list names them.
+
+The flattened netlists of the drawn leaves were compared with those of the
+earlier sheets, which a script had written, with ``netgen -batch lvs`` and the
+kit's netgen setup. All three match uniquely with no property error (24
+devices in div2, 45 in demux12, 15 in cml2cmos), and a sorted list of device
+lines with the emitter nets renamed is identical for each. ``div2_tran``,
+``demux12_tran`` and ``cml2cmos_tran`` at tt (schematic) printed every figure
+unchanged, to the six digits printed, before and after the redraw. The other
+corners were not rerun.
+
 Results
 -------
 
