@@ -16,10 +16,47 @@ def counting(low_start, high_start, calls=None):
     return count_at
 
 
-def test_thresholds_are_offset_binary():
-    assert monitor.threshold_v(0) == pytest.approx(-0.196875)
-    assert monitor.threshold_v(63) == pytest.approx(0.196875)
-    assert monitor.threshold_v(32) - monitor.threshold_v(31) == pytest.approx(6.25e-3)
+def test_thresholds_are_offset_binary_on_the_bus():
+    # 6.25 mV a code at the latch is 8.33 mV on the bus through the 3/4 divider
+    assert monitor.threshold_v(0) == pytest.approx(-0.2625)
+    assert monitor.threshold_v(63) == pytest.approx(0.2625)
+    assert monitor.threshold_v(32) - monitor.threshold_v(31) == pytest.approx(6.25e-3 / 0.75)
+    assert monitor.threshold_v(31) == pytest.approx(-monitor.threshold_v(32))
+
+
+def test_predicted_codes_at_the_recorded_eye():
+    # lowest one +241.1 mV and highest zero -237.6 mV: code 61 lies at +245.8 mV and code 2 at -245.8 mV
+    assert monitor.predicted_codes(0.2411, -0.2376) == (2, 3, 60, 61)
+    assert monitor.threshold_v(60) < 0.2411 < monitor.threshold_v(61)
+    assert monitor.threshold_v(2) < -0.2376 < monitor.threshold_v(3)
+
+
+def test_predicted_codes_in_both_orders():
+    assert monitor.predicted_codes(0.2, -0.1) == (19, 20, 55, 56)
+    assert monitor.predicted_codes(0.1, -0.2) == (7, 8, 43, 44)
+    # an eye beyond the DAC's range is held to the end codes, so the scan itself finds the end
+    assert monitor.predicted_codes(0.4, -0.4) == (0, 1, 62, 63)
+    with pytest.raises(ValueError, match="no eye"):
+        monitor.predicted_codes(-0.05, 0.05)
+
+
+def test_guessed_first_round_closes_at_once():
+    calls = []
+    assert monitor.scan_edges(counting(2, 61, calls), guess=(2, 3, 60, 61))[:2] == (2, 61)
+    assert calls == [[2, 3, 60, 61]]
+
+
+@pytest.mark.parametrize("guess", [(5, 6, 50, 51), (0, 1, 62, 63), (20, 21, 40, 41)])
+def test_wrong_guess_still_finds_both_edges(guess):
+    calls = []
+    assert monitor.scan_edges(counting(3, 58, calls), guess=guess)[:2] == (3, 58)
+    assert calls[0] == list(guess)
+    assert len(calls) <= monitor.ROUNDS
+
+
+def test_guess_outside_the_codes_fails():
+    with pytest.raises(ValueError, match="outside"):
+        monitor.scan_edges(counting(3, 58), guess=(-1, 0, 58, 64))
 
 
 @pytest.mark.parametrize("low, high", [(3, 58), (20, 40), (1, 62), (30, 33)])
@@ -37,13 +74,14 @@ def test_unequal_edges_in_both_orders():
     narrow_bottom = monitor.scan_edges(counting(24, 55))[:2]
     assert narrow_top == (10, 40)
     assert narrow_bottom == (24, 55)
-    assert monitor.scanned_height_v(*narrow_top) == pytest.approx(29 * 6.25e-3)
-    assert monitor.scanned_height_v(*narrow_bottom) == pytest.approx(30 * 6.25e-3)
+    assert monitor.scanned_height_v(*narrow_top) == pytest.approx(29 * 6.25e-3 / 0.75)
+    assert monitor.scanned_height_v(*narrow_bottom) == pytest.approx(30 * 6.25e-3 / 0.75)
 
 
 def test_height_is_between_the_half_steps():
     # top edge between codes 49 and 50, bottom between 9 and 10
-    assert monitor.scanned_height_v(9, 50) == pytest.approx((49.5 - 31.5 - (9.5 - 31.5)) * 6.25e-3)
+    assert monitor.scanned_height_v(9, 50) == pytest.approx((49.5 - 31.5 - (9.5 - 31.5)) * 6.25e-3 / 0.75)
+    assert monitor.scanned_height_v(9, 50) == pytest.approx(monitor.threshold_v(49.5) - monitor.threshold_v(9.5))
     with pytest.raises(ValueError):
         monitor.scanned_height_v(40, 20)
     with pytest.raises(ValueError):
@@ -162,9 +200,26 @@ def test_scaled_recording_keeps_common_mode():
 def test_source_table_columns_in_order():
     time = np.array([0.0, 4e-12])
     recording = {"time": time, "v(datap)": np.array([1.0, 2.0]), "v(datan)": np.array([3.0, 3.0]),
-                 "v(clkip)": np.array([0.0, 4.0]), "v(clkin)": np.array([5.0, 1.0])}
+                 "v(clkip)": np.array([0.0, 4.0]), "v(clkin)": np.array([5.0, 1.0]),
+                 "i(vmonp)": np.zeros(2), "i(vmonn)": np.zeros(2)}
     rows = [line.split() for line in monitor.source_table(recording, 4e-12).splitlines()]
     assert len(rows) == 4
     assert [float(value) for value in rows[2]] == pytest.approx([2e-12, 1.5, 3.0, 2.0, 3.0])
+    # a table from 1 ps starts its own time at zero
+    late = [line.split() for line in monitor.source_table(recording, 4e-12, 1e-12).splitlines()]
+    assert len(late) == 3
+    assert [float(value) for value in late[1]] == pytest.approx([1e-12, 1.5, 3.0, 2.0, 3.0])
     with pytest.raises(KeyError):
         monitor.source_table({"time": time, "v(datap)": time}, 4e-12)
+
+
+def test_source_table_adds_the_pin_current_over_the_bus_resistance():
+    time = np.array([0.0, 2e-12])
+    recording = {"time": time, "v(datap)": np.array([2.3, 2.3]), "v(datan)": np.array([2.2, 2.2]),
+                 "v(clkip)": np.zeros(2), "v(clkin)": np.zeros(2),
+                 "i(vmonp)": np.array([400e-6, 400e-6]), "i(vmonn)": np.array([200e-6, 200e-6])}
+    row = [float(value) for value in monitor.source_table(recording, 1e-12).split()]
+    # 400 uA over 37.5 ohm is 15 mV, 200 uA is 7.5 mV; swapped currents would give 2.3075 and 2.215
+    assert row == pytest.approx([0.0, 2.315, 2.2075, 0.0, 0.0])
+    with pytest.raises(KeyError):
+        monitor.source_table({key: value for key, value in recording.items() if key != "i(vmonn)"}, 1e-12)

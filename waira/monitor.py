@@ -9,6 +9,8 @@ UI = 62.5e-12
 STEP_LIMIT = 1e-12
 CODES = 64
 STEP_V = 6.25e-3
+# the latch sees this fraction of the bus (rppd units, 3 of 4), so a code moves the bus threshold by STEP_V / FRACTION
+FRACTION = 0.75
 # offset binary: code 31 and code 32 lie half a step either side of zero
 MID_CODE = 31.5
 LOW_CENTRE, HIGH_CENTRE = 31, 32
@@ -16,9 +18,13 @@ TX_DELAY = 0.25e-9
 # two PRBS7 periods after the first UI, so the clk_i rising instants meet every bit of the pattern
 RUN_UI = 300
 FIRST_UI = 32
+# the scan runs start this many UI ahead of the first sampling instant, to settle the latches
+SCAN_LEAD_UI = 3
 # the ctle's collector load, which drives the data bus
 BUS_OHM = 37.5
 CLOCK_OHM = 10.0
+# the monitor's own pin currents in the front end, which the scan adds back over BUS_OHM
+BUS_CURRENTS = {"v(datap)": "i(vmonp)", "v(datan)": "i(vmonn)"}
 SOURCE_VECTORS = ["v(datap)", "v(datan)", "v(clkip)", "v(clkin)"]
 TABLE = "recording_table.txt"
 # monitor latch read late in its hold phase; the data sampler's slave read while it holds
@@ -27,12 +33,28 @@ SAMPLER_READ_S = 1.6 * UI
 # one probe a side a round: each probe costs a monitor for the whole recording
 PROBES = 1
 ROUNDS = 7
-RECORDED = ["v(datap)", "v(datan)", "v(clkip)", "v(clkin)", "v(d0p)-v(d0n)"]
+RECORDED = ["v(datap)", "v(datan)", "v(clkip)", "v(clkin)", "v(d0p)-v(d0n)", "i(vmonp)", "i(vmonn)"]
 
 
 def threshold_v(code):
-    """Input-referred threshold of a monitor code, offset binary."""
-    return (code - MID_CODE) * STEP_V
+    """Bus-referred threshold of a monitor code, offset binary."""
+    return (code - MID_CODE) * STEP_V / FRACTION
+
+
+def predicted_codes(lowest_one, highest_zero):
+    """Codes next to the eye edges that the nominal step predicts: (low, low + 1, high - 1, high).
+
+    high is the lowest code whose threshold lies above the lowest one, and
+    low the highest code whose threshold lies below the highest zero.
+    """
+    if not lowest_one > highest_zero:
+        raise ValueError(f"no eye: lowest one {lowest_one * 1e3:+.1f} mV, highest zero {highest_zero * 1e3:+.1f} mV")
+    bus_step = STEP_V / FRACTION
+    high = int(np.floor(lowest_one / bus_step + MID_CODE)) + 1
+    low = int(np.ceil(highest_zero / bus_step + MID_CODE)) - 1
+    high = min(max(high, HIGH_CENTRE + 1), CODES - 1)
+    low = max(min(low, LOW_CENTRE - 1), 0)
+    return low, low + 1, high - 1, high
 
 
 def rising_instants(time, clock, start, stop):
@@ -76,51 +98,72 @@ def transistor_eye_v(time, data, instants, sent_bits):
     return float(found["eye_height"])
 
 
-def scan_edges(count_at, probes=PROBES, rounds=ROUNDS):
+def scan_edges(count_at, guess=(), probes=PROBES, rounds=ROUNDS):
     """Codes where mismatches start below and above the centre, as (low, high, counts).
 
     count_at(codes) returns {code: mismatches}. high is the lowest code from
     HIGH_CENTRE up with mismatches and low the highest from LOW_CENTRE down,
-    each found next to a code measured clean. Each round probes up to probes
-    codes a side, the range's ends in the first, and the search fails after
-    rounds.
+    each found next to a code measured clean. The first round takes the codes
+    in guess, or the range's ends and one probe a side without one. Every
+    later round halves each open interval with up to probes codes, and takes
+    a range end that is still needed. The search fails after rounds.
     """
     counts = {}
-    # bounds: the highest clean and lowest failing code known on each side, or one past the side's ends
-    high = [HIGH_CENTRE - 1, CODES]
-    low = [LOW_CENTRE + 1, -1]
     for round_index in range(rounds):
-        wanted = {0, CODES - 1} if round_index == 0 else set()
-        wanted |= set(probes_between(high[0], high[1], probes)) | set(probes_between(low[0], low[1], probes))
+        if round_index == 0 and guess:
+            wanted = {int(code) for code in guess}
+            if not all(0 <= code < CODES for code in wanted):
+                raise ValueError(f"guessed codes {sorted(wanted)} lie outside 0 to {CODES - 1}")
+        else:
+            wanted = {0, CODES - 1} if round_index == 0 else set()
+            high_clean, high_failing, low_clean, low_failing = bounds(counts)
+            if high_failing == CODES:
+                wanted.add(CODES - 1)
+            if low_failing == -1:
+                wanted.add(0)
+            wanted |= set(probes_between(high_clean, high_failing, probes))
+            wanted |= set(probes_between(low_clean, low_failing, probes))
         wanted -= counts.keys()
         found = count_at(sorted(wanted))
         if set(found) != wanted:
             raise ValueError(f"mismatch counts came back for codes {sorted(found)}, not {sorted(wanted)}")
         counts.update({int(code): int(value) for code, value in found.items()})
-        if not counts[CODES - 1]:
+        if counts.get(CODES - 1) == 0:
             raise ValueError(f"no mismatches up to code {CODES - 1}: the eye's top lies above the DAC's range")
-        if not counts[0]:
+        if counts.get(0) == 0:
             raise ValueError("no mismatches down to code 0: the eye's bottom lies below the DAC's range")
 
-        high[1] = min(code for code, value in counts.items() if value and code >= HIGH_CENTRE)
-        low[1] = max(code for code, value in counts.items() if value and code <= LOW_CENTRE)
-        if high[1] == HIGH_CENTRE or low[1] == LOW_CENTRE:
+        high_clean, high_failing, low_clean, low_failing = bounds(counts)
+        if high_failing == HIGH_CENTRE or low_failing == LOW_CENTRE:
             raise ValueError(f"mismatches at the centre codes: no eye to scan ({dict(sorted(counts.items()))})")
         clean = [code for code, value in counts.items() if not value]
-        if any(code > high[1] or code < low[1] for code in clean):
+        if any(code > high_failing or code < low_failing for code in clean):
             raise ValueError(f"mismatches do not grow away from the centre: {dict(sorted(counts.items()))}")
-        high[0] = max([code for code in clean if code >= HIGH_CENTRE], default=HIGH_CENTRE - 1)
-        low[0] = min([code for code in clean if code <= LOW_CENTRE], default=LOW_CENTRE + 1)
-        if high[1] - high[0] == 1 and low[0] - low[1] == 1:
-            return low[1], high[1], counts
+        if high_failing - high_clean == 1 and low_clean - low_failing == 1:
+            return low_failing, high_failing, counts
     raise ValueError(f"the scan did not close on both edges in {rounds} rounds: {dict(sorted(counts.items()))}")
 
 
+def bounds(counts):
+    """(high clean, high failing, low clean, low failing) codes known so far, a failing one past the range if none."""
+    high_failing = min((code for code, value in counts.items() if value and code >= HIGH_CENTRE), default=CODES)
+    low_failing = max((code for code, value in counts.items() if value and code <= LOW_CENTRE), default=-1)
+    high_clean = max((code for code, value in counts.items() if not value and HIGH_CENTRE <= code < high_failing),
+                     default=HIGH_CENTRE - 1)
+    low_clean = min((code for code, value in counts.items() if not value and low_failing < code <= LOW_CENTRE),
+                    default=LOW_CENTRE + 1)
+    return high_clean, high_failing, low_clean, low_failing
+
+
 def scanned_height_v(low, high):
-    """Eye height between the two thresholds that lie half a step inside the first mismatching codes."""
+    """Bus eye height between the two thresholds half a step inside the first mismatching codes.
+
+    The DAC moves the latch's threshold by STEP_V a code, so the difference is
+    read on the bus by dividing by FRACTION.
+    """
     if not 0 <= low < high < CODES:
         raise ValueError(f"codes {low} and {high} are no eye edges")
-    return threshold_v(high - 0.5) - threshold_v(low + 0.5)
+    return ((high - 0.5) - (low + 0.5)) * STEP_V / FRACTION
 
 
 def clock_lines(name, node_p, node_n, rising, level, swing, ohm):
@@ -144,7 +187,7 @@ def front_end_deck(context, bits, vterm, data_delay, stop):
     for index in range(4):
         clocks += clock_lines(f"ph{index}", f"p{index}p", f"p{index}n", rising + index * UI / 4, "vcc-0.15", 0.15, 100)
     transmitter = tx.source_lines(bits, vterm, TX_DELAY, "line_p", "line_n")
-    saved = "datap datan clkip clkin d0p d0n"
+    saved = "datap datan clkip clkin d0p d0n vmonp#branch vmonn#branch"
     return f"""
 {blocks.front_end_head(transmitter)}{chr(10).join(clocks)}
 xsd0 datap datan clkip clkin d0p d0n nbias vcc 0 sampler
@@ -152,9 +195,11 @@ xsd1 datap datan clkin clkip d1p d1n nbias vcc 0 sampler
 xse0 datap datan clkqp clkqn e0p e0n nbias vcc 0 sampler
 xse1 datap datan clkqn clkqp e1p e1n nbias vcc 0 sampler
 xfd p0p p0n p1p p1n p2p p2n p3p p3n datap datan fupp fupn fdnp fdnn nbias vcc 0 fd
-* monitor held at code 0, as in the lane
+* monitor held at code 0, as in the lane, its pin currents recorded
 vcode code 0 0
-xmon datap datan clkip clkin code code code code code code monp monn nbias vcc vdd 0 monitor
+vmonp datap mon_dp 0
+vmonn datan mon_dn 0
+xmon mon_dp mon_dn clkip clkin code code code code code code monp monn nbias vcc vdd 0 monitor
 .control
 {{optran}}
 save {saved}
@@ -165,11 +210,23 @@ wrdata recording.txt {' '.join(RECORDED)}
 """
 
 
-def source_table(recording, stop):
-    """The recording's four bus and clock node voltages on a 1 ps grid, as lines of a filesource table."""
-    grid = np.arange(0.0, stop, 1e-12)
-    columns = [np.interp(grid, recording["time"], recording[vector]) for vector in SOURCE_VECTORS]
-    return "".join(f"{time:.6e} " + " ".join(f"{column[index]:.6f}" for column in columns) + "\n"
+def source_table(recording, stop, start=0.0):
+    """Sources for a scan latch on a 1 ps grid from start, as lines of a filesource table.
+
+    The bus columns are the recorded node voltages plus the monitor's recorded
+    pin current over BUS_OHM, so a latch fed through BUS_OHM sees the bus as
+    recorded. The monitor draws the same bus current at every code. The
+    table's time starts at zero, so a scan run's time t is the recording's
+    start + t.
+    """
+    grid = np.arange(start, stop, 1e-12)
+    columns = []
+    for vector in SOURCE_VECTORS:
+        wave = recording[vector]
+        if vector in BUS_CURRENTS:
+            wave = wave + BUS_OHM * recording[BUS_CURRENTS[vector]]
+        columns.append(np.interp(grid, recording["time"], wave))
+    return "".join(f"{time - start:.6e} " + " ".join(f"{column[index]:.6f}" for column in columns) + "\n"
                    for index, time in enumerate(grid))
 
 
@@ -251,23 +308,29 @@ def monitor_bench(context, scale=1.0):
                f"{threshold_v(CODES - 1) * 1e3:+.1f} mV")
 
     runs = []
-    table = source_table(recording, time[-1])
+    # the scan runs cover the sampling instants only, from a few UI ahead of the first
+    scan_start = instants[0] - SCAN_LEAD_UI * UI
+    scan_stop = instants[-1] + UI
+    table = source_table(recording, scan_stop, scan_start)
 
     def count_at(codes):
         if not codes:
             return {}
-        body, vectors = scan_deck(context, codes, time[-1])
+        body, vectors = scan_deck(context, codes, scan_stop - scan_start)
         (context.folder / f"scan{len(runs)}").mkdir(parents=True, exist_ok=True)
         (context.folder / f"scan{len(runs)}" / TABLE).write_text(table)
         _, scan_folder = context.run_searching(f"scan{len(runs)}", body, fine_first=True)
         trace = measure.read_wrdata(scan_folder / "scan.txt", [*vectors, "i(vmon)"])
         runs.append(float(np.mean(trace["i(vmon)"])) / len(codes))
-        found = {code: mismatch_count(reference, decisions(trace["time"], trace[vector], instants, MONITOR_READ_S))
+        found = {code: mismatch_count(reference, decisions(trace["time"], trace[vector], instants - scan_start,
+                                                           MONITOR_READ_S))
                  for code, vector in zip(codes, vectors)}
         steps.done(f"scan {len(runs) - 1}: " + ", ".join(f"code {code} {count}" for code, count in found.items()))
         return found
 
-    low, high, counts = scan_edges(count_at)
+    # the first round takes the codes that the nominal step puts next to each edge, and checks them
+    guess = predicted_codes(ones.min(), zeros.max())
+    low, high, counts = scan_edges(count_at, guess)
     figures["low_code"] = low
     figures["high_code"] = high
     figures["scanned_height_mv"] = scanned_height_v(low, high) * 1e3

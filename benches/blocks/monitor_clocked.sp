@@ -17,11 +17,11 @@ vckib ckib_s ckcm pulse(0.15 -0.15 500p 20p 20p 42.5p 125p)
 rcki cki_s cki 50
 rckib ckib_s ckib 50
 
-* each latch has its own input ramp over 10 ns, wide enough for the clocked threshold, through the data bus's 37.5 ohm
+* each latch has its own input ramp, 8 mV/ns over 10 ns, through the data bus's 37.5 ohm
 vcm cm 0 {vcc-0.15}
-vr0 r0 0 pwl(0 -0.28 0.5n -0.28 10.5n -0.14)
-vr32 r32 0 pwl(0 -0.05 0.5n -0.05 10.5n 0.03)
-vr63 r63 0 pwl(0 0.14 0.5n 0.14 10.5n 0.28)
+vr0 r0 0 pwl(0 -0.30 0.5n -0.30 10.5n -0.22)
+vr32 r32 0 pwl(0 -0.04 0.5n -0.04 10.5n 0.04)
+vr63 r63 0 pwl(0 0.22 0.5n 0.22 10.5n 0.30)
 ep0 sp0 cm r0 0 0.5
 en0 sn0 cm r0 0 -0.5
 ep32 sp32 cm r32 0 0.5
@@ -76,9 +76,17 @@ while k < 80
 end
 let first_ok = (e0 gt 510e-12) and (e32 gt 510e-12) and (e63 gt 510e-12)
 print first_ok
-let th0_mv = 1e3 * (-0.28 + 0.014 * (e0 - 0.5e-9) / 1e-9)
-let th32_mv = 1e3 * (-0.05 + 0.008 * (e32 - 0.5e-9) / 1e-9)
-let th63_mv = 1e3 * (0.14 + 0.014 * (e63 - 0.5e-9) / 1e-9)
+
+* each threshold is read at the latch's own bus pins at that edge
+let b0 = v(dp0) - v(dn0)
+let b32 = v(dp32) - v(dn32)
+let b63 = v(dp63) - v(dn63)
+meas tran th0 find b0 at=$&e0
+meas tran th32 find b32 at=$&e32
+meas tran th63 find b63 at=$&e63
+let th0_mv = 1e3 * th0
+let th32_mv = 1e3 * th32
+let th63_mv = 1e3 * th63
 let step_mv = (th63_mv - th0_mv) / 63
 print th0_mv th32_mv th63_mv step_mv
 .endc

@@ -10,19 +10,31 @@ vsense rsense 0 0
 fref 0 nbias vsense 1
 xmref nbias nbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 
-* input at the data bus level, swept differentially; clocks held in the track phase
+* input at the data bus level through the ctle's 37.5 ohm, ramped 1 mV/ns from -300 mV; clocks held in the track phase
 vcm cm 0 {vcc-0.15}
-vd vd 0 0
-ep dp cm vd 0 0.5
-en dn cm vd 0 -0.5
+vd vd 0 pwl(0 -0.3 600n 0.3)
+ep sp cm vd 0 0.5
+en sn cm vd 0 -0.5
+rp sp dp 37.5
+rn sn dn 37.5
 vckp clkp 0 {vcc-1.15}
 vckn clkn 0 {vcc-0.85}
 vlo lo 0 0
 vhi hi 0 {vdd}
 vmon vcc vmon 0
 
+* codes 0 and 63 on their own bus copies, to read the current each draws from either side
+vp0 sp sp0 0
+vn0 sn sn0 0
+rp0 sp0 dp0 37.5
+rn0 sn0 dn0 37.5
+vp63 sp sp63 0
+vn63 sn sn63 0
+rp63 sp63 dp63 37.5
+rn63 sn63 dn63 37.5
+
 * code bits, least significant first
-x0 dp dn clkp clkn lo lo lo lo lo lo q0p q0n nbias vmon vdd 0 monitor
+x0 dp0 dn0 clkp clkn lo lo lo lo lo lo q0p q0n nbias vmon vdd 0 monitor
 x1 dp dn clkp clkn hi lo lo lo lo lo q1p q1n nbias vmon vdd 0 monitor
 x15 dp dn clkp clkn hi hi hi hi lo lo q15p q15n nbias vmon vdd 0 monitor
 x16 dp dn clkp clkn lo lo lo lo hi lo q16p q16n nbias vmon vdd 0 monitor
@@ -31,27 +43,73 @@ x32 dp dn clkp clkn lo lo lo lo lo hi q32p q32n nbias vmon vdd 0 monitor
 x47 dp dn clkp clkn hi hi hi hi lo hi q47p q47n nbias vmon vdd 0 monitor
 x48 dp dn clkp clkn lo lo lo lo hi hi q48p q48n nbias vmon vdd 0 monitor
 x62 dp dn clkp clkn lo hi hi hi hi hi q62p q62n nbias vmon vdd 0 monitor
-x63 dp dn clkp clkn hi hi hi hi hi hi q63p q63n nbias vmon vdd 0 monitor
+x63 dp63 dn63 clkp clkn hi hi hi hi hi hi q63p q63n nbias vmon vdd 0 monitor
 
 .control
+optran 0 0 0 50p 300n 0
 op
 let monitor_vcc_ma = 1e3 * i(vmon) / 10
 print monitor_vcc_ma
-dc vd -0.45 0.45 0.25m
-meas dc th0 when v(q0p)=v(q0n)
-meas dc th1 when v(q1p)=v(q1n)
-meas dc th15 when v(q15p)=v(q15n)
-meas dc th16 when v(q16p)=v(q16n)
-meas dc th31 when v(q31p)=v(q31n)
-meas dc th32 when v(q32p)=v(q32n)
-meas dc th47 when v(q47p)=v(q47n)
-meas dc th48 when v(q48p)=v(q48n)
-meas dc th62 when v(q62p)=v(q62n)
-meas dc th63 when v(q63p)=v(q63n)
+
+* a dc sweep lost its operating point at the end codes, so the ramp is a slow transient
+tran 1n 600n 0 1n
+let dbus = v(dp) - v(dn)
+let o0 = v(q0p) - v(q0n)
+let o1 = v(q1p) - v(q1n)
+let o15 = v(q15p) - v(q15n)
+let o16 = v(q16p) - v(q16n)
+let o31 = v(q31p) - v(q31n)
+let o32 = v(q32p) - v(q32n)
+let o47 = v(q47p) - v(q47n)
+let o48 = v(q48p) - v(q48n)
+let o62 = v(q62p) - v(q62n)
+let o63 = v(q63p) - v(q63n)
+meas tran t0 when o0=0
+meas tran t1 when o1=0
+meas tran t15 when o15=0
+meas tran t16 when o16=0
+meas tran t31 when o31=0
+meas tran t32 when o32=0
+meas tran t47 when o47=0
+meas tran t48 when o48=0
+meas tran t62 when o62=0
+meas tran t63 when o63=0
+
+* thresholds at the latch's own bus pins, where the ramp crosses each decision
+let dbus0 = v(dp0) - v(dn0)
+let dbus63 = v(dp63) - v(dn63)
+meas tran th0 find dbus0 at=$&t0
+meas tran th1 find dbus at=$&t1
+meas tran th15 find dbus at=$&t15
+meas tran th16 find dbus at=$&t16
+meas tran th31 find dbus at=$&t31
+meas tran th32 find dbus at=$&t32
+meas tran th47 find dbus at=$&t47
+meas tran th48 find dbus at=$&t48
+meas tran th62 find dbus at=$&t62
+meas tran th63 find dbus63 at=$&t63
 let step_mv = 1e3 * (th63 - th0) / 63
 let carry16_mv = 1e3 * (th16 - th15)
 let carry32_mv = 1e3 * (th32 - th31)
 let carry48_mv = 1e3 * (th48 - th47)
 let mid_mv = 1e3 * (th31 + th32) / 2
 print step_mv carry16_mv carry32_mv carry48_mv mid_mv th0 th63
+
+* fraction of the bus at the latch input, from 100 ns either side of the middle
+meas tran bus_hi find dbus at=400n
+meas tran bus_lo find dbus at=200n
+meas tran x_hi find v(x32.xp) at=400n
+meas tran x_hi_n find v(x32.xn) at=400n
+meas tran x_lo find v(x32.xp) at=200n
+meas tran x_lo_n find v(x32.xn) at=200n
+let fraction = ((x_hi - x_hi_n) - (x_lo - x_lo_n)) / (bus_hi - bus_lo)
+
+* the current that codes 0 and 63 draw from the p side less the n side, at zero input
+meas tran ip0 find i(vp0) at=300n
+meas tran in0 find i(vn0) at=300n
+meas tran ip63 find i(vp63) at=300n
+meas tran in63 find i(vn63) at=300n
+let bus_diff0_ua = 1e6 * (ip0 - in0)
+let bus_diff63_ua = 1e6 * (ip63 - in63)
+print fraction bus_diff0_ua bus_diff63_ua
 .endc
