@@ -21,9 +21,10 @@ C {devices/iopin.sym} -1400 -380 0 0 {name=p14 lab=vcc}
 C {devices/iopin.sym} -1400 -340 0 0 {name=p15 lab=vdd}
 C {devices/iopin.sym} -1400 -300 0 0 {name=p16 lab=vss}
 T {tracks while clkp is low, holds while it is high} -1400 -1000 0 0 0.2 0.2 {}
-T {bus threshold (code - 31.5) x 8.33 mV, offset binary; the latch sees 3/4 of the bus, so 6.25 mV a code there} -1400 -960 0 0 0.2 0.2 {}
+T {bus threshold (code - 31.5) x 8.33 mV, offset binary, which is 6.25 mV a code at the latch on 3/4 of the bus} -1400 -960 0 0 0.2 0.2 {}
 T {divider} -740 -900 0 0 0.3 0.3 {}
 T {every divider resistor is the same rppd unit, so the fraction R3/(R1+R3) is exactly 3/4} -740 -860 0 0 0.2 0.2 {}
+T {l=1.66u sets 2 u R1 to 8.33 mV with the l=3u quarter units} -740 -830 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -700 -620 0 0 {name=l1 sig_type=std_logic lab=dp}
 N -700 -620 -700 -590 {lab=dp}
 C {sg13g2_pr/rppd.sym} -700 -560 0 0 {name=R1P w=1.5e-6 l=1.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

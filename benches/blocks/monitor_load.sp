@@ -29,7 +29,8 @@ optran 0 0 0 50p 300n 0
 op
 let monitor_vcc_ma = 1e3 * i(vmon)
 let monitor_bus_ua = -1e6 * i(vmp)
-print monitor_vcc_ma monitor_bus_ua
+let input_cm_drop_mv = 1e3 * (v(mp) - (v(xmon.xp) + v(xmon.xn)) / 2)
+print monitor_vcc_ma monitor_bus_ua input_cm_drop_mv
 ac lin 1 8g 8g
 let monitor_cap_ff = 1e15 * imag(-i(vmp)) / (2 * pi * 8e9)
 let monitor_ohm = 1 / real(-i(vmp))
