@@ -41,7 +41,7 @@ Figures from ngspice on the schematic netlists unless a row names the extracted 
 | acquisition from either band edge on PRBS31 (worse edge, printed only where both edges passed) | 18.5 us at tt, 21.8 slow, 19.6 slow_cold, 17.3 fast | 25 us | model bench, RTL in Icarus on the corner's own band ends, gains, loop filter, fd_pump and drift | model |
 | logic's routed timing at 200 MHz (clk_logic) and 400 MHz (clk_word), 5% derate | setup -1.611 ns at slow, +1.338 ns at fast; hold +0.201 ns at slow, +0.054 ns at fast; 0 route violations | 0, 0, 0 | flow bench on one thread (branch run of f0391db) and on three threads (run of 949a509's flow), the same figures | routed layout |
 | logic bench cases, failures, unknown output bits after reset | 14 cases, 0 failures, 0 unknowns | 8 or more, 0, 0 | logic bench, clean-clone CI of 8ad5b8b | model |
-| monitor: scanned eye against the transistor eye | no figure: the eye at tt (478.7 mV) is wider than the DAC's span of +-196.9 mV | 15 mV | monitor bench at tt (branch run) | schematic |
+| monitor: scanned eye against the transistor eye | 66.5 mV: 400.0 mV scanned against a 466.5 mV eye, the monitor on 3/4 of the bus (not met) | 15 mV | monitor bench at tt (branch run) | schematic |
 | sampler offset, 30 fixed-seed mismatch samples | a 3 sigma band of about -22.9 to +24.1 mV | 10 mV | offset bench, tt, clean-clone CI of 8ad5b8b | schematic |
 
 Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 25.0 mA, samplers with phase detector and pumps 24.0 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.9 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 4.6 mA, one CMOS 1:8 branch 0.30 mA (counted eight times in the energy), the seven other branches' first stages 0.37 mA and bias 0.31 mA at 1.2 V.
