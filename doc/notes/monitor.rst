@@ -277,18 +277,24 @@ of the same recording with its inner nodes saved (a design run outside the
 bench). At each rising clk_i crossing, (xp - xn)/0.75 followed dp - dn less
 the static threshold within a few mV, yet the latch called ones zeros with
 20 to 25 mV of bus overdrive at the crossing. On many ones the recorded bus
-falls by 10 to 30 mV within 10 ps after the crossing, and the latch decides
-several ps after it (as these decisions show), so the monitor scans the eye at its own later instant,
-where the eye is smaller. Part of the input's fall in those 10 ps is the
-track pair's charge returning into the divider when the tail switches
-(about 12 mV at +10 ps at one bit). The next attempt must place the
-monitor's decision instant at the clk_i crossing. It must measure the
-aperture of the monitor and of the data sampler on one step at known
-offsets from the clock edge, and lower the divider's source impedance
-(R1 in parallel with R3, about 250 ohm), which the track pair's charge
-sees. The lower half of the DAC must also be brought to its step. Its cause is
-not found yet. At the low codes all of DAC A runs through the xn cascode,
-and the units' drain voltages there were not checked.
+falls by 10 to 30 mV within 10 ps after the crossing, and these decisions
+show that the latch decides several ps after it, so the monitor scans the
+eye at its own later instant, where the eye is smaller. The recording's own
+eye, folded at the same 134 instants moved by +5, +8 and +10 ps, is 429.1,
+389.9 and 361.3 mV (and 469.9 mV at -5 ps), so the scanned 400.0 mV matches
+the bus eye about 7 ps after the crossing. Part of the input's fall in
+those 10 ps is the track pair's charge returning into the divider when the
+tail switches (about 12 mV at +10 ps at one bit).
+
+The next attempt must measure the aperture of the monitor and of the data
+sampler on one step at known offsets from the clock edge. The data sampler
+may well decide late by a similar time, and in the lane the edge samplers'
+own delay sets where the loop holds clk_q, which this bench's clocks, placed
+from the pulse response, do not model. The divider's source impedance (R1 in
+parallel with R3, about 250 ohm), which the track pair's charge sees, is to
+be lowered too. The lower half of the DAC must also be brought to its step.
+Its cause is not found yet. At the low codes all of DAC A runs through the
+xn cascode, and the units' drain voltages there were not checked.
 
 The scan runs first fed the recording from PWL sources on a 1 ps grid. Every
 PWL corner is a breakpoint, and a run with two latches had not finished
