@@ -19,7 +19,7 @@ TX_DELAY = 0.25e-9
 RUN_UI = 300
 FIRST_UI = 32
 # the scan runs start this many UI ahead of the first sampling instant, to settle the latches
-SCAN_LEAD_UI = 3
+SCAN_SETTLE_UI = 3
 # the ctle's collector load, which drives the data bus
 BUS_OHM = 37.5
 CLOCK_OHM = 10.0
@@ -309,7 +309,7 @@ def monitor_bench(context, scale=1.0):
 
     runs = []
     # the scan runs cover the sampling instants only, from a few UI ahead of the first
-    scan_start = instants[0] - SCAN_LEAD_UI * UI
+    scan_start = instants[0] - SCAN_SETTLE_UI * UI
     scan_stop = instants[-1] + UI
     table = source_table(recording, scan_stop, scan_start)
 
