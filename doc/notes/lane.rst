@@ -368,6 +368,33 @@ lies under the 2 to 4 MHz of lane_held_offset. A start that holds the
 ring in its running thermal state, or a trim that follows the settling
 over the run's own window, is the next attempt.
 
+Critical path
+~~~~~~~~~~~~~
+
+The lane at fast is CI's longest run. Run again with the lane decks on KLU
+(lane bench at fast, schematic, two ngspice processes of its own on a
+machine with a load of about 9 on 8 cores, run of f748eaf's lane code):
+
+=====================  ==================  =======================
+Step                   CPU-s, wall s       CI of 7ffaeb6, CPU-s
+=====================  ==================  =======================
+start state            192, 322            not printed
+gains and op, beside   380, 368            not printed
+trims 0 and 1          1335, 1117          3 trims
+lane run, 360 UI       2142, 2155          not printed
+whole bench            4050, 3963          6416 (wall 5858)
+=====================  ==================  =======================
+
+It gave the same figures as that CI run within their printed digits or
+close to them: 0 errors in 285 bits and 24 word bits, an eye of 512.5 mV and
+0.893 UI, drift -0.0052 UI, held +3.08 MHz, 20.62 pJ/bit, mos_stress
+1.260 V and vce_max 1.534 V. The target lay between the first two trims
+(weight 0.150), so no third trim ran. Since that run the start state runs
+both ends of each band on its way side by side, and the port gains run
+beside the operating point, the trims and the lane run, since only the
+figures need them. Together these take about 460 s of wall time off the
+path above.
+
 Branch loads
 ------------
 
