@@ -378,10 +378,10 @@ machine with a load of about 9 on 8 cores, run of f748eaf's lane code):
 =====================  ==================  =======================
 Step                   CPU-s, wall s       CI of 7ffaeb6, CPU-s
 =====================  ==================  =======================
-start state            192, 322            not printed
-gains and op, beside   380, 368            not printed
+start state            192, 322            not kept
+gains and op, beside   380, 368            not kept
 trims 0 and 1          1335, 1117          3 trims
-lane run, 360 UI       2142, 2155          not printed
+lane run, 360 UI       2142, 2155          not kept
 whole bench            4050, 3963          6416 (wall 5858)
 =====================  ==================  =======================
 
