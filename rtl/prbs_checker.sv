@@ -36,19 +36,25 @@ module prbs_checker (
     logic [127:0] mismatch;
     logic         seeded;
     logic         checking;
-    logic [7:0]   mismatch_count;
+    logic         partly_counted;
     logic [7:0]   word_errors;
     logic         counted;
     logic [2:0]   bad_words;
     logic [1:0]   mode_seen;
-    logic [32:0]  sum;
+    logic [16:0]  low_sum;
+    logic [15:0]  errors_low;
+    logic [15:0]  errors_high;
+    logic         carry;
+    logic         saturated;
 
     assign active = (mode == MODE_PRBS7) || (mode == MODE_PRBS31);
     assign prbs31 = (mode == MODE_PRBS31);
     assign expected = prbs31 ? extend(history, 1'b1) : extend(history, 1'b0);
-    assign sum = {1'b0, errors} + {25'b0, word_errors};
+    assign low_sum = {1'b0, errors_low} + {9'b0, word_errors};
+    assign errors = saturated ? '1 : {errors_high, errors_low};
 
-    ones_count mismatches (.bits(mismatch), .count(mismatch_count));
+    // the count of a compared word is ready two cycles after its mismatches
+    ones_count mismatches (.clk(clk), .rst_n(rst_n), .bits(mismatch), .count(word_errors));
 
     // an all-zero seed would match a dead line, so it never counts as seeded
     always_ff @(posedge clk or negedge rst_n) begin
@@ -57,7 +63,7 @@ module prbs_checker (
             mismatch <= '0;
             seeded <= 1'b0;
             checking <= 1'b0;
-            word_errors <= '0;
+            partly_counted <= 1'b0;
             counted <= 1'b0;
             synced <= 1'b0;
             bad_words <= '0;
@@ -65,8 +71,8 @@ module prbs_checker (
         end else begin
             mode_seen <= mode;
             checking <= 1'b0;
-            word_errors <= mismatch_count;
-            counted <= checking;
+            partly_counted <= checking && !clear;
+            counted <= partly_counted && !clear;
             if (!active || mode != mode_seen) begin
                 seeded <= 1'b0;
                 synced <= 1'b0;
@@ -102,10 +108,26 @@ module prbs_checker (
         end
     end
 
+    // the high half takes the low half's carry a cycle later, which keeps the adder short
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) errors <= '0;
-        else if (clear) errors <= '0;
-        else if (counted) errors <= sum[32] ? '1 : sum[31:0];
+        if (!rst_n) begin
+            errors_low <= '0;
+            errors_high <= '0;
+            carry <= 1'b0;
+            saturated <= 1'b0;
+        end else if (clear) begin
+            errors_low <= '0;
+            errors_high <= '0;
+            carry <= 1'b0;
+            saturated <= 1'b0;
+        end else begin
+            carry <= counted && low_sum[16];
+            if (counted) errors_low <= low_sum[15:0];
+            if (carry) begin
+                if (errors_high == '1) saturated <= 1'b1;
+                else errors_high <= errors_high + 16'd1;
+            end
+        end
     end
 
 endmodule

@@ -51,10 +51,15 @@ module sequencer (
     localparam logic [1:0] CAUSE_NO_FREQUENCY = 2'd2;
     localparam logic [1:0] CAUSE_NO_PHASE = 2'd3;
 
+    // a window's totals leave out its first SETTLE_CYCLES and its last cycle, because the decision
+    // at the last cycle reads registered totals
+    localparam int SEARCH_COUNTED = SEARCH_WINDOW - SETTLE_CYCLES - 1;
+    localparam int PHASE_COUNTED = PHASE_WINDOW - SETTLE_CYCLES - 1;
+
     // presence at 0.25 and lock at 0.4 transitions a bit over the counted part of a window
-    localparam int SEARCH_PRESENT = (SEARCH_WINDOW - SETTLE_CYCLES) * 32;
-    localparam int SEARCH_DENSE = (SEARCH_WINDOW - SETTLE_CYCLES) * 128 * 2 / 5;
-    localparam int PHASE_DENSITY = (PHASE_WINDOW - SETTLE_CYCLES) * 128 * 2 / 5;
+    localparam int SEARCH_PRESENT = SEARCH_COUNTED * 32;
+    localparam int SEARCH_DENSE = SEARCH_COUNTED * 128 * 2 / 5;
+    localparam int PHASE_DENSITY = PHASE_COUNTED * 128 * 2 / 5;
 
     logic [11:0]        timer;
     logic [11:0]        stage_cycles;
@@ -62,35 +67,43 @@ module sequencer (
     logic [1:0]         search_step;
     logic [2:0]         candidate;
     logic signed [13:0] net;
-    logic [13:0]        fine_total;
+    logic [8:0]         fine_total;
     logic [16:0]        transition_total;
-    logic [7:0]         coarse_total;
+    logic [4:0]         coarse_total;
     logic [2:0]         trim_wait;
+    logic signed [3:0]  coarse_step;
+    logic signed [3:0]  fine_step;
+    logic [3:0]         coarse_sum;
+    logic [3:0]         fine_sum;
     logic               counting;
     logic signed [13:0] coarse_net_next;
-    logic signed [13:0] fine_net_next;
-    logic [13:0]        fine_total_next;
+    logic signed [4:0]  coarse_near_next;
+    logic signed [4:0]  fine_near_next;
+    logic [9:0]         fine_total_next;
     logic [16:0]        transition_total_next;
-    logic [7:0]         coarse_total_next;
+    logic [5:0]         coarse_total_next;
     logic               window_end;
     logic               phase_abort;
     logic               phase_pass;
     logic               slow;
 
     assign counting = timer >= 12'(SETTLE_CYCLES);
-    assign coarse_net_next = net + 14'(coarse_up) - 14'(coarse_dn);
-    assign fine_net_next = net + 14'(fine_up) - 14'(fine_dn);
-    assign fine_total_next = fine_total + 14'(fine_up) + 14'(fine_dn);
+    assign coarse_net_next = net + 14'(coarse_step);
     assign transition_total_next = transition_total + 17'(transitions);
-    assign coarse_total_next = coarse_total + 8'(coarse_up) + 8'(coarse_dn);
+
+    // from FREQUENCY on the net never leaves +-2 without a restart, so five bits of it are enough
+    assign coarse_near_next = 5'(net) + 5'(coarse_step);
+    assign fine_near_next = 5'(net) + 5'(fine_step);
+    assign fine_total_next = 10'(fine_total) + 10'(fine_sum);
+    assign coarse_total_next = 6'(coarse_total) + 6'(coarse_sum);
 
     // the fine count wraps above 7 events a cycle, so coarse ticks beyond what the fine limit allows abort too
-    assign phase_abort = counting && (fine_net_next > 14'sd2 || fine_net_next < -14'sd2
-                                      || fine_total_next > 14'(FINE_TOTAL_LIMIT)
-                                      || coarse_total_next > 8'(COARSE_TOTAL_LIMIT));
+    assign phase_abort = counting && (fine_near_next > 5'sd2 || fine_near_next < -5'sd2
+                                      || fine_total_next > 10'(FINE_TOTAL_LIMIT)
+                                      || coarse_total_next > 6'(COARSE_TOTAL_LIMIT));
     // above 12 GHz the detector reads slow, so a word sampled too fast (under 0.4 transitions a bit) reads fast
-    assign slow = coarse_net_next > 0 && transition_total_next >= 17'(SEARCH_DENSE);
-    assign phase_pass = window_end && !phase_abort && transition_total_next >= 17'(PHASE_DENSITY);
+    assign slow = net > 0 && transition_total >= 17'(SEARCH_DENSE);
+    assign phase_pass = window_end && !phase_abort && transition_total >= 17'(PHASE_DENSITY);
     assign lock = (state == LOCKED);
     assign failure = (state == FAILED);
 
@@ -100,6 +113,21 @@ module sequencer (
             FREQUENCY: window_end = timer == 12'(FREQUENCY_WINDOW - 1);
             default: window_end = timer == 12'(PHASE_WINDOW - 1);
         endcase
+    end
+
+    // event steps a cycle after the readers, ahead of the window arithmetic
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            coarse_step <= '0;
+            fine_step <= '0;
+            coarse_sum <= '0;
+            fine_sum <= '0;
+        end else begin
+            coarse_step <= $signed(4'(coarse_up)) - $signed(4'(coarse_dn));
+            fine_step <= $signed(4'(fine_up)) - $signed(4'(fine_dn));
+            coarse_sum <= 4'(coarse_up) + 4'(coarse_dn);
+            fine_sum <= 4'(fine_up) + 4'(fine_dn);
+        end
     end
 
     // reset and restart start the same way; restart may take the band override
@@ -170,7 +198,7 @@ module sequencer (
                         net <= '0;
                         transition_total <= '0;
                         windows <= windows + 3'd1;
-                        if (transition_total_next < 17'(SEARCH_PRESENT)) begin
+                        if (transition_total < 17'(SEARCH_PRESENT)) begin
                             if (windows == 3'(SEARCH_WINDOWS - 1)) begin
                                 state <= FAILED;
                                 failure_cause <= CAUSE_NO_DATA;
@@ -197,8 +225,8 @@ module sequencer (
 
                 // coarse net over one window within +/-1, with the phase loop already on
                 FREQUENCY: begin
-                    if (counting) net <= coarse_net_next;
-                    if (counting && (coarse_net_next > 14'sd1 || coarse_net_next < -14'sd1)) begin
+                    if (counting) net <= 14'(coarse_near_next);
+                    if (counting && (coarse_near_next > 5'sd1 || coarse_near_next < -5'sd1)) begin
                         timer <= '0;
                         net <= '0;
                     end else if (window_end) begin
@@ -222,9 +250,9 @@ module sequencer (
                 // fine net within +/-2 throughout, few events, and the word at the right rate
                 PHASE: begin
                     if (counting) begin
-                        net <= fine_net_next;
-                        fine_total <= fine_total_next;
-                        coarse_total <= coarse_total_next;
+                        net <= 14'(fine_near_next);
+                        fine_total <= 9'(fine_total_next);
+                        coarse_total <= 5'(coarse_total_next);
                         transition_total <= transition_total_next;
                     end
                     if (phase_abort || window_end) begin
@@ -244,8 +272,8 @@ module sequencer (
 
                 // slip watch on the fine net
                 LOCKED: begin
-                    if (counting) net <= fine_net_next;
-                    if (counting && (fine_net_next > 14'sd2 || fine_net_next < -14'sd2)) begin
+                    if (counting) net <= 14'(fine_near_next);
+                    if (counting && (fine_near_next > 5'sd2 || fine_near_next < -5'sd2)) begin
                         slip <= 1'b1;
                         timer <= '0;
                         net <= '0;

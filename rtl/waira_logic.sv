@@ -35,7 +35,6 @@ module waira_logic (
     logic [1:0]  vi_low_meta;
     logic [1:0]  vi_high_meta;
     logic        last_bit;
-    logic [7:0]  edge_count;
     logic [7:0]  transitions;
     logic        restart;
     logic        clear_errors;
@@ -74,17 +73,13 @@ module waira_logic (
         end
     end
 
-    // transitions in the word, the one across the word boundary included
-    ones_count edges (.bits(word ^ {word[126:0], last_bit}), .count(edge_count));
+    // transitions in the word, the one across the word boundary included, two cycles after the word
+    ones_count edges (.clk(clk_logic), .rst_n(rst_logic_n), .bits(word ^ {word[126:0], last_bit}),
+                      .count(transitions));
 
     always_ff @(posedge clk_logic or negedge rst_logic_n) begin
-        if (!rst_logic_n) begin
-            last_bit <= 1'b0;
-            transitions <= '0;
-        end else begin
-            last_bit <= word[127];
-            transitions <= edge_count;
-        end
+        if (!rst_logic_n) last_bit <= 1'b0;
+        else last_bit <= word[127];
     end
 
     prbs_checker prbs (
