@@ -48,7 +48,6 @@ module prbs_checker (
     logic         saturated;
 
     assign active = (mode == MODE_PRBS7) || (mode == MODE_PRBS31);
-    assign prbs31 = (mode == MODE_PRBS31);
     assign expected = prbs31 ? extend(history, 1'b1) : extend(history, 1'b0);
     assign low_sum = {1'b0, errors_low} + {9'b0, word_errors};
     assign errors = saturated ? '1 : {errors_high, errors_low};
@@ -68,8 +67,11 @@ module prbs_checker (
             synced <= 1'b0;
             bad_words <= '0;
             mode_seen <= '0;
+            prbs31 <= 1'b0;
         end else begin
+            // the prediction only counts while the mode equals the one seen, so its select can be registered
             mode_seen <= mode;
+            prbs31 <= (mode == MODE_PRBS31);
             checking <= 1'b0;
             partly_counted <= checking && !clear;
             counted <= partly_counted && !clear;

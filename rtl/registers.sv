@@ -37,16 +37,27 @@ module registers (
     localparam logic [3:0] FINE_DOWN = 4'h7;
     localparam logic [3:0] ACQUISITION = 4'h8;
 
+    logic [3:0]  bus_address;
+    logic [7:0]  bus_write_data;
+    logic        bus_write_enable;
     logic [15:0] coarse_up_total;
     logic [15:0] coarse_dn_total;
     logic [15:0] fine_up_total;
     logic [15:0] fine_dn_total;
 
-    function automatic logic [15:0] accumulate(input logic [15:0] total, input logic [2:0] step);
-        logic [16:0] sum;
-        sum = {1'b0, total} + {14'b0, step};
-        return sum[16] ? 16'hffff : sum[15:0];
-    endfunction
+    // the bus is registered at the port, so the decode starts from a flip-flop and not from the
+    // hold buffers that the port's zero minimum delay needs
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bus_address <= STATUS;
+            bus_write_data <= '0;
+            bus_write_enable <= 1'b0;
+        end else begin
+            bus_address <= address;
+            bus_write_data <= write_data;
+            bus_write_enable <= write_enable;
+        end
+    end
 
     // control
     always_ff @(posedge clk or negedge rst_n) begin
@@ -59,42 +70,28 @@ module registers (
         end else begin
             restart <= 1'b0;
             clear_errors <= 1'b0;
-            if (write_enable && address == CONTROL) begin
-                restart <= write_data[0];
-                clear_errors <= write_data[1];
-                checker_mode <= write_data[3:2];
-                band_override_enable <= write_data[4];
-                band_override <= write_data[7:5];
+            if (bus_write_enable && bus_address == CONTROL) begin
+                restart <= bus_write_data[0];
+                clear_errors <= bus_write_data[1];
+                checker_mode <= bus_write_data[3:2];
+                band_override_enable <= bus_write_data[4];
+                band_override <= bus_write_data[7:5];
             end
         end
     end
 
-    // event totals since reset or restart, saturating
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            coarse_up_total <= '0;
-            coarse_dn_total <= '0;
-            fine_up_total <= '0;
-            fine_dn_total <= '0;
-        end else if (restart) begin
-            coarse_up_total <= '0;
-            coarse_dn_total <= '0;
-            fine_up_total <= '0;
-            fine_dn_total <= '0;
-        end else begin
-            coarse_up_total <= accumulate(coarse_up_total, coarse_up);
-            coarse_dn_total <= accumulate(coarse_dn_total, coarse_dn);
-            fine_up_total <= accumulate(fine_up_total, fine_up);
-            fine_dn_total <= accumulate(fine_dn_total, fine_dn);
-        end
-    end
+    // event totals since reset or restart
+    event_total coarse_up_events (.clk(clk), .rst_n(rst_n), .clear(restart), .step(coarse_up), .total(coarse_up_total));
+    event_total coarse_dn_events (.clk(clk), .rst_n(rst_n), .clear(restart), .step(coarse_dn), .total(coarse_dn_total));
+    event_total fine_up_events (.clk(clk), .rst_n(rst_n), .clear(restart), .step(fine_up), .total(fine_up_total));
+    event_total fine_dn_events (.clk(clk), .rst_n(rst_n), .clear(restart), .step(fine_dn), .total(fine_dn_total));
 
     // read port
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             read_data <= '0;
         end else begin
-            case (address)
+            case (bus_address)
                 CONTROL: read_data <= {8'b0, band_override, band_override_enable, checker_mode, 2'b0};
                 STATUS: read_data <= {4'b0, slip, checker_synced, band, failure_cause, failure, lock, state};
                 ERRORS_LOW: read_data <= errors[15:0];

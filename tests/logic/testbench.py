@@ -119,7 +119,9 @@ class Bench:
         self.address, self.write_data, self.write_enable = STATUS, 0, 0
 
     async def read(self, address):
+        # the bus is registered at the port, so read_data follows the address by two edges
         self.address = address
+        await self.step()
         await self.step()
         await self.step()
         value = int(self.dut.read_data.value)
