@@ -25,7 +25,8 @@ johnson_reader  clk_logic              two-flop synchroniser, Johnson decode, ev
 prbs_checker    clk_logic              self-seeding PRBS7 and PRBS31 checker, saturating count
 sequencer       clk_logic              acquisition sequencer and vi tracking
 registers       clk_logic              control, status and counts on the parallel bus
-ones_count      none                   balanced adder tree counting the ones of 128 bits
+event_total     clk_logic              saturating 16-bit event total for the register block
+ones_count      clk_logic              ones of 128 bits, octet counts and their sum in two stages
 ==============  =====================  =======================================================
 
 Ports
@@ -43,8 +44,9 @@ fd_up_f, fd_dn_f     in         fine event counts (single events), 4-bit Johnson
 vi_low, vi_high      in         vi window flags from vi_mon, asynchronous
 address[3:0]         in         register address
 write_data[7:0]      in         register write data
-write_enable         in         writes write_data to address on the clk_logic edge
-read_data[15:0]      out        register at the address of the previous cycle
+write_enable         in         writes write_data to address on the edge after the one
+                                that samples it
+read_data[15:0]      out        register at the address sampled two edges before
 word[127:0]          out        widened word, first bit in bit 0
 band[2:0]            out        VCO band code
 fd_en, pd_en         out        frequency and phase pump enables
@@ -77,7 +79,7 @@ Address  Name         Access  Bits
                               9:7 band, 10 checker synchronised, 11 slip seen in lock
 0x2      ERRORS_LOW   r       checker errors 15:0
 0x3      ERRORS_HIGH  r       checker errors 31:16, the count saturates at 2^32 - 1
-0x4      COARSE_UP    r       coarse up events since reset or restart, saturating at 65535
+0x4      COARSE_UP    r       coarse up events since reset or restart, saturating at 2^16 - 1
 0x5      COARSE_DOWN  r       coarse down events, as COARSE_UP
 0x6      FINE_UP      r       fine up events, as COARSE_UP
 0x7      FINE_DOWN    r       fine down events, as COARSE_UP
@@ -100,16 +102,25 @@ word. Out of sync the checker loads the newest 31 bits of the word and is
 synchronised when the next word matches the prediction from a non-zero seed,
 so a dead line never synchronises. In sync it runs from its own state, and
 each mismatched bit adds exactly one error. Four words in a row with more
-than 32 mismatches each drop sync. The mismatches are registered, counted in
-the next cycle and added to the error count in the one after, and a change of
-mode drops sync.
+than 32 mismatches each drop sync, and a change of mode drops sync. The
+mismatches are registered and counted in two stages (sixteen octet counts,
+then their sum), and the count is added to the error total in the cycle after
+that. A clear discards the words still in these stages.
+
+The error total and the four event totals are added in two halves. The low
+half takes the sum, and the high half takes its carry one cycle later, so a
+read in that cycle can find the high half one short. A total that would pass
+its maximum holds every bit at one until it is cleared.
 
 Sequencer
 ---------
 
 Windows and time-outs are counts of clk_logic cycles, sized at the fastest
 clock (190 MHz). The first 8 cycles of every window are not counted, so that
-the synchronisers and the decode hold no events from the state before.
+the synchronisers, the decode and the transition count hold no events from
+the state before. The last cycle is not counted either, because the decision
+at the end of a window reads the registered totals (see Latency), so a
+296-cycle search window counts 287 cycles and a 776-cycle phase window 767.
 During PRESET and SEARCH the clock follows the band under test. From
 FREQUENCY on the VCO is near 8 GHz and clk_logic near 125 MHz.
 
@@ -154,6 +165,33 @@ The time to lock from a band edge is the preset, three search windows at the
 clocks of the codes visited, one frequency window and one phase window after
 the loops have settled, about 18 us at 125 MHz. Every case below that expects lock
 locked within 17.3 to 21.8 us.
+
+Latency
+-------
+
+The logic is pipelined for 200 MHz at the flow's slow corner (Logic flow
+note). Each stage below is one
+clk_logic cycle, and the sequencer's 8 uncounted cycles at the start of a
+window cover the longest of them.
+
+==========================================  ======  =========================================
+From, to                                    Cycles  Stages
+==========================================  ======  =========================================
+event code, reader's step                   3       two synchroniser flops, decode
+reader's step, sequencer's step and sum     1       registered step and sum (new)
+word, transitions                           2       edge XOR and octet counts, their sum (1)
+mismatch, word_errors                       2       octet counts, their sum (1)
+word_errors, ERRORS_LOW                     1       low half of the total
+low half's carry, high half of a total      1       high half of the total (new)
+bus port, bus register                      1       address, write_data, write_enable (new)
+bus register, control or read_data          1       decode or read multiplexer
+==========================================  ======  =========================================
+
+The figure in parentheses is the count before the pipelining, and the bus
+gained a cycle in each direction. Windows are long and their totals are
+rates, so an added cycle moves a window's counted events by at most one
+cycle's worth. The testbench reads a register three edges after it sets the
+address.
 
 Testbench
 ---------
