@@ -164,7 +164,7 @@ a fine net that leaves +-2 within a 776-cycle window sets the slip bit.
 The time to lock from a band edge is the preset, three search windows at the
 clocks of the codes visited, one frequency window and one phase window after
 the loops have settled, about 18 us at 125 MHz. Every case below that expects lock
-locked within 17.3 to 21.8 us.
+locked within 17.3 to 21.6 us.
 
 Latency
 -------
@@ -233,45 +233,54 @@ logic``) on the RTL of this note, with the curve files generated from the
 model bench with the PTAT band_dac and vctl measured (model, schematic
 curves), and the frozen wide-range fast curves for twice_rate. Cycles and
 microseconds run to lock for a locked case and to the end of the run
-otherwise, from reset release or from the override write. The run took 373
-CPU seconds at a machine load of about 8. Each case is judged by its own
+otherwise, from reset release or from the override write. The run (RTL of
+d620caf) took 339 CPU seconds at a machine load of about 7. Each case is judged by its own
 expected outcome, and a lock case must also lock within 25 us and read the
 PRBS31 word with no error in the 384 cycles after lock.
 
 ====================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
 Case                  Finding  Corner  Set-up                                            Expected             Outcome                     Cycles  us     Result
 ====================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
-prbs31_bottom_codes   R5       fast    start at code 0, only code 0 holds 8 GHz          lock                 lock at code 0              2327    17.31  pass
-prbs31_top_codes      R5       slow    start at code 7, 8 GHz in code 5                  lock                 lock at code 5              2443    19.89  pass
-prbs31_vf_low         R5       tt      start at code 0, vf at the bottom of its travel   lock                 lock at code 2              2326    18.12  pass
-prbs31_vf_high        R5       tt      start at code 7, vf at the top of its travel      lock                 lock at code 2              2356    18.36  pass
-no_transitions        R5       tt      transmitter sends zeros                           failure              failure, no data            1981    14.12  pass
-alias_band            R5       fast    code 6 forced, vf held at 12.0 GHz (e = 0.5)      no lock              failure, no phase lock      2926    15.60  pass
-twice_rate            R16      fast    code 7 forced on the frozen wide-range curves,    no lock              failure, no phase lock      3303    13.27  pass
+prbs31_bottom_codes   R5       fast    start at code 0, only code 0 holds 8 GHz          lock                 lock at code 0              2328    17.32  pass
+prbs31_top_codes      R5       slow    start at code 7, 8 GHz in code 5                  lock                 lock at code 5              2444    19.90  pass
+prbs31_vf_low         R5       tt      start at code 0, vf at the bottom of its travel   lock                 lock at code 2              2327    18.13  pass
+prbs31_vf_high        R5       tt      start at code 7, vf at the top of its travel      lock                 lock at code 2              2357    18.37  pass
+no_transitions        R5       tt      transmitter sends zeros                           failure              failure, no data            1987    14.18  pass
+alias_band            R5       fast    code 6 forced, vf held at 12.0 GHz (e = 0.5)      no lock              failure, no phase lock      2933    15.64  pass
+twice_rate            R16      fast    code 7 forced on the frozen wide-range curves,    no lock              failure, no phase lock      3274    13.16  pass
                                        the frequency loop reaches 16 GHz
-residual_8mhz         R15      tt      code 2 forced, vf held 8 MHz high, vi clamped     no lock              failure, no phase lock      3965    31.70  pass
-slow_eye_jitter       R12      slow    0.55 UI eye, 0.01 UI rms random jitter            lock                 lock at code 5              2682    21.81  pass
-slow_eye_y_boundary   R11      slow    0.55 UI eye, phase started on a Y boundary        frequency lock       frequency lock, then lock   2891    23.49  pass
-johnson_stray_start   R13      tt      counts start on 1101, 1011, 1011, 1011            counts               lock, coarse totals within  2333    18.18  pass
+residual_8mhz         R15      tt      code 2 forced, vf held 8 MHz high, vi clamped     no lock              failure, no phase lock      3152    25.20  pass
+slow_eye_jitter       R12      slow    0.55 UI eye, 0.01 UI rms random jitter            lock                 lock at code 5              2658    21.61  pass
+slow_eye_y_boundary   R11      slow    0.55 UI eye, phase started on a Y boundary        frequency lock       frequency lock, then lock   3127    25.38  pass
+johnson_stray_start   R13      tt      counts start on 1101, 1011, 1011, 1011            counts               lock, coarse totals within  2334    18.19  pass
                                        (bit 3 first), prescalers at 2 and 25                                  3 of the model's ticks
-ramp_165k             R14      slow    after lock, -0.5 K/us to -165 K, 1 nA into Cf     no slip              no slip, vf at 1.453 V in   2499    20.34  pass
+ramp_165k             R14      slow    after lock, -0.5 K/us to -165 K, 1 nA into Cf     no slip              no slip, vf at 1.453 V in   2500    20.34  pass
                                                                                                               its travel of 1.32 to 1.72
-band_below_8ghz       R5       slow    code 0 forced (5.27 to 5.88 GHz)                  failure with status  failure, no frequency lock  1774    19.61  pass
-checker_known_errors  none     none    PRBS7 and PRBS31 words with 4 and 5 flipped       errors counted       4 and 5 errors counted      286     0.86   pass
+band_below_8ghz       R5       slow    code 0 forced (5.27 to 5.88 GHz)                  failure with status  failure, no frequency lock  1781    19.68  pass
+checker_known_errors  none     none    PRBS7 and PRBS31 words with 4 and 5 flipped       errors counted       4 and 5 errors counted      301     0.90   pass
                                        bits, the wrong mode, the checker off
 ====================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
 
 The bench printed ``failures = 0``, ``cases = 14`` and ``reset_unknowns = 0``.
-With the curve files of the PTAT band_dac before vctl was measured (vctl
-typed as 0.64 vcc), the same bench gave the same outcomes, cycles and times
+Against the RTL before the pipelining, most cases moved by 1 to 7 cycles,
+and checker_known_errors by 15, because each register read now takes a step
+more. Four cases moved further. slow_eye_jitter locked 24 cycles sooner,
+twice_rate failed 29 cycles sooner, residual_8mhz failed after 3152 cycles
+(3965 before), and slow_eye_y_boundary, whose phase starts on a Y boundary,
+locked after 25.38 us (23.49 before). That case expects frequency lock, and
+the specification's 25 us acquisition row is judged on the model bench from
+the band edges, not on this case.
+
+Before the pipelining, with the curve files of the PTAT band_dac before
+vctl was measured (vctl typed as 0.64 vcc), the same bench gave the same outcomes, cycles and times
 in 357 CPU seconds, with vf ending the ramp at 1.457 V, except alias_band,
 which still forced code 4 in that run (see Design failures). Run alone with
 ``--case twice_rate --check``, the clean tree exited 0, and a copy with the
 planted fault applied exited 1 (see Planted fault).
 
-In the slow eye cases the phase window saw about 314 (slow_eye_jitter) and
-787 (slow_eye_y_boundary) events on average, the windows that restarted
-included. alias_band saw about 21800 and residual_8mhz about 1200. The other
+In the slow eye cases the phase window saw about 316 (slow_eye_jitter) and
+683 (slow_eye_y_boundary) events on average, the windows that restarted
+included. alias_band saw about 21900 and residual_8mhz about 1250. The other
 cases saw none.
 
 Reset test
@@ -294,10 +303,11 @@ Lint
 ``make lint`` runs ``verilator --lint-only -Wall`` and Yosys (``read_slang``,
 ``hierarchy -check``, ``proc``, ``check -assert``, ``synth``,
 ``check -assert``) on ``rtl/*.sv``, and fails on any Verilator warning or
-Yosys warning. Both were clean on Verilator 5.046 and Yosys 0.69. Synthesis
-to Yosys's internal gates gave 4909 cells, 747 of them flip-flops, and the
-longest path ran through the 32-bit saturating error adder (40 gate levels). Timing is
-left to the flow.
+Yosys warning. Both were clean on Verilator 5.046 and Yosys 0.69 (RTL of d620caf). Synthesis
+to Yosys's internal gates gave 4957 cells, 858 of them flip-flops, and the
+longest path ran through the low half of the error total (25 gate levels,
+against 40 through the 32-bit adder before the pipelining). Timing is left
+to the flow.
 
 Planted fault
 -------------
