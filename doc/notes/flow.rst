@@ -7,8 +7,8 @@ ihp-sg13g2). ``flow/run.sh`` calls the stock Makefile with
 ``flow/config.mk`` and ``flow/constraint.sdc`` and writes into
 ``build/flow``. Synthesis, floorplan, placement, clock tree, global and
 detailed routing and the final reports are the stock scripts. The project
-adds its own track grid, global-route layer adjustment and a short report
-of each corner's slack after the final extraction.
+adds its own track grid, global-route layer adjustments, cell padding and a
+short report of each corner's slack after the final extraction.
 
 The stock flow reads the SystemVerilog itself. With
 ``SYNTH_HDL_FRONTEND = slang`` the synthesis script calls Yosys's built-in
@@ -21,9 +21,11 @@ Floorplan and settings
 =======================  ==================================================================
 Setting                  Value
 =======================  ==================================================================
-die                      483.0 x 483.0 um, core from the 45% utilisation of the synthesised cells
-core utilisation         45% after synthesis (90,319 um2 of cells in 199,540 um2 of core)
-placement density        0.65
+die                      547.6 x 547.6 um, core from the 35% utilisation of the synthesised cells
+core utilisation         35% after synthesis (91,990 um2 of cells in 261,355 um2 of core)
+placement density        0.55
+cell padding             one site (0.48 um) on each side of every cell, in global and
+                         detailed placement
 clk_logic                5.0 ns (200 MHz), port clk_logic
 clk_word                 2.5 ns (400 MHz), port clk_word, rising edges aligned with clk_logic
 clock uncertainty        0.05 ns
@@ -32,14 +34,25 @@ derate                   0.95 early and 1.05 late on every cell and net
 repair margins           0.05 ns for setup and hold
 clock tree               at most 8 sinks a cluster (the Liberty fanout limit), buffers every 100 um
 tracks                   0.48 um in x and 0.42 um in y on Metal1 to Metal5, the cells' own grid
-global route             layer adjustment 0.3 on Metal2 to Metal5
+routing layers           Metal2 to Metal5 for signals
+global route             layer adjustment 0.7 on Metal2, 0.5 on Metal3, 0.3 on Metal4 and Metal5
+pin access               found once in the global route step, reused by the detailed route
+                         (``-no_pin_access``)
 fill                     sg13g2_fill_1 and sg13g2_fill_2, no decap cells
-threads                  every core (``NUM_CORES`` from nproc, or WAIRA_FLOW_CORES)
+threads                  2 (``NUM_CORES``), or WAIRA_FLOW_CORES
 =======================  ==================================================================
 
 Each of ``CORNERS = slow fast`` is read with its own Liberty, so timing
 repair and the reports see both corners in one session. Synthesis maps
 with the typical Liberty and an ABC target of 2.5 ns, the faster clock.
+
+The padding, the low utilisation and the layer adjustments serve the
+detailed route. With abutting cells the pin access search worked on rows of
+neighbouring pins, and the first detailed-route iterations ended with 1000
+to 2300 violations, nearly all Metal2 spacing and shorts. The padding keeps
+each cell's pins to itself, and the adjustments leave Metal2 and Metal3
+mostly to pin access, so that the global route sends longer wires up to
+Metal4 and Metal5.
 
 Constraints
 -----------
@@ -91,93 +104,64 @@ missing, empty, garbled or lacks a corner or a check.
 Results
 -------
 
-The figures come from one run of the flow bench
-(``python3 -m waira.flow --out build/flow`` on commit f0391db, whose flow sources this note describes,
-started at 14:19:46 UTC). Slack is OpenSTA's on the routed layout with
-the platform's RCX parasitics and the 5% derate, at 200 MHz (clk_logic)
-and 400 MHz (clk_word).
+The figures come from two runs of the flow bench on commit d620caf, whose
+RTL and flow sources this note describes: ``python3 -m waira.flow`` with
+WAIRA_FLOW_CORES=2 (started 21:21:38 UTC) and with WAIRA_FLOW_CORES=1
+(started 21:32:10 UTC), on a shared machine with a load average of 8 to 11
+on 8 cores. Slack is OpenSTA's on the routed layout with the platform's RCX
+parasitics and the 5% derate, at 200 MHz (clk_logic) and 400 MHz
+(clk_word). Both runs gave the same figures.
 
 =================================================  =====================================================
 Figure                                             Value
 =================================================  =====================================================
-setup_slack_ns (worst of the two corners)          -1.611 ns, at slow
-setup slack at fast                                +1.338 ns
-hold_slack_ns (worst of the two corners)           +0.054 ns, at fast
-hold slack at slow                                 +0.201 ns
-route_violations                                   0 (2318, 1070, 1022, 27, 0 after iterations 0 to 4)
-shortest clk_logic period at slow                  6.61 ns (151 MHz)
-cells after synthesis                              6,061 (90,319 um2)
-cell area in the routed block                      114,928 um2, 58% of the core
-global route use, Metal2 / Metal3 / all layers     37.7% / 29.2% / 18.2%, no overflow
+setup_slack_ns (worst of the two corners)          +0.324 ns, at slow
+setup slack at fast                                +1.509 ns
+hold_slack_ns (worst of the two corners)           +0.055 ns, at fast
+hold slack at slow                                 +0.197 ns
+route_violations                                   0 (1115, 162, 96, 3, 3, 0 after iterations 0 to 5)
+cells after synthesis                              5,842 (91,990 um2), 858 of them flip-flops
+cell area in the routed block                      109,004 um2, 42% of the core
+hold buffers                                       302, on the data inputs and the word capture
+global route use, Metal2 / Metal3 / Metal4         51.4% / 32.2% / 12.3% of the adjusted capacity,
+                                                   18.1% over all layers, no overflow
 =================================================  =====================================================
 
-Hold is met at both corners and the route is clean. Setup misses at the
-slow corner, because of the RTL (see Design failures). With the parasitics
-estimated from the global routes the same database gave -2.258 ns of setup
-slack at slow, so the global-route estimate is about 0.65 ns pessimistic
-here.
-
-On the global-routed database (``5_1_grt.odb``, read by
-``flow/corner_slack.tcl`` in a separate session) 165 endpoints missed setup
-at the slow corner. The worst of each register group was:
-
-=====================================  =======  =========
-Register group                         Bits     Worst, ns
-=====================================  =======  =========
-transitions                            7        -2.258
-prbs.word_errors                       7        -1.473
-acquisition.net                        14       -0.963
-acquisition.band                       3        -0.819
-acquisition.fine_total                 14       -0.787
-acquisition.coarse_total               8        -0.784
-acquisition.transition_total           17       -0.784
-acquisition.timer                      12       -0.742
-acquisition.stage_cycles               12       -0.688
-acquisition.state                      3        -0.658
-prbs.errors                            30       -0.496
-other sequencer and checker registers  12       -0.097 to -0.435
-control event totals                   28       -0.098 to -0.299
-=====================================  =======  =========
+Setup and hold are met at both corners, and the route is clean. The
+specification's row flow_setup_slack is met with 0.32 ns to spare at the
+slow corner.
 
 The picture of the routed block (``doc/img/flow_final.png``) is made by
-``make flow-image`` from ``6_final.gds`` with KLayout in batch.
+``make flow-image`` from ``6_final.gds`` with KLayout in batch, here from
+the two-thread run.
 
 Cost
 ----
 
-signoff starts its benches in the order in which the specification's rows
-name them, so the flow starts after the lane, model, offset, demux, monitor
-and logic benches have taken their cores, and it runs last. On one thread
-it would have ended about 110 minutes into CI. It now takes as many threads
-as the machine has cores, which the transistor benches have mostly freed by
-then. With three threads beside the four lanes of a CI run (bench run of
-the flow of 949a509 with WAIRA_FLOW_CORES=3, 17:15 to 17:39) it took 3608 CPU
-seconds and 1444 s of wall time, and gave the same figures as on one
-thread: setup slack -1.6105 ns at slow and +1.338 ns at fast, hold slack
-+0.2009 ns at slow and +0.0542 ns at fast, 0 route violations.
+Both runs of the Results section on commit d620caf, CPU seconds of each
+step from the stock logs.
 
-On one thread, every step ran close to 100% of one core, and the bench took
-3501 CPU seconds and 3510 s of wall time.
+=====================================  =============  =============
+Step                                   Two threads    One thread
+=====================================  =============  =============
+synthesis (Yosys, slang, ABC)          25             26
+floorplan, tap cells, power grid       11             12
+placement                              93             66
+clock tree and its timing repair       29             21
+global route, pin access included      77 (39)        58 (29)
+detailed route                         708            798
+fill, final extraction and reports     52             52
+whole bench (``cpu_s``)                1029           1068
+wall time of the bench (``wall_s``)    620 s          1080 s
+=====================================  =============  =============
 
-=====================================  =========
-Step                                   Seconds
-=====================================  =========
-synthesis (Yosys, slang, ABC)          32
-floorplan, tap cells, power grid       18
-placement                              83
-clock tree and its timing repair       137
-global route (270 s of pin access)     316
-detailed route, pin access             270
-detailed route, iterations 0 to 4      883, 759, 675, 225, 1
-fill, final extraction and reports     45
-=====================================  =========
-
-Detailed routing takes 42 of the 58 minutes, mostly in its first three
-iterations, which end with 1000 to 2300 violations, nearly all Metal2
-spacing and shorts, on a global route with no overflow. The bench
-therefore does not fit the 10 CPU minutes that the architecture
-(Simulation cost) allots to it. Its ``minutes`` (75) is the measured wall
-time plus a quarter.
+The detailed route's iterations 0 to 5 took 203, 159, 116, 18, 5 and 178
+CPU seconds on two threads (236, 200, 135, 21, 6 and 174 on one). The last
+of them (stubborn tiles) cleared the last 3 violations. Two threads cut the
+wall time by 43% for no more CPU, so the flow takes two threads by default.
+The bench does not fit the 10 CPU minutes that the architecture
+(Simulation cost) allots to it, because the detailed route alone takes
+more. Its ``minutes`` (13) is the two-thread run's wall time plus a quarter.
 
 Design failures
 ---------------
@@ -198,19 +182,48 @@ Synchroniser inputs counted as unconstrained
     inputs get a zero input delay on clk_logic, which the maximum delay
     then overrides, and ``check_setup`` is clean.
 
-Setup misses at 200 MHz at the slow corner
-    The routed logic misses setup by 1.61 ns at the slow corner with the
-    5% derate, so clk_logic closes at about 151 MHz there. The worst path
-    runs from ``word`` in ``word_capture`` through the edge XOR of
-    ``waira_logic`` and the seven-level adder tree of ``ones_count``
-    (128 bits) into ``transitions``, about 25 cells, most of them xor2 and
-    xnor2 at 0.2 to 0.4 ns each at the slow corner. On the global-routed
-    database the checker's mismatch count (``prbs.word_errors``, another
-    ``ones_count``) missed by 1.47 ns, the sequencer's window counts and
-    compares by up to 0.96 ns and the 32-bit saturating error adder by
-    0.50 ns, against 2.26 ns for the worst path. The post-placement and
-    post-clock-tree repairs (sizing, buffering and pin swaps, with the whole
-    negative slack in scope) left the worst path at -1.40 ns before routing.
-    No flow setting gains 1.6 ns on a 5 ns path, so the fix lies in the RTL
-    (a register after the edge XOR and one inside each 128-bit count, and a
-    shorter compare path in the sequencer). Open.
+Setup missed at 200 MHz at the slow corner
+    The routed logic of f0391db missed setup by 1.61 ns at the slow corner
+    (flow bench, 45% utilisation, density 0.65). The worst path ran from
+    ``word`` through the edge XOR and the seven-level adder tree of
+    ``ones_count`` into ``transitions``, about 25 cells. The checker's
+    mismatch count, the sequencer's window sums and compares and the
+    32-bit error adder missed too. No flow setting gains 1.6 ns on a 5 ns
+    path. Fix: the RTL is pipelined (Logic note, Latency). Each 128-bit
+    count has two registered stages, the sequencer takes registered event
+    steps, works its running compares in five bits and decides at a
+    window's end on registered totals, and the error total and the event
+    totals add in two halves.
+
+Bus decode behind hold buffers
+    After the first pipelining (a35aa4e, run with 40% utilisation and
+    density 0.55, stopped in the detailed route), the clock tree's repair
+    left +0.08 ns of setup slack at slow on placement parasitics. The
+    paths from address to read_data and to the control register went
+    through 1.3 to 2.8 ns of hold delay cells, because the bus ports have a
+    zero minimum delay and the clock arrives about 1 ns late at the
+    flip-flops. The checker's sync compare started from a decode of the
+    mode register. Fix: the bus is registered at the port, the event totals
+    add in two halves, and the checker registers its polynomial select.
+
+Pin access and detailed route took most of the run
+    Before the pipelining, the pin access search took about 270 CPU seconds
+    in the global route step and the same again in the detailed route (one
+    thread), and the detailed route took 2891 of the bench's 3608 CPU
+    seconds (949a509, three threads). Cause: abutting cells
+    form long rows whose pin patterns are searched together, the detailed
+    route repeats the search, and the global route put most wires on
+    Metal2 and Metal3 (37.7% and 29.2%), where the pins are. Fix: one site
+    of padding each side of every cell and 35% utilisation (pin access
+    32 CPU seconds, run of f92bc19), the detailed route reusing the global
+    route's access points, and layer adjustments of 0.7 and 0.5 on Metal2
+    and Metal3. With the padding alone (f92bc19, one thread) the detailed
+    route took 893 CPU seconds and the bench 1183, and the adjustments
+    brought the detailed route to 708 (d620caf, two threads).
+
+Transition count slow with the padding
+    With the padding the cells spread, and the second stage of the
+    transition count (the sum of sixteen octet counts) became the worst
+    path, +0.138 ns of setup slack at slow (f92bc19, routed). Fix: the first
+    stage counts sixteen bits, and the second sums eight counts. The worst
+    path at slow then had +0.324 ns (d620caf).

@@ -317,11 +317,12 @@ phase lock test, a slip that keeps every count rule. A VCO at twice the rate
 is then declared locked, and the twice_rate case misses (see Cases). The
 fault is checked with ``python3 -m waira.logic_bench --case twice_rate
 --check``, which runs that case and the reset test and exits 1 when a case
-misses. With the twice_rate case on its frozen wide-range curves, the clean
-RTL exited 0 (pass, failure with no phase lock after 3303 cycles) and a copy
-of the tree with the patch applied exited 1 with ``missed: twice_rate``
-(locked at band 7, 16.0017 GHz, after 1739 cycles, 7.02 us), in 14 and 11 CPU
-seconds. Every case of the whole bench passes on the clean RTL, so the row
+misses. With the twice_rate case on its frozen wide-range curves, a copy of
+the tree at d620caf's RTL exited 0 (pass, failure with no phase lock after
+3274 cycles) and a copy with the patch applied exited 1 with ``missed:
+twice_rate`` (locked at band 7, 16.0049 GHz, after 1704 cycles, 6.88 us), in
+20 and 14 CPU seconds. The patch was rewritten for the pipelined sequencer,
+whose phase lock test reads the registered transition total. Every case of the whole bench passes on the clean RTL, so the row
 logic_failures can also serve as the fault's check.
 
 Design failures

@@ -39,16 +39,16 @@ Figures from ngspice on the schematic netlists unless a row names the extracted 
 | jitter transfer peaking at 0.1 UIpp, peak search | 0.127 dB at tt, 0.085 slow, 0.083 slow_cold, 0.194 fast | 0.1 dB | model bench, loop gains, pump current and loop filter from the block runs at each corner | model |
 | bang-bang dither in lock | 0.042 UIpp at tt, 0.035 slow, 0.034 slow_cold, 0.051 fast | 0.025 (budget) | model bench | model |
 | acquisition from either band edge on PRBS31 (worse edge, printed only where both edges passed) | 18.5 us at tt, 21.8 slow, 19.6 slow_cold, 17.3 fast | 25 us | model bench, RTL in Icarus on the corner's own band ends, gains, loop filter, fd_pump and drift | model |
-| logic's routed timing at 200 MHz (clk_logic) and 400 MHz (clk_word), 5% derate | setup -1.611 ns at slow, +1.338 ns at fast; hold +0.201 ns at slow, +0.054 ns at fast; 0 route violations | 0, 0, 0 | flow bench on one thread (branch run of f0391db) and on three threads (run of 949a509's flow), the same figures | routed layout |
+| logic's routed timing at 200 MHz (clk_logic) and 400 MHz (clk_word), 5% derate | setup +0.324 ns at slow, +1.509 ns at fast; hold +0.197 ns at slow, +0.055 ns at fast; 0 route violations | 0, 0, 0 | flow bench on two threads and on one (branch runs of d620caf), the same figures | routed layout |
 | logic bench cases, failures, unknown output bits after reset | 14 cases, 0 failures, 0 unknowns | 8 or more, 0, 0 | logic bench, clean-clone CI of 8ad5b8b | model |
 | monitor: scanned eye against the transistor eye | no figure: the eye at tt (478.7 mV) is wider than the DAC's span of +-196.9 mV | 15 mV | monitor bench at tt (branch run) | schematic |
 | sampler offset, 30 fixed-seed mismatch samples | a 3 sigma band of about -22.9 to +24.1 mV | 10 mV | offset bench, tt, clean-clone CI of 8ad5b8b | schematic |
 
 Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 25.0 mA, samplers with phase detector and pumps 24.0 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.9 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 4.6 mA, one CMOS 1:8 branch 0.30 mA (counted eight times in the energy), the seven other branches' first stages 0.37 mA and bias 0.31 mA at 1.2 V.
 
-The lane is error-free at all four corners since its trims read the ring after the self-heating of the held start has settled (lane note). Not met or not built yet, as `signoff/pending` lists: the offset the loop holds at tt and the rise of vi that goes with it; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which need a vco whose vp port rests on the steep part of its varactor curve (a port with accumulation varactors met the holds on its own branch but peaked more, VCO note); the drawn vco's top band end, which its wiring pulls below 8.3 GHz (VCO layout note); the logic's setup slack at the slow corner (flow note); the monitor's eye scan (monitor note); the sampler offset; fd_count at slow, vi_mon and the vf preset in the lane; the circuit faults; and the blocks that fail at the crossed corners (crossed corners note).
+The lane is error-free at all four corners since its trims read the ring after the self-heating of the held start has settled (lane note). Not met or not built yet, as `signoff/pending` lists: the offset the loop holds at tt and the rise of vi that goes with it; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which need a vco whose vp port rests on the steep part of its varactor curve (a port with accumulation varactors met the holds on its own branch but peaked more, VCO note); the drawn vco's top band end, which its wiring pulls below 8.3 GHz (VCO layout note); the monitor's eye scan (monitor note); the sampler offset; fd_count at slow, vi_mon and the vf preset in the lane; the circuit faults; and the blocks that fail at the crossed corners (crossed corners note).
 
-Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. In the clean-clone CI run of 7ffaeb6 the lane bench took 4772 CPU-s and 4584 s of wall time at tt, 4824 and 4155 at slow, 5099 and 4688 at slow_cold, and 6416 and 5858 at fast, where its first two trims lay on one side of the target and a third took 889 s, against 1200 CPU-s a corner, and the model bench 929 to 1026 CPU-s against 240. signoff starts the flow last, so on one thread it would have ended about 110 minutes into CI; it now takes every core the transistor benches leave (24 minutes on three threads). The fast lane's first two trims missed its target on the same side in that run, and the trims now bracket every corner's start (lane note). The CI of the final commit has not been run; the last full one, of 8ad5b8b, took 106 minutes against 90.
+Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. In the clean-clone CI run of 7ffaeb6 the lane bench took 4772 CPU-s and 4584 s of wall time at tt, 4824 and 4155 at slow, 5099 and 4688 at slow_cold, and 6416 and 5858 at fast, where its first two trims lay on one side of the target and a third took 889 s, against 1200 CPU-s a corner, and the model bench 929 to 1026 CPU-s against 240. signoff starts the flow last; it runs on two threads, and took 1029 CPU-s and 620 s of wall time on the shared machine (branch run of d620caf), against 600 CPU-s. The fast lane's first two trims missed its target on the same side in that run, and the trims now bracket every corner's start (lane note). The CI of the final commit has not been run; the last full one, of 8ad5b8b, took 106 minutes against 90.
 
 ## Commands
 
