@@ -47,12 +47,13 @@ repair and the reports see both corners in one session. Synthesis maps
 with the typical Liberty and an ABC target of 2.5 ns, the faster clock.
 
 The padding, the low utilisation and the layer adjustments serve the
-detailed route. With abutting cells the pin access search worked on rows of
-neighbouring pins, and the first detailed-route iterations ended with 1000
-to 2300 violations, nearly all Metal2 spacing and shorts. The padding keeps
-each cell's pins to itself, and the adjustments leave Metal2 and Metal3
-mostly to pin access, so that the global route sends longer wires up to
-Metal4 and Metal5.
+detailed route. With abutting cells at 45% utilisation the pin access
+search worked on whole rows of neighbouring pins, and the first three
+detailed-route iterations ended with 2318, 1070 and 1022 violations, nearly
+all Metal2 spacing and shorts. The padding keeps neighbouring cells' pins
+apart, and the adjustments leave more of Metal2 and Metal3 to pin access,
+so that the global route sends more of the wiring to Metal4. The iterations
+now end with 1115, 162 and 96 violations (see Results).
 
 Constraints
 -----------
@@ -107,7 +108,7 @@ Results
 The figures come from two runs of the flow bench on commit d620caf, whose
 RTL and flow sources this note describes: ``python3 -m waira.flow`` with
 WAIRA_FLOW_CORES=2 (started 21:21:38 UTC) and with WAIRA_FLOW_CORES=1
-(started 21:32:10 UTC), on a shared machine with a load average of 8 to 11
+(started 21:32:10 UTC), on a shared machine with a load average of 7 to 11
 on 8 cores. Slack is OpenSTA's on the routed layout with the platform's RCX
 parasitics and the 5% derate, at 200 MHz (clk_logic) and 400 MHz
 (clk_word). Both runs gave the same figures.
