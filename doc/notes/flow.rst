@@ -199,12 +199,13 @@ Setup missed at 200 MHz at the slow corner
 Bus decode behind hold buffers
     After the first pipelining (a35aa4e, run with 40% utilisation and
     density 0.55, stopped in the detailed route), the clock tree's repair
-    left +0.08 ns of setup slack at slow on placement parasitics. The
-    paths from address to read_data and to the control register went
-    through 1.3 to 2.8 ns of hold delay cells, because the bus ports have a
-    zero minimum delay and the clock arrives about 1 ns late at the
-    flip-flops. The checker's sync compare started from a decode of the
-    mode register. Fix: the bus is registered at the port, the event totals
+    left +0.08 ns of setup slack at slow on placement parasitics, on the
+    checker's sync compare, which started from a decode of the mode
+    register. The paths from address to read_data and to the control
+    register had +0.11 to +0.35 ns and went through 2.0 to 2.8 ns of hold
+    delay cells, because the bus ports have a zero minimum delay and the
+    clock arrives about 1 ns late at the flip-flops. The event totals' 16-bit
+    adders had +0.16 ns. Fix: the bus is registered at the port, the event totals
     add in two halves, and the checker registers its polynomial select.
 
 Pin access and detailed route took most of the run
