@@ -15,11 +15,11 @@ export POST_FINAL_REPORT_TCL = $(WAIRA_ROOT)/flow/corner_slack.tcl
 
 # floorplan and placement
 export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.55
 
-# two free sites each side of every cell, so no two cells' pins compete for the same Metal2 tracks
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+# a free site each side of every cell, so no two cells' pins compete for the same Metal2 tracks
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # the liberty fanout limit of 8 holds on the clock tree too
 export CTS_CLUSTER_SIZE = 8
