@@ -164,6 +164,14 @@ The bench does not fit the 10 CPU minutes that the architecture
 (Simulation cost) allots to it, because the detailed route alone takes
 more. Its ``minutes`` (13) is the two-thread run's wall time plus a quarter.
 
+Two sites of padding, density 0.60 and 0.7 on Metal3 (d3e8d05) were also
+tried. The iterations ended with 1033, 94, 75, 4, 3, 3 and 0 violations,
+setup slack rose to +0.469 ns at slow (+1.498 at fast, hold +0.202 and
++0.054 ns), and the run took 980 CPU-s and 988 s on one thread (the stock
+Makefile from a copy of the configuration) but 1131 CPU-s and 667 s on two
+(flow bench). Runs on this shared machine differ by about a tenth in CPU
+time, so these settings cost no less, and the flow keeps one site.
+
 Design failures
 ---------------
 
