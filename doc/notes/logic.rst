@@ -25,7 +25,8 @@ johnson_reader  clk_logic              two-flop synchroniser, Johnson decode, ev
 prbs_checker    clk_logic              self-seeding PRBS7 and PRBS31 checker, saturating count
 sequencer       clk_logic              acquisition sequencer and vi tracking
 registers       clk_logic              control, status and counts on the parallel bus
-ones_count      none                   balanced adder tree counting the ones of 128 bits
+event_total     clk_logic              saturating 16-bit event total for the register block
+ones_count      clk_logic              ones of 128 bits, octet counts and their sum in two stages
 ==============  =====================  =======================================================
 
 Ports
@@ -43,8 +44,9 @@ fd_up_f, fd_dn_f     in         fine event counts (single events), 4-bit Johnson
 vi_low, vi_high      in         vi window flags from vi_mon, asynchronous
 address[3:0]         in         register address
 write_data[7:0]      in         register write data
-write_enable         in         writes write_data to address on the clk_logic edge
-read_data[15:0]      out        register at the address of the previous cycle
+write_enable         in         writes write_data to address on the edge after the one
+                                that samples it
+read_data[15:0]      out        register at the address sampled two edges before
 word[127:0]          out        widened word, first bit in bit 0
 band[2:0]            out        VCO band code
 fd_en, pd_en         out        frequency and phase pump enables
@@ -77,7 +79,7 @@ Address  Name         Access  Bits
                               9:7 band, 10 checker synchronised, 11 slip seen in lock
 0x2      ERRORS_LOW   r       checker errors 15:0
 0x3      ERRORS_HIGH  r       checker errors 31:16, the count saturates at 2^32 - 1
-0x4      COARSE_UP    r       coarse up events since reset or restart, saturating at 65535
+0x4      COARSE_UP    r       coarse up events since reset or restart, saturating at 2^16 - 1
 0x5      COARSE_DOWN  r       coarse down events, as COARSE_UP
 0x6      FINE_UP      r       fine up events, as COARSE_UP
 0x7      FINE_DOWN    r       fine down events, as COARSE_UP
@@ -100,16 +102,25 @@ word. Out of sync the checker loads the newest 31 bits of the word and is
 synchronised when the next word matches the prediction from a non-zero seed,
 so a dead line never synchronises. In sync it runs from its own state, and
 each mismatched bit adds exactly one error. Four words in a row with more
-than 32 mismatches each drop sync. The mismatches are registered, counted in
-the next cycle and added to the error count in the one after, and a change of
-mode drops sync.
+than 32 mismatches each drop sync, and a change of mode drops sync. The
+mismatches are registered and counted in two stages (sixteen octet counts,
+then their sum), and the count is added to the error total in the cycle after
+that. A clear discards the words still in these stages.
+
+The error total and the four event totals are added in two halves. The low
+half takes the sum, and the high half takes its carry one cycle later, so a
+read in that cycle can find the high half one short. A total that would pass
+its maximum holds every bit at one until it is cleared.
 
 Sequencer
 ---------
 
 Windows and time-outs are counts of clk_logic cycles, sized at the fastest
 clock (190 MHz). The first 8 cycles of every window are not counted, so that
-the synchronisers and the decode hold no events from the state before.
+the synchronisers, the decode and the transition count hold no events from
+the state before. The last cycle is not counted either, because the decision
+at the end of a window reads the registered totals (see Latency), so a
+296-cycle search window counts 287 cycles and a 776-cycle phase window 767.
 During PRESET and SEARCH the clock follows the band under test. From
 FREQUENCY on the VCO is near 8 GHz and clk_logic near 125 MHz.
 
@@ -153,7 +164,34 @@ a fine net that leaves +-2 within a 776-cycle window sets the slip bit.
 The time to lock from a band edge is the preset, three search windows at the
 clocks of the codes visited, one frequency window and one phase window after
 the loops have settled, about 18 us at 125 MHz. Every case below that expects lock
-locked within 17.3 to 21.8 us.
+locked within 17.3 to 21.6 us.
+
+Latency
+-------
+
+The logic is pipelined for 200 MHz at the flow's slow corner (Logic flow
+note). Each stage below is one
+clk_logic cycle, and the sequencer's 8 uncounted cycles at the start of a
+window cover the longest of them.
+
+==========================================  ======  =========================================
+From, to                                    Cycles  Stages
+==========================================  ======  =========================================
+event code, reader's step                   3       two synchroniser flops, decode
+reader's step, sequencer's step and sum     1       registered step and sum (new)
+word, transitions                           2       edge XOR and octet counts, their sum (1)
+mismatch, word_errors                       2       octet counts, their sum (1)
+word_errors, ERRORS_LOW                     1       low half of the total
+low half's carry, high half of a total      1       high half of the total (new)
+bus port, bus register                      1       address, write_data, write_enable (new)
+bus register, control or read_data          1       decode or read multiplexer
+==========================================  ======  =========================================
+
+The figure in parentheses is the count before the pipelining, and the bus
+gained a cycle in each direction. Windows are long and their totals are
+rates, so an added cycle moves a window's counted events by at most one
+cycle's worth. The testbench reads a register three edges after it sets the
+address.
 
 Testbench
 ---------
@@ -195,45 +233,54 @@ logic``) on the RTL of this note, with the curve files generated from the
 model bench with the PTAT band_dac and vctl measured (model, schematic
 curves), and the frozen wide-range fast curves for twice_rate. Cycles and
 microseconds run to lock for a locked case and to the end of the run
-otherwise, from reset release or from the override write. The run took 373
-CPU seconds at a machine load of about 8. Each case is judged by its own
+otherwise, from reset release or from the override write. The run (RTL of
+d620caf) took 339 CPU seconds at a machine load of about 7. Each case is judged by its own
 expected outcome, and a lock case must also lock within 25 us and read the
 PRBS31 word with no error in the 384 cycles after lock.
 
 ====================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
 Case                  Finding  Corner  Set-up                                            Expected             Outcome                     Cycles  us     Result
 ====================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
-prbs31_bottom_codes   R5       fast    start at code 0, only code 0 holds 8 GHz          lock                 lock at code 0              2327    17.31  pass
-prbs31_top_codes      R5       slow    start at code 7, 8 GHz in code 5                  lock                 lock at code 5              2443    19.89  pass
-prbs31_vf_low         R5       tt      start at code 0, vf at the bottom of its travel   lock                 lock at code 2              2326    18.12  pass
-prbs31_vf_high        R5       tt      start at code 7, vf at the top of its travel      lock                 lock at code 2              2356    18.36  pass
-no_transitions        R5       tt      transmitter sends zeros                           failure              failure, no data            1981    14.12  pass
-alias_band            R5       fast    code 6 forced, vf held at 12.0 GHz (e = 0.5)      no lock              failure, no phase lock      2926    15.60  pass
-twice_rate            R16      fast    code 7 forced on the frozen wide-range curves,    no lock              failure, no phase lock      3303    13.27  pass
+prbs31_bottom_codes   R5       fast    start at code 0, only code 0 holds 8 GHz          lock                 lock at code 0              2328    17.32  pass
+prbs31_top_codes      R5       slow    start at code 7, 8 GHz in code 5                  lock                 lock at code 5              2444    19.90  pass
+prbs31_vf_low         R5       tt      start at code 0, vf at the bottom of its travel   lock                 lock at code 2              2327    18.13  pass
+prbs31_vf_high        R5       tt      start at code 7, vf at the top of its travel      lock                 lock at code 2              2357    18.37  pass
+no_transitions        R5       tt      transmitter sends zeros                           failure              failure, no data            1987    14.18  pass
+alias_band            R5       fast    code 6 forced, vf held at 12.0 GHz (e = 0.5)      no lock              failure, no phase lock      2933    15.64  pass
+twice_rate            R16      fast    code 7 forced on the frozen wide-range curves,    no lock              failure, no phase lock      3274    13.16  pass
                                        the frequency loop reaches 16 GHz
-residual_8mhz         R15      tt      code 2 forced, vf held 8 MHz high, vi clamped     no lock              failure, no phase lock      3965    31.70  pass
-slow_eye_jitter       R12      slow    0.55 UI eye, 0.01 UI rms random jitter            lock                 lock at code 5              2682    21.81  pass
-slow_eye_y_boundary   R11      slow    0.55 UI eye, phase started on a Y boundary        frequency lock       frequency lock, then lock   2891    23.49  pass
-johnson_stray_start   R13      tt      counts start on 1101, 1011, 1011, 1011            counts               lock, coarse totals within  2333    18.18  pass
+residual_8mhz         R15      tt      code 2 forced, vf held 8 MHz high, vi clamped     no lock              failure, no phase lock      3152    25.20  pass
+slow_eye_jitter       R12      slow    0.55 UI eye, 0.01 UI rms random jitter            lock                 lock at code 5              2658    21.61  pass
+slow_eye_y_boundary   R11      slow    0.55 UI eye, phase started on a Y boundary        frequency lock       frequency lock, then lock   3127    25.38  pass
+johnson_stray_start   R13      tt      counts start on 1101, 1011, 1011, 1011            counts               lock, coarse totals within  2334    18.19  pass
                                        (bit 3 first), prescalers at 2 and 25                                  3 of the model's ticks
-ramp_165k             R14      slow    after lock, -0.5 K/us to -165 K, 1 nA into Cf     no slip              no slip, vf at 1.453 V in   2499    20.34  pass
+ramp_165k             R14      slow    after lock, -0.5 K/us to -165 K, 1 nA into Cf     no slip              no slip, vf at 1.453 V in   2500    20.34  pass
                                                                                                               its travel of 1.32 to 1.72
-band_below_8ghz       R5       slow    code 0 forced (5.27 to 5.88 GHz)                  failure with status  failure, no frequency lock  1774    19.61  pass
-checker_known_errors  none     none    PRBS7 and PRBS31 words with 4 and 5 flipped       errors counted       4 and 5 errors counted      286     0.86   pass
+band_below_8ghz       R5       slow    code 0 forced (5.27 to 5.88 GHz)                  failure with status  failure, no frequency lock  1781    19.68  pass
+checker_known_errors  none     none    PRBS7 and PRBS31 words with 4 and 5 flipped       errors counted       4 and 5 errors counted      301     0.90   pass
                                        bits, the wrong mode, the checker off
 ====================  =======  ======  ================================================  ===================  ==========================  ======  =====  ======
 
 The bench printed ``failures = 0``, ``cases = 14`` and ``reset_unknowns = 0``.
-With the curve files of the PTAT band_dac before vctl was measured (vctl
-typed as 0.64 vcc), the same bench gave the same outcomes, cycles and times
+Against the RTL before the pipelining, most cases moved by 1 to 7 cycles,
+and checker_known_errors by 15, because each register read now takes a step
+more. Four cases moved further. slow_eye_jitter locked 24 cycles sooner,
+twice_rate failed 29 cycles sooner, residual_8mhz failed after 3152 cycles
+(3965 before), and slow_eye_y_boundary, whose phase starts on a Y boundary,
+locked after 25.38 us (23.49 before). That case expects frequency lock, and
+the specification's 25 us acquisition row is judged on the model bench from
+the band edges, not on this case.
+
+Before the pipelining, with the curve files of the PTAT band_dac before
+vctl was measured (vctl typed as 0.64 vcc), the same bench gave the same outcomes, cycles and times
 in 357 CPU seconds, with vf ending the ramp at 1.457 V, except alias_band,
 which still forced code 4 in that run (see Design failures). Run alone with
 ``--case twice_rate --check``, the clean tree exited 0, and a copy with the
 planted fault applied exited 1 (see Planted fault).
 
-In the slow eye cases the phase window saw about 314 (slow_eye_jitter) and
-787 (slow_eye_y_boundary) events on average, the windows that restarted
-included. alias_band saw about 21800 and residual_8mhz about 1200. The other
+In the slow eye cases the phase window saw about 316 (slow_eye_jitter) and
+683 (slow_eye_y_boundary) events on average, the windows that restarted
+included. alias_band saw about 21900 and residual_8mhz about 1250. The other
 cases saw none.
 
 Reset test
@@ -256,10 +303,11 @@ Lint
 ``make lint`` runs ``verilator --lint-only -Wall`` and Yosys (``read_slang``,
 ``hierarchy -check``, ``proc``, ``check -assert``, ``synth``,
 ``check -assert``) on ``rtl/*.sv``, and fails on any Verilator warning or
-Yosys warning. Both were clean on Verilator 5.046 and Yosys 0.69. Synthesis
-to Yosys's internal gates gave 4909 cells, 747 of them flip-flops, and the
-longest path ran through the 32-bit saturating error adder (40 gate levels). Timing is
-left to the flow.
+Yosys warning. Both were clean on Verilator 5.046 and Yosys 0.69 (RTL of d620caf). Synthesis
+to Yosys's internal gates gave 4957 cells, 858 of them flip-flops, and the
+longest path ran through the low half of the error total (25 gate levels,
+against 40 through the 32-bit adder before the pipelining). Timing is left
+to the flow.
 
 Planted fault
 -------------
@@ -269,11 +317,12 @@ phase lock test, a slip that keeps every count rule. A VCO at twice the rate
 is then declared locked, and the twice_rate case misses (see Cases). The
 fault is checked with ``python3 -m waira.logic_bench --case twice_rate
 --check``, which runs that case and the reset test and exits 1 when a case
-misses. With the twice_rate case on its frozen wide-range curves, the clean
-RTL exited 0 (pass, failure with no phase lock after 3303 cycles) and a copy
-of the tree with the patch applied exited 1 with ``missed: twice_rate``
-(locked at band 7, 16.0017 GHz, after 1739 cycles, 7.02 us), in 14 and 11 CPU
-seconds. Every case of the whole bench passes on the clean RTL, so the row
+misses. With the twice_rate case on its frozen wide-range curves, a copy of
+the tree at d620caf's RTL exited 0 (pass, failure with no phase lock after
+3274 cycles) and a copy with the patch applied exited 1 with ``missed:
+twice_rate`` (locked at band 7, 16.0049 GHz, after 1704 cycles, 6.88 us), in
+20 and 14 CPU seconds. The patch was rewritten for the pipelined sequencer,
+whose phase lock test reads the registered transition total. Every case of the whole bench passes on the clean RTL, so the row
 logic_failures can also serve as the fault's check.
 
 Design failures
