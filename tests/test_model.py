@@ -618,3 +618,27 @@ def test_frequency_pump_rejects_impossible_parts(values):
 def test_frequency_pump_needs_every_part():
     with pytest.raises(KeyError):
         blocks.frequency_pump_values({"if_up_ua": 19.0, "if_dn_ua": 21.0})
+
+
+class FrontContext:
+    def __init__(self, corner):
+        self.corner = corner
+        self.newton_first = None
+
+    def step_limit(self, chosen):
+        return chosen
+
+    def run_searching(self, name, body, newton_first=False):
+        self.newton_first = newton_first
+        raise blocks.spice.SimulationError("stub")
+
+
+@pytest.mark.parametrize("corner, found, newton_first", [
+    ("tt", {"tt": {blocks.NEWTON_WAY}}, False), ("fast", {"fast": {blocks.NEWTON_WAY}}, True),
+    ("fast", {}, True), ("slow", {"slow": {blocks.RING_PURE_WAY}}, False)])
+def test_front_end_first_way(monkeypatch, corner, found, newton_first):
+    monkeypatch.setattr(blocks, "ring_ways_found", found)
+    context = FrontContext(corner)
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.front_end(context, "", 1.0, "pulse")
+    assert context.newton_first is newton_first

@@ -55,6 +55,7 @@ RING_PURE_WAY = "optran 0 0 0 1n 100n 0"
 # the drift is read at the ends of the specified temperature range
 DRIFT_TEMPERATURES_C = (-40.0, 125.0)
 RING_WAYS = (NEWTON_WAY, RING_PURE_WAY, *(way for way in OPERATING_POINT_WAYS if way != NEWTON_WAY))
+PURE_FRONT_CORNERS = ("tt",)
 ring_ways_found = {}
 
 
@@ -89,8 +90,10 @@ wrdata front.txt v(datap)-v(datan)
 print v(vterm)[0] > vterm.txt
 .endc
 """
-    # the way that found the ring's operating point at this corner suits the front end too
-    newton_first = NEWTON_WAY in ring_ways_found.get(context.corner, {NEWTON_WAY})
+    # the way that found the ring's operating point at this corner suits the front end too, except at tt, where
+    # both Newton ways fail on the front end after about 7 CPU-s each and the pure way finds it
+    newton_first = (context.corner not in PURE_FRONT_CORNERS
+                    and NEWTON_WAY in ring_ways_found.get(context.corner, {NEWTON_WAY}))
     _, folder = context.run_searching(name, body, newton_first=newton_first)
     trace = measure.read_wrdata(folder / "front.txt", ["data"])
     return trace["time"], trace["data"]
