@@ -78,3 +78,44 @@ def test_stopped_ring_fails(tmp_path):
     flat = "\n".join(f"{index * 1e-11:.3e} -0.3" for index in range(800)) + "\n"
     with pytest.raises(spice.SimulationError):
         track(tmp_path, 1e6, -1e6, text=flat)
+
+
+class WayStub(RingStub):
+    """Finds the operating point of the nominal run with its second way only, and of the others with any way."""
+
+    def __init__(self, folder):
+        super().__init__(folder, {"up": 1e6, "down": -1e6})
+        self.ways = []
+
+    def run(self, name, body):
+        way = next(line for line in body.splitlines() if line.startswith("optran"))
+        self.ways.append((name, way))
+        if "nominal" in name and way == blocks.RING_WAYS[0]:
+            raise spice.SimulationError(f"{name}: no convergence")
+        return super().run(name, body)
+
+
+def test_every_level_takes_the_way_of_the_nominal_run(tmp_path):
+    blocks.ring_ways_found.pop("stub", None)
+    stub = WayStub(tmp_path)
+    assert blocks.nbias_track(stub, 1.6, 2, 1.55) == pytest.approx(1.0, abs=0.02)
+    second = blocks.RING_WAYS[1]
+    assert stub.ways == [("ring_bias_nominal_c2", blocks.RING_WAYS[0]), ("ring_bias_nominal_c2", second),
+                         ("ring_bias_up_c2", second), ("ring_bias_down_c2", second)]
+
+
+def test_a_level_that_fails_with_the_nominal_way_fails_the_figure(tmp_path):
+    blocks.ring_ways_found.pop("stub", None)
+    stub = WayStub(tmp_path)
+    original = stub.run
+
+    def run(name, body):
+        if "down" in name:
+            stub.ways.append((name, "failed"))
+            raise spice.SimulationError(f"{name}: no convergence")
+        return original(name, body)
+
+    stub.run = run
+    with pytest.raises(spice.SimulationError, match="ring_bias_down"):
+        blocks.nbias_track(stub, 1.6, 2, 1.55)
+    assert [name for name, _ in stub.ways].count("ring_bias_down_c2") == 1

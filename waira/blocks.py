@@ -198,19 +198,20 @@ def ring_deck(code, extra, analysis, ports, method):
                       RING.format(bands=bands), ports, extra, analysis])
 
 
-def ring_run(context, name, body, temperature_c=None):
+def ring_run(context, name, body, temperature_c=None, only=None):
     """A ring deck run, trying first the operating-point ways that have found one at this corner, cheapest first.
 
     A run at a temperature of its own keeps its own record of ways. Above
     HOT_C the fine pseudo-transient comes right after Newton, because the
-    coarse one sends npn13G2 self-heating to NaN there.
+    coarse one sends npn13G2 self-heating to NaN there. With only, that way
+    alone is tried. Returns the run's figures, its folder and its way.
     """
     found = ring_ways_found.setdefault(context.corner if temperature_c is None else (context.corner, temperature_c),
                                        set())
     ways = RING_WAYS
     if temperature_c is not None and temperature_c > HOT_C:
         ways = (NEWTON_WAY, *HOT_WAYS, *(way for way in RING_WAYS if way != NEWTON_WAY))
-    ways = sorted(ways, key=lambda way: way not in found)
+    ways = [only] if only else sorted(ways, key=lambda way: way not in found)
     failures = []
     for way in ways:
         try:
@@ -219,7 +220,7 @@ def ring_run(context, name, body, temperature_c=None):
             failures.append(str(error))
             continue
         found.add(way)
-        return result
+        return (*result, way)
     raise spice.SimulationError(f"{name}: no operating point: " + " / ".join(failures))
 
 
@@ -266,7 +267,7 @@ def ring_windows(context, code, ports, windows, stop_ns, name, method, step_limi
     extra = kick if temperature_c is None else f"{kick}\n.temp {temperature_c:g}"
     analysis = (f".control\n{{optran}}\n{spice.tran(stop_ns * 1e-9, context.step_limit(step_limit))}\n"
                 f"wrdata ring.txt v(cip)-v(cin)\n.endc")
-    _, folder = ring_run(context, name, ring_deck(code, extra, analysis, ports, method), temperature_c)
+    _, folder, _ = ring_run(context, name, ring_deck(code, extra, analysis, ports, method), temperature_c)
     if temperature_c is not None:
         check_temperature(folder / f"{name}.log", temperature_c)
     trace = measure.read_wrdata(folder / "ring.txt", ["clock"])
@@ -668,11 +669,14 @@ def nbias_track(context, vctl, code, vf):
                 f"wrdata ring.txt v(cip)-v(cin)\n.endc")
     # the bias loop takes tens of ns to follow a step of its supply, so each level has its own operating point
     found = {}
+    way = None
     for label, scale in (("nominal", 1.0), ("up", 1.01), ("down", 0.99)):
         name = f"ring_bias_{label}_c{code}"
         deck = ring_deck(code, f"{kick}\nvbias vbias 0 {{vdd*{scale:g}}}", analysis, ports, GAIN_METHOD)
         deck = deck.replace("xbias nbias vctl vcc vdd 0 bias", "xbias nbias vctl vcc vbias 0 bias")
-        _, folder = ring_run(context, name, deck)
+        # the pure way's operating point put the ring 5 to 15 MHz above Newton's at tt, so every level takes
+        # the nominal run's way
+        _, folder, way = ring_run(context, name, deck, only=way)
         trace = measure.read_wrdata(folder / "ring.txt", ["clock"])
         rising = measure.crossings(trace["time"], trace["clock"], 0.0, +1)
         inside = rising[(rising >= TRACK_SETTLE_NS * 1e-9) & (rising <= stop_ns * 1e-9)]
