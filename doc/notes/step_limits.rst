@@ -215,6 +215,84 @@ about 0.002 dB for a change of 0.2% in Kp or Icp, so no shorter setting
 can be shown to agree at slow_cold, where the tenth of the margin is a few
 thousandths of a dB.
 
+Model bench run time
+--------------------
+
+The model bench at tt cost 951 CPU-s and at fast 871, against its allotment
+of 240 (``python3 -m waira.bench model``, schematic, band ends two at a time
+at tt and one at a time at fast, every other run one at a time, machine load
+about 8 on 8 cores):
+
+==================================================  =====  =====  =====
+Runs                                                count  tt     fast
+==================================================  =====  =====  =====
+band ends, 1.4 ns each, trap at 2 and 3 ps          16     300    334
+drift, band holding 8 GHz at -40 and 125 C          2      38     41
+port gains and hold, 30.5 ns, gear at 2 ps          1      382    311
+bias tracking, 2.5 ns each, gear at 2 ps            3      114    91
+front-end pulse                                     3, 1   27     20
+bias, pump, loop filter, fd_pump, input, channel    6      8      14
+model figures and acquisition (Python, Icarus)              82     60
+whole bench (``cpu_s``)                                     951    871
+==================================================  =====  =====  =====
+
+At tt the pulse ran three times, because both Newton ways failed on the
+front end (7 CPU-s each) before the pure pseudo-transient found its operating
+point. The front end now starts with the pure way at tt, which is the run
+that gave the figures before, so its deck and figures are unchanged.
+
+One band end (code 4, low end, tt) spent 13.4 s in 481 time points of
+transient with 4.5 Newton iterations a point, 9 s in its operating point
+(1725 iterations, Newton and dynamic gmin stepping failing before true gmin
+stepping found it) and 1.2 s reading the netlist. Device evaluation took 59%
+of the transient and factoring 28%. KLU halved the factoring time of the same
+deck but left the total unchanged under the same load, so Sparse stays.
+
+The operating point alone of the same ring deck (``op``, CPU-s) was found by
+each way as follows:
+
+==========================================  =======  ==========  ==========  ==========
+Way                                         tt       fast        slow_cold   slow
+==========================================  =======  ==========  ==========  ==========
+``optran 1 1 1 1n 300n 0`` (committed)      9.3      3.5         5.7         7.1
+``optran 0 0 0 1n 100n 0``                  3.0      failed 114
+``optran 0 0 0 2n 100n 0``                  1.6      failed 81
+``optran 1 0 1 2n 100n 0`` (source steps)   failed   1.6         2.2         failed 102
+``optran 1 0 0 1n 100n 0``                  failed
+==========================================  =======  ==========  ==========  ==========
+
+Every failure after the Newton steps ends in a pseudo-transient that stops
+with timestep too small after about 35000 iterations (80 to 120 CPU-s).
+The whole bench was run at tt with every ring deck starting with the pure
+way in 2 ns steps, and compared with the committed bench (tenth of the margin
+to the limit, from the committed figure):
+
+=====================  ==========  ==========  ===================
+Figure (tt)            committed   pure first  tenth of the margin
+=====================  ==========  ==========  ===================
+vco_low_ghz            6.39685     6.40340     0.130
+vco_high_ghz           11.4894     11.5047     0.319
+channel_loss_db        10.2501     10.2501     0.025
+input_cap_ff           213.431     213.431     1.34
+acquisition_us         18.5411     18.6706     0.646
+jtol_10mhz_uipp        1.19971     1.19971     0.085
+jtran_peaking_db       0.12748     0.12770     0.0027
+hold_up_mhz            8.84991     8.73026     0.115
+hold_down_mhz          6.19015     6.33682     0.381
+nbias_track_mhz        2.60201     8.27099     0.040
+cpu_s                  951         734
+=====================  ==========  ==========  ===================
+
+The pure way's operating point put every band end 5 to 15 MHz above
+Newton's, so it is not the same operating point. It also failed on the gains
+deck and on two of the three bias tracking decks, which then fell back to
+Newton, so the tracking figure compared a run from one operating point with
+runs from the other. hold_up_mhz moved by more than a tenth of its margin and
+nbias_track_mhz by 140 times it, so the ring decks keep Newton first. Every
+level of the tracking run now takes the way of its nominal run, and a level
+that fails with it fails the bench, because a fallback way moves the ring
+by more than the figure.
+
 Lane
 ----
 

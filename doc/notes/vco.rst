@@ -552,6 +552,9 @@ the clk_buf output after 1.5 ns.
 The model bench prints the same case as ``nbias_track_mhz``, the larger of the
 two moves, from three ring runs at its own band and vf (nominal, +1% and -1%,
 each from its own operating point, 1 ns of settling and a 1.5 ns window).
+All three runs find their operating point the same way, since the pure
+pseudo-transient's operating point puts the ring 5 to 15 MHz away from
+Newton's at tt (note on step limits, Model bench run time).
 
 Results
 ~~~~~~~
