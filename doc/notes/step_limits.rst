@@ -284,7 +284,11 @@ cpu_s                  951         734
 =====================  ==========  ==========  ===================
 
 The pure way's operating point put every band end 5 to 15 MHz above
-Newton's, so it is not the same operating point. It also failed on the gains
+Newton's. The two operating points of the code 4 low end at tt differ in
+the frequency detector's latches (fup and fdp both at 2.2675 V with Newton,
+2.3458 and 2.1903 V with the pure way) and in vctl by 0.57 mV, so the ring
+deck has more than one operating point and the way chooses among them. The
+pure way also failed on the gains
 deck and on two of the three bias tracking decks, which then fell back to
 Newton, so the tracking figure compared a run from one operating point with
 runs from the other. hold_up_mhz moved by more than a tenth of its margin and
