@@ -297,6 +297,54 @@ level of the tracking run now takes the way of its nominal run, and a level
 that fails with it fails the bench, because a fallback way moves the ring
 by more than the figure.
 
+Port gains and hold
+~~~~~~~~~~~~~~~~~~~
+
+The gains run at tt was repeated at 1 ps (gear, the same deck as the
+committed bench with only TMAX changed, schematic), and the loop figures
+were computed from its gains with the committed bench's pulse, pump and
+loop filter (``waira.model``, Icarus acquisition not rerun):
+
+=====================  ==========  ==========  ===================
+Figure (tt)            2 ps        1 ps        tenth of the margin
+=====================  ==========  ==========  ===================
+kp_ghz_per_v           0.207545    0.208071
+ki_mhz_per_v           14.0701     14.1105
+hold_up_mhz            8.8499      8.8556      0.115
+hold_down_mhz          6.1902      6.3147      0.381
+jtran_peaking_db       0.12748     0.12855     0.0027
+jtol_10mhz_uipp        1.19971     1.20264     0.085
+dither_uipp            0.04220     0.04230
+CPU-s, gains run       382         539
+=====================  ==========  ==========  ===================
+
+Every row figure agrees within a tenth of its margin, so the gains keep
+2 ps. The comparison was not made at fast, where hold_up_mhz lies 0.24 MHz
+above its limit.
+
+Bias tracking
+~~~~~~~~~~~~~
+
+The three runs of ``nbias_track_mhz`` had taken the gains run's gear at
+2 ps without a comparison. The same decks at tt (code 2, vf 1.531910 V,
+``waira.blocks.nbias_track`` with only TMAX changed, schematic) gave:
+
+=========  ===============  ======
+TMAX       nbias_track_mhz  CPU-s
+=========  ===============  ======
+3 ps       2.0653           57
+2 ps       2.6020           114
+1 ps       3.2187           137
+0.5 ps     3.4198           258
+=========  ===============  ======
+
+The figure is the move of the ring for 1% of bias current, and gear's
+damping moves the ring by tens of MHz at these limits, so a change of that
+damping with the bias enters the figure in full. It rises by 0.62 MHz from
+2 to 1 ps and by 0.20 MHz from 1 to 0.5 ps, against a tenth of the margin of
+0.04 MHz, so 2 ps read the figure about 0.8 MHz low and the row is not met
+at tt.
+
 Lane
 ----
 
