@@ -214,6 +214,22 @@ search. No cheaper step limit was measured for it. ``idd`` rose from 3.98 to
 4.86 mA at tt, for the second clock converter, ``clk_drv`` and the eight
 ``din_delay`` together.
 
+At fast the present bench took 2096 CPU-s (2122 s of wall time, one ngspice
+run with about eight others on the machine, 12104 time points). The 300 ns
+search in 1 ns steps now finds the operating point there at the first try.
+Newton with gmin and source stepping failed on this deck at fast after more
+than two CPU minutes, and 300 ns in 200 ps steps found the operating point in
+127 CPU-s, so the 1 ns search stays first. Its figures were 0 errors in 512
+bits, word offset 48, latency 6.83 ns, setup 278.2 ps, hold 174.6 ps, icc
+53.91 mA, idd 5.88 mA and idd_word 2.83 mA.
+
+The words are read from 9 ns after the first bit, 1.8 ns after the longest
+latency of the corners. Cut at the stop times that a first read at 8 or
+7.5 ns would give (40.8 and 40.3 ns against 41.8 ns), the same fast run reads
+the same eight words and every figure above is unchanged, which would save
+about 4% of the transient. A waveform cut short is not a run that stopped
+there, and tt was not measured, so the bench keeps 9 ns.
+
 Step limit
 ~~~~~~~~~~
 
