@@ -217,8 +217,9 @@ search. No cheaper step limit was measured for it. ``idd`` rose from 3.98 to
 At fast the present bench took 2096 CPU-s (2122 s of wall time, one ngspice
 run with about eight others on the machine, 12104 time points). The 300 ns
 search in 1 ns steps now finds the operating point there at the first try.
-Newton with gmin and source stepping failed on this deck at fast after more
-than two CPU minutes, and 300 ns in 200 ps steps found the operating point in
+Newton, gmin stepping and source stepping all failed on this deck at fast
+within about two minutes (that run was stopped in the pseudo-transient that
+follows them), and 300 ns in 200 ps steps found the operating point in
 127 CPU-s, so the 1 ns search stays first. Its figures were 0 errors in 512
 bits, word offset 48, latency 6.83 ns, setup 278.2 ps, hold 174.6 ps, icc
 53.91 mA, idd 5.88 mA and idd_word 2.83 mA.
