@@ -119,3 +119,23 @@ def test_a_level_that_fails_with_the_nominal_way_fails_the_figure(tmp_path):
     with pytest.raises(spice.SimulationError, match="ring_bias_down"):
         blocks.nbias_track(stub, 1.6, 2, 1.55)
     assert [name for name, _ in stub.ways].count("ring_bias_down_c2") == 1
+
+
+class DeckStub(RingStub):
+    def __init__(self, folder):
+        super().__init__(folder, {"up": 1e6, "down": -1e6})
+        self.bodies = []
+
+    def run(self, name, body):
+        self.bodies.append(body)
+        return super().run(name, body)
+
+
+def test_every_level_runs_trapezoidal_at_half_a_picosecond(tmp_path):
+    blocks.ring_ways_found.pop("stub", None)
+    stub = DeckStub(tmp_path)
+    blocks.nbias_track(stub, 1.6, 2, 1.55)
+    assert len(stub.bodies) == 3
+    for body in stub.bodies:
+        assert "method=trap" in body
+        assert [line for line in body.splitlines() if line.startswith("tran ")] == ["tran 1p 2.5000n 0 0.5p"]

@@ -48,6 +48,9 @@ VI_MEASURE_NS = 2.0
 PORT_ORDER = (-1, +1, +1, -1)
 # each bias level starts from its own operating point, so only the kick has to die away
 TRACK_SETTLE_NS, TRACK_MEASURE_NS = 1.0, 1.5
+# the tracking figure is a difference of damped frequencies, and read 2.60 MHz with gear at 2 ps and 3.49 at 0.25 ps
+# (tt), where trap at 0.5 ps gave 3.487
+TRACK_METHOD, TRACK_STEP_LIMIT = "trap", 0.5e-12
 # a failed ring operating point costs up to minutes, so the ways that found one at this corner go first
 NEWTON_WAY = next(way for way in OPERATING_POINT_WAYS if way.startswith("optran 1"))
 # the ring's biases settle well within 100 ns of the pure transient operating point
@@ -665,14 +668,14 @@ def nbias_track(context, vctl, code, vf):
     ports = "\n".join(f"v{port} {port} 0 {volts:.6f}" for port, volts in (("vf", vf), ("vp", vctl), ("vi", vctl)))
     kick = spice.holds([("ring", "p0p", "{vcc-0.45}")], release=KICK_RELEASE)
     stop_ns = TRACK_SETTLE_NS + TRACK_MEASURE_NS
-    analysis = (f".control\n{{optran}}\n{spice.tran(stop_ns * 1e-9, context.step_limit(GAIN_STEP_LIMIT))}\n"
+    analysis = (f".control\n{{optran}}\n{spice.tran(stop_ns * 1e-9, context.step_limit(TRACK_STEP_LIMIT))}\n"
                 f"wrdata ring.txt v(cip)-v(cin)\n.endc")
     # the bias loop takes tens of ns to follow a step of its supply, so each level has its own operating point
     found = {}
     way = None
     for label, scale in (("nominal", 1.0), ("up", 1.01), ("down", 0.99)):
         name = f"ring_bias_{label}_c{code}"
-        deck = ring_deck(code, f"{kick}\nvbias vbias 0 {{vdd*{scale:g}}}", analysis, ports, GAIN_METHOD)
+        deck = ring_deck(code, f"{kick}\nvbias vbias 0 {{vdd*{scale:g}}}", analysis, ports, TRACK_METHOD)
         deck = deck.replace("xbias nbias vctl vcc vdd 0 bias", "xbias nbias vctl vcc vbias 0 bias")
         # the pure way's operating point put the ring 5 to 15 MHz above Newton's at tt, so every level takes
         # the nominal run's way

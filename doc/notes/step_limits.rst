@@ -329,21 +329,28 @@ The three runs of ``nbias_track_mhz`` had taken the gains run's gear at
 2 ps without a comparison. The same decks at tt (code 2, vf 1.531910 V,
 ``waira.blocks.nbias_track`` with only TMAX changed, schematic) gave:
 
-=========  ===============  ======
-TMAX       nbias_track_mhz  CPU-s
-=========  ===============  ======
-3 ps       2.0653           57
-2 ps       2.6020           114
-1 ps       3.2187           137
-0.5 ps     3.4198           258
-=========  ===============  ======
+=================  ===============  ======
+Method, TMAX       nbias_track_mhz  CPU-s
+=================  ===============  ======
+gear, 3 ps         2.0653           57
+gear, 2 ps         2.6020           114
+gear, 1 ps         3.2187           137
+gear, 0.5 ps       3.4198           258
+gear, 0.25 ps      3.4895           395
+trap, 1 ps         3.4350           184
+trap, 0.5 ps       3.4871           250
+=================  ===============  ======
 
 The figure is the move of the ring for 1% of bias current, and gear's
 damping moves the ring by tens of MHz at these limits, so a change of that
-damping with the bias enters the figure in full. It rises by 0.62 MHz from
-2 to 1 ps and by 0.20 MHz from 1 to 0.5 ps, against a tenth of the margin of
-0.04 MHz, so 2 ps read the figure about 0.8 MHz low and the row is not met
-at tt.
+damping with the bias enters the figure in full. With gear it rose by
+0.62 MHz from 2 to 1 ps, by 0.20 MHz from 1 to 0.5 ps and by 0.07 MHz from
+0.5 to 0.25 ps. Trapezoidal at 0.5 ps lies 0.002 MHz from gear at 0.25 ps,
+and trapezoidal at 1 ps 0.052 MHz below it, against a tenth of the margin of
+0.049 MHz (3.49 MHz against the 3 MHz limit). The tracking runs therefore
+run trapezoidal at 0.5 ps. The 2 ps runs had read the figure about 0.9 MHz
+low, and the row is not met at tt. The limit was not compared at fast, where
+the figure (15.0 MHz) misses the row by far.
 
 Lane
 ----

@@ -554,7 +554,10 @@ two moves, from three ring runs at its own band and vf (nominal, +1% and -1%,
 each from its own operating point, 1 ns of settling and a 1.5 ns window).
 All three runs find their operating point the same way, since the pure
 pseudo-transient's operating point puts the ring 5 to 15 MHz away from
-Newton's at tt (note on step limits, Model bench run time).
+Newton's at tt (note on step limits, Model bench run time). The runs
+are trapezoidal at 0.5 ps, since gear at 2 ps read the figure 0.9 MHz low at
+tt (same note, Bias tracking). The block bench of this section still runs
+gear at 2 ps, so its figures below read low by a similar amount.
 
 Results
 ~~~~~~~
