@@ -350,7 +350,8 @@ and trapezoidal at 1 ps 0.052 MHz below it, against a tenth of the margin of
 0.049 MHz (3.49 MHz against the 3 MHz limit). The tracking runs therefore
 run trapezoidal at 0.5 ps. The 2 ps runs had read the figure about 0.9 MHz
 low, and the row is not met at tt. The limit was not compared at fast, where
-the figure (15.0 MHz) misses the row by far.
+the figure (15.0 MHz) misses the row by far. The finer runs cost the model
+bench about 136 CPU-s more at tt (250 against 114).
 
 Lane
 ----

@@ -557,7 +557,7 @@ pseudo-transient's operating point puts the ring 5 to 15 MHz away from
 Newton's at tt (note on step limits, Model bench run time). The runs
 are trapezoidal at 0.5 ps, since gear at 2 ps read the figure 0.9 MHz low at
 tt (same note, Bias tracking). The block bench of this section still runs
-gear at 2 ps, so its figures below read low by a similar amount.
+gear at 2 ps and was not rerun.
 
 Results
 ~~~~~~~
