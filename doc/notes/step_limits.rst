@@ -288,10 +288,9 @@ Newton's. The two operating points of the code 4 low end at tt differ in
 the frequency detector's latches (fup and fdp both at 2.2675 V with Newton,
 2.3458 and 2.1903 V with the pure way) and in vctl by 0.57 mV, so the ring
 deck has more than one operating point and the way chooses among them. The
-pure way also failed on the gains
-deck and on two of the three bias tracking decks, which then fell back to
-Newton, so the tracking figure compared a run from one operating point with
-runs from the other. hold_up_mhz moved by more than a tenth of its margin and
+pure way also failed on the gains deck and on two of the three bias tracking
+decks, which then fell back to Newton, so the tracking figure compared a run
+from one operating point with runs from the other. hold_up_mhz moved by more than a tenth of its margin and
 nbias_track_mhz by 140 times it, so the ring decks keep Newton first. Every
 level of the tracking run now takes the way of its nominal run, and a level
 that fails with it fails the bench, because a fallback way moves the ring
