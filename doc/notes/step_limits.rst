@@ -352,6 +352,14 @@ low, and the row is not met at tt. The limit was not compared at fast, where
 the figure (15.0 MHz) misses the row by far. The finer runs cost the model
 bench about 136 CPU-s more at tt (250 against 114).
 
+The whole bench at tt with the pure way first for the front end, the
+tracking runs on their nominal run's way and at 0.5 ps gave every figure
+equal to the committed bench except ``nbias_track_mhz`` (3.48708 MHz, as in
+the table above) and cost 1060 CPU-s (band ends 347, drift 42, gains 356,
+tracking 215, pulse 9, small decks 8, Python and Icarus 82). The band ends
+and gains ran the same decks as before, so their 47 and -26 CPU-s are the
+load of the machine.
+
 Lane
 ----
 

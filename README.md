@@ -33,7 +33,7 @@ Figures from ngspice on the schematic netlists unless a row names the extracted 
 | VCO range holding 8 GHz (all band codes against vf) | 6.40 to 11.49 GHz at tt, 5.24 to 9.08 slow, 5.21 to 9.30 slow_cold, 7.34 to 13.41 fast | 7.7 to 8.3 GHz | model bench | schematic |
 | drawn VCO: covered range, code 0 low and code 7 high | 4.25 to 7.70 GHz at tt, 3.64 to 6.34 slow, 3.50 to 6.30 slow_cold, 4.65 to 8.58 fast; DRC clean, LVS matched | 7.7 low and 8.3 high | range bench of signoff/vco.toml in this CI | extracted layout |
 | proportional hold with PRBS, up / down (vp at vctl +/- 0.5·Icp·Rp) | 8.85 / 6.19 MHz at tt, 7.56 / 5.79 slow, 6.15 / 4.53 slow_cold, 10.24 / 6.83 fast | 10 MHz each | model bench | schematic |
-| ring move for 1% of the bias reference | 2.60 MHz at tt, 2.07 slow, 1.53 slow_cold, 15.00 fast | 3 MHz | model bench | schematic |
+| ring move for 1% of the bias reference | 3.49 MHz at tt (trapezoidal at 0.5 ps); 2.07 slow, 1.53 slow_cold, 15.00 fast with gear at 2 ps, which read the tt figure 0.9 MHz low | 3 MHz | model bench | schematic |
 | channel SDD21 loss at 8 GHz | 10.25 dB | 10.0 to 10.5 | model bench | model of the board |
 | pad and ESD capacitance per side at 8 GHz | 213 fF at tt, 212 slow, 207 slow_cold, 217 fast | 200 or more | model bench | schematic |
 | jitter transfer peaking at 0.1 UIpp, peak search | 0.127 dB at tt, 0.085 slow, 0.083 slow_cold, 0.194 fast | 0.1 dB | model bench, loop gains, pump current and loop filter from the block runs at each corner | model |
