@@ -49,6 +49,9 @@ VI_MEASURE_NS = 2.0
 PORT_ORDER = (-1, +1, +1, -1)
 # each bias level starts from its own operating point, so only the kick has to die away
 TRACK_SETTLE_NS, TRACK_MEASURE_NS = 1.0, 1.5
+# the tracking figure is a difference of damped frequencies, and read 2.60 MHz with gear at 2 ps and 3.49 at 0.25 ps
+# (tt), where trap at 0.5 ps gave 3.487
+TRACK_METHOD, TRACK_STEP_LIMIT = "trap", 0.5e-12
 # a failed ring operating point costs up to minutes, so the ways that found one at this corner go first
 NEWTON_WAY = next(way for way in OPERATING_POINT_WAYS if way.startswith("optran 1"))
 # the ring's biases settle well within 100 ns of the pure transient operating point
@@ -56,6 +59,7 @@ RING_PURE_WAY = "optran 0 0 0 1n 100n 0"
 # the drift is read at the ends of the specified temperature range
 DRIFT_TEMPERATURES_C = (-40.0, 125.0)
 RING_WAYS = (NEWTON_WAY, RING_PURE_WAY, *(way for way in OPERATING_POINT_WAYS if way != NEWTON_WAY))
+PURE_FRONT_CORNERS = ("tt",)
 ring_ways_found = {}
 
 
@@ -90,8 +94,10 @@ wrdata front.txt v(datap)-v(datan)
 print v(vterm)[0] > vterm.txt
 .endc
 """
-    # the way that found the ring's operating point at this corner suits the front end too
-    newton_first = NEWTON_WAY in ring_ways_found.get(context.corner, {NEWTON_WAY})
+    # the way that found the ring's operating point at this corner suits the front end too, except at tt, where
+    # both Newton ways fail on the front end after about 7 CPU-s each and the pure way finds it
+    newton_first = (context.corner not in PURE_FRONT_CORNERS
+                    and NEWTON_WAY in ring_ways_found.get(context.corner, {NEWTON_WAY}))
     _, folder = context.run_searching(name, body, newton_first=newton_first)
     trace = measure.read_wrdata(folder / "front.txt", ["data"])
     return trace["time"], trace["data"]
@@ -196,19 +202,20 @@ def ring_deck(code, extra, analysis, ports, method):
                       RING.format(bands=bands), ports, extra, analysis])
 
 
-def ring_run(context, name, body, temperature_c=None):
+def ring_run(context, name, body, temperature_c=None, only=None):
     """A ring deck run, trying first the operating-point ways that have found one at this corner, cheapest first.
 
     A run at a temperature of its own keeps its own record of ways. Above
     HOT_C the fine pseudo-transient comes right after Newton, because the
-    coarse one sends npn13G2 self-heating to NaN there.
+    coarse one sends npn13G2 self-heating to NaN there. With only, that way
+    alone is tried. Returns the run's figures, its folder and its way.
     """
     found = ring_ways_found.setdefault(context.corner if temperature_c is None else (context.corner, temperature_c),
                                        set())
     ways = RING_WAYS
     if temperature_c is not None and temperature_c > HOT_C:
         ways = (NEWTON_WAY, *HOT_WAYS, *(way for way in RING_WAYS if way != NEWTON_WAY))
-    ways = sorted(ways, key=lambda way: way not in found)
+    ways = [only] if only else sorted(ways, key=lambda way: way not in found)
     failures = []
     for way in ways:
         try:
@@ -217,7 +224,7 @@ def ring_run(context, name, body, temperature_c=None):
             failures.append(str(error))
             continue
         found.add(way)
-        return result
+        return (*result, way)
     raise spice.SimulationError(f"{name}: no operating point: " + " / ".join(failures))
 
 
@@ -264,7 +271,7 @@ def ring_windows(context, code, ports, windows, stop_ns, name, method, step_limi
     extra = kick if temperature_c is None else f"{kick}\n.temp {temperature_c:g}"
     analysis = (f".control\n{{optran}}\n{spice.tran(stop_ns * 1e-9, context.step_limit(step_limit))}\n"
                 f"wrdata ring.txt v(cip)-v(cin)\n.endc")
-    _, folder = ring_run(context, name, ring_deck(code, extra, analysis, ports, method), temperature_c)
+    _, folder, _ = ring_run(context, name, ring_deck(code, extra, analysis, ports, method), temperature_c)
     if temperature_c is not None:
         check_temperature(folder / f"{name}.log", temperature_c)
     trace = measure.read_wrdata(folder / "ring.txt", ["clock"])
@@ -668,15 +675,18 @@ def nbias_track(context, vctl, code, vf):
     ports = "\n".join(f"v{port} {port} 0 {volts:.6f}" for port, volts in (("vf", vf), ("vp", vctl), ("vi", vctl)))
     kick = spice.holds([("ring", "p0p", "{vcc-0.45}")], release=KICK_RELEASE)
     stop_ns = TRACK_SETTLE_NS + TRACK_MEASURE_NS
-    analysis = (f".control\n{{optran}}\n{spice.tran(stop_ns * 1e-9, context.step_limit(GAIN_STEP_LIMIT))}\n"
+    analysis = (f".control\n{{optran}}\n{spice.tran(stop_ns * 1e-9, context.step_limit(TRACK_STEP_LIMIT))}\n"
                 f"wrdata ring.txt v(cip)-v(cin)\n.endc")
     # the bias loop takes tens of ns to follow a step of its supply, so each level has its own operating point
     found = {}
+    way = None
     for label, scale in (("nominal", 1.0), ("up", 1.01), ("down", 0.99)):
         name = f"ring_bias_{label}_c{code}"
-        deck = ring_deck(code, f"{kick}\nvbias vbias 0 {{vdd*{scale:g}}}", analysis, ports, GAIN_METHOD)
+        deck = ring_deck(code, f"{kick}\nvbias vbias 0 {{vdd*{scale:g}}}", analysis, ports, TRACK_METHOD)
         deck = deck.replace("xbias nbias vctl vcc vdd 0 bias", "xbias nbias vctl vcc vbias 0 bias")
-        _, folder = ring_run(context, name, deck)
+        # the pure way's operating point put the ring 5 to 15 MHz above Newton's at tt, so every level takes
+        # the nominal run's way
+        _, folder, way = ring_run(context, name, deck, only=way)
         trace = measure.read_wrdata(folder / "ring.txt", ["clock"])
         rising = measure.crossings(trace["time"], trace["clock"], 0.0, +1)
         inside = rising[(rising >= TRACK_SETTLE_NS * 1e-9) & (rising <= stop_ns * 1e-9)]

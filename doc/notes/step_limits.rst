@@ -215,6 +215,151 @@ about 0.002 dB for a change of 0.2% in Kp or Icp, so no shorter setting
 can be shown to agree at slow_cold, where the tenth of the margin is a few
 thousandths of a dB.
 
+Model bench run time
+--------------------
+
+The model bench at tt cost 951 CPU-s and at fast 871, against its allotment
+of 240 (``python3 -m waira.bench model``, schematic, band ends two at a time
+at tt and one at a time at fast, every other run one at a time, machine load
+about 8 on 8 cores):
+
+==================================================  =====  =====  =====
+Runs                                                count  tt     fast
+==================================================  =====  =====  =====
+band ends, 1.4 ns each, trap at 2 and 3 ps          16     300    334
+drift, band holding 8 GHz at -40 and 125 C          2      38     41
+port gains and hold, 30.5 ns, gear at 2 ps          1      382    311
+bias tracking, 2.5 ns each, gear at 2 ps            3      114    91
+front-end pulse                                     3, 1   27     20
+bias, pump, loop filter, fd_pump, input, channel    6      8      14
+model figures and acquisition (Python, Icarus)              82     60
+whole bench (``cpu_s``)                                     951    871
+==================================================  =====  =====  =====
+
+At tt the pulse ran three times, because both Newton ways failed on the
+front end (7 CPU-s each) before the pure pseudo-transient found its operating
+point. The front end now starts with the pure way at tt, which is the run
+that gave the figures before, so its deck and figures are unchanged.
+
+One band end (code 4, low end, tt) spent 13.4 s in 481 time points of
+transient with 4.5 Newton iterations a point, 9 s in its operating point
+(1725 iterations, Newton and dynamic gmin stepping failing before true gmin
+stepping found it) and 1.2 s reading the netlist. Device evaluation took 59%
+of the transient and factoring 28%. KLU halved the factoring time of the same
+deck but left the total unchanged under the same load, so Sparse stays.
+
+The operating point alone of the same ring deck (``op``, CPU-s) was found by
+each way as follows:
+
+==========================================  =======  ==========  ==========  ==========
+Way                                         tt       fast        slow_cold   slow
+==========================================  =======  ==========  ==========  ==========
+``optran 1 1 1 1n 300n 0`` (committed)      9.3      3.5         5.7         7.1
+``optran 0 0 0 1n 100n 0``                  3.0      failed 114
+``optran 0 0 0 2n 100n 0``                  1.6      failed 81
+``optran 1 0 1 2n 100n 0`` (source steps)   failed   1.6         2.2         failed 102
+``optran 1 0 0 1n 100n 0``                  failed
+==========================================  =======  ==========  ==========  ==========
+
+Every failure after the Newton steps ends in a pseudo-transient that stops
+with timestep too small after about 35000 iterations (80 to 120 CPU-s).
+The whole bench was run at tt with every ring deck starting with the pure
+way in 2 ns steps, and compared with the committed bench (tenth of the margin
+to the limit, from the committed figure):
+
+=====================  ==========  ==========  ===================
+Figure (tt)            committed   pure first  tenth of the margin
+=====================  ==========  ==========  ===================
+vco_low_ghz            6.39685     6.40340     0.130
+vco_high_ghz           11.4894     11.5047     0.319
+channel_loss_db        10.2501     10.2501     0.025
+input_cap_ff           213.431     213.431     1.34
+acquisition_us         18.5411     18.6706     0.646
+jtol_10mhz_uipp        1.19971     1.19971     0.085
+jtran_peaking_db       0.12748     0.12770     0.0027
+hold_up_mhz            8.84991     8.73026     0.115
+hold_down_mhz          6.19015     6.33682     0.381
+nbias_track_mhz        2.60201     8.27099     0.040
+cpu_s                  951         734
+=====================  ==========  ==========  ===================
+
+The pure way's operating point put every band end 5 to 15 MHz above
+Newton's. The two operating points of the code 4 low end at tt differ in
+the frequency detector's latches (fup and fdp both at 2.2675 V with Newton,
+2.3458 and 2.1903 V with the pure way) and in vctl by 0.57 mV, so the ring
+deck has more than one operating point and the way chooses among them. The
+pure way also failed on the gains deck and on two of the three bias tracking
+decks, which then fell back to Newton, so the tracking figure compared a run
+from one operating point with runs from the other. hold_up_mhz moved by more than a tenth of its margin and
+nbias_track_mhz by 140 times it, so the ring decks keep Newton first. Every
+level of the tracking run now takes the way of its nominal run, and a level
+that fails with it fails the bench, because a fallback way moves the ring
+by more than the figure.
+
+Port gains and hold
+~~~~~~~~~~~~~~~~~~~
+
+The gains run at tt was repeated at 1 ps (gear, the same deck as the
+committed bench with only TMAX changed, schematic), and the loop figures
+were computed from its gains with the committed bench's pulse, pump and
+loop filter (``waira.model``, Icarus acquisition not rerun):
+
+=====================  ==========  ==========  ===================
+Figure (tt)            2 ps        1 ps        tenth of the margin
+=====================  ==========  ==========  ===================
+kp_ghz_per_v           0.207545    0.208071
+ki_mhz_per_v           14.0701     14.1105
+hold_up_mhz            8.8499      8.8556      0.115
+hold_down_mhz          6.1902      6.3147      0.381
+jtran_peaking_db       0.12748     0.12855     0.0027
+jtol_10mhz_uipp        1.19971     1.20264     0.085
+dither_uipp            0.04220     0.04230
+CPU-s, gains run       382         539
+=====================  ==========  ==========  ===================
+
+Every row figure agrees within a tenth of its margin, so the gains keep
+2 ps. The comparison was not made at fast, where hold_up_mhz lies 0.24 MHz
+above its limit.
+
+Bias tracking
+~~~~~~~~~~~~~
+
+The three runs of ``nbias_track_mhz`` had taken the gains run's gear at
+2 ps without a comparison. The same decks at tt (code 2, vf 1.531910 V,
+``waira.blocks.nbias_track`` with only TMAX changed, schematic) gave:
+
+=================  ===============  ======
+Method, TMAX       nbias_track_mhz  CPU-s
+=================  ===============  ======
+gear, 3 ps         2.0653           57
+gear, 2 ps         2.6020           114
+gear, 1 ps         3.2187           137
+gear, 0.5 ps       3.4198           258
+gear, 0.25 ps      3.4895           395
+trap, 1 ps         3.4350           184
+trap, 0.5 ps       3.4871           250
+=================  ===============  ======
+
+The figure is the move of the ring for 1% of bias current, and gear's
+damping moves the ring by tens of MHz at these limits, so a change of that
+damping with the bias enters the figure in full. With gear it rose by
+0.62 MHz from 2 to 1 ps, by 0.20 MHz from 1 to 0.5 ps and by 0.07 MHz from
+0.5 to 0.25 ps. Trapezoidal at 0.5 ps lies 0.002 MHz from gear at 0.25 ps,
+and trapezoidal at 1 ps 0.052 MHz below it, against a tenth of the margin of
+0.049 MHz (3.49 MHz against the 3 MHz limit). The tracking runs therefore
+run trapezoidal at 0.5 ps. The 2 ps runs had read the figure about 0.9 MHz
+low, and the row is not met at tt. The limit was not compared at fast, where
+the figure (15.0 MHz) misses the row by far. The finer runs cost the model
+bench about 136 CPU-s more at tt (250 against 114).
+
+The whole bench at tt with the pure way first for the front end, the
+tracking runs on their nominal run's way and at 0.5 ps gave every figure
+equal to the committed bench except ``nbias_track_mhz`` (3.48708 MHz, as in
+the table above) and cost 1060 CPU-s (band ends 347, drift 42, gains 356,
+tracking 215, pulse 9, small decks 8, Python and Icarus 82). The band ends
+and gains ran the same decks as before, so their 47 and -26 CPU-s are the
+load of the machine.
+
 Lane
 ----
 
