@@ -12,8 +12,7 @@ TOOLS = ROOT / "tools/schematics"
 
 OUTPUTS = {
     "phase_path": ["xschem/alexander_pd.sch", "xschem/pump.sch", "xschem/sampler.sch"],
-    "vco": ["xschem/vco.sch", "xschem/clk_buf.sch",
-            "benches/blocks/clk_buf_drive.sp", "benches/blocks/band_dac_codes.sp", "benches/blocks/vco_gain.sp",
+    "vco": ["xschem/vco.sch", "benches/blocks/band_dac_codes.sp", "benches/blocks/vco_gain.sp",
             "benches/blocks/vco_rules.sp", "benches/blocks/vco_skew.sp", "benches/blocks/vco_sweep.sp"],
     "frequency_detector": ["xschem/fd.sch", "benches/blocks/fd_tran.sp"],
     "demux_cml": ["xschem/div2.sch", "xschem/demux12.sch", "xschem/cml2cmos.sch"],

@@ -123,27 +123,6 @@ class Drawn:
             raise SystemExit(f"{path} holds no subcircuit")
 
 
-def clk_buf():
-    s = VcoSheet(__file__)
-    for kind, name in [("ipin", "inp"), ("ipin", "inn"), ("opin", "outp"), ("opin", "outn"), ("ipin", "nbias"),
-                       ("iopin", "vcc"), ("iopin", "vss")]:
-        s.port(kind, name)
-    unit = dict(w="4u", l="0.5u", ng=2)
-    s.add("rppd", "R1", 0, -400, dict(p="vcc", m="bn"), "175 ohm, 0.28 V at 1.6 mA", w="2e-6", l="1.08e-6")
-    s.add("rppd", "R2", 200, -400, dict(p="vcc", m="bp"), w="2e-6", l="1.08e-6")
-    s.add("npn", "Q1", 0, -200, dict(c="bn", b="inp", e="ce"), "input pair, ring load", nx=1)
-    s.add("npn", "Q2", 200, -200, dict(c="bp", b="inn", e="ce"), nx=1)
-    s.add("rppd", "R3", 0, 0, dict(p="ce", m="ct"), "drops 0.4 V so the tail drain stays low", w="2e-6", l="1.67e-6")
-    s.add("nmos", "M1", 0, 200, dict(d="ct", g="nbias", s="vss"), "1.5 mA", m=15, **unit)
-    s.add("npn", "Q3", 600, -400, dict(c="vcc", b="bp", e="outp"), "followers", nx=2)
-    s.add("npn", "Q4", 800, -400, dict(c="vcc", b="bn", e="outn"), nx=2)
-    s.add("rppd", "R4", 600, -200, dict(p="outp", m="fp"), "0.4 V drop at 2 mA", w="2e-6", l="1.12e-6")
-    s.add("rppd", "R5", 800, -200, dict(p="outn", m="fn"), w="2e-6", l="1.12e-6")
-    s.add("nmos", "M2", 600, 0, dict(d="fp", g="nbias", s="vss"), "2 mA", m=20, **unit)
-    s.add("nmos", "M3", 800, 0, dict(d="fn", g="nbias", s="vss"), m=20, **unit)
-    return s
-
-
 def rules(instance, sheet, nets):
     """Device-rule lines for a .control section, worst values in $vce_max, $vbc_max and $mos_max."""
     table = dict(zip((name for _, name, _ in sheet.ports), nets))
@@ -195,58 +174,6 @@ def clock_loads(name, pairs=8):
                   f"r{name}{k}a vccl {name}c{k}a 150", f"r{name}{k}b vccl {name}c{k}b 150",
                   f"i{name}{k} {name}e{k} 0 2m"]
     return lines
-
-
-def clk_buf_drive(buffer):
-    check = "\n".join(rules("xbuf", buffer, "inp inn outp outn nbias vccb 0".split()))
-    return f"""* clk_buf at 8 GHz from a collector-level source, loaded as clk_i
-vcc vcc 0 dc {{vcc}}
-vccb vccb 0 dc {{vcc}}
-vccl vccl 0 dc {{vcc}}
-vdd vdd 0 dc {{vdd}}
-xbias nbias vctl vcc vdd 0 bias
-* ring-stage-like drive: 3 mA switched into 150 ohm loads, 20 ps edges
-rsp vcc inp 150
-rsn vcc inn 150
-csp inp 0 30f
-csn inn 0 30f
-isp inp 0 pulse(0 2m 0 20p 20p 42.5p 125p)
-isn inn 0 pulse(2m 0 0 20p 20p 42.5p 125p)
-xbuf inp inn outp outn nbias vccb 0 clk_buf
-{chr(10).join(clock_loads("out"))}
-.option reltol=1e-3
-.control
-op
-set vce_max = 0
-set vbc_max = -1
-set mos_max = 0
-{check}
-echo vce_max_v = $vce_max
-echo vbc_max_v = $vbc_max
-echo mos_max_v = $mos_max
-tran 0.5p 2n 0 0.25p
-let din = v(inp) - v(inn)
-let dout = v(outp) - v(outn)
-let cm = (v(outp) + v(outn))/2
-meas tran swing pp dout from=1n to=2n
-meas tran cmavg avg cm from=1n to=2n
-meas tran tin when din=0 rise=1 td=1n
-meas tran tout when dout=0 rise=1 td=$&tin
-meas tran trise trig dout val=-0.18 rise=1 td=1n targ dout val=0.18 rise=1 td=1n
-meas tran ibuf avg i(vccb) from=1n to=2n
-let swing_mvppd = swing*1000
-meas tran vccval avg v(vcc) from=1n to=2n
-let cm_below_vcc_v = vccval - cmavg
-let delay_ps = (tout - tin)*1e12
-let rise_30_70_ps = trise*1e12
-let icc_ma = -ibuf*1000
-echo swing_mvppd = $&swing_mvppd
-echo cm_below_vcc_v = $&cm_below_vcc_v
-echo delay_ps = $&delay_ps
-echo rise_30_70_ps = $&rise_30_70_ps
-echo icc_ma = $&icc_ma
-.endc
-"""
 
 
 def band_dac_codes(dac):
@@ -535,10 +462,9 @@ foreach code 0 1 2 3 4 5 6 7
 
 if __name__ == "__main__":
     root = out_root()
-    ring, dac, buffer = vco(), Drawn("band_dac"), clk_buf()
+    ring, dac, buffer = vco(), Drawn("band_dac"), Drawn("clk_buf")
     ring.save(root, "xschem/vco.sch")
-    buffer.save(root, "xschem/clk_buf.sch")
-    for name, body in [("clk_buf_drive", clk_buf_drive(buffer)), ("band_dac_codes", band_dac_codes(dac)),
+    for name, body in [("band_dac_codes", band_dac_codes(dac)),
                        ("vco_gain", vco_gain()), ("vco_rules", vco_rules(ring, dac, buffer)),
                        ("vco_skew", vco_skew()), ("vco_sweep", vco_sweep())]:
         save(root, f"benches/blocks/{name}.sp", deck(__file__, body))
