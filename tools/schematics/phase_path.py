@@ -93,61 +93,6 @@ def alexander_pd():
     return s
 
 
-def pump():
-    s = PhaseSheet()
-    s.pins(["i"] * 5 + ["io"] * 3 + ["i", "io", "io", "io"],
-           "upp upn dnp dnn en vp vi vctl nbias vcc vdd vss".split())
-    s.text("each branch: pmos source of Icp, sink 1 on unless up, sink 2 on with dn", -600, -1200)
-    s.text("dumped current goes to vctl, so vctl carries the same current either way", -600, -1160)
-
-    # input followers
-    for k, (b, e) in enumerate([("upp", "ufp"), ("upn", "ufn"), ("dnp", "dfp"), ("dnn", "dfn")]):
-        s.npn(f"QF{k}", 200 * k, -800, "vcc", b, e + "_e", note="follower to switch level" if k == 0 else None)
-        s.rppd(f"RF{k}", 200 * k + 20, -600, e + "_e", e, w="1e-6", l="2.6e-6",
-               note="150 mV lower, so an idle switch emitter stays under 1.32 V" if k == 0 else None)
-        s.rppd(f"RG{k}", 200 * k + 20, -400, e, "vss", w="1e-6", l="28.6e-6", note="7.5k, 0.2 mA" if k == 0 else None)
-
-    s.npn("QFR", 800, -800, "vcc", "vcc", "rf_e", note="replica of a high switch base")
-    s.rppd("RFR", 820, -600, "rf_e", "rf", w="1e-6", l="2.6e-6")
-    s.rppd("RGR", 820, -400, "rf", "vss", w="1e-6", l="28.6e-6")
-
-    # enable
-    s.mos("pmos", "MEP", 1000, -800, "enb", "en", "vdd", "vdd", "1u", "0.13u", note="en inverter")
-    s.mos("nmos", "MEN", 1000, -600, "enb", "en", "vss", "vss", "0.5u", "0.13u")
-    s.mos("nmos", "MTN", 1200, -800, "nbias", "en", "ng", "vss", "1u", "0.13u", note="nbias to the pump mirrors")
-    s.mos("pmos", "MTP", 1400, -800, "nbias", "enb", "ng", "vdd", "1u", "0.13u")
-    s.mos("nmos", "MTD", 1600, -800, "ng", "enb", "vss", "vss", "1u", "0.13u", note="off: gates to vss")
-
-    # pmos reference
-    source = dict(w="32u", l="2u", ng=8)
-    s.mos("nmos", "MR", 2000, -400, "rce", "ng", "vss", "vss", "2u", "0.5u", note="half unit, 50 uA")
-    s.npn("QR", 2000, -600, "pd", "rf", "rce", note="cascode at switch level, so sinks and reference match")
-    s.mos("pmos", "MUR", 2200, -400, "rce", "en", "vdd", "vdd", "0.5u", "0.13u",
-          note="off: emitters to vdd, so the cascodes and switches cut the mirror leakage")
-    s.mos("pmos", "MPD", 2000, -800, "pd", "pd", "vcc", "vcc", note="nwell at vcc", **source)
-
-    # one branch into vp, one into vi
-    for k, out in enumerate(["vp", "vi"]):
-        x0 = 1000 * k
-        s.mos("pmos", f"MPS{out}", x0 + 300, -200, out, "pd", "vcc", "vcc", note="Icp source" if k == 0 else None, **source)
-        s.npn(f"Q{out}1", x0, 0, "vctl", "ufp", f"{out}_s1", note="sink 1, dumped on up" if k == 0 else None)
-        s.npn(f"Q{out}2", x0 + 200, 0, out, "ufn", f"{out}_s1")
-        s.npn(f"Q{out}3", x0 + 400, 0, out, "dfp", f"{out}_s2", note="sink 2, taken on dn" if k == 0 else None)
-        s.npn(f"Q{out}4", x0 + 600, 0, "vctl", "dfn", f"{out}_s2")
-        s.mos("nmos", f"MS{out}1", x0 + 100, 200, f"{out}_s1", "ng", "vss", "vss", "2u", "0.5u")
-        s.mos("nmos", f"MS{out}2", x0 + 500, 200, f"{out}_s2", "ng", "vss", "vss", "2u", "0.5u")
-        s.mos("pmos", f"MU{out}1", x0 + 100, 400, f"{out}_s1", "en", "vdd", "vdd", "0.5u", "0.13u")
-        s.mos("pmos", f"MU{out}2", x0 + 500, 400, f"{out}_s2", "en", "vdd", "vdd", "0.5u", "0.13u")
-
-    # loop filter
-    s.rppd("RP", 2200, 0, "vp", "vctl", w="2e-6", l="15.2e-6",
-           note="Rp 2k, twice the PRBS hold of 1k while the jitter transfer peak stays low at slow")
-    s.cmim("CP", 2400, 0, "vp", "vctl", w="7.2e-6", l="7.2e-6",
-           note="Cp 77 fF, so Rp Cp with the ring's vp gates stays near 0.2 ns")
-    s.cmim("CI", 2600, 0, "vi", "vctl", w="70.7e-6", l="70.7e-6", mult=4, note="Ci 30 pF")
-    return s
-
-
 def sampler():
     s = PhaseSheet()
     s.pins(["i", "i", "i", "i", "o", "o", "i", "io", "io"], ["dp", "dn", "clkp", "clkn", "qp", "qn", "nbias", "vcc", "vss"])
@@ -177,5 +122,4 @@ def sampler():
 if __name__ == "__main__":
     root = out_root()
     alexander_pd().save(root, "xschem/alexander_pd.sch")
-    pump().save(root, "xschem/pump.sch")
     sampler().save(root, "xschem/sampler.sch")
