@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TOOLS = ROOT / "tools/schematics"
 
 OUTPUTS = {
-    "phase_path": ["xschem/alexander_pd.sch", "xschem/sampler.sch"],
+    "phase_path": ["xschem/sampler.sch"],
     "vco": ["xschem/vco.sch", "benches/blocks/band_dac_codes.sp", "benches/blocks/vco_gain.sp",
             "benches/blocks/vco_rules.sp", "benches/blocks/vco_skew.sp", "benches/blocks/vco_sweep.sp"],
     "frequency_detector": ["xschem/fd.sch", "benches/blocks/fd_tran.sp"],
