@@ -88,25 +88,6 @@ r4: netlists
 	$(PYTHON) -m waira.bench lane --corner tt --vf-offset 0.005 --out $(RUNS)/r4.vf5mv > build/r4_vf5mv.txt; wait
 	grep -H -E "^(errors|first_clean_ui|eye_width_ui|eye_height_mv|phase_drift_ui) " build/r4_*.txt
 
-# design review R1: the frequency detector against VCO offsets and data patterns, one ngspice run a case,
-# run as make -j3 fd-r1. A failed run leaves its exit status for the table, so every other case still runs
-FD_R1 := $(RUNS)/fd_r1
-FD_R1_CASES := $(foreach offset,p1m m1m p10m m10m p100m m100m,$(addprefix $(offset)_,prbs31 1010 1100)) \
-	lock_m02_1010 lock_p02_1100
-FD_R1_DECKS := $(FD_R1_CASES:%=$(FD_R1)/decks/%.sp)
-
-.PHONY: fd-r1
-fd-r1: $(FD_R1_CASES:%=$(FD_R1)/%/exit)
-	@mkdir -p build
-	$(PYTHON) -m waira.fd_r1 $(FD_R1) > build/fd_r1.txt; status=$$?; cat build/fd_r1.txt; exit $$status
-
-$(FD_R1_DECKS) &: tools/schematics/frequency_detector.py tools/schematics/sheet.py
-	$(PYTHON) tools/schematics/frequency_detector.py --r1
-
-$(FD_R1)/%/exit: $(FD_R1)/decks/%.sp build/xschem/fd.spice
-	@mkdir -p $(@D)
-	$(PYTHON) -m waira.sim $< --corner tt --out $(abspath $(@D)) > $(@D)/figures.txt 2>&1; echo $$? > $@
-
 # the logic RTL: Verilator lint and a Yosys read and synthesis, both clean
 RTL := $(sort $(wildcard rtl/*.sv))
 RTL_TOP := waira_logic

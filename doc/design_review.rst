@@ -28,13 +28,15 @@ Findings of the first review
      - The detector samples full-rate references X = clk0 xor clk90 and
        Y = clk45 xor clk135 at data edges. Changes of Y count events and X
        gives their direction. Every ring stage carries an equal load.
-     - ``make -j3 fd-r1``: the 18 offset cases (1, 10 and 100 MHz above and
+     - The R1 matrix: the 18 offset cases (1, 10 and 100 MHz above and
        below 8 GHz on PRBS31, 1010 and 1100 data) and the two lock cases at
        +/-0.2 UI, one ngspice run each at a 2 ps step limit chosen against
        0.5, 1 and 4 ps. At tt (schematic) all 20 pass: every offset case gave
        a net count of exactly 2 in the direction that corrects the offset,
        with no event of the other sign, and both lock cases gave no event
-       (4.8 CPU-hours). The other corners have not been run.
+       (4.8 CPU-hours). The other corners have not been run. The decks were
+       written with the generated fd schematic, and their writer went with it,
+       so the matrix cannot be rerun from the tree at present.
    * - R2
      - Samplers fed from emitter followers have no headroom at slow_cold,
        and the off-side data transistor exceeds vce_max at fast.

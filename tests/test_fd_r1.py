@@ -1,12 +1,6 @@
-import importlib
-import sys
-from pathlib import Path
-
 import pytest
 
 from waira import fd_r1
-
-ROOT = Path(__file__).resolve().parents[1]
 
 LOG = """Transient timepoints = 36000
 up_{case} = {up}
@@ -35,14 +29,6 @@ def test_matrix_holds_every_offset_pattern_and_both_lock_cases():
         (offset, pattern) for offset in (1, -1, 10, -10, 100, -100) for pattern in ("prbs31", "1010", "1100")}
     assert fd_r1.parameters("lock_m02_1010") == (0, "1010")
     assert fd_r1.parameters("m100m_1100") == (-100, "1100")
-
-
-def test_generator_writes_the_same_cases(monkeypatch):
-    monkeypatch.syspath_prepend(str(ROOT / "tools/schematics"))
-    generator = importlib.import_module("frequency_detector")
-    assert [case[0] for case in generator.r1_cases()] == fd_r1.CASES
-    for tag, delta, _, _ in generator.r1_cases():
-        assert delta == pytest.approx(fd_r1.parameters(tag)[0] * 1e6)
 
 
 @pytest.mark.parametrize("case", ["p2m_1010", "p1m_0101", "lock_1010", "p1m"])

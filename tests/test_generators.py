@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from waira.prbs import prbs7, prbs31
+from waira.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
 TOOLS = ROOT / "tools/schematics"
@@ -14,7 +14,6 @@ OUTPUTS = {
     "phase_path": ["xschem/sampler.sch"],
     "vco": ["xschem/vco.sch", "benches/blocks/band_dac_codes.sp", "benches/blocks/vco_gain.sp",
             "benches/blocks/vco_rules.sp", "benches/blocks/vco_skew.sp", "benches/blocks/vco_sweep.sp"],
-    "frequency_detector": ["xschem/fd.sch", "benches/blocks/fd_tran.sp"],
     "demux_cml": ["xschem/div2.sch", "xschem/demux12.sch", "xschem/cml2cmos.sch"],
     "demux_cmos": ["xschem/cmos_clkdiv.sch", "xschem/cmos_demux8.sch", "benches/blocks/cmos_demux8_tran.sp"],
 }
@@ -56,20 +55,8 @@ def test_every_file_marked_generated_has_a_generator():
     assert marked == produced
 
 
-def test_r1_deck_bits_follow_waira_prbs31(tools):
-    detector = tools("frequency_detector")
-    assert detector.prbs31(3000) == prbs31(3031)[31:]
-
-
 def test_demux8_bench_bits_follow_waira_prbs7(tools):
     assert tools("demux_cmos").prbs7() == prbs7(134)[7:]
-
-
-def test_rppd_length_known_values(tools):
-    detector = tools("frequency_detector")
-    assert detector.rppd_l(375) == pytest.approx(1.19)
-    assert detector.rppd_l(2520, w=2.0) == pytest.approx(19.34)
-    assert detector.rppd_l(50) == pytest.approx(0.4)
 
 
 def test_sheet_labels_every_pin(tools):

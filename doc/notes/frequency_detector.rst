@@ -16,12 +16,15 @@ Sign bench for R1
 The design review's finding R1 asks for the sign of up minus down with the VCO
 held 1, 10 and 100 MHz above and below 8 GHz on PRBS31, 1010 and 1100 data, and
 for no event at lock with the data edges 0.2 UI either side of the clk_q
-crossing. ``make -j3 fd-r1`` runs these 20 cases at tt, one ngspice run and one
-folder a case under build/run/fd_r1, three at a time, and writes the table to
-build/fd_r1.txt (``python3 -m waira.fd_r1``). The decks are written by
-``tools/schematics/frequency_detector.py --r1``. Each holds one ``fd`` loaded by
-copies of the pump's input followers, with ideal ring phases and data at
-collector level through 100 ohm, as in ``fd_tran``. Up and dn pulses are
+crossing. The 20 cases ran at tt, one ngspice run and one folder a case under
+build/run/fd_r1, three at a time, and ``python3 -m waira.fd_r1`` wrote the table
+to build/fd_r1.txt. Each deck holds one ``fd`` loaded by copies of the pump's
+input followers, with ideal ring phases and data at collector level through
+100 ohm, as in ``fd_tran``. The decks were written by the script that also
+wrote the generated fd schematic, and that script was removed when the leaf was
+drawn by hand, so the matrix cannot be rerun from the tree until its deck
+writer has a place of its own. The drawn leaf has the same netlist (see
+Schematic). Up and dn pulses are
 counted where they rise through half their swing, from 2 ns on.
 
 ==============  =============  ========  ======================  =======
@@ -103,7 +106,7 @@ more than the 0.05 UI asked for under Sampling skew below.
 Results
 ~~~~~~~
 
-``make -j3 fd-r1`` at tt (schematic, 2 ps limit) passed all 20 cases. Every
+The matrix at tt (generated schematic, 2 ps limit) passed all 20 cases. Every
 offset case gave exactly the two events of its phase travel, in the expected
 direction and with none of the other sign, on PRBS31 as on the periodic
 patterns, and both lock cases stayed silent. The 20 runs took 17250 CPU

@@ -59,7 +59,7 @@ Two commands set up and run everything on a fresh machine with the tools below:
 | `make` | the main job: the transistor lane at typical, its table of figures (build/lane_tt.txt) and its eye (doc/img/eye_tt.png) |
 | `bash .ci/run` | installs the packages the project uses, builds the netlists from the xschem sources, runs the project's tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-Other targets: `make layout` (the drawn vco, Magic 8.3), `make lint` (Verilator and Yosys on the RTL), `make logic` (the logic bench), `make model`, `make demux` (with `CORNER=slow` and so on), `make r4` (the lane with the transmitter stepped and vf offset), `make -j3 fd-r1` (the frequency detector against VCO offsets and data patterns), `make flow` (the logic through the stock OpenROAD flow, as the flow bench) and `make flow-image` (doc/img/flow_final.png from the routed GDS).
+Other targets: `make layout` (the drawn vco, Magic 8.3), `make lint` (Verilator and Yosys on the RTL), `make logic` (the logic bench), `make model`, `make demux` (with `CORNER=slow` and so on), `make r4` (the lane with the transmitter stepped and vf offset), `make flow` (the logic through the stock OpenROAD flow, as the flow bench) and `make flow-image` (doc/img/flow_final.png from the routed GDS).
 
 The project needs ngspice 45, xschem 3.4.7, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in) for the logic's flow, KLayout for its picture, and `signoff`, the sign-off command of this design flow. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. Every row of the specification that is not met yet, and every cell and fault not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
