@@ -10,6 +10,26 @@ boundaries are 0.5 UI apart. With the VCO off 8 GHz the data phase moves 2 UI
 per microsecond for every MHz of offset, and a VCO above 8 GHz must give more dn
 than up events, which pull vf down.
 
+Schematic
+---------
+
+The leaf is drawn by hand with three cells of its own. ``fd_follower`` is the
+0.2 mA emitter follower of the ring phases, of y_now and of event.
+``cml_quad`` is the six-transistor quad of every reference XOR, latch and
+multiplexer. Its tail and loads are drawn beside it on the leaf's sheet, because
+they set the current of each stage (0.3 to 0.5 mA). ``fd_and`` is the up and dn
+gate, and dn takes turn inverted. The data buffer and the two clock followers
+are drawn flat. netgen finds the flattened netlist equal to that of the earlier
+generated schematic (195 devices, each device class carrying its model and
+sizes).
+
+A whole ``fd_tran`` run costs about an hour of CPU, so the netlists before and
+after the redraw were also run on three one-case cuts of that deck
+(p100m_1010, m100m_1100 and lock_p02, each with the other five detectors left
+out) at tt. Both printed the same figures: net -7 and +7 events at +100 and
+-100 MHz, none at lock with the data 0.198 UI from the p2 crossing. Each cut
+took 130 to 190 CPU seconds.
+
 Sign bench for R1
 -----------------
 

@@ -70,6 +70,14 @@ at 1.6 V, and its current is printed as well. alexander_pd_op gives
 vce_max_v 1.17, vbc_max_v 0.259 and mos_max_v 0.61 at slow_cold, 1.17, 0.292 and
 0.87 at fast, and 7.46 mA from vcc at tt.
 
+The leaf is drawn by hand on one cell, ``pd_gate``, which holds an npn quad
+with its two 434 ohm loads and its 0.6 mA tail and serves as every XOR gate,
+latch and multiplexer. The edge followers and the estimated wire capacitors
+are drawn on the leaf's own sheet. netgen finds the flattened netlist equal to
+that of the earlier generated schematic (118 devices, each device class
+carrying its model and sizes), and alexander_pd_op and alexander_pd_tran print
+the same figures at tt on both.
+
 Pump
 ----
 
@@ -105,6 +113,15 @@ so the pump stays linear over twice the hold step. Mismatch is the worst of
 abs(up - dn) over their mean, with vi held at 1.4, 1.6 and 1.8 V. pump_op gives
 vce_max_v 1.28 and mos_max_v 1.26 (the en inverter at vdd) at fast, and
 vbc_max_v 0 at slow_cold.
+
+The leaf is drawn by hand with two cells of its own, ``pump_follower`` for the
+four input followers and the replica, and ``pump_branch`` for the vp and vi
+branches. netgen finds the flattened netlist equal to that of the earlier
+generated schematic (45 devices). pump_tran prints the same figures at tt on
+both. pump_op moves vce_max_v from 1.2811 to 1.2805 V, and the two entries that
+move (0.47 and 0.62 mV) are the reference cascode of the two disabled pumps,
+whose collector node ``pd`` is held only by leakage, so its operating point
+settles within the solver's tolerance rather than to one value.
 
 Proportional hold
 ~~~~~~~~~~~~~~~~~

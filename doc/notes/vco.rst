@@ -75,6 +75,9 @@ clk_buf is an Nx=1 pair (1.5 mA, 175 ohm loads) followed by two Nx=2 emitter
 followers at 2 mA each. Each MOS tail sits under 250 ohm (pair) or 180 ohm
 (followers) of rppd, which drops about 0.4 V at every corner because the tail
 current follows the rppd sheet resistance, so no tail drain exceeds 1.32 V.
+clk_buf is drawn by hand. netgen finds its netlist equal to that of the
+earlier generated schematic (12 devices), and clk_buf_drive prints the same
+figures at tt on both.
 
 Ports
 -----
