@@ -24,7 +24,6 @@ C {devices/iopin.sym} -900 -360 0 0 {name=p17 lab=vss}
 T {window a: d0 e0 d1, retimed while clkp is high} -900 -1200 0 0 0.2 0.2 {}
 T {window b: d1 e1 and the next d0, retimed while clkp is low} -900 -1160 0 0 0.2 0.2 {}
 T {up = d xor e (clock late), dn = e xor next d (clock early)} -900 -1120 0 0 0.2 0.2 {}
-
 T {edge followers} -540 -860 0 0 0.3 0.3 {}
 N -500 -800 -350 -800 {lab=vcc}
 N -350 -800 -200 -800 {lab=vcc}
@@ -72,7 +71,6 @@ N -500 -470 -500 -400 {lab=vss}
 N -350 -470 -350 -400 {lab=vss}
 N -200 -470 -200 -400 {lab=vss}
 N -50 -470 -50 -400 {lab=vss}
-
 T {xor gates, a at collector level and b at follower level} 440 -860 0 0 0.3 0.3 {}
 C {xschem/pd_gate.sym} 600 -600 0 0 {name=xupa}
 T {upa = d0 xor e0} 480 -740 0 0 0.2 0.2 {}
@@ -95,7 +93,6 @@ C {devices/capa.sym} 720 -660 2 0 {name=C1 value=5f m=1 lvs_ignore=open}
 C {devices/capa.sym} 760 -540 0 0 {name=C2 value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 720 -690 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 760 -510 0 1 {name=l27 sig_type=std_logic lab=vss}
-
 C {xschem/pd_gate.sym} 600 -300 0 0 {name=xdna}
 T {dna = d1 xor e0} 480 -440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -370 0 0 {name=l28 sig_type=std_logic lab=d1p}
@@ -117,7 +114,6 @@ C {devices/capa.sym} 720 -360 2 0 {name=C3 value=5f m=1 lvs_ignore=open}
 C {devices/capa.sym} 760 -240 0 0 {name=C4 value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 720 -390 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 760 -210 0 1 {name=l40 sig_type=std_logic lab=vss}
-
 C {xschem/pd_gate.sym} 600 0 0 0 {name=xupb}
 T {upb = d1 xor e1} 480 -140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -70 0 0 {name=l41 sig_type=std_logic lab=d1p}
@@ -139,7 +135,6 @@ C {devices/capa.sym} 720 -60 2 0 {name=C5 value=5f m=1 lvs_ignore=open}
 C {devices/capa.sym} 760 60 0 0 {name=C6 value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 720 -90 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 760 90 0 1 {name=l53 sig_type=std_logic lab=vss}
-
 C {xschem/pd_gate.sym} 600 300 0 0 {name=xdnb}
 T {dnb = d0 xor e1} 480 160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l54 sig_type=std_logic lab=d0p}
@@ -161,7 +156,6 @@ C {devices/capa.sym} 720 240 2 0 {name=C7 value=5f m=1 lvs_ignore=open}
 C {devices/capa.sym} 760 360 0 0 {name=C8 value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 720 210 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 760 390 0 1 {name=l66 sig_type=std_logic lab=vss}
-
 T {retiming latches, window a holds while clkp is high and b while it is low} 1140 -860 0 0 0.3 0.3 {}
 C {xschem/pd_gate.sym} 1300 -600 0 0 {name=xlupa}
 T {latch, tracks on clkn} 1180 -740 0 0 0.2 0.2 {}
@@ -184,7 +178,6 @@ C {devices/capa.sym} 1420 -660 2 0 {name=C9 value=5f m=1 lvs_ignore=open}
 C {devices/capa.sym} 1460 -540 0 0 {name=C10 value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 1420 -690 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1460 -510 0 1 {name=l79 sig_type=std_logic lab=vss}
-
 C {xschem/pd_gate.sym} 1300 -300 0 0 {name=xldna}
 T {latch, tracks on clkn} 1180 -440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -370 0 0 {name=l80 sig_type=std_logic lab=dnan}
@@ -206,7 +199,6 @@ C {devices/capa.sym} 1420 -360 2 0 {name=C11 value=5f m=1 lvs_ignore=open}
 C {devices/capa.sym} 1460 -240 0 0 {name=C12 value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 1420 -390 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1460 -210 0 1 {name=l92 sig_type=std_logic lab=vss}
-
 C {xschem/pd_gate.sym} 1300 0 0 0 {name=xlupb}
 T {latch, tracks on clkp} 1180 -140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -70 0 0 {name=l93 sig_type=std_logic lab=upbn}
@@ -228,7 +220,6 @@ C {devices/capa.sym} 1420 -60 2 0 {name=C13 value=5f m=1 lvs_ignore=open}
 C {devices/capa.sym} 1460 60 0 0 {name=C14 value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 1420 -90 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1460 90 0 1 {name=l105 sig_type=std_logic lab=vss}
-
 C {xschem/pd_gate.sym} 1300 300 0 0 {name=xldnb}
 T {latch, tracks on clkp} 1180 160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l106 sig_type=std_logic lab=dnbn}
@@ -250,7 +241,6 @@ C {devices/capa.sym} 1420 240 2 0 {name=C15 value=5f m=1 lvs_ignore=open}
 C {devices/capa.sym} 1460 360 0 0 {name=C16 value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 1420 210 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1460 390 0 1 {name=l118 sig_type=std_logic lab=vss}
-
 T {output multiplexers, window a while clkp is high} 1840 -860 0 0 0.3 0.3 {}
 C {xschem/pd_gate.sym} 2000 -450 0 0 {name=xmup}
 T {mux, a on clkp} 1880 -590 0 0 0.2 0.2 {}
@@ -273,7 +263,6 @@ C {devices/capa.sym} 2120 -510 2 0 {name=C17 value=10f m=1 lvs_ignore=open}
 C {devices/capa.sym} 2160 -390 0 0 {name=C18 value=10f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 2120 -540 0 1 {name=l130 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2160 -360 0 1 {name=l131 sig_type=std_logic lab=vss}
-
 C {xschem/pd_gate.sym} 2000 150 0 0 {name=xmdn}
 T {mux, a on clkp} 1880 10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 80 0 0 {name=l132 sig_type=std_logic lab=dna_ln}

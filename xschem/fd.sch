@@ -21,7 +21,6 @@ C {devices/opin.sym} -900 -1280 0 0 {name=p14 lab=dnn}
 C {devices/ipin.sym} -900 -1240 0 0 {name=p15 lab=nbias}
 C {devices/iopin.sym} -900 -1200 0 0 {name=p16 lab=vcc}
 C {devices/iopin.sym} -900 -1160 0 0 {name=p17 lab=vss}
-
 T {phase followers, one per ring output so that every stage sees the same load} -200 -1900 0 0 0.2 0.2 {}
 C {xschem/fd_follower.sym} 0 -1700 0 0 {name=xf0p}
 C {devices/lab_pin.sym} -60 -1720 0 0 {name=l1 sig_type=std_logic lab=p0p}
@@ -71,7 +70,6 @@ C {devices/lab_pin.sym} -60 -560 0 0 {name=l37 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 60 -600 0 1 {name=l38 sig_type=std_logic lab=p3_f_n}
 C {devices/lab_pin.sym} 0 -640 0 1 {name=l39 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 0 -520 0 1 {name=l40 sig_type=std_logic lab=vss}
-
 T {reference x = p0 xor p2, both inputs in both quads so their delays match} 400 -1900 0 0 0.2 0.2 {}
 C {xschem/cml_quad.sym} 500 -1600 0 0 {name=xxa}
 C {devices/lab_pin.sym} 420 -1670 0 0 {name=l41 sig_type=std_logic lab=p0p}
@@ -99,7 +97,6 @@ T {0.4 mA each} 520 -1420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 460 -1430 0 0 {name=l53 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 500 -1430 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 -1400 0 1 {name=l55 sig_type=std_logic lab=vss}
-
 C {xschem/cml_quad.sym} 500 -1200 0 0 {name=xxb}
 C {devices/lab_pin.sym} 420 -1270 0 0 {name=l56 sig_type=std_logic lab=p2p}
 C {devices/lab_pin.sym} 420 -1250 0 0 {name=l57 sig_type=std_logic lab=p2n}
@@ -116,7 +113,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 480 -1030 0 0 {name=Mxb l=0.5u w=4u ng=2 m=4 mode
 C {devices/lab_pin.sym} 460 -1030 0 0 {name=l66 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 500 -1030 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 -1000 0 1 {name=l68 sig_type=std_logic lab=vss}
-
 T {reference y = p1 xor p3} 400 -940 0 0 0.2 0.2 {}
 C {xschem/cml_quad.sym} 500 -800 0 0 {name=xya}
 C {devices/lab_pin.sym} 420 -870 0 0 {name=l69 sig_type=std_logic lab=p1p}
@@ -142,7 +138,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 480 -630 0 0 {name=Mya l=0.5u w=4u ng=2 m=4 model
 C {devices/lab_pin.sym} 460 -630 0 0 {name=l81 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 500 -630 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 -600 0 1 {name=l83 sig_type=std_logic lab=vss}
-
 C {xschem/cml_quad.sym} 500 -400 0 0 {name=xyb}
 C {devices/lab_pin.sym} 420 -470 0 0 {name=l84 sig_type=std_logic lab=p3p}
 C {devices/lab_pin.sym} 420 -450 0 0 {name=l85 sig_type=std_logic lab=p3n}
@@ -159,7 +154,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 480 -230 0 0 {name=Myb l=0.5u w=4u ng=2 m=4 model
 C {devices/lab_pin.sym} 460 -230 0 0 {name=l94 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 500 -230 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 -200 0 1 {name=l96 sig_type=std_logic lab=vss}
-
 T {data buffer and clock followers} -40 80 0 0 0.2 0.2 {}
 N 100 120 200 120 {lab=vcc}
 N 200 120 400 120 {lab=vcc}
@@ -224,7 +218,6 @@ C {devices/lab_pin.sym} 400 430 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 430 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 460 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 460 0 1 {name=l121 sig_type=std_logic lab=vss}
-
 T {double-edge sampling of y and x: latch_rise captures on the rising data edge} 1200 -1900 0 0 0.2 0.2 {}
 C {xschem/cml_quad.sym} 1300 -1600 0 0 {name=xyr}
 C {devices/lab_pin.sym} 1220 -1670 0 0 {name=l122 sig_type=std_logic lab=refy_n}
@@ -251,7 +244,6 @@ T {0.5 mA} 1320 -1420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1260 -1430 0 0 {name=l134 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1300 -1430 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 -1400 0 1 {name=l136 sig_type=std_logic lab=vss}
-
 C {xschem/cml_quad.sym} 1300 -1200 0 0 {name=xyf}
 C {devices/lab_pin.sym} 1220 -1270 0 0 {name=l137 sig_type=std_logic lab=refy_n}
 C {devices/lab_pin.sym} 1220 -1250 0 0 {name=l138 sig_type=std_logic lab=refy_p}
@@ -276,7 +268,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -1030 0 0 {name=Myf l=0.5u w=4u ng=2 m=5 mod
 C {devices/lab_pin.sym} 1260 -1030 0 0 {name=l149 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1300 -1030 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 -1000 0 1 {name=l151 sig_type=std_logic lab=vss}
-
 C {xschem/cml_quad.sym} 1300 -800 0 0 {name=xxr}
 C {devices/lab_pin.sym} 1220 -870 0 0 {name=l152 sig_type=std_logic lab=refx_n}
 C {devices/lab_pin.sym} 1220 -850 0 0 {name=l153 sig_type=std_logic lab=refx_p}
@@ -301,7 +292,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -630 0 0 {name=Mxr l=0.5u w=4u ng=2 m=5 mode
 C {devices/lab_pin.sym} 1260 -630 0 0 {name=l164 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1300 -630 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 -600 0 1 {name=l166 sig_type=std_logic lab=vss}
-
 C {xschem/cml_quad.sym} 1300 -400 0 0 {name=xxf}
 C {devices/lab_pin.sym} 1220 -470 0 0 {name=l167 sig_type=std_logic lab=refx_n}
 C {devices/lab_pin.sym} 1220 -450 0 0 {name=l168 sig_type=std_logic lab=refx_p}
@@ -326,7 +316,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -230 0 0 {name=Mxf l=0.5u w=4u ng=2 m=5 mode
 C {devices/lab_pin.sym} 1260 -230 0 0 {name=l179 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1300 -230 0 1 {name=l180 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 -200 0 1 {name=l181 sig_type=std_logic lab=vss}
-
 T {y and x at the latest edge} 1800 -1620 0 0 0.2 0.2 {}
 C {xschem/cml_quad.sym} 1900 -1400 0 0 {name=xyn}
 C {devices/lab_pin.sym} 1820 -1470 0 0 {name=l182 sig_type=std_logic lab=y_rise_n}
@@ -352,7 +341,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -1230 0 0 {name=Myn l=0.5u w=4u ng=2 m=4 mod
 C {devices/lab_pin.sym} 1860 -1230 0 0 {name=l194 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1900 -1230 0 1 {name=l195 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1900 -1200 0 1 {name=l196 sig_type=std_logic lab=vss}
-
 C {xschem/cml_quad.sym} 1900 -600 0 0 {name=xxn}
 C {devices/lab_pin.sym} 1820 -670 0 0 {name=l197 sig_type=std_logic lab=x_rise_n}
 C {devices/lab_pin.sym} 1820 -650 0 0 {name=l198 sig_type=std_logic lab=x_rise_p}
@@ -377,7 +365,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -430 0 0 {name=Mxn l=0.5u w=4u ng=2 m=4 mode
 C {devices/lab_pin.sym} 1860 -430 0 0 {name=l209 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1900 -430 0 1 {name=l210 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1900 -400 0 1 {name=l211 sig_type=std_logic lab=vss}
-
 T {y at the edge before} 2400 -1900 0 0 0.2 0.2 {}
 C {xschem/cml_quad.sym} 2500 -1600 0 0 {name=xlr}
 C {devices/lab_pin.sym} 2420 -1670 0 0 {name=l212 sig_type=std_logic lab=y_fall_n}
@@ -404,7 +391,6 @@ T {0.3 mA} 2520 -1420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2460 -1430 0 0 {name=l224 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2500 -1430 0 1 {name=l225 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2500 -1400 0 1 {name=l226 sig_type=std_logic lab=vss}
-
 C {xschem/cml_quad.sym} 2500 -1200 0 0 {name=xlf}
 C {devices/lab_pin.sym} 2420 -1270 0 0 {name=l227 sig_type=std_logic lab=y_rise_n}
 C {devices/lab_pin.sym} 2420 -1250 0 0 {name=l228 sig_type=std_logic lab=y_rise_p}
@@ -429,7 +415,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -1030 0 0 {name=Mlf l=0.5u w=4u ng=2 m=3 mod
 C {devices/lab_pin.sym} 2460 -1030 0 0 {name=l239 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2500 -1030 0 1 {name=l240 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2500 -1000 0 1 {name=l241 sig_type=std_logic lab=vss}
-
 C {xschem/cml_quad.sym} 3100 -1400 0 0 {name=xln}
 C {devices/lab_pin.sym} 3020 -1470 0 0 {name=l242 sig_type=std_logic lab=ylast_rise_n}
 C {devices/lab_pin.sym} 3020 -1450 0 0 {name=l243 sig_type=std_logic lab=ylast_rise_p}
@@ -454,7 +439,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3080 -1230 0 0 {name=Mln l=0.5u w=4u ng=2 m=3 mod
 C {devices/lab_pin.sym} 3060 -1230 0 0 {name=l254 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 3100 -1230 0 1 {name=l255 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3100 -1200 0 1 {name=l256 sig_type=std_logic lab=vss}
-
 T {event = y changed, turn = x xor y, up = event and turn} 2400 -960 0 0 0.2 0.2 {}
 C {xschem/fd_follower.sym} 2500 -700 0 0 {name=xfyp}
 C {devices/lab_pin.sym} 2440 -720 0 0 {name=l257 sig_type=std_logic lab=y_now_p}
@@ -468,7 +452,6 @@ C {devices/lab_pin.sym} 2440 -520 0 0 {name=l263 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2560 -560 0 1 {name=l264 sig_type=std_logic lab=y_now_f_n}
 C {devices/lab_pin.sym} 2500 -600 0 1 {name=l265 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 2500 -480 0 1 {name=l266 sig_type=std_logic lab=vss}
-
 C {xschem/cml_quad.sym} 3100 -800 0 0 {name=xev}
 C {devices/lab_pin.sym} 3020 -870 0 0 {name=l267 sig_type=std_logic lab=y_last_p}
 C {devices/lab_pin.sym} 3020 -850 0 0 {name=l268 sig_type=std_logic lab=y_last_n}
@@ -493,7 +476,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3080 -630 0 0 {name=Mev l=0.5u w=4u ng=2 m=3 mode
 C {devices/lab_pin.sym} 3060 -630 0 0 {name=l279 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 3100 -630 0 1 {name=l280 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3100 -600 0 1 {name=l281 sig_type=std_logic lab=vss}
-
 C {xschem/cml_quad.sym} 3100 -400 0 0 {name=xtu}
 C {devices/lab_pin.sym} 3020 -470 0 0 {name=l282 sig_type=std_logic lab=x_now_p}
 C {devices/lab_pin.sym} 3020 -450 0 0 {name=l283 sig_type=std_logic lab=x_now_n}
@@ -518,7 +500,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3080 -230 0 0 {name=Mtu l=0.5u w=4u ng=2 m=3 mode
 C {devices/lab_pin.sym} 3060 -230 0 0 {name=l294 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 3100 -230 0 1 {name=l295 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3100 -200 0 1 {name=l296 sig_type=std_logic lab=vss}
-
 T {outputs} 3600 -1060 0 0 0.2 0.2 {}
 C {xschem/fd_follower.sym} 3700 -900 0 0 {name=xfep}
 C {devices/lab_pin.sym} 3640 -920 0 0 {name=l297 sig_type=std_logic lab=event_p}
@@ -532,7 +513,6 @@ C {devices/lab_pin.sym} 3640 -720 0 0 {name=l303 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 3760 -760 0 1 {name=l304 sig_type=std_logic lab=event_f_n}
 C {devices/lab_pin.sym} 3700 -800 0 1 {name=l305 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3700 -680 0 1 {name=l306 sig_type=std_logic lab=vss}
-
 C {xschem/fd_and.sym} 4200 -800 0 0 {name=xup}
 C {devices/lab_pin.sym} 4120 -870 0 0 {name=l307 sig_type=std_logic lab=event_f_p}
 C {devices/lab_pin.sym} 4120 -850 0 0 {name=l308 sig_type=std_logic lab=event_f_n}
@@ -543,7 +523,6 @@ C {devices/lab_pin.sym} 4280 -830 0 1 {name=l312 sig_type=std_logic lab=upp}
 C {devices/lab_pin.sym} 4280 -770 0 1 {name=l313 sig_type=std_logic lab=upn}
 C {devices/lab_pin.sym} 4200 -910 0 1 {name=l314 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 4200 -690 0 1 {name=l315 sig_type=std_logic lab=vss}
-
 C {xschem/fd_and.sym} 4200 -400 0 0 {name=xdn}
 T {dn takes turn inverted} 4120 -540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4120 -470 0 0 {name=l316 sig_type=std_logic lab=event_f_p}
