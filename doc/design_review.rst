@@ -476,3 +476,26 @@ after its lanes, see the README):
   the order of the specification's rows, which puts the flow last, so the
   flow now takes every core that the transistor benches leave. The
   whole-CI time of the final commit is not measured. Open.
+
+Changes after the CI of 798ac7b (116 minutes), for R23, R25 and R27:
+
+- The lane decks run KLU. It gave the sparse solver's time points, Newton
+  iterations and crossings (within 2e-8 ps) on a trim deck at tt in 17% less
+  CPU, and the operating point at fast within 5 nV (step limits note). The
+  fast lane then took 4050 CPU-s and 3963 s of wall time, error-free in
+  285 bits, against 6416 and 5858 in the CI of 7ffaeb6 (lane note).
+- The lane's start state runs both ends of each band on its way side by
+  side, and its port gains run beside the operating point, the trims and
+  the lane run, so only the operating point, the two trims and the lane run
+  lie on its critical path.
+- The flow is pipelined and routes with lower density, 1029 CPU-s and 620 s
+  on two threads against 3608 and 1444 s on three (flow note), with setup
+  slack +0.324 ns at slow.
+- The configurations in signoff/ run side by side, so the vco's analog
+  configuration no longer adds its minutes to CI.
+- The model bench stays at about 1000 CPU-s a corner: every cut of its band
+  ends and gains moved the holds or the peaking by more than a tenth of
+  their margins, and its bias tracking runs now take trap at 0.5 ps, which
+  a comparison against finer limits showed to be needed (3.49 MHz at tt
+  against the 2.60 that gear at 2 ps read). For R26, the fault on a model
+  row is therefore not wired (listed).

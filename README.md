@@ -59,7 +59,7 @@ Two commands set up and run everything on a fresh machine with the tools below:
 | `make` | the main job: the transistor lane at typical, its table of figures (build/lane_tt.txt) and its eye (doc/img/eye_tt.png) |
 | `bash .ci/run` | installs the packages the project uses, builds the netlists from the xschem sources, runs the project's tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-Other targets: `make layout` (the drawn vco, Magic 8.3), `make lint` (Verilator and Yosys on the RTL), `make logic` (the logic bench), `make model`, `make demux` (with `CORNER=slow` and so on), `make r4` (the lane with the transmitter stepped and vf offset), `make flow` (the logic through the stock OpenROAD flow, as the flow bench) and `make flow-image` (doc/img/flow_final.png from the routed GDS).
+Other targets: `make layout` (the drawn vco, Magic 8.3), `make lint` (Verilator and Yosys on the RTL), `make logic` (the logic bench), `make model`, `make demux` (with `CORNER=slow` and so on), `make r4` (the lane with the transmitter stepped and vf offset), `make flow` (the logic through the stock OpenROAD flow, as the flow bench) `make flow-image` (doc/img/flow_final.png from the routed GDS), `make training-plot` (doc/img/training_tt.png, the model's acquisition with the RTL in Icarus) and `make datasheet` (the datasheet's table of every row from the last signoff run).
 
 The project needs ngspice 45, xschem 3.4.7, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in) for the logic's flow, KLayout for its picture, and `signoff`, the sign-off command of this design flow. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. Every row of the specification that is not met yet, and every cell and fault not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -69,7 +69,7 @@ The project needs ngspice 45, xschem 3.4.7, Magic 8.3, the IHP SG13G2 kit under 
 |---|---|
 | xschem/ | one leaf cell a schematic; doc/blocks.rst gives their ports and signal levels |
 | spice/ | the hand-written levels above the leaves (cdr, demux, lane) and the channel |
-| tools/schematics/ | the generators of the leaf schematics and block benches that are written by script, each named in the files it writes |
+| tools/ | the generators of the two leaf schematics still written by script (sampler and vco) and of the vco's block benches, each named in the files it writes, and the datasheet's figures table (`make datasheet`) |
 | layout/ | the vco drawn as a Magic script (`make layout` writes build/layout/vco.gds), the step that writes the kit's npn13G2 PCell with Nx=2 for it and the step that adds EXTBlock to its resistors |
 | benches/blocks/ | block testbenches used while designing, each run with `python3 -m waira.sim DECK --corner tt` |
 | rtl/ | the logic in SystemVerilog: word widening, PRBS checker, count readers, acquisition sequencer, register block |
