@@ -7,6 +7,9 @@
 .include $ROOT/build/xschem/band_dac.spice
 .include $ROOT/build/xschem/clk_buf.spice
 .include $ROOT/build/xschem/fd.spice
+.include $ROOT/build/xschem/fd_follower.spice
+.include $ROOT/build/xschem/cml_quad.spice
+.include $ROOT/build/xschem/fd_and.spice
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
