@@ -88,12 +88,11 @@ Electrical characteristics
 --------------------------
 
 The table holds every row of the specification and of the project's own
-limits with its figure at each corner, the worst margin to its limit (negative
-where the row is missed) and whether the figure comes from the model, the
-schematic or the extracted layout. It is written by ``make datasheet`` from the
-values that ``signoff run`` leaves, and its first line names the run. Rows
-that are not met stand in ``signoff/pending`` with their reason and the number
-of recorded attempts.
+limits with its figure at each corner and whether the figure comes from the
+model, the schematic or the extracted layout. Its first line names the run. It was
+typed from that run's logs, and ``make datasheet`` writes it afresh from the
+values that ``signoff run`` leaves. Rows that are not met stand in
+``signoff/pending`` with their reason and the number of recorded attempts.
 
 .. include:: datasheet_figures.rst
 
@@ -125,7 +124,7 @@ Power
 -----
 
 Supply currents of the lane at tt (lane bench in the clean-clone CI run of
-7ffaeb6, schematic):
+7ffaeb6, schematic; the run of 3a9f609 gave 16.16 pJ/bit again):
 
 ============================================  ==========  ========
 Group                                         Supply      Current
