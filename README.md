@@ -15,40 +15,41 @@ WAIRA is a referenceless 16 Gb/s NRZ receiver slice in IHP SG13G2, from the pads
 
 ## Results
 
-Figures from ngspice on the schematic netlists unless a row names the extracted layout, from the clean-clone CI run of commit 7ffaeb6 (`bash .ci/run` with an empty HOME on an 8-core machine, started 16:33:43 UTC on 21 December 2026), unless a row names another run. That CI run did not finish inside the working session: its demux, monitor, logic and flow benches were stopped at 17:14 UTC to give the lanes the cores, so their rows come from the runs the table names. The lane's figures come from the lane bench (`python3 -m waira.bench lane`, 1 ps step limit, 496 UI compared from UI 128 at tt, 360 UI from UI 64 elsewhere), the model figures from the model bench, the demux figures from the demux bench and the logic figures from the logic bench (RTL in Icarus around the acquisition model). Block figures come from the named deck in benches/blocks run with `python3 -m waira.sim`.
+Figures from ngspice on the schematic netlists unless a row names the extracted layout, from the clean-clone CI run of commit 3a9f609 (`bash .ci/run` with an empty HOME on an 8-core machine, 22:39:22 UTC on 21 December to 00:00:36 on 22 December 2026, 81 minutes), unless a row names another run. In that run signoff/waira.toml ended SIGNOFF OPEN (26 of 34 rows met, the other 8 on the pending list, the logic fault caught) and signoff/vco.toml ended SIGNOFF FAIL, because its range deck did not bring in the cells of the frequency detector drawn by hand that day; 0bc54e2 adds them, and its range bench then gave 9.12 GHz at tt. The lane's figures come from the lane bench (`python3 -m waira.bench lane`, 1 ps step limit, KLU, 496 UI compared from UI 128 at tt, 360 UI from UI 64 elsewhere), the model figures from the model bench, the demux figures from the demux bench and the logic figures from the logic bench (RTL in Icarus around the acquisition model). doc/datasheet.rst gives every row at each corner.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
 | PRBS7 errors at the CML 1:8 outputs and the CMOS word, bits compared | tt 0 in 349 CML bits and 35 word bits; slow 0 in 277 (24 word bits); slow_cold 0 in 277 (24 word bits); fast 0 in 285 (24 word bits) | 0 errors, 254 bits or more (32 word bits at tt) | lane bench | schematic |
-| eye at the sampler input on the data sampler's clock, folded by the bits sent | 478.9 mVppd, 0.900 UI at tt; 387.6 mV, 0.889 UI at slow; 470.9 mV, 0.888 UI at slow_cold; 512.5 mV, 0.893 UI at fast | 120 mVppd and 0.55 UI at slow | lane bench | schematic |
-| drift of the sampling phase over the compared window | +0.001 UI at tt, -0.020 slow, -0.032 slow_cold, -0.004 fast | within 0.05 UI at tt | lane bench | schematic |
-| offset held by the loop (VCO trimmed 3 MHz low) | +0.88 MHz at tt, +2.63 slow, +2.07 slow_cold, +3.05 fast | 2 to 4 MHz at tt and slow | lane bench | schematic |
-| rise of vi over the compared window | 2.32 mV at tt | 5 mV or more | lane bench | schematic |
+| eye at the sampler input on the data sampler's clock, folded by the bits sent | 479.2 mVppd, 0.901 UI at tt; 387.3 mV, 0.889 UI at slow; 471.5 mV, 0.873 UI at slow_cold; 512.5 mV, 0.893 UI at fast (lane bench run of f748eaf's lane code) | 120 mVppd and 0.55 UI at slow | lane bench | schematic |
+| drift of the sampling phase over the compared window | +0.002 UI at tt, -0.023 slow, -0.047 slow_cold, -0.005 fast (run of f748eaf's lane code) | within 0.05 UI at tt | lane bench | schematic |
+| offset held by the loop (VCO trimmed 3 MHz low) | +0.83 MHz at tt, +2.15 slow, +0.78 slow_cold, +3.08 fast (run of f748eaf's lane code) | 2 to 4 MHz at tt and slow | lane bench | schematic |
+| rise of vi over the compared window | 2.07 mV at tt | 5 mV or more | lane bench | schematic |
 | launch edge: the trims weighted as their line gives against the lane run, 0 to 2 ns | 12.4 mV and 0.56 ps at tt, 1.8 mV and 0.06 ps at slow | near zero | lane bench | schematic |
-| model peak-distortion eye against the lane's eye | 1.2% apart at tt, 4.6% slow, 0.9% slow_cold, 2.6% fast | 20% | model and lane benches | model |
+| model peak-distortion eye against the lane's eye | 1.1% apart at tt, 4.7% slow, 0.8% slow_cold, 2.6% fast | 20% | model and lane benches | model |
 | analog lane energy | 16.16 pJ/bit at tt (20.62 at fast) | 20 (stretch 12) | lane bench | schematic |
-| full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors in 512 bits at every corner (clean-clone CI of 8ad5b8b, before the TSPC leakers; cmos_demux8_tran at slow after them: 0 errors in 80 bits) | 0 | demux bench | schematic |
+| full 1:64 from the 16 Gb/s input to the word, 512 bits | 0 errors in 512 bits at every corner | 0 | demux bench | schematic |
 | largest npn13G2 Vce at the lane's operating point | 1.428 V at tt, 1.338 slow, 1.449 slow_cold, 1.534 fast | 1.6 V | lane bench | schematic |
 | largest sg13_lv terminal difference at the lane's operating point | 1.207 V at tt, 1.198 slow, 1.140 slow_cold, 1.260 fast (1.346 at fast before the TSPC leakers, demux note) | 1.32 V | lane bench | schematic |
 | VCO range holding 8 GHz (all band codes against vf) | 6.40 to 11.49 GHz at tt, 5.24 to 9.08 slow, 5.21 to 9.30 slow_cold, 7.34 to 13.41 fast | 7.7 to 8.3 GHz | model bench | schematic |
-| drawn VCO: covered range, code 0 low and code 7 high | 4.25 to 7.70 GHz at tt, 3.64 to 6.34 slow, 3.50 to 6.30 slow_cold, 4.65 to 8.58 fast; DRC clean, LVS matched | 7.7 low and 8.3 high | range bench of signoff/vco.toml in this CI | extracted layout |
+| drawn VCO: covered range, code 0 low and code 7 high | 5.07 to 9.12 GHz at tt, 4.21 to 7.30 slow, 4.14 to 7.41 slow_cold, 5.74 to 10.49 fast; DRC clean, LVS matched (branch runs of c480975 and 095e884; Magic gives one varactor of each output the net's metal1 as its source junction, and with the drawn junctions the slow end is 8.33 GHz) | 7.7 low and 8.3 high | range bench of signoff/vco.toml | extracted layout |
 | proportional hold with PRBS, up / down (vp at vctl +/- 0.5·Icp·Rp) | 8.85 / 6.19 MHz at tt, 7.56 / 5.79 slow, 6.15 / 4.53 slow_cold, 10.24 / 6.83 fast | 10 MHz each | model bench | schematic |
-| ring move for 1% of the bias reference | 3.49 MHz at tt (trapezoidal at 0.5 ps); 2.07 slow, 1.53 slow_cold, 15.00 fast with gear at 2 ps, which read the tt figure 0.9 MHz low | 3 MHz | model bench | schematic |
+| ring move for 1% of the bias reference | 3.49 MHz at tt, 2.08 slow, 2.28 slow_cold, 17.08 fast (tracking runs at trapezoidal and 0.5 ps) | 3 MHz | model bench | schematic |
 | channel SDD21 loss at 8 GHz | 10.25 dB | 10.0 to 10.5 | model bench | model of the board |
 | pad and ESD capacitance per side at 8 GHz | 213 fF at tt, 212 slow, 207 slow_cold, 217 fast | 200 or more | model bench | schematic |
+| jitter tolerance at 10 MHz, estimate at 1e-12 with 0.01 UI rms random jitter | 1.20 UIpp at tt, 1.05 slow, 1.05 slow_cold, 1.37 fast | 0.35 UIpp | model bench | model |
 | jitter transfer peaking at 0.1 UIpp, peak search | 0.127 dB at tt, 0.085 slow, 0.083 slow_cold, 0.194 fast | 0.1 dB | model bench, loop gains, pump current and loop filter from the block runs at each corner | model |
 | bang-bang dither in lock | 0.042 UIpp at tt, 0.035 slow, 0.034 slow_cold, 0.051 fast | 0.025 (budget) | model bench | model |
-| acquisition from either band edge on PRBS31 (worse edge, printed only where both edges passed) | 18.5 us at tt, 21.8 slow, 19.6 slow_cold, 17.3 fast | 25 us | model bench, RTL in Icarus on the corner's own band ends, gains, loop filter, fd_pump and drift | model |
+| acquisition from either band edge on PRBS31 (worse edge, printed only where both edges passed) | 18.5 us at tt, 21.2 slow, 19.4 slow_cold, 17.3 fast | 25 us | model bench, RTL in Icarus on the corner's own band ends, gains, loop filter, fd_pump and drift | model |
 | logic's routed timing at 200 MHz (clk_logic) and 400 MHz (clk_word), 5% derate | setup +0.324 ns at slow, +1.509 ns at fast; hold +0.197 ns at slow, +0.055 ns at fast; 0 route violations | 0, 0, 0 | flow bench on two threads and on one (branch runs of d620caf), the same figures | routed layout |
-| logic bench cases, failures, unknown output bits after reset | 14 cases, 0 failures, 0 unknowns | 8 or more, 0, 0 | logic bench, clean-clone CI of 8ad5b8b | model |
-| monitor: scanned eye against the transistor eye | 66.5 mV: 400.0 mV scanned against a 466.5 mV eye, the monitor on 3/4 of the bus (not met) | 15 mV | monitor bench at tt (branch run) | schematic |
-| sampler offset, 30 fixed-seed mismatch samples | a 3 sigma band of about -22.9 to +24.1 mV | 10 mV | offset bench, tt, clean-clone CI of 8ad5b8b | schematic |
+| logic bench cases, failures, unknown output bits after reset | 14 cases, 0 failures, 0 unknowns (pipelined RTL) | 8 or more, 0, 0 | logic bench, met in the CI run | model |
+| monitor: scanned eye against the transistor eye | 66.5 mV: 400.0 mV scanned against a 466.5 mV eye, the monitor on 3/4 of the bus (not met) | 15 mV | monitor bench at tt | schematic |
+| sampler offset, 30 fixed-seed mismatch samples | a 3 sigma band of -22.9 to +24.1 mV at tt (a sampler drawn with parallel Nx=1 devices gave -8.70 to +8.17 mV at slow on its own branch, not merged) | 10 mV | offset bench | schematic |
 
 Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 25.0 mA, samplers with phase detector and pumps 24.0 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.9 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 4.6 mA, one CMOS 1:8 branch 0.30 mA (counted eight times in the energy), the seven other branches' first stages 0.37 mA and bias 0.31 mA at 1.2 V.
 
 The lane is error-free at all four corners since its trims read the ring after the self-heating of the held start has settled (lane note). Not met or not built yet, as `signoff/pending` lists: the offset the loop holds at tt and the rise of vi that goes with it; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which need a vco whose vp port rests on the steep part of its varactor curve (a port with accumulation varactors met the holds on its own branch but peaked more, VCO note); the drawn vco's top band end at slow and slow_cold, where Magic's extraction gives one varactor of each output the net's metal1 area as its source junction (VCO layout note); the monitor's eye scan (monitor note); the sampler offset; fd_count at slow, vi_mon and the vf preset in the lane; the circuit faults; and the blocks that fail at the crossed corners (crossed corners note).
 
-Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. In the clean-clone CI run of 7ffaeb6 the lane bench took 4772 CPU-s and 4584 s of wall time at tt, 4824 and 4155 at slow, 5099 and 4688 at slow_cold, and 6416 and 5858 at fast, where its first two trims lay on one side of the target and a third took 889 s, against 1200 CPU-s a corner, and the model bench 929 to 1026 CPU-s against 240. signoff starts the flow last; it runs on two threads, and took 1029 CPU-s and 620 s of wall time on the shared machine (branch run of d620caf), against 600 CPU-s. The fast lane's first two trims missed its target on the same side in that run, and the trims now bracket every corner's start (lane note). The CI of the final commit has not been run; the last full one, of 8ad5b8b, took 106 minutes against 90.
+Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. In the clean-clone CI run of 3a9f609 the whole run took 81 minutes: the waira configuration's benches took 4534 s and its fault 287 s, and the vco configuration ran beside it. The lane bench took 3628 CPU-s and 3315 s of wall time at tt, 3928 and 3321 at slow, 3977 and 3522 at slow_cold and 4385 and 3821 at fast, against 1200 CPU-s a corner; the model bench 1021 to 1164 CPU-s against 240; the demux bench 1497 to 2247 against 900; the monitor bench 1238 against 600; the logic bench 363 against 180; the flow 1244 CPU-s and 760 s on two threads against 600. The lane decks run KLU, which gives the sparse solver's time points and crossings in less time, and only the operating point, the first two trims and the lane run lie on the lane's critical path.
 
 ## Commands
 
