@@ -499,3 +499,17 @@ Changes after the CI of 798ac7b (116 minutes), for R23, R25 and R27:
   a comparison against finer limits showed to be needed (3.49 MHz at tt
   against the 2.60 that gear at 2 ps read). For R26, the fault on a model
   row is therefore not wired (listed).
+
+Status in the clean-clone CI run of 3a9f609 (schematic, 81 minutes,
+signoff/waira.toml SIGNOFF OPEN with 26 of 34 rows met):
+
+- R18: holds 8.85 / 6.19, 7.56 / 5.79, 6.15 / 4.53 and 10.24 / 6.83 MHz.
+  Open (three attempts recorded).
+- R19: error-free at all four corners; held +0.83 MHz at tt and +2.15 MHz
+  at slow against 2 to 4 MHz. Open at tt.
+- R20: 3.49 / 2.08 / 2.28 / 17.08 MHz with the tracking runs at
+  trapezoidal and 0.5 ps. Fails at tt and fast.
+- R23, R25, R27: the lanes took 3315 to 3821 s of wall time, the longest
+  at fast, and the whole CI 81 minutes against 90. signoff/vco.toml failed
+  in that run on a deck that lacked the drawn detector's cells, fixed in
+  0bc54e2.
