@@ -193,9 +193,11 @@ Plots
 
    Acquisition from the bottom and the top band edge on PRBS31: the RTL
    sequencer in Icarus closed around the model (``make training-plot``,
-   model, curve file waira/data/curves_tt.json). The sequencer starts at the
-   middle band, steps to the band that holds 8 GHz, locks the frequency and
-   hands over to the phase loop, whose vi rails while it pulls in.
+   model, curve file waira/data/curves_tt.json, which an earlier model bench
+   run wrote). The sequencer starts at the middle band (4), searches down to
+   band 2, tries band 3 and returns to band 2, locks the frequency with vf
+   and hands over to the phase loop. vi then runs to the top of its swing
+   for about 4 us while the phase loop pulls in.
 
 Eyes at the other corners and a bathtub or jitter tolerance plot are not
 made yet (signoff/pending, datasheet).
