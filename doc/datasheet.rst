@@ -88,11 +88,18 @@ Electrical characteristics
 --------------------------
 
 The table holds every row of the specification and of the project's own
-limits with its figure at each corner and whether the figure comes from the
-model, the schematic or the extracted layout. Its first line names the run. It was
-typed from that run's logs, and ``make datasheet`` writes it afresh from the
-values that ``signoff run`` leaves. Rows that are not met stand in
-``signoff/pending`` with their reason and the number of recorded attempts.
+limits with its figure at each corner, its worst margin (negative where the
+row is missed) and the netlist that signoff reports for it. It is written by
+``make datasheet`` from the values that ``signoff run`` leaves, and its first
+line names the run. signoff reports the model bench's rows as schematic,
+because the model takes every parameter from schematic block runs at the
+corner: acquisition, jitter tolerance and jitter peaking are model
+estimates on those parameters, and the channel loss is the board's RLGC
+model. The logic and flow rows come from their own commands (RTL in Icarus,
+and the routed logic). The sampler offset was run at tt only, as 3 sigma of
+30 samples. n/a marks a corner that the row does not name. Rows that are not
+met stand in ``signoff/pending`` with their reason and the number of
+recorded attempts.
 
 .. include:: datasheet_figures.rst
 
@@ -124,7 +131,8 @@ Power
 -----
 
 Supply currents of the lane at tt (lane bench in the clean-clone CI run of
-7ffaeb6, schematic; the run of 3a9f609 gave 16.16 pJ/bit again):
+7ffaeb6, schematic; the CI runs of 3a9f609 and 0bc54e2 gave 16.16 pJ/bit
+again, and their supply currents were not copied out):
 
 ============================================  ==========  ========
 Group                                         Supply      Current
@@ -161,8 +169,9 @@ bang-bang dither, UIpp                 0.042      0.035      0.034      0.051
 acquisition from a band edge, us       18.5       21.2       19.4       17.3
 =====================================  =========  =========  =========  =========
 
-These loop figures come from the model bench in the clean-clone CI run of
-3a9f609 (schematic blocks, Rp 2 kohm). The jitter tolerance is a model
+These loop figures come from the model bench in the clean-clone CI runs of
+3a9f609 and 0bc54e2, which gave the same figures (model on schematic blocks,
+Rp 2 kohm). The jitter tolerance is a model
 estimate at 1e-12 with 0.01 UI rms random jitter and the sampler offset of
 the mismatch bench. The holds, the peaking at tt and fast, the bias
 tracking at tt and fast and the dither budget of 0.025 UIpp are not met

@@ -24,6 +24,18 @@ def test_known_margins_and_sources():
     assert cells(text, "ceiling") == ["at most 15", "mV", "12", "n/a", "n/a", "n/a", "+3", "model"]
 
 
+def test_sampled_row_keeps_its_worst_value_in_either_order(tmp_path):
+    row = {"name": "band", "min": -10, "max": 10, "unit": "mV"}
+    for first, second in ((-12.0, 9.0), (9.0, -12.0)):
+        path = tmp_path / "values.csv"
+        path.write_text("row,where,value,unit,netlist\n"
+                        f'band,"tt, 3sigma of 30 samples",{first},mV,schematic\n'
+                        f'band,"tt, 3sigma of 30 samples",{second},mV,schematic\n')
+        text = datasheet.table([row], datasheet.read_values(path), "case run")
+        assert cells(text, "band")[2] == "-12"
+        assert cells(text, "band")[6] == "-2"
+
+
 def test_worst_margin_in_either_order():
     row = {"name": "span", "min": 4, "max": 10}
     assert datasheet.margin(row, 9.5) == pytest.approx(0.5)

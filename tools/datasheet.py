@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "slow", "slow_cold", "fast"]
-SOURCES = {"schematic": "schematic", "layout": "extracted", "model": "model"}
+SOURCES = {"schematic": "schematic", "layout": "extracted", "model": "model", "configured": "its own command"}
 
 
 def rows_of(config):
@@ -23,7 +23,8 @@ def rows_of(config):
 
 
 def read_values(path):
-    """{(row, corner): (value, unit, netlist)}; a value that is not a number fails."""
+    """{(row, corner): [(value, unit, netlist), ...]}; a sampled row ("tt, 3sigma of 30 samples") gives its corner
+    more than one value, and a value that is not a number fails."""
     values = {}
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
@@ -34,7 +35,8 @@ def read_values(path):
             number = float(line["value"])
             if not math.isfinite(number):
                 raise ValueError(f"{path}: {line['row']} at {line['where']} is {line['value']}")
-            values[(line["row"], line["where"])] = (number, line["unit"], line["netlist"])
+            corner = line["where"].split(",")[0].strip()
+            values.setdefault((line["row"], corner), []).append((number, line["unit"], line["netlist"]))
     if not values:
         raise ValueError(f"{path}: no values")
     return values
@@ -64,7 +66,8 @@ def table(rows, values, run):
              "   * - Row", "     - Limit", "     - Unit", *(f"     - {corner}" for corner in CORNERS),
              "     - Worst margin", "     - From"]
     for row in rows:
-        found = {corner: values[(row["name"], corner)] for corner in CORNERS if (row["name"], corner) in values}
+        found = {corner: min(values[(row["name"], corner)], key=lambda entry: margin(row, entry[0]))
+                 for corner in CORNERS if (row["name"], corner) in values}
         lines += [f"   * - {row['name']}", f"     - {limit_text(row)}", f"     - {row.get('unit', '')}"]
         for corner in CORNERS:
             if corner in found:
