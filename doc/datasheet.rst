@@ -130,24 +130,23 @@ How the figures are made:
 Power
 -----
 
-Supply currents of the lane at tt (lane bench in the clean-clone CI run of
-7ffaeb6, schematic; the CI runs of 3a9f609 and 0bc54e2 gave 16.16 pJ/bit
-again, and their supply currents were not copied out):
+Supply currents of the lane (lane bench in the clean-clone CI run of
+0bc54e2, schematic):
 
-============================================  ==========  ========
-Group                                         Supply      Current
-============================================  ==========  ========
-input and CTLE                                vcc         8.2 mA
-VCO, band DAC and clock buffers               vcc         25.0 mA
-samplers, phase detector and pumps            vcc         24.0 mA
-frequency detector                            vcc         12.2 mA
-CML demultiplexer and dividers                vcc         28.9 mA
-bias                                          vcc         1.6 mA
-converters and clock divider                  vdd         4.6 mA
-one CMOS 1:8 branch (counted eight times)     vdd         0.30 mA
-first stages of the other seven branches      vdd         0.37 mA
-bias                                          vdd         0.31 mA
-============================================  ==========  ========
+============================================  ==========  ========  ========
+Group                                         Supply      tt        fast
+============================================  ==========  ========  ========
+input and CTLE                                vcc         8.19 mA   10.10 mA
+VCO, band DAC and clock buffers               vcc         24.95 mA  30.34 mA
+samplers, phase detector and pumps            vcc         24.04 mA  29.27 mA
+frequency detector                            vcc         12.22 mA  14.82 mA
+CML demultiplexer and dividers                vcc         28.92 mA  35.06 mA
+bias                                          vcc         1.62 mA   1.95 mA
+converters and clock divider                  vdd         4.62 mA   5.59 mA
+one CMOS 1:8 branch (counted eight times)     vdd         0.30 mA   0.33 mA
+first stages of the other seven branches      vdd         0.37 mA   0.41 mA
+bias                                          vdd         0.31 mA   0.37 mA
+============================================  ==========  ========  ========
 
 The analog lane energy, VCO and clock buffers included and the logic
 excluded, is 16.16 pJ/bit at tt in that run (20.62 at fast). The stretch
