@@ -15,14 +15,14 @@ WAIRA is a referenceless 16 Gb/s NRZ receiver slice in IHP SG13G2, from the pads
 
 ## Results
 
-Figures from ngspice on the schematic netlists unless a row names the extracted layout, from the clean-clone CI run of commit 3a9f609 (`bash .ci/run` with an empty HOME on an 8-core machine, 22:39:22 UTC on 21 December to 00:00:36 on 22 December 2026, 81 minutes), unless a row names another run. In that run signoff/waira.toml ended SIGNOFF OPEN (26 of 34 rows met, the other 8 on the pending list, the logic fault caught) and signoff/vco.toml ended SIGNOFF FAIL, because its range deck did not bring in the cells of the frequency detector drawn by hand that day; 0bc54e2 adds them, and its range bench then gave 9.12 GHz at tt. The lane's figures come from the lane bench (`python3 -m waira.bench lane`, 1 ps step limit, KLU, 496 UI compared from UI 128 at tt, 360 UI from UI 64 elsewhere), the model figures from the model bench, the demux figures from the demux bench and the logic figures from the logic bench (RTL in Icarus around the acquisition model). doc/datasheet.rst gives every row at each corner.
+Figures from ngspice on the schematic netlists unless a row names the extracted layout, from the clean-clone CI run of commit 0bc54e2 (`bash .ci/run` with an empty HOME on an 8-core machine beside ../shared, 00:03:03 to 01:23:53 UTC on 22 December 2026, 81 minutes), unless a row names another run. Both configurations ended SIGNOFF OPEN and CI exited 0: signoff/waira.toml met 26 of 34 rows, with the other 8 on the pending list and the logic fault caught, and signoff/vco.toml passed DRC, LVS and its layout fault with vco_cover_high on the pending list. The run before it, of 3a9f609 (81 minutes), gave the same figures, but its vco configuration failed on a range deck that lacked the drawn detector's cells. The lane's figures come from the lane bench (`python3 -m waira.bench lane`, 1 ps step limit, KLU, 496 UI compared from UI 128 at tt, 360 UI from UI 64 elsewhere), the model figures from the model bench (the model on schematic block runs at each corner), the demux figures from the demux bench and the logic figures from the logic bench (RTL in Icarus around the acquisition model). doc/datasheet.rst gives every row at each corner with its margin.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
 | PRBS7 errors at the CML 1:8 outputs and the CMOS word, bits compared | tt 0 in 349 CML bits and 35 word bits; slow 0 in 277 (24 word bits); slow_cold 0 in 277 (24 word bits); fast 0 in 285 (24 word bits) | 0 errors, 254 bits or more (32 word bits at tt) | lane bench | schematic |
-| eye at the sampler input on the data sampler's clock, folded by the bits sent | 479.2 mVppd, 0.901 UI at tt; 387.3 mV, 0.889 UI at slow; 471.5 mV, 0.873 UI at slow_cold; 512.5 mV, 0.893 UI at fast (lane bench run of f748eaf's lane code) | 120 mVppd and 0.55 UI at slow | lane bench | schematic |
-| drift of the sampling phase over the compared window | +0.002 UI at tt, -0.023 slow, -0.047 slow_cold, -0.005 fast (run of f748eaf's lane code) | within 0.05 UI at tt | lane bench | schematic |
-| offset held by the loop (VCO trimmed 3 MHz low) | +0.83 MHz at tt, +2.15 slow, +0.78 slow_cold, +3.08 fast (run of f748eaf's lane code) | 2 to 4 MHz at tt and slow | lane bench | schematic |
+| eye at the sampler input on the data sampler's clock, folded by the bits sent | 479.2 mVppd, 0.901 UI at tt; 387.3 mV, 0.889 UI at slow; 471.5 mV, 0.873 UI at slow_cold; 512.5 mV, 0.893 UI at fast | 120 mVppd and 0.55 UI at slow | lane bench | schematic |
+| drift of the sampling phase over the compared window | +0.002 UI at tt, -0.023 slow, -0.047 slow_cold, -0.005 fast | within 0.05 UI at tt | lane bench | schematic |
+| offset held by the loop (VCO trimmed 3 MHz low) | +0.83 MHz at tt, +2.15 slow, +0.78 slow_cold, +3.08 fast | 2 to 4 MHz at tt and slow | lane bench | schematic |
 | rise of vi over the compared window | 2.07 mV at tt | 5 mV or more | lane bench | schematic |
 | launch edge: the trims weighted as their line gives against the lane run, 0 to 2 ns | 12.4 mV and 0.56 ps at tt, 1.8 mV and 0.06 ps at slow | near zero | lane bench | schematic |
 | model peak-distortion eye against the lane's eye | 1.1% apart at tt, 4.7% slow, 0.8% slow_cold, 2.6% fast | 20% | model and lane benches | model |
@@ -49,7 +49,7 @@ Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and 
 
 The lane is error-free at all four corners since its trims read the ring after the self-heating of the held start has settled (lane note). Not met or not built yet, as `signoff/pending` lists: the offset the loop holds at tt and the rise of vi that goes with it; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which need a vco whose vp port rests on the steep part of its varactor curve (a port with accumulation varactors met the holds on its own branch but peaked more, VCO note); the drawn vco's top band end at slow and slow_cold, where Magic's extraction gives one varactor of each output the net's metal1 area as its source junction (VCO layout note); the monitor's eye scan (monitor note); the sampler offset; fd_count at slow, vi_mon and the vf preset in the lane; the circuit faults; and the blocks that fail at the crossed corners (crossed corners note).
 
-Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. In the clean-clone CI run of 3a9f609 the whole run took 81 minutes: the waira configuration's benches took 4534 s and its fault 287 s, and the vco configuration ran beside it. The lane bench took 3628 CPU-s and 3315 s of wall time at tt, 3928 and 3321 at slow, 3977 and 3522 at slow_cold and 4385 and 3821 at fast, against 1200 CPU-s a corner; the model bench 1021 to 1164 CPU-s against 240; the demux bench 1497 to 2247 against 900; the monitor bench 1238 against 600; the logic bench 363 against 180; the flow 1244 CPU-s and 760 s on two threads against 600. The lane decks run KLU, which gives the sparse solver's time points and crossings in less time, and only the operating point, the first two trims and the lane run lie on the lane's critical path.
+Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. The clean-clone CI run of 0bc54e2 took 81 minutes against 90: the waira configuration's benches took 4440 s and its fault 363 s, and the vco configuration (3 minutes) ran beside it. The longest run was the lane at fast, 4259 CPU-s and 3681 s of wall time, 2319 s inside the bench's 100 minutes but 3.5 times its 1200 CPU-s budget. The lane took 3512 / 3735 / 3765 CPU-s and 3249 / 3223 / 3311 s at tt / slow / slow_cold; the model bench 1596 to 1741 s of wall time against 240 CPU-s; the demux bench 1334 to 2054 s against 900 CPU-s; the monitor bench 1277 s against 600 CPU-s; the logic bench 354 s against 180; the flow 738 s on two threads against 600 CPU-s. The lane decks run KLU, which gives the sparse solver's time points and crossings in less time, and only the operating point, the first two trims and the lane run lie on the lane's critical path.
 
 ## Commands
 
