@@ -214,6 +214,18 @@ Varactor source junction
     extraction. The range bench meets 8.3 GHz at slow only on a netlist whose
     varactor junctions are their drawn ones.
 
+Range deck without the detector's cells
+    When fd was drawn by hand on its own cells (fd_follower, cml_quad and
+    fd_and), the range deck still included only build/xschem/fd.spice, so
+    ngspice stopped on the unknown subcircuit fd_follower at every corner and
+    signoff/vco.toml ended SIGNOFF FAIL in the clean-clone CI run of 3a9f609.
+    The deck now includes the three cells beside fd.spice, and the range
+    bench gave 9.12 GHz at tt (``signoff sim``, extracted) and the same four
+    corners as before in the CI run of 0bc54e2. The same split had left the
+    cells out of the lane, model and monitor benches' cell lists in
+    signoff/waira.toml; that was found by reading every bench's list against
+    the subcircuits its netlists instantiate, and fixed before that CI.
+
 Extracted ring slower than its range
     The first floorplan (stages in a row in the order 0, 1, 3, 2, phase
     tracks two stage pitches long) carried 22 to 23 fF an output and topped
