@@ -500,8 +500,9 @@ Changes after the CI of 798ac7b (116 minutes), for R23, R25 and R27:
   against the 2.60 that gear at 2 ps read). For R26, the fault on a model
   row is therefore not wired (listed).
 
-Status in the clean-clone CI run of 3a9f609 (schematic, 81 minutes,
-signoff/waira.toml SIGNOFF OPEN with 26 of 34 rows met):
+Status in the clean-clone CI runs of 3a9f609 and 0bc54e2 (schematic, 81
+minutes each, the same figures; signoff/waira.toml SIGNOFF OPEN with 26 of
+34 rows met):
 
 - R18: holds 8.85 / 6.19, 7.56 / 5.79, 6.15 / 4.53 and 10.24 / 6.83 MHz.
   Open (three attempts recorded).
@@ -511,5 +512,13 @@ signoff/waira.toml SIGNOFF OPEN with 26 of 34 rows met):
   trapezoidal and 0.5 ps. Fails at tt and fast.
 - R23, R25, R27: the lanes took 3315 to 3821 s of wall time, the longest
   at fast, and the whole CI 81 minutes against 90. signoff/vco.toml failed
-  in that run on a deck that lacked the drawn detector's cells, fixed in
-  0bc54e2.
+  in the run of 3a9f609 on a deck that lacked the drawn detector's cells,
+  and passed its checks in the run of 0bc54e2 with vco_cover_high listed.
+- R24: the monitor bench gives a figure, 66.5 mV against 15 (1273 CPU-s).
+  Open.
+- R26: the one fault in CI is on the logic bench (363 s). The circuit
+  faults are not wired (listed), so the faults' time is not yet measured
+  with them.
+- R1: the detector was drawn by hand and its deck writer went with its
+  generator, so the 20-case matrix cannot be rerun from the tree (listed as
+  fd_r1_decks). Its last run stands for the generated schematic only.
