@@ -298,6 +298,13 @@ def transmitter_delay(time, clock_q, data_delay, start):
     return crossings[-1] + count * half_period - data_delay
 
 
+def gains_done(run):
+    if run.exception() is None:
+        gains = run.result()
+        progress(f"port gains: Kp {gains['kp_hz_per_v'] / 1e9:.4f} GHz/V, Ki {gains['ki_hz_per_v'] / 1e6:.3f} MHz/V, "
+                 f"hold +{gains['hold_up_hz'] / 1e6:.2f} and -{gains['hold_down_hz'] / 1e6:.2f} MHz")
+
+
 def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     figures = {}
     steps = Steps()
@@ -316,9 +323,7 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     ring_volts = context.vcc - 0.3 - KICK_V
     side = ThreadPoolExecutor(max_workers=1)
     gains_run = side.submit(blocks.port_gains, context, vctl, code, vf, hold_v)
-    gains_run.add_done_callback(lambda run: run.exception() or progress(
-        f"port gains: Kp {run.result()['kp_hz_per_v'] / 1e9:.4f} GHz/V, Ki {run.result()['ki_hz_per_v'] / 1e6:.3f} MHz/V, "
-        f"hold +{run.result()['hold_up_hz'] / 1e6:.2f} and -{run.result()['hold_down_hz'] / 1e6:.2f} MHz"))
+    gains_run.add_done_callback(gains_done)
     voltages = operating_point(context, code, vf, vctl, vterm, ring_volts, bits[0])
     rules = stress(context, voltages)
     for key in ("vce_max_v", "vbc_max_v", "mos_stress_v"):
