@@ -344,6 +344,62 @@ def test_preset_slews_vf_to_the_search_level():
     assert plant.state()["vf"] == pytest.approx(curves.search_level_v, abs=1e-6)
 
 
+def with_preset(tmp_path, **preset):
+    table = json.loads((CASES / "curves_frozen_tt.json").read_text())
+    vctl = table["derived"]["vctl_v"]
+    table["preset"] = {"wired": True, "level_v": vctl - 0.11, "low_ua": 8.0, "high_ua": -20.0, **preset}
+    path = tmp_path / "curves_preset.json"
+    path.write_text(json.dumps(table))
+    return load_curves(path)
+
+
+def test_wired_preset_drives_vf_to_its_own_level(tmp_path):
+    curves = with_preset(tmp_path)
+    plant = Plant(curves, band=2, vf=curves.vf_high_v, no_data=True)
+    ports = plant.cycle(Controls(band=2, vf_preset=1))
+    # 20 uA sunk at the top of the travel, falling by about 5% over the first cycle
+    drop = 20e-6 / curves.cf_f * ports.clk_logic_ns * 1e-9
+    assert curves.vf_high_v - plant.state()["vf"] == pytest.approx(drop, rel=0.05)
+    run(plant, Controls(band=2, vf_preset=1), 400)
+    assert plant.state()["vf"] == pytest.approx(curves.vctl_v - 0.11, abs=1e-4)
+
+    plant = Plant(curves, band=2, vf=curves.vf_low_v, no_data=True)
+    ports = plant.cycle(Controls(band=2, vf_preset=1))
+    rise = 8e-6 / curves.cf_f * ports.clk_logic_ns * 1e-9
+    assert plant.state()["vf"] - curves.vf_low_v == pytest.approx(rise, rel=0.05)
+
+
+def test_preset_tied_off_leaves_vf_alone(tmp_path):
+    curves = with_preset(tmp_path, wired=False)
+    plant = Plant(curves, band=2, vf=curves.vf_high_v, no_data=True)
+    run(plant, Controls(band=2, vf_preset=1), 100)
+    assert plant.state()["vf"] == curves.vf_high_v
+
+
+def test_frequency_pump_runs_under_a_preset_that_the_lane_ties_off(tmp_path):
+    curves = with_preset(tmp_path, wired=False)
+    plant = Plant(curves, band=2, vf=curves.vf_for(2, 8.3e9), phase_start_ui=0.0)
+    start = plant.state()["vf"]
+    run(plant, Controls(band=2, fd_en=1, vf_preset=1), 50)
+    assert plant.state()["vf"] < start - 0.01
+
+
+@pytest.mark.parametrize("preset", [{"wired": 1}, {"level_v": 2.5}, {"low_ua": -8.0}, {"high_ua": 20.0},
+                                    {"level_v": "1.5"}, {"high_ua": float("nan")}])
+def test_garbled_preset_fails(tmp_path, preset):
+    with pytest.raises(CurveError):
+        with_preset(tmp_path, **preset)
+
+
+def test_preset_without_its_level_fails(tmp_path):
+    table = json.loads((CASES / "curves_frozen_tt.json").read_text())
+    table["preset"] = {"wired": True, "low_ua": 8.0, "high_ua": -20.0}
+    path = tmp_path / "curves_preset.json"
+    path.write_text(json.dumps(table))
+    with pytest.raises(CurveError):
+        load_curves(path)
+
+
 def test_trim_steps_vf_once_a_rising_edge_while_fd_en_is_low():
     curves = frozen("tt")
     plant = Plant(curves, band=2, no_data=True)

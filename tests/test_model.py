@@ -518,7 +518,8 @@ def test_acquisition_curves_carry_the_runs_own_figures(tmp_path):
     figures = dict(measured, band3_high_ghz=9.5)
     parts = {"rp_ohm": 1077.0, "cp_f": 0.577e-12, "ci_f": 33.05e-12}
     pump = {"if_up_ua": 17.0, "if_dn_ua": 19.0, "if_ua": 18.0, "cf_pf": 11.5}
-    table = blocks.acquisition_curves(CurveContext(), figures, 1.4425, parts, pump, (5, -20.0))
+    preset = {"wired": False, "level_v": 1.34, "low_ua": 7.6, "high_ua": -14.2}
+    table = blocks.acquisition_curves(CurveContext(), figures, 1.4425, parts, pump, (5, -20.0), preset)
     path = tmp_path / "curves.json"
     path.write_text(json.dumps(table))
     curves = load_curves(path)
@@ -529,16 +530,19 @@ def test_acquisition_curves_carry_the_runs_own_figures(tmp_path):
     assert (curves.vctl_v, curves.vf_low_v, curves.vf_high_v) == (1.4425, 1.4425 - 0.2, 1.4425 + 0.2)
     assert curves.high_hz[3] == 9.5e9 and curves.kp_hz_per_v == pytest.approx(measured["kp_ghz_per_v"] * 1e9)
     assert curves.vf_low_v <= curves.search_level_v <= curves.vf_high_v
+    assert curves.preset.wired is False
+    assert (curves.preset.level_v, curves.preset.low_a, curves.preset.high_a) == pytest.approx((1.34, 7.6e-6, -14.2e-6))
     del figures["ki_mhz_per_v"]
     with pytest.raises(KeyError):
-        blocks.acquisition_curves(CurveContext(), figures, 1.4425, parts, pump, (5, -20.0))
+        blocks.acquisition_curves(CurveContext(), figures, 1.4425, parts, pump, (5, -20.0), preset)
 
 
 def test_search_level_follows_the_measured_drift():
     measured = json.loads((blocks.curves.DATA / "curves_tt.json").read_text())["measured"]
     parts = {"rp_ohm": 1000.0, "cp_f": 0.5e-12, "ci_f": 30e-12}
     pump = {"if_up_ua": 20.0, "if_dn_ua": 20.0, "if_ua": 20.0, "cf_pf": 10.0}
-    levels = [blocks.acquisition_curves(CurveContext(), measured, 1.6, parts, pump, (2, drift))["derived"]
+    preset = {"wired": True, "level_v": 1.49, "low_ua": 7.7, "high_ua": -19.9}
+    levels = [blocks.acquisition_curves(CurveContext(), measured, 1.6, parts, pump, (2, drift), preset)["derived"]
               for drift in (0.0, 10.0, -20.0)]
     assert [level["search_drift_v"] for level in levels] == pytest.approx(
         [0.0, levels[1]["search_drift_v"], 2 * levels[1]["search_drift_v"]])
@@ -642,3 +646,82 @@ def test_front_end_first_way(monkeypatch, corner, found, newton_first):
     with pytest.raises(blocks.spice.SimulationError):
         blocks.front_end(context, "", 1.0, "pulse")
     assert context.newton_first is newton_first
+
+
+# the frequency pump's preset
+
+FD_PRESET_STAND_IN = """
+.subckt bias nbias vctl vcc vdd vss
+rn nbias vss 10k
+rc vctl vss 10k
+.ends
+.subckt fd_pump upp upn dnp dnn en trim_up trim_dn vf vctl nbias vcc vdd vss vf_preset
+bpre vcc vf i = v(vf_preset) > 0.6 ? (v(vf) < v(vctl) - 0.15 ? 50e-6 * (v(vctl) - 0.15 - v(vf)) : -100e-6 * (v(vf) - v(vctl) + 0.15)) : 0
+bdn vf vss i = 5e-6 * u(v(dnp) - v(dnn))
+cf vf vctl 10p
+* the nodes that the deck's hints name
+rs up_src vss 1meg
+rn gate_on gate_off 1meg
+rt gate_top vss 1meg
+.ends
+.param vcc=2.5 vdd=1.2
+"""
+
+
+def test_fd_preset_reads_a_known_preset(tmp_path):
+    body = "* fd_pump preset stand-in\n" + FD_PRESET_STAND_IN + blocks.fd_preset_deck(1.6) + ".end\n"
+    values = blocks.spice.values(blocks.spice.run(body, tmp_path, name="fd_preset"))
+    found = blocks.preset_values(values, 1.6, True)
+    # 50 uS below the level and 100 uS above it, a level 0.15 V under vctl, and no dn pulse
+    assert found["low_ua"] == pytest.approx(2.5, rel=1e-3)
+    assert found["high_ua"] == pytest.approx(-35.0, rel=1e-3)
+    assert found["level_v"] == pytest.approx(1.45, abs=1e-4)
+    assert found["wired"] is True
+
+
+@pytest.mark.parametrize("change", [{"preset_low_ua": -2.5}, {"preset_high_ua": 35.0},
+                                    {"preset_level_v": 1.85, "preset_early_v": 1.85},
+                                    {"preset_level_v": float("nan")}, {"preset_early_v": 1.4503}])
+def test_fd_preset_rejects_an_impossible_or_unsettled_preset(change):
+    values = {"preset_low_ua": 2.5, "preset_high_ua": -35.0, "preset_level_v": 1.45, "preset_early_v": 1.45}
+    blocks.preset_values(values, 1.6, True)
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.preset_values({**values, **change}, 1.6, True)
+
+
+@pytest.mark.parametrize("missing", ["preset_low_ua", "preset_high_ua", "preset_level_v", "preset_early_v"])
+def test_fd_preset_needs_every_figure(missing):
+    values = {"preset_low_ua": 2.5, "preset_high_ua": -35.0, "preset_level_v": 1.45, "preset_early_v": 1.45}
+    del values[missing]
+    with pytest.raises(KeyError):
+        blocks.preset_values(values, 1.6, True)
+
+
+LANE_LEVELS = """
+.subckt fd_pump upp upn dnp dnn en trim_up trim_dn vf vctl nbias vcc vdd vss vf_preset
+r1 vf vss 1k
+.ends
+.subckt cdr fd_en vf_preset vf vctl nbias vcc_fd vdd vss
+xfdp 0 0 0 0 fd_en 0 0 vf vctl nbias vcc_fd vdd vss {pin} fd_pump
+.ends
+.subckt lane fd_en vf_preset vf vcc_fd vdd_bias vss
+xbias nbias vctl vcc_fd vdd_bias vss bias
+xcdr fd_en vf_preset vf vctl nbias vcc_fd vdd_bias vss cdr
+.ends
+"""
+
+
+@pytest.mark.parametrize("pin, wired", [("vf_preset", True), ("vss", False), ("vdd", False), ("fd_en", True),
+                                        ("nbias", False)])
+def test_preset_is_wired_only_from_a_lane_port_other_than_a_supply(pin, wired):
+    assert blocks.preset_wired(LANE_LEVELS.format(pin=pin)) is wired
+
+
+def test_preset_wiring_needs_exactly_one_fd_pump():
+    text = LANE_LEVELS.format(pin="vf_preset")
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.preset_wired(text.replace("xcdr fd_en", "xcdr2 fd_en vf_preset vf vctl nbias vcc_fd vdd_bias vss cdr\nxcdr fd_en"))
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.preset_wired(text.replace("{pin} fd_pump\n".format(pin="vf_preset"), "vf_preset other\n"))
+    with pytest.raises(ValueError):
+        blocks.preset_wired(text.replace(".subckt fd_pump ", ".subckt fd_pump_old "))

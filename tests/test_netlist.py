@@ -77,3 +77,45 @@ def test_read_print_all(tmp_path):
     nan.write_text("n1 = nan\n")
     with pytest.raises(ValueError):
         netlist.read_print_all(nan)
+
+
+PRESET_LEVELS = """
+.subckt fd_pump up vf vss vf_preset
+r1 vf vss 1k
+.ends
+.subckt cdr up vf preset vcc vss
+xfdp up vf vss {pin} fd_pump
+.ends
+.subckt lane up vf preset vcc vdd_bias vss
+xcdr up vf {net} vcc vss cdr
+.ends
+"""
+
+
+@pytest.mark.parametrize("pin, net, expected", [
+    ("vss", "preset", ("xcdr.xfdp", "vss", True)),
+    ("preset", "preset", ("xcdr.xfdp", "preset", True)),
+    ("preset", "vdd_bias", ("xcdr.xfdp", "vdd_bias", True)),
+    ("tie", "preset", ("xcdr.xfdp", "xcdr.tie", False)),
+    ("preset", "inner", ("xcdr.xfdp", "inner", False))])
+def test_pin_nets_follow_the_pin_up_to_the_top(pin, net, expected):
+    text = PRESET_LEVELS.format(pin=pin, net=net)
+    assert netlist.pin_nets(text, "lane", "fd_pump", "vf_preset") == [expected]
+
+
+def test_pin_nets_finds_every_instance():
+    text = PRESET_LEVELS.format(pin="preset", net="preset") + ".subckt two a b\nx1 a a b b fd_pump\nx2 b b a a fd_pump\n.ends\n"
+    assert netlist.pin_nets(text, "two", "fd_pump", "vf_preset") == [("x1", "b", True), ("x2", "a", True)]
+
+
+@pytest.mark.parametrize("top, cell, pin", [("lane", "fd_pump", "vf_reset"), ("lane", "nocell", "vf"),
+                                            ("nolane", "fd_pump", "vf")])
+def test_pin_nets_of_something_absent_fails(top, cell, pin):
+    with pytest.raises(ValueError):
+        netlist.pin_nets(PRESET_LEVELS.format(pin="vss", net="preset"), top, cell, pin)
+
+
+def test_pin_nets_with_a_short_instance_fails():
+    text = PRESET_LEVELS.format(pin="vss", net="preset").replace("xfdp up vf vss vss fd_pump", "xfdp up vf vss fd_pump")
+    with pytest.raises(ValueError):
+        netlist.pin_nets(text, "lane", "fd_pump", "vf_preset")

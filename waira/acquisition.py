@@ -32,6 +32,21 @@ JOHNSON_NEXT = tuple(johnson_next(code) for code in range(16))
 
 
 @dataclass(frozen=True)
+class Preset:
+    """fd_pump's preset as the lane has it: whether the logic's vf_preset reaches it, its level, and the current
+    it drives into vf held at the bottom and at the top of the travel."""
+    wired: bool
+    level_v: float
+    low_a: float
+    high_a: float
+
+    def current_a(self, vf, vf_low, vf_high):
+        if vf < self.level_v:
+            return self.low_a * (self.level_v - vf) / (self.level_v - vf_low)
+        return self.high_a * (vf - self.level_v) / (vf_high - self.level_v)
+
+
+@dataclass(frozen=True)
 class Curves:
     corner: str
     low_hz: tuple
@@ -54,6 +69,8 @@ class Curves:
     vi_swing_v: float
     trim_v: float
     latency_ui: int
+    # None: the design's preset, a slew at If/Cf to the search level
+    preset: Preset = None
 
     def frequency_hz(self, band, vf):
         """Band frequency at vf, linear between the measured ends of the travel."""
@@ -77,6 +94,21 @@ def _list(table, key, where):
     if not isinstance(values, list) or len(values) != BANDS:
         raise CurveError(f"{where}: {key} must list {BANDS} numbers")
     return [_number({key: value}, key, where) for value in values]
+
+
+def _preset(table, vf_low, vf_high, where):
+    if table is None:
+        return None
+    if not isinstance(table, dict) or not isinstance(table.get("wired"), bool):
+        raise CurveError(f"{where}: preset needs wired (true or false), level_v, low_ua and high_ua")
+    level = _number(table, "level_v", where)
+    low, high = (_number(table, key, where) * 1e-6 for key in ("low_ua", "high_ua"))
+    if not vf_low < level < vf_high:
+        raise CurveError(f"{where}: the preset level {level} V lies outside the vf travel")
+    if not (low > 0 > high):
+        raise CurveError(f"{where}: the preset must source at the bottom of the travel and sink at the top "
+                         f"({low * 1e6:g} and {high * 1e6:g} uA)")
+    return Preset(wired=table["wired"], level_v=level, low_a=low, high_a=high)
 
 
 def load_curves(corner):
@@ -125,7 +157,8 @@ def load_curves(corner):
         icp_dn_a=measured["icp_dn_ua"] * 1e-6, eye_ui=eye, if_a=typed["if_ua"] * 1e-6,
         cf_f=typed["cf_pf"] * 1e-12, rp_ohm=typed["rp_ohm"], cp_f=typed["cp_pf"] * 1e-12,
         ci_f=typed["ci_pf"] * 1e-12, vi_swing_v=typed["vi_swing_v"],
-        trim_v=typed["trim_mhz"] * 1e6 / (typed["kf_design_ghz_per_v"] * 1e9), latency_ui=int(latency))
+        trim_v=typed["trim_mhz"] * 1e6 / (typed["kf_design_ghz_per_v"] * 1e9), latency_ui=int(latency),
+        preset=_preset(table.get("preset"), vctl - swing, vctl + swing, where))
 
 
 @dataclass
@@ -307,9 +340,13 @@ class Plant:
         vi_top = curves.vctl_v + curves.vi_swing_v
         vi_bottom = curves.vctl_v - curves.vi_swing_v
         pd_on = bool(controls.pd_en)
-        fd_on = bool(controls.fd_en) and not self.hold_vf and not controls.vf_preset
-        preset = bool(controls.vf_preset) and not self.hold_vf
+        # a preset that the lane ties off never sees the logic's vf_preset
+        preset_seen = bool(controls.vf_preset) and (curves.preset is None or curves.preset.wired)
+        fd_on = bool(controls.fd_en) and not self.hold_vf and not preset_seen
+        preset = preset_seen and not self.hold_vf
         vf_step = curves.if_a * ui / curves.cf_f
+        preset_circuit = curves.preset
+        preset_scale = ui / curves.cf_f
         leak_step = 0.0 if self.hold_vf else self.cf_leak_a * ui / curves.cf_f
         kf = (curves.high_hz[self.band] - curves.low_hz[self.band]) / (curves.vf_high_v - curves.vf_low_v)
         temperature_scale = 1 + curves.drift_per_k[self.band] * self.temperature_k
@@ -396,7 +433,11 @@ class Plant:
             vf_mean = vf
             if vf_moves:
                 vf_next = vf + leak_step
-                if preset:
+                if preset and preset_circuit is not None:
+                    gap = preset_circuit.level_v - vf
+                    step = preset_circuit.current_a(vf, vf_bottom, vf_top) * preset_scale
+                    vf_next += step if abs(step) < abs(gap) else gap
+                elif preset:
                     gap = search_level - vf
                     vf_next += vf_step if gap > vf_step else (-vf_step if gap < -vf_step else gap)
                 elif fd_on:

@@ -7,7 +7,7 @@ import re
 
 import numpy as np
 
-from waira import channel, curves, measure, model, model_acquisition, prbs, spice, tx
+from waira import channel, curves, measure, model, model_acquisition, netlist, prbs, spice, tx
 from waira.bench import HOT_C, HOT_WAYS, OPERATING_POINT_WAYS
 
 UI = 62.5e-12
@@ -28,6 +28,9 @@ PULSE_DELAY = 0.25e-9
 CODES = range(8)
 # vf travel about vctl; the ends of each band are read there
 VF_SWING = 0.2
+# the preset's level is read where vf has come from the top of its travel, 0.3 V at a time constant of about
+# 150 ns (fd_pump_tran); the last 500 ns must move it less than 0.1 mV
+PRESET_OPEN_NS, PRESET_SETTLE_NS, PRESET_STEP_NS = 10, 4000, 20
 # every ring run starts from its own operating point with p0p held off balance until the kick is released
 KICK_RELEASE = 20e-12
 BAND_SETTLE_NS = 0.5
@@ -586,6 +589,70 @@ def frequency_pump_values(values):
     return {"if_up_ua": up, "if_dn_ua": down, "if_ua": (up + down) / 2, "cf_pf": cf}
 
 
+def fd_preset_deck(vctl):
+    """The fd_pump leaf disabled and idle with its vf_preset asserted: the current into vf held at each end of the
+    travel, then the level where vf comes to rest once the hold opens."""
+    return f"""
+.option rshunt=1e12
+vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
+xbias nbias vctl_bias vcc vdd 0 bias
+vctl vctl 0 {vctl:.6f}
+vup_p upp 0 {{vcc-0.3}}
+vup_n upn 0 {{vcc}}
+vdn_p dnp 0 {{vcc-0.3}}
+vdn_n dnn 0 {{vcc}}
+vpre preset 0 {{vdd}}
+xfdp upp upn dnp dnn 0 0 0 vf vctl nbias vcc vdd 0 preset fd_pump
+vhold held 0 dc {vctl - VF_SWING:.6f}
+.model hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+vopen open 0 pwl(0 1 {PRESET_OPEN_NS}n 1 {PRESET_OPEN_NS + 0.1}n 0)
+shold held vf open 0 hold
+* the disabled pump's operating point needs these hints
+.nodeset v(xfdp.up_src)={{vcc-0.5}} v(xfdp.gate_off)={{vcc-1.1}} v(xfdp.gate_on)={{vcc-0.3}} v(xfdp.gate_top)={{vcc-0.3}}
+.control
+op
+let preset_low_ua = 1e6 * i(vhold)
+print preset_low_ua
+alter vhold dc = {vctl + VF_SWING:.6f}
+op
+let preset_high_ua = 1e6 * i(vhold)
+print preset_high_ua
+tran 10n {PRESET_SETTLE_NS}n 0 {PRESET_STEP_NS}n
+meas tran preset_level_v find v(vf) at={PRESET_SETTLE_NS}n
+meas tran preset_early_v find v(vf) at={PRESET_SETTLE_NS - 500}n
+.endc
+"""
+
+
+def frequency_preset(context, vctl):
+    """fd_pump's preset at the corner, and whether the lane carries the logic's vf_preset to it."""
+    values, _ = context.run("fd_preset", fd_preset_deck(vctl),
+                            ["preset_low_ua", "preset_high_ua", "preset_level_v", "preset_early_v"])
+    text = "".join(path.read_text() for path in context.netlist_files())
+    return preset_values(values, vctl, preset_wired(text))
+
+
+def preset_values(values, vctl, wired):
+    low, high, level = (values[key] for key in ("preset_low_ua", "preset_high_ua", "preset_level_v"))
+    if not abs(level - values["preset_early_v"]) < 1e-4:
+        raise spice.SimulationError(f"vf still moved {1e3 * (level - values['preset_early_v']):.3f} mV in the "
+                                    f"preset's last 500 ns")
+    if not (low > 0 > high and vctl - VF_SWING < level < vctl + VF_SWING):
+        raise spice.SimulationError(f"the fd_pump preset reads {low} uA at the bottom of the travel, {high} uA at "
+                                    f"the top and a level of {level} V")
+    return {"wired": wired, "level_v": level, "low_ua": low, "high_ua": high}
+
+
+def preset_wired(text):
+    """True where fd_pump's vf_preset pin reaches a port of the lane that is not a supply, so the logic drives it."""
+    reached = netlist.pin_nets(text, "lane", "fd_pump", "vf_preset")
+    if len(reached) != 1:
+        raise spice.SimulationError(f"the lane holds {len(reached)} fd_pump instances, not one")
+    _, net, is_port = reached[0]
+    return is_port and not re.fullmatch(r"0|(vcc|vdd|vss)\w*", net)
+
+
 def start_state(context, target):
     """Band code, vf, Kf and the front end's figures that the lane starts from."""
     vterm, vctl = operating_vterm(context)
@@ -620,7 +687,7 @@ print input_cap_n_ff
     return min(values["input_cap_p_ff"], values["input_cap_n_ff"])
 
 
-def acquisition_curves(context, figures, vctl, filter_parts, pump_parts, drift):
+def acquisition_curves(context, figures, vctl, filter_parts, pump_parts, drift, preset):
     """A curve file of this run's band ends, gains, pumps, loop filter, drift, eye and vctl for the acquisition model.
 
     drift is (band, ppm/K) from the ring runs at both ends of the temperature
@@ -640,18 +707,21 @@ def acquisition_curves(context, figures, vctl, filter_parts, pump_parts, drift):
     return {"generated": f"written by the model bench at {context.corner} from its own figures",
             "corner": context.corner, "vcc_v": context.vcc, "temperature_c": float(context.params["temp"]),
             "measured": {key: figures[key] for key in curves.MEASURED_KEYS}, "derived": derived, "typed": typed,
-            "sources": {"drift_ppm_per_k": f"ring runs of band {drift_band} of this bench with vf, vp and vi at "
+            "preset": preset,
+            "sources": {"preset": "fd_preset run of this bench, and the wiring of fd_pump's vf_preset in the lane "
+                                  "netlist (wired where it reaches a port of the lane that is not a supply)",
+                        "drift_ppm_per_k": f"ring runs of band {drift_band} of this bench with vf, vp and vi at "
                                            f"vctl, at {low_c:g} and {high_c:g} C, given to every band",
                         "vctl_v": "bias operating point of this run",
                         "rp_ohm, cp_pf, ci_pf": "loop filter run of this bench",
                         "if_ua, cf_pf": "fd_pump run of this bench, If as the mean of up and dn"}}
 
 
-def acquisition(context, figures, vctl, filter_parts, pump_parts, drift):
+def acquisition(context, figures, vctl, filter_parts, pump_parts, drift, preset):
     """Acquisition from both band edges on PRBS31, the RTL in Icarus around the model at this run's curves."""
     path = context.folder / "acquisition" / "curves.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    table = acquisition_curves(context, figures, vctl, filter_parts, pump_parts, drift)
+    table = acquisition_curves(context, figures, vctl, filter_parts, pump_parts, drift, preset)
     path.write_text(json.dumps(table, indent=1) + "\n")
     found = model_acquisition.run(path, context.folder / "acquisition")
     return model_acquisition.figures(found)
@@ -722,6 +792,7 @@ def model_bench(context):
     up, down = pump_current(context, vctl)
     filter_parts = loop_filter(context, vctl)
     pump_parts = frequency_pump(context, vctl)
+    preset = frequency_preset(context, vctl)
     drift_ppm, drift_ends = ring_drift(context, code)
     hold_v = hold_step(up, down, filter_parts["rp_ohm"])
     found = port_gains(context, vctl, code, vf, hold_v)
@@ -746,5 +817,8 @@ def model_bench(context):
     for temperature, frequency in drift_ends.items():
         figures[f"drift_{'cold' if temperature < 0 else 'hot'}_ghz"] = frequency / 1e9
     figures["drift_ppm_per_k"] = drift_ppm
-    figures.update(acquisition(context, figures, vctl, filter_parts, pump_parts, (code, drift_ppm)))
+    figures["preset_wired"] = float(preset["wired"])
+    figures["preset_level_mv"] = (preset["level_v"] - vctl) * 1e3
+    figures["preset_low_ua"], figures["preset_high_ua"] = preset["low_ua"], preset["high_ua"]
+    figures.update(acquisition(context, figures, vctl, filter_parts, pump_parts, (code, drift_ppm), preset))
     return figures

@@ -85,6 +85,41 @@ def flatten(text, instance_line, every=False):
     return devices
 
 
+def pin_nets(text, top, cell, pin):
+    """[(path, net, is_port)] for every instance of subcircuit cell under subcircuit top: the net of top's own
+    level that the instance's pin reaches, and whether that net is one of top's ports."""
+    circuits = subcircuits(text)
+    for name in (top, cell):
+        if name.lower() not in circuits:
+            raise ValueError(f"no .subckt {name} in the netlist")
+    cell, pin = cell.lower(), pin.lower()
+    if pin not in circuits[cell][0]:
+        raise ValueError(f"{cell} has no pin {pin}")
+    top_ports = circuits[top.lower()][0]
+    found = []
+
+    def walk(elements, prefix, nets):
+        for element in elements:
+            if element[0].lower() != "x":
+                continue
+            words = [word.lower() for word in element.split() if "=" not in word]
+            name, nodes, model = words[0], words[1:-1], words[-1]
+            if model not in circuits:
+                continue
+            ports, inner_elements = circuits[model]
+            if len(ports) != len(nodes):
+                raise ValueError(f"{prefix}{name}: {model} has {len(ports)} ports, the instance gives {len(nodes)}")
+            mapped = [node if node == "0" else nets.get(node, f"{prefix}{node}") for node in nodes]
+            if model == cell:
+                net = mapped[ports.index(pin)]
+                found.append((f"{prefix}{name}", net, net in top_ports))
+            else:
+                walk(inner_elements, f"{prefix}{name}.", dict(zip(ports, mapped)))
+
+    walk(circuits[top.lower()][1], "", {port: port for port in top_ports})
+    return found
+
+
 def instance_line(text, name):
     for line in logical_lines(text):
         if line.split()[0].lower() == name.lower():
