@@ -62,7 +62,7 @@ vco            vf vp vi iband vctl p0p p0n p1p p1n p2p p2n p3p p3n nbias vcc vss
 band_dac       b0 b1 b2 iband nbias vcc vdd vss                                                b* at cmos level
 clk_buf        inp inn outp outn nbias vcc vss                                                 collector level in, follower level out
 fd             p0p p0n p1p p1n p2p p2n p3p p3n dp dn upp upn dnp dnn nbias vcc vss             d from the data bus, up/dn event pulses
-fd_pump        upp upn dnp dnn en trim_up trim_dn vf vctl nbias vcc vdd vss                    If into Cf, en and trims at cmos level
+fd_pump        upp upn dnp dnn en trim_up trim_dn vf vctl nbias vcc vdd vss vf_preset          If into Cf, en, trims and preset at cmos level
 div2           clkp clkn outp outn ocp ocn nbias vcc vss                                       follower level in and out, oc at collector level
 demux12        dp dn clkp clkn q0p q0n q1p q1n nbias vcc vss                                   q0 is the bit taken on the clkp rising edge
 cml2cmos       inp inn out nbias vcc vdd vss                                                   collector level in, cmos out

@@ -27,7 +27,7 @@ Block diagram
 
   rxp/rxn - rx_input - ctle =+= sampler x2 (data: clk_i, clk_ib) =+= alexander_pd - pump - vp, vi
                             += sampler x2 (edge: clk_q, clk_qb) =+
-                            += fd (clocked by data edges) - fd_pump - vf
+                            += fd (clocked by data edges) - fd_pump - vf <- vf_preset, trims
   vco (4 stages, 8 phases) <- vf, vp, vi, band current <- band_dac <- band[2:0]
    +- clk_buf (i, q) -> samplers, demultiplexer
   data samplers - demux12 x2 (4 GHz) - demux12 x4 (2 GHz) - cml2cmos x8 - cmos_demux8 x8 - data[63:0]
@@ -46,7 +46,7 @@ clk_word, clk_logic               out        250 and 125 MHz, rising edges align
 band[2:0]                         in         VCO band code                                       yes
 pd_en, fd_en                      in         phase and frequency pump enables                    yes
 fd_trim_up, fd_trim_dn            in         drift steps on vf                                   yes
-vf_preset                         in         vf to the search level                              tied off
+vf_preset                         in         vf to the search level                              yes
 fd_up_c, fd_dn_c [3:0]            out        coarse event counts (events/32), Johnson code       no
 fd_up_f, fd_dn_f [3:0]            out        fine event counts, Johnson code                     no
 vi_low, vi_high                   out        vi window flags                                     no

@@ -173,11 +173,10 @@ Cases of the second review
      - serious
      - A preset holds vf near its low end during the search, and the
        search picks the highest code that still reads slow.
-     - Logic bench cases prbs31_vf_low and prbs31_vf_high lock. The
-       preset in fd_pump is drawn and takes vf to within 10 mV of the
-       search level in under 0.5 us from either end (fd_pump_tran at tt,
-       slow and slow_cold), but holds 0.05 to 0.12 nA on vf against 8 to
-       35 pA without it, so the lane ties it off. Open.
+     - Rows acquisition_from_bottom and acquisition_from_top: the model
+       bench reads the lane's preset wiring from its netlist and measures
+       fd_pump's preset. A tied-off preset failed from the top at tt. The
+       lane now carries vf_preset to fd_pump.
    * - C5
      - A 4-bit Johnson count wraps at about 3% frequency error, so the
        logic reads the wrong sign.

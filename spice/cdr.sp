@@ -1,6 +1,6 @@
 * cdr: half-rate oscillator-based clock and data recovery
 
-.subckt cdr dp dn band0 band1 band2 pd_en fd_en trim_up trim_dn
+.subckt cdr dp dn band0 band1 band2 pd_en fd_en vf_preset trim_up trim_dn
 + d0p d0n d1p d1n clkip clkin clkqp clkqn vf vp vi nbias vctl
 + vcc_clk vcc_pd vcc_fd vdd vss
 
@@ -22,6 +22,5 @@ xbufq p2p p2n clkqp clkqn nbias vcc_clk vss clk_buf
 
 * frequency path
 xfd p0p p0n p1p p1n p2p p2n p3p p3n dp dn fupp fupn fdnp fdnn nbias vcc_fd vss fd
-* preset off in the lane until the sequencer drives it
-xfdp fupp fupn fdnp fdnn fd_en trim_up trim_dn vf vctl nbias vcc_fd vdd vss vss fd_pump
+xfdp fupp fupn fdnp fdnn fd_en trim_up trim_dn vf vctl nbias vcc_fd vdd vss vf_preset fd_pump
 .ends cdr

@@ -62,7 +62,7 @@ BIT_ORDER = ["o7", "o3", "o5", "o1", "o6", "o2", "o4", "o0"]
 # the transistor cmos_demux8 takes o0
 WORD_SOURCE = "o0"
 WORD = [f"q{index}" for index in range(8)]
-PORTS = ("rxp rxn band0 band1 band2 pd_en fd_en trim_up trim_dn " + " ".join(OUTPUTS) + " " + " ".join(WORD)
+PORTS = ("rxp rxn band0 band1 band2 pd_en fd_en vf_preset trim_up trim_dn " + " ".join(OUTPUTS) + " " + " ".join(WORD)
          + " c2g clk_word clk_logic datap datan clkip clkin clkqp clkqn vterm vf vp vi " + " ".join(GROUPS) + " 0")
 RING_NODE = "xlane.xcdr.p0p"
 DIVIDER_NODES = ("xdiv4.mp", "xdiv2.mp")
@@ -107,7 +107,7 @@ def supplies():
 def controls(context, code, pd_en=1, fd_en=0):
     """Static cmos controls, each through 1 kohm."""
     levels = {"band0": code & 1, "band1": code >> 1 & 1, "band2": code >> 2 & 1,
-              "pd_en": pd_en, "fd_en": fd_en, "trim_up": 0, "trim_dn": 0}
+              "pd_en": pd_en, "fd_en": fd_en, "vf_preset": 0, "trim_up": 0, "trim_dn": 0}
     lines = []
     for name, bit in levels.items():
         lines.append(f"vs_{name} s_{name} 0 {bit * context.vdd:g}")

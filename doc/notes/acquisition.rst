@@ -90,8 +90,13 @@ up and dn currents. vi_low and vi_high are set below vctl - 0.2 V and above
 vctl + 0.2 V, a quarter of the span from each end.
 
 vf moves by If·T/Cf in each bit while fd_en is on and an event holds the pump.
-vf_preset slews vf towards the search level at the same rate with the
-frequency pump off. A rising fd_trim_up or fd_trim_dn moves vf by
+While vf_preset is asserted the frequency pump is off and the preset drives
+vf towards its own level with a current that falls linearly from the value
+measured with vf held at an end of the travel to zero at the level, so each
+bit moves vf by I(vf)·T/Cf. A curve file without a preset table gives the
+design's preset instead, a slew at If/Cf to the search level. Where the curve
+file says the lane ties the preset off, vf_preset moves nothing and leaves the
+frequency pump to fd_en. A rising fd_trim_up or fd_trim_dn moves vf by
 0.25 MHz / 2.3 GHz/V (0.109 mV), only while fd_en is low, because the trim
 one-shots in fd_pump are gated by en. The leak adds I·T/Cf each bit.
 
@@ -134,21 +139,42 @@ If, Cf, Rp, Cp, Ci              typed       WAIRA architecture, Blocks
 vi span +-0.4 V                 typed       WAIRA architecture, Loop budget (+-5 MHz)
 trim 0.25 MHz, Kf 2.3 GHz/V     typed       WAIRA architecture, Acquisition and Loop budget
 latency 6 UI                    typed       WAIRA architecture, Loop budget
+preset level and currents       measured    model bench curve file only, fd_preset run
+preset wiring                   measured    model bench curve file only, lane netlist
 ==============================  ==========  ======================================================
 
 The following are assumptions of the model, not measurements: the frequency
 is linear in vf between the band's two measured ends and vf cannot leave
 them, vi cannot leave +-0.4 V, the edge spread is uniform and independent
 from edge to edge, the drift of a band code is the same fraction of its
-frequency at every corner, the preset slews at If/Cf (the preset is not built
-yet), the detector and the pumps add no delay beyond the 6 UI of the phase
+frequency at every corner, the preset's current is linear in vf on each side
+of its level, a dn event moves no current while the pump is disabled (the
+circuit still moves 5 uA for its length, Frequency detector note), the detector and the pumps add no delay beyond the 6 UI of the phase
 path, and ports change at the cycle boundary.
 
 The model bench does not read these files. It writes a curve file of its own
 run, in which Rp, Cp and Ci come from the pump leaf, If and Cf from the
 fd_pump leaf, and the drift from ring runs of the search band at -40 and
 125 C, all at the bench's corner (System model note, Acquisition). That drift
-is given to every band.
+is given to every band. The same file carries a preset table: fd_pump's
+preset level and its current into vf held at vctl - 0.2 V and vctl + 0.2 V
+(``fd_preset``, pump disabled and idle, vf_preset at vdd), and whether
+fd_pump's vf_preset pin reaches a port of the lane other than a supply in
+``spice/cdr.sp`` and ``spice/lane.sp``. The committed files carry no preset
+table, so the logic bench runs the design's preset.
+
+=========================  ==========  ==========  ==========  ==========
+fd_preset (schematic)      tt          slow        slow_cold   fast
+=========================  ==========  ==========  ==========  ==========
+level, vf - vctl (mV)      -113.7      -105.2      -103.5      -123.7
+current at vctl - 0.2 V    +7.66 uA    +6.02 uA    +7.57 uA    +9.18 uA
+current at vctl + 0.2 V    -19.91 uA   -14.78 uA   -14.25 uA   -26.69 uA
+=========================  ==========  ==========  ==========  ==========
+
+These came from the deck alone at the committed vctl of each corner (1.6048,
+1.5159, 1.4425 and 1.7186 V), 2 to 5 CPU seconds each. The level is read 4 us
+after the hold opens at the top of the travel, and agreed within 1 uV
+between 20 and 5 ns step limits at tt and fast.
 
 Results
 -------
@@ -278,6 +304,21 @@ Stray Johnson codes
     never brings every stray 4-bit code back in fewer than five events (all
     such corrections were enumerated). The model uses the feedback of the CMOS
     divider, which needs five from 0010 and 0110.
+
+Preset tied off in the lane
+    The sequencer asserted vf_preset through PRESET and SEARCH, but
+    ``spice/cdr.sp`` tied fd_pump's vf_preset to vss and the lane had no
+    such port, while the model slewed vf to the search level whenever the
+    logic asked. The band search then ran at whatever vf the lane was left
+    with. From the top edge (band 7, vf at vctl + 0.2 V) at tt the bisection
+    settled on band 0, which stays under 8 GHz at the top of the travel, and
+    the sequencer failed for no frequency lock, while the model bench
+    reported 18.5 us. Fix: the model bench reads the preset's wiring from the
+    lane netlist and measures the preset itself, each band edge has its own
+    row, and the lane carries vf_preset from a port to fd_pump. With the
+    preset tied off and wired, the acquisition from the tt model bench's
+    curve file gave a failure and 18.00 us from the top, and 18.56 and
+    17.86 us from the bottom.
 
 Model and circuit differ
     The fd schematic takes X at the latest data edge, which is the rule that

@@ -274,9 +274,34 @@ from the top at slow. Its release step is 1.0 to 2.1 mV, 2.5 to 5.4 MHz
 at tt's Kf, which the frequency loop removes in the next step of acquisition.
 After release the source mirror's gate relaxes slowly, so the held vf sees
 1.3 to 2.5 nA half a microsecond later, falling to 19 to 196 pA after 9 us.
-The long tail and the held current before the preset, 0.05 to 0.12 nA, are
-both larger than the 8 to 35 pA that the pump without the preset draws in the
-same deck, and must come down before the preset joins the lane.
+The held current before the preset, 0.05 to 0.12 nA, is larger than the 8 to
+35 pA that the pump without the preset draws in the same deck. It is the
+lane's whether vf_preset is tied to vss or held low by the logic, because the
+front end runs either way and the pin only steers the copies. Wiring the pin
+to the logic therefore adds only the tail after each release. The sequencer
+releases the preset as it enables the frequency pump, whose 20 uA swamps the
+tail, and the phase loop takes over no sooner than one frequency window
+(392 cycles of clk_logic, at least 2 us) later.
+
+A scratch deck of three held pumps with the lane's bias leaf (preset from 100
+to 700 ns, 50 ns step limit, not committed) gave the tail at vf = vctl - 0.2 V,
+the largest of the three levels. The last column integrates an exponential
+through the two readings from 2 us after the release on, over the 10 pF of Cf,
+at the Kf of each corner's search band.
+
+=========  =====================  ====================  =======================
+Corner     0.4 to 0.5 us after    9 to 9.5 us after     vf and ring after 2 us
+=========  =====================  ====================  =======================
+tt         1789 pA                76 pA                 0.29 mV, 0.72 MHz
+slow       2473 pA                323 pA                0.75 mV, 1.02 MHz
+slow_cold  1143 pA                59 pA                 0.20 mV, 0.54 MHz
+fast       1154 pA                71 pA                 0.22 mV, 0.94 MHz
+=========  =====================  ====================  =======================
+
+About 1 MHz at most lies well inside the 5 MHz that vi carries, so the preset
+is wired in the lane as drawn. The model bench measures the preset's level and
+its currents at each corner (``fd_preset``, Acquisition model note), and the
+acquisition model drives vf with them.
 
 Step limit
 ''''''''''
@@ -389,6 +414,25 @@ level. The copies are now steered into vdd while the preset is off, which
 brought the held current to about 0.1 nA and the landing error to 4 mV at tt,
 with the pair widened from 4 um to 6 um. The held current is still three to
 thirty times that of the pump without the preset.
+
+Preset tied off in the lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The preset was drawn, but ``spice/cdr.sp`` tied fd_pump's vf_preset to vss
+for its held current, and the lane had no vf_preset port. The sequencer's
+PRESET state therefore did nothing, and from the top band edge the band
+search ran with vf at the top of its travel and picked a band that cannot
+reach 8 GHz (Acquisition model note, Design failures). The held current was
+the lane's all along, since a tied-off pin is a pin held low. The lane and
+cdr now carry vf_preset to fd_pump, and the model bench reads the wiring.
+
+The first preset deck of the model bench held up and dn both asserted. With
+the pump disabled a dn pulse still moves 5 uA (Floating tail drains while
+disabled), and the level came out at vctl - 174 mV against vctl - 114 mV
+with both idle. The deck now holds both idle. During the band search the
+detector does fire dn events on a fast band, so the lane's preset level moves
+down by up to 5 uA over the preset's conductance while they last, which the
+acquisition model does not include.
 
 Operating point of the pump bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -217,8 +217,8 @@ gains and the proportional hold are one run at the band and vf that hold
 8 GHz (see Port gains and hold below), and the pulse is one run of the front
 end with a single one. The pump's currents come from an operating point of
 the pump leaf with vi held at vctl, and Rp, Cp and Ci from an AC run of the
-same leaf (see Loop filter below). If and Cf come from the fd_pump leaf, and
-the ring's drift over temperature from two runs of the band that holds
+same leaf (see Loop filter below). If, Cf and the preset come from the
+fd_pump leaf, and the ring's drift over temperature from two runs of the band that holds
 8 GHz (see Acquisition below). The bench then runs the RTL sequencer in
 Icarus around the acquisition model at the corner's own curves.
 
@@ -241,6 +241,9 @@ Figure                                  Meaning
 ``drift_band``                          band whose drift over temperature is read
 ``drift_cold_ghz``, ``drift_hot_ghz``   that band with vf, vp and vi at vctl, at -40 and 125 C
 ``drift_ppm_per_k``                     log of hot over cold, over 165 K
+``preset_level_mv``                     vf - vctl where fd_pump's preset alone holds vf
+``preset_low_ua``, ``preset_high_ua``   preset current into vf held at vctl - 0.2 V and + 0.2 V
+``preset_wired``                        1 where the lane carries the logic's vf_preset to fd_pump
 ``acquisition_from_bottom_us``          lock time from code 0 with vf at the bottom of its travel
 ``acquisition_from_top_us``             lock time from code 7 with vf at the top of its travel
 ``acquisition_EDGE_locked``             1 where that edge locked, else 0
@@ -391,6 +394,12 @@ Figure                     Run
 If, Cf                     fd_pump leaf enabled, vf and vctl held at the measured vctl:
                            operating points with up and then dn asserted, and an AC run
                            at 100 MHz with 1 V on vf. If is the mean of up and dn.
+preset                     fd_pump leaf disabled and idle with vf_preset at vdd: operating
+                           points with vf held at vctl - 0.2 V and + 0.2 V, then vf released
+                           from the top through a switch and read 4 us later, where it must
+                           have moved less than 0.1 mV in the last 500 ns. The lane netlist
+                           says whether fd_pump's vf_preset pin reaches a port of the lane
+                           other than a supply, and a preset that does not never acts.
 drift per kelvin           ring deck of the band holding 8 GHz (the search band), with
                            vf, vp and vi tied to the bias leaf's vctl, run at -40 and
                            at 125 C with the corner's process and supply. The figure is

@@ -47,7 +47,7 @@ Figures from ngspice on the schematic netlists unless a row names the extracted 
 
 Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 25.0 mA, samplers with phase detector and pumps 24.0 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.9 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 4.6 mA, one CMOS 1:8 branch 0.30 mA (counted eight times in the energy), the seven other branches' first stages 0.37 mA and bias 0.31 mA at 1.2 V.
 
-The lane is error-free at all four corners since its trims read the ring after the self-heating of the held start has settled (lane note). Not met or not built yet, as `signoff/pending` lists: the offset the loop holds at tt and the rise of vi that goes with it; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which need a vco whose vp port rests on the steep part of its varactor curve (a port with accumulation varactors met the holds on its own branch but peaked more, VCO note); the drawn vco's top band end at slow and slow_cold, where Magic's extraction gives one varactor of each output the net's metal1 area as its source junction (VCO layout note); the monitor's eye scan (monitor note); the sampler offset; fd_count at slow, vi_mon and the vf preset in the lane; the circuit faults; and the blocks that fail at the crossed corners (crossed corners note).
+The lane is error-free at all four corners since its trims read the ring after the self-heating of the held start has settled (lane note). Not met or not built yet, as `signoff/pending` lists: the offset the loop holds at tt and the rise of vi that goes with it; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which need a vco whose vp port rests on the steep part of its varactor curve (a port with accumulation varactors met the holds on its own branch but peaked more, VCO note); the drawn vco's top band end at slow and slow_cold, where Magic's extraction gives one varactor of each output the net's metal1 area as its source junction (VCO layout note); the monitor's eye scan (monitor note); the sampler offset; fd_count at slow and vi_mon in the lane; the circuit faults; and the blocks that fail at the crossed corners (crossed corners note).
 
 Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. The clean-clone CI run of 0bc54e2 took 81 minutes against 90: the waira configuration's benches took 4440 s and its fault 363 s, and the vco configuration (3 minutes) ran beside it. The longest run was the lane at fast, 4259 CPU-s and 3681 s of wall time, 2319 s inside the bench's 100 minutes but 3.5 times its 1200 CPU-s budget. The lane took 3512 / 3735 / 3765 CPU-s and 3249 / 3223 / 3311 s at tt / slow / slow_cold; the model bench 1014 to 1148 CPU-s against 240; the demux bench 1331 to 2043 against 900; the monitor bench 1273 against 600; the logic bench 353 against 180; the flow 1240 CPU-s and 738 s on two threads against 600. The lane decks run KLU, which gives the sparse solver's time points and crossings in less time, and only the operating point, the first two trims and the lane run lie on the lane's critical path.
 
