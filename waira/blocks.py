@@ -540,15 +540,19 @@ def filter_values(values):
     return {"rp_ohm": rp, "cp_f": cp * 1e-12, "ci_f": ci * 1e-12}
 
 
-def fd_pump_deck(vctl, frequency_hz=FILTER_HZ):
-    """The fd_pump leaf enabled, vf and vctl held at vctl: up asserted, then dn, then idle with 1 V of AC on vf."""
+def fd_pump_head(vctl):
     return f"""
 .option rshunt=1e12
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 xbias nbias vctl_bias vcc vdd 0 bias
 vctl vctl 0 {vctl:.6f}
-.param up=1 dn=0
+"""
+
+
+def fd_pump_deck(vctl, frequency_hz=FILTER_HZ):
+    """The fd_pump leaf enabled, vf and vctl held at vctl: up asserted, then dn, then idle with 1 V of AC on vf."""
+    return fd_pump_head(vctl) + f""".param up=1 dn=0
 vup_p upp 0 {{vcc-0.3*(1-up)}}
 vup_n upn 0 {{vcc-0.3*up}}
 vdn_p dnp 0 {{vcc-0.3*(1-dn)}}
@@ -592,13 +596,7 @@ def frequency_pump_values(values):
 def fd_preset_deck(vctl):
     """The fd_pump leaf disabled and idle with its vf_preset asserted: the current into vf held at each end of the
     travel, then the level where vf comes to rest once the hold opens."""
-    return f"""
-.option rshunt=1e12
-vcc vcc 0 {{vcc}}
-vdd vdd 0 {{vdd}}
-xbias nbias vctl_bias vcc vdd 0 bias
-vctl vctl 0 {vctl:.6f}
-vup_p upp 0 {{vcc-0.3}}
+    return fd_pump_head(vctl) + f"""vup_p upp 0 {{vcc-0.3}}
 vup_n upn 0 {{vcc}}
 vdn_p dnp 0 {{vcc-0.3}}
 vdn_n dnn 0 {{vcc}}
