@@ -113,7 +113,8 @@ How the figures are made:
   elsewhere (from UI 64) with a 1 ps step limit. The eye is folded on the
   data sampler's own clock crossings by the bits sent.
 - model bench (``python3 -m waira.bench model``): block runs at the corner
-  (band ends, port gains, pump current, loop filter, pulse response, fd_pump)
+  (band ends, port gains, pump current, loop filter, pulse response, fd_pump
+  and its preset)
   and the model built from them: peak-distortion eye, phase-domain loop for
   jitter transfer and tolerance, and the acquisition with the RTL in Icarus.
 - demux bench: the full 1:64 demultiplexer with its clocks, 512 bits.
@@ -130,8 +131,8 @@ How the figures are made:
 Power
 -----
 
-Supply currents of the lane (lane bench in the clean-clone CI run of
-0bc54e2, schematic):
+Supply currents of the lane (lane bench in the clean-clone CI runs of
+0bc54e2 and 3437832, which gave the same figures, schematic):
 
 ============================================  ==========  ========  ========
 Group                                         Supply      tt        fast
@@ -165,12 +166,13 @@ ring move for 1% of bias, MHz          3.49       2.08       2.28       17.08
 jitter transfer peaking, dB            0.127      0.085      0.083      0.194
 jitter tolerance at 10 MHz, UIpp       1.20       1.05       1.05       1.37
 bang-bang dither, UIpp                 0.042      0.035      0.034      0.051
-acquisition from a band edge, us       18.5       21.2       19.4       17.3
+acquisition from a band edge, us       18.0       22.2       20.3       17.1
 =====================================  =========  =========  =========  =========
 
-These loop figures come from the model bench in the clean-clone CI runs of
-3a9f609 and 0bc54e2, which gave the same figures (model on schematic blocks,
-Rp 2 kohm). The jitter tolerance is a model
+These loop figures come from the model bench in the clean-clone CI run of
+3437832 (model on schematic blocks, Rp 2 kohm). The runs of 3a9f609 and
+0bc54e2 gave the same figures but for the acquisition, whose model then ran
+a preset that the lane did not carry. The jitter tolerance is a model
 estimate at 1e-12 with 0.01 UI rms random jitter and the sampler offset of
 the mismatch bench. The holds, the peaking at tt and fast, the bias
 tracking at tt and fast and the dither budget of 0.025 UIpp are not met

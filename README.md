@@ -15,7 +15,7 @@ WAIRA is a referenceless 16 Gb/s NRZ receiver slice in IHP SG13G2, from the pads
 
 ## Results
 
-Figures from ngspice on the schematic netlists unless a row names the extracted layout, from the clean-clone CI run of commit 0bc54e2 (`bash .ci/run` with an empty HOME on an 8-core machine beside ../shared, 00:03:03 to 01:23:53 UTC on 22 December 2026, 81 minutes), unless a row names another run. Both configurations ended SIGNOFF OPEN and CI exited 0: signoff/waira.toml met 26 of 34 rows, with the other 8 on the pending list and the logic fault caught, and signoff/vco.toml passed DRC, LVS and its layout fault with vco_cover_high on the pending list. The run before it, of 3a9f609 (81 minutes), gave the same figures, but its vco configuration failed on a range deck that lacked the drawn detector's cells. The lane's figures come from the lane bench (`python3 -m waira.bench lane`, 1 ps step limit, KLU, 496 UI compared from UI 128 at tt, 360 UI from UI 64 elsewhere), the model figures from the model bench (the model on schematic block runs at each corner), the demux figures from the demux bench and the logic figures from the logic bench (RTL in Icarus around the acquisition model). doc/datasheet.rst gives every row at each corner with its margin.
+Figures from ngspice on the schematic netlists unless a row names the extracted layout, from the clean-clone CI run of commit 3437832 (`bash .ci/run` with an empty HOME on an 8-core machine beside ../shared, 21:07:20 to 21:52:51 UTC on 22 December 2026, 46 minutes), unless a row names another run. Both configurations ended SIGNOFF OPEN and CI exited 0: signoff/waira.toml met 28 of 36 rows, with the other 8 on the pending list and the logic fault caught, and signoff/vco.toml passed DRC, LVS and its layout fault with vco_cover_high on the pending list. The earlier run of 0bc54e2 (81 minutes, on a slower machine) gave the same figures but for the acquisition, whose model then ran a preset that the lane did not carry. The lane's figures come from the lane bench (`python3 -m waira.bench lane`, 1 ps step limit, KLU, 496 UI compared from UI 128 at tt, 360 UI from UI 64 elsewhere), the model figures from the model bench (the model on schematic block runs at each corner), the demux figures from the demux bench and the logic figures from the logic bench (RTL in Icarus around the acquisition model). doc/datasheet.rst gives every row at each corner with its margin.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ Figures from ngspice on the schematic netlists unless a row names the extracted 
 | jitter tolerance at 10 MHz, estimate at 1e-12 with 0.01 UI rms random jitter | 1.20 UIpp at tt, 1.05 slow, 1.05 slow_cold, 1.37 fast | 0.35 UIpp | model bench | model |
 | jitter transfer peaking at 0.1 UIpp, peak search | 0.127 dB at tt, 0.085 slow, 0.083 slow_cold, 0.194 fast | 0.1 dB | model bench, loop gains, pump current and loop filter from the block runs at each corner | model |
 | bang-bang dither in lock | 0.042 UIpp at tt, 0.035 slow, 0.034 slow_cold, 0.051 fast | 0.025 (budget) | model bench | model |
-| acquisition from either band edge on PRBS31 (worse edge, printed only where both edges passed) | 18.5 us at tt, 21.2 slow, 19.4 slow_cold, 17.3 fast | 25 us | model bench, RTL in Icarus on the corner's own band ends, gains, loop filter, fd_pump and drift | model |
+| acquisition from either band edge on PRBS31 (worse edge, printed only where both edges passed; each edge is also a row) | 18.0 us at tt, 22.2 slow, 20.3 slow_cold, 17.1 fast | 25 us | model bench, RTL in Icarus on the corner's own band ends, gains, loop filter, fd_pump with its preset as the lane wires it, and drift | model |
 | logic's routed timing at 200 MHz (clk_logic) and 400 MHz (clk_word), 5% derate | setup +0.324 ns at slow, +1.509 ns at fast; hold +0.197 ns at slow, +0.055 ns at fast; 0 route violations | 0, 0, 0 | flow bench on two threads and on one (branch runs of d620caf), the same figures | routed layout |
 | logic bench cases, failures, unknown output bits after reset | 14 cases, 0 failures, 0 unknowns (pipelined RTL) | 8 or more, 0, 0 | logic bench, met in the CI run | model |
 | monitor: scanned eye against the transistor eye | 66.5 mV: 400.0 mV scanned against a 466.5 mV eye, the monitor on 3/4 of the bus (not met) | 15 mV | monitor bench at tt | schematic |
@@ -49,7 +49,7 @@ Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and 
 
 The lane is error-free at all four corners since its trims read the ring after the self-heating of the held start has settled (lane note). Not met or not built yet, as `signoff/pending` lists: the offset the loop holds at tt and the rise of vi that goes with it; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which need a vco whose vp port rests on the steep part of its varactor curve (a port with accumulation varactors met the holds on its own branch but peaked more, VCO note); the drawn vco's top band end at slow and slow_cold, where Magic's extraction gives one varactor of each output the net's metal1 area as its source junction (VCO layout note); the monitor's eye scan (monitor note); the sampler offset; fd_count at slow and vi_mon in the lane; the circuit faults; and the blocks that fail at the crossed corners (crossed corners note).
 
-Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. The clean-clone CI run of 0bc54e2 took 81 minutes against 90: the waira configuration's benches took 4440 s and its fault 363 s, and the vco configuration (3 minutes) ran beside it. The longest run was the lane at fast, 4259 CPU-s and 3681 s of wall time, 2319 s inside the bench's 100 minutes but 3.5 times its 1200 CPU-s budget. The lane took 3512 / 3735 / 3765 CPU-s and 3249 / 3223 / 3311 s at tt / slow / slow_cold; the model bench 1014 to 1148 CPU-s against 240; the demux bench 1331 to 2043 against 900; the monitor bench 1273 against 600; the logic bench 353 against 180; the flow 1240 CPU-s and 738 s on two threads against 600. The lane decks run KLU, which gives the sparse solver's time points and crossings in less time, and only the operating point, the first two trims and the lane run lie on the lane's critical path.
+Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. The clean-clone CI run of 3437832 took 46 minutes against 90: the waira configuration's benches took 2532 s and its fault 175 s, and the vco configuration (2 minutes) ran beside it. The longest run was the lane at fast, 2541 CPU-s and 2297 s of wall time, twice its 1200 CPU-s budget. The lane took 2123 / 2220 / 2281 CPU-s and 2024 / 1996 / 2093 s at tt / slow / slow_cold; the model bench 491 to 544 CPU-s (847 to 920 s of wall time) against 240; the demux bench 892 to 1337 against 900; the monitor bench 639 against 600; the logic bench 154 against 180; the flow 648 CPU-s and 384 s on two threads against 600. The run of 0bc54e2 took 81 minutes on a slower machine, with the lane at fast at 3681 s and the demux at fast at 2043 CPU-s, and every bench's time-out is at least 1.5 times the longer wall time of the two runs or of its notes. The lane decks run KLU, which gives the sparse solver's time points and crossings in less time, and only the operating point, the first two trims and the lane run lie on the lane's critical path.
 
 ## Commands
 
