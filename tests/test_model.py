@@ -650,12 +650,8 @@ def test_front_end_first_way(monkeypatch, corner, found, newton_first):
 
 # the frequency pump's preset
 
-FD_PRESET_STAND_IN = """
-.subckt bias nbias vctl vcc vdd vss
-rn nbias vss 10k
-rc vctl vss 10k
-.ends
-.subckt fd_pump upp upn dnp dnn en trim_up trim_dn vf vctl nbias vcc vdd vss vf_preset
+# the bias stand-in of the fd_pump tests, then a preset of known conductance and level
+FD_PRESET_STAND_IN = FD_PUMP_STAND_IN.split(".subckt fd_pump")[0] + """.subckt fd_pump upp upn dnp dnn en trim_up trim_dn vf vctl nbias vcc vdd vss vf_preset
 bpre vcc vf i = v(vf_preset) > 0.6 ? (v(vf) < v(vctl) - 0.15 ? 50e-6 * (v(vctl) - 0.15 - v(vf)) : -100e-6 * (v(vf) - v(vctl) + 0.15)) : 0
 bdn vf vss i = 5e-6 * u(v(dnp) - v(dnn))
 cf vf vctl 10p
