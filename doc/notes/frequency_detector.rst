@@ -434,6 +434,12 @@ detector does fire dn events on a fast band, so the lane's preset level moves
 down by up to 5 uA over the preset's conductance while they last, which the
 acquisition model does not include.
 
+That deck first read the level from an operating point with vf left on the
+preset alone. It found no operating point at slow_cold and fast, where the
+disabled pump's own nodes stray as in ``fd_pump_tran``. The deck now gives
+that bench's hints, takes both currents with vf held, and reads the level
+from a transient in which a switch releases vf from the top of its travel.
+
 Operating point of the pump bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
