@@ -103,6 +103,10 @@ recorded attempts.
 
 .. include:: datasheet_figures.rst
 
+The PRBS7 row is met on the schematic VCO. With the drawn VCO, whose
+extracted ring does not reach 8 GHz at slow and slow_cold, the lane cannot
+lock at those corners, so the row fails there on the extracted VCO.
+
 How the figures are made:
 
 - lane bench (``python3 -m waira.bench lane``): the whole lane as

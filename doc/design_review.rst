@@ -90,9 +90,9 @@ Findings of the first review
      - moderate
      - vi_mon flags vi near either end and the sequencer steps vf with the
        trims.
-     - Logic bench case ramp_165k (1 nA on Cf): slips at -28 K, a listed
-       miss (see R14). vi_mon is drawn and measured at four corners
-       (vi_mon note) but not placed in the lane. Open.
+     - Logic bench case ramp_165k holds over 165 K at slow on the model's
+       vi flags and trims (R14). vi_mon is drawn (vi_mon note) but not
+       placed in the lane, so the lane sends no trim in lock. Open.
    * - R7
      - A fixed compare window ignores the demultiplexer's latency.
      - moderate

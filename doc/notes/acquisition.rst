@@ -149,8 +149,10 @@ them, vi cannot leave +-0.4 V, the edge spread is uniform and independent
 from edge to edge, the drift of a band code is the same fraction of its
 frequency at every corner, the preset's current is linear in vf on each side
 of its level, a dn event moves no current while the pump is disabled (the
-circuit still moves 5 uA for its length, Frequency detector note), the detector and the pumps add no delay beyond the 6 UI of the phase
-path, and ports change at the cycle boundary.
+circuit still moves 5 uA for its length, Frequency detector note), a trim
+moves vf by 0.109 mV either way (fd_pump's measured steps are larger and
+unequal, Frequency detector note), the detector and the pumps add no delay
+beyond the 6 UI of the phase path, and ports change at the cycle boundary.
 
 The model bench does not read these files. It writes a curve file of its own
 run, in which Rp, Cp and Ci come from the pump leaf, If and Cf from the

@@ -51,8 +51,8 @@ word[127:0]          out        widened word, first bit in bit 0
 band[2:0]            out        VCO band code
 fd_en, pd_en         out        frequency and phase pump enables
 vf_preset            out        pulls vf to the search level
-fd_trim_up           out        one-cycle pulse, steps vf up by about 0.25 MHz
-fd_trim_dn           out        one-cycle pulse, steps vf down by about 0.25 MHz
+fd_trim_up           out        one-cycle pulse, steps vf up by about 0.73 mV at tt
+fd_trim_dn           out        one-cycle pulse, steps vf down by about 0.30 mV at tt
 lock, failure        out        sequencer in LOCKED or FAILED
 ===================  =========  ==========================================================
 
@@ -158,8 +158,13 @@ because a reader cannot tell 8 events in one cycle from none. The coarse limit
 
 In PHASE and LOCKED fd_en is low and vi is tracked by vf trims. While vi_high
 is set, fd_trim_up pulses every fourth cycle, and fd_trim_dn likewise while
-vi_low is set. At 125 MHz that follows up to 7.8 MHz/us of drift. In LOCKED
-a fine net that leaves +-2 within a 776-cycle window sets the slip bit.
+vi_low is set. In LOCKED a fine net that leaves +-2 within a 776-cycle window
+sets the slip bit. vi_mon is not placed in the lane, so as built no trim is
+sent in lock. The lane holds lock only while the ring's drift stays within
+the phase loop's reach, and a slip sets the slip bit without a new
+acquisition. The ramp_165k case below runs on the acquisition model's own vi
+flags and its trim of 0.109 mV either way (Acquisition model note), so it
+shows the sequencer's tracking and not the lane's.
 
 The time to lock from a band edge is the preset, three search windows at the
 clocks of the codes visited, one frequency window and one phase window after
