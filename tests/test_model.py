@@ -400,6 +400,12 @@ def test_model_bench_fails_where_no_band_holds_8ghz(monkeypatch):
         blocks.model_bench(None)
 
 
+def stand_in_values(tmp_path, name, stand_ins, deck):
+    """The values that a bench deck prints when run on stand-in subcircuits in ngspice."""
+    body = f"* {name} stand-ins\n" + stand_ins + deck + ".end\n"
+    return blocks.spice.values(blocks.spice.run(body, tmp_path, name=name))
+
+
 # loop filter of the pump leaf
 
 STAND_INS = """
@@ -418,8 +424,7 @@ rleak vi vss 1meg
 
 
 def test_loop_filter_reads_known_parts(tmp_path):
-    body = "* loop filter stand-ins\n" + STAND_INS + blocks.loop_filter_deck(1.6) + ".end\n"
-    found = blocks.filter_values(blocks.spice.values(blocks.spice.run(body, tmp_path, name="filter")))
+    found = blocks.filter_values(stand_in_values(tmp_path, "filter", STAND_INS, blocks.loop_filter_deck(1.6)))
     assert found["rp_ohm"] == pytest.approx(1200, rel=1e-3)
     assert found["cp_f"] == pytest.approx(0.7e-12, rel=1e-3)
     assert found["ci_f"] == pytest.approx(20e-12, rel=1e-3)
@@ -604,8 +609,8 @@ cf vf vctl 12p
 
 
 def test_frequency_pump_reads_known_parts(tmp_path):
-    body = "* fd_pump stand-in\n" + FD_PUMP_STAND_IN + blocks.fd_pump_deck(1.6) + ".end\n"
-    found = blocks.frequency_pump_values(blocks.spice.values(blocks.spice.run(body, tmp_path, name="fd_pump")))
+    found = blocks.frequency_pump_values(stand_in_values(tmp_path, "fd_pump", FD_PUMP_STAND_IN,
+                                                        blocks.fd_pump_deck(1.6)))
     assert (found["if_up_ua"], found["if_dn_ua"]) == pytest.approx((19.0, 21.0), rel=1e-3)
     assert found["if_ua"] == pytest.approx(20.0, rel=1e-3)
     assert found["cf_pf"] == pytest.approx(12.0, rel=1e-3)
@@ -665,8 +670,7 @@ rt gate_top vss 1meg
 
 
 def test_fd_preset_reads_a_known_preset(tmp_path):
-    body = "* fd_pump preset stand-in\n" + FD_PRESET_STAND_IN + blocks.fd_preset_deck(1.6) + ".end\n"
-    values = blocks.spice.values(blocks.spice.run(body, tmp_path, name="fd_preset"))
+    values = stand_in_values(tmp_path, "fd_preset", FD_PRESET_STAND_IN, blocks.fd_preset_deck(1.6))
     found = blocks.preset_values(values, 1.6, True)
     # 50 uS below the level and 100 uS above it, a level 0.15 V under vctl, and no dn pulse
     assert found["low_ua"] == pytest.approx(2.5, rel=1e-3)

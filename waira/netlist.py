@@ -43,6 +43,25 @@ def subcircuits(text):
     return found
 
 
+def instances(circuits, elements, prefix, nets):
+    """(path, model, nodes) of every x instance in elements and, depth first, of every instance inside each,
+    with each node named at the level that the walk started from."""
+    for element in elements:
+        if element[0].lower() != "x":
+            continue
+        words = [word.lower() for word in element.split() if "=" not in word]
+        name, nodes, model = words[0], words[1:-1], words[-1]
+        mapped = [node if node == "0" else nets.get(node, f"{prefix}{node}") for node in nodes]
+        path = f"{prefix}{name}"
+        cell = model in circuits and model not in NPN and model not in MOS
+        if cell and len(circuits[model][0]) != len(mapped):
+            raise ValueError(f"{path}: {model} has {len(circuits[model][0])} ports, the instance gives {len(mapped)}")
+        yield path, model, mapped
+        if cell:
+            ports, inner = circuits[model]
+            yield from instances(circuits, inner, f"{path}.", dict(zip(ports, mapped)))
+
+
 def flatten(text, instance_line, every=False):
     """[(path, model, {terminal: node})] for every npn13G2 and sg13_lv device under one top-level instance line.
 
@@ -50,36 +69,20 @@ def flatten(text, instance_line, every=False):
     device) is listed too, with no terminals.
     """
     circuits = subcircuits(text)
-    devices = []
-
-    def walk(line, prefix, nets):
-        words = [word.lower() for word in line.split() if "=" not in word]
-        name, nodes, model = words[0], words[1:-1], words[-1]
-        mapped = [node if node == "0" else nets.get(node, f"{prefix}{node}") for node in nodes]
-        path = f"{prefix}{name}"
-        if model in NPN or model in MOS:
-            terminals = NPN.get(model) or MOS[model]
-            if len(mapped) != len(terminals):
-                raise ValueError(f"{path}: {model} takes {len(terminals)} nodes, found {len(mapped)}")
-            devices.append((path, model, dict(zip(terminals, mapped))))
-            return
-        if model not in circuits:
-            if every:
-                devices.append((path, model, {}))
-            return
-        ports, elements = circuits[model]
-        if len(ports) != len(mapped):
-            raise ValueError(f"{path}: {model} has {len(ports)} ports, the instance gives {len(mapped)}")
-        inner = dict(zip(ports, mapped))
-        for element in elements:
-            if element[0].lower() == "x":
-                walk(element, f"{path}.", inner)
-
     first = instance_line.split()[0].lower()
     lines = [line for line in logical_lines(text) if line.split()[0].lower() == first]
     if not lines:
         raise ValueError(f"no instance {first} in the netlist")
-    walk(lines[-1], "", {})
+
+    devices = []
+    for path, model, nodes in instances(circuits, lines[-1:], "", {}):
+        if model in NPN or model in MOS:
+            terminals = NPN.get(model) or MOS[model]
+            if len(nodes) != len(terminals):
+                raise ValueError(f"{path}: {model} takes {len(terminals)} nodes, found {len(nodes)}")
+            devices.append((path, model, dict(zip(terminals, nodes))))
+        elif every and model not in circuits:
+            devices.append((path, model, {}))
     if not devices:
         raise ValueError("the netlist holds no npn13G2 or sg13_lv device")
     return devices
@@ -95,28 +98,13 @@ def pin_nets(text, top, cell, pin):
     cell, pin = cell.lower(), pin.lower()
     if pin not in circuits[cell][0]:
         raise ValueError(f"{cell} has no pin {pin}")
-    top_ports = circuits[top.lower()][0]
+    top_ports, elements = circuits[top.lower()]
+
     found = []
-
-    def walk(elements, prefix, nets):
-        for element in elements:
-            if element[0].lower() != "x":
-                continue
-            words = [word.lower() for word in element.split() if "=" not in word]
-            name, nodes, model = words[0], words[1:-1], words[-1]
-            if model not in circuits:
-                continue
-            ports, inner_elements = circuits[model]
-            if len(ports) != len(nodes):
-                raise ValueError(f"{prefix}{name}: {model} has {len(ports)} ports, the instance gives {len(nodes)}")
-            mapped = [node if node == "0" else nets.get(node, f"{prefix}{node}") for node in nodes]
-            if model == cell:
-                net = mapped[ports.index(pin)]
-                found.append((f"{prefix}{name}", net, net in top_ports))
-            else:
-                walk(inner_elements, f"{prefix}{name}.", dict(zip(ports, mapped)))
-
-    walk(circuits[top.lower()][1], "", {port: port for port in top_ports})
+    for path, model, nodes in instances(circuits, elements, "", {port: port for port in top_ports}):
+        if model == cell:
+            net = nodes[circuits[cell][0].index(pin)]
+            found.append((path, net, net in top_ports))
     return found
 
 
