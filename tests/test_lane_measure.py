@@ -69,6 +69,8 @@ def synthetic_lane(bits, flip=None, swap=False, clock_shift_ui=0.0, closed=None)
     trace["v(vp)"] = np.full(time.size, 1.6)
     trace["v(vi)"] = 1.6 + 0.02 * time / stop
     trace["v(xlane.nbias)"] = 0.589 + 0.003 * time / stop
+    for name in lane.FLAGS:
+        trace[f"v({name})"] = np.zeros(time.size)
     for name in lane.GROUPS:
         trace[f"i(v{name})"] = np.full(time.size, -10e-3)
     return trace
@@ -99,6 +101,28 @@ def test_clean_lane(bits):
     vi_mean = 0.01 + 0.02 * (window[0] + window[1]) / 2 / stop
     assert figures["held_offset_mhz"] == pytest.approx((0.2e9 * 0.01 + 15e6 * vi_mean) / 1e6, rel=1e-6)
     assert abs(figures["unheld_offset_mhz"]) < 0.05
+    assert figures["vi_low_fraction"] == 0.0
+    assert figures["vi_high_fraction"] == 0.0
+
+
+def test_flags_are_read_over_the_compared_window(bits):
+    trace = synthetic_lane(bits)
+    time = trace["time"]
+    start = DELAY + lane.FIRST_UI * UI + DATA_DELAY
+    length = time[-1] - start
+    # vi_low high for the window's first quarter and before it, vi_high for its last half
+    trace["v(vi_low)"] = np.where(time < start + 0.25 * length, Corner.vdd, 0.0)
+    trace["v(vi_high)"] = np.where(time > start + 0.5 * length, Corner.vdd, 0.0)
+    figures = lane.measure_lane(Corner, trace, bits, DELAY, DATA_DELAY, GAINS)
+    assert figures["vi_low_fraction"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["vi_high_fraction"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_garbled_flag_fails(bits):
+    trace = synthetic_lane(bits)
+    trace["v(vi_high)"][-5] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        lane.measure_lane(Corner, trace, bits, DELAY, DATA_DELAY, GAINS)
 
 
 def test_one_wrong_bit_is_counted(bits):
@@ -197,7 +221,7 @@ def test_wrong_latency_reads_negative(bits):
     assert heights[-1] < 0 and heights[1] < 0
 
 
-@pytest.mark.parametrize("name", ["v(c2g)", "v(xlane.nbias)", "v(vp)", "v(q3)"])
+@pytest.mark.parametrize("name", ["v(c2g)", "v(xlane.nbias)", "v(vp)", "v(q3)", "v(vi_low)", "v(vi_high)"])
 def test_missing_vector_fails(bits, name):
     trace = synthetic_lane(bits)
     del trace[name]

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from waira.measure import (compare, crossings, error_indices, energy_pj, eye, held_offset_hz, launch_difference,
+from waira.measure import (compare, crossings, error_indices, energy_pj, eye, held_offset_hz, high_fraction,
+                           launch_difference,
                            line_fit, phase_drift_ui, read_wrdata, sampler_latency, unheld_offset_hz, vco_coverage)
 from waira.prbs import prbs7
 
@@ -280,6 +281,45 @@ def test_unheld_offset_of_a_known_slip(drift):
 def test_unheld_offset_bad_window_raises():
     with pytest.raises(ValueError):
         unheld_offset_hz(0.1, (25e-9, 1e-9), UI, 8e9)
+
+
+# time a flag spends high
+
+def flag(t, edges, rise=0.2e-9):
+    """A 1.2 V flag set and cleared at the given (set, clear) pairs, with linear edges of rise seconds."""
+    v = np.zeros(t.size)
+    for set_at, clear_at in edges:
+        v += np.clip((t - set_at) / rise, 0, 1) - np.clip((t - clear_at) / rise, 0, 1)
+    return 1.2 * v
+
+
+def test_high_fraction_of_known_pulses():
+    t = np.linspace(0, 10e-9, 1001)
+    # high from 2.1 to 3.1 ns and from 6.1 to 8.1 ns at vdd/2: 3 ns of an 8 ns window
+    v = flag(t, [(2e-9, 3e-9), (6e-9, 8e-9)])
+    assert high_fraction(t, v, 0.6, (1e-9, 9e-9)) == pytest.approx(0.375, abs=1e-9)
+    assert high_fraction(t, 1.2 - v, 0.6, (1e-9, 9e-9)) == pytest.approx(0.625, abs=1e-9)
+
+
+def test_high_fraction_cuts_a_pulse_at_the_window_edges():
+    t = np.linspace(0, 10e-9, 137)
+    v = flag(t, [(2e-9, 7e-9)])
+    assert high_fraction(t, v, 0.6, (3e-9, 9e-9)) == pytest.approx(4.1 / 6, abs=1e-9)
+    assert high_fraction(t, v, 0.6, (4e-9, 5e-9)) == pytest.approx(1.0)
+    assert high_fraction(t, v, 0.6, (8e-9, 10e-9)) == 0.0
+
+
+@pytest.mark.parametrize("t, v, window", [
+    (np.linspace(0, 1e-9, 11), np.zeros(10), (0, 1e-9)),
+    (np.linspace(0, 1e-9, 11), np.r_[np.zeros(5), np.nan, np.zeros(5)], (0, 1e-9)),
+    (np.linspace(1e-9, 0, 11), np.zeros(11), (0, 1e-9)),
+    (np.linspace(0, 1e-9, 11), np.zeros(11), (0, 2e-9)),
+    (np.linspace(0, 1e-9, 11), np.zeros(11), (1e-9, 0)),
+    (np.zeros(0), np.zeros(0), (0, 1e-9)),
+])
+def test_high_fraction_bad_input_raises(t, v, window):
+    with pytest.raises(ValueError):
+        high_fraction(t, v, 0.6, window)
 
 
 # two runs overlaid up to the first data edge

@@ -48,7 +48,7 @@ GROUPS = {
     "vcc_in": "input and ctle",
     "vcc_clk": "vco, band dac and clock buffers",
     "vcc_pd": "samplers, phase detector and pumps",
-    "vcc_fd": "frequency detector",
+    "vcc_fd": "frequency detector and vi_mon",
     "vcc_dmx": "cml demultiplexer and dividers",
     "vcc_bias": "bias",
     "vdd_dmx": "converters and clock divider",
@@ -62,8 +62,10 @@ BIT_ORDER = ["o7", "o3", "o5", "o1", "o6", "o2", "o4", "o0"]
 # the transistor cmos_demux8 takes o0
 WORD_SOURCE = "o0"
 WORD = [f"q{index}" for index in range(8)]
+FLAGS = ["vi_low", "vi_high"]
 PORTS = ("rxp rxn band0 band1 band2 pd_en fd_en vf_preset trim_up trim_dn " + " ".join(OUTPUTS) + " " + " ".join(WORD)
-         + " c2g clk_word clk_logic datap datan clkip clkin clkqp clkqn vterm vf vp vi " + " ".join(GROUPS) + " 0")
+         + " c2g clk_word clk_logic datap datan clkip clkin clkqp clkqn vterm vf vp vi " + " ".join(FLAGS) + " "
+         + " ".join(GROUPS) + " 0")
 RING_NODE = "xlane.xcdr.p0p"
 DIVIDER_NODES = ("xdiv4.mp", "xdiv2.mp")
 DRIVER_NODE = "xlane.xdmx.xdrv.n1"
@@ -104,6 +106,15 @@ def supplies():
     return "\n".join(lines) + "\n"
 
 
+def flag_loads():
+    """One logic input on each vi_mon flag, the inverter of the vi_mon_sweep bench on vdd_word."""
+    lines = []
+    for name in FLAGS:
+        lines.append(f"xload_{name}_p logic_{name} {name} vdd_word vdd_word sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1")
+        lines.append(f"xload_{name}_n logic_{name} {name} 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1")
+    return "\n".join(lines) + "\n"
+
+
 def controls(context, code, pd_en=1, fd_en=0):
     """Static cmos controls, each through 1 kohm."""
     levels = {"band0": code & 1, "band1": code >> 1 & 1, "band2": code >> 2 & 1,
@@ -124,6 +135,7 @@ def lane_deck(context, code, transmitter, analysis, extra=""):
         transmitter,
         "xch line_p line_n rxp rxn channel",
         f"xlane {PORTS} lane",
+        flag_loads(),
         extra,
         analysis,
     ])
@@ -344,10 +356,10 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     stop = delay + run_ui * UI + data_delay
     vectors = [DATA, CLOCK_I, CLOCK_Q, *(f"v({name})" for name in OUTPUTS), "v(c2g)",
                *(f"v({name})" for name in WORD), "v(clk_word)", "v(vf)", "v(vp)", "v(vi)", f"v({NBIAS})",
-               *(f"i(v{name})" for name in GROUPS)]
+               *(f"v({name})" for name in FLAGS), *(f"i(v{name})" for name in GROUPS)]
     # save takes node and branch names, not expressions
     saved = ["datap", "datan", "clkip", "clkin", "clkqp", "clkqn", *OUTPUTS, "c2g", *WORD, "clk_word", "vf", "vp",
-             "vi", NBIAS, *(f"v{name}#branch" for name in GROUPS)]
+             "vi", NBIAS, *FLAGS, *(f"v{name}#branch" for name in GROUPS)]
     analysis = (f".control\n{{optran}}\nsave {' '.join(saved)}\n{spice.tran(stop, context.step_limit(STEP_LIMIT))}\n"
                 f"rusage all\nwrdata lane.txt {' '.join(vectors)}\n.endc")
     transmitter = tx.source_lines(bits, vterm, delay, "line_p", "line_n")
@@ -393,7 +405,8 @@ def launch_difference(free, trace):
 
 
 LANE_VECTORS = [DATA, CLOCK_I, *(f"v({name})" for name in OUTPUTS), "v(c2g)", *(f"v({name})" for name in WORD),
-                "v(clk_word)", "v(vp)", "v(vi)", f"v({NBIAS})", *(f"i(v{name})" for name in GROUPS)]
+                "v(clk_word)", "v(vp)", "v(vi)", f"v({NBIAS})", *(f"v({name})" for name in FLAGS),
+                *(f"i(v{name})" for name in GROUPS)]
 
 
 def measure_lane(context, trace, bits, delay, data_delay, gains):
@@ -429,6 +442,10 @@ def measure_lane(context, trace, bits, delay, data_delay, gains):
                                                             CLOCK_HZ) / 1e6
     slope, _ = measure.line_fit(time, trace[f"v({NBIAS})"], *span)
     figures["nbias_drift_mv"] = 1e3 * slope * (span[1] - span[0])
+
+    # vi_mon flags, read at vdd/2 as the logic sees them
+    for name in FLAGS:
+        figures[f"{name}_fraction"] = measure.high_fraction(time, trace[f"v({name})"], context.vdd / 2, span)
 
     # bits at the cml 1:8 outputs, read mid-bit on the 2 GHz cmos clock
     half = context.vdd / 2

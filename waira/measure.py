@@ -275,6 +275,26 @@ def line_fit(t, v, start, stop):
     return slope, mean
 
 
+def high_fraction(t, v, level, window):
+    """Fraction of window = (start, stop) in which v lies above level, with crossings interpolated."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise ValueError("t and v must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and np.isfinite(level)):
+        raise ValueError("NaN or infinite values")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time goes backwards")
+    start, stop = window
+    if not stop > start or t[0] > start or t[-1] < stop:
+        raise ValueError("the waveform does not cover the window")
+    edges = crossings(t, v, level)
+    inside = [*t[(t > start) & (t < stop)], *edges[(edges > start) & (edges < stop)]]
+    grid = np.union1d(inside, [start, stop])
+    middles = (grid[1:] + grid[:-1]) / 2
+    above = np.interp(middles, t, v) > level
+    return float(np.sum(np.diff(grid)[above]) / (stop - start))
+
+
 def held_offset_hz(t, vp, vi, vctl, kp, ki, window):
     """Frequency that the proportional and integral ports add to the trimmed ring, averaged over window.
 
