@@ -2,16 +2,19 @@ Lane integration
 ================
 
 The lane is the hand-written level ``spice/lane.sp``: bias, rx_input and the
-CTLE, the CDR (``spice/cdr.sp``), the CML demultiplexer (``spice/demux.sp``),
-cmos_clkdiv and one transistor cmos_demux8 on o0. Each of the other seven
-2 Gb/s streams drives the first stage of a cmos_demux8, the subcircuit
-demux8_input in the same file. It holds the leaf's clock buffers (M1 to M8)
+CTLE, the CDR (``spice/cdr.sp``, with vi_mon on vi), the CML demultiplexer
+(``spice/demux.sp``), cmos_clkdiv and one transistor cmos_demux8 on o0. Each
+of the other seven 2 Gb/s streams drives the first stage of a cmos_demux8, the
+subcircuit demux8_input in the same file. It holds the leaf's clock buffers (M1 to M8)
 and its first shift register flop (xs1, a cmos_tspc_shift), so every
 converter output and both clock nets, c2g and clk_word, carry the load of all
 eight branches. The first stages draw from their own supply, vdd_branch. The
 energy figure leaves that supply out, because it counts the transistor branch
 on vdd_word eight times. The bench ``python3 -m waira.bench lane`` drives the
-lane through the channel from the bench transmitter.
+lane through the channel from the bench transmitter. vi_mon's flags, vi_low
+and vi_high, are ports of the lane, and the testbench loads each with one
+inverter on vdd_word. The bench prints the fraction of the compared window in
+which each flag is above vdd/2 (vi_low_fraction and vi_high_fraction).
 
 Start state
 -----------

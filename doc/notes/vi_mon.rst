@@ -46,8 +46,48 @@ vdd        supply     1.2 V, comparison, hysteresis and inverters
 vss        supply     0 V
 =========  =========  ==========================================================
 
-vi_mon is not placed in ``spice/cdr.sp`` or ``spice/lane.sp`` yet, and the
-model and the logic do not read it yet.
+Placement
+---------
+
+vi_mon is placed in ``spice/cdr.sp`` (xvimon) with its gates on vi and vctl.
+Its 2.5 V side is on vcc_fd, because the power budget counts it with the
+frequency detector (WAIRA architecture, Power budget at typical), and its
+1.2 V side is on the cdr's vdd, which the lane ties to vdd_bias. vi_low and
+vi_high are ports of cdr and of lane. In the lane testbench each flag drives
+one logic input, the inverter of the sweep bench on vdd_word. The lane bench
+prints the fraction of the compared window in which each flag is above vdd/2
+(vi_low_fraction and vi_high_fraction). No signoff row reads these figures,
+and the acquisition model and the logic bench do not use the flags yet.
+
+The lane bench at tt, schematic, branch vimon, gave:
+
+==============================  ==========================================
+Figure                          Value
+==============================  ==========================================
+errors                          0 in 349 bits, 0 in 35 word bits
+eye                             479.2 mV, 0.900 UI
+phase drift                     +0.0020 UI
+vi rise, held offset            2.07 mV, +0.83 MHz
+vi over the whole run           1.6025 to 1.6059 V (vctl 1.6036 V at the
+                                operating point)
+vi_low_fraction                 0
+vi_high_fraction                0
+vce_max, mos_stress             1.428 V, 1.207 V
+launch difference               19.0 mV, 0.65 ps
+vcc_fd current                  12.29 mA
+vdd_bias current                0.351 mA
+energy                          16.18 pJ/bit
+CPU seconds, wall seconds       1654, 1249
+==============================  ==========================================
+
+vi stayed within 2.3 mV of vctl, so both flags were expected to stay clear,
+and each stayed within 0.3 uV of ground. Against the lane without vi_mon
+(clean-clone CI run of 3437832) the errors, eye height, drift, vi rise, held
+offset and stress figures are unchanged, and the energy rose by 0.02 pJ/bit,
+close to the 0.24 mW that vi_mon draws in its sweep bench. The launch
+difference of the weighted trims rose from 12.4 mV and 0.56 ps to 19.0 mV and
+0.65 ps, which has not been explained. The other corners have not run with
+vi_mon placed.
 
 Bench
 -----
