@@ -155,8 +155,12 @@ bias                                          vdd         0.31 mA   0.37 mA
 
 The analog lane energy, VCO and clock buffers included and the logic
 excluded, is 16.16 pJ/bit at tt in that run (20.62 at fast). The stretch
-target of 12 pJ/bit is not met. The eye monitor, fd_count and vi_mon are not
-in the lane, so their currents are not in these figures.
+target of 12 pJ/bit is not met. The eye monitor, fd_count and vi_mon were
+not in the lane of that run, so their currents are not in these figures.
+vi_mon has since been placed on vcc_fd and vdd_bias. With it the lane bench
+gave 12.29 mA on vcc_fd, 0.351 mA on vdd_bias and 16.18 pJ/bit at tt, and
+20.64 pJ/bit at fast (schematic, runs of the commit that placed it, vi_mon
+note).
 
 Loop
 ----

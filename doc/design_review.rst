@@ -91,8 +91,10 @@ Findings of the first review
      - vi_mon flags vi near either end and the sequencer steps vf with the
        trims.
      - Logic bench case ramp_165k holds over 165 K at slow on the model's
-       vi flags and trims (R14). vi_mon is drawn (vi_mon note) but not
-       placed in the lane, so the lane sends no trim in lock. Open.
+       vi flags and trims (R14). vi_mon is placed in the lane and its
+       flags reach the lane's ports, but the lane bench runs no logic, so
+       no trim has been sent in a transistor run, and the model's flags
+       sit at +-0.2 V where vi_mon's sit at +-0.1 V. Open.
    * - R7
      - A fixed compare window ignores the demultiplexer's latency.
      - moderate
@@ -418,12 +420,15 @@ section of this table once its clean-clone run has been read.
      - A fault on a model row reruns the model bench at every corner and
        can add 10 to 25 minutes at the end of CI.
      - moderate
-     - Faults are aimed at the shortest bench. The one fault in CI today
-       is on the logic bench.
+     - Faults are aimed at the shortest bench that shows them. The logic
+       fault runs the logic bench. The two circuit faults (fd_pump's preset
+       pin tied to vss in the cdr, on the acquisition row, and a pad
+       estimate typed at a tenth of its value, on the input capacitance
+       row) each rerun the model bench at the four corners, which its 330
+       to 440 CPU-s a corner allow within CI's 90 minutes.
      - The faults' time in the CI log. The layout fault (a reference
        resistor of the vco drawn 0.8 um long in place of 1.8 um) lives in
-       the vco's own configuration and is caught by LVS. The circuit
-       faults are not wired yet (listed).
+       the vco's own configuration and is caught by LVS.
    * - R27
      - The model, lane and demux benches started two ngspice workers each
        while signoff counts one core a bench, and the lane's time-out of

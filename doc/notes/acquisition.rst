@@ -143,15 +143,17 @@ preset level and currents       measured    model bench curve file only, fd_pres
 preset wiring                   measured    model bench curve file only, lane netlist
 ==============================  ==========  ======================================================
 
-The following are assumptions of the model, not measurements: the frequency
-is linear in vf between the band's two measured ends and vf cannot leave
-them, vi cannot leave +-0.4 V, the edge spread is uniform and independent
-from edge to edge, the drift of a band code is the same fraction of its
-frequency at every corner, the preset's current is linear in vf on each side
-of its level, a dn event moves no current while the pump is disabled (the
-circuit still moves 5 uA for its length, Frequency detector note), a trim
-moves vf by 0.109 mV either way (fd_pump's measured steps are larger and
-unequal, Frequency detector note), the detector and the pumps add no delay
+The following are assumptions of the model, not measurements: the frequency is
+linear in vf between the band's two measured ends and vf cannot leave them, vi
+cannot leave +-0.4 V, the edge spread is uniform and independent from edge to
+edge, the drift of a band code is the same fraction of its frequency at every
+corner, the preset's current is linear in vf on each side of its level, a dn
+event moves no current while the pump is disabled (the circuit still moves 5
+uA for its length, Frequency detector note), a trim moves vf by 0.109 mV
+either way (fd_pump's measured steps are larger and unequal, Frequency
+detector note), up and dn events move vf with the mean of fd_pump's two
+currents (a copy that gave each its own current locked from the top edge at
+slow in 25.18 us, signoff/pending), the detector and the pumps add no delay
 beyond the 6 UI of the phase path, and ports change at the cycle boundary.
 
 The model bench does not read these files. It writes a curve file of its own
@@ -247,6 +249,33 @@ search level, seed 1), the model locked within about 2 us with vi at the top
 of its span (2.0 V, vi_high set) and the proportional path carrying about
 5 MHz, because the frequency detector falls silent once the phase loop holds.
 vi is then re-centred by trims, which act only while fd_en is low.
+
+Planted fault
+-------------
+
+``tests/faults/cdr_preset_tied.patch`` ties fd_pump's vf_preset pin to vss in
+the cdr, as if the instance's last pin were the supply before it. The model
+bench reads the lane netlist, finds the preset not wired (preset_wired = 0)
+and runs the acquisition without it, so the band search starts with vf where
+the edge's start left it. From the top band edge the search then ends in a
+band that cannot reach 8 GHz, no frequency lock follows and the acquisition
+row has no figure. signoff/waira.toml runs the patch as the fault
+cdr_preset_tied on the acquisition row, which reruns the model bench at the
+four corners.
+
+=========  ===============================  ====================================
+Corner     From the bottom edge             From the top edge
+=========  ===============================  ====================================
+tt         lock, 18.56 us                   no frequency lock, band 0, 7.48 GHz
+slow       lock, 21.32 us                   no frequency lock, band 4, 7.77 GHz
+slow_cold  lock, 19.31 us                   no frequency lock, band 3, 7.69 GHz
+fast       lock, 17.40 us                   lock, 16.41 us
+=========  ===============================  ====================================
+
+tt and fast come from the model bench on a copy of 1f00e3a with the patch
+applied (schematic). slow and slow_cold come from the acquisition run alone on
+the curve files of clean model bench runs of 1f00e3a with the preset marked
+unwired, which is what the patched netlist gives the model bench.
 
 Design failures
 ---------------

@@ -153,6 +153,12 @@ vterm_v                   2.189    2.082    2.080      2.297    rx_input_cap.sp
 vterm_loaded_v            2.174    2.043    2.068      2.292    rx_input_cap.sp
 ========================  =======  =======  =========  =======  ====================
 
+``tests/faults/rx_pad_cap.patch`` types the pad estimate on padp as 14.5f, a
+slip of the decimal point. The model bench's input capacitance run then reads
+82.9 fF at tt and 76.8 fF at slow_cold (the same run on a copy with the patch
+applied, schematic), and signoff/waira.toml runs the patch as the fault
+rx_pad_cap on the input capacitance row.
+
 CTLE
 ----
 

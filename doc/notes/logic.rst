@@ -159,12 +159,14 @@ because a reader cannot tell 8 events in one cycle from none. The coarse limit
 In PHASE and LOCKED fd_en is low and vi is tracked by vf trims. While vi_high
 is set, fd_trim_up pulses every fourth cycle, and fd_trim_dn likewise while
 vi_low is set. In LOCKED a fine net that leaves +-2 within a 776-cycle window
-sets the slip bit. vi_mon is not placed in the lane, so as built no trim is
-sent in lock. The lane holds lock only while the ring's drift stays within
-the phase loop's reach, and a slip sets the slip bit without a new
-acquisition. The ramp_165k case below runs on the acquisition model's own vi
-flags and its trim of 0.109 mV either way (Acquisition model note), so it
-shows the sequencer's tracking and not the lane's.
+sets the slip bit. vi_mon is placed in the lane and its flags reach the lane's
+ports, but the lane bench runs no logic and its short run never sets them, so
+no trim has been sent in a transistor run. The lane holds lock only while the
+ring's drift stays within the phase loop's reach, and a slip sets the slip bit
+without a new acquisition. The ramp_165k case below runs on the acquisition
+model's own vi flags (at vctl +-0.2 V, where vi_mon sets its flags at +-0.1 V)
+and its trim of 0.109 mV either way (Acquisition model note), so it shows the
+sequencer's tracking and not the lane's.
 
 The time to lock from a band edge is the preset, three search windows at the
 clocks of the codes visited, one frequency window and one phase window after

@@ -59,35 +59,41 @@ prints the fraction of the compared window in which each flag is above vdd/2
 (vi_low_fraction and vi_high_fraction). No signoff row reads these figures,
 and the acquisition model and the logic bench do not use the flags yet.
 
-The lane bench at tt, schematic, branch vimon, gave:
+The lane bench at each corner (schematic, ``python3 -m waira.bench lane``
+on the commit that placed vi_mon, one run at a time per corner) gave:
 
-==============================  ==========================================
-Figure                          Value
-==============================  ==========================================
-errors                          0 in 349 bits, 0 in 35 word bits
-eye                             479.2 mV, 0.900 UI
-phase drift                     +0.0020 UI
-vi rise, held offset            2.07 mV, +0.83 MHz
-vi over the whole run           1.6025 to 1.6059 V (vctl 1.6036 V at the
-                                operating point)
-vi_low_fraction                 0
-vi_high_fraction                0
-vce_max, mos_stress             1.428 V, 1.207 V
-launch difference               19.0 mV, 0.65 ps
-vcc_fd current                  12.29 mA
-vdd_bias current                0.351 mA
-energy                          16.18 pJ/bit
-CPU seconds, wall seconds       1654, 1249
-==============================  ==========================================
+=========================  ============  ============  ============  ============
+Figure                     tt            slow          slow_cold     fast
+=========================  ============  ============  ============  ============
+errors, bits               0 in 349      0 in 277      0 in 277      0 in 285
+word errors, word bits     0 in 35       0 in 24       0 in 24       0 in 24
+eye (mV, UI)               479.2, 0.900  387.3, 0.889  471.5, 0.876  512.5, 0.893
+phase drift (UI)           +0.0020       -0.0223       -0.0464       -0.0051
+vi rise (mV)               2.07          3.44          1.73          5.87
+held offset (MHz)          +0.83         +2.16         +0.78         +3.08
+vi_low_fraction            0             0             0             0
+vi_high_fraction           0             0             0             0
+vce_max (V)                1.428         1.338         1.449         1.534
+mos_stress (V)             1.207         1.198         1.140         1.260
+launch (mV, ps)            19.0, 0.65    4.5, 0.54     13.9, 1.10    15.9, 1.55
+vcc_fd current (mA)        12.29         10.20         9.90          14.92
+vdd_bias current (mA)      0.351         0.290         0.291         0.430
+energy (pJ/bit)            16.18         12.71         12.38         20.64
+CPU, wall (s)              1654, 1249    1721, 1279    1851, 1429    1935, 1494
+=========================  ============  ============  ============  ============
 
-vi stayed within 2.3 mV of vctl, so both flags were expected to stay clear,
-and each stayed within 0.3 uV of ground. Against the lane without vi_mon
-(clean-clone CI run of 3437832) the errors, eye height, drift, vi rise, held
-offset and stress figures are unchanged, and the energy rose by 0.02 pJ/bit,
-close to the 0.24 mW that vi_mon draws in its sweep bench. The launch
-difference of the weighted trims rose from 12.4 mV and 0.56 ps to 19.0 mV and
-0.65 ps, which has not been explained. The other corners have not run with
-vi_mon placed.
+At tt vi stayed between 1.6025 and 1.6059 V, within 2.3 mV of vctl
+(1.6036 V at the operating point), and each flag stayed within 0.3 uV of
+ground. At every corner the rise of vi over the run is a few mV against the
+100 mV to a flag, so both flags stay clear in these short runs and have not
+been seen to set in a transistor run. Against the lane without vi_mon
+(clean-clone CI run of 3437832) the errors and eye heights at every corner
+and the stress figures at tt are unchanged, the held offsets moved by
+0.01 MHz at most, the eye width at slow_cold is 0.876 UI against
+0.873, and the energy at tt rose by 0.02 pJ/bit, close to the 0.24 mW that
+vi_mon draws in its sweep bench. The launch difference of the weighted trims
+at tt rose from 12.4 mV and 0.56 ps to 19.0 mV and 0.65 ps, which has not
+been explained.
 
 Bench
 -----
