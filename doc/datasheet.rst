@@ -159,8 +159,7 @@ target of 12 pJ/bit is not met. The eye monitor, fd_count and vi_mon were
 not in the lane of that run, so their currents are not in these figures.
 vi_mon has since been placed on vcc_fd and vdd_bias. With it the lane bench
 gave 12.29 mA on vcc_fd, 0.351 mA on vdd_bias and 16.18 pJ/bit at tt, and
-20.64 pJ/bit at fast (schematic, runs of the commit that placed it, vi_mon
-note).
+20.64 pJ/bit at fast (schematic, clean-clone CI run of 3d50d9a).
 
 Loop
 ----

@@ -424,8 +424,9 @@ section of this table once its clean-clone run has been read.
        fault runs the logic bench. The two circuit faults (fd_pump's preset
        pin tied to vss in the cdr, on the acquisition row, and a pad
        estimate typed at a tenth of its value, on the input capacitance
-       row) each rerun the model bench at the four corners, which its 330
-       to 440 CPU-s a corner allow within CI's 90 minutes.
+       row) each rerun the model bench at the four corners. In the
+       clean-clone CI run of 3d50d9a the model bench took 431 to 481 CPU-s
+       a corner and the three faults 857 s, within a 54-minute run.
      - The faults' time in the CI log. The layout fault (a reference
        resistor of the vco drawn 0.8 um long in place of 1.8 um) lives in
        the vco's own configuration and is caught by LVS.

@@ -354,9 +354,7 @@ def lane_bench(context, tx_shift_ui=0.0, vf_offset=0.0, plot=None):
     data_delay = start["data_delay"]
     delay = transmitter_delay(free["time"], free[CLOCK_Q], data_delay, DATA_START_NS * 1e-9) + tx_shift_ui * UI
     stop = delay + run_ui * UI + data_delay
-    vectors = [DATA, CLOCK_I, CLOCK_Q, *(f"v({name})" for name in OUTPUTS), "v(c2g)",
-               *(f"v({name})" for name in WORD), "v(clk_word)", "v(vf)", "v(vp)", "v(vi)", f"v({NBIAS})",
-               *(f"v({name})" for name in FLAGS), *(f"i(v{name})" for name in GROUPS)]
+    vectors = [*LANE_VECTORS, CLOCK_Q, "v(vf)"]
     # save takes node and branch names, not expressions
     saved = ["datap", "datan", "clkip", "clkin", "clkqp", "clkqn", *OUTPUTS, "c2g", *WORD, "clk_word", "vf", "vp",
              "vi", NBIAS, *FLAGS, *(f"v{name}#branch" for name in GROUPS)]

@@ -93,7 +93,8 @@ and the stress figures at tt are unchanged, the held offsets moved by
 0.873, and the energy at tt rose by 0.02 pJ/bit, close to the 0.24 mW that
 vi_mon draws in its sweep bench. The launch difference of the weighted trims
 at tt rose from 12.4 mV and 0.56 ps to 19.0 mV and 0.65 ps, which has not
-been explained.
+been explained. The clean-clone CI run of 3d50d9a gave the same figures at
+every corner.
 
 Bench
 -----
