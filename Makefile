@@ -90,7 +90,7 @@ lane: netlists
 	mkdir -p build
 	$(PYTHON) -m waira.bench lane --corner tt --out $(RUNS)/lane.tt --plot doc/img/eye_tt.png | tee build/lane_tt.txt
 
-model: netlists
+model: netlists layout
 	$(PYTHON) -m waira.bench model --corner $(or $(CORNER),tt) --out $(RUNS)/model.$(or $(CORNER),tt)
 
 # the full 1:64 demultiplexer at one corner (CORNER=slow and so on), 20 to 36 CPU minutes

@@ -402,20 +402,48 @@ def test_preset_without_its_level_fails(tmp_path):
 
 def test_trim_steps_vf_once_a_rising_edge_while_fd_en_is_low():
     curves = frozen("tt")
+    assert curves.trim_up_v == curves.trim_dn_v
     plant = Plant(curves, band=2, no_data=True)
     start = plant.state()["vf"]
     plant.cycle(Controls(band=2, fd_trim_up=1))
     plant.cycle(Controls(band=2, fd_trim_up=1))
-    assert plant.state()["vf"] - start == pytest.approx(curves.trim_v)
+    assert plant.state()["vf"] - start == pytest.approx(curves.trim_up_v)
     plant.cycle(Controls(band=2))
     plant.cycle(Controls(band=2, fd_trim_dn=1))
     plant.cycle(Controls(band=2, fd_trim_dn=1))
     plant.cycle(Controls(band=2, fd_trim_dn=0))
     plant.cycle(Controls(band=2, fd_trim_dn=1))
-    assert plant.state()["vf"] - start == pytest.approx(-curves.trim_v)
+    assert plant.state()["vf"] - start == pytest.approx(curves.trim_up_v - 2 * curves.trim_dn_v)
     plant.cycle(Controls(band=2, fd_en=1))
     plant.cycle(Controls(band=2, fd_en=1, fd_trim_up=1))
-    assert plant.state()["vf"] - start == pytest.approx(-curves.trim_v)
+    assert plant.state()["vf"] - start == pytest.approx(curves.trim_up_v - 2 * curves.trim_dn_v)
+
+
+def with_table(tmp_path, **parts):
+    table = json.loads((CASES / "curves_frozen_tt.json").read_text())
+    table.update(parts)
+    path = tmp_path / "curves_parts.json"
+    path.write_text(json.dumps(table))
+    return load_curves(path)
+
+
+def test_measured_trims_step_vf_by_their_own_size(tmp_path):
+    # up three times the size of dn, so a swapped pair or a sign shows
+    curves = with_table(tmp_path, trim={"up_mv": 0.714, "dn_mv": -0.238})
+    assert (curves.trim_up_v, curves.trim_dn_v) == pytest.approx((0.714e-3, 0.238e-3))
+    plant = Plant(curves, band=2, no_data=True)
+    start = plant.state()["vf"]
+    plant.cycle(Controls(band=2, fd_trim_up=1))
+    assert plant.state()["vf"] - start == pytest.approx(0.714e-3)
+    plant.cycle(Controls(band=2, fd_trim_dn=1))
+    assert plant.state()["vf"] - start == pytest.approx(0.476e-3)
+
+
+@pytest.mark.parametrize("trim", [{"up_mv": -0.1, "dn_mv": -0.1}, {"up_mv": 0.1, "dn_mv": 0.1}, {"up_mv": 0.1},
+                                  {"up_mv": "0.1", "dn_mv": -0.1}, {"up_mv": float("nan"), "dn_mv": -0.1}, [0.1, -0.1]])
+def test_garbled_trims_fail(tmp_path, trim):
+    with pytest.raises(CurveError):
+        with_table(tmp_path, trim=trim)
 
 
 def test_vi_flags_at_a_quarter_and_three_quarters_of_the_span():
@@ -425,6 +453,30 @@ def test_vi_flags_at_a_quarter_and_three_quarters_of_the_span():
                       (curves.vctl_v + quarter - 0.01, (0, 0)), (curves.vctl_v - quarter + 0.01, (0, 0))):
         ports = Plant(curves, band=2, vi=vi, no_data=True).cycle(Controls(band=2))
         assert (ports.vi_low, ports.vi_high) == flags
+
+
+VI_MON = {"low_set_mv": -106.1, "low_clear_mv": -100.1, "high_clear_mv": 95.6, "high_set_mv": 100.9}
+
+
+def test_measured_flags_set_and_clear_at_their_own_levels(tmp_path):
+    curves = with_table(tmp_path, flags=VI_MON)
+    vctl = curves.vctl_v
+    # each case: the vi before, the vi now, and the flags (vi_low, vi_high) now
+    for before, now, flags in ((0.0, 0.098, (0, 0)), (0.0, 0.102, (0, 1)), (0.102, 0.098, (0, 1)),
+                               (0.102, 0.094, (0, 0)), (0.0, -0.104, (0, 0)), (0.0, -0.108, (1, 0)),
+                               (-0.108, -0.102, (1, 0)), (-0.108, -0.099, (0, 0))):
+        plant = Plant(curves, band=2, vi=vctl + before, no_data=True, clamp_vi=True)
+        plant.vi = vctl + now
+        ports = plant.cycle(Controls(band=2))
+        assert (ports.vi_low, ports.vi_high) == flags, (before, now)
+
+
+@pytest.mark.parametrize("change", [{"low_set_mv": -90.0}, {"high_clear_mv": 110.0}, {"high_set_mv": 450.0},
+                                    {"low_clear_mv": 5.0}, {"high_set_mv": None}, {"low_set_mv": "-106"}])
+def test_garbled_flags_fail(tmp_path, change):
+    flags = {**VI_MON, **change}
+    with pytest.raises(CurveError):
+        with_table(tmp_path, flags={key: value for key, value in flags.items() if value is not None})
 
 
 def test_temperature_ramp_moves_the_band_at_its_drift():

@@ -47,6 +47,16 @@ class Preset:
 
 
 @dataclass(frozen=True)
+class Flags:
+    """vi_mon's flag levels as vi - vctl: vi_high sets above high_set and clears below high_clear, vi_low sets
+    below low_set and clears above low_clear."""
+    low_set_v: float
+    low_clear_v: float
+    high_clear_v: float
+    high_set_v: float
+
+
+@dataclass(frozen=True)
 class Curves:
     corner: str
     low_hz: tuple
@@ -67,10 +77,13 @@ class Curves:
     cp_f: float
     ci_f: float
     vi_swing_v: float
-    trim_v: float
+    trim_up_v: float
+    trim_dn_v: float
     latency_ui: int
     # None: the design's preset, a slew at If/Cf to the search level
     preset: Preset = None
+    # None: flags at a quarter and three quarters of vi's span, without hysteresis
+    flags: Flags = None
 
     def frequency_hz(self, band, vf):
         """Band frequency at vf, linear between the measured ends of the travel."""
@@ -111,6 +124,29 @@ def _preset(table, vf_low, vf_high, where):
     return Preset(wired=table["wired"], level_v=level, low_a=low, high_a=high)
 
 
+def _flags(table, swing, where):
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        raise CurveError(f"{where}: flags needs low_set_mv, low_clear_mv, high_clear_mv and high_set_mv")
+    levels = [_number(table, key, where) * 1e-3 for key in ("low_set_mv", "low_clear_mv", "high_clear_mv",
+                                                            "high_set_mv")]
+    if not -swing < levels[0] <= levels[1] < 0 < levels[2] <= levels[3] < swing:
+        raise CurveError(f"{where}: the flag levels {[round(1e3 * level, 2) for level in levels]} mV must rise from "
+                         f"low set to high set, straddle vctl and lie within vi's span")
+    return Flags(*levels)
+
+
+def _trims(table, typed_v, where):
+    if table is None:
+        return typed_v, typed_v
+    up, down = (_number(table, key, where) * 1e-3 for key in ("up_mv", "dn_mv"))
+    if not (up > 0 > down):
+        raise CurveError(f"{where}: a trim up must raise vf and a trim dn lower it ({up * 1e3:g} and "
+                         f"{down * 1e3:g} mV)")
+    return up, -down
+
+
 def load_curves(corner):
     """Curves of one corner ("tt", ...) from waira/data, or of a curve file given by its path."""
     path = Path(corner) if str(corner).endswith(".json") else DATA / f"curves_{corner}.json"
@@ -147,6 +183,8 @@ def load_curves(corner):
     latency = typed["latency_ui"]
     if latency != int(latency) or latency < 0:
         raise CurveError(f"{where}: latency_ui must be a whole number")
+    trim_up, trim_dn = _trims(table.get("trim"), typed["trim_mhz"] * 1e6 / (typed["kf_design_ghz_per_v"] * 1e9),
+                              where)
 
     return Curves(
         corner=str(table.get("corner", corner)), low_hz=tuple(lows), high_hz=tuple(highs),
@@ -157,8 +195,9 @@ def load_curves(corner):
         icp_dn_a=measured["icp_dn_ua"] * 1e-6, eye_ui=eye, if_a=typed["if_ua"] * 1e-6,
         cf_f=typed["cf_pf"] * 1e-12, rp_ohm=typed["rp_ohm"], cp_f=typed["cp_pf"] * 1e-12,
         ci_f=typed["ci_pf"] * 1e-12, vi_swing_v=typed["vi_swing_v"],
-        trim_v=typed["trim_mhz"] * 1e6 / (typed["kf_design_ghz_per_v"] * 1e9), latency_ui=int(latency),
-        preset=_preset(table.get("preset"), vctl - swing, vctl + swing, where))
+        trim_up_v=trim_up, trim_dn_v=trim_dn, latency_ui=int(latency),
+        preset=_preset(table.get("preset"), vctl - swing, vctl + swing, where),
+        flags=_flags(table.get("flags"), typed["vi_swing_v"], where))
 
 
 @dataclass
@@ -287,6 +326,26 @@ class Plant:
         self.dn = Counter(count_start[1], count_start[3], prescaler_start[1])
         self.events_up = 0
         self.events_dn = 0
+        self.vi_low = self.vi_high = 0
+        self._flag()
+
+    def _flag(self):
+        """vi_mon's flags for the present vi, each set and cleared at its own level."""
+        curves = self.curves
+        flags = curves.flags
+        offset = self.vi - curves.vctl_v
+        if flags is None:
+            self.vi_low = int(offset < -curves.vi_swing_v / 2)
+            self.vi_high = int(offset > curves.vi_swing_v / 2)
+            return
+        if offset < flags.low_set_v:
+            self.vi_low = 1
+        elif offset > flags.low_clear_v:
+            self.vi_low = 0
+        if offset > flags.high_set_v:
+            self.vi_high = 1
+        elif offset < flags.high_clear_v:
+            self.vi_high = 0
 
     def _band(self, band):
         if not (isinstance(band, (int, np.integer)) and 0 <= band < BANDS):
@@ -326,7 +385,8 @@ class Plant:
             trim = (int(bool(controls.fd_trim_up) and not self.controls.fd_trim_up)
                     - int(bool(controls.fd_trim_dn) and not self.controls.fd_trim_dn))
         self.controls = Controls(**{name: int(getattr(controls, name)) for name in vars(Controls())})
-        self.vf = min(max(self.vf + trim * curves.trim_v, curves.vf_low_v), curves.vf_high_v)
+        step = curves.trim_up_v if trim > 0 else -curves.trim_dn_v if trim < 0 else 0.0
+        self.vf = min(max(self.vf + step, curves.vf_low_v), curves.vf_high_v)
 
         # constants of this cycle
         ui = self.data_ui_s
@@ -473,10 +533,9 @@ class Plant:
         self.events_dn += dn_events
         self.up.add(up_events)
         self.dn.add(dn_events)
-        low = vctl - curves.vi_swing_v / 2
-        high = vctl + curves.vi_swing_v / 2
+        self._flag()
         return Ports(fd_up_c=self.up.coarse, fd_dn_c=self.dn.coarse, fd_up_f=self.up.fine, fd_dn_f=self.dn.fine,
-                     vi_low=int(self.vi < low), vi_high=int(self.vi > high), words=words,
+                     vi_low=self.vi_low, vi_high=self.vi_high, words=words,
                      clk_logic_ns=1e9 * period_s)
 
     def _ramp(self, period_s):

@@ -63,6 +63,8 @@ RING_PURE_WAY = "optran 0 0 0 1n 100n 0"
 DRIFT_TEMPERATURES_C = (-40.0, 125.0)
 RING_WAYS = (NEWTON_WAY, RING_PURE_WAY, *(way for way in OPERATING_POINT_WAYS if way != NEWTON_WAY))
 PURE_FRONT_CORNERS = ("tt",)
+# the acquisition with vi_mon's flags and the drawn vco binds at tt
+FLAGGED_CORNER = "tt"
 ring_ways_found = {}
 
 
@@ -819,4 +821,8 @@ def model_bench(context):
     figures["preset_level_mv"] = (preset["level_v"] - vctl) * 1e3
     figures["preset_low_ua"], figures["preset_high_ua"] = preset["low_ua"], preset["high_ua"]
     figures.update(acquisition(context, figures, vctl, filter_parts, pump_parts, (code, drift_ppm), preset))
+    if context.corner == FLAGGED_CORNER:
+        from waira import drawn_acquisition
+        table = acquisition_curves(context, figures, vctl, filter_parts, pump_parts, (code, drift_ppm), preset)
+        figures.update(drawn_acquisition.acquisition(context, table, vctl, hold_v))
     return figures

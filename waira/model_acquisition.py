@@ -20,15 +20,38 @@ class AcquisitionError(RuntimeError):
     pass
 
 
-async def from_edge(dut, name):
+def case_name(edge, seed=None):
+    """A case's name: the edge alone on the logic bench's own seed, or the edge and its seed."""
+    return edge if seed is None else f"{edge}_seed{seed}"
+
+
+def case_names(seeds=None):
+    return [case_name(edge, seed) for seed in (seeds or (None,)) for edge in EDGES]
+
+
+def parse_seeds(text):
+    """Seeds from a comma-separated list; an empty text gives the logic bench's own seed alone (None)."""
+    if not text.strip():
+        return (None,)
+    try:
+        seeds = tuple(int(part) for part in text.split(","))
+    except ValueError:
+        raise AcquisitionError(f"seeds must be whole numbers separated by commas, not {text!r}") from None
+    if len(set(seeds)) != len(seeds) or any(seed < 0 for seed in seeds):
+        raise AcquisitionError(f"seeds must be distinct and not negative: {text!r}")
+    return seeds
+
+
+async def from_edge(dut, edge, seed=None):
     # the logic bench's own testbench, loaded only inside the simulator
     from testbench import SEED, Bench, acquire, record
 
     from waira.acquisition import Plant, load_curves
 
     curves = load_curves(os.environ["MODEL_CURVES"])
-    band, end = EDGES[name]
-    plant = Plant(curves, seed=SEED, pattern="prbs31", band=band, vf=getattr(curves, end))
+    band, end = EDGES[edge]
+    name = case_name(edge, seed)
+    plant = Plant(curves, seed=SEED if seed is None else seed, pattern="prbs31", band=band, vf=getattr(curves, end))
     if os.environ.get("MODEL_TRACE"):
         traced(plant, Path(os.environ["MODEL_TRACE"]) / f"{name}.jsonl")
     await acquire(Bench(dut, plant), name, curves.corner, {}, "lock", "none")
@@ -59,23 +82,27 @@ def traced(plant, path, every=16):
     plant.cycle = recording
 
 
-@cocotb.test()
-async def from_bottom(dut):
-    await from_edge(dut, "from_bottom")
+def make_case(edge, seed):
+    async def case(dut):
+        await from_edge(dut, edge, seed)
+    case.__name__ = case.__qualname__ = case_name(edge, seed)
+    return cocotb.test()(case)
 
 
-@cocotb.test()
-async def from_top(dut):
-    await from_edge(dut, "from_top")
+for case_seed in parse_seeds(os.environ.get("MODEL_SEEDS", "")):
+    for case_edge in EDGES:
+        globals()[case_name(case_edge, case_seed)] = make_case(case_edge, case_seed)
 
 
-def parse(path):
-    """{edge: {"lock_us", "band", "vf", "vi", ...}} from the results; a missing or garbled record raises."""
+def parse(path, seeds=None):
+    """{case: {"lock_us", "band", "vf", "vi", ...}} from the results of the cases of these seeds (the edges alone
+    without seeds); a missing or garbled record raises."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise AcquisitionError(f"no acquisition results: {error}") from None
+    wanted = case_names(seeds)
     runs, ends = {}, {}
     for number, line in enumerate(lines, 1):
         try:
@@ -86,11 +113,11 @@ def parse(path):
             raise AcquisitionError(f"{path}:{number}: not a record")
         key, table = ("end", ends) if "end" in entry else ("case", runs)
         name = entry.get(key)
-        if name not in EDGES or name in table:
+        if name not in wanted or name in table:
             raise AcquisitionError(f"{path}:{number}: unknown or repeated {key} {name!r}")
         table[name] = entry
     found = {}
-    for name in EDGES:
+    for name in wanted:
         if name not in runs or name not in ends:
             raise AcquisitionError(f"{path}: no complete record of {name}")
         run, end = runs[name], ends[name]
@@ -129,9 +156,28 @@ def figures(found):
     return result
 
 
-def run(curves_path, folder, trace=False):
-    """Both edges in one Icarus run in folder; returns parse()'s table. With trace, folder/trace holds each
-    edge's states for the training plot."""
+def worst_over_seeds(found, seeds, prefix):
+    """The count of cases that passed, and where every case passed, the longest time of each edge over the seeds,
+    the longest of all and its seed."""
+    names = {(edge, seed): case_name(edge, seed) for seed in seeds for edge in EDGES}
+    missing = [name for name in names.values() if name not in found]
+    if missing:
+        raise AcquisitionError(f"no result of {', '.join(missing)}")
+    passed = {key: found[name]["lock_us"] for key, name in names.items()
+              if found[name]["passed"] and found[name]["lock_us"] is not None}
+    result = {f"{prefix}_cases": float(len(names)), f"{prefix}_passed": float(len(passed))}
+    if len(passed) == len(names):
+        for edge in EDGES:
+            result[f"{prefix}_{edge}_us"] = max(time for (name, _), time in passed.items() if name == edge)
+        edge, seed = max(passed, key=passed.get)
+        result[f"{prefix}_us"] = passed[edge, seed]
+        result[f"{prefix}_worst_seed"] = float(seed)
+    return result
+
+
+def run(curves_path, folder, trace=False, seeds=None):
+    """Both edges, on each seed where seeds are given, in one Icarus run in folder; returns parse()'s table. With
+    trace, folder/trace holds each case's states for the training plot."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.jsonl"
@@ -140,13 +186,15 @@ def run(curves_path, folder, trace=False):
                "--results", str(results), "--build", str(folder / "sim")]
     if trace:
         command += ["--trace", str(folder / "trace")]
+    if seeds:
+        command += ["--seeds", ",".join(str(seed) for seed in seeds)]
     with open(folder / "cocotb.log", "w") as log:
         status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
                                 env=dict(os.environ, PYTHONPATH=os.pathsep.join([str(ROOT), str(LOGIC_TESTS)]))
                                 ).returncode
     if status:
         raise AcquisitionError(f"the acquisition run exited with {status}; see {folder / 'cocotb.log'}")
-    return parse(results)
+    return parse(results, seeds)
 
 
 def main(argv=None):
@@ -157,8 +205,10 @@ def main(argv=None):
     parser.add_argument("--curves", required=True)
     parser.add_argument("--results", required=True)
     parser.add_argument("--build", required=True)
-    parser.add_argument("--trace", help="folder for each edge's states, every 16 clk_logic cycles")
+    parser.add_argument("--trace", help="folder for each case's states, every 16 clk_logic cycles")
+    parser.add_argument("--seeds", default="", help="comma-separated seeds of the plant, each run from both edges")
     args = parser.parse_args(argv)
+    parse_seeds(args.seeds)
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         print(f"no SystemVerilog under {ROOT / 'rtl'}", file=sys.stderr)
@@ -170,6 +220,7 @@ def main(argv=None):
                          test_dir=args.build, seed=1, results_xml=str(Path(args.build).resolve() / "results.xml"),
                          extra_env={"LOGIC_RESULTS": args.results, "MODEL_CURVES": args.curves,
                                     "MODEL_TRACE": str(Path(args.trace).resolve()) if args.trace else "",
+                                    "MODEL_SEEDS": args.seeds,
                                     "PYTHONPATH": os.environ.get("PYTHONPATH", "")})
     tests, crashed = get_results(report)
     if crashed:

@@ -87,7 +87,10 @@ more and up below it. It drives the phase pump 6 UI later for one bit. The
 proportional node (Rp with Cp to vctl) takes the exact step response over the
 bit, and vi ramps by Icp·T/Ci within vctl +- 0.4 V. Up and dn use the measured
 up and dn currents. vi_low and vi_high are set below vctl - 0.2 V and above
-vctl + 0.2 V, a quarter of the span from each end.
+vctl + 0.2 V, a quarter of the span from each end. A curve file with a flags
+table gives vi_mon's own levels instead: each flag sets at one level and
+clears at another a few mV nearer vctl, as vi stands at the end of each
+cycle.
 
 vf moves by If·T/Cf in each bit while fd_en is on and an event holds the pump.
 While vf_preset is asserted the frequency pump is off and the preset drives
@@ -97,8 +100,9 @@ bit moves vf by I(vf)·T/Cf. A curve file without a preset table gives the
 design's preset instead, a slew at If/Cf to the search level. Where the curve
 file says the lane ties the preset off, vf_preset moves nothing and leaves the
 frequency pump to fd_en. A rising fd_trim_up or fd_trim_dn moves vf by
-0.25 MHz / 2.3 GHz/V (0.109 mV), only while fd_en is low, because the trim
-one-shots in fd_pump are gated by en. The leak adds I·T/Cf each bit.
+0.25 MHz / 2.3 GHz/V (0.109 mV), or by the up and dn steps of a trim table,
+only while fd_en is low, because the trim one-shots in fd_pump are gated by
+en. The leak adds I·T/Cf each bit.
 
 Each direction's fine count advances its Johnson code once an event. The
 coarse count advances once every 32 events through its own prescaler. The
@@ -141,6 +145,8 @@ trim 0.25 MHz, Kf 2.3 GHz/V     typed       WAIRA architecture, Acquisition and 
 latency 6 UI                    typed       WAIRA architecture, Loop budget
 preset level and currents       measured    model bench curve file only, fd_preset run
 preset wiring                   measured    model bench curve file only, lane netlist
+vi_mon's flag levels            measured    flagged curve file only, vi_mon sweep at tt
+trim steps up and dn            measured    flagged curve file only, fd_trim run at tt
 ==============================  ==========  ======================================================
 
 The following are assumptions of the model, not measurements: the frequency is
@@ -150,8 +156,7 @@ edge, the drift of a band code is the same fraction of its frequency at every
 corner, the preset's current is linear in vf on each side of its level, a dn
 event moves no current while the pump is disabled (the circuit still moves 5
 uA for its length, Frequency detector note), a trim moves vf by 0.109 mV
-either way (fd_pump's measured steps are larger and unequal, Frequency
-detector note), up and dn events move vf with the mean of fd_pump's two
+either way where the curve file has no trim table, up and dn events move vf with the mean of fd_pump's two
 currents (a copy that gave each its own current locked from the top edge at
 slow in 25.18 us, signoff/pending), the detector and the pumps add no delay
 beyond the 6 UI of the phase path, and ports change at the cycle boundary.

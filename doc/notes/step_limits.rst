@@ -360,6 +360,24 @@ tracking 215, pulse 9, small decks 8, Python and Icarus 82). The band ends
 and gains ran the same decks as before, so their 47 and -26 CPU-s are the
 load of the machine.
 
+Trim steps
+~~~~~~~~~~
+
+The ``fd_trim`` run of the model bench (fd_pump on the cdr's instance line,
+one 8 ns trim_up cycle and one trim_dn cycle, 26 ns, tt) was run with only
+TMAX changed, on the fd_pump of the commit that added it (schematic):
+
+========  ==========  ==========  ======
+TMAX      up (mV)     dn (mV)     CPU-s
+========  ==========  ==========  ======
+0.5 ps    +0.70592    -0.31058    55
+1 ps      +0.70591    -0.31048    27
+2 ps      +0.70585    -0.31050    14
+4 ps      run stopped: timestep too small at the trim_dn edge
+========  ==========  ==========  ======
+
+2 ps lies within 0.1 uV of 0.5 ps, so the run keeps 2 ps.
+
 Lane
 ----
 
