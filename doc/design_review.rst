@@ -440,6 +440,12 @@ section of this table once its clean-clone run has been read.
        beside its operating point. Bench minutes: model 20, lane 110,
        demux 45, logic 10.
      - wall_s against cpu_s of each bench in the CI log.
+   * - R28
+     - One fd_pump trim moves the drawn ring 1.35 MHz against vi_mon's
+       0.76 MHz window, so flagged acquisition at tt takes 32 us.
+     - minor
+     - Trims of about 0.1 mV (open).
+     - acquisition_flagged, model bench at tt.
 
 Status of the third review's findings in the clean-clone CI of 8ad5b8b
 (schematic, model bench and lane bench at the four corners):

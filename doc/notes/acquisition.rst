@@ -255,6 +255,38 @@ of its span (2.0 V, vi_high set) and the proportional path carrying about
 5 MHz, because the frequency detector falls silent once the phase loop holds.
 vi is then re-centred by trims, which act only while fd_en is low.
 
+Flags, trims and the drawn vco
+------------------------------
+
+At tt the model bench runs the acquisition once more with the lane as it is
+drawn and placed (``waira.drawn_acquisition``, row acquisition_flagged). It
+sweeps vi_mon's vi up and back down at 25 mV/us and reads where each flag
+crosses vdd/2, runs fd_pump on the cdr's instance line with one 8 ns
+trim_up cycle and one trim_dn cycle and reads the move of vf over each, and
+runs the band ends and port gains on the vco that ``signoff extract`` gives
+from the drawn layout. The curve file then carries the drawn band ends and
+gains, a flags table and a trim table, and the RTL sequencer acquires from
+both band edges on seeds 1 to 6. The row takes the longest of the 12 cases
+and has no figure unless every case passed.
+
+=================================  ==================================
+Figure (tt, model bench)           Run of the commit that added it
+=================================  ==================================
+vi_high set, clear (mV)            +100.9, +95.6
+vi_low set, clear (mV)             -106.1, -100.2
+trim up, dn (mV)                   +0.706, -0.311
+drawn band, Kf                     5, 1.909 GHz/V
+drawn Kp, Ki                       0.1036 GHz/V, 7.64 MHz/V
+cases locked, time                 12 of 12, 26.52 to 31.99 us
+=================================  ==================================
+
+One trim_up moves the drawn ring by 1.35 MHz, while vi_mon's window seen
+through the integral port is +-0.76 MHz, so every trim carries vi across the
+window and the sequencer keeps trimming through PHASE. The same curve file
+with 0.109 mV trims each way locked every case in at most 21.60 us, the
+times of the model without the flags. The extra runs cost the model bench
+about 550 CPU-s at tt (901 CPU-s in all, run alone).
+
 Planted fault
 -------------
 
