@@ -97,7 +97,10 @@ corner: acquisition, jitter tolerance and jitter peaking are model
 estimates on those parameters, and the channel loss is the board's RLGC
 model. The logic and flow rows come from their own commands (RTL in Icarus,
 and the routed logic). The sampler offset was run at tt only, as 3 sigma of
-30 samples. n/a marks a corner that the row does not name. Rows that are not
+30 samples. n/a marks a corner that the row does not name, and no value a
+corner where the row's bench printed no figure. acquisition_flagged runs the
+model bench's acquisition on the vco extracted from the drawn layout, with the
+other blocks from schematic runs. Rows that are not
 met stand in ``signoff/pending`` with their reason and the number of
 recorded attempts.
 
@@ -184,6 +187,13 @@ estimate at 1e-12 with 0.01 UI rms random jitter and the sampler offset of
 the mismatch bench. The holds, the peaking at tt and fast, the bias
 tracking at tt and fast and the dither budget of 0.025 UIpp are not met
 (signoff/pending).
+
+With vi_mon's flags reaching the logic, fd_pump's measured trim steps
+(+0.706 and -0.311 mV) and the drawn vco's band ends and port gains, the
+acquisition at tt locked all 12 cases (two band edges, six random-jitter
+seeds) in 26.52 to 31.99 us against 25 us, so the row acquisition_flagged is
+not met (model bench in the clean-clone CI run of 0524161, model on
+schematic blocks and the extracted vco).
 
 Plots
 -----

@@ -20,7 +20,7 @@ def test_known_margins_and_sources():
     values = datasheet.read_values(CASES / "datasheet_values.csv")
     text = datasheet.table(rows, values, "case run")
     # span: 3 GHz at slow lies 1 under the min of 4, 9 at fast 1 under the max
-    assert cells(text, "span") == ["4 to 10", "GHz", "5", "3", "not run", "9", "-1", "extracted, schematic"]
+    assert cells(text, "span") == ["4 to 10", "GHz", "5", "3", "no value", "9", "-1", "extracted, schematic"]
     assert cells(text, "ceiling") == ["at most 15", "mV", "12", "n/a", "n/a", "n/a", "+3", "model"]
 
 

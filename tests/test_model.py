@@ -386,6 +386,21 @@ def test_vco_range_joins_the_bands_around_8ghz():
     assert blocks.vco_range([BANDS[0], (1, 7.0e9, 7.5e9), *BANDS[2:]]) == (7.0e9, 9.1e9)
 
 
+def test_lock_point_takes_the_band_centred_nearest_8ghz_in_either_order():
+    # bands 2 and 3 both hold 8 GHz; band 3 (7.9 to 8.3 GHz) is centred nearer
+    bands = [(1, 7.0e9, 7.6e9), (2, 7.4e9, 8.2e9), (3, 7.9e9, 8.3e9)]
+    for order in (bands, bands[::-1]):
+        code, low, high, vf = blocks.lock_point(order, 1.6)
+        assert (code, low, high) == (3, 7.9e9, 8.3e9)
+        # 8 GHz is a quarter of the way up band 3's 0.4 V of travel
+        assert vf == pytest.approx(1.6 - 0.2 + 0.1)
+
+
+def test_lock_point_without_8ghz_fails():
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.lock_point(BANDS[:2], 1.6)
+
+
 @pytest.mark.parametrize("bands", [BANDS[:2], [BANDS[0], BANDS[1], (2, 8.05e9, 8.9e9)],
                                    [*BANDS[:2], (2, float("nan"), 8.3e9), BANDS[3]], []])
 def test_vco_range_without_8ghz_fails(bands):

@@ -73,7 +73,7 @@ def table(rows, values, run):
             if corner in found:
                 lines.append(f"     - {found[corner][0]:.4g}")
             else:
-                lines.append("     - not run" if corner in row.get("corners", CORNERS) else "     - n/a")
+                lines.append("     - no value" if corner in row.get("corners", CORNERS) else "     - n/a")
         if found:
             worst = min(margin(row, entry[0]) for entry in found.values())
             sources = sorted({SOURCES.get(entry[2], entry[2]) for entry in found.values()})

@@ -717,11 +717,10 @@ def acquisition_curves(context, figures, vctl, filter_parts, pump_parts, drift, 
                         "if_ua, cf_pf": "fd_pump run of this bench, If as the mean of up and dn"}}
 
 
-def acquisition(context, figures, vctl, filter_parts, pump_parts, drift, preset):
+def acquisition(context, table):
     """Acquisition from both band edges on PRBS31, the RTL in Icarus around the model at this run's curves."""
     path = context.folder / "acquisition" / "curves.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    table = acquisition_curves(context, figures, vctl, filter_parts, pump_parts, drift, preset)
     path.write_text(json.dumps(table, indent=1) + "\n")
     found = model_acquisition.run(path, context.folder / "acquisition")
     return model_acquisition.figures(found)
@@ -734,6 +733,15 @@ def vco_range(bands):
     except ValueError as error:
         ends = ", ".join(f"code {code} {a / 1e9:.4g} to {b / 1e9:.4g} GHz" for code, a, b in bands)
         raise spice.SimulationError(f"VCO coverage: {error} ({ends})") from None
+
+
+def lock_point(bands, vctl):
+    """(code, low, high, vf) of the band that holds 8 GHz nearest its middle, and the vf that gives 8 GHz there."""
+    holding = [(code, a, b) for code, a, b in bands if a <= TARGET_HZ <= b]
+    if not holding:
+        raise spice.SimulationError(f"no band holds {TARGET_HZ / 1e9:g} GHz")
+    code, low, high = min(holding, key=lambda band: abs((band[1] + band[2]) / 2 - TARGET_HZ))
+    return code, low, high, vctl - VF_SWING + (TARGET_HZ - low) / ((high - low) / (2 * VF_SWING))
 
 
 def nbias_track(context, vctl, code, vf):
@@ -786,9 +794,7 @@ def model_bench(context):
     figures["model_eye_height_mv"] = eye.height_v * 1e3
     figures["model_eye_width_ui"] = eye.width_ui
     figures["data_delay_ps"] = data_delay(pulse, start) * 1e12
-    code, low, high = min(((code, a, b) for code, a, b in bands if a <= TARGET_HZ <= b),
-                          key=lambda band: abs((band[1] + band[2]) / 2 - TARGET_HZ))
-    vf = vctl - VF_SWING + (TARGET_HZ - low) / ((high - low) / (2 * VF_SWING))
+    code, _, _, vf = lock_point(bands, vctl)
     up, down = pump_current(context, vctl)
     filter_parts = loop_filter(context, vctl)
     pump_parts = frequency_pump(context, vctl)
@@ -820,9 +826,9 @@ def model_bench(context):
     figures["preset_wired"] = float(preset["wired"])
     figures["preset_level_mv"] = (preset["level_v"] - vctl) * 1e3
     figures["preset_low_ua"], figures["preset_high_ua"] = preset["low_ua"], preset["high_ua"]
-    figures.update(acquisition(context, figures, vctl, filter_parts, pump_parts, (code, drift_ppm), preset))
+    table = acquisition_curves(context, figures, vctl, filter_parts, pump_parts, (code, drift_ppm), preset)
+    figures.update(acquisition(context, table))
     if context.corner == FLAGGED_CORNER:
         from waira import drawn_acquisition
-        table = acquisition_curves(context, figures, vctl, filter_parts, pump_parts, (code, drift_ppm), preset)
         figures.update(drawn_acquisition.acquisition(context, table, vctl, hold_v))
     return figures

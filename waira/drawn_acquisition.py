@@ -90,12 +90,7 @@ def trim_deck(vctl, step_limit):
     def pulse(start):
         return f"pwl(0 0 {start}n 0 {start + 0.05:g}n {{vdd}} {start + length}n {{vdd}} {start + length + 0.05:g}n 0)"
 
-    return f"""
-.option rshunt=1e12
-vcc vcc_fd 0 {{vcc}}
-vdd vdd 0 {{vdd}}
-xbias nbias vctl_bias vcc_fd vdd 0 bias
-vctl vctl 0 {vctl:.6f}
+    return blocks.fd_pump_head(vctl) + f"""vcc_fd vcc_fd vcc 0
 vup_p fupp 0 {{vcc-0.3}}
 vup_n fupn 0 {{vcc}}
 vdn_p fdnp 0 {{vcc-0.3}}
@@ -211,11 +206,7 @@ def acquisition(context, table, vctl, hold_v):
     trims = fd_trims(context, vctl)
     drawn = drawn_context(context)
     bands = blocks.vco_bands(drawn, vctl)
-    code, low, high = min(((code, a, b) for code, a, b in bands if a <= blocks.TARGET_HZ <= b),
-                          key=lambda band: abs((band[1] + band[2]) / 2 - blocks.TARGET_HZ), default=(None, 0, 0))
-    if code is None:
-        raise spice.SimulationError("no band of the drawn vco holds 8 GHz")
-    vf = vctl - blocks.VF_SWING + (blocks.TARGET_HZ - low) / ((high - low) / (2 * blocks.VF_SWING))
+    code, low, high, vf = blocks.lock_point(bands, vctl)
     gains = blocks.port_gains(drawn, vctl, code, vf, hold_v)
 
     path = context.folder / "acquisition_flagged" / "curves.json"

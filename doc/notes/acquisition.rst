@@ -270,7 +270,7 @@ both band edges on seeds 1 to 6. The row takes the longest of the 12 cases
 and has no figure unless every case passed.
 
 =================================  ==================================
-Figure (tt, model bench)           Run of the commit that added it
+Figure (tt, model bench)           Clean-clone CI run of 0524161
 =================================  ==================================
 vi_high set, clear (mV)            +100.9, +95.6
 vi_low set, clear (mV)             -106.1, -100.2
@@ -284,8 +284,10 @@ One trim_up moves the drawn ring by 1.35 MHz, while vi_mon's window seen
 through the integral port is +-0.76 MHz, so every trim carries vi across the
 window and the sequencer keeps trimming through PHASE. The same curve file
 with 0.109 mV trims each way locked every case in at most 21.60 us, the
-times of the model without the flags. The extra runs cost the model bench
-about 550 CPU-s at tt (901 CPU-s in all, run alone).
+times of the model without the flags (a scratch run on the curve file of a
+model bench run outside CI, schematic blocks and the extracted vco). The
+extra runs cost the model bench about 550 CPU-s at tt (901 CPU-s in all,
+run alone, and 1106 CPU-s in the CI run).
 
 Planted fault
 -------------

@@ -448,3 +448,21 @@ With the npn-pair presets the operating point of ``fd_pump_tran`` stopped with
 ``rshunt``. The present preset's steered-off cascode emitters (k1, c1) have no
 DC path but leakage, and the deck sets ``rshunt=1e12``, which adds vf/1e12, 1.4
 to 1.8 pA, to every held-vf current. The deck has not been tried without it.
+
+Trim steps larger than vi_mon's window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+trim_up steers the whole If into vf for its one-shot, and trim_dn switches a
+sink of about 23 uA, so one trim moves vf by +0.706 and -0.311 mV at tt
+(``fd_trim`` run of the model bench, cdr instance line, schematic) against
+the 0.109 mV that the sequencer and the acquisition model were designed for.
+On the drawn ring (Kf 1.909 GHz/V) a trim_up is 1.35 MHz, while vi_mon's
+window seen through the integral port is +-0.76 MHz (Ki 7.64 MHz/V), so the
+sequencer's trims carry vi across the window and keep hunting through PHASE.
+The acquisition at tt with the flags then took 26.52 to 31.99 us against 25
+(row acquisition_flagged). Fix, not yet landed: the trims get a small pmos
+source of their own, steered by its own pair, and a smaller sink. That leaf
+read +0.110 and -0.107 mV at tt and locked every case in at most 21.79 us on
+the same curves, but the model bench's ``fd_preset`` deck found no operating
+point with it at slow_cold and fast and the whole ``fd_pump_tran`` deck none
+at tt, so fd_pump keeps the present trims (signoff/pending).
