@@ -17,7 +17,7 @@ netlists: $(NETLISTS)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
-layout: build/layout/vco.gds
+layout: build/layout/vco.gds build/layout/vco.latchup.txt
 
 build/layout/vco.gds: layout/vco.tcl layout/extblock.py layout/npn.py
 	@mkdir -p $(dir $@)
@@ -25,6 +25,15 @@ build/layout/vco.gds: layout/vco.tcl layout/extblock.py layout/npn.py
 	cd $(dir $@) && rm -f *.mag vco.gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/vco.tcl) > magic.log 2>&1
 	@test -s $@
 	$(PYTHON) layout/extblock.py $@
+
+# doc/img/vco_layout.png from the drawn vco, in the kit's layer colours
+.PHONY: layout-picture
+layout-picture: build/layout/vco.gds
+	$(PYTHON) layout/picture.py $< doc/img/vco_layout.png
+
+# latch-up rule LU.b part by part, which the kit's deck takes shape by shape; a finding stops the build
+build/layout/vco.latchup.txt: build/layout/vco.gds layout/latchup.py
+	$(PYTHON) layout/latchup.py $< | tee $@.tmp && mv $@.tmp $@
 
 # xschem exits 1 without a netlist where HOME has no .xschem, and when many start at once
 build/xschem/%.spice: xschem/%.sch

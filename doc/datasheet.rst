@@ -210,7 +210,9 @@ Plots
 
 .. figure:: img/vco_layout.png
 
-   The drawn VCO (Magic, DRC clean and LVS matched in signoff/vco.toml).
+   The drawn VCO (Magic, DRC clean and LVS matched in signoff/vco.toml, no
+   part over 20 um from a substrate tie in ``make layout``; ``make
+   layout-picture``).
 
 .. figure:: img/flow_final.png
 

@@ -446,6 +446,13 @@ section of this table once its clean-clone run has been read.
      - minor
      - Trims of about 0.1 mV (open).
      - acquisition_flagged, model bench at tt.
+   * - R29
+     - Parts of the drawn vco's dummy tail halves lie up to 34 um from a
+       substrate tie (LU.b), and the kit's deck passes them.
+     - serious
+     - A vss tie strip under each pair of halves.
+     - ``layout/latchup.py`` in ``make layout``, part by part, and its
+       tests: no part over 20 um.
 
 Status of the third review's findings in the clean-clone CI of 8ad5b8b
 (schematic, model bench and lane bench at the four corners):

@@ -444,7 +444,19 @@ proc dummy {} {
   }
   via 2 $x_tail $y_bottom
   vwire metal3 $x_tail [expr {[lindex $drains end] - 0.2}] [expr {$y_bottom + 0.2}]
-  vwire metal3 $x_source [expr {[lindex $sources end] - 0.2}] [expr {[lindex $sources 0] + 0.2}]
+
+  # substrate tie under the lower half, on vss: the halves sit beyond the loops, over 20 um from
+  # the npn cells' ties (latch-up rule LU.b), and the strip reaches every part of both within 9 um
+  set y_tie [expr {$y_mid - 18.6}]
+  set x_tie_left [expr {$x_mos - 6.75}]
+  set x_tie_right [expr {$x_mos + 6.75}]
+  rect ptap $x_tie_left [expr {$y_tie - 0.4}] $x_tie_right [expr {$y_tie + 0.4}]
+  rect metal1 $x_tie_left [expr {$y_tie - 0.35}] $x_tie_right [expr {$y_tie + 0.35}]
+  for {set x [expr {$x_tie_left + 0.5}]} {$x < $x_tie_right - 0.3} {set x [expr {$x + 1.0}]} {
+    rect ptapc [expr {$x - 0.15}] [expr {$y_tie - 0.15}] [expr {$x + 0.15}] [expr {$y_tie + 0.15}]
+  }
+  stack $x_source $y_tie 1 3
+  vwire metal3 $x_source [expr {$y_tie - 0.2}] [expr {[lindex $sources 0] + 0.2}]
   vwire metal3 $x_gate [expr {[lindex $gates end] - 0.2}] [expr {[lindex $gates 0] + 0.2}]
 
   # tail supply and bias to their loops on metal2

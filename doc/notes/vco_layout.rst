@@ -4,9 +4,10 @@ VCO layout
 The vco leaf (``xschem/vco.sch``) is drawn by ``layout/vco.tcl``, a Magic
 script that places the kit's devices and wires them with hand-placed metal.
 ``make layout`` writes the kit's npn13G2 PCell with Nx=2 to a GDS
-(``layout/npn.py``), runs the script in ``build/layout`` and writes
-``build/layout/vco.gds``. The GDS is never committed.
-``doc/img/vco_layout.png`` shows the result.
+(``layout/npn.py``), runs the script in ``build/layout``, writes
+``build/layout/vco.gds`` and checks it for latch-up (Checks). The GDS is
+never committed. ``doc/img/vco_layout.png`` shows the result; ``make
+layout-picture`` draws it from the GDS (``layout/picture.py``).
 
 .. image:: ../img/vco_layout.png
 
@@ -52,7 +53,9 @@ label of its output.
 
 Stages 1 and 3 hold the copy of the clk_buf input pair in their slot
 (``QD1A`` and ``QD1B``, ``QD3A`` and ``QD3B``), and its loads and tail lie
-outside the loops. Stages 0 and 2 have the same slot wiring with nothing in
+outside the loops. The tail's two halves have a substrate tie of their own,
+a strip on vss under the lower half, because the npn cells' ties inside the
+loops lie more than 20 um from their far ends. Stages 0 and 2 have the same slot wiring with nothing in
 it, because their clk_buf is connected at the level above. Every output
 therefore carries the same wire to the same place.
 
@@ -120,6 +123,13 @@ Extraction            1301 fF of wiring, capacitance only
 Area                  42553 um2, bounding box with the bias row
                       and the dummy loads
 ====================  ======================================
+
+Latch-up: the kit's deck takes rule LU.b (N+ Activ in PWell within 20 um
+of a substrate tie) shape by shape, and passes a shape of which any part
+comes that near. ``layout/latchup.py`` takes the rule part by part, as the
+kit's rule table words it, and ``make layout`` stops on a finding. On the
+present layout it finds 54 N+ shapes in PWell, 38 ties and no part over
+20 um; with the limit set to 10 um in a scratch call it found none either.
 
 Wiring capacitance of each ring output from the same extraction (fF):
 
@@ -213,6 +223,13 @@ Varactor source junction
     cells' pads alone hold about half of it, so the fix lies in the
     extraction. The range bench meets 8.3 GHz at slow only on a netlist whose
     varactor junctions are their drawn ones.
+
+Dummy tail beyond the substrate ties
+    The dummy clk_buf tail halves of stages 1 and 3 had no tie of their
+    own, and parts of all four lay more than 20 um, and up to 34 um, from
+    the nearest one (LU.b). The kit's deck passed them, since each shape
+    touches a tie's 20 um halo. Cause: the tail sits outside the loops and the generated MOS have
+    no guard ring. Fix: the vss tie strip under the lower half.
 
 Range deck without the detector's cells
     When fd was drawn by hand on its own cells (fd_follower, cml_quad and

@@ -31,7 +31,7 @@ Figures from ngspice on the schematic netlists unless a row names the extracted 
 | largest npn13G2 Vce at the lane's operating point | 1.428 V at tt, 1.338 slow, 1.449 slow_cold, 1.534 fast | 1.6 V | lane bench | schematic |
 | largest sg13_lv terminal difference at the lane's operating point | 1.207 V at tt, 1.198 slow, 1.140 slow_cold, 1.260 fast (1.346 at fast before the TSPC leakers, demux note) | 1.32 V | lane bench | schematic |
 | VCO range holding 8 GHz (all band codes against vf) | 6.40 to 11.49 GHz at tt, 5.24 to 9.08 slow, 5.21 to 9.30 slow_cold, 7.34 to 13.41 fast | 7.7 to 8.3 GHz | model bench | schematic |
-| drawn VCO: covered range, code 0 low and code 7 high | 5.07 to 9.12 GHz at tt, 4.21 to 7.30 slow, 4.14 to 7.41 slow_cold, 5.74 to 10.49 fast; DRC clean, LVS matched (branch runs of c480975 and 095e884; Magic gives one varactor of each output the net's metal1 as its source junction, and with the drawn junctions the slow end is 8.33 GHz) | 7.7 low and 8.3 high | range bench of signoff/vco.toml | extracted layout |
+| drawn VCO: covered range, code 0 low and code 7 high | 5.07 to 9.12 GHz at tt, 4.21 to 7.30 slow, 4.14 to 7.41 slow_cold, 5.74 to 10.49 fast; DRC clean, LVS matched (branch runs of c480975 and 095e884; Magic gives one varactor of each output the net's metal1 as its source junction, and with the drawn junctions the slow end is 8.33 GHz); no N+ part over 20 um from a substrate tie (LU.b, `make layout` in the clean-clone CI run of CIRUN) | 7.7 low and 8.3 high | range bench of signoff/vco.toml | extracted layout |
 | proportional hold with PRBS, up / down (vp at vctl +/- 0.5·Icp·Rp) | 8.85 / 6.19 MHz at tt, 7.56 / 5.79 slow, 6.15 / 4.53 slow_cold, 10.24 / 6.83 fast | 10 MHz each | model bench | schematic |
 | ring move for 1% of the bias reference | 3.49 MHz at tt, 2.08 slow, 2.28 slow_cold, 17.08 fast (tracking runs at trapezoidal and 0.5 ps) | 3 MHz | model bench | schematic |
 | channel SDD21 loss at 8 GHz | 10.25 dB | 10.0 to 10.5 | model bench | model of the board |
@@ -60,7 +60,7 @@ Two commands set up and run everything on a fresh machine with the tools below:
 | `make` | the main job: the transistor lane at typical, its table of figures (build/lane_tt.txt) and its eye (doc/img/eye_tt.png) |
 | `bash .ci/run` | installs the packages the project uses, builds the netlists from the xschem sources, runs the project's tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-Other targets: `make layout` (the drawn vco, Magic 8.3), `make lint` (Verilator and Yosys on the RTL), `make logic` (the logic bench), `make model`, `make demux` (with `CORNER=slow` and so on), `make r4` (the lane with the transmitter stepped and vf offset), `make flow` (the logic through the stock OpenROAD flow, as the flow bench) `make flow-image` (doc/img/flow_final.png from the routed GDS), `make training-plot` (doc/img/training_tt.png, the model's acquisition with the RTL in Icarus) and `make datasheet` (the datasheet's table of every row from the last signoff run).
+Other targets: `make layout` (the drawn vco, Magic 8.3, and its latch-up check), `make layout-picture` (doc/img/vco_layout.png from it), `make lint` (Verilator and Yosys on the RTL), `make logic` (the logic bench), `make model`, `make demux` (with `CORNER=slow` and so on), `make r4` (the lane with the transmitter stepped and vf offset), `make flow` (the logic through the stock OpenROAD flow, as the flow bench) `make flow-image` (doc/img/flow_final.png from the routed GDS), `make training-plot` (doc/img/training_tt.png, the model's acquisition with the RTL in Icarus) and `make datasheet` (the datasheet's table of every row from the last signoff run).
 
 The project needs ngspice 45, xschem 3.4.7, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in) for the logic's flow, KLayout for its picture, and `signoff`, the sign-off command of this design flow. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. Every row of the specification that is not met yet, and every cell and fault not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -71,7 +71,7 @@ The project needs ngspice 45, xschem 3.4.7, Magic 8.3, the IHP SG13G2 kit under 
 | xschem/ | one leaf cell a schematic; doc/blocks.rst gives their ports and signal levels |
 | spice/ | the hand-written levels above the leaves (cdr, demux, lane) and the channel |
 | tools/ | the generators of the two leaf schematics still written by script (sampler and vco) and of the vco's block benches, each named in the files it writes, and the datasheet's figures table (`make datasheet`) |
-| layout/ | the vco drawn as a Magic script (`make layout` writes build/layout/vco.gds), the step that writes the kit's npn13G2 PCell with Nx=2 for it and the step that adds EXTBlock to its resistors |
+| layout/ | the vco drawn as a Magic script (`make layout` writes build/layout/vco.gds), the step that writes the kit's npn13G2 PCell with Nx=2 for it, the step that adds EXTBlock to its resistors, the latch-up check that `make layout` runs on the GDS (rule LU.b taken part by part, which the kit's deck in signoff takes shape by shape) and the step that draws its picture |
 | benches/blocks/ | block testbenches used while designing, each run with `python3 -m waira.sim DECK --corner tt` |
 | rtl/ | the logic in SystemVerilog: word widening, PRBS checker, count readers, acquisition sequencer, register block |
 | flow/ | the logic's settings, constraints and run script for the stock OpenROAD flow (doc/notes/flow.rst) |
