@@ -31,7 +31,7 @@ Figures from ngspice on the schematic netlists unless a row names the extracted 
 | largest npn13G2 Vce at the lane's operating point | 1.428 V at tt, 1.338 slow, 1.449 slow_cold, 1.534 fast | 1.6 V | lane bench | schematic |
 | largest sg13_lv terminal difference at the lane's operating point | 1.207 V at tt, 1.198 slow, 1.140 slow_cold, 1.260 fast (1.346 at fast before the TSPC leakers, demux note) | 1.32 V | lane bench | schematic |
 | VCO range holding 8 GHz (all band codes against vf) | 6.40 to 11.49 GHz at tt, 5.24 to 9.08 slow, 5.21 to 9.30 slow_cold, 7.34 to 13.41 fast | 7.7 to 8.3 GHz | model bench | schematic |
-| drawn VCO: covered range, code 0 low and code 7 high | 5.07 to 9.12 GHz at tt, 4.21 to 7.30 slow, 4.14 to 7.41 slow_cold, 5.74 to 10.49 fast; DRC clean, LVS matched (branch runs of c480975 and 095e884; Magic gives one varactor of each output the net's metal1 as its source junction, and with the drawn junctions the slow end is 8.33 GHz); no N+ part over 20 um from a substrate tie (LU.b, `make layout` in the clean-clone CI run of CIRUN) | 7.7 low and 8.3 high | range bench of signoff/vco.toml | extracted layout |
+| drawn VCO: covered range, code 0 low and code 7 high | 5.07 to 9.12 GHz at tt, 4.21 to 7.30 slow, 4.14 to 7.41 slow_cold, 5.74 to 10.49 fast; DRC clean, LVS matched (branch runs of c480975 and 095e884; Magic gives one varactor of each output the net's metal1 as its source junction, and with the drawn junctions the slow end is 8.33 GHz); no N+ part over 20 um from a substrate tie (LU.b, `make layout` of 1eb145b) | 7.7 low and 8.3 high | range bench of signoff/vco.toml | extracted layout |
 | proportional hold with PRBS, up / down (vp at vctl +/- 0.5·Icp·Rp) | 8.85 / 6.19 MHz at tt, 7.56 / 5.79 slow, 6.15 / 4.53 slow_cold, 10.24 / 6.83 fast | 10 MHz each | model bench | schematic |
 | ring move for 1% of the bias reference | 3.49 MHz at tt, 2.08 slow, 2.28 slow_cold, 17.08 fast (tracking runs at trapezoidal and 0.5 ps) | 3 MHz | model bench | schematic |
 | channel SDD21 loss at 8 GHz | 10.25 dB | 10.0 to 10.5 | model bench | model of the board |
