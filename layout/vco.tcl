@@ -177,6 +177,15 @@ proc pad {x y side {y_end {}}} {
   if {$y_end ne ""} {rect metal2 [expr {$x - 0.2}] $near [expr {$x + 0.2}] $y_end}
 }
 
+# tap strip (ptap or ntap) from x1 to x2 centred on y, metal1 over it and a contact every 1 um
+proc tap_strip {kind x1 x2 y half} {
+  rect $kind $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+  rect metal1 $x1 [expr {$y - 0.35}] $x2 [expr {$y + 0.35}]
+  for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.3} {set x [expr {$x + 1.0}]} {
+    rect ${kind}c [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+  }
+}
+
 proc stack {x y from to} {
   for {set level $from} {$level < $to} {incr level} {via $level $x $y}
 }
@@ -448,13 +457,7 @@ proc dummy {} {
   # substrate tie under the lower half, on vss: the halves sit beyond the loops, over 20 um from
   # the npn cells' ties (latch-up rule LU.b), and the strip reaches every part of both within 9 um
   set y_tie [expr {$y_mid - 18.6}]
-  set x_tie_left [expr {$x_mos - 6.75}]
-  set x_tie_right [expr {$x_mos + 6.75}]
-  rect ptap $x_tie_left [expr {$y_tie - 0.4}] $x_tie_right [expr {$y_tie + 0.4}]
-  rect metal1 $x_tie_left [expr {$y_tie - 0.35}] $x_tie_right [expr {$y_tie + 0.35}]
-  for {set x [expr {$x_tie_left + 0.5}]} {$x < $x_tie_right - 0.3} {set x [expr {$x + 1.0}]} {
-    rect ptapc [expr {$x - 0.15}] [expr {$y_tie - 0.15}] [expr {$x + 0.15}] [expr {$y_tie + 0.15}]
-  }
+  tap_strip ptap [expr {$x_mos - 6.75}] [expr {$x_mos + 6.75}] $y_tie 0.4
   stack $x_source $y_tie 1 3
   vwire metal3 $x_source [expr {$y_tie - 0.2}] [expr {[lindex $sources 0] + 0.2}]
   vwire metal3 $x_gate [expr {[lindex $gates end] - 0.2}] [expr {[lindex $gates 0] + 0.2}]
@@ -662,17 +665,9 @@ set bias_right $x
 
 # pmos well with its tap, substrate tap under the rest
 rect nwell [expr {$pmos_left - 1.0}] [expr {$y_row - 4.0}] [expr {$bias_right + 0.5}] [expr {$y_row + 1.8}]
-rect ntap [expr {$pmos_left}] [expr {$y_row - 3.4}] [expr {$bias_right - 0.5}] [expr {$y_row - 2.4}]
+tap_strip ntap $pmos_left [expr {$bias_right - 0.5}] [expr {$y_row - 2.9}] 0.5
 set ptap_left [expr {$bias_left + 6.0}]
-rect ptap $ptap_left [expr {$y_row - 5.4}] [expr {$pmos_left - 4.0}] [expr {$y_row - 4.6}]
-rect metal1 $pmos_left [expr {$y_row - 3.25}] [expr {$bias_right - 0.5}] [expr {$y_row - 2.55}]
-rect metal1 $ptap_left [expr {$y_row - 5.35}] [expr {$pmos_left - 4.0}] [expr {$y_row - 4.65}]
-for {set x [expr {$pmos_left + 0.5}]} {$x < $bias_right - 0.8} {set x [expr {$x + 1.0}]} {
-  rect ntapc [expr {$x - 0.15}] [expr {$y_row - 3.05}] [expr {$x + 0.15}] [expr {$y_row - 2.75}]
-}
-for {set x [expr {$ptap_left + 0.5}]} {$x < $pmos_left - 4.3} {set x [expr {$x + 1.0}]} {
-  rect ptapc [expr {$x - 0.15}] [expr {$y_row - 5.15}] [expr {$x + 0.15}] [expr {$y_row - 4.85}]
-}
+tap_strip ptap $ptap_left [expr {$pmos_left - 4.0}] [expr {$y_row - 5.0}] 0.4
 via 1 [expr {$pmos_left - 0.0}] [expr {$y_row - 2.9}]
 hwire metal2 [expr {$y_row - 2.9}] [expr {$pmos_left - 0.6}] [expr {$pmos_left + 0.2}]
 stub [expr {$pmos_left - 0.6}] [expr {$y_row - 2.9}] vcc
