@@ -104,7 +104,7 @@ def test_trim_steps_need_every_window():
 
 
 def test_trim_deck_holds_each_trim_for_one_cycle():
-    deck = drawn.trim_deck(1.6, 2e-12)
+    deck = drawn.trim_deck(1.6, 0.6, 2e-12)
     assert "vtrim_up trim_up 0 pwl(0 0 2.0n 0 2.05n {vdd} 10.0n {vdd} 10.05n 0)" in deck
     assert "vtrim_dn trim_dn 0 pwl(0 0 14.0n 0 14.05n {vdd} 22.0n {vdd} 22.05n 0)" in deck
     assert "xfdp fupp fupn fdnp fdnn fd_en trim_up trim_dn vf vctl nbias vcc_fd vdd vss vf_preset fd_pump" in deck

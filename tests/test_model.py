@@ -623,9 +623,40 @@ cf vf vctl 12p
 """
 
 
+class StandInContext:
+    """Runs a bench body on stand-in subcircuits in ngspice, as the model bench's context runs it on the cells."""
+
+    def __init__(self, tmp_path, stand_ins):
+        self.tmp_path, self.stand_ins = tmp_path, stand_ins
+
+    def run(self, name, body, wanted=()):
+        log = blocks.spice.run(f"* {name} stand-ins\n" + self.stand_ins + body + ".end\n", self.tmp_path, name=name)
+        return blocks.spice.values(log, wanted), self.tmp_path
+
+
+def test_pump_nbias_reads_the_bias_cells_own_level(tmp_path):
+    # the stand-in bias cell divides vdd to 0.4 vdd on nbias, and vctl is left alone
+    cells = """.subckt bias nbias vctl vcc vdd vss
+rt vdd nbias 30k
+rb nbias vss 20k
+rc vctl vss 10k
+.ends
+.param vcc=2.5 vdd=1.2
+"""
+    assert blocks.pump_nbias(StandInContext(tmp_path, cells)) == pytest.approx(0.48, rel=1e-4)
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.pump_nbias(StandInContext(tmp_path, cells.replace("nbias vctl vcc", "nb vctl vcc")))
+
+
+def test_fd_pump_decks_hold_nbias_at_the_level_given():
+    for deck in (blocks.fd_pump_deck(1.6, 0.563), blocks.fd_preset_deck(1.6, 0.563)):
+        assert "vnbias nbias 0 0.563000" in deck
+        assert "xbias" not in deck
+
+
 def test_frequency_pump_reads_known_parts(tmp_path):
     found = blocks.frequency_pump_values(stand_in_values(tmp_path, "fd_pump", FD_PUMP_STAND_IN,
-                                                        blocks.fd_pump_deck(1.6)))
+                                                        blocks.fd_pump_deck(1.6, 0.6)))
     assert (found["if_up_ua"], found["if_dn_ua"]) == pytest.approx((19.0, 21.0), rel=1e-3)
     assert found["if_ua"] == pytest.approx(20.0, rel=1e-3)
     assert found["cf_pf"] == pytest.approx(12.0, rel=1e-3)
@@ -685,7 +716,7 @@ rt gate_top vss 1meg
 
 
 def test_fd_preset_reads_a_known_preset(tmp_path):
-    values = stand_in_values(tmp_path, "fd_preset", FD_PRESET_STAND_IN, blocks.fd_preset_deck(1.6))
+    values = stand_in_values(tmp_path, "fd_preset", FD_PRESET_STAND_IN, blocks.fd_preset_deck(1.6, 0.6))
     found = blocks.preset_values(values, 1.6, True)
     # 50 uS below the level and 100 uS above it, a level 0.15 V under vctl, and no dn pulse
     assert found["low_ua"] == pytest.approx(2.5, rel=1e-3)

@@ -542,19 +542,39 @@ def filter_values(values):
     return {"rp_ohm": rp, "cp_f": cp * 1e-12, "ci_f": ci * 1e-12}
 
 
-def fd_pump_head(vctl):
+def pump_nbias(context):
+    """nbias of the bias cell at the corner, from its own operating point, for the fd_pump decks."""
+    body = """
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+xbias nbias vctl vcc vdd 0 bias
+.control
+op
+let nbias_v = v(nbias)
+print nbias_v
+.endc
+"""
+    values, _ = context.run("fd_bias", body, ["nbias_v"])
+    return values["nbias_v"]
+
+
+def fd_pump_head(vctl, nbias):
+    # nbias is held at the bias cell's own level and gmin raised to 1e-10 S: with the bias cell in the deck, or at
+    # the default gmin, the operating point went to NaN in the npn self-heating at one corner or another as single
+    # devices of the leaf were resized; held and raised it was found for four leaves at every corner, with the
+    # currents within 2e-5 of the default's where both found one (frequency detector note)
     return f"""
-.option rshunt=1e12
+.option rshunt=1e12 gmin=1e-10
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
-xbias nbias vctl_bias vcc vdd 0 bias
+vnbias nbias 0 {nbias:.6f}
 vctl vctl 0 {vctl:.6f}
 """
 
 
-def fd_pump_deck(vctl, frequency_hz=FILTER_HZ):
+def fd_pump_deck(vctl, nbias, frequency_hz=FILTER_HZ):
     """The fd_pump leaf enabled, vf and vctl held at vctl: up asserted, then dn, then idle with 1 V of AC on vf."""
-    return fd_pump_head(vctl) + f""".param up=1 dn=0
+    return fd_pump_head(vctl, nbias) + f""".param up=1 dn=0
 vup_p upp 0 {{vcc-0.3*(1-up)}}
 vup_n upn 0 {{vcc-0.3*up}}
 vdn_p dnp 0 {{vcc-0.3*(1-dn)}}
@@ -582,9 +602,9 @@ print cf_pf
 """
 
 
-def frequency_pump(context, vctl):
+def frequency_pump(context, vctl, nbias):
     """If (mean of up and dn) and Cf of the fd_pump leaf at the corner."""
-    values, _ = context.run("fd_pump", fd_pump_deck(vctl), ["if_up_ua", "if_dn_ua", "cf_pf"])
+    values, _ = context.run("fd_pump", fd_pump_deck(vctl, nbias), ["if_up_ua", "if_dn_ua", "cf_pf"])
     return frequency_pump_values(values)
 
 
@@ -595,10 +615,10 @@ def frequency_pump_values(values):
     return {"if_up_ua": up, "if_dn_ua": down, "if_ua": (up + down) / 2, "cf_pf": cf}
 
 
-def fd_preset_deck(vctl):
+def fd_preset_deck(vctl, nbias):
     """The fd_pump leaf disabled and idle with its vf_preset asserted: the current into vf held at each end of the
     travel, then the level where vf comes to rest once the hold opens."""
-    return fd_pump_head(vctl) + f"""vup_p upp 0 {{vcc-0.3}}
+    return fd_pump_head(vctl, nbias) + f"""vup_p upp 0 {{vcc-0.3}}
 vup_n upn 0 {{vcc}}
 vdn_p dnp 0 {{vcc-0.3}}
 vdn_n dnn 0 {{vcc}}
@@ -625,9 +645,9 @@ meas tran preset_early_v find v(vf) at={PRESET_SETTLE_NS - 500}n
 """
 
 
-def frequency_preset(context, vctl):
+def frequency_preset(context, vctl, nbias):
     """fd_pump's preset at the corner, and whether the lane carries the logic's vf_preset to it."""
-    values, _ = context.run("fd_preset", fd_preset_deck(vctl),
+    values, _ = context.run("fd_preset", fd_preset_deck(vctl, nbias),
                             ["preset_low_ua", "preset_high_ua", "preset_level_v", "preset_early_v"])
     text = "".join(path.read_text() for path in context.netlist_files())
     return preset_values(values, vctl, preset_wired(text))
@@ -797,8 +817,9 @@ def model_bench(context):
     code, _, _, vf = lock_point(bands, vctl)
     up, down = pump_current(context, vctl)
     filter_parts = loop_filter(context, vctl)
-    pump_parts = frequency_pump(context, vctl)
-    preset = frequency_preset(context, vctl)
+    nbias = pump_nbias(context)
+    pump_parts = frequency_pump(context, vctl, nbias)
+    preset = frequency_preset(context, vctl, nbias)
     drift_ppm, drift_ends = ring_drift(context, code)
     hold_v = hold_step(up, down, filter_parts["rp_ohm"])
     found = port_gains(context, vctl, code, vf, hold_v)
@@ -830,5 +851,5 @@ def model_bench(context):
     figures.update(acquisition(context, table))
     if context.corner == FLAGGED_CORNER:
         from waira import drawn_acquisition
-        figures.update(drawn_acquisition.acquisition(context, table, vctl, hold_v))
+        figures.update(drawn_acquisition.acquisition(context, table, vctl, nbias, hold_v))
     return figures

@@ -82,7 +82,7 @@ def vi_mon_levels(context):
     return flag_levels(columns, context.vdd)
 
 
-def trim_deck(vctl, step_limit):
+def trim_deck(vctl, nbias, step_limit):
     """fd_pump on the cdr's own instance line, disabled, with vf free on its own Cf: trim_up for one clk_logic
     cycle, then trim_dn."""
     up, down, length = TRIM_UP_NS, TRIM_DN_NS, TRIM_LENGTH_NS
@@ -90,7 +90,7 @@ def trim_deck(vctl, step_limit):
     def pulse(start):
         return f"pwl(0 0 {start}n 0 {start + 0.05:g}n {{vdd}} {start + length}n {{vdd}} {start + length + 0.05:g}n 0)"
 
-    return blocks.fd_pump_head(vctl) + f"""vcc_fd vcc_fd vcc 0
+    return blocks.fd_pump_head(vctl, nbias) + f"""vcc_fd vcc_fd vcc 0
 vup_p fupp 0 {{vcc-0.3}}
 vup_n fupn 0 {{vcc}}
 vdn_p fdnp 0 {{vcc-0.3}}
@@ -130,8 +130,8 @@ def trim_steps(trace):
     return {"up_mv": up, "dn_mv": down}
 
 
-def fd_trims(context, vctl):
-    _, folder = context.run("fd_trim", trim_deck(vctl, context.step_limit(TRIM_STEP_LIMIT)))
+def fd_trims(context, vctl, nbias):
+    _, folder = context.run("fd_trim", trim_deck(vctl, nbias, context.step_limit(TRIM_STEP_LIMIT)))
     return trim_steps(measure.read_wrdata(folder / "trim.txt", ["vf"]))
 
 
@@ -200,10 +200,10 @@ def drawn_curves(table, bands, gains, flags, trims):
     return table
 
 
-def acquisition(context, table, vctl, hold_v):
+def acquisition(context, table, vctl, nbias, hold_v):
     """The drawn vco's figures at tt and the acquisition from both edges on every seed, the worst case kept."""
     flags = vi_mon_levels(context)
-    trims = fd_trims(context, vctl)
+    trims = fd_trims(context, vctl, nbias)
     drawn = drawn_context(context)
     bands = blocks.vco_bands(drawn, vctl)
     code, low, high, vf = blocks.lock_point(bands, vctl)

@@ -24,7 +24,7 @@ T {gate pulls while disabled} 980 -200 0 0 0.3 0.3 {}
 T {up source, If to vf or to vcas} 1730 -200 0 0 0.3 0.3 {}
 T {vcas = 0.6 vcc, vclamp 0.3 V lower} 2480 -200 0 0 0.3 0.3 {}
 T {dn inputs and sink from vf or vcas} 2730 -200 0 0 0.3 0.3 {}
-T {trim sink} 3730 -200 0 0 0.3 0.3 {}
+T {trim sink: a fifth of the tail} 3730 -200 0 0 0.3 0.3 {}
 T {filter capacitor} 4230 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Qfup model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=lQfupc sig_type=std_logic lab=vcc}
@@ -124,14 +124,20 @@ C {devices/lab_pin.sym} 1020 800 0 1 {name=lMgoeb sig_type=std_logic lab=vss}
 N 1020 830 1020 880 {}
 C {devices/lab_pin.sym} 1020 880 0 1 {name=lMgoes sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1250 400 0 0 {name=Qgt model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1270 320 0 1 {name=lQgtc sig_type=std_logic lab=gate_on}
+C {devices/lab_pin.sym} 1270 320 0 1 {name=lQgtc sig_type=std_logic lab=gate_trim}
+C {sg13g2_pr/rppd.sym} 1270 200 0 0 {name=Rgt w=1.0e-6 l=26.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1270 120 0 1 {name=lRgtp sig_type=std_logic lab=gate_top}
+N 1270 170 1270 120 {}
+T {7 kohm, 0.7 V swing at 0.1 mA, as gate_off} 1290 170 0 0 0.2 0.2 {}
+N 1270 230 1270 320 {}
 N 1270 370 1270 320 {}
 C {devices/lab_pin.sym} 1230 400 0 0 {name=lQgtb sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 1270 400 0 1 {name=lQgts sig_type=std_logic lab=vss}
-T {turns If to vf for a trim up} 1290 340 0 0 0.2 0.2 {}
+T {pulls gate_trim for a trim up} 1290 340 0 0 0.2 0.2 {}
 N 1270 430 1270 570 {}
 C {devices/lab_pin.sym} 1270 430 0 1 {name=lQgte sig_type=std_logic lab=gt_e}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 600 0 0 {name=Mgt l=0.5u w=4u ng=2 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 600 0 0 {name=Mgt l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.1 mA} 1290 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1230 600 0 0 {name=lMgtg sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1270 600 0 1 {name=lMgtb sig_type=std_logic lab=vss}
 N 1270 630 1270 770 {}
@@ -191,6 +197,14 @@ C {devices/lab_pin.sym} 2270 200 0 1 {name=lMpu2b sig_type=std_logic lab=vcc}
 T {to dump} 2290 140 0 0 0.2 0.2 {}
 N 2270 230 2270 280 {}
 C {devices/lab_pin.sym} 2270 280 0 1 {name=lMpu2d sig_type=std_logic lab=vcas}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 400 0 0 {name=Mpu3 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2170 320 0 1 {name=lMpu3s sig_type=std_logic lab=up_src}
+N 2170 370 2170 320 {}
+C {devices/lab_pin.sym} 2130 400 0 0 {name=lMpu3g sig_type=std_logic lab=gate_trim}
+C {devices/lab_pin.sym} 2170 400 0 1 {name=lMpu3b sig_type=std_logic lab=vcc}
+T {trim up: 0.4 um beside the dump's 2 um takes a sixth of If while gate_trim and gate_off are both low} 2190 340 0 0 0.2 0.2 {}
+N 2170 430 2170 480 {}
+C {devices/lab_pin.sym} 2170 480 0 1 {name=lMpu3d sig_type=std_logic lab=vf}
 C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=Rvc1 w=2.0e-6 l=19.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2520 -80 0 1 {name=lRvc1p sig_type=std_logic lab=vcc}
 N 2520 -30 2520 -80 {}
@@ -275,29 +289,25 @@ C {devices/lab_pin.sym} 3520 580 0 1 {name=lMddks sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 3750 200 0 0 {name=Qtd model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 3770 120 0 1 {name=lQtdc sig_type=std_logic lab=vf}
 N 3770 170 3770 120 {}
-C {devices/lab_pin.sym} 3730 200 0 0 {name=lQtdb sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 3730 200 0 0 {name=lQtdb sig_type=std_logic lab=trim_dn_pulse}
+T {at vdd for the one-shot: shares td_e with Qds} 3790 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3770 200 0 1 {name=lQtds sig_type=std_logic lab=vss}
 N 3770 230 3770 370 {}
 C {devices/lab_pin.sym} 3770 230 0 1 {name=lQtde sig_type=std_logic lab=td_e}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3750 400 0 0 {name=Mtd l=0.5u w=0.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3750 400 0 0 {name=Mtd l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3730 400 0 0 {name=lMtdg sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 3770 400 0 1 {name=lMtdb sig_type=std_logic lab=vss}
-T {trim sink current} 3790 340 0 0 0.2 0.2 {}
-N 3770 430 3770 570 {}
-C {devices/lab_pin.sym} 3770 430 0 1 {name=lMtds sig_type=std_logic lab=td_s}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3750 600 0 0 {name=Mtde l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3730 600 0 0 {name=lMtdeg sig_type=std_logic lab=trim_dn_pulse}
-C {devices/lab_pin.sym} 3770 600 0 1 {name=lMtdeb sig_type=std_logic lab=vss}
-N 3770 630 3770 680 {}
-C {devices/lab_pin.sym} 3770 680 0 1 {name=lMtdes sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4000 200 0 0 {name=Qtk model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 4020 120 0 1 {name=lQtkc sig_type=std_logic lab=vcc}
+T {15 uA tail, always on} 3790 340 0 0 0.2 0.2 {}
+N 3770 430 3770 480 {}
+C {devices/lab_pin.sym} 3770 480 0 1 {name=lMtds sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4000 200 0 0 {name=Qds model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 4020 120 0 1 {name=lQdsc sig_type=std_logic lab=vdd}
 N 4020 170 4020 120 {}
-C {devices/lab_pin.sym} 3980 200 0 0 {name=lQtkb sig_type=std_logic lab=vclamp}
-C {devices/lab_pin.sym} 4020 200 0 1 {name=lQtks sig_type=std_logic lab=vss}
-T {holds td_e up while the trim is off} 4040 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3980 200 0 0 {name=lQdsb sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4020 200 0 1 {name=lQdss sig_type=std_logic lab=vss}
+T {Nx=4 on vdd: keeps the tail while idle, and four fifths of it during a trim} 4040 140 0 0 0.2 0.2 {}
 N 4020 230 4020 280 {}
-C {devices/lab_pin.sym} 4020 280 0 1 {name=lQtke sig_type=std_logic lab=td_e}
+C {devices/lab_pin.sym} 4020 280 0 1 {name=lQdse sig_type=std_logic lab=td_e}
 C {sg13g2_pr/cap_cmim.sym} 4250 200 0 0 {name=Cf model=cap_cmim w=26.0e-6 l=26.0e-6 m=10 spiceprefix=X}
 C {devices/lab_pin.sym} 4250 120 0 1 {name=lCfp sig_type=std_logic lab=vf}
 N 4250 170 4250 120 {}
@@ -318,6 +328,10 @@ C {devices/capa.sym} 4850 200 0 0 {name=Cw3 value=2f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 4850 120 0 1 {name=lCw3p sig_type=std_logic lab=gate_off}
 N 4850 170 4850 120 {}
 C {devices/lab_pin.sym} 4850 230 0 1 {name=lCw3m sig_type=std_logic lab=vss}
+C {devices/capa.sym} 5050 200 0 0 {name=Cw4 value=1f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 5050 120 0 1 {name=lCw4p sig_type=std_logic lab=gate_trim}
+N 5050 170 5050 120 {}
+C {devices/lab_pin.sym} 5050 230 0 1 {name=lCw4m sig_type=std_logic lab=vss}
 T {vf preset: follower to vctl - 0.11 V while vf_preset is high, outputs steered to vdd while it is low} -20 1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=Mprf l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1120 0 1 {name=lMprfs sig_type=std_logic lab=vcc}
@@ -522,7 +536,7 @@ C {devices/lab_pin.sym} 730 2600 0 0 {name=lMiu4ng sig_type=std_logic lab=tu3}
 C {devices/lab_pin.sym} 770 2600 0 1 {name=lMiu4nb sig_type=std_logic lab=vss}
 N 770 2630 770 2680 {}
 C {devices/lab_pin.sym} 770 2680 0 1 {name=lMiu4ns sig_type=std_logic lab=vss}
-T {trim dn one-shot, shorter} 2280 2200 0 0 0.3 0.3 {}
+T {trim dn one-shot, the same length} 2280 2200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2400 0 0 {name=Mid1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 2320 0 1 {name=lMid1ps sig_type=std_logic lab=vdd}
 N 2320 2370 2320 2320 {}
@@ -535,39 +549,39 @@ C {devices/lab_pin.sym} 2280 2600 0 0 {name=lMid1ng sig_type=std_logic lab=trim_
 C {devices/lab_pin.sym} 2320 2600 0 1 {name=lMid1nb sig_type=std_logic lab=vss}
 N 2320 2630 2320 2680 {}
 C {devices/lab_pin.sym} 2320 2680 0 1 {name=lMid1ns sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2550 2400 0 0 {name=Mid2p l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 2400 0 0 {name=Mid2p l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2570 2320 0 1 {name=lMid2ps sig_type=std_logic lab=vdd}
 N 2570 2370 2570 2320 {}
 C {devices/lab_pin.sym} 2530 2400 0 0 {name=lMid2pg sig_type=std_logic lab=td1}
 C {devices/lab_pin.sym} 2570 2400 0 1 {name=lMid2pb sig_type=std_logic lab=vdd}
 N 2570 2430 2570 2570 {}
 C {devices/lab_pin.sym} 2570 2430 0 1 {name=lMid2pd sig_type=std_logic lab=td2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 2600 0 0 {name=Mid2n l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 2600 0 0 {name=Mid2n l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2530 2600 0 0 {name=lMid2ng sig_type=std_logic lab=td1}
 C {devices/lab_pin.sym} 2570 2600 0 1 {name=lMid2nb sig_type=std_logic lab=vss}
 N 2570 2630 2570 2680 {}
 C {devices/lab_pin.sym} 2570 2680 0 1 {name=lMid2ns sig_type=std_logic lab=vss}
 T {l 0.2u sets the width} 2590 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2400 0 0 {name=Mid3p l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2400 0 0 {name=Mid3p l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 2320 0 1 {name=lMid3ps sig_type=std_logic lab=vdd}
 N 2820 2370 2820 2320 {}
 C {devices/lab_pin.sym} 2780 2400 0 0 {name=lMid3pg sig_type=std_logic lab=td2}
 C {devices/lab_pin.sym} 2820 2400 0 1 {name=lMid3pb sig_type=std_logic lab=vdd}
 N 2820 2430 2820 2570 {}
 C {devices/lab_pin.sym} 2820 2430 0 1 {name=lMid3pd sig_type=std_logic lab=td3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2600 0 0 {name=Mid3n l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2600 0 0 {name=Mid3n l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 2600 0 0 {name=lMid3ng sig_type=std_logic lab=td2}
 C {devices/lab_pin.sym} 2820 2600 0 1 {name=lMid3nb sig_type=std_logic lab=vss}
 N 2820 2630 2820 2680 {}
 C {devices/lab_pin.sym} 2820 2680 0 1 {name=lMid3ns sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3050 2400 0 0 {name=Mid4p l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3050 2400 0 0 {name=Mid4p l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3070 2320 0 1 {name=lMid4ps sig_type=std_logic lab=vdd}
 N 3070 2370 3070 2320 {}
 C {devices/lab_pin.sym} 3030 2400 0 0 {name=lMid4pg sig_type=std_logic lab=td3}
 C {devices/lab_pin.sym} 3070 2400 0 1 {name=lMid4pb sig_type=std_logic lab=vdd}
 N 3070 2430 3070 2570 {}
 C {devices/lab_pin.sym} 3070 2430 0 1 {name=lMid4pd sig_type=std_logic lab=td4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3050 2600 0 0 {name=Mid4n l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3050 2600 0 0 {name=Mid4n l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3030 2600 0 0 {name=lMid4ng sig_type=std_logic lab=td3}
 C {devices/lab_pin.sym} 3070 2600 0 1 {name=lMid4nb sig_type=std_logic lab=vss}
 N 3070 2630 3070 2680 {}
@@ -639,12 +653,9 @@ C {devices/lab_pin.sym} 1770 2320 0 1 {name=lMnhp1s sig_type=std_logic lab=vdd}
 N 1770 2370 1770 2320 {}
 C {devices/lab_pin.sym} 1730 2400 0 0 {name=lMnhp1g sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1770 2400 0 1 {name=lMnhp1b sig_type=std_logic lab=vdd}
-T {hold_sel: dump while disabled and no trim up} 1790 2340 0 0 0.2 0.2 {}
+T {hold_sel: dump while disabled, trims included} 1790 2340 0 0 0.2 0.2 {}
 N 1770 2430 1770 2570 {}
-C {devices/lab_pin.sym} 1770 2430 0 1 {name=lMnhp1d sig_type=std_logic lab=nh_s1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 2600 0 0 {name=Mnhp2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1730 2600 0 0 {name=lMnhp2g sig_type=std_logic lab=trim_up_pulse}
-C {devices/lab_pin.sym} 1770 2600 0 1 {name=lMnhp2b sig_type=std_logic lab=vdd}
+N 1770 2570 1770 2630 {}
 N 1770 2630 1770 2770 {}
 C {devices/lab_pin.sym} 1770 2630 0 1 {name=lMnhp2d sig_type=std_logic lab=hold_sel}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 2800 0 0 {name=Mnhn1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -652,13 +663,6 @@ C {devices/lab_pin.sym} 1730 2800 0 0 {name=lMnhn1g sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1770 2800 0 1 {name=lMnhn1b sig_type=std_logic lab=vss}
 N 1770 2830 1770 2880 {}
 C {devices/lab_pin.sym} 1770 2880 0 1 {name=lMnhn1s sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2800 0 0 {name=Mnhn2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2720 0 1 {name=lMnhn2d sig_type=std_logic lab=hold_sel}
-N 2020 2770 2020 2720 {}
-C {devices/lab_pin.sym} 1980 2800 0 0 {name=lMnhn2g sig_type=std_logic lab=trim_up_pulse}
-C {devices/lab_pin.sym} 2020 2800 0 1 {name=lMnhn2b sig_type=std_logic lab=vss}
-N 2020 2830 2020 2880 {}
-C {devices/lab_pin.sym} 2020 2880 0 1 {name=lMnhn2s sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 2400 0 0 {name=Mndp1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3320 2320 0 1 {name=lMndp1s sig_type=std_logic lab=vdd}
 N 3320 2370 3320 2320 {}
