@@ -189,11 +189,13 @@ tracking at tt and fast and the dither budget of 0.025 UIpp are not met
 (signoff/pending).
 
 With vi_mon's flags reaching the logic, fd_pump's measured trim steps
-(+0.706 and -0.311 mV) and the drawn vco's band ends and port gains, the
+(+0.107 and -0.092 mV) and the drawn vco's band ends and port gains, the
 acquisition at tt locked all 12 cases (two band edges, six random-jitter
-seeds) in 26.52 to 31.99 us against 25 us, so the row acquisition_flagged is
-not met (model bench in the clean-clone CI run of 0524161, model on
-schematic blocks and the extracted vco).
+seeds) in at most 21.04 us against 25 us, which meets the row
+acquisition_flagged (model bench of 73931eb at tt outside CI, model on
+schematic blocks and the extracted vco). The figure table above comes from
+an earlier run, before fd_pump's trims were made small, and prints no value
+for that row.
 
 Plots
 -----

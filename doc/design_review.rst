@@ -441,10 +441,10 @@ section of this table once its clean-clone run has been read.
        demux 45, logic 10.
      - wall_s against cpu_s of each bench in the CI log.
    * - R28
-     - One fd_pump trim moves the drawn ring 1.35 MHz against vi_mon's
-       0.76 MHz window, so flagged acquisition at tt takes 32 us.
+     - One fd_pump trim moved the drawn ring 1.35 MHz against vi_mon's
+       0.76 MHz window, so flagged acquisition at tt took 32 us.
      - minor
-     - Trims of about 0.1 mV (open).
+     - Trims steered from sources that stay on: +0.107 / -0.092 mV, 21.0 us.
      - acquisition_flagged, model bench at tt.
    * - R29
      - Parts of the drawn vco's dummy tail halves lie up to 34 um from a

@@ -486,7 +486,7 @@ C {devices/lab_pin.sym} 2270 1200 0 1 {name=lMrpob sig_type=std_logic lab=vcc}
 T {source into vf} 2290 1140 0 0 0.2 0.2 {}
 N 2270 1230 2270 1280 {}
 C {devices/lab_pin.sym} 2270 1280 0 1 {name=lMrpod sig_type=std_logic lab=vf}
-T {trim up one-shot, about 0.2 ns, active while en is low} -20 2200 0 0 0.3 0.3 {}
+T {trim up one-shot, three inverter delays, active while en is low} -20 2200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Miu1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2320 0 1 {name=lMiu1ps sig_type=std_logic lab=vdd}
 N 20 2370 20 2320 {}

@@ -270,24 +270,22 @@ both band edges on seeds 1 to 6. The row takes the longest of the 12 cases
 and has no figure unless every case passed.
 
 =================================  ==================================
-Figure (tt, model bench)           Clean-clone CI run of 0524161
+Figure (tt, model bench)           Run of 73931eb outside CI
 =================================  ==================================
 vi_high set, clear (mV)            +100.9, +95.6
 vi_low set, clear (mV)             -106.1, -100.2
-trim up, dn (mV)                   +0.706, -0.311
+trim up, dn (mV)                   +0.107, -0.092
 drawn band, Kf                     5, 1.909 GHz/V
 drawn Kp, Ki                       0.1036 GHz/V, 7.64 MHz/V
-cases locked, time                 12 of 12, 26.52 to 31.99 us
+cases locked, time                 12 of 12, at most 21.04 us (top edge, seed 3)
 =================================  ==================================
 
-One trim_up moves the drawn ring by 1.35 MHz, while vi_mon's window seen
-through the integral port is +-0.76 MHz, so every trim carries vi across the
-window and the sequencer keeps trimming through PHASE. The same curve file
-with 0.109 mV trims each way locked every case in at most 21.60 us, the
-times of the model without the flags (a scratch run on the curve file of a
-model bench run outside CI, schematic blocks and the extracted vco). The
-extra runs cost the model bench about 550 CPU-s at tt (901 CPU-s in all,
-run alone, and 1106 CPU-s in the CI run).
+One trim moves the drawn ring by 0.20 MHz up or 0.18 MHz down, inside
+vi_mon's window of +-0.76 MHz as the integral port sees it, so the
+sequencer re-centres vi in a few trims (frequency detector note, Trims).
+The extra runs make the model bench at tt cost 1290 CPU-s against 563 to
+651 CPU-s at the other corners (runs of 73931eb beside seven other
+benches).
 
 Planted fault
 -------------

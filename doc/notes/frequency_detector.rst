@@ -185,32 +185,78 @@ vctl is a fixed 1.6 V at every corner. Currents into vf are positive.
 
 The table gives the first run at tt for the generated pump without the preset
 in the deck as it was before (456 CPU seconds), the same pump in the present
-deck (697 CPU seconds), and the drawn pump with the preset held low (1188 CPU
-seconds for both runs).
+deck (697 CPU seconds), the drawn pump with the preset held low (1188 CPU
+seconds for both runs), and the present leaf with its small trims (Trims,
+below; 631 CPU-s for both runs, of 73931eb).
 
-==========================  ====================  ====================  ====================
-Figure (vf 1.4, 1.6, 1.8)   without, old deck     without               with preset, low
-==========================  ====================  ====================  ====================
-up (uA)                     19.21, 19.17, 19.12   19.21, 19.17, 19.12   19.21, 19.17, 19.12
-dn (uA)                     20.97, 20.97, 20.97   20.60, 20.61, 20.61   20.63, 20.63, 20.62
-enabled, idle (pA)          -4.7, -6.0, -7.0      -8.2, -11.0, -13.4    +264, +173, +117
-disabled (pA)               -12.9, -14.8, -16.5   -27.9, -31.4, -34.6   -138, -139, -106
-up pulse, 1 UI (uV)         +68.4                 +68.5                 +53.5
-dn pulse, 1 UI (uV)         -62.3                 -62.5                 -61.3
-disable step (uV)           +5.6                  +6.0                  +5.9
-trim up, trim dn (uV)       +741, -303            +737, -307            +731, -302
-vcc, vdd a pump             1.146 mA, 0 uA        1.146 mA, 0 uA        1.177 mA, 41.6 uA
-==========================  ====================  ====================  ====================
+==========================  ===================  ===================  ===================  ===================
+Figure (vf 1.4, 1.6, 1.8)   without, old deck    without              with preset, low     small trims
+==========================  ===================  ===================  ===================  ===================
+up (uA)                     19.21, 19.17, 19.12  19.21, 19.17, 19.12  19.21, 19.17, 19.12  19.13, 19.09, 19.04
+dn (uA)                     20.97, 20.97, 20.97  20.60, 20.61, 20.61  20.63, 20.63, 20.62  20.65, 20.65, 20.64
+enabled, idle (pA)          -4.7, -6.0, -7.0     -8.2, -11.0, -13.4   +264, +173, +117     +35.3, -5.0, +1.5
+disabled (pA)               -12.9, -14.8, -16.5  -27.9, -31.4, -34.6  -138, -139, -106     -108, -110, -78
+up pulse, 1 UI (uV)         +68.4                +68.5                +53.5                +62.0
+dn pulse, 1 UI (uV)         -62.3                -62.5                -61.3                -61.8
+disable step (uV)           +5.6                 +6.0                 +5.9                 -0.3
+trim up, trim dn (uV)       +741, -303           +737, -307           +731, -302           +102.6, -89.5
+vcc, vdd a pump             1.146 mA, 0 uA       1.146 mA, 0 uA       1.177 mA, 41.6 uA    1.177 mA, 55.4 uA
+==========================  ===================  ===================  ===================  ===================
 
 In the same deck the preset moves the up and dn currents by 0.1% or less. The
 dn figure itself depends on the deck, because its window (2.5 to 3 ns after
 the dn edge) is not settled: the operating point gives 21.22 uA for both pumps.
-The idle and disabled currents are three to thirty times those of the pump
-without the preset, and the up pulse is 15 uV smaller. The drawn schematic
+With the preset held low the idle and disabled currents are three to thirty
+times those of the pump without it, and the up pulse is 15 uV smaller. The drawn schematic
 also carries estimated wire loads (2 fF on gate_on and gate_off, 5 fF on vf),
 which may account for the pulse, but the two have not been separated. The
 always-on front end and the steered copies add 31 uA on vcc and 42 uA on vdd
 to every pump.
+
+With the small trims the second run at tt gave the levels, settling times,
+release steps, drive and vcc current of the vf preset table below to the
+digits it prints. The held currents moved: -14, -26, -34 pA before the
+preset, +1803, +1789, +1767 pA 0.4 to 0.5 us after it and +91, +77, +66 pA
+9 to 9.5 us after it (vf at 1.4, 1.6 and 1.8 V).
+
+Trims
+~~~~~
+
+A trim moves vf by about 0.1 mV each way, well inside vi_mon's window as
+the integral port sees it. Each trim input fires a one-shot of three
+inverter delays (l = 0.5 um) while en is low, and both trims steer current
+from a source that stays on, so no node that sets the charge floats between
+trims.
+
+- trim_up: If stays dumped through a trim, because hold_sel is the inverse
+  of en. The one-shot turns on Qgt (0.1 mA), which pulls gate_trim 0.7 V
+  down through 7 kohm, the swing of gate_off, onto Mpu3. Mpu3 is 0.4 um
+  wide beside the dump switch's 2 um with the same gate level, so it takes
+  about a sixth of If into vf for the pulse.
+- trim_dn: a 15 uA tail (Mtd) runs all the time through Qds, Nx=4 with its
+  base and collector on vdd. Qtd, Nx=1 with its collector on vf, has its
+  base on the dn one-shot, which is at 0 V while idle and at vdd during the
+  pulse, so Qtd then takes a fifth of the tail. td_e stays one Vbe under
+  vdd throughout, and the 15 uA adds to the pump's vdd current.
+
+=======================  ================  ================  ================  ================
+fd_trim (mV)             tt                slow              slow_cold         fast
+=======================  ================  ================  ================  ================
+trim up, dn              +0.107, -0.092    +0.120, -0.088    +0.059, -0.062    +0.120, -0.107
+=======================  ================  ================  ================  ================
+
+These are the model bench's ``fd_trim`` deck (the cdr's instance line, one
+8 ns trim_up cycle and one trim_dn cycle) run at each corner outside CI on
+the tree of 73931eb, schematic. At tt its 2 ps step limit reads within 0.03% of 0.5 ps.
+At slow_cold the one-shot's NOR rises slowly into its 0.5 ns pulse, so both
+trims are about half size there.
+
+On the tree of 73931eb the lane bench ran error-free at the four corners
+outside CI (349, 277, 277 and 285 bits at tt, slow, slow_cold and fast),
+with the held offsets and energy per bit of the run before the change to the
+digits they print. The lane bench runs no logic, so no trim fires in it. The
+model bench at tt locked all 12 cases of acquisition_flagged in at most
+21.04 us (Acquisition model note).
 
 vf preset
 ~~~~~~~~~
@@ -452,17 +498,42 @@ to 1.8 pA, to every held-vf current. The deck has not been tried without it.
 Trim steps larger than vi_mon's window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-trim_up steers the whole If into vf for its one-shot, and trim_dn switches a
-sink of about 23 uA, so one trim moves vf by +0.706 and -0.311 mV at tt
-(``fd_trim`` run of the model bench, cdr instance line, schematic) against
-the 0.109 mV that the sequencer and the acquisition model were designed for.
-On the drawn ring (Kf 1.909 GHz/V) a trim_up is 1.35 MHz, while vi_mon's
-window seen through the integral port is +-0.76 MHz (Ki 7.64 MHz/V), so the
-sequencer's trims carry vi across the window and keep hunting through PHASE.
-The acquisition at tt with the flags then took 26.52 to 31.99 us against 25
-(row acquisition_flagged). Fix, not yet landed: the trims get a small pmos
-source of their own, steered by its own pair, and a smaller sink. That leaf
-read +0.110 and -0.107 mV at tt and locked every case in at most 21.79 us on
-the same curves, but the model bench's ``fd_preset`` deck found no operating
-point with it at slow_cold and fast and the whole ``fd_pump_tran`` deck none
-at tt, so fd_pump keeps the present trims (signoff/pending).
+trim_up steered the whole If into vf for its one-shot, and trim_dn switched
+a 23 uA tail, so one trim moved vf by +0.706 and -0.311 mV at tt against the
+0.109 mV that the sequencer and the acquisition model were designed for. On
+the drawn ring a trim_up was 1.35 MHz against vi_mon's window of +-0.76 MHz
+as the integral port sees it, so the sequencer's trims carried vi across the
+window and hunted through PHASE, and the acquisition at tt with the flags
+took up to 31.99 us against 25. Fix: the trims of the Trims section above.
+
+Trim dn charge from a floating emitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switched trim_dn tail left its npn cascode's emitter on leakage between
+trims, and the pulse first had to pull it down, partly through the cascode
+from vf. The dn step therefore followed the leakage: with the tail cut to
+7.5 uA it read -0.112 mV at tt with the default gmin and -0.033 mV with gmin
+at 1e-10 S, and the old leaf's -0.311 mV read -0.225. A dn pair that kept
+the tail on but moved the dump's base through a resistor spent the pulse
+slewing the emitter, and gave -0.014 mV at slow_cold. Fix: the tail is
+shared with Qds on vdd and never stops, and only Qtd's base moves. Its dn
+steps read within 4% of each other with either gmin at every corner.
+
+Operating point of the model bench's pump decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``fd_pump`` and ``fd_preset`` decks of the model bench found an
+operating point or not as single devices of the leaf changed: the first
+Newton step went to NaN in the npn self-heating, after which gmin and source
+stepping failed too. A trim leaf with its own pmos source thus found none at
+slow_cold and fast, and resizing only the trim_dn tail of the old leaf lost
+it at slow_cold. Raising gmin alone, ``.nodeset`` hints, ``noopiter`` and
+more steps each fixed some cases and broke others, and the pure transient
+operating point ended in unsettled states (70 uA of up current at tt). The
+three pump decks now hold nbias at the level of the bias cell's own
+operating point (``pump_nbias``) and set gmin to 1e-10 S. On four leaves
+(the old one, two earlier trim designs and the present one), at four
+corners and with vctl moved by 0, +1, -1 and +3 mV, the two decks found all
+128 operating points, with the currents within 2e-5 of those at the default
+gmin where both were found. The figures of ``fd_pump_tran``, which has its
+own bias, are unchanged by this.
