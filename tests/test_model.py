@@ -409,7 +409,7 @@ def test_vco_range_without_8ghz_fails(bands):
 
 
 def test_model_bench_fails_where_no_band_holds_8ghz(monkeypatch):
-    monkeypatch.setattr(blocks, "operating_vterm", lambda context: (1.9, 1.6))
+    monkeypatch.setattr(blocks, "operating_vterm", lambda context: (1.9, 1.6, 0.56))
     monkeypatch.setattr(blocks, "vco_bands", lambda context, vctl: BANDS[:2])
     with pytest.raises(blocks.spice.SimulationError, match="no band covers 8 GHz"):
         blocks.model_bench(None)
@@ -634,18 +634,30 @@ class StandInContext:
         return blocks.spice.values(log, wanted), self.tmp_path
 
 
-def test_pump_nbias_reads_the_bias_cells_own_level(tmp_path):
-    # the stand-in bias cell divides vdd to 0.4 vdd on nbias, and vctl is left alone
+def test_operating_point_reads_vterm_vctl_and_nbias(tmp_path):
+    # stand-ins: nbias at 0.4 vdd, vctl at 0.6 vcc, vterm at 0.76 vcc, and a ctle that loads nothing
     cells = """.subckt bias nbias vctl vcc vdd vss
 rt vdd nbias 30k
 rb nbias vss 20k
-rc vctl vss 10k
+rct vcc vctl 20k
+rcb vctl vss 30k
+.ends
+.subckt rx_input rxp rxn vterm vcc vss
+rvt vcc vterm 24k
+rvb vterm vss 76k
+rp rxp vterm 50
+rn rxn vterm 50
+.ends
+.subckt ctle inp inn outp outn nbias vcc vss
+rop outp vcc 1k
+ron outn vcc 1k
 .ends
 .param vcc=2.5 vdd=1.2
 """
-    assert blocks.pump_nbias(StandInContext(tmp_path, cells)) == pytest.approx(0.48, rel=1e-4)
+    found = blocks.operating_vterm(StandInContext(tmp_path, cells))
+    assert found == pytest.approx((1.9, 1.5, 0.48), rel=1e-4)
     with pytest.raises(blocks.spice.SimulationError):
-        blocks.pump_nbias(StandInContext(tmp_path, cells.replace("nbias vctl vcc", "nb vctl vcc")))
+        blocks.operating_vterm(StandInContext(tmp_path, cells.replace("nbias vctl vcc vdd", "nb vctl vcc vdd")))
 
 
 def test_fd_pump_decks_hold_nbias_at_the_level_given():

@@ -109,6 +109,7 @@ print v(vterm)[0] > vterm.txt
 
 
 def operating_vterm(context):
+    """vterm, vctl and nbias from one operating point of the bias cell and the front end at the corner."""
     body = """
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
@@ -119,11 +120,12 @@ xctle rxp rxn datap datan nbias vcc 0 ctle
 op
 let vterm_v = v(vterm)
 let vctl_v = v(vctl)
-print vterm_v vctl_v
+let nbias_v = v(nbias)
+print vterm_v vctl_v nbias_v
 .endc
 """
-    values, _ = context.run("bias_op", body, ["vterm_v", "vctl_v"])
-    return values["vterm_v"], values["vctl_v"]
+    values, _ = context.run("bias_op", body, ["vterm_v", "vctl_v", "nbias_v"])
+    return values["vterm_v"], values["vctl_v"], values["nbias_v"]
 
 
 def pulse_response(context, vterm):
@@ -542,27 +544,12 @@ def filter_values(values):
     return {"rp_ohm": rp, "cp_f": cp * 1e-12, "ci_f": ci * 1e-12}
 
 
-def pump_nbias(context):
-    """nbias of the bias cell at the corner, from its own operating point, for the fd_pump decks."""
-    body = """
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
-xbias nbias vctl vcc vdd 0 bias
-.control
-op
-let nbias_v = v(nbias)
-print nbias_v
-.endc
-"""
-    values, _ = context.run("fd_bias", body, ["nbias_v"])
-    return values["nbias_v"]
-
-
 def fd_pump_head(vctl, nbias):
-    # nbias is held at the bias cell's own level and gmin raised to 1e-10 S: with the bias cell in the deck, or at
-    # the default gmin, the operating point went to NaN in the npn self-heating at one corner or another as single
-    # devices of the leaf were resized; held and raised it was found for four leaves at every corner, with the
-    # currents within 2e-5 of the default's where both found one (frequency detector note)
+    # nbias is held at the level of the bias operating point (operating_vterm) and gmin raised to 1e-10 S: with
+    # the bias cell in the deck, or at the default gmin, the operating point went to NaN in the npn self-heating at
+    # one corner or another as single devices of the leaf were resized; held and raised it was found for four
+    # leaves at every corner, with the currents within 2e-5 of the default's where both found one (frequency
+    # detector note)
     return f"""
 .option rshunt=1e12 gmin=1e-10
 vcc vcc 0 {{vcc}}
@@ -675,7 +662,7 @@ def preset_wired(text):
 
 def start_state(context, target):
     """Band code, vf, Kf and the front end's figures that the lane starts from."""
-    vterm, vctl = operating_vterm(context)
+    vterm, vctl, _ = operating_vterm(context)
     (code, low, high), bands = band_holding(context, vctl, target)
     kf = (high - low) / (2 * VF_SWING)
     vf = vctl - VF_SWING + (target - low) / kf
@@ -796,7 +783,7 @@ def nbias_track(context, vctl, code, vf):
 
 def model_bench(context):
     figures = {}
-    vterm, vctl = operating_vterm(context)
+    vterm, vctl, nbias = operating_vterm(context)
     figures["vctl_v"] = vctl
     bands = vco_bands(context, vctl)
     for code, low, high in bands:
@@ -817,7 +804,6 @@ def model_bench(context):
     code, _, _, vf = lock_point(bands, vctl)
     up, down = pump_current(context, vctl)
     filter_parts = loop_filter(context, vctl)
-    nbias = pump_nbias(context)
     pump_parts = frequency_pump(context, vctl, nbias)
     preset = frequency_preset(context, vctl, nbias)
     drift_ppm, drift_ends = ring_drift(context, code)

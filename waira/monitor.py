@@ -270,7 +270,7 @@ def scaled(recording, scale):
 def monitor_bench(context, scale=1.0):
     figures = {}
     steps = Steps()
-    vterm, _ = blocks.operating_vterm(context)
+    vterm, _, _ = blocks.operating_vterm(context)
     pulse, start = blocks.pulse_response(context, vterm)
     data_delay = blocks.data_delay(pulse, start)
     figures["data_delay_ps"] = data_delay * 1e12

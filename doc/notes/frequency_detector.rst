@@ -531,8 +531,8 @@ it at slow_cold. Raising gmin alone, ``.nodeset`` hints, ``noopiter`` and
 more steps each fixed some cases and broke others, and the pure transient
 operating point ended in unsettled states (70 uA of up current at tt). The
 three pump decks now hold nbias at the level of the bias cell's own
-operating point (``pump_nbias``) and set gmin to 1e-10 S. On four leaves
-(the old one, two earlier trim designs and the present one), at four
+operating point, which the model bench already reads for vctl, and set gmin
+to 1e-10 S. On four leaves (the old one, two earlier trim designs and the present one), at four
 corners and with vctl moved by 0, +1, -1 and +3 mV, the two decks found all
 128 operating points, with the currents within 2e-5 of those at the default
 gmin where both were found. The figures of ``fd_pump_tran``, which has its
