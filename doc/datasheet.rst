@@ -188,6 +188,13 @@ the mismatch bench. The holds, the peaking at tt and fast, the bias
 tracking at tt and fast and the dither budget of 0.025 UIpp are not met
 (signoff/pending).
 
+The acquisition model moves vf with the mean of fd_pump's up and dn
+currents, here and in the figure table's acquisition rows. A copy of it
+that gives each event its own current locked from the top band edge at
+slow in 25.18 us, over the 25 us limit (model on the model bench curves of
+1f00e3a, schematic blocks), so the row at slow rests on the mean
+(signoff/pending, fd_pump_current).
+
 With vi_mon's flags reaching the logic, fd_pump's measured trim steps
 (+0.107 and -0.092 mV) and the drawn vco's band ends and port gains, the
 acquisition at tt locked all 12 cases (two band edges, six random-jitter

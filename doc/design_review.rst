@@ -453,6 +453,12 @@ section of this table once its clean-clone run has been read.
      - A vss tie strip under each pair of halves.
      - ``layout/latchup.py`` in ``make layout``, part by part, and its
        tests: no part over 20 um.
+   * - R30
+     - README and datasheet gave acquisition at slow as met, resting on the
+       mean of fd_pump's up and dn currents.
+     - minor
+     - Both say so; the top edge took 25.18 us with each its own current.
+     - fd_pump_current in signoff/pending.
 
 Status of the third review's findings in the clean-clone CI of 8ad5b8b
 (schematic, model bench and lane bench at the four corners):
