@@ -530,10 +530,11 @@ slow_cold and fast, and resizing only the trim_dn tail of the old leaf lost
 it at slow_cold. Raising gmin alone, ``.nodeset`` hints, ``noopiter`` and
 more steps each fixed some cases and broke others, and the pure transient
 operating point ended in unsettled states (70 uA of up current at tt). The
-three pump decks now hold nbias at the level of the bias cell's own
-operating point, which the model bench already reads for vctl, and set gmin
-to 1e-10 S. On four leaves (the old one, two earlier trim designs and the present one), at four
-corners and with vctl moved by 0, +1, -1 and +3 mV, the two decks found all
-128 operating points, with the currents within 2e-5 of those at the default
-gmin where both were found. The figures of ``fd_pump_tran``, which has its
-own bias, are unchanged by this.
+three pump decks now hold nbias at its level in the operating point of the
+bias cell and the front end, which the model bench already solves for vctl,
+and set gmin to 1e-10 S. On four leaves (the old one, two earlier trim
+designs and the present one), at four corners and with vctl moved by 0,
++1, -1 and +3 mV, the two decks found all 128 operating points, with the
+currents within 2e-5 of those at the default gmin where both were found.
+The figures of ``fd_pump_tran``, which has its own bias, are unchanged by
+this.

@@ -48,7 +48,7 @@ Figures from ngspice on the schematic netlists unless a row names the extracted 
 
 Supply currents at tt, lane bench: input and CTLE 8.2 mA, VCO with band DAC and clock buffers 25.0 mA, samplers with phase detector and pumps 24.0 mA, frequency detector 12.2 mA, CML demultiplexer and dividers 28.9 mA, bias 1.6 mA (all at 2.5 V), converters and clock divider 4.6 mA, one CMOS 1:8 branch 0.30 mA (counted eight times in the energy), the seven other branches' first stages 0.37 mA and bias 0.31 mA at 1.2 V.
 
-The PRBS7 row is met on the schematic VCO. With the drawn VCO, whose extracted ring does not reach 8 GHz at slow and slow_cold, the lane cannot lock at those corners, so the row fails there on the extracted VCO. The schematic lane is error-free because its trims read the ring after the self-heating of the held start has settled (lane note). Not met or not built yet, as `signoff/pending` lists: the offset the loop holds at tt and the rise of vi that goes with it; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which need a vco whose vp port rests on the steep part of its varactor curve (a port with accumulation varactors met the holds on its own branch but peaked more, VCO note); the acquisition from the top band edge at slow, which meets 25 us only while the model drives vf with the mean of fd_pump's up and dn currents and took 25.18 us with each its own; the drawn vco's top band end at slow and slow_cold, where Magic's extraction gives one varactor of each output the net's metal1 area as its source junction (VCO layout note); the monitor's eye scan (monitor note); the sampler offset; fd_count at slow; vi_mon's flags in the acquisition rows of the other corners; and the blocks that fail at the crossed corners (crossed corners note). vi_mon is placed in the lane and its flags reach the lane's ports, but the lane bench runs no logic, so no trim has been sent in a transistor run. The lane holds lock only while the ring's drift stays within the phase loop's reach, and a slip sets the slip bit without a new acquisition.
+The PRBS7 row is met on the schematic VCO. With the drawn VCO, whose extracted ring does not reach 8 GHz at slow and slow_cold, the lane cannot lock at those corners, so the row fails there on the extracted VCO. The schematic lane is error-free because its trims read the ring after the self-heating of the held start has settled (lane note). Not met or not built yet, as `signoff/pending` lists: the offset the loop holds at tt and the rise of vi that goes with it; the proportional hold of 10 MHz, the jitter transfer peaking at tt and fast and the bias tracking at fast, which need a vco whose vp port rests on the steep part of its varactor curve (a port with accumulation varactors met the holds on its own branch but peaked more, VCO note); the acquisition from the top band edge at slow with fd_pump's up and dn currents each its own (results table); the drawn vco's top band end at slow and slow_cold, where Magic's extraction gives one varactor of each output the net's metal1 area as its source junction (VCO layout note); the monitor's eye scan (monitor note); the sampler offset; fd_count at slow; vi_mon's flags in the acquisition rows of the other corners; and the blocks that fail at the crossed corners (crossed corners note). vi_mon is placed in the lane and its flags reach the lane's ports, but the lane bench runs no logic, so no trim has been sent in a transistor run. The lane holds lock only while the ring's drift stays within the phase loop's reach, and a slip sets the slip bit without a new acquisition.
 
 Cost. Each bench prints its CPU and wall seconds in the CI log, and the lane bench prints each step with both. The clean-clone CI run of 3437832 took 46 minutes against 90: the waira configuration's benches took 2532 s and its fault 175 s, and the vco configuration (2 minutes) ran beside it. The longest run was the lane at fast, 2541 CPU-s and 2297 s of wall time, twice its 1200 CPU-s budget. The lane took 2123 / 2220 / 2281 CPU-s and 2024 / 1996 / 2093 s at tt / slow / slow_cold; the model bench 491 to 544 CPU-s (847 to 920 s of wall time) against 240; the demux bench 892 to 1337 against 900; the monitor bench 639 against 600; the logic bench 154 against 180; the flow 648 CPU-s and 384 s on two threads against 600. The run of 0bc54e2 took 81 minutes on a slower machine, with the lane at fast at 3681 s and the demux at fast at 2043 CPU-s, and every bench's time-out is at least 1.5 times the longer wall time of the two runs or of its notes. The lane decks run KLU, which gives the sparse solver's time points and crossings in less time, and only the operating point, the first two trims and the lane run lie on the lane's critical path. The run of 3d50d9a took 54 minutes. The lane took 2092 to 2473 CPU-s and 1830 to 2199 s of wall time, the longest at fast, twice its 1200 CPU-s budget. The model bench took 431 to 481 CPU-s, the demux bench 873 to 1373, the monitor bench 672, the logic bench 163 and the flow 684 CPU-s and 409 s. The three faults took 857 s, two of them rerunning the model bench at the four corners.
 
